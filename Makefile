@@ -8,7 +8,7 @@ CELLS    := $(patsubst cells/%.sch,%,$(wildcard cells/*.sch))
 NETLISTS := $(patsubst %,build/cells/%.spice,$(CELLS))
 CORNER   ?= typ
 
-.PHONY: all netlists logic check loop pdk clean
+.PHONY: all netlists logic tests check loop pdk clean
 
 all: netlists logic
 
@@ -38,14 +38,18 @@ logic: | build/logic
 build/logic:
 	mkdir -p $@
 
-# The test command: every check of the sign-off, then the list of what is not met yet.
-check: netlists logic
+# The measurement code's own tests (known answers, swapped inputs, garbled files).
+tests:
+	$(PYTHON) -m pytest -q tests
+
+# The test command: the tests, every check of the sign-off, then the list of what is not met yet.
+check: tests netlists logic
 	signoff run signoff/ilitrace.toml; status=$$?; \
 	echo "== signoff/pending =="; cat signoff/pending; exit $$status
 
 # The loop at one corner (CORNER=typ by default) and its lock-transient plot.
 loop: netlists logic
-	signoff sim signoff/loop.toml loop --corner $(CORNER) --out build/loop-$(CORNER)
+	signoff sim signoff/ilitrace.toml loop --corner $(CORNER) --out build/loop-$(CORNER)
 	$(PYTHON) benches/plot_loop.py build/loop-$(CORNER) doc/lock_transient.png
 
 clean:

@@ -1,22 +1,23 @@
-"""Bench `tdc`: the 52-stage vernier line on transistors at signoff's corner.
+"""Bench `tdc`: the 46-stage vernier tdc on transistors at signoff's corner (benches/tdc_lib.py).
 
-Prints, from two ngspice runs at the corner (benches/tdc_lib.py says what they are):
-  step_ps    the mean step, (s_51 - s_0) / 51: the LSB of the raw code, "before normalisation".
-             The logic normalises by the CKV period counted in these steps, so the mean sets the
-             quantisation that the loop sees; the spread of single steps is the DNL below.
-  range_ps   s_51 - s_0: the span of CKV time that the 52 samples cover (51 steps), cut short at the
-             first stage whose bit is wrong: the code is valid over it, and monotonic (the bench
-             fails if any single step is not positive).
-  dnl_lsb    the worst |single step / mean step - 1| (reported).
-  power_mw   the supply's mean power over one reference period, gate open 6 ns of 8 (reported).
-  sb_delay_ps D, the time from sa's sampling clock to sb's (contract: about T/2, 90 to 160 ps at
-             every corner, around the state's transition window).
-and, reported: the largest and smallest single step; the offset (q_0 is CKV at FREF + offset) and
-sa's (its clock's crossing after FREF); how much earlier the samplers read a falling CKV edge than a
-rising one (fall_shift: the thermometer's 1->0 transitions sit that much early); the time from FREF
-until stage 51's bit is valid (FREF's arrival there plus the sampler's clock-to-Q); the slow line's
-delay a stage; wrong bits of q, and of sa and sb against the state at their clocks (g_1 g_0 step
-from 01 to 11 between the two, so sa must read 01 and sb 11).
+Prints the figures of the locked rows:
+  step_ps          the mean step over the line, (s_45 - s_0) / 45, both transition polarities
+  range_ps         s_45 - s_0, cut short at the first stage with a wrong bit
+and, reported:
+  offset_ps        q_i samples ckv/2 at FREF + offset + i x step for transitions that rise in q
+  offset_fall_ps   the same for transitions that fall; rf_offset_ps = fall - rise
+  dnl_lsb          the largest |single step / mean step - 1|
+  power_mw         the tdc's supply over the ten conversions
+  devices          transistors in the tdc subcircuit, counted from the simulated netlist
+  valid_ns         the latest time after FREF at which a bit of q settles (within 10 % of its rail)
+  last_pulse_ps    the narrowest ckv/2 pulse at stage 45; last_pulse_stages in fast stage delays
+  sa_offset_ps     sa's sampling instant after FREF; sb_delay_ps: D, sb's after sa's
+  wrong_bits       bits of q against ckv/2 at their samplers (ten conversions x 46)
+  sab_errors       bits of sa and sb against the state before and after its step
+  valid_ns counts the judged bits; bits with a data edge within a step of their decision (two in
+  the sampler's late direction) are not judged:
+  undecided_bits   those still between the rails when read (metastable; the logic's register resolves them)
+  edge_settle_ns   the latest time after FREF at which one of them reached its rail
 """
 
 import sys
@@ -25,7 +26,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 import tdc_lib  # noqa: E402
-from common import BenchError, main, report  # noqa: E402
+from common import main, report  # noqa: E402
 
 
 def run(env):
@@ -37,25 +38,29 @@ def run(env):
         print(f"note: {m['sab_errors']} wrong bits of sa, sb; see {work}", file=sys.stderr)
     steps = m["steps"]
     report({
-        "step_ps": m["mean"] * 1e12,
+        "step_ps": m["step"] * 1e12,
         "range_ps": m["span"] * 1e12,
-        "dnl_lsb": float(max(abs(steps / m["mean"] - 1))),
-        "power_mw": m["power"] * 1e3,
-        "sb_delay_ps": m["sb_delay"] * 1e12,
-        "sa_offset_ps": m["sa_offset"] * 1e12,
-        "step_max_ps": float(max(steps)) * 1e12,
-        "step_min_ps": float(min(steps)) * 1e12,
         "offset_ps": m["offset"] * 1e12,
-        "fall_shift_ps": m["fall_shift"] * 1e12,
+        "offset_fall_ps": m["offset_fall"] * 1e12,
+        "rf_offset_ps": (m["offset_fall"] - m["offset"]) * 1e12,
+        "dnl_lsb": float(max(abs(steps / m["step"] - 1))),
+        "power_mw": m["power"] * 1e3,
+        "devices": m["devices"],
         "valid_ns": m["valid"] * 1e9,
-        "slow_stage_ps": m["line_slow"] * 1e12,
-        "wrong_bits": len(m["bad"]),
+        "last_pulse_ps": m["last_pulse"] * 1e12,
+        "last_pulse_stages": m["last_pulse"] / m["fast_stage"],
+        "fast_stage_ps": m["fast_stage"] * 1e12,
+        "slow_stage_ps": m["slow_stage"] * 1e12,
+        "sa_offset_ps": m["sa_offset"] * 1e12,
+        "sb_delay_ps": m["sb_delay"] * 1e12,
+        "wrong_bits": m["wrong_bits"],
         "sab_errors": m["sab_errors"],
+        "undecided_bits": m["undecided"],
+        "edge_settle_ns": m["settle_at_edge"] * 1e9,
     })
-    # the per-stage sample times and steps, for the datasheet
     (work / "steps.csv").write_text("stage,sample_ps,step_ps\n" + "".join(
-        f"{i},{(m['s'][i] - m['s'][0]) * 1e12:.3f},{steps[i] * 1e12 if i < len(steps) else float('nan'):.3f}\n"
-        for i in range(tdc_lib.N)))
+        f"{i},{(m['s'][:, i] - m['s'][:, 0]).mean() * 1e12:.3f},"
+        f"{steps[i] * 1e12 if i < len(steps) else float('nan'):.3f}\n" for i in range(tdc_lib.N)))
 
 
 if __name__ == "__main__":

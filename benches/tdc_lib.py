@@ -1,27 +1,23 @@
-"""The vernier TDC on transistors at one corner: one FREF edge through both lines, and what it gives.
+"""The vernier TDC on transistors at one corner: its samplers' apertures, then the line in its bench.
 
 Two ngspice runs at the corner that signoff names (both in measure()):
 
-1. The samplers' aperture (aperture_deck): seven stages from ideal edges; for an even stage
-   (tdc_stage, rising-edge sampler) and an odd one (tdc_stage_odd, falling-edge sampler), and for a
-   rising and a falling CKV, CKV's delay is bisected until the bit flips. a = t(CKV's crossing at the
-   stage's CKV inputs: the true line through the complement) - t(FREF edge at its FREF input at
-   vdd/2), at the flip: where, against those crossings, each flavour really samples. Also the odd
-   sampler's clock-to-Q (stage 51 is odd).
-2. The line (deck): spice/tdc.spice, 52 stages and the front end, one reference period. CKV_T, a
-   4.06 GHz clock, runs from the start, as in the part (the line is not gated): its first pulses
-   shrink in a line started from rest, so FREF rises only after T0 = 2.5 ns, when every stage that
-   FREF will reach carries CKV in the steady state. At each stage i, FREF's edge and the first CKV
-   rising edge (the lines' crossing) still behind the sampling instant (as the edge that a stage
-   catches has been behind FREF at every stage before): stage i samples, in CKV_T's time, at
-   s_i = t(FREF at i) + a - d_i, d_i that edge's delay from CKV_T to stage i. step_i = s_(i+1) - s_i;
-   the offset is s_0 - t(FREF at vdd/2), so q_0 is CKV's level at FREF + offset. Every bit is checked
-   against CKV's level at its sampler (bits with an edge within a step not judged).
-   The state samplers: g_1 g_0 step from 01 to 11 between the clock of sa (cks, beside stage 0's) and
-   that of sb (ckd, D later), so sa must read 01 and sb 11 (each started at other values); D is
-   measured between the two clocks' crossings of vdd/2. The supply's mean power over the period.
+1. aperture_deck: five stages and the front from ideal edges through line inverters. For an even stage
+   (rising-edge sampler) and an odd one (falling-edge sampler), and for a rising and a falling edge at
+   the sampler's data input, the data edge's delay after FREF's is bisected until the bit flips:
+   a = t(data at vdd/2) - t(FREF line at vdd/2), both at the stage's inputs, is where that sampler
+   decides. The same for the state sampler sa: g_1's step at the TDC's port against sa's clock.
+2. line_deck: spice/tdc.spice in the plan's bench. CKV_T from cml2cmos's TDC branch, fed by a
+   tank-like sine; FREF from 50 ohm with 100 ps edges, ten conversions at a 5 ns period (the
+   phase against CKV slides 0.3 CKV periods a conversion). At each conversion and stage, the ckv/2
+   edge of each direction nearest the sampler's decision is traced back, stage by stage, to the
+   CKV_T rising edge that made it: the stage samples, in CKV_T's time, at
+   s_i = t(FREF at stage i) + a - (that edge's delay from CKV_T to stage i).
 
-Every figure comes from these runs' waveforms; a missing crossing is an error, never a default.
+Conventions (doc/design.md): q_i is ckv/2's level at FREF + offset + i x step. A transition is
+"rising" where q goes 0 -> 1 with i (ckv/2 rises in time). Times are taken at vdd/2 at the TDC's
+ports. Every figure comes from these runs; a missing crossing or an edge that cannot be traced is an
+error, never a default.
 """
 
 import re
@@ -31,189 +27,35 @@ import numpy as np
 
 from common import ROOT, BenchError, ngspice
 
-N = 52                 # stages
-T_FREF = 8e-9          # reference period
-T_CKV = T_FREF / 32.5  # CKV_T period (4.06 GHz)
-T0 = 2.5e-9            # the FREF rising edge (its crossing of vdd/2 is 15 ps later): the line warmed up
-CKV_FIRST = 50e-12     # CKV_T's first rising edge
-T_CAP = 6e-9           # the window after FREF in which the lines' edges are traced
-EDGE = 30e-12          # source edges, 0-100 %
-T_STOP = T0 + T_FREF + 50e-12
-LAG_FAR = 120e-12      # a CKV edge this far behind FREF no longer feels the samplers it will meet
-# g_1 steps (01 -> 11) this long after FREF's source edge: about halfway between the instants at
-# which sa and sb sample (their clocks' crossings plus the sampler's aperture, a[(0, 1)]); the bench
-# fails if it falls within SAB_GUARD of either
-G_SWITCH = {"typ": 172e-12, "slow": 230e-12, "fast": 134e-12}
+N = 46                  # stages
+T_FREF = 5e-9           # the bench's FREF period (the part's is 8 ns)
+CONVERSIONS = 10
+F_CKV = 4.06e9          # the tank
+V_DIFF = 0.37           # tank swing, peak differential, around VDD
+I_CML = 50e-6           # bias_cgm's ICML
+T0 = 3.5e-9             # the first FREF edge: at slow the buffer starts CKV_T near 1.8 ns and ckv/2
+                        # reaches stage 45 near 4.6 ns, before FREF does
+FREF_EDGE = 100e-12     # 0-100 %
+R_SOURCE = 50.0
+READ = 4.9e-9           # q, sa, sb are read this long after each FREF edge (just before the next)
+T_STOP = T0 + (CONVERSIONS - 1) * T_FREF + READ + 150e-12
+GRAY = [(0, 0), (0, 1), (1, 1), (1, 0)]
+# the state steps (one Gray bit) this long after each FREF source edge, between sa's and sb's
+# instants; the bench fails if it falls within SAB_GUARD of either
+G_SWITCH = {"typ": 100e-12, "slow": 120e-12, "fast": 88e-12}
 SAB_GUARD = 20e-12
+GUARD_LSB = 2           # candidates for not judging: edges within this x 20 ps of the decision
+CELLS = ("tdc_front", "tdc_stage_even", "tdc_stage_odd", "cml2cmos")
 
 
-def ckv_pwl(vdd):
-    """CKV_T: low until CKV_FIRST, then a clock of period T_CKV to the end."""
-    pts = [(0.0, 0.0)]
-    t = CKV_FIRST
-    while t < T_STOP:
-        pts += [(t, 0.0), (t + EDGE, vdd), (t + T_CKV / 2, vdd), (t + T_CKV / 2 + EDGE, 0.0)]
-        t += T_CKV
-    pairs = [f"{a:.6e} {b:g}" for a, b in pts]
-    return "pwl(" + "\n+ ".join(" ".join(pairs[i:i + 6]) for i in range(0, len(pairs), 6)) + ")"
-
-
-def deck(vdd, corner):
-    """The ngspice body: sources, the TDC, one transient, its waveforms to tdc.dat."""
-    nodes = ["v(fref)", "v(ckv_t)", "v(g_1)", "v(xtdc.xfront.cks)", "v(xtdc.xfront.ckd)"]
-    nodes += [f"v(xtdc.f_{i})" for i in range(N)]
-    nodes += [f"v(xtdc.c_{i})" for i in range(N)]
-    nodes += [f"v(xtdc.cb_{i})" for i in range(N)]
-    nodes += [f"v(q_{i})" for i in range(N)]
-    nodes += ["v(sa_1)", "v(sa_0)", "v(sb_1)", "v(sb_0)"]
-    qs = " ".join(f"q_{i}" for i in range(N - 1, -1, -1))
-    tsw = T0 + G_SWITCH[corner]
-    return f"""
-vdd VDD 0 {vdd}
-vfref fref 0 pulse(0 {vdd} {T0:.4e} {EDGE:.4e} {EDGE:.4e} {T_FREF / 2 - EDGE:.4e} {T_FREF:.4e})
-vckv ckv_t 0 {ckv_pwl(vdd)}
-* CKR_CAP: not used by the TDC (its port stays in the contract's place)
-vcap ckr_cap 0 0
-* the divider's state g_1 g_0 steps 01 -> 11 between sa's and sb's clocks; their samplers start at
-* other values, so each must move to be right
-vg1 g_1 0 pwl(0 0 {tsw - 10e-12:.4e} 0 {tsw + 10e-12:.4e} {vdd})
-vg0 g_0 0 {vdd}
-.ic v(sa_1)={vdd} v(sa_0)=0 v(sb_1)=0 v(sb_0)=0
-xtdc VDD 0 fref ckv_t g_1 g_0 ckr_cap {qs} sa_1 sa_0 sb_1 sb_0 tdc
-.control
-set wr_singlescale
-set wr_vecnames
-option numdgt=7
-tran 1p {T_STOP:.4e} 0 2p
-meas tran iavg avg i(vdd) from={T0:.4e} to={T0 + T_FREF:.4e}
-wrdata tdc.dat {' '.join(nodes)}
-.endc
-* the logic's registers on q, sa and sb: 5 fF of wire each
-""" + "".join(f"cq{i} q_{i} 0 5f\n" for i in range(N)) + "".join(f"cs{n} {n} 0 5f\n" for n in ("sa_1", "sa_0", "sb_1", "sb_0"))
-
-
-# --- the samplers' aperture: where, against the crossings of vdd/2, each flavour really samples ---
-AP_LO, AP_HI, AP_ITER = -40e-12, 200e-12, 9
-AP_CASES = [(2, 1), (3, 1), (2, 0), (3, 0)]   # (stage, CKV rising at the stage's CKV input: 1, falling: 0)
-
-
-def aperture_deck(vdd):
-    """Seven stages driven from ideal edges (CKV and its complement) through line-sized inverters. For stage 2 (tdc_stage) and
-    stage 3 (tdc_stage_odd), and for a rising and a falling CKV, bisect CKV's delay after FREF until
-    the bit flips; write the waveforms at the flip, and for the odd stage 40 ps either side of it."""
-    ctl = []
-    for st, rise in AP_CASES:
-        new = vdd if rise else 0.0           # the level that an early edge leaves in the sampler
-        ctl.append(f"""alterparam pol = {rise}
-let lo = {AP_LO}
-let hi = {AP_HI}
-let it = 0
-while it < {AP_ITER}
-  let mid = (lo + hi) / 2
-  alterparam dly = $&mid
-  reset
-  tran 1p 1.1n 0 2p
-  let qq = v(q_{st})
-  let qv = qq[length(qq) - 1]
-  if abs(qv - {new}) < {vdd / 2}
-    let lo = mid
-  else
-    let hi = mid
-  end
-  let it = it + 1
-end
-let fl = (lo + hi) / 2
-echo "flip {st} {rise} $&fl"
-alterparam dly = $&fl
-reset
-tran 1p 1.1n 0 2p
-wrdata ap_flip_{st}_{rise}.dat v(f_{st}) v(c_{st}) v(cb_{st}) v(q_{st})""")
-        if st == 3 and rise:
-            for name, sign in (("early", -1), ("late", 1)):
-                ctl.append(f"""let fe = fl + {sign * 40e-12}
-alterparam dly = $&fe
-reset
-tran 1p 1.1n 0 2p
-wrdata ap_{name}_{st}.dat v(f_{st}) v(c_{st}) v(cb_{st}) v(q_{st})""")
-    stages = "\n".join(f"x{i} VDD 0 f_{i} f_{i + 1} c_{i} cb_{i} c_{i + 1} cb_{i + 1} q_{i} {'tdc_stage' if i % 2 == 0 else 'tdc_stage_odd'}"
-                        for i in range(7))
-    return f"""
-.param dly=100p pol=1
-vdd VDD 0 {vdd}
-* ideal edges, inverted by line-sized inverters: FREF rises into stage 0, CKV rises (pol 1) or falls
-vfref fa 0 pwl(0 {vdd} 0.2n {vdd} {0.2e-9 + EDGE:.4e} 0)
-vckv ca 0 pwl(0 {{pol * {vdd}}} {{0.2n + dly}} {{pol * {vdd}}} {{0.2n + {EDGE:.4e} + dly}} {{(1 - pol) * {vdd}}})
-vckvb cab 0 pwl(0 {{(1 - pol) * {vdd}}} {{0.2n + dly}} {{(1 - pol) * {vdd}}} {{0.2n + {EDGE:.4e} + dly}} {{pol * {vdd}}})
-xif0 f_0 fa 0 0 sg13_lv_nmos w=1.1u l=0.13u ng=1 m=1
-xif1 f_0 fa VDD VDD sg13_lv_pmos w=2.0u l=0.13u ng=1 m=1
-xic0 c_0 ca 0 0 sg13_lv_nmos w=1.5u l=0.13u ng=1 m=1
-xic1 c_0 ca VDD VDD sg13_lv_pmos w=3.3u l=0.13u ng=1 m=1
-xid0 cb_0 cab 0 0 sg13_lv_nmos w=1.5u l=0.13u ng=1 m=1
-xid1 cb_0 cab VDD VDD sg13_lv_pmos w=3.3u l=0.13u ng=1 m=1
-{stages}
-.control
-set wr_singlescale
-set wr_vecnames
-option numdgt=7
-* made before the first run, these live in the const plot and so outlast every run's own plot
-let lo = 0
-let hi = 0
-let mid = 0
-let it = 0
-let fl = 0
-let fe = 0
-{chr(10).join(ctl)}
-.endc
-"""
-
-
-def aperture(env, workdir):
-    """a[(odd, rising)]: the time from the FREF edge's crossing at an even (tdc_stage) or odd
-    (tdc_stage_odd) stage's input to the crossing, at that stage's CKV input, of the CKV edge (rising
-    or falling, as CKV_T's) that its sampler just cannot tell; tcq: the odd sampler's clock-to-Q."""
-    log = ngspice("tdc_aperture", aperture_deck(env["vdd"]), workdir, minutes=10)
-    half = env["vdd"] / 2
-    a, tcq = {}, None
-    res = (AP_HI - AP_LO) / 2 ** AP_ITER
-    for st, rise in AP_CASES:
-        m = re.search(rf"flip {st} {rise} (\S+)", log)
-        if not m:
-            raise BenchError(f"the aperture search of stage {st} printed no result; see {workdir}")
-        fl = float(m.group(1))
-        if not (AP_LO + res < fl < AP_HI - res):
-            raise BenchError(f"the aperture search of stage {st} did not bracket the flip; see {workdir}")
-        even = st % 2 == 0
-        w = load(workdir / f"ap_flip_{st}_{rise}.dat")
-        tf = first(w["time"], w[f"v(f_{st})"], half, even, 0.0, f"FREF at stage {st}")
-        # CKV_T's rising edge: the true line rises through the complement at even stages' inputs,
-        # falls through it at odd ones'
-        tc = first(w["time"], w[f"v(c_{st})"] - w[f"v(cb_{st})"], 0.0, even == bool(rise), 0.0, f"CKV at stage {st}")
-        a[(st % 2, rise)] = tc - tf
-    for name in ("early", "late"):
-        w = load(workdir / f"ap_{name}_3.dat")
-        t = w["time"]
-        tf = first(t, w["v(f_3)"], half, False, 0.0, "FREF at stage 3")
-        q = w["v(q_3)"]
-        c = np.concatenate([crossings(t, q, half, True, tf), crossings(t, q, half, False, tf)])
-        if len(c):
-            tcq = max(tcq or 0.0, float(np.max(c)) - tf)
-    if tcq is None:
-        raise BenchError(f"the odd sampler's output moved in neither run; see {workdir}")
-    return a, tcq
-
-
-def crossings(t, v, level, rising, after, before=np.inf):
-    """Times where v crosses level in the given direction within (after, before), interpolated."""
+def crossings(t, v, level, rising=None, after=-np.inf, before=np.inf):
+    """Times where v crosses level (in the given direction, or either), within (after, before)."""
     above = v > level
     idx = np.nonzero(above[1:] != above[:-1])[0]
-    out = []
-    for k in idx:
-        if bool(above[k + 1]) != rising:
-            continue
-        tc = t[k] + (level - v[k]) * (t[k + 1] - t[k]) / (v[k + 1] - v[k])
-        if after < tc < before:
-            out.append(tc)
-    return np.array(out)
+    if rising is not None:
+        idx = idx[above[idx + 1] == rising]
+    tc = t[idx] + (level - v[idx]) * (t[idx + 1] - t[idx]) / (v[idx + 1] - v[idx])
+    return tc[(tc > after) & (tc < before)]
 
 
 def first(t, v, level, rising, after, what, before=np.inf):
@@ -224,146 +66,442 @@ def first(t, v, level, rising, after, what, before=np.inf):
 
 
 def load(path):
+    """A wrdata file (one time column, names in the first line) as a dict of arrays."""
+    path = Path(path)
+    if not path.exists():
+        raise BenchError(f"ngspice wrote no {path.name}; see {path.parent}")
     with open(path) as fh:
         names = fh.readline().split()
-    data = np.loadtxt(path, skiprows=1)
-    if data.ndim != 2 or data.shape[0] < 100:
-        raise BenchError(f"{path} holds no waveform")
-    return {n: data[:, i] for i, n in enumerate(names)}
+        try:
+            data = np.array(fh.read().split(), dtype=float)
+        except ValueError:
+            raise BenchError(f"{path} holds text that is not a number") from None
+    if not names or data.size % len(names) or data.size < 100 * len(names):
+        raise BenchError(f"{path} holds no complete waveform")
+    data = data.reshape(-1, len(names))
+    return {n: data[:, k] for k, n in enumerate(names)}
+
+
+def count_devices(netlist, top="tdc"):
+    """Transistors in subcircuit `top`, counted through its instances in the netlist text."""
+    subs, cur = {}, None
+    for raw in netlist.lower().splitlines():
+        line = raw.strip()
+        if line.startswith(".subckt"):
+            cur = line.split()[1]
+            subs[cur] = []
+        elif line.startswith(".ends"):
+            cur = None
+        elif cur and line[:1] == "x":
+            subs[cur].append(line.split())
+    if top not in subs:
+        raise BenchError(f"no subcircuit {top} in the netlist")
+
+    def count(name, depth=0):
+        if depth > 10:
+            raise BenchError(f"subcircuit {name} nests too deep")
+        n = 0
+        for words in subs[name]:
+            model = next((w for w in words[1:] if "=" not in w and w in subs), None) or \
+                next((w for w in reversed(words) if "=" not in w), "")
+            if model in ("sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos"):
+                n += 1
+            elif model in subs:
+                n += count(model, depth + 1)
+        return n
+    return count(top)
+
+
+# --- 1. the samplers' apertures -----------------------------------------------------------------
+AP_LO, AP_HI, AP_ITER = -60e-12, 120e-12, 8
+AP_CASES = [(2, 1), (2, 0), (3, 1), (3, 0)]   # (stage, data rising at its input: 1, falling: 0)
+EDGE = 30e-12
+
+
+def aperture_deck(vdd):
+    """Stages 0-4 from ideal edges through line-sized inverters (each line's source edge enters at
+    0.2 ns, the data edge dly later), and the front for sa; bisect dly until the bit flips."""
+    ctl = []
+    for st, rise in AP_CASES:
+        # the data edge at stage st rises (rise = 1) or falls; c_0 carries it inverted at odd stages
+        up = rise if st % 2 == 0 else 1 - rise
+        early = (1 - rise) if st % 2 == 0 else rise   # Q if the sampler sees the edge: not CI (even), CI (odd)
+        ctl.append(f"""alterparam pol = {up}
+let lo = {AP_LO}
+let hi = {AP_HI}
+let it = 0
+while it < {AP_ITER}
+  let mid = (lo + hi) / 2
+  alterparam dly = $&mid
+  reset
+  tran 1p 0.8n 0 2p
+  let qq = v(q_{st})
+  let qv = qq[length(qq) - 1]
+  if abs(qv - {early * vdd}) < {vdd / 2}
+    let lo = mid
+  else
+    let hi = mid
+  end
+  let it = it + 1
+end
+let fl = (lo + hi) / 2
+echo "flip {st} {rise} $&fl"
+alterparam dly = $&fl
+reset
+tran 1p 0.8n 0 2p
+wrdata ap_{st}_{rise}.dat v(f_{st}) v(c_{st}) v(q_{st})""")
+    # sa: g_1 steps (rise: 0 -> 1) dly after FREF's source edge; sa_1 reads the new value if early
+    for rise in (1, 0):
+        ctl.append(f"""alterparam gpol = {rise}
+let lo = {AP_LO}
+let hi = {AP_HI + 100e-12}
+let it = 0
+while it < {AP_ITER}
+  let mid = (lo + hi) / 2
+  alterparam gdly = $&mid
+  reset
+  tran 1p 0.8n 0 2p
+  let qq = v(sa_1)
+  let qv = qq[length(qq) - 1]
+  if abs(qv - {rise * vdd}) < {vdd / 2}
+    let lo = mid
+  else
+    let hi = mid
+  end
+  let it = it + 1
+end
+let fl = (lo + hi) / 2
+echo "flipsa {rise} $&fl"
+alterparam gdly = $&fl
+reset
+tran 1p 0.8n 0 2p
+wrdata ap_sa_{rise}.dat v(g_1) v(xfront.cks) v(xfront.ckb) v(sa_1)""")
+    stages = "\n".join(f"x{i} VDD 0 f_{i} c_{i} f_{i + 1} c_{i + 1} q_{i} {'tdc_stage_odd' if i % 2 else 'tdc_stage_even'}"
+                       for i in range(5))
+    wires = "\n".join(f"cwf{i} f_{i} 0 1.5f\ncwc{i} c_{i} 0 1.5f" for i in range(6))
+    return f"""
+.param dly=0 pol=1 gdly=0 gpol=1
+vdd VDD 0 {vdd}
+* ideal edges into line inverters: FREF's rises at f_0, the data edge rises (pol 1) or falls at c_0
+vf fa 0 pwl(0 {vdd} 0.2n {vdd} {0.2e-9 + EDGE:.4e} 0)
+vc ca 0 pwl(0 {{pol * {vdd}}} {{0.2n + dly}} {{pol * {vdd}}} {{0.2n + {EDGE:.4e} + dly}} {{(1 - pol) * {vdd}}})
+xif0 f_0 fa 0 0 sg13_lv_nmos w=0.8u l=0.13u
+xif1 f_0 fa VDD VDD sg13_lv_pmos w=1.6u l=0.13u
+xic0 c_0 ca 0 0 sg13_lv_nmos w=1.2u l=0.13u
+xic1 c_0 ca VDD VDD sg13_lv_pmos w=2.4u l=0.13u
+{stages}
+{wires}
+* the front, for sa: FREF from an ideal edge through 50 ohm, g_1 steps gdly after it
+vfr frs 0 pwl(0 0 0.2n 0 {0.2e-9 + FREF_EDGE:.4e} {vdd})
+rfr frs fref {R_SOURCE}
+vg1 g1s 0 pwl(0 {{(1 - gpol) * {vdd}}} {{0.2n + gdly}} {{(1 - gpol) * {vdd}}} {{0.2n + {EDGE:.4e} + gdly}} {{gpol * {vdd}}})
+rg1 g1s g_1 1k
+cg1 g_1 0 10f
+vck ckv_t 0 0
+xfront VDD 0 fref ckv_t g_1 0 ff cf sa_1 sa_0 sb_1 sb_0 tdc_front
+.control
+set wr_singlescale
+set wr_vecnames
+option numdgt=7
+let lo = 0
+let hi = 0
+let mid = 0
+let it = 0
+let fl = 0
+{chr(10).join(ctl)}
+.endc
+"""
+
+
+def aperture(env, workdir):
+    """a[(odd, rising)]: data crossing minus FREF-line crossing at the stage's inputs where its sampler
+    flips; a_sa: g_1's crossing at the port minus sa's clock's crossing where sa_1 flips (mean of
+    both directions)."""
+    log = ngspice("tdc_aperture", aperture_deck(env["vdd"]), workdir, minutes=15)
+    half = env["vdd"] / 2
+    res = (AP_HI - AP_LO) / 2 ** AP_ITER
+    a = {}
+    for st, rise in AP_CASES:
+        m = re.search(rf"flip {st} {rise} (\S+)", log)
+        if not m:
+            raise BenchError(f"the aperture search of stage {st} printed no result; see {workdir}")
+        fl = float(m.group(1))
+        if not (AP_LO + 2 * res < fl < AP_HI - 2 * res):
+            raise BenchError(f"the aperture search of stage {st} ({'rising' if rise else 'falling'} data) "
+                             f"did not bracket the flip; see {workdir}")
+        w = load(Path(workdir) / f"ap_{st}_{rise}.dat")
+        t = w["time"]
+        tf = first(t, w[f"v(f_{st})"], half, st % 2 == 0, 0.1e-9, f"FREF at stage {st}")
+        tc = first(t, w[f"v(c_{st})"], half, bool(rise), 0.1e-9, f"data at stage {st}")
+        a[(st % 2, rise)] = tc - tf
+    a_sa = []
+    for rise in (1, 0):
+        m = re.search(rf"flipsa {rise} (\S+)", log)
+        if not m:
+            raise BenchError(f"the aperture search of sa printed no result; see {workdir}")
+        fl = float(m.group(1))
+        if not (AP_LO + 2 * res < fl < AP_HI + 100e-12 - 2 * res):
+            raise BenchError(f"the aperture search of sa did not bracket the flip; see {workdir}")
+        w = load(Path(workdir) / f"ap_sa_{rise}.dat")
+        t = w["time"]
+        tk = first(t, w["v(xfront.cks)"], half, True, 0.1e-9, "sa's clock")
+        tg = first(t, w["v(g_1)"], half, bool(rise), 0.1e-9, "g_1")
+        a_sa.append(tg - tk)
+    return a, float(np.mean(a_sa))
+
+
+# --- 2. the line in its bench ---------------------------------------------------------------------
+def gray_pwl(vdd, bit, corner):
+    """g_bit: the Gray state steps once a conversion, G_SWITCH after each FREF source edge."""
+    pts = [(0.0, GRAY[0][bit] * vdd)]
+    for k in range(CONVERSIONS):
+        ts = T0 + k * T_FREF + G_SWITCH[corner]
+        old, new = GRAY[k % 4][bit], GRAY[(k + 1) % 4][bit]
+        pts += [(ts - 15e-12, old * vdd), (ts + 15e-12, new * vdd)]
+    return "pwl(" + " ".join(f"{a:.5e} {b:g}" for a, b in pts) + ")"
+
+
+def line_nodes():
+    nodes = ["v(fref)", "v(ckv_t)", "v(g_1)", "v(g_0)", "v(xtdc.xfront.dq)", "v(xtdc.xfront.te)",
+             "v(xtdc.xfront.cks)", "v(xtdc.xfront.ckb)", "v(sa_1)", "v(sa_0)", "v(sb_1)", "v(sb_0)"]
+    nodes += [f"v(xtdc.f_{i})" for i in range(N)]
+    nodes += [f"v(xtdc.c_{i})" for i in range(N)]
+    nodes += [f"v(q_{i})" for i in range(N)]
+    return nodes
+
+
+def line_deck(vdd, corner):
+    qs = " ".join(f"q_{i}" for i in range(N - 1, -1, -1))
+    per = 1 / F_CKV
+    return f"""
+* supplies: the tdc alone on vdd (its power), the buffer on its own rail (vddo in the part)
+vdd VDD 0 {vdd}
+vddo VDDO 0 {vdd}
+* the tank: a 4.06 GHz sine, {V_DIFF} V peak differential around VDD
+vp vp 0 sin({vdd} {V_DIFF / 2} {F_CKV:g} 0 0 0)
+vn vn 0 sin({vdd} {-V_DIFF / 2} {F_CKV:g} 0 0 0)
+* ICML: 50 uA, what bias_cgm gives
+iicml VDDO icml {I_CML:g}
+xbuf VDDO 0 vp vn icml ckv_p ckv_n ckv_d ckv_t cml2cmos
+* the buffer's loads: serializer input and wire on CKV_P/N, the divider's clock and wire on CKV_D,
+* wire on CKV_T (the tdc is the rest of its load)
+cser_p ckv_p 0 80f
+cser_n ckv_n 0 80f
+cdiv ckv_d 0 30f
+cw_t ckv_t 0 40f
+* at dc the buffer's third-stage latch is metastable: start it at one side
+.nodeset v(xbuf.a3)=0 v(xbuf.a3b)={vdd}
+* FREF: 50 ohm, 100 ps edges, a {T_FREF * 1e9:g} ns period; 30 fF of wire
+vfref frs 0 pulse(0 {vdd} {T0:.4e} {FREF_EDGE:.4e} {FREF_EDGE:.4e} {T_FREF / 2 - FREF_EDGE:.4e} {T_FREF:.4e})
+rfref frs fref {R_SOURCE}
+cw_f fref 0 30f
+* the divider's state through its output inverters (about 1 kohm) and 10 fF of wire, one Gray step
+* a conversion between sa's and sb's instants
+vg1 g1s 0 {gray_pwl(vdd, 0, corner)}
+vg0 g0s 0 {gray_pwl(vdd, 1, corner)}
+rg1 g1s g_1 1k
+rg0 g0s g_0 1k
+cg1 g_1 0 10f
+cg0 g_0 0 10f
+xtdc VDD 0 fref ckv_t g_1 g_0 {qs} sa_1 sa_0 sb_1 sb_0 tdc
+* the logic's registers and wire on every output
+""" + "".join(f"cq{i} q_{i} 0 5f\n" for i in range(N)) + \
+        "".join(f"cs{n} {n} 0 5f\n" for n in ("sa_1", "sa_0", "sb_1", "sb_0")) + f"""
+.control
+set wr_singlescale
+set wr_vecnames
+option numdgt=7
+tran 1p {T_STOP:.4e} 0 2p
+meas tran iavg avg i(vdd) from={T0:.4e} to={T0 + CONVERSIONS * T_FREF - 0.1e-9:.4e}
+wrdata tdc.dat {' '.join(line_nodes())}
+.endc
+"""
+
+
+def _trace(edges_by_node, e, i):
+    """The delay from the CKV_T rising edge that made the ckv/2 edge e at stage i to e: each node's
+    latest crossing before the edge at the next, back to CKV_T."""
+    t = e
+    for k in range(i - 1, -1, -1):
+        prev = edges_by_node[f"c_{k}"]
+        prev = prev[prev < t]
+        if not len(prev):
+            raise BenchError(f"a ckv/2 edge at stage {k + 1} has no predecessor at stage {k}")
+        t = prev[-1]
+    for name in ("te", "dq", "ckv_t"):
+        prev = edges_by_node[name]
+        prev = prev[prev < t]
+        if not len(prev):
+            raise BenchError(f"a ckv/2 edge has no predecessor at {name}")
+        t = prev[-1]
+    return e - t
 
 
 def measure(env, workdir):
-    """Run the aperture search and the line at env's corner; return the figures (seconds, watts)
-    and the per-stage arrays."""
+    """Both runs at env's corner; the figures (seconds, watts) and the per-stage arrays."""
     from common import measures
     workdir = Path(workdir)
+    text = Path(env["netlist"]).read_text().lower()
+    missing = [c for c in CELLS if f".subckt {c} " not in text]
+    if missing:
+        raise BenchError(f"the bench's netlist {env['netlist']} lacks {', '.join(missing)}: "
+                         "list them in the bench's cell entry of signoff/ilitrace.toml")
     vdd = env["vdd"]
     half = vdd / 2
-    a, tcq = aperture(env, workdir)
-    log = ngspice("tdc_line", deck(vdd, env["corner"]), workdir, extra_includes=[ROOT / "spice/tdc.spice"], minutes=30)
+    a, a_sa = aperture(env, workdir)
+    log = ngspice("tdc_line", line_deck(vdd, env["corner"]), workdir,
+                  extra_includes=[ROOT / "spice/tdc.spice"], minutes=30)
     iavg = measures(log, ["iavg"])["iavg"]
+    devices = count_devices(text + "\n" + (ROOT / "spice/tdc.spice").read_text())
     w = load(workdir / "tdc.dat")
+    return analyse(w, vdd, a, a_sa, workdir) | {"power": -iavg * vdd, "devices": devices, "a": a, "a_sa": a_sa}
+
+
+def analyse(w, vdd, a, a_sa, where="the run"):
+    """The figures from the line's waveforms w (dict of arrays: time and the nodes of line_nodes(),
+    without the xtdc. prefix inside v() allowed too) and the apertures."""
+    half = vdd / 2
     t = w["time"]
-    t_fref = first(t, w["v(fref)"], half, True, T0 - 1e-12, "FREF")
-    ck_rise = crossings(t, w["v(ckv_t)"], half, True, 0.0)
 
-    # Stage i, even or odd: FREF's edge and CKV's edges at its inputs, as the crossings of the true
-    # line through the complement (CKV_T's rising edges rise at the even stages' inputs, fall at the
-    # odd ones'). The sampler reads CKV_T's rising edge as if at tf + a[(odd, 1)], its falling edge
-    # at tf + a[(odd, 0)].
-    tf = np.zeros(N)
-    cr_all, cf_all = [], []
-    lo = t_fref - 1e-9
-    for i in range(N):
-        odd = i % 2
-        tf[i] = first(t, w[f"v(xtdc.f_{i})"], half, not odd, t_fref, f"FREF line at stage {i}",
-                      before=t_fref + T_FREF / 2)
-        d = w[f"v(xtdc.c_{i})"] - w[f"v(xtdc.cb_{i})"]
-        cr = crossings(t, d, 0.0, not odd, lo, t_fref + T_CAP)   # CKV_T's rising edges, in order
-        cf = crossings(t, d, 0.0, bool(odd), lo, t_fref + T_CAP)
-        # from half a nanosecond before FREF reaches the stage, every CKV edge must be there (before
-        # that the lines may still be starting up: their first pulses shrink, at slow some vanish)
-        span_i = t_fref + T_CAP - (tf[i] - 0.5e-9)
-        n_i = int(np.sum(cr > tf[i] - 0.5e-9))
-        if n_i < span_i / T_CKV - 1:
-            raise BenchError(f"CKV lines at stage {i}: {n_i} rising edges in the {span_i * 1e9:.2f} ns from FREF's "
-                             f"arrival to the end of the window, against {span_i / T_CKV:.1f} periods; see {workdir}")
-        cr_all.append(cr)
-        cf_all.append(cf)
+    def V(n):
+        for k in (f"v(xtdc.{n})", f"v(xtdc.xfront.{n})", f"v({n})"):
+            if k in w:
+                return w[k]
+        raise BenchError(f"the waveforms of {where} lack {n}")
 
-    def successor(e, i):
-        """The same edge, one stage on: the first crossing at stage i after e, within half a period."""
-        nx = cr_all[i][cr_all[i] > e]
-        if not len(nx) or nx[0] - e > T_CKV / 2:
-            raise BenchError(f"a CKV edge at stage {i - 1} has no successor at stage {i}; see {workdir}")
-        return nx[0]
+    # every ckv/2 edge at every node of the fast line and its source
+    edges = {"ckv_t": crossings(t, V("ckv_t"), half, True)}
+    for n in ("dq", "te") + tuple(f"c_{i}" for i in range(N)):
+        edges[n] = crossings(t, V(n), half)
+    rising_at = {n: crossings(t, V(n), half, True) for n in [f"c_{i}" for i in range(N)]}
 
-    # The steps. An edge caught at stage i+1 has at every stage j <= i been (i+1-j) steps behind FREF,
-    # one caught at stage i (i-j) steps: the two delays differ by the delay of one stage passed far
-    # behind FREF, so step_i = FREF's delay through stage i less that of a CKV edge well behind FREF
-    # (here the first edge at least LAG_FAR behind, followed from stage i to i+1). s_0: the edge's
-    # delay from CKV_T (its last rising edge before) to stage 0 (the split and the line's start).
-    steps = np.zeros(N - 1)
-    lag = np.zeros(N - 1)
-    for i in range(N - 1):
-        odd = i % 2
-        tr = tf[i] + a[(odd, 1)]
-        far = cr_all[i][cr_all[i] >= tr + LAG_FAR]
-        if not len(far):
-            raise BenchError(f"no CKV edge far behind FREF at stage {i}; see {workdir}")
-        e = far[0]
-        lag[i] = e - tr
-        steps[i] = (tf[i + 1] - tf[i]) - (successor(e, i + 1) - e) + (a[(1 - odd, 1)] - a[(odd, 1)])
-    e0 = cr_all[0][cr_all[0] >= tf[0] + a[(0, 1)]][0]
-    src = ck_rise[ck_rise < e0]
-    if not len(src) or e0 - src[-1] > T_CKV:
-        raise BenchError(f"stage 0's CKV edge has no CKV_T edge within a period before it; see {workdir}")
-    s0 = tf[0] + a[(0, 1)] - (e0 - src[-1])
-    s = s0 + np.concatenate([[0.0], np.cumsum(steps)])
+    t_fref = crossings(t, V("fref"), half, True, T0 - 0.2e-9)
+    if len(t_fref) != CONVERSIONS:
+        raise BenchError(f"{len(t_fref)} FREF rising edges in {where}, against {CONVERSIONS}")
+
+    # the fast line's pulses at the last stage, and its stage delay, over the conversions
+    lo, hi = t_fref[0] + 1.5e-9, t_fref[-1] + READ     # the line is full at every stage by then
+    c_last = edges[f"c_{N - 1}"]
+    c_last = c_last[(c_last > lo) & (c_last < hi)]
+    if len(c_last) < (hi - lo) * F_CKV - 2:
+        raise BenchError(f"ckv/2 at stage {N - 1}: {len(c_last)} edges in the {(hi - lo) * 1e9:.1f} ns of the "
+                         f"conversions, against {(hi - lo) * F_CKV:.0f} CKV periods; its pulses die on the line ({where})")
+    last_pulse = float(np.min(np.diff(c_last)))
+    c_first = edges["c_0"][edges["c_0"] > t_fref[0]]
+    to_last = np.mean([_trace(edges, e, N - 1) for e in c_last[len(c_last) // 2:len(c_last) // 2 + 8]])
+    to_first = np.mean([_trace(edges, e, 0) for e in c_first[:8]])
+    fast_stage = float((to_last - to_first) / (N - 1))
+
+    gray_read = {(0, 0): 0, (0, 1): 1, (1, 1): 3, (1, 0): 2}
+    S = {1: np.zeros((CONVERSIONS, N)), 0: np.zeros((CONVERSIONS, N))}
+    TF = np.zeros((CONVERSIONS, N))
+    q_read = np.zeros((CONVERSIONS, N))
+    valid, bad, skipped, sab, sa_off, sb_del = [], set(), 0, 0, [], []
+    undecided = 0
+    judged = []
+    for k, tF in enumerate(t_fref):
+        t_read = tF + READ
+        kr = int(np.searchsorted(t, t_read))
+        if kr >= len(t):
+            raise BenchError(f"the run ends before conversion {k} is read ({where})")
+        for i in range(N):
+            odd = i % 2
+            TF[k, i] = first(t, V(f"f_{i}"), half, not odd, tF - 50e-12, f"FREF line at stage {i}",
+                             before=tF + T_FREF - 0.2e-9)
+            for qpol in (1, 0):
+                # q rises with i (ckv/2 rises in time) where the data at an even stage falls, at an odd one rises
+                drise = int(qpol == odd)
+                dec = TF[k, i] + a[(odd, drise)]
+                cand = rising_at[f"c_{i}"] if drise else np.setdiff1d(edges[f"c_{i}"], rising_at[f"c_{i}"])
+                if not len(cand):
+                    raise BenchError(f"no ckv/2 edge at stage {i} ({where})")
+                e = cand[np.argmin(np.abs(cand - dec))]
+                S[qpol][k, i] = dec - _trace(edges, e, i)
+            # the bit against the data's level at the sampler's decision (edge of either direction):
+            # the level after the last edge that came before its own decision
+            c_all = edges[f"c_{i}"]
+            near = c_all[np.abs(c_all - TF[k, i]) < T_FREF / 5]
+            decided = [(ee - (TF[k, i] + a[(odd, int(r))]), int(r)) for ee, r in
+                       ((ee, ee in rising_at[f"c_{i}"]) for ee in near)]
+            seen = [r for dt, r in decided if dt < 0]
+            lvl = seen[-1] if seen else (1 - decided[0][1] if decided else None)
+            if lvl is None:
+                raise BenchError(f"no ckv/2 edge near stage {i}'s decision in conversion {k} ({where})")
+            qv = V(f"q_{i}")[kr]
+            q_read[k, i] = qv
+            # the early direction of a sampler (data falling at even stages, rising at odd ones)
+            # decides before its clock and sharply, the late one after it and softly
+            close = [(dt, r) for dt, r in decided if abs(dt) < (1 if r == odd else 2) * GUARD_LSB * 20e-12]
+            # settled: the last time the bit is not within 10 % of its final rail after FREF
+            qq = V(f"q_{i}")
+            seg = slice(int(np.searchsorted(t, tF)), kr)
+            off = np.nonzero(np.abs(qq[seg] - (vdd if qv > half else 0.0)) > 0.1 * vdd)[0]
+            settle = t[seg][off[-1]] - tF if len(off) else 0.0
+            judged.append((k, i, odd, lvl, qv, close, settle))
+        # the state samplers: sa holds the state before the step, sb the one after
+        t_a = first(t, V("cks"), half, True, tF - 50e-12, "sa's clock", before=tF + T_FREF / 2)
+        t_b = first(t, V("ckb"), half, True, tF - 50e-12, "sb's clock", before=tF + T_FREF / 2)
+        sa_off.append(t_a + a_sa - tF)
+        sb_del.append(t_b - t_a)
+        for g in ("g_1", "g_0"):
+            tg = crossings(t, V(g), half, None, tF, tF + T_FREF / 2)
+            if len(tg) > 1:
+                raise BenchError(f"{g} steps {len(tg)} times in conversion {k} ({where})")
+            if len(tg) and not (t_a + a_sa + SAB_GUARD < tg[0] < t_b + a_sa - SAB_GUARD):
+                raise BenchError(f"{g} steps {(tg[0] - t_a - a_sa) * 1e12:.0f} ps after sa samples, "
+                                 f"D = {(t_b - t_a) * 1e12:.0f} ps: not between the two with "
+                                 f"{SAB_GUARD * 1e12:.0f} ps to spare; move G_SWITCH ({where})")
+        for name, state in (("sa", GRAY[k % 4]), ("sb", GRAY[(k + 1) % 4])):
+            for bit, want in zip((1, 0), state):
+                v = V(f"{name}_{bit}")[kr]
+                sab += int(min(v, vdd - v) > 0.1 * vdd or int(v > half) != want)
+
+    s = (S[1] + S[0]) / 2                       # per conversion and stage, both polarities
+    steps_k = np.diff(s, axis=1)
+    steps = steps_k.mean(axis=0)
     if np.any(steps <= 0):
-        raise BenchError(f"the sample times do not advance at stage {int(np.argmin(steps))}; see {workdir}")
-    mean = (s[-1] - s[0]) / (N - 1)
-
-    # Every bit against CKV's level at its sampler, by the nearer edge. Not judged: bits with a rising
-    # edge within one step of the sampling instant, or a falling edge within two (no figure uses the
-    # 1 -> 0 transitions). A bit not within 10 % of a rail is wrong: no decision.
-    bad, skipped = [], 0
-    k_end = len(t) - 1
-    for i in range(N):
-        odd = i % 2
-        cr, cf = cr_all[i], cf_all[i]
-        tr, tfa = tf[i] + a[(odd, 1)], tf[i] + a[(odd, 0)]
-        nr = cr[np.argmin(np.abs(cr - tr))] - tr
-        nf = cf[np.argmin(np.abs(cf - tfa))] - tfa if len(cf) else np.inf
-        qv = w[f"v(q_{i})"][k_end]
-        if min(qv, vdd - qv) > 0.1 * vdd:
-            bad.append(i)
-            continue
-        if abs(nr) < mean or abs(nf) < 2 * mean:
+        raise BenchError(f"the sample times do not advance at stage {int(np.argmin(steps))} ({where})")
+    step = float((s[:, -1] - s[:, 0]).mean() / (N - 1))
+    # not judged: bits whose data edge lies within one step of the decision (two in the late
+    # direction), as in the first line's bench; between the rails there, they are metastable
+    late = 0.0
+    for k, i, odd, lvl, qv, close, settle in judged:
+        if any(abs(dt) < (1 if r == odd else 2) * step for dt, r in close):
             skipped += 1
+            undecided += int(min(qv, vdd - qv) > 0.1 * vdd)
+            late = max(late, settle)
             continue
-        want = (nr < 0) if abs(nr) < abs(nf) else not (nf < 0)
-        if (qv > half) != want:
-            bad.append(i)
-    first_bad = min(bad, default=N)
-    span = s[first_bad - 1] - s[0] if first_bad > 1 else 0.0
-
-    # The state samplers: sa on cks, sb on ckd = cks + D; g_1 steps between them (01 -> 11).
-    t_a = first(t, w["v(xtdc.xfront.cks)"], half, True, t_fref - 50e-12, "sa's clock (xfront.cks)",
-                before=t_fref + T_FREF / 2)
-    t_b = first(t, w["v(xtdc.xfront.ckd)"], half, True, t_fref - 50e-12, "sb's clock (xfront.ckd)",
-                before=t_fref + T_FREF / 2)
-    t_g = first(t, w["v(g_1)"], half, True, T0, "g_1")
-    ap = a[(0, 1)]
-    if not (t_a + ap + SAB_GUARD < t_g < t_b + ap - SAB_GUARD):
-        raise BenchError(f"g_1 steps {(t_g - t_a - ap) * 1e12:.0f} ps after sa samples, D = {(t_b - t_a) * 1e12:.0f} ps: "
-                         f"not between the two with {SAB_GUARD * 1e12:.0f} ps to spare; move G_SWITCH; see {workdir}")
-    want = {"sa_1": 0, "sa_0": 1, "sb_1": 1, "sb_0": 1}
-    sab = sum(int(min(w[f"v({n})"][k_end], vdd - w[f"v({n})"][k_end]) > 0.1 * vdd
-                  or (w[f"v({n})"][k_end] > half) != bool(v)) for n, v in want.items())
-
+        valid.append(settle)
+        if min(qv, vdd - qv) > 0.1 * vdd or int(qv > half) != ((1 - lvl) if not odd else lvl):
+            bad.add((k, i))
+    rel = lambda X: X - t_fref[:, None] - np.arange(N)[None, :] * step
+    offset = float(rel(S[1]).mean())
+    offset_fall = float(rel(S[0]).mean())
+    if not valid:
+        raise BenchError(f"no bit of q was judged in {CONVERSIONS} conversions ({where})")
+    bad_stages = sorted({i for _, i in bad})
+    first_bad = min(bad_stages, default=N)
+    span = float((s[:, first_bad - 1] - s[:, 0]).mean()) if first_bad > 1 else 0.0
     return {
-        "s": s, "tf": tf, "lag": lag, "steps": steps, "mean": mean, "a": a, "tcq": tcq,
-        "offset": s[0] - t_fref, "span": span, "bad": bad, "skipped": skipped, "sab_errors": sab,
-        "sb_delay": t_b - t_a, "sa_offset": t_a - t_fref,
-        "valid": tf[-1] - t_fref + tcq,
-        "fall_shift": np.mean([a[(o, 0)] - a[(o, 1)] for o in (0, 1)]),
-        "power": -iavg * vdd,
-        "line_slow": (tf[-1] - tf[0]) / (N - 1),
+        "s": s, "steps": steps, "step": step, "offset": offset, "offset_fall": offset_fall,
+        "span": span, "bad": bad_stages, "wrong_bits": len(bad), "skipped": skipped, "undecided": undecided, "sab_errors": sab,
+        "valid": float(max(valid)), "settle_at_edge": late, "last_pulse": last_pulse,
+        "fast_stage": fast_stage, "to_first": float(to_first), "slow_stage": float((TF[:, -1] - TF[:, 0]).mean() / (N - 1)),
+        "sa_offset": float(np.mean(sa_off)), "sb_delay": float(np.mean(sb_del)), "q_read": q_read,
     }
 
 
 def step(env, workdir):
-    """The measured step and offset at env's corner, for the settle bench's behavioural TDC:
-    q_i = CKV's level at FREF + offset_ps + i x step_ps; sa samples the state at FREF + sa_offset_ps,
-    sb at FREF + sa_offset_ps + sb_delay_ps (D) (times given in ps)."""
+    """The measured step and offsets at env's corner, for the settle bench's behavioural TDC (ps):
+    q_i = ckv/2's level at FREF + offset + i x step, offset_ps for the CKV_T edges whose ckv/2
+    transition rises, offset_fall_ps for those whose falls; sa samples the state at
+    FREF + sa_offset_ps, sb D = sb_delay_ps after sa."""
     m = measure(env, workdir)
     if m["bad"]:
         raise BenchError(f"the TDC code is wrong at stages {m['bad'][:4]}; see {workdir}")
     if m["sab_errors"]:
         raise BenchError(f"the state samplers sa, sb read {m['sab_errors']} wrong bits; see {workdir}")
-    return {"step_ps": m["mean"] * 1e12, "offset_ps": m["offset"] * 1e12,
-            "sb_delay_ps": m["sb_delay"] * 1e12, "sa_offset_ps": m["sa_offset"] * 1e12,
+    return {"step_ps": m["step"] * 1e12, "offset_ps": m["offset"] * 1e12,
+            "offset_fall_ps": m["offset_fall"] * 1e12,
+            "sa_offset_ps": m["sa_offset"] * 1e12, "sb_delay_ps": m["sb_delay"] * 1e12,
             "steps_ps": (m["steps"] * 1e12).tolist()}
-
-

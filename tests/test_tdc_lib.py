@@ -1,0 +1,47 @@
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT / "tests" / "cases"))
+
+import tdc_lib  # noqa: E402
+import tdc_waves  # noqa: E402
+from common import BenchError  # noqa: E402
+
+APERTURE = {(o, r): tdc_waves.A for o in (0, 1) for r in (0, 1)}
+
+
+def test_known_step_and_offsets():
+    w = tdc_waves.waves(tdc_lib)
+    m = tdc_lib.analyse(w, tdc_waves.VDD, APERTURE, tdc_waves.A_SA)
+    assert m["step"] == pytest.approx(tdc_waves.STEP, abs=0.05e-12)
+    assert m["offset"] == pytest.approx(tdc_waves.OFFSET, abs=0.3e-12)
+    assert m["offset_fall"] == pytest.approx(tdc_waves.OFFSET_FALL, abs=0.3e-12)
+    assert m["span"] == pytest.approx(45 * tdc_waves.STEP, abs=1e-12)
+    assert m["wrong_bits"] == 0 and m["sab_errors"] == 0
+    assert m["sb_delay"] == pytest.approx(120e-12, abs=0.5e-12)
+    assert m["sa_offset"] == pytest.approx(30e-12 + tdc_waves.A_SA, abs=0.5e-12)
+    assert m["fast_stage"] == pytest.approx(tdc_waves.DF, abs=0.5e-12)
+
+
+def test_swapped_lines_fail():
+    w = tdc_waves.waves(tdc_lib, ds=tdc_waves.DF, df=tdc_waves.DS)
+    with pytest.raises(BenchError, match="do not advance"):
+        tdc_lib.analyse(w, tdc_waves.VDD, APERTURE, tdc_waves.A_SA)
+
+
+def test_wrong_bit_counted():
+    w = tdc_waves.waves(tdc_lib)
+    q = w["v(q_20)"]
+    w["v(q_20)"] = np.where(w["time"] > tdc_lib.T0 + 1e-9, tdc_waves.VDD - q, q)
+    m = tdc_lib.analyse(w, tdc_waves.VDD, APERTURE, tdc_waves.A_SA)
+    assert m["wrong_bits"] >= 5 and 20 in m["bad"]
+
+
+def test_garbled_file_fails():
+    with pytest.raises(BenchError):
+        tdc_lib.load(ROOT / "tests" / "cases" / "tdc_garbled.dat")
