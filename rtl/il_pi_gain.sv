@@ -8,13 +8,13 @@
 // This stage forms the two products (G_P + G_I) phi and G_I phi; il_pi_sum adds and rounds.
 // alpha and rho are each an 8-bit mantissa with a fixed shift. The folded gains are elaboration
 // constants here, one constant multiplier a gear, the gear selecting the product; when alpha, rho
-// and K_fine become registers (next issue), the gains are recomputed off the loop's path.
+// and K_fine become registers (later work), the gains are recomputed off the loop's path.
 // Switching gear changes only the gains, never the integrator's value: the switch is hitless.
 // Purely combinational.
 `timescale 1ns/1ps
 module il_pi_gain #(
   parameter int FREF_HZ     = 125_000_000,
-  // fine-bank step in Hz: a constant in this issue, from the typical DCO bench (first value 120 kHz)
+  // fine-bank step in Hz: a constant for now, from the typical DCO bench (first value 120 kHz)
   parameter int KFINE_HZ    = 120_000,
   parameter int ALPHA_TRK_M = 147, parameter int ALPHA_TRK_S = 12,
   parameter int RHO_TRK_M   = 157, parameter int RHO_TRK_S   = 20,

@@ -1,8 +1,8 @@
 // ilitrace: the loop logic on the retimed reference CKR (architecture, "Phase detector", "Logic";
 // contract in doc/design.md). First cut: phase detector with glitch filter, start-up sequencer
 // with coarse and mid band search by counting, type-II PI filter with two gears, lock detector.
-// The SPI register file, TDC normalisation, DCO gain, re-centring and the CK4 watchdog are the next
-// issue's; their registers are the parameters below (reset values), and force_r is 0.
+// The SPI register file, TDC normalisation, DCO gain, re-centring and the CK4 watchdog are later
+// work; their registers are the parameters below (reset values), and force_r is 0.
 //
 // Pipeline (R5). FREF edge k is sampled by the TDC, the state samples (sa at FREF, sb at FREF + D)
 // and the retimer; then
@@ -21,19 +21,25 @@
 // The band search reads dv from D2: a code change at CKR edge j is clean in dv from CKR edge j+5.
 `timescale 1ns/1ps
 module ilitrace_logic #(
-  parameter int TDC_GAIN_Q10  = 41,        // step/T_CKV * 1024 = 10.05/250*1024: the typical tdc bench (signoff sim tdc --corner typ), a constant in this issue
+  parameter int N_TDC         = 46,        // TDC stages
+  // step/T_CKV and the falling CKV/2 edges' offset against the rising ones, 2^-10 CKV periods: the
+  // typical tdc bench (11.47 ps step, falling edges read 97.2 ps late); constants for now
+  parameter int TDC_GAIN_Q10  = 47,
+  parameter int TDC_RF_Q10    = 398,
   // the divider state's switch d after the TDC's CKV edge and its window w (2^-10 CKV periods):
-  // sb is used where FREF falls within w/2 of d, sa elsewhere (il_pd_decode). First values from the
-  // typical clock path (benches/clk_lib.py delays at typ, 4 GHz: d 129.6 ps, w 65.5 ps); constants
-  // now, registers in the next issue (R2): d is 392 at fast and 738 at slow.
-  parameter int STATE_D_Q10   = 531,
-  parameter int STATE_W_Q10   = 268,
+  // sb is used where FREF falls within w/2 of d, sa elsewhere (il_pd_decode). d is the clock path's
+  // switch after CKV_T (benches/clk_lib.py at typ: 129.6 ps, w 65.5 ps) in the TDC's frame, whose
+  // sampling instants run 131.5 ps ahead of FREF and sa 23.7 ps behind it (tdc bench at typ):
+  // -25.6 ps. w covers the clock path's window and the state samplers' 56 ps between rising and
+  // falling g bits, up to D (111.7 ps). Constants now, registers in later work (R2, R14).
+  parameter int STATE_D_Q10   = -105,
+  parameter int STATE_W_Q10   = 457,
   // CK4's sampling instant behind the TDC's CKV edge, 2^-12 CK4 periods: CKV_D -> CK4 225 ps less
-  // CKV_T's 2 ps lead (clk_lib at typ), plus the R sampler's aperture, about 75 ps after CK4 at typ
-  // (the retimer's hand runs): 298 ps of a 1 ns CK4 period
-  parameter int THETA_CK4_Q12 = 1221,
+  // CKV_T's 2 ps lead (clk_lib at typ), plus the R sampler's aperture, 39 ps after CK4 (the
+  // retimer's unit bench at typ), less the TDC frame's 131.5 ps lead: 130.5 ps of a 1 ns CK4 period
+  parameter int THETA_CK4_Q12 = 534,
   parameter int FREF_HZ       = 125_000_000,
-  parameter int KFINE_HZ      = 87_500,    // mean fine step near 4 GHz, typical dco bench (signoff sim dco --corner typ): a constant in this issue
+  parameter int KFINE_HZ      = 87_500,    // mean fine step near 4 GHz, typical dco bench (signoff sim dco --corner typ): a constant for now
   // loop gains, 8-bit mantissa and shift, for the 5.2-cycle latency below (z-domain check):
   // tracking 0.0359 / 1.50e-4: 1.02 MHz, 0.85-1.22 MHz over +-15 % loop gain, <= 0.86 dB peaking;
   // wide 0.0801 / 6.98e-4: 3.5 MHz, <= 0.96 dB peaking (settling and the phase-step test)
@@ -52,9 +58,9 @@ module ilitrace_logic #(
 ) (
   input  logic         ckr,
   input  logic         ckr_cap,
-  input  logic         ck4,        // for the CK4 watchdog (next issue); unused here
+  input  logic         ck4,        // for the CK4 watchdog (later work); unused here
   input  logic         rst_n,
-  input  logic [51:0]  q,
+  input  logic [N_TDC-1:0] q,
   input  logic [1:0]   sa,
   input  logic [1:0]   sb,
   input  logic [2:0]   cr,
@@ -85,7 +91,7 @@ module ilitrace_logic #(
   assign closed = (seq_state == S_WIDE) || (seq_state == S_TRACK);
 
   // ================================================================ S1, S2: capture, no logic before
-  logic [51:0] q_c,  q_r;
+  logic [N_TDC-1:0] q_c, q_r;
   logic [1:0]  sa_c, sb_c, sa_r, sb_r;
   logic [2:0]  cr_c, cf_c, cr_r, cf_r;
   logic        path_c, path_r;
@@ -105,23 +111,23 @@ module ilitrace_logic #(
     end
 
   // ================================================================ D1: TDC decode, edge count
-  logic [51:0] first_d1;
+  logic [2*N_TDC-1:0] first_d1;
   logic [5:0]  k_d1;
   logic [9:0]  eps_d1;
   logic        hit_d1;
   logic [4:0]  n_d1;
 
-  il_tdc_decode #(.TDC_GAIN_Q10(TDC_GAIN_Q10)) u_tdc (
+  il_tdc_decode #(.N(N_TDC), .TDC_GAIN_Q10(TDC_GAIN_Q10), .TDC_RF_Q10(TDC_RF_Q10)) u_tdc (
     .q(q_r), .first(first_d1), .k(k_d1), .eps_q10(eps_d1), .hit(hit_d1));
 
-  il_pd_decode #(.TDC_GAIN_Q10(TDC_GAIN_Q10), .STATE_D_Q10(STATE_D_Q10),
+  il_pd_decode #(.N(N_TDC), .TDC_GAIN_Q10(TDC_GAIN_Q10), .TDC_RF_Q10(TDC_RF_Q10), .STATE_D_Q10(STATE_D_Q10),
                  .STATE_W_Q10(STATE_W_Q10), .THETA_CK4_Q12(THETA_CK4_Q12)) u_pd (
     .first(first_d1), .sa(sa_r), .sb(sb_r), .cr(cr_r), .cf(cf_r), .path(path_r), .n(n_d1));
 
   logic [4:0]  n_fref;      // CKV edge count at FREF, mod 32
   logic [9:0]  eps_q10;     // eps, 10 fraction bits
   logic        pd_path;     // retimer path of this sample (1: F)
-  logic        tdc_hit;     // the TDC code had a 0->1 transition
+  logic        tdc_hit;     // the TDC code had a transition
 
   always_ff @(posedge ckr or negedge rst_n)
     if (!rst_n) begin
@@ -385,5 +391,5 @@ module ilitrace_logic #(
   assign co      = co_q;
   assign mi      = mi_q;
   assign amp     = AMP_NOM;
-  assign force_r = 1'b0;   // the register file's FORCE_R (next issue): dual-edge from reset
+  assign force_r = 1'b0;   // the register file's FORCE_R (later work): dual-edge from reset
 endmodule

@@ -17,7 +17,7 @@
 `include "loop_params.vh"
 module loop_top (
   input  wire        ckr, input wire ckr_cap, input wire ck4,
-  input  wire [51:0] q, input wire [1:0] sa, input wire [1:0] sb,
+  input  wire [45:0] q, input wire [1:0] sa, input wire [1:0] sb,
   input  wire [2:0]  cr, input wire [2:0] cf, input wire path,
   output wire [3:0]  co, output wire [5:0] mi, output wire [127:0] fi, output wire [1:0] amp,
   output wire        sel_fall, output wire force_r

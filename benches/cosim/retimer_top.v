@@ -6,7 +6,7 @@
 // the logic's observed signals and, aligned with n_fref (stage D1, two CKR edges after the capture),
 // the TDC code and the retimer outputs that the logic captured at CKR_CAP.
 //
-// Ports in the contract's order and names (q[51:0] is the nets q_51 .. q_0); compile_cosim splits
+// Ports in the contract's order and names (q[45:0] is the nets q_45 .. q_0); compile_cosim splits
 // its vectors into ports of at most 32 bits for ngspice 45's Icarus link. The log's name is
 // `LOG_FILE (default retimer.log, in the run folder).
 `timescale 1ps/1fs
@@ -15,7 +15,7 @@
 `endif
 module retimer_top (
   input  wire        ckr, input wire ckr_cap, input wire ck4, input wire rst_n,
-  input  wire [51:0] q, input wire [1:0] sa, input wire [1:0] sb,
+  input  wire [45:0] q, input wire [1:0] sa, input wire [1:0] sb,
   input  wire [2:0]  cr, input wire [2:0] cf, input wire path,
   output wire        sel_fall, output wire force_r, output wire lock
 );
@@ -27,7 +27,7 @@ module retimer_top (
 
   // The same capture as the logic's S1 (at CKR_CAP) and S2 (at CKR), and one stage more, so that the
   // logged code belongs to the FREF edge whose n_fref and eps_q10 are logged on the same line.
-  reg [51:0] q_c, q_1, q_2;
+  reg [45:0] q_c, q_1, q_2;
   reg [1:0]  sa_c, sb_c, sa_1, sb_1, sa_2, sb_2;
   reg [2:0]  cr_c, cf_c, cr_1, cf_1, cr_2, cf_2;
   reg        p_c, p_1, p_2;

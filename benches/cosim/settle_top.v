@@ -35,8 +35,9 @@ module settle_top (
   bh_retimer #(.t_cq(`T_RT), .t_sel(`T_SEL))
     u_rt (.fref(fref), .ck4(ck4), .c(c), .sel_fall(sel_fall), .force_r(force_r),
           .ckr(ckr), .ckr_cap(ckr_cap), .cr(cr), .cf(cf), .path(path));
-  wire [51:0] q; wire [1:0] sa, sb;
-  bh_tdc #(.step(`T_STEP), .t_off(`T_OFF), .t_sa(`T_SA), .t_d(`T_D), .t_valid(`T_VALID))
+  wire [45:0] q; wire [1:0] sa, sb;
+  bh_tdc #(.N(46), .step(`T_STEP), .t_off(`T_OFF), .t_off_fall(`T_OFF_FALL), .t_sa(`T_SA), .t_d(`T_D),
+           .t_valid(`T_VALID))
     u_tdc (.fref(fref), .ckv_t(ckv_t), .g({g1, g0}), .q(q), .sa(sa), .sb(sb));
 
   // The logic.
@@ -71,9 +72,10 @@ module settle_top (
     if (after >= `N_AFTER) done <= 1'b1;
   end
   // The truth the decode is judged by: at each FREF edge, the phase of CKV_T in cycles at the
-  // instant q_0 samples it (FREF + T_OFF), counted from CKV_T's own rising edges: R = N + tau / T_CKV,
-  // N the rising edges so far, tau the time since the last, T_CKV the last period. The logic's R_V =
-  // n + 1 - eps is the same up to a constant; benches/pll.py compares their steps.
+  // instant q_0 samples it (FREF + T_OFF, before or after FREF), counted from CKV_T's own rising
+  // edges: R = N + (tau + T_OFF) / T_CKV, N the rising edges so far, tau the time since the last,
+  // T_CKV the last period. The logic's R_V = n + 1 - eps is the same up to a constant;
+  // benches/pll.py compares their steps.
   integer ft, nedge;
   real    tlast, tprev;
   initial begin
@@ -82,13 +84,10 @@ module settle_top (
     nedge = 0; tlast = 0.0; tprev = 0.0;
   end
   always @(posedge ckv_t) begin nedge = nedge + 1; tprev = tlast; tlast = $realtime; end
-  always @(posedge fref) begin : truth
-    real tf;
-    tf = $realtime;
-    #(`T_OFF);
+  always @(posedge fref)
     if (nedge >= 2)
-      $fdisplay(ft, "%0.1f %0d", tf, $rtoi((((nedge % 32) + ($realtime - tlast) / (tlast - tprev)) * 1024.0) + 0.5) % 32768);
-  end
+      $fdisplay(ft, "%0.1f %0d", $realtime,
+                $rtoi((((nedge % 32) + ($realtime - tlast + `T_OFF) / (tlast - tprev)) * 1024.0) + 32768.5) % 32768);
 
   always @(lock) begin
     $fdisplay(fd, "# lock %0d at %0.1f", lock, $realtime);
