@@ -1,6 +1,6 @@
 """The loop on transistors: the whole analog top (spice/top.spice) with the real logic through d_cosim,
-started in the lock state that the script finds itself, ten counted reference cycles, then a 1/4-UI
-FREF phase step in the wide gear.
+started in the lock state that the script finds itself: ten counted reference cycles, with a 1/4-UI
+FREF phase step in the wide gear among them.
 
     import loop_lib
     figures = loop_lib.run(e, state, workdir)   # e = common.env(); state = settle_state.json's dict
@@ -14,7 +14,7 @@ the settle run's own integrator is replaced by it (reported: loop.fi_shift, fi* 
 count). A fi* off the bank (outside 4 ... 124) means that the settle codes do not hold 4.0 GHz on
 transistors: an error, not a figure. The same runs give the tank's amplitude (peak of VP - VN).
 
-The deck (one ngspice transient, trap, largest step 5 ps, one thread): the corner's supplies (VDDD,
+The deck (one ngspice transient, trap, KLU, largest step 5 ps, one thread): the corner's supplies (VDDD,
 the digital blocks', ramped from 0 V after the operating point: with every latch undecided at full
 supply the operating point does not converge), EN high, ilitrace_analog, the logic (rtl/, top ilitrace_logic) in Icarus through d_cosim with the wrapper
 benches/cosim/loop_top.v, which resets it at t = 0, preloads the lock state by hierarchical
@@ -25,11 +25,12 @@ true operating point a current pulse from VN to VP puts the charge A x C_tank on
 A / R_coil = 0.2 A in it). FREF is an ideal 125 MHz clock (42 ps edges), first edge at 3 ns; from
 edge STEP_EDGE on, every edge comes 62.5 ps earlier: a 1/4-UI step (1 UI = one CKV period, 250 ps).
 The sequencer's ALIGN (counter preset ALIGN_CNT) loads R_R from R_V of one of the first FREF edges
-and closes the loop in the wide gear two CKR edges later; the step comes after the ten counted
-cycles, with the loop closed. A CKR pulse while VDDD rises, before the first FREF edge, only
-advances that counter; a log line more than half a reference period after its FREF edge is no
-sample. Time: about 2 ns of simulated time a minute on a shared 8-core machine, so 150 ns take
-70-80 minutes (ngspice is given 100).
+and closes the loop in the wide gear two CKR edges later; the step comes four cycles after the first
+counted one, with the loop closed, and the run ends when the last counted cycle's R_V is logged
+(128 ns). A CKR pulse while VDDD rises, before the first FREF edge, only advances that counter; a
+log line more than half a reference period after its FREF edge is no sample. Time: 1,404
+transistors at about 2.7 ns of simulated time a minute on an idle machine (about 16 ms of one core
+a transistor and simulated ns, d_cosim included), so about 47 minutes; ngspice is given 80.
 
 Pipeline (doc/design.md): CKR edge j follows FREF edge j by one or two CK4 periods; the log line of
 CKR edge j holds n_fref, eps_q10, tdc_hit of FREF edge j-2 (D1), rv_q10, phe_q10 of edge j-3 (D2),
@@ -45,7 +46,7 @@ Figures (returned as a dict, name -> number):
                      offsets (buffer, TDC and divider delays) cancel:
                          err_k = wrap32((R_V_k - R_V_K0) - (Phi_k - Phi_K0)),  in [-16, 16) UI,
                      and count_errors = the number of k with |err_k| > 1/2 UI, or whose TDC code had
-                     no 0->1 transition (no R_V: counted as a slip).
+                     no transition (no R_V: counted as a slip). FREF's step moves R_V and Phi alike.
   loop.sign_errors   the first correction after the step: FREF edge s = STEP_EDGE is the first one
                      earlier; its phi_E reaches the filter at CKR edge s+3 and its fine code at s+5.
                      The change of fi_cnt from CKR edge s+4 to s+5 must be negative (FREF earlier ->
@@ -85,10 +86,14 @@ T_FREF0 = 3e-9              # first FREF edge (edge 0): the tank and the divider
 ALIGN_CNT = 2               # ALIGN counter preset: R_R <- R_V at CKR edge 5 (R_V of FREF edge 2)
 COUNT_EDGE = 2              # K0: the first counted cycle (the reference of the comparison)
 N_COUNT = 10                # counted cycles after it
-STEP_EDGE = COUNT_EDGE + N_COUNT + 1   # the first FREF edge after the step
-N_AFTER = 6                 # FREF edges after STEP_EDGE (the PWL's length)
+# The step comes inside the counted cycles, once the loop has closed (CKR edge 7): the count compares
+# R_V with the tank's own phase at the same FREF edges, so the step does not move it. The run ends
+# when the last counted edge's R_V has passed D2 (CKR edge K0 + N_COUNT + 3), by which the fine code
+# has answered the step (CKR edge s + 5).
+STEP_EDGE = COUNT_EDGE + 4  # the first FREF edge after the step
+LAST_EDGE = COUNT_EDGE + N_COUNT + 3
 T_CKR = 5e-9                # CKR follows its FREF edge by at most this (3.6 ns measured at typ)
-T_STOP = T_FREF0 + (STEP_EDGE + 5) * T_REF + T_CKR   # the fine code answers edge s at CKR edge s+5
+T_STOP = T_FREF0 + LAST_EDGE * T_REF + T_CKR
 T_MAX = 5e-12               # largest time step (architecture: <= 5 ps for counts); d_cosim's delay
 T_RAMP = 0.5e-9             # VDDD's ramp from 0 V (the digital blocks' latches start decided)
 T_KICK = 65e-12             # the start-up pulse's charge time (60 ps flat, 5 ps edges)
@@ -96,7 +101,7 @@ FI_SPAN = 16                # the fine check's two counts: settle count -16 and 
 FI_CENTRE = 64
 Q22 = 1 << 22
 AMP = 2                     # the logic's reset value of the tail trim (nominal)
-NQ = 52
+NQ = 46
 INCLUDES = [ROOT / "spice" / f for f in ("coil.spice", "dco.spice", "clkpath.spice", "tdc.spice", "top.spice")]
 INPUTS = [("ckr", 1), ("ckr_cap", 1), ("ck4", 1), ("q", NQ), ("sa", 2), ("sb", 2), ("cr", 3), ("cf", 3),
           ("path", 1)]
@@ -106,7 +111,7 @@ OUTPUTS = [("co", 4), ("mi", 6), ("fi", 128), ("amp", 2), ("sel_fall", 1), ("for
 def fref_edges():
     """Rising edges of FREF (start of each edge), s: the ideal 125 MHz grid, 62.5 ps earlier from
     STEP_EDGE on."""
-    n = STEP_EDGE + N_AFTER + 1
+    n = LAST_EDGE + 2
     return np.array([T_FREF0 + k * T_REF - (T_STEP if k >= STEP_EDGE else 0.0) for k in range(n)])
 
 
@@ -190,7 +195,7 @@ vfref fref 0 pwl({fref_pwl(vdd)})
 ikick xtop.vn xtop.vp pulse(0 {i_kick:.5g} 0 5p 5p 60p 1)
 * the logic: ilitrace_logic with the lock state preloaded (benches/cosim/loop_top.v)
 {cosim.spice(vdd=vdd, delay=T_MAX)}
-.options method=trap
+.options method=trap klu
 .save v(xtop.vp) v(xtop.vn) v(fref) v(ckr) i(vdd) i(vddd)
 .control
 set num_threads=1
@@ -313,7 +318,7 @@ def run(e, state, workdir):
     (workdir / "loop_log.txt").unlink(missing_ok=True)
     (workdir / "loop_waves.dat").unlink(missing_ok=True)
     t1 = time.time()
-    text = ngspice("loop", deck_body(e, cosim, ls), workdir, minutes=100, extra_includes=INCLUDES)
+    text = ngspice("loop", deck_body(e, cosim, ls), workdir, minutes=80, extra_includes=INCLUDES)
     t_sim = time.time() - t1
     log = workdir / "loop.log"
     m = re.search(r"(?m)^loop_iavg\s*=\s*([-+0-9.eE]+)", text)

@@ -131,7 +131,7 @@ def fit_dco(e, workdir):
 
 def fit_delays(e, workdir):
     """Clock-path and TDC delays in ps from the transistor benches at this corner: clk_lib.delays
-    (spice/clkpath.spice from an ideal tank signal, one run) and tdc_lib.step (the 52-stage line)."""
+    (spice/clkpath.spice from an ideal tank signal, one run) and tdc_lib.step (the 46-stage line)."""
     try:
         import clk_lib
         import tdc_lib
@@ -155,15 +155,17 @@ def fit_delays(e, workdir):
           "ck4": float(d["ckvd_to_ck4_ps"]), "cnt": float(d["ck4_to_c_ps"]),
           "retimer": T_RT_PS, "sel": T_SEL_PS}
     t = tdc_lib.step(e, Path(workdir) / "tdc")
-    need = ("step_ps", "offset_ps", "sa_offset_ps", "sb_delay_ps")
+    need = ("step_ps", "offset_ps", "offset_fall_ps", "sa_offset_ps", "sb_delay_ps")
     missing = [k for k in need if k not in t]
     if missing:
         raise BenchError(f"tdc_lib.step gave no {', '.join(missing)} (it gave {sorted(t)})")
     ps["step"] = float(t["step_ps"])
     ps["off"] = float(t["offset_ps"])
+    ps["off_fall"] = float(t["offset_fall_ps"])
     ps["sa"] = float(t["sa_offset_ps"])
     ps["d"] = float(t["sb_delay_ps"])
-    bad = [k for k, v in ps.items() if not (abs(v) < 1000) or not v > 0]
+    # the TDC's offsets are times in CKV_T's frame and may fall before FREF; every other is a delay
+    bad = [k for k, v in ps.items() if not (abs(v) < 1000) or not (v > 0 or k in ("off", "off_fall"))]
     if bad:
         raise BenchError(f"delays out of range (ps): {', '.join(f'{k}={ps[k]:.4g}' for k in bad)}")
     # What the clock path and the TDC put in the logic's units (for the state decode's d and w): the
@@ -209,7 +211,8 @@ def params_vh(path, ps, log_name):
              f"`define T_REF {T_REF:.1f}", f"`define T_FREF0 {T_FREF0:.1f}", f"`define T_RST {T_RST:.1f}"]
     for key, name in (("buf_d", "T_BUF_D"), ("buf_t", "T_BUF_T"), ("g0", "T_G0"), ("g1", "T_G1"),
                       ("ck4", "T_CK4"), ("cnt", "T_CNT"), ("retimer", "T_RT"), ("sel", "T_SEL"),
-                      ("step", "T_STEP"), ("off", "T_OFF"), ("sa", "T_SA"), ("d", "T_D")):
+                      ("step", "T_STEP"), ("off", "T_OFF"), ("off_fall", "T_OFF_FALL"), ("sa", "T_SA"),
+                      ("d", "T_D")):
         lines.append(f"`define {name} {ps[key]:.4f}")
     lines += [f"`define T_VALID {T_VALID_PS:.1f}", f"`define N_AFTER {N_AFTER}",
               f"`define LOG_FILE \"{log_name}\"", f"`define TRUTH_FILE \"{TRUTH_NAME}\"", ""]
@@ -344,7 +347,7 @@ def settle(e):
         ".endc",
     ])
     log_text = common.ngspice("settle", body, run, header=False, netlist=False,
-                              minutes=max(5.0, 38 - (time.time() - t0) / 60))
+                              minutes=max(5.0, 48 - (time.time() - t0) / 60))
     t_sim = time.time() - t0 - t_fit
     end = common.measures(log_text, ["settle_end_time", "settle_end_phase", "settle_end_fmon", "settle_points"])
 

@@ -1,4 +1,4 @@
-"""The retimer sweep: retimer, Johnson divider, counter and the 52-stage TDC on transistors, the real
+"""The retimer sweep: retimer, Johnson divider, counter and the 46-stage TDC on transistors, the real
 logic through d_cosim, FREF sliding across one CK4 period.
 
 Two ngspice runs side by side at the corner that signoff names (benches/common.py):
@@ -16,17 +16,19 @@ observed signals at every CKR (retimer.log in each run's folder).
 
 The normalised phase-error code. For FREF edge k the logic gives n_fref (the CKV edge count mod 32
 from the counter capture, the path, and the state samples sa/sb) and the TDC code q (logged with it).
-The code is normalised to the CKV period as the architecture's TDC normalisation does it: P, the
-CKV period in TDC steps, is the mean distance between successive like transitions (0->1 to 0->1,
-1->0 to 1->0) in the thermometer codes of this run, and
-    eps = (k - 1/2) / P     (k: index of the first 0->1 transition, as rtl/il_tdc_decode.sv)
+The code is normalised to the CKV period as the architecture's TDC normalisation does it: the line
+carries CKV/2, so every transition marks a CKV edge; P, the CKV period in TDC steps, is half the
+mean distance between successive like transitions (0->1 to 0->1, 1->0 to 1->0) in the codes of this
+run, rf the line's offset of falling against rising transitions (from the distances between
+neighbouring transitions of opposite polarity), and
+    eps = (k + rf [falling] - 1/2) / P     (k: index of the first transition, as rtl/il_tdc_decode.sv)
     R_V = n_fref + 1 - eps, phi_E = wrap32(R_R - R_V), R_R += 32 = 0 mod 32,
 so the code's step from one reference cycle to the next is -wrap32(R_V[k] - R_V[k-1]). The 16 ps
 slide moves it by -16 ps / T_CKV (T_CKV = 250 ps) each cycle.
 One TDC LSB is one TDC step, normalised: 1/P of a CKV period (T_CKV/P in ps).
     backward_steps   steps whose sign is opposite to the slide's (the code goes backward);
     step_error_lsb   worst |code step - applied slide| in LSB, i.e. P * |step - 16 ps/T_CKV| in UI.
-The logic's own normalisation (its constant TDC_GAIN_Q10, from the typical TDC bench, in this issue)
+The logic's own normalisation (its constant TDC_GAIN_Q10, from the typical TDC bench)
 is reported beside it as logic_step_error_lsb, from its rv_q10.
 The first WARM reference cycles after the first valid TDC code are not judged: the logic's sel_fall
 for FREF edge k comes from the phase of edge k-5 (its pipeline), so before that the select is its
@@ -40,8 +42,8 @@ dual-edge), retimer.power_mw (the retimer cell alone, dual-edge), retimer.r_aper
 R sampler decides, after CK4's rising crossing: the part of theta_ck4 that is the retimer's, from the
 fallback run) and retimer.ckr_delay_ps (CKR after the CK4 edge that makes it).
 A failed or empty simulation, or a sweep that gives fewer steps than it must, exits non-zero with
-the log's path. Cost, measured at typ: 2370 PSP transistors (TDC 1857, retimer 404, counter 73,
-divider 36), ~280 time points and ~1000 Newton iterations a simulated ns, ~11 us of one core a
+the log's path. Cost, measured at typ with the first TDC (52 stages): 2370 PSP transistors (TDC
+1857, retimer 404, counter 73, divider 36), ~280 time points and ~1000 Newton iterations a simulated ns, ~11 us of one core a
 transistor and iteration: 27 s of one core per simulated ns (6 ns with KLU), so ~4.8 h for each
 run's 644 ns, the two runs side by side: far over the plan's 20 minutes (design review R10) and the
 bench's `minutes` in signoff/ilitrace.toml. The TDC is 80 % of it. The deck solves with KLU
@@ -74,7 +76,7 @@ T_CKV0 = 0.8e-9              # first CKV edge, after the ramp
 START_CYCLES = 3             # FREF edges before the first valid code: retimer select and both pipelines fill
 T_STOP = T_FREF0 + (START_CYCLES + WARM + N_STEPS + 1 + LATENCY + 1) * T_REF
 T_MAX = 5e-12                # largest time step (architecture: <= 5 ps for counts)
-NQ = 52
+NQ = 46
 
 
 def deck_body(vdd, top, mode):
@@ -106,7 +108,7 @@ xcnt VDD 0 ck4 c_2 c_1 c_0 tspc_cnt3
 * the retimer: FORCE_R from the logic (dual-edge) or VDD (fallback)
 xret VDDR 0 fref ck4 c_2 c_1 c_0 sel_fall {force} ckr ckr_cap cr_2 cr_1 cr_0 cf_2 cf_1 cf_0 path retimer
 * the TDC
-xtdc VDD 0 fref ckv_t g_1 g_0 ckr_cap {qs} sa_1 sa_0 sb_1 sb_0 tdc
+xtdc VDD 0 fref ckv_t g_1 g_0 {qs} sa_1 sa_0 sb_1 sb_0 tdc
 * wire loads of the plan: 15 fF on CKV_D, 40 fF on CKV_T, 10 fF on the divider's outputs, 30 fF on
 * FREF, 5 fF on each logic line
 cw_ckd ckv_d 0 15f
@@ -202,16 +204,25 @@ def read_log(path):
 
 
 def transitions(q):
-    """Indices i >= 1 with q[i-1] != q[i], split into rising (0->1) and falling."""
+    """Indices i >= 1 with q[i-1] != q[i] (each marks one CKV rising edge: the line carries CKV/2),
+    split into rising (0->1) and falling."""
     rise = [i for i in range(1, NQ) if q[i - 1] == 0 and q[i] == 1]
     fall = [i for i in range(1, NQ) if q[i - 1] == 1 and q[i] == 0]
     return rise, fall
 
 
+def first_transition(q):
+    """(index, 1 if it falls) of the first transition of either polarity, or None."""
+    rise, fall = transitions(q)
+    if not rise and not fall:
+        return None
+    return (fall[0], 1) if not rise or (fall and fall[0] < rise[0]) else (rise[0], 0)
+
+
 def sweep(rows, work):
     """The judged samples of one run: D1 fields of row j belong to FREF edge j-2's capture; the rows
     are consecutive FREF edges. Returns the per-step arrays and P."""
-    valid = [j for j, r in enumerate(rows) if r["hit"] and r["q"] is not None and transitions(r["q"])[0]]
+    valid = [j for j, r in enumerate(rows) if r["hit"] and r["q"] is not None and first_transition(r["q"])]
     if not valid:
         raise BenchError(f"no valid TDC code in {work / 'retimer.log'}")
     first = valid[0] + WARM
@@ -219,18 +230,25 @@ def sweep(rows, work):
     if len(rows) < first + N_STEPS + 2 or any(not (r["hit"] and r["q"] is not None) for r in sel):
         raise BenchError(f"the sweep gave {len(sel) - 1} judged steps with valid codes, not {N_STEPS}; "
                          f"see {work / 'retimer.log'} and {work / 'retimer_' + work.name + '.log'}")
-    # P: the CKV period in TDC steps, from like transitions of every code of the run
-    dist = []
+    # P: the CKV period in TDC steps, half the distance of like transitions (two CKV periods apart);
+    # rf: how much later, in steps, the line reads a falling CKV/2 edge than a rising one, from the
+    # distances rise -> fall (P - rf) and fall -> rise (P + rf)
+    dist, up, down = [], [], []
     for r in rows[valid[0]:]:
         if r["q"] is None:
             continue
         rise, fall = transitions(r["q"])
-        dist += list(np.diff(rise)) + list(np.diff(fall))
-    if len(dist) < N_STEPS:
+        dist += [x / 2 for x in np.diff(rise)] + [x / 2 for x in np.diff(fall)]
+        marks = sorted([(i, 0) for i in rise] + [(i, 1) for i in fall])
+        for (i0, f0), (i1, f1) in zip(marks, marks[1:]):
+            (down if f1 else up).append(i1 - i0)
+    if len(dist) < N_STEPS or not up or not down:
         raise BenchError(f"too few whole CKV periods in the TDC codes ({len(dist)}) to normalise; "
                          f"see {work / 'retimer.log'}")
     P = float(np.mean(dist))
-    k = np.array([transitions(r["q"])[0][0] for r in sel], float)
+    rf = (float(np.mean(up)) - float(np.mean(down))) / 2
+    first_k = [first_transition(r["q"]) for r in sel]
+    k = np.array([i + (rf if f else 0.0) for i, f in first_k], float)
     n = np.array([r["n"] for r in sel], float)
     rv = np.mod(n + 1 - (k - 0.5) / P, 32)
     d = np.diff(rv)
@@ -254,7 +272,7 @@ def sweep(rows, work):
         for i, r in enumerate(sel):
             step = code_step[i - 1] if i else 0.0
             e = err_lsb[i - 1] if i else 0.0
-            fh.write(f"{r['t'] * 1e9:.4f},{r['pd_path']},{r['n']},{int(k[i])},{-rv[i]:.5f},{step:.5f},{e:.3f}\n")
+            fh.write(f"{r['t'] * 1e9:.4f},{r['pd_path']},{r['n']},{k[i]:.2f},{-rv[i]:.5f},{step:.5f},{e:.3f}\n")
     return {"P": P, "err_lsb": err_lsb, "err": float(np.max(err_lsb)), "backward": backward, "logic_err": logic_err,
             "f_steps": int(sum(r["pd_path"] for r in sel[1:]))}
 

@@ -2,7 +2,7 @@
 *
 * bias_cgm -> dco (dco_core + coil) -> VP/VN -> clkpath (cml2cmos, the Johnson divide-by-4
 * tspc_div4, tspc_cnt3) -> CKV_T and the divider state g_1 g_0 into the TDC, CK4 and c into the
-* retimer; FREF into the TDC and the retimer; CKR_CAP to the TDC's port (the contract's place).
+* retimer; FREF into the TDC and the retimer.
 * The logic (rtl/, ilitrace_logic) is no part of this level: it reads q sa sb cr cf PATH CKR
 * CKR_CAP CK4 and drives the codes, sel_fall and force_r.
 *
@@ -12,7 +12,7 @@
 * and bring them up after it (the operating point of all the latches at once does not converge).
 *
 * Ports: VDD VSS VDDD, EN (bias enable), FREF; the codes in (co_3..0, mi_5..0, fi_127..0, amp_1..0,
-* sel_fall, force_r); out CKV_P CKV_N (to the serializer), CK4, CKR, CKR_CAP, q_51..0, sa_1..0,
+* sel_fall, force_r); out CKV_P CKV_N (to the serializer), CK4, CKR, CKR_CAP, q_45..0, sa_1..0,
 * sb_1..0, cr_2..0, cf_2..0, PATH.
 *
 * Wire loads (architecture, "Blocks"), until the blocks are drawn; each counted once:
@@ -26,19 +26,19 @@
 * Include after the cells' netlists and spice/coil.spice, spice/dco.spice, spice/clkpath.spice,
 * spice/tdc.spice (nothing here includes another file).
 
-.subckt ilitrace_analog VDD VSS VDDD EN FREF co_3 co_2 co_1 co_0 mi_5 mi_4 mi_3 mi_2 mi_1 mi_0 fi_127
-+ fi_126 fi_125 fi_124 fi_123 fi_122 fi_121 fi_120 fi_119 fi_118 fi_117 fi_116 fi_115 fi_114 fi_113
-+ fi_112 fi_111 fi_110 fi_109 fi_108 fi_107 fi_106 fi_105 fi_104 fi_103 fi_102 fi_101 fi_100 fi_99
-+ fi_98 fi_97 fi_96 fi_95 fi_94 fi_93 fi_92 fi_91 fi_90 fi_89 fi_88 fi_87 fi_86 fi_85 fi_84 fi_83
-+ fi_82 fi_81 fi_80 fi_79 fi_78 fi_77 fi_76 fi_75 fi_74 fi_73 fi_72 fi_71 fi_70 fi_69 fi_68 fi_67
-+ fi_66 fi_65 fi_64 fi_63 fi_62 fi_61 fi_60 fi_59 fi_58 fi_57 fi_56 fi_55 fi_54 fi_53 fi_52 fi_51
-+ fi_50 fi_49 fi_48 fi_47 fi_46 fi_45 fi_44 fi_43 fi_42 fi_41 fi_40 fi_39 fi_38 fi_37 fi_36 fi_35
-+ fi_34 fi_33 fi_32 fi_31 fi_30 fi_29 fi_28 fi_27 fi_26 fi_25 fi_24 fi_23 fi_22 fi_21 fi_20 fi_19
-+ fi_18 fi_17 fi_16 fi_15 fi_14 fi_13 fi_12 fi_11 fi_10 fi_9 fi_8 fi_7 fi_6 fi_5 fi_4 fi_3 fi_2 fi_1
-+ fi_0 amp_1 amp_0 sel_fall force_r CKV_P CKV_N CK4 CKR CKR_CAP q_51 q_50 q_49 q_48 q_47 q_46 q_45
-+ q_44 q_43 q_42 q_41 q_40 q_39 q_38 q_37 q_36 q_35 q_34 q_33 q_32 q_31 q_30 q_29 q_28 q_27 q_26
-+ q_25 q_24 q_23 q_22 q_21 q_20 q_19 q_18 q_17 q_16 q_15 q_14 q_13 q_12 q_11 q_10 q_9 q_8 q_7 q_6
-+ q_5 q_4 q_3 q_2 q_1 q_0 sa_1 sa_0 sb_1 sb_0 cr_2 cr_1 cr_0 cf_2 cf_1 cf_0 PATH
+.subckt ilitrace_analog VDD VSS VDDD EN FREF co_3 co_2 co_1 co_0 mi_5 mi_4 mi_3 mi_2 mi_1 mi_0
++ fi_127 fi_126 fi_125 fi_124 fi_123 fi_122 fi_121 fi_120 fi_119 fi_118 fi_117 fi_116 fi_115 fi_114
++ fi_113 fi_112 fi_111 fi_110 fi_109 fi_108 fi_107 fi_106 fi_105 fi_104 fi_103 fi_102 fi_101 fi_100
++ fi_99 fi_98 fi_97 fi_96 fi_95 fi_94 fi_93 fi_92 fi_91 fi_90 fi_89 fi_88 fi_87 fi_86 fi_85 fi_84
++ fi_83 fi_82 fi_81 fi_80 fi_79 fi_78 fi_77 fi_76 fi_75 fi_74 fi_73 fi_72 fi_71 fi_70 fi_69 fi_68
++ fi_67 fi_66 fi_65 fi_64 fi_63 fi_62 fi_61 fi_60 fi_59 fi_58 fi_57 fi_56 fi_55 fi_54 fi_53 fi_52
++ fi_51 fi_50 fi_49 fi_48 fi_47 fi_46 fi_45 fi_44 fi_43 fi_42 fi_41 fi_40 fi_39 fi_38 fi_37 fi_36
++ fi_35 fi_34 fi_33 fi_32 fi_31 fi_30 fi_29 fi_28 fi_27 fi_26 fi_25 fi_24 fi_23 fi_22 fi_21 fi_20
++ fi_19 fi_18 fi_17 fi_16 fi_15 fi_14 fi_13 fi_12 fi_11 fi_10 fi_9 fi_8 fi_7 fi_6 fi_5 fi_4 fi_3
++ fi_2 fi_1 fi_0 amp_1 amp_0 sel_fall force_r CKV_P CKV_N CK4 CKR CKR_CAP q_45 q_44 q_43 q_42 q_41
++ q_40 q_39 q_38 q_37 q_36 q_35 q_34 q_33 q_32 q_31 q_30 q_29 q_28 q_27 q_26 q_25 q_24 q_23 q_22
++ q_21 q_20 q_19 q_18 q_17 q_16 q_15 q_14 q_13 q_12 q_11 q_10 q_9 q_8 q_7 q_6 q_5 q_4 q_3 q_2 q_1
++ q_0 sa_1 sa_0 sb_1 sb_0 cr_2 cr_1 cr_0 cf_2 cf_1 cf_0 PATH
 * bias: 50 uA into the DCO tail's diode (IDCO) and into the CML stage's (ICML)
 xbias VDD VSS EN IDCO ICML bias_cgm
 * LC DCO: core and coil, centre tap on VDD
@@ -54,13 +54,13 @@ xdco VDD VSS VP VN IDCO co_3 co_2 co_1 co_0 mi_5 mi_4 mi_3 mi_2 mi_1 mi_0 fi_127
 + amp_0 dco
 * clock path: buffer, dividers, state register, counter (its own wire loads inside)
 xclk VDDD VSS VP VN ICML CKV_P CKV_N CKV_D CKV_T g_1 g_0 CK4 c_2 c_1 c_0 clkpath
-* vernier TDC, 52 stages
-xtdc VDDD VSS FREF CKV_T g_1 g_0 CKR_CAP q_51 q_50 q_49 q_48 q_47 q_46 q_45 q_44 q_43 q_42
-+ q_41 q_40 q_39 q_38 q_37 q_36 q_35 q_34 q_33 q_32 q_31 q_30 q_29 q_28 q_27 q_26 q_25 q_24 q_23
-+ q_22 q_21 q_20 q_19 q_18 q_17 q_16 q_15 q_14 q_13 q_12 q_11 q_10 q_9 q_8 q_7 q_6 q_5 q_4 q_3 q_2
-+ q_1 q_0 sa_1 sa_0 sb_1 sb_0 tdc
+* vernier TDC, 46 stages
+xtdc VDDD VSS FREF CKV_T g_1 g_0 q_45 q_44 q_43 q_42 q_41 q_40 q_39 q_38 q_37 q_36 q_35 q_34 q_33
++ q_32 q_31 q_30 q_29 q_28 q_27 q_26 q_25 q_24 q_23 q_22 q_21 q_20 q_19 q_18 q_17 q_16 q_15 q_14
++ q_13 q_12 q_11 q_10 q_9 q_8 q_7 q_6 q_5 q_4 q_3 q_2 q_1 q_0 sa_1 sa_0 sb_1 sb_0 tdc
 * reference retimer
-xret VDDD VSS FREF CK4 c_2 c_1 c_0 sel_fall force_r CKR CKR_CAP cr_2 cr_1 cr_0 cf_2 cf_1 cf_0 PATH retimer
+xret VDDD VSS FREF CK4 c_2 c_1 c_0 sel_fall force_r CKR CKR_CAP cr_2 cr_1 cr_0 cf_2 cf_1 cf_0 PATH
++ retimer
 * wire: tank to the buffer, 20 fF a side
 cw_vp VP VSS 20f
 cw_vn VN VSS 20f
@@ -70,12 +70,6 @@ cw_fref FREF VSS 30f
 cw_c_2 c_2 VSS 5f
 cw_c_1 c_1 VSS 5f
 cw_c_0 c_0 VSS 5f
-cw_q_51 q_51 VSS 5f
-cw_q_50 q_50 VSS 5f
-cw_q_49 q_49 VSS 5f
-cw_q_48 q_48 VSS 5f
-cw_q_47 q_47 VSS 5f
-cw_q_46 q_46 VSS 5f
 cw_q_45 q_45 VSS 5f
 cw_q_44 q_44 VSS 5f
 cw_q_43 q_43 VSS 5f
