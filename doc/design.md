@@ -1,8 +1,8 @@
 # ilitrace — design contract
 
 How the blocks meet: names, ports, polarities and the conventions that every file keeps. The plan is
-the architecture document ("ilitrace — architecture and budgets"); its design review findings R1–R10
-are tracked in `doc/review.md`. This page is what the files agree on.
+the architecture document ("ilitrace — architecture and budgets"); its design review findings R1–R24
+are tracked in `doc/design_review.rst`. This page is what the files agree on.
 
 ## Files
 
@@ -13,7 +13,7 @@ are tracked in `doc/review.md`. This page is what the files agree on.
 | `rtl/*.sv` | the synthesisable logic; top module `ilitrace_logic` in `rtl/ilitrace_logic.sv` |
 | `behav/` | behavioural blocks for the settle bench: `dco.va` (OpenVAF), behavioural digital blocks in Verilog |
 | `benches/` | ngspice decks and the bench scripts; `benches/common.py` runs ngspice for every script |
-| `model/` | the Python model of the loop (next issue) |
+| `model/` | the Python model of the loop (later work) |
 | `signoff/` | `ilitrace.toml` (the project's configuration), `ilitrace.limits.toml` (locked copy), `pending` |
 
 ## Electrical conventions
@@ -42,9 +42,9 @@ are tracked in `doc/review.md`. This page is what the files agree on.
 | `tspc_div4` | cells | `VDD VSS CK G1 G0 CK4` — synchronous Johnson ÷4 of two TSPC flip-flops (replaces the ripple ÷2÷2 and `state_reg`; see below) |
 | `tspc_cnt3` | cells | `VDD VSS CK4 c[2:0]` |
 | `retimer` | cells | `VDD VSS FREF CK4 c[2:0] SEL_FALL FORCE_R CKR CKR_CAP cr[2:0] cf[2:0] PATH` |
-| `tdc_stage`, `tdc_stage_odd` | cells | one vernier stage (even and odd polarity): `VDD VSS FI FO CI CIB CO COB Q` (FREF line in/out, the pseudo-differential CKV line in/out, sampled bit) |
-| `tdc_front` | cells | `VDD VSS FREF CKV_T g_1 g_0 FO CO COB sa_1 sa_0 sb_1 sb_0`: starts both lines, samples the divider state at FREF (sa) and FREF + D (sb) |
-| `tdc` | spice/tdc.spice | `VDD VSS FREF CKV_T g_1 g_0 CKR_CAP q_51..q_0 sa_1 sa_0 sb_1 sb_0` |
+| `tdc_stage_even`, `tdc_stage_odd` | cells | one vernier stage (FREF rising and falling at its FI): `VDD VSS FI CI FO CO Q` (FREF line in, CKV/2 line in, their outputs, sampled bit) |
+| `tdc_front` | cells | `VDD VSS FREF CKV_T g_1 g_0 FO CO sa_1 sa_0 sb_1 sb_0`: the ÷2 of CKV_T, both lines' starts, the divider state sampled at FREF (sa) and FREF + D (sb) |
+| `tdc` | spice/tdc.spice | `VDD VSS FREF CKV_T g_1 g_0 q_45..q_0 sa_1 sa_0 sb_1 sb_0` |
 | `clkpath` | spice/clkpath.spice | `VDD VSS VP VN ICML CKV_P CKV_N CKV_D CKV_T g_1 g_0 CK4 c_2 c_1 c_0` |
 
 ## The phase detector's contract (from the architecture, restated as the files use it)
@@ -63,16 +63,23 @@ are tracked in `doc/review.md`. This page is what the files agree on.
   clock-to-Q referred to the TDC's CKV, from the typical bench). If |τ − d| ≥ w/2, copy A is safe:
   n mod 4 = gray2bin(sa) + (1 if τ < d else 0); otherwise copy B is safe and already holds the
   state after the last edge: n mod 4 = gray2bin(sb). (n counts the CKV rising edges up to FREF.)
-- TDC: q_i is the CKV_T level seen at stage i, i.e. CKV at time FREF + i·Δ (Δ the vernier step).
-  q_0 = CKV at FREF. The first 0→1 transition of q gives ε·T/Δ (ε ∈ [0,1): the time from FREF to
-  the next CKV rising edge, in CKV periods). The code is valid from FREF + 3.8 ns to the next FREF
-  (no reset; it holds). Revised: the CKV line runs all the time (a gated line started from rest
-  shrank its first pulses at slow), so CKR_CAP is unused inside the TDC; the port stays.
+- TDC (revised: 46 stages, CKV/2 in the fast line, R17, R23): a free-running ÷2 of CKV_T feeds the
+  fast line, so each CKV/2 edge, rising or falling, marks one CKV rising edge. q_i is the level of
+  CKV/2 at FREF + offset + i·Δ in CKV_T's time (Δ the vernier step; offset the rising transitions'
+  and offset_fall the falling ones', both measured by the tdc bench; they are negative: the line's
+  instants come before FREF). The first transition of q, of either polarity, at index k gives
+  ε·T = (k − ½)·Δ, plus offset_fall − offset for a falling one (ε ∈ [0,1): the time from
+  FREF + offset to the next CKV_T rising edge, in CKV periods). The code is valid by FREF + 3.8 ns at
+  slow and holds to the next FREF (no reset). The lines run all the time; CKR_CAP is not a TDC
+  port.
 - Retimer: FREF sampled on CK4 rise (R) and fall (F), two stages each. cr = c captured at the first
   CK4 rising edge that sees FREF high (so cr = c during the CK4 period in which FREF rose); cf = c
   captured at the first CK4 falling edge that sees FREF high. CKR = the selected path's second stage,
-  switched only while both candidates are low; PATH = 1 when CKR came from F. CKR_CAP = CKR delayed by
-  4 CK4 periods. FORCE_R = 1 forces R (the fallback).
+  switched only while both candidates are low; PATH = 1 when CKR came from F. CKR_CAP rises at the
+  CK4 edge of CKR's polarity 4 CK4 periods after CKR's and is one CK4 period wide (the logic uses its
+  rising edge only); it is timed by one pulse shared by both paths, which also re-arms the captures
+  and the select, so the FREF period must be at least about 6.5 CK4 periods. FORCE_R = 1 forces R
+  (the fallback).
 - Logic: R_V = n + 1 − ε, φ_E = wrap32(R_R − R_V) in [−16, 16), R_R += 32 each CKR.
 
 ## Loop constants (first cut)
@@ -82,16 +89,18 @@ are tracked in `doc/review.md`. This page is what the files agree on.
   architecture planned 2.2). Decode and filter in one CKR cycle missed the 6.5 ns CKR budget by
   4–15 ns in synthesis on the slow library (doc/failures.md), so they are pipelined over four CKR
   stages after the two capture registers, and the gains are set for 5.2 cycles (z-domain check of
-  the logic's design notes; the model bench of the next issue signs it off):
+  the logic's design notes; the model bench of later work signs it off):
   tracking α = 147/2^12 = 0.0359, ρ = 1.50e-4 (1.02 MHz; 0.85–1.22 MHz over ±15 % loop gain;
   ≤ 0.86 dB peaking); wide α = 0.080, ρ = 6.98e-4 (3.5 MHz, ≤ 0.96 dB). The plan's values
   (α 0.040 / ρ 1.8e-4, wide α 0.16 / ρ 2.9e-3) reach 1.42 MHz at +15 % gain and 7 dB of peaking
   at this latency.
 - The filter's output is in fine-bank LSB: FI = clamp(64 − round(G_P·φ_E + I), 0, 128), with
   G_P = α·f_ref/K_fine (minus: the fine bank lowers f).
-- In this issue the TDC gain (41/1024: 10.05 ps of 250 ps, the typical tdc bench), K_fine (87.5 kHz, the mean fine step near 4 GHz of the typical dco bench), the state decode's d and w and
-  θ_ck4 are parameters of `ilitrace_logic` taken from the typical benches; the next issue measures
-  them in the logic and makes them registers.
+- The TDC gain (47/1024: 11.47 ps of 250 ps) and the falling transitions' offset (398/1024:
+  97.2 ps), K_fine (87.5 kHz, the mean fine step near 4 GHz), the state decode's d and w and θ_ck4
+  are parameters of `ilitrace_logic` from the typical benches; learning them in the logic is later
+  work (the TDC normalisation, the learned state window), and until then the decode holds at typ
+  only.
 
 ## Simulation conventions
 
@@ -106,12 +115,12 @@ are tracked in `doc/review.md`. This page is what the files agree on.
 
 `rtl/ilitrace_logic.sv`, module `ilitrace_logic` (one module a file in `rtl/`; compile `rtl/*.sv`
 with `iverilog -g2012`, every file has `timescale 1ns/1ps`). Ports, in order: inputs `ckr ckr_cap
-ck4 rst_n q[51:0] sa[1:0] sb[1:0] cr[2:0] cf[2:0] path`; outputs `co[3:0] mi[5:0] fi[127:0] amp[1:0]
+ck4 rst_n q[45:0] sa[1:0] sb[1:0] cr[2:0] cf[2:0] path`; outputs `co[3:0] mi[5:0] fi[127:0] amp[1:0]
 sel_fall force_r lock`. `rst_n` is an asynchronous reset that acts on its falling edge: in Icarus,
 drive it from x or 1 to 0 in an `initial` block (a declaration `logic rst_n = 0` makes no edge, and
 the registers then stay x). Reset values start the DCO with no register write (R4): co 8, mi 32, fi
 count 64 (`fi[63:0]` = 1), amp 2 (the nominal tail; AMP trims by binary fingers around it), sel_fall
-0 (R), force_r 0 (dual-edge; the register file comes with the next issue).
+0 (R), force_r 0 (dual-edge; the register file comes with later work).
 
 Pipeline, for the FREF edge k (all on CKR except the first stage):
 
@@ -135,10 +144,10 @@ Observed signals (hierarchical names in the top module; read them just after a C
 | name | width | meaning |
 |---|---|---|
 | `n_fref` | 5 | CKV rising edges mod 32 at FREF, n = 4c + (n mod 4), n mod 4 from `sa` or `sb` (gray2bin, below) (D1) |
-| `eps_q10` | 10 | ε, 10 fraction bits: (k − ½)·TDC_GAIN_Q10 for the first 0→1 at q index k, clamped to 1023 (D1) |
+| `eps_q10` | 10 | ε, 10 fraction bits: (k − ½)·TDC_GAIN_Q10 for the first transition at q index k, plus TDC_RF_Q10 for a falling one, clamped to 0 … 1023 (D1) |
 | `rv_q10` | 15 | R_V = n + 1 − ε mod 32, unsigned 5.10, raw (D2) |
 | `phr_q10` | 15 | raw φ_E = wrap32(R_R − R_V), signed 5.10 (D2) |
-| `phe_q10` | 16 | φ_E the filter uses this cycle, signed 5.10: the glitch filter's output (held one cycle on a jump > ½ UI, loop closed only; held too for a sample whose TDC code has no 0→1 transition, as after reset); else equal to `phr_q10` (D2). The filter sees it limited to ±2 UI (`phl_q10`) |
+| `phe_q10` | 16 | φ_E the filter uses this cycle, signed 5.10: the glitch filter's output (held one cycle on a jump > ½ UI, loop closed only; held too for a sample whose TDC code has no transition, as after reset); else equal to `phr_q10` (D2). The filter sees it limited to ±2 UI (`phl_q10`) |
 | `dv_q10` | 15 | wrap32(R_V[k] − R_V[k−1] − 32), signed 5.10: the frequency error in UI per reference cycle, what the band search sums (D2) |
 | `theta_q12` | 12 | θ = (n mod 4 + 1 − ε)/4 − θ_ck4, signed, 2^−12 CK4 periods, wrapped to [−½, ½) (D2) |
 | `pd_path` | 1 | the retimer path of this sample (1: F) (D1) |
@@ -152,17 +161,16 @@ Observed signals (hierarchical names in the top module; read them just after a C
 | `lock` | 1 | \|φ_E\| < 1/8 for 64 cycles sets it, > ½ for 4 cycles clears it and restarts the search |
 
 Fine code: FI = clamp(64 − round(G_P·φ + I), 0, 128), with G_P = α·f_ref/K_fine and I the
-integrator (`integ`); K_fine = KFINE_HZ (87.5 kHz) and the TDC gain (TDC_GAIN_Q10 = 43, 10.5 ps of
-250 ps) are parameters of `ilitrace_logic` from the typical benches until the next issue measures
-them; so are the state's boundary parameters below and θ_ck4.
+integrator (`integ`).
 
 State decode (`rtl/il_pd_decode.sv`, stage D1; the contract's "State samples"). gray2bin maps
 (g1 g0) 00, 01, 11, 10 to 0, 1, 2, 3. With τ = (1 − ε)·T and x = d − τ, in 2^−10 CKV periods:
 
 - FREF in a switch window, |x − 1024·j| < w/2 (the switch of edge n − j falls at FREF): n mod 4 =
   gray2bin(`sb`) + j. For d in [w/2, 1024 − w/2) only j = 0 exists, the contract's rule; j = −1
-  (d < w/2) and j = 1 (d > 1024 − w/2) keep the decode right for any d in [0, 2048 − w/2).
-- Elsewhere: n mod 4 = gray2bin(`sa`) + [x > 0] + [x > 1024] (for d < T: + 1 if τ < d).
+  (d < w/2) and j = 1 (d > 1024 − w/2) keep the decode right for any d in (w/2 − 1024, 2048 − w/2).
+- Elsewhere: n mod 4 = gray2bin(`sa`) + [x > 0] + [x > 1024] − [x < −1024] (for 0 ≤ d < T: + 1 if
+  τ < d; for d < 0, − 1 where the switch of the edge after FREF's frame has already come).
 - c as before: `cr` + 1 on the R path if θ < 0, `cf` − 1 on the F path if θ ≥ ½.
 
 Every comparison of ε is an OR over the TDC's one-hot transition vector with a constant mask, so
@@ -171,9 +179,9 @@ off the D1 path and registered).
 
 | parameter | value | meaning |
 |---|---|---|
-| `STATE_D_Q10` | 520 | d: the state's switch after the TDC's CKV rising edge, 2^−10 CKV periods (127 ps of 250 ps: the typical clock path's first value) |
-| `STATE_W_Q10` | 250 | w: the window around d in which `sb` is used (±30.5 ps) |
-| `THETA_CK4_Q12` | 520 | θ_ck4, 2^−12 CK4 periods (= 2^−10 CKV periods): CK4 = ¬g1 switches with the state, so ≈ d |
+| `STATE_D_Q10` | −105 | d: the state's switch after the TDC's CKV rising edge, in the TDC's frame, 2^−10 CKV periods: the clock path's 129.6 ps after CKV_T, plus the line's offset (−131.5 ps), less sa's instant (23.7 ps), at typ |
+| `STATE_W_Q10` | 457 | w: the window around d in which `sb` is used (±55.8 ps): the clock path's 65.5 ps window and the state samplers' 56 ps between rising and falling g bits, no wider than D (111.7 ps at typ) |
+| `THETA_CK4_Q12` | 534 | θ_ck4, 2^−12 CK4 periods (= 2^−10 CKV periods): CK4 225 ps after CKV_D, the R sampler 39 ps after CK4, less CKV_T's 2 ps lead and the line's 131.5 ps: 130.5 ps |
 
 What the decode tolerates (the logic's hand benches, ideal front end with the state switching at
 d_true ± s/2, s the spread): |d_true − d| ≤ (w − s)/2, and D from w/2 + s/2 + |d_true − d| to
@@ -181,10 +189,10 @@ T − w/2 − s/2 − |d_true − d| (looser than the contract's [w, T − w]). 
 units of the assumed period (the TDC gain is the 250 ps one): with CKV off by ΔT the window moves
 by ΔT against the true switch, so during the band search at |ΔT| > (w − s)/2 (CKV 8 % off or more)
 a FREF near the switch can read ±1 count; the search's sums are not moved by it (an error adds +1
-and −1 to consecutive dv). Across corners d moves by more than ±20 ps (the TSPC ÷2's
-clock-to-Q in the clock path's first runs: ≈ 96 ps fast, 129 typ, 171 slow): 520/250 holds at typ only. A wider pair, d 565 and
-w 442, holds at all three if D tracks the corner (D ≥ 102 ps at slow, ≤ 147 ps at fast), but not
-with D at the other end of its range; the next issue's d and w registers, set per part, end this.
+and −1 to consecutive dv). Across corners d moves by more than ±20 ps (the state's switch moves
+with the TSPC clock-to-Q, the line's offset with its stages: −197 ps slow, −86 ps fast), and D
+leaves little room at typ for the state samplers' 56 ps rising/falling skew: the constants hold at
+typ only, and the learned d and w of later work end this.
 
 Starting "in lock" (loop bench), two ways, both tried on an ideal DCO:
 - TRACK: after the reset pulse and before the first CKR edge, assign by hierarchical name `co_q`,

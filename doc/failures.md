@@ -30,7 +30,7 @@ Each failure met while designing: what failed, its cause, its fix. Newest last.
 - Failed: with the planned ripple chain (second ÷2 clocked from the first's QB) and `state_reg`
   re-registering b1 b0 on both CKV_D edges, the copies A and B were wrong at every corner: in the
   settle bench's transistor fit at typ, 35 count errors (A 35, B 71); slow 35/35/62; fast 0/17/62
-  (the clock-path helper's runs of `benches/clk_lib.py`, build/work-clk/run_CORNER).
+  (hand runs of `benches/clk_lib.py`, build/work-clk/run_CORNER, not kept).
 - Cause: in this kit a TSPC flip-flop's clock-to-Q is 84–178 ps and its setup 70–90 ps at slow (a
   fanout-of-4 inverter takes 90–96 ps at slow), so b1 of the ripple chain settles 224–449 ps after
   CKV_D, longer than the 244–256 ps CKV period: no register on CKV can take b1 b0 as one state, and
@@ -104,6 +104,7 @@ Each failure met while designing: what failed, its cause, its fix. Newest last.
   tdc bench exits with an error at slow, so tdc_step (slow) and tdc_range (slow) have no figure.
 - Cause: a half period is only about 2.7 stage delays at slow; rise/fall asymmetry of the single
   inverters (and the samplers' changing load) narrows the high time every stage.
+- Fix: CKV/2 down a single-ended fast line (below, "TDC: CKV/2 line").
 
 ## Logic: one state window for every corner (open)
 - Failed: with the typical state window (d 520, w 250 of 1024 per CKV period), an ideal front end
@@ -111,7 +112,7 @@ Each failure met while designing: what failed, its cause, its fix. Newest last.
   3–4 of 700 fast-like (the logic's hand benches, build/work-logic2/run_all.sh).
 - Cause: the decode tolerates |d_true − d| ≤ (w − spread)/2 ≈ 20 ps, and d moves by +44 and −32 ps
   over the corners.
-- Fix: d and w become registers that a calibration step learns (next issue); until then the decode
+- Fix: d and w become registers that a calibration step learns (later work); until then the decode
   holds at typ only, and the rows at slow and fast that depend on it are on signoff/pending.
 
 ## d_cosim: inputs beyond 32 bits lost
@@ -153,12 +154,12 @@ Each failure met while designing: what failed, its cause, its fix. Newest last.
 - Failed: the retimer sweep (retimer, dividers, counter, 52-stage TDC, about 2,900 transistors)
   runs at about 27 s of one core per simulated nanosecond: 512 ns a mode takes about 4 hours,
   against the plan's 20 minutes (R10). A 6 ns piece of its deck took 173 s with ngspice's default
-  solver and 152 s with KLU (build/work-lead/speed, the lead's run). The loop deck, larger still,
+  solver and 152 s with KLU (a hand run, build/work-lead/speed, not kept). The loop deck, larger still,
   would take over an hour for its 140 ns.
 - Cause: every time step evaluates every PSP transistor; the TDC alone is about 2,300 of them
   (46 a stage), and the 4 GHz clock keeps the step at about 4 ps throughout.
-- Fix: open — fewer transistors a TDC stage and in the retimer, and the benches' options, are being
-  measured (see signoff/pending).
+- Fix: the TDC rebuilt on CKV/2 with a 13–15-transistor stage (711 transistors in all) and the
+  retimer cut to 200 (below); the transistor loop deck holds 1,404 transistors.
 
 ## Johnson divider: a loaded TSPC output divided by 6
 - Failed: with `tspc_dff` outputs driving 12 fF, the Johnson ring divided by 6 at slow, 4.0 GHz.
@@ -228,8 +229,8 @@ Each failure met while designing: what failed, its cause, its fix. Newest last.
   5.5 ps (282 ps of range, under 300).
 - Cause: a fast stage takes 44–47 ps at slow, so a half period is only 2.7 stage delays; duty errors
   grow along the line and the coupling does not correct them.
-- Fix: open — a faster line at slow (under about 35 ps a stage), or CKV/2 down the line (both of its
-  edges mark CKV rising edges; a change of the contract).
+- Fix: CKV/2 down the line (both of its edges mark CKV rising edges; the contract was changed for
+  it), below.
 
 ## TDC bench: the state step too close to sa's instant
 - Failed: one sa bit wrong at typ.
@@ -237,3 +238,82 @@ Each failure met while designing: what failed, its cause, its fix. Newest last.
   40 ps of aperture), and the D driver loaded sa's clock.
 - Fix: D has its own driver; the bench steps g_1 midway between the two instants and checks the
   spacing.
+
+## TDC: CKV/2 line, 46 stages
+- Failed: the 52-stage pseudo-differential line lost the 4 GHz pulse at slow and held 1,857
+  transistors.
+- Cause: see "TDC: cross-coupling does not hold the duty at slow".
+- Fix: a free-running ÷2 of CKV_T drives a single-ended fast line, so the line's pulses are one CKV
+  period wide; 46 stages of one inverter a line and a TSPC sampler (13 transistors even, 15 odd),
+  711 transistors with the front. tdc bench: 11.47 ps and 516 ps at typ, 16.11 ps at slow, 373 ps
+  of range at fast; the narrowest pulse at stage 45 is 4.7 fast-stage delays at slow.
+
+## TDC: master–slave ÷2 divided by 3 at slow
+- Failed: a clocked-inverter, then a transmission-gate master–slave toggle divided CKV_T by 3 at slow.
+- Cause: its loop is five gate delays, more than the 246 ps period there.
+- Fix: a TSPC toggle.
+
+## TDC: TSPC ÷2 duty 159/334 ps at slow
+- Failed: the CKV/2 pulse died near stage 40 at slow.
+- Cause: the toggle's output rises two stages after the clock and falls after one.
+- Fix: the third stage runs on a clock delayed by two inverters: 259/234 ps at slow.
+
+## TDC: odd and even TSPC samplers decided apart
+- Failed: steps alternated 20.8 and 1.2 ps at typ (31 and −9 ps on falling transitions).
+- Cause: with data arriving after the clock, the falling-edge sampler kept following it 19 ps longer
+  than the rising-edge one.
+- Fix: the output stage of each sampler type sized so that both decide together: DNL 0.14–0.30 LSB.
+
+## TDC: sb too close behind sa
+- Failed: D was 50 ps at typ.
+- Cause: the RC delay of sb's clock was too short.
+- Fix: rppd 5.5 → 14 µm: D 112 ps typ, 141 slow, 87 fast.
+
+## TDC: state samplers read rising and falling g bits apart (open)
+- Failed: the TSPC state samplers read a rising g bit 56 ps earlier than a falling one at typ (83 ps
+  at slow), which widens the state's window as the decode sees it to about 122 ps at typ, more than
+  D (112 ps).
+- Cause: a TSPC flip-flop's two data paths are unlike.
+- Fix: open. The decode's w is set to D at typ (457/1024); samplers that decide alike, or the
+  learned window of later work.
+
+## TDC: samplers that do not regenerate (open)
+- Failed: a data edge within about one step of a sampler's decision leaves its q between the rails
+  until the next FREF: 3 to 7 bits in 460 (tdc bench, each corner).
+- Cause: a TSPC sampler has no regeneration; a regenerating one costs about 6 more transistors a
+  stage, past the 720 budget.
+- Fix: open. The logic's capture register resolves them to either side of the transition (one LSB).
+  A prototype with a "freeze" transistor a stage (the input stage's data path gated by the previous
+  FREF-line node, so the input is shut one stage before FREF arrives) decided cleanly at typ, slow
+  and fast in hand decks (about 749 transistors with a lean front); it is not in the design.
+
+## TDC: a sampler open for three stage delays never flipped
+- Failed: an 8-transistor latch, open for three stage delays, held its old value.
+- Cause: its write path could not overpower the latch, and its floating tail disturbed it.
+- Fix: abandoned for the TSPC sampler.
+
+## TDC bench: first FREF before the line ran at slow
+- Failed: at slow the first conversion came before CKV/2 reached the last stage.
+- Cause: the buffer starts near 1.8 ns at slow and CKV/2 reaches stage 45 near 4.6 ns.
+- Fix: first FREF at 3.5 ns; the pulse count starts 1.5 ns after it.
+
+## Retimer: 404 transistors
+- Failed: the retimer held 404 transistors against the plan's 200.
+- Cause: two four-stage shift registers timed CKR_CAP, and the captures had enable flip-flops and
+  delayed copies of c.
+- Fix: one pulse chain shared by both paths (`start` = CKR and not `seen`, four dynamic stages)
+  times CKR_CAP and re-arms static latches for cr, cf and the select: 200 transistors, 0.12 mW at
+  typ; the retimer's unit bench (`benches/retimer_unit.py`) finds no violation in 50 FREF cycles at
+  typ, slow and fast (build/work-ret/typ, slow, fast). CKR_CAP is now one CK4 period wide.
+
+## Retimer: cr latch shut too late against the counter
+- Failed: the cr latch was still open when the buffered c moved: −6 ps at fast, −25 ps at slow at
+  the 50 % points.
+- Cause: its shut-off went through two gates from CK4, as fast as the counter's clock-to-Q.
+- Fix: a 1.0 µm NMOS on the NOR3's CK4 input: shut 46 ps (fast) and 89 ps (slow) before c crosses.
+
+## Retimer: a slowed c buffer could not write the latches
+- Failed: with a long-channel c buffer an open latch's output sat at 0.5 V at fast.
+- Cause: the buffer was about as strong as the latch's keeper.
+- Fix: the unit c buffer kept.
+
