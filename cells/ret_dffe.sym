@@ -1,37 +1,0 @@
-v {xschem version=3.4.8RC file_version=1.2}
-G {}
-K {type=subcircuit
-format="@name @pinlist @symname"
-template="name=x1"
-}
-V {}
-S {}
-E {}
-L 4 -80 -20 80 -20 {}
-L 4 -80 120 80 120 {}
-L 4 -80 -20 -80 120 {}
-L 4 80 -20 80 120 {}
-T {@symname} -60 -40 0 0 0.25 0.25 {}
-T {@name} -60 124 0 0 0.2 0.2 {}
-T {static D flip-flop with load enable: Q takes D at a CK rising edge where EN = 1, else holds} -60 144 0 0 0.12 0.12 {}
-B 5 -102.5 -2.5 -97.5 2.5 {name=VDD dir=inout}
-L 4 -100 0 -80 0 {}
-T {VDD} -76 -6 0 0 0.15 0.15 {}
-B 5 -102.5 17.5 -97.5 22.5 {name=VSS dir=inout}
-L 4 -100 20 -80 20 {}
-T {VSS} -76 14 0 0 0.15 0.15 {}
-B 5 -102.5 37.5 -97.5 42.5 {name=D dir=in}
-L 4 -100 40 -80 40 {}
-T {D} -76 34 0 0 0.15 0.15 {}
-B 5 -102.5 57.5 -97.5 62.5 {name=EN dir=in}
-L 4 -100 60 -80 60 {}
-T {EN} -76 54 0 0 0.15 0.15 {}
-B 5 -102.5 77.5 -97.5 82.5 {name=CK dir=in}
-L 4 -100 80 -80 80 {}
-T {CK} -76 74 0 0 0.15 0.15 {}
-B 5 -102.5 97.5 -97.5 102.5 {name=CKB dir=in}
-L 4 -100 100 -80 100 {}
-T {CKB} -76 94 0 0 0.15 0.15 {}
-B 5 97.5 -2.5 102.5 2.5 {name=Q dir=out}
-L 4 100 0 80 0 {}
-T {Q} 76 -6 0 1 0.15 0.15 {}

@@ -1,43 +1,0 @@
-v {xschem version=3.4.8RC file_version=1.2}
-G {}
-K {type=subcircuit
-format="@name @pinlist @symname"
-template="name=x1"
-}
-V {}
-S {}
-E {}
-L 4 -60 -100 60 -100 {}
-L 4 -60 100 60 100 {}
-L 4 -60 -100 -60 100 {}
-L 4 60 -100 60 100 {}
-B 5 -82.5 -82.5 -77.5 -77.5 {name=VDD dir=inout}
-L 4 -80 -80 -60 -80 {}
-T {VDD} -55 -86 0 0 0.15 0.15 {}
-B 5 -82.5 -62.5 -77.5 -57.5 {name=VSS dir=inout}
-L 4 -80 -60 -60 -60 {}
-T {VSS} -55 -66 0 0 0.15 0.15 {}
-B 5 -82.5 -42.5 -77.5 -37.5 {name=FI dir=in}
-L 4 -80 -40 -60 -40 {}
-T {FI} -55 -46 0 0 0.15 0.15 {}
-B 5 77.5 -22.5 82.5 -17.5 {name=FO dir=out}
-L 4 60 -20 80 -20 {}
-T {FO} 55 -26 0 1 0.15 0.15 {}
-B 5 -82.5 -2.5 -77.5 2.5 {name=CI dir=in}
-L 4 -80 0 -60 0 {}
-T {CI} -55 -6 0 0 0.15 0.15 {}
-B 5 -82.5 17.5 -77.5 22.5 {name=CIB dir=in}
-L 4 -80 20 -60 20 {}
-T {CIB} -55 14 0 0 0.15 0.15 {}
-B 5 77.5 37.5 82.5 42.5 {name=CO dir=out}
-L 4 60 40 80 40 {}
-T {CO} 55 34 0 1 0.15 0.15 {}
-B 5 77.5 57.5 82.5 62.5 {name=COB dir=out}
-L 4 60 60 80 60 {}
-T {COB} 55 54 0 1 0.15 0.15 {}
-B 5 77.5 77.5 82.5 82.5 {name=Q dir=out}
-L 4 60 80 80 80 {}
-T {Q} 55 74 0 1 0.15 0.15 {}
-T {@symname} -50 -120 0 0 0.2 0.2 {}
-T {@name} -50 105 0 0 0.2 0.2 {}
-T {vernier stage, even: FREF rises at FI, CI true} -50 125 0 0 0.12 0.12 {}
