@@ -39,6 +39,7 @@ ROOT = Path(__file__).resolve().parent.parent
 INCLUDES = (ROOT / "spice/coil.spice", ROOT / "spice/dco.spice")
 L_DIFF = 1.0e-9          # the coil's differential inductance (spice/coil.spice)
 C_LOAD = 60e-15          # each side: 20 fF wire to the buffer + the 40 fF budget of cml2cmos
+C_WIRE = 20e-15          # each side: wire to the buffer, with the real cml2cmos as the load
 
 BITS = [f"co_{i}" for i in range(3, -1, -1)] + [f"mi_{i}" for i in range(5, -1, -1)] \
     + [f"fi_{i}" for i in range(127, -1, -1)] + ["amp_1", "amp_0"]
@@ -61,19 +62,37 @@ def levels(code):
     return out
 
 
-def circuit(code):
-    """The bench circuit (no analysis): supply, bias, DCO with coil, tank load, code sources."""
+def circuit(code, load="budget"):
+    """The bench circuit (no analysis): supply, bias, DCO with coil, tank load, code sources. The load
+    is the buffer's budget (`budget`: C_LOAD a side, ICML into a stand-in of the CML stage's diode) or
+    the real cml2cmos on ICML with its own loads and the wire (`buffer`), as in the loop."""
     lv = levels(code)
     lines = [
-        "* the corner's supply; bias_cgm enabled; ICML sinks into a stand-in of the CML stage's diode",
+        "* the corner's supply; bias_cgm enabled",
         "vsup vdd 0 {vdd}",
         "ven en 0 {vdd}",
         "xbias vdd 0 en idco icml bias_cgm",
-        "xcmld icml icml 0 0 sg13_lv_nmos w=2u l=0.5u ng=1 m=1",
         "xdut vdd 0 vp vn idco " + " ".join(BITS) + " dco",
-        f"cldp vp 0 {C_LOAD}",
-        f"cldn vn 0 {C_LOAD}",
     ]
+    if load == "budget":
+        lines += ["* the buffer's budget: ICML into a stand-in of the CML stage's diode, C_LOAD a side",
+                  "xcmld icml icml 0 0 sg13_lv_nmos w=2u l=0.5u ng=1 m=1",
+                  f"cldp vp 0 {C_LOAD}",
+                  f"cldn vn 0 {C_LOAD}"]
+    elif load == "buffer":
+        lines += ["* the real buffer on ICML and the wire to it; the buffer's own loads: serializer and wire",
+                  "* on CKV_P/N, the divider's clock and wire on CKV_D, wire and the TDC's divider on CKV_T",
+                  "xbuf vdd 0 vp vn icml ckv_p ckv_n ckv_d ckv_t cml2cmos",
+                  f"cwp vp 0 {C_WIRE}",
+                  f"cwn vn 0 {C_WIRE}",
+                  "cser_p ckv_p 0 80f",
+                  "cser_n ckv_n 0 80f",
+                  "cdiv ckv_d 0 30f",
+                  "cw_t ckv_t 0 40f",
+                  "* at dc the buffer's third-stage latch is metastable: start it at one side",
+                  ".nodeset v(xbuf.a3)=0 v(xbuf.a3b)={vdd}"]
+    else:
+        raise ValueError(f"unknown load {load!r}")
     lines += [f"v{b} {b} 0 {{{lv[b]}*vdd}}" for b in BITS]
     # start-up kick: 0.55 pC pushed from VN to VP in 60 ps, about 0.35 V across the tank. A kick, not
     # an .ic: the operating point stays the true one, so the bank plates and the divider nodes (time
@@ -106,8 +125,10 @@ def fit_frequency(t, v, min_cycles=10):
     return 1.0 / period
 
 
-def frequencies(env, workdir, codes, settle=3e-9, window=8e-9, step=2e-12, name="dco_freq", minutes=30):
-    """Frequency in Hz of each (co, mi, fi, amp) code, on transistors at the corner (one session)."""
+def frequencies(env, workdir, codes, settle=3e-9, window=8e-9, step=2e-12, name="dco_freq", minutes=30,
+                load="budget"):
+    """Frequency in Hz of each (co, mi, fi, amp) code, on transistors at the corner (one session),
+    with the tank loaded as circuit() says."""
     workdir = Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
     codes = list(codes)
@@ -122,7 +143,7 @@ def frequencies(env, workdir, codes, settle=3e-9, window=8e-9, step=2e-12, name=
         ctl.append(f"echo run_{k} = done")
         ctl.append("destroy all")
     ctl += [".endc"]
-    body = circuit(codes[0]) + "\n" + "\n".join(ctl)
+    body = circuit(codes[0], load) + "\n" + "\n".join(ctl)
     for k in range(len(codes)):
         (workdir / f"{name}_{k}.dat").unlink(missing_ok=True)
     text = ngspice(name, body, workdir, extra_includes=INCLUDES, minutes=minutes)

@@ -7,7 +7,7 @@ FREF phase step in the wide gear among them.
 
 The lock state. The coarse and mid codes are the settle run's (state["codes"]). The fine code for
 4.0 GHz is checked on the transistor DCO at this corner (benches/dco_lib.py `frequencies`, core and
-coil with the buffer's load): two runs at the settle run's fine count -16 and +16, the tank C linear
+coil loaded by the real cml2cmos and the wire to it, as in the deck): two runs at the settle run's fine count -16 and +16, the tank C linear
 in the count between them, the count fi* that gives 4.0 GHz interpolated. The fine code is round(fi*)
 and the integrator 64 - fi* (Q22), so that FI = 64 - round(G_P phi_E + I) gives it with phi_E = 0;
 the settle run's own integrator is replaced by it (reported: loop.fi_shift, fi* minus the settle
@@ -134,7 +134,8 @@ def lock_state(e, state, workdir):
         raise BenchError(f"the settle state has no numeric codes co, mi, fi_count: {state.get('codes')}") from None
     lo, hi = max(0, fc - FI_SPAN), min(128, fc + FI_SPAN)
     workdir = Path(workdir)
-    f = dco_lib.frequencies(e, workdir, [(co, mi, lo, AMP), (co, mi, hi, AMP)], name="loop_dco")
+    f = dco_lib.frequencies(e, workdir, [(co, mi, lo, AMP), (co, mi, hi, AMP)], name="loop_dco",
+                            load="buffer")
     c_lo, c_hi = dco_lib.tank_c(f)
     c_t = float(dco_lib.tank_c(F_TARGET))
     fi_star = lo + (c_t - c_lo) / (c_hi - c_lo) * (hi - lo)

@@ -109,7 +109,7 @@ def fit_dco(e, workdir):
     except ImportError:
         raise BenchError("benches/dco_lib.py is missing: the DCO fit needs the transistor DCO's frequencies") from None
     freqs = list(dco_lib.frequencies(e, workdir, [pt + (AMP,) for pt in DCO_POINTS],
-                                     settle=DCO_SETTLE, window=DCO_WINDOW))
+                                     settle=DCO_SETTLE, window=DCO_WINDOW, load="buffer"))
     if len(freqs) != len(DCO_POINTS) or not all(f and f > 1e9 for f in freqs):
         raise BenchError(f"dco_lib.frequencies gave {freqs} for {DCO_POINTS}; see {workdir}")
     c = {pt: tank_c(f) for pt, f in zip(DCO_POINTS, freqs)}

@@ -204,11 +204,15 @@ Each failure met while designing: what failed, its cause, its fix. Newest last.
 - Fix: a current pulse from VN to VP starts the tank at its measured amplitude, from the true
   operating point.
 
-## Loop deck: lock state 9 MHz off on transistors (open)
+## Loop deck: lock state 9 MHz off on transistors
 - Failed: the settle run's codes put the transistor DCO 9.1 MHz high, about 75 fine steps, near the
   edge of the fine range.
 - Cause: the DCO library loads VP/VN with 60 fF a side; the real `cml2cmos` loads less.
-- Fix: open — the fine code is checked with the real buffer's load.
+- Fix: the settle bench's DCO fit and the loop bench's fine-code check run the tank with the real
+  cml2cmos and the wire to it (`benches/dco_lib.py`, load "buffer"): the same code ran 4012.9 MHz
+  with it against 4000.0 MHz with the 60 fF budget at typ (build/work-lead/dcoload), and the first
+  loop run on the new TDC drifted 11.5 MHz fast from the budget's codes (build/work-lead/loop-typ).
+  The dco bench keeps the budget load for its range rows.
 
 ## Loop deck: too slow for CI (open)
 - Failed: the whole transistor deck runs about 2 ns of simulated time a minute: its 152 ns (ten
