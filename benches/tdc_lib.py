@@ -113,7 +113,7 @@ def count_devices(netlist, top="tdc"):
 
 
 # --- 1. the samplers' apertures -----------------------------------------------------------------
-AP_LO, AP_HI, AP_ITER = -60e-12, 120e-12, 8
+AP_LO, AP_HI, AP_ITER = -100e-12, 200e-12, 9
 AP_CASES = [(2, 1), (2, 0), (3, 1), (3, 0)]   # (stage, data rising at its input: 1, falling: 0)
 EDGE = 30e-12
 

@@ -41,7 +41,7 @@
 `timescale 1ns/1ps
 module il_pd_decode #(
   parameter int N             = 46,   // TDC stages
-  parameter int TDC_GAIN_Q10  = 45,   // as il_tdc_decode: eps(k) = (k - 1/2) * gain (+ rf), clamped
+  parameter int TDC_GAIN_Q10  = 45,   // as il_tdc_decode: eps = (k - 1/2) * gain (+ rf), mod 1
   parameter int TDC_RF_Q10    = 0,
   // the state's switch after the TDC's CKV rising edge (d) and its window's width (w), in 2^-10 CKV
   // periods; d in (w/2 - 1024, 2048 - w/2), w in (0, 1024). Constants from the typical benches for
@@ -64,7 +64,7 @@ module il_pd_decode #(
     int i, e;
     i = j % N;
     e = ((2 * i - 1) * TDC_GAIN_Q10 + 1) / 2 + ((j >= N) ? TDC_RF_Q10 : 0);
-    return (e > 1023) ? 1023 : (e < 0) ? 0 : e;
+    return (e < 0) ? 0 : e % 1024;
   endfunction
   // the indices whose 2 eps is more than (gt = 1) or at least (gt = 0) v2, as a mask; twice eps, so
   // that w/2 needs no rounding

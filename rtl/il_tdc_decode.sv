@@ -7,8 +7,10 @@
 // own skew between polarities), so a falling transition is moved back by it:
 //   eps(k, rise) = (k - 1/2) * step/T_CKV
 //   eps(k, fall) = (k - 1/2) * step/T_CKV + rf
-// rounded to 2^-10 and clamped to [0, 1): the clamp keeps R_V = n + 1 - eps monotonic when the gain
-// overestimates the period.
+// rounded to 2^-10. The falling transitions' samplers start rf later than the frame, so a falling
+// edge in between is not seen and the first transition belongs to the edge after it, one period
+// later: its eps comes out in [1, 1 + rf) and is taken less one period (eps mod 1). A negative eps
+// is taken as 0.
 // `first` is one-hot over 2N positions: bit k for a rising transition at k, bit N + k for a falling
 // one, so that every comparison of eps downstream is an OR over it with a constant mask (eps_at).
 // Built for depth, not area: the lowest transition is isolated by a log-depth prefix OR, and k and
@@ -32,7 +34,7 @@ module il_tdc_decode #(
     int i, e;
     i = j % N;
     e = ((2 * i - 1) * TDC_GAIN_Q10 + 1) / 2 + ((j >= N) ? TDC_RF_Q10 : 0);
-    return (e > 1023) ? 10'd1023 : (e < 0) ? 10'd0 : 10'(e);
+    return (e < 0) ? 10'd0 : 10'(e % 1024);
   endfunction
 
   logic [N-1:0] t, p, one;

@@ -144,7 +144,7 @@ Observed signals (hierarchical names in the top module; read them just after a C
 | name | width | meaning |
 |---|---|---|
 | `n_fref` | 5 | CKV rising edges mod 32 at FREF, n = 4c + (n mod 4), n mod 4 from `sa` or `sb` (gray2bin, below) (D1) |
-| `eps_q10` | 10 | ε, 10 fraction bits: (k − ½)·TDC_GAIN_Q10 for the first transition at q index k, plus TDC_RF_Q10 for a falling one, clamped to 0 … 1023 (D1) |
+| `eps_q10` | 10 | ε, 10 fraction bits: (k − ½)·TDC_GAIN_Q10 for the first transition at q index k, plus TDC_RF_Q10 for a falling one, taken mod 1024 (a falling edge before its samplers start is seen as the next edge, one period later), 0 if negative (D1) |
 | `rv_q10` | 15 | R_V = n + 1 − ε mod 32, unsigned 5.10, raw (D2) |
 | `phr_q10` | 15 | raw φ_E = wrap32(R_R − R_V), signed 5.10 (D2) |
 | `phe_q10` | 16 | φ_E the filter uses this cycle, signed 5.10: the glitch filter's output (held one cycle on a jump > ½ UI, loop closed only; held too for a sample whose TDC code has no transition, as after reset); else equal to `phr_q10` (D2). The filter sees it limited to ±2 UI (`phl_q10`) |
