@@ -29,14 +29,15 @@ and closes the loop in the wide gear two CKR edges later; the step comes four cy
 counted one, with the loop closed, and the run ends when the last counted cycle's R_V is logged
 (128 ns). A CKR pulse while VDDD rises, before the first FREF edge, only advances that counter; a
 log line more than half a reference period after its FREF edge is no sample. Time: 1,404
-transistors at about 2.7 ns of simulated time a minute on an idle machine (about 16 ms of one core
-a transistor and simulated ns, d_cosim included), so about 47 minutes; ngspice is given 80.
+transistors for 128 ns took 24 minutes at typ in CI (about 8 ms of one core a transistor and
+simulated ns, d_cosim included); ngspice is given 80.
 
 Pipeline (doc/design.md): CKR edge j follows FREF edge j by one or two CK4 periods; the log line of
 CKR edge j holds n_fref, eps_q10, tdc_hit of FREF edge j-2 (D1), rv_q10, phe_q10 of edge j-3 (D2),
 and fi_cnt, integ answering edge j-5 (F2). A line is given its FREF edge by its time.
 
-Figures (returned as a dict, name -> number):
+Figures (returned as a dict, name -> number; printed without the "loop." that signoff puts before
+them):
   loop.count_errors  the count check. The true variable phase of the transistor DCO at FREF edge k:
                      Phi_k = i + (t_k - z_i) / (z_(i+1) - z_i), with z the rising zero crossings of
                      v(VP) - v(VN) (interpolated linearly between time points), z_i the last one
@@ -344,16 +345,16 @@ def run(e, state, workdir):
           f"transient {t_sim / 60:.1f} min, {int(float(p.group(1)))} time points, {len(rows)} CKR; "
           f"run folder {workdir}", file=sys.stderr)
     return {
-        "loop.count_errors": a["count"],
-        "loop.sign_errors": a["sign"],
-        "loop.power_mw": -(float(m.group(1)) + float(md.group(1))) * e["vdd"] * 1e3,
-        "loop.power_dco_mw": -float(m.group(1)) * e["vdd"] * 1e3,
-        "loop.max_count_error_ui": a["max_err"],
-        "loop.first_dfi_lsb": a["dfi"],
-        "loop.step_phe_ui": a["step_phe"],
-        "loop.fi_shift": ls["fi_star"] - ls["fi_settle"],
-        "loop.f_start_mhz": a["f_start"] / 1e6 - F_TARGET / 1e6,
-        "loop.amp_v": ls["amp_v"],
-        "loop.sim_minutes": t_sim / 60,
-        "loop.points": int(float(p.group(1))),
+        "count_errors": a["count"],
+        "sign_errors": a["sign"],
+        "power_mw": -(float(m.group(1)) + float(md.group(1))) * e["vdd"] * 1e3,
+        "power_dco_mw": -float(m.group(1)) * e["vdd"] * 1e3,
+        "max_count_error_ui": a["max_err"],
+        "first_dfi_lsb": a["dfi"],
+        "step_phe_ui": a["step_phe"],
+        "fi_shift": ls["fi_star"] - ls["fi_settle"],
+        "f_start_mhz": a["f_start"] / 1e6 - F_TARGET / 1e6,
+        "amp_v": ls["amp_v"],
+        "sim_minutes": t_sim / 60,
+        "points": int(float(p.group(1))),
     }

@@ -57,7 +57,8 @@ the item on ``signoff/pending`` that holds it.
      - 48 TDC stages leave too little step and range margin.
      - medium
      - Replaced by R23: 46 stages on CKV/2.
-     - tdc bench at every corner (``tdc_step``, ``tdc_range`` and the mismatch rows).
+     - tdc bench at every corner (``tdc_step``, ``tdc_range`` and the mismatch rows): 16.11 ps at
+       slow, 373 ps at fast, 363.7 ps at fast with mismatch (the CI run of commit d881814).
    * - R8
      - A 4 mA tail peaks the tank nodes beyond 1.5 V.
      - medium
@@ -109,7 +110,8 @@ the item on ``signoff/pending`` that holds it.
      - The TDC's 4 GHz CKV pulse dies at stage 46 at slow.
      - high
      - CKV/2 down a single-ended fast line, wire load on every node.
-     - tdc bench at every corner (``last_pulse_ps``).
+     - tdc bench at every corner (``last_pulse_ps``): 225 ps at slow, 4.7 fast-stage delays (the CI
+       run of commit d881814).
    * - R18
      - A fixed typical TDC gain puts the fast corner's bandwidth over the limit.
      - high
@@ -119,7 +121,8 @@ the item on ``signoff/pending`` that holds it.
      - The retimer deck runs 27 s of one core per simulated ns; the loop deck 70–80 min.
      - high
      - TDC ≤ 720 devices, retimer ≤ 200; the loop deck started with its phase error applied.
-     - The loop bench in CI at every corner; the README's bench times.
+     - The loop bench in CI at every corner: the deck takes 22–30 minutes (the CI run of commit
+       d881814); the README's bench times.
    * - R20
      - The revised budget summed to 90 min before the model, logic and flow.
      - high
@@ -130,7 +133,8 @@ the item on ``signoff/pending`` that holds it.
      - high
      - Start codes corrected on the transistor DCO alone (``benches/loop_lib.py``). Open: rails
        through package models over 20 ns.
-     - loop bench prints ``fi_shift`` and ``f_start_mhz``.
+     - loop bench prints ``fi_shift`` and ``f_start_mhz``: the start is still 3.8 MHz low at typ
+       (the CI run of commit d881814), open.
    * - R22
      - One fixed tail cannot hold both the slow bottom code's start-up and the fast top code's
        peak.

@@ -214,11 +214,19 @@ Each failure met while designing: what failed, its cause, its fix. Newest last.
   loop run on the new TDC drifted 11.5 MHz fast from the budget's codes (build/work-lead/loop-typ).
   The dco bench keeps the budget load for its range rows.
 
-## Loop deck: too slow for CI (open)
+## Loop deck: too slow for CI
 - Failed: the whole transistor deck runs about 2 ns of simulated time a minute: its 152 ns (ten
   counted cycles, the step and the first correction) take 70–80 minutes at typ, plus the settle run.
 - Cause: as for the retimer bench (about 11.5 µs per transistor per iteration, the TDC 80 % of them).
-- Fix: open; the loop bench runs by hand (`make loop`) and is on signoff/pending until its cost is cut.
+- Fix: the TDC and the retimer cut to 711 and 200 transistors (1,404 in the deck), the step moved
+  inside the counted cycles (128 ns in place of 152), KLU: the deck takes 22–30 minutes a corner in
+  CI (the CI run of commit d881814), and the loop bench is in the CI configuration.
+
+## Loop bench: figures under names signoff does not read
+- Failed: in the CI run of commit d881814 the loop bench printed `loop.count_errors`, and the rows
+  count_typ, sign_typ and power found no figure.
+- Cause: signoff puts the bench's name before each figure itself (as "DCO bench: figure names").
+- Fix: the loop bench prints `count_errors`, `sign_errors`, `power_mw` and the rest bare.
 
 ## TDC: a gated line started from rest
 - Failed: the first pulses after FREF opened the CKV gate shrank 10–40 ps at slow and one was lost
@@ -320,4 +328,24 @@ Each failure met while designing: what failed, its cause, its fix. Newest last.
 - Failed: with a long-channel c buffer an open latch's output sat at 0.5 V at fast.
 - Cause: the buffer was about as strong as the latch's keeper.
 - Fix: the unit c buffer kept.
+
+## Logic: a clamped eps made a dead zone in the phase detector
+- Failed: in the CI run of commit d881814 the transistor loop at typ locked where every TDC code read
+  eps = 1023: R_V stood still, the loop saw no phase error, and one cycle later a code on the other
+  side of the clamp moved R_V by a whole cycle.
+- Cause: the samplers of falling CKV/2 transitions start 97 ps later than the rising ones' (the
+  frame of eps), so a falling edge in between is not seen and the first transition is the next
+  edge's, a period later; its eps lies in [1, 1.39), which the decode clamped to 1023.
+- Fix: eps is taken mod 1 (`rtl/il_tdc_decode.sv`, `rtl/il_pd_decode.sv`); the behavioural loop at
+  typ then locks with no closed-loop count error at eight start phases (hand runs in Icarus,
+  build/work-lead/iv, not kept). With the typical gain at fast (8.3 ps against 11.47 built in) a
+  normal edge can read past 1 and wrap: the TDC normalisation of later work ends that.
+
+## TDC bench: the samplers' aperture search did not bracket under mismatch
+- Failed: the tdc bench at slow with mismatch seed 1 stopped with "the aperture search of stage 3
+  (falling data) did not bracket the flip" (the CI run of commit d881814).
+- Cause: at slow that sampler flips with the data edge 115 ps after FREF's, 5 ps inside the
+  search's upper end, and the seed moved it past.
+- Fix: the search spans −100 to 200 ps in 9 halvings (0.6 ps): seed 1 at slow gives 15.82 ps
+  (build/work-lead/tdc-s1).
 
