@@ -8,7 +8,7 @@ CELLS    := $(patsubst cells/%.sch,%,$(wildcard cells/*.sch))
 NETLISTS := $(patsubst %,build/cells/%.spice,$(CELLS))
 CORNER   ?= typ
 
-.PHONY: all netlists logic tests check loop pdk clean
+.PHONY: all netlists logic tests check loop model-plot pdk clean
 
 all: netlists logic
 
@@ -51,6 +51,10 @@ check: tests netlists logic
 loop: netlists logic
 	signoff sim signoff/ilitrace.toml loop --corner $(CORNER) --out build/loop-$(CORNER)
 	$(PYTHON) benches/plot_loop.py build/loop-$(CORNER) doc/lock_transient.png
+
+# The model at one corner (CORNER=typ by default) and its phase-noise plot by source.
+model-plot: netlists
+	ILITRACE_PLOT=$(CURDIR)/doc/phase_noise.png signoff sim signoff/ilitrace.toml model --corner $(CORNER) --out build/model-$(CORNER)
 
 clean:
 	rm -rf build

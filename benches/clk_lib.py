@@ -71,6 +71,8 @@ set wr_singlescale
 set wr_vecnames
 wrdata clkpath.txt {' '.join(f'v({n})' for n in NODES)}
 meas tran clk_ivdd avg i(VDD) from={T_SETTLE + 8 * T:g} to={T_SETTLE + 40 * T:g}
+* stop here, so that batch mode never runs the .tran line once more after this section
+quit
 .endc
 """
 

@@ -14,13 +14,16 @@ Runs (all in $SIGNOFF_DIR/dco, each code one transient, tank started by a curren
    quadratic in the count, which is smooth because the units are identical and only the divider bends
    the curve; the largest single step of that fit is the figure (the first one, at count 0).
 4. Two runs with every node saved, at the top of the range (largest swing, the R8 case) and at the
-   loop's band (coarse as above, mid 32, fine 64): the largest voltage across any two terminals of
-   any device of dco_core over the window is dco.peak_v (the larger of the two); the differential
+   loop's band (coarse as above, mid 32, fine 64): the largest gate-source, gate-drain or
+   drain-source voltage of any transistor of dco_core over the window is dco.peak_v (the larger of
+   the two; the plan's stress limit, R13), printed with the transistor and its terminal pair; the
+   largest voltage between any two terminals of any device, bulk included, is peak_any_v
+   (reported: the pair's drains sit above a grounded bulk by design); the differential
    swing and the power (supply current of core, coil and bias) are those at the loop's band. A third
    run at the top with AMP 1 shows what the trim down leaves (a # line, not a figure).
 
 Prints (signoff names them dco.NAME): f_low_ghz, f_high_ghz, coarse_overlap_pct, mid_overlap_pct,
-peak_v, fine_step_khz, mid_step_mhz, coarse_step_mhz, vdiff_v, power_mw; lines starting with # are
+peak_v, peak_any_v, fine_step_khz, mid_step_mhz, coarse_step_mhz, vdiff_v, power_mw; lines starting with # are
 the per-code detail.
 """
 
@@ -113,8 +116,8 @@ def run(env):
     band = dco_lib.peaks(env, work, (cs, 32, 64, AMP), settle=5e-9, name="peak_band")
     trim = dco_lib.peaks(env, work, (0, 0, 0, AMP - 1), settle=5e-9, name="peak_top_amp1")
     for nm, r in (("top", top), ("band", band), ("top with AMP 1 (2.3 mA)", trim)):
-        print(f"# peak at the {nm}: {r['peak_v']:.3f} V ({r['device']}); swing {r['vdiff_v']:.3f} V; "
-              f"{r['f_hz'] / 1e9:.4f} GHz; {r['power_mw']:.3f} mW")
+        print(f"# peak at the {nm}: {r['peak_v']:.3f} V ({r['device']}); any two terminals {r['peak_any_v']:.3f} V "
+              f"({r['device_any']}); swing {r['vdiff_v']:.3f} V; {r['f_hz'] / 1e9:.4f} GHz; {r['power_mw']:.3f} mW")
 
     report({
         "f_low_ghz": float(np.min(lo)) / 1e9,
@@ -122,6 +125,7 @@ def run(env):
         "coarse_overlap_pct": float(min(overlap)),
         "mid_overlap_pct": float(mid_overlap),
         "peak_v": max(top["peak_v"], band["peak_v"]),
+        "peak_any_v": max(top["peak_any_v"], band["peak_any_v"]),
         "fine_step_khz": float(fine_step) / 1e3,
         "mid_step_mhz": float(mid_step) / 1e6,
         "coarse_step_mhz": float(coarse_step) / 1e6,

@@ -196,7 +196,7 @@ def core_devices(netlist):
             continue
         for j, t in enumerate(tok):
             if t in MODELS:
-                devs.append((tok[0], tok[1:j]))
+                devs.append((tok[0], tok[1:j], t))
                 break
     return ports, devs
 
@@ -229,8 +229,10 @@ def read_raw(path):
 
 
 def peaks(env, workdir, code, settle=3e-9, window=1.5e-9, step=2e-12, name="dco_peak"):
-    """The largest voltage across any two terminals of any device of the core over a cycle, after
-    start-up, at one code; returns {"peak_v", "device", "vdiff_v", "power_mw", "f_hz"}.
+    """The largest gate-source, gate-drain or drain-source voltage of any transistor of the core over
+    a cycle, after start-up, at one code (peak_v, device: the transistor and terminal pair), and the
+    largest between any two terminals of any device, bulk included (peak_any_v, device_any); returns
+    {"peak_v", "device", "peak_any_v", "device_any", "vdiff_v", "power_mw", "f_hz"}.
     vdiff_v is the peak differential swing |VP - VN|; power_mw is VDD times the supply's current
     (core, coil's centre tap and bias_cgm) averaged over the window."""
     workdir = Path(workdir)
@@ -256,14 +258,20 @@ def peaks(env, workdir, code, settle=3e-9, window=1.5e-9, step=2e-12, name="dco_
             raise BenchError(f"net {net} ({key}) is not in {raw}")
         return vec[key]
 
-    best, where = 0.0, ""
-    for dev, nets in devs:
+    # The plan's stress limit (R13) holds each transistor's gate-source, gate-drain and drain-source
+    # voltages (terminals d g s b: the first three); the largest voltage between any two terminals of
+    # any device, bulk and passives included, is reported beside it.
+    best, where, any_best, any_where = 0.0, "", 0.0, ""
+    for dev, nets, model in devs:
         w = [v(n) for n in nets]
+        mos = model in ("sg13_lv_nmos", "sg13_lv_pmos")
         for i in range(len(w)):
             for j in range(i + 1, len(w)):
                 pk = float(np.max(np.abs(w[i] - w[j])))
-                if pk > best:
-                    best, where = pk, f"{dev} {nets[i]}-{nets[j]}"
+                if pk > any_best:
+                    any_best, any_where = pk, f"{dev} {nets[i]}-{nets[j]}"
+                if mos and j < 3 and pk > best:
+                    best, where = pk, f"{dev} {'dgs'[i]}{'dgs'[j]} ({nets[i]}-{nets[j]})"
     vd = vec["vp"] - vec["vn"]
     isup = vec.get("i(vsup)")
     if isup is None:
@@ -274,7 +282,10 @@ def peaks(env, workdir, code, settle=3e-9, window=1.5e-9, step=2e-12, name="dco_
         raise BenchError(f"fewer than three cycles in the peak run; see {raw}")
     sel = (t >= tc[0]) & (t <= tc[-1])
     power = -float(np.trapezoid(isup[sel], t[sel]) / (t[sel][-1] - t[sel][0])) * vdd
-    return {"peak_v": best, "device": where, "vdiff_v": float(np.max(np.abs(vd))),
+    if not where:
+        raise BenchError(f"no transistor of dco_core found in {env['netlist']}")
+    return {"peak_v": best, "device": where, "peak_any_v": any_best, "device_any": any_where,
+            "vdiff_v": float(np.max(np.abs(vd))),
             "power_mw": power * 1e3, "f_hz": float(fit_frequency(t, vd, min_cycles=3))}
 
 

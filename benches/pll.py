@@ -4,9 +4,13 @@ settle: at the corner that signoff gives, fit the behavioural blocks on transist
 loop on them with the real logic from reset (RST_N alone, no register write) and print, as signoff
 reads them under the bench's name (settle.locked, settle.lock_time_us):
 
-    locked          1 when LOCK rose and held for N_AFTER reference cycles before the stop time
+    locked          1 when LOCK rose and held for N_AFTER reference cycles (5.1 us) before the stop time
     lock_time_us    time of LOCK's last rising edge from the start, RST_N released at 20 ns
                     (printed only when locked)
+    decode_errors   the decode's count errors with the loop closed (WIDE or TRACK), against CKV_T's own
+                    edges (row settle_decode, max 0); search_count_errors, those before (reported)
+    phase_rms_ui, phase_peak_ui   the phase error phi_E (phe_q10) over the N_AFTER cycles of held
+                    lock, rms and largest magnitude, in CKV cycles (reported; printed only when locked)
 
 The fits, each simulated here at the corner (no cache, nothing shared with another bench), and
 each only what the behavioural blocks take:
@@ -20,10 +24,10 @@ each only what the behavioural blocks take:
   binary");
 - the clock path (benches/clk_lib.py `delays`, one run): the buffer's CKV_D and CKV_T, the Johnson
   divider's g0, g1 and CK4 after CKV_D, and the counter after CK4; a path that miscounts on
-  transistors is noted, and its delays go in as they are (the behavioural blocks then miscount
-  alike);
-- the TDC (benches/tdc_lib.py `step`: its samplers' aperture and the line): the step and the offset
-  of q_0, and the state samplers' instants, sa after FREF and sb D later.
+  transistors fails the bench (the behavioural blocks would be fitted to a broken divider);
+- the TDC (benches/tdc_lib.py `step`: its samplers' aperture and the line, four conversions where
+  the tdc bench runs ten): the step and the offset of q_0, and the state samplers' instants, sa
+  after FREF and sb D later.
 The retimer's clock-to-Q and select delay and the TDC's code-valid time are assumed (T_RT_PS ...).
 They are written to settle_params.vh (Verilog defines) and the DCO's .model line. Then behav/*.v,
 benches/cosim/settle_top.v and the logic (rtl/*.sv) are compiled by Icarus for d_cosim in the run
@@ -61,7 +65,7 @@ T_REF = 8000.0          # reference period, ps (125 MHz)
 FCW = 32
 L_COIL = 1.0e-9         # the coil's inductance (spice/coil.spice); the fit's C are effective values
 T_STOP_US = 150.0       # stop time of the settle run if LOCK never holds
-N_AFTER = 64            # reference cycles LOCK must hold before the run stops
+N_AFTER = 640           # reference cycles LOCK must hold before the run stops: 5.1 us
 TRUTH_NAME = "settle_truth.txt"   # CKV_T's phase at each FREF edge, from the Verilog side
 # The largest time step; d_cosim's output delay is the same, so that an output never falls more than
 # its delay before the step that ran the Verilog ends: d_cosim then never cuts a step back under a
@@ -143,13 +147,12 @@ def fit_delays(e, workdir):
     missing = [k for k in need if k not in d]
     if missing:
         raise BenchError(f"clk_lib.delays gave no {', '.join(missing)} (it gave {sorted(d)})")
-    # A clock path that miscounts on transistors is the design's state, not a failed run: its
-    # delays go into the behavioural blocks as they are (which then miscount alike), and the count
-    # errors are kept with the final state.
+    # A clock path that miscounts on transistors fails the bench: its delays would fit the
+    # behavioural blocks to a broken divider.
     miscount = {k: d[k] for k in ("count_errors", "c_errors", "r1_errors") if d.get(k)}
     if miscount:
-        print(f"note: the transistor clock path miscounts at {e['corner']}: {miscount}; see {clk_dir}",
-              file=sys.stderr)
+        raise BenchError(f"the transistor clock path miscounts at {e['corner']} ({miscount}): the behavioural "
+                         f"blocks would be fitted to a broken divider; see {clk_dir}")
     ps = {"buf_d": float(d["in_to_ckvd_ps"]), "buf_t": float(d["in_to_ckvt_ps"]),
           "g0": float(d["ckvd_to_g0_ps"]), "g1": float(d["ckvd_to_g1_ps"]),
           "ck4": float(d["ckvd_to_ck4_ps"]), "cnt": float(d["ck4_to_c_ps"]),
@@ -196,14 +199,31 @@ def extra_ports(files):
     ports = set(re.findall(r"\b(\w+)\s*(?:,|$|\))", re.sub(r"//[^\n]*", "", m.group(1)), re.M))
     ties = []
     for name in sorted(ports):
-        low = name.lower()
-        if low in ("sclk", "sdi", "mosi"):
+        low = name.lower().removeprefix("spi_")
+        if low in ("sck", "sclk", "sdi", "mosi"):
             ties.append(f".{name}(1'b0)")
         elif low in ("csn", "cs_n", "ss_n"):
             ties.append(f".{name}(1'b1)")
-        elif low in ("sdo", "miso"):
+        elif low in ("sdo", "miso", "cal_fail"):
             ties.append(f".{name}()")
     return "".join(t + ", " for t in ties)
+
+
+# The logic's learned registers as settle_top.v logs them (2^-10 CKV periods, 2^-12 CK4 periods,
+# doc/design.md "Logic: register file"), and the names under which loop_top.v preloads them.
+LEARNED = {"g_q16": "L_G_Q16", "rf_q10": "L_RF_Q10", "p_q8": "L_P_Q8", "d_q10": "L_D_Q10",
+           "e2_q10": "L_E2_Q10", "th_r_q12": "L_THR_Q12", "thf_abs_q12": "L_THF_Q12", "khat": "L_KHAT",
+           "scale_q12": "L_SCALE_Q12", "mstep_q8": "L_MSTEP_Q8"}
+
+
+def learned_vh(path, learned):
+    """loop_top.v's preload of the learned registers from the settle run's last line."""
+    bad = [k for k in LEARNED if not isinstance(learned.get(k), int)]
+    if bad:
+        raise BenchError(f"the settle run logged no numeric {', '.join(bad)}: the loop cannot start on its learned registers")
+    lines = ["// Generated by benches/pll.py: the logic's learned registers at the end of the settle run."]
+    lines += [f"`define {name} {learned[k]}" for k, name in LEARNED.items()]
+    Path(path).write_text("\n".join(lines) + "\n")
 
 
 def params_vh(path, ps, log_name):
@@ -353,6 +373,10 @@ def settle(e):
 
     # 4. The log: lock, its time, the final state.
     rows, events = read_log(run / "settle_log.txt")
+    failed = re.search(r"(?m)^# cal_fail 1 at (\S+)", (run / "settle_log.txt").read_text())
+    if failed:
+        raise BenchError(f"the logic raised cal_fail at {float(failed.group(1)) * 1e-6:.3f} us: its calibration "
+                         f"could not succeed; see {run / 'settle_log.txt'}")
     if not rows:
         raise BenchError(f"no CKR was logged: the loop never ran; see {run / 'settle.log'} and {run / 'settle_log.txt'}")
     compared, count_errors, lag, error_times = count_check(rows, run / TRUTH_NAME)
@@ -381,6 +405,7 @@ def settle(e):
         "r_v_cycles": q10(last["rv_q10"]),
         "r_r_cycles": q10(prev["rv_q10"], last["phe_q10"]),
         "filter": {k: num(last[k]) for k in ("integ", "gear", "seq_state")},
+        "learned": {k: num(last[k]) for k in (*LEARNED, "w_q10", "th_f_q12", "cal_fail", "loss_cnt") if k in last},
         "dco": {"phase_cycles": end["settle_end_phase"], "f_hz": end["settle_end_fmon"] * 1e9,
                 "fit": p, "fit_points_hz": {str(k): v for k, v in points.items()}, "fit_residual": residual},
         "delays_ps": ps, "clock_path": info,
@@ -395,9 +420,17 @@ def settle(e):
           f"({len(rows)} CKR, {int(end['settle_points'])} time points); DCO fit residual {residual * 1e6:.0f} ppm; "
           f"count errors {count_errors} of {compared} reference steps ({closed_errors} with the loop closed); "
           f"state in {run / 'settle_state.json'}", file=sys.stderr)
-    figures = {"locked": locked}              # signoff reads them as settle.locked, settle.lock_time_us
+    figures = {"locked": locked,              # signoff reads them as settle.locked, settle.lock_time_us, ...
+               "decode_errors": closed_errors, "search_count_errors": count_errors - closed_errors}
     if locked:
         figures["lock_time_us"] = lock_rises[-1] * 1e-6
+        held = [num(r["phe_q10"]) for r in rows if float(r["t_ps"]) > lock_rises[-1]]
+        held = [v / 1024 for v in held if isinstance(v, int)]
+        if len(held) < N_AFTER:
+            raise BenchError(f"{len(held)} numeric phase errors logged over the held lock, not {N_AFTER}; "
+                             f"see {run / 'settle_log.txt'}")
+        figures["phase_rms_ui"] = math.sqrt(sum(v * v for v in held) / len(held))
+        figures["phase_peak_ui"] = max(abs(v) for v in held)
     common.report(figures)
 
 
@@ -409,6 +442,8 @@ def loop(e):
     settle(e)
     import loop_lib
     state = json.loads((e["dir"] / "settle" / "settle_state.json").read_text())
+    (e["dir"] / "loop").mkdir(parents=True, exist_ok=True)
+    learned_vh(e["dir"] / "loop" / "learned.vh", state.get("learned", {}))
     common.report(loop_lib.run(e, state, e["dir"] / "loop"))
 
 

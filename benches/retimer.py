@@ -1,58 +1,102 @@
-"""The retimer sweep: retimer, Johnson divider, counter and the 46-stage TDC on transistors, the real
-logic through d_cosim, FREF sliding across one CK4 period.
+"""The retimer sweep: both retimers, the Johnson divider, the counter and the 46-stage TDC on
+transistors, the real logic through d_cosim, FREF sliding across one CK4 period and a step, in four
+chunks that run side by side.
 
-Two ngspice runs side by side at the corner that signoff names (benches/common.py):
-  dual      the retimer's FORCE_R is the logic's force_r (0 from reset): dual-edge, the logic's
-            sel_fall chooses the path;
-  fallback  the retimer's FORCE_R tied to VDD: rising-edge sampler only.
-Each run: an ideal 4 GHz CKV (two CMOS clock sources, CKV_D and CKV_T, 42 ps 0-100 % edges, i.e.
-25 ps 20-80 %, as the CML-to-CMOS buffer gives), the Johnson divide-by-4 on CKV_D and the counter on
-its CK4 (cells tspc_div4, tspc_cnt3), the retimer (cell retimer), the TDC (spice/tdc.spice, which
-samples the divider's state g_1 g_0 as sa and sb), the plan's wire loads; FREF at 125 MHz with a
-period of 8 ns + 16 ps, so that it slides 16 ps later against CKV every reference cycle, 64 steps
-over the sweep (1.024 ns, one CK4 period and a step). The logic (rtl/, top ilitrace_logic) runs in
-Icarus inside ngspice (benches/cosim.py), with the wrapper benches/cosim/retimer_top.v logging its
-observed signals at every CKR (retimer.log in each run's folder).
+The deck (benches/retimer.sp, one chunk) holds two retimers on one FREF, CK4, counter and TDC:
+  dual      FORCE_R and SEL_FALL from its logic (force_r is 0 from reset): dual-edge;
+  fallback  FORCE_R tied to VDD: the rising-edge sampler only.
+An ideal 4 GHz CKV (CKV_D and CKV_T, 42 ps 0-100 % edges, i.e. 25 ps 20-80 %, as the CML-to-CMOS
+buffer gives) clocks the divider (tspc_div4), whose CK4 clocks the counter (tspc_cnt3); the TDC
+(spice/tdc.spice) samples the divider's state g_1 g_0 as sa and sb; the plan's wire loads. 1,220
+PSP transistors: TDC 711, retimers 2 x 200, counter 73, divider 36. FREF's period is 8 ns + 16 ps,
+so it slides 16 ps later against CKV every reference cycle. The logic (rtl/, ilitrace_logic) runs
+in Icarus inside ngspice (benches/cosim.py): benches/cosim/retimer_top.v holds two instances, one
+on each retimer's CKR, CKR_CAP, captures and PATH, both reading the shared TDC code and state
+samples, and logs each at every CKR (retimer_dual.log, retimer_fallback.log).
+
+The chunks. The sweep's 64 steps of 16 ps (1.024 ns: one CK4 period and a step) are four chunks of
+16 steps, each its own ngspice run in its own folder (chunk0 .. chunk3), the four at once. Chunk c's
+first FREF edge comes c x 256 ps later against CKV than chunk 0's (CKV, the divider and the counter
+start alike in every chunk), so chunk c's judged edges sit where edges 16c .. 16c + 16 of one long
+sweep would. A chunk is 18 FREF edges: one of warm-up (the retimer's pulse chain and select come up
+from the supply ramp), then 17 judged ones, 16 steps; the step at each chunk's boundary is judged
+from the chunk's own first two edges, so no step is lost and no step joins two runs: 64 judged
+steps. The run stops 7.5 ns after the last FREF edge, once its capture is made: at 7.2 ns the
+wrapper gives both logics three CKR edges of its own, which only move the captures already made
+through the logic's pipeline to the log (S2, D1 with n_fref and eps, D2 with rv), so the pipeline
+costs no transistor time (an edge of CKR still high there, or a capture after it, fails the run).
+About 147 ns a chunk.
+
+The logic's start state at each chunk, set, not learned (learning them is the logic bench's and the
+loop's to show):
+- its learned registers' start values, as the parameters of ilitrace_logic, from this bench's own
+  short runs at the corner (run folder fits/): the clock path (benches/clk_lib.py `delays`), the TDC
+  (benches/tdc_lib.py `step`, its short fit) and the R sampler's aperture (`r_aperture`: the
+  deck's own CK4, from the divider with the counter and both retimers on it, one of its rising
+  edges timed, then FREF bisected against it), each taken as the logic's design notes take the
+  typical constants (rtl/ilitrace_logic.sv):
+    TDC_GAIN_Q10   the TDC step / 250 ps x 1024
+    TDC_RF_Q10     (falling transitions' offset - rising ones') / 250 ps x 1024
+    STATE_D_Q10    the state's switch after CKV (the clock path's window centre, referred to
+                   CKV_D: this deck's CKV_T is CKV_D) + the TDC's rising offset - sa's instant
+    STATE_W_Q10    the clock path's window + the state samplers' rising/falling skew, at most D
+    THETA_CK4_Q12  CK4 after CKV_D + the R sampler's aperture + the TDC's rising offset (ps of a
+                   1 ns CK4 period x 4.096)
+  They are written to fits/logic_start.json.
+- its R/F select and the frequency error that carries theta forward, set by the wrapper before
+  the warm-up edge: sel_fall as a sweep arriving at the first judged edge's phase would hold it
+  (theta from FREF's phase after the last CK4 crossing less the R sampler's aperture, the logic's
+  hysteresis met from below), dvp the slide (66 / 1024 CKV periods). The logic's own select takes
+  over from the first valid sample that has passed its pipeline (the warm-up edge's: it serves the
+  fifth judged edge on).
 
 The normalised phase-error code. For FREF edge k the logic gives n_fref (the CKV edge count mod 32
 from the counter capture, the path, and the state samples sa/sb) and the TDC code q (logged with it).
 The code is normalised to the CKV period as the architecture's TDC normalisation does it: the line
-carries CKV/2, so every transition marks a CKV edge; P, the CKV period in TDC steps, is half the
-mean distance between successive like transitions (0->1 to 0->1, 1->0 to 1->0) in the codes of this
-run, rf the line's offset of falling against rising transitions (from the distances between
-neighbouring transitions of opposite polarity), and
-    eps = (k + rf [falling] - 1/2) / P     (k: index of the first transition, as rtl/il_tdc_decode.sv)
+carries CKV/2, so every transition marks a CKV edge, and neighbouring transitions are one CKV
+period apart: in the judged codes of the four chunks, rise -> fall takes P - rf steps and fall ->
+rise P + rf, so P, the CKV period in TDC steps, is the mean of the two means and rf, the line's
+offset of falling against rising transitions, half their difference; and
+    eps = (k + rf [falling] - 1/2) / P     (k: index of the first transition, as rtl/il_tdc_decode.sv),
+          taken in the period of the logic's own eps_q10 (less one where the logic took the
+          transition less one CKV period, eps mod 1: a falling edge before its samplers' start is
+          read as the next edge), since n_fref counts in the logic's frame
     R_V = n_fref + 1 - eps, phi_E = wrap32(R_R - R_V), R_R += 32 = 0 mod 32,
 so the code's step from one reference cycle to the next is -wrap32(R_V[k] - R_V[k-1]). The 16 ps
 slide moves it by -16 ps / T_CKV (T_CKV = 250 ps) each cycle.
 One TDC LSB is one TDC step, normalised: 1/P of a CKV period (T_CKV/P in ps).
     backward_steps   steps whose sign is opposite to the slide's (the code goes backward);
     step_error_lsb   worst |code step - applied slide| in LSB, i.e. P * |step - 16 ps/T_CKV| in UI.
-The logic's own normalisation (its constant TDC_GAIN_Q10, from the typical TDC bench)
-is reported beside it as logic_step_error_lsb, from its rv_q10.
-The first WARM reference cycles after the first valid TDC code are not judged: the logic's sel_fall
-for FREF edge k comes from the phase of edge k-5 (its pipeline), so before that the select is its
-reset value (R), whatever the phase.
+The logic's own normalisation (its TDC_GAIN_Q10 as set above) is reported beside it as
+logic_step_error_lsb, from its rv_q10.
 
-Printed (name = number): retimer.backward_steps, retimer.step_error_lsb (dual-edge),
-retimer.fallback_backward_steps, retimer.fallback_step_error_lsb, and reported: retimer.lsb_ps,
-retimer.steps, retimer.f_steps (steps made by F in dual-edge), retimer.logic_step_error_lsb,
-retimer.ckr_min_high_ns, retimer.ckr_min_low_ns (no runt: CKR's shortest high and low times,
-dual-edge), retimer.power_mw (the retimer cell alone, dual-edge), retimer.r_aperture_ps (where the
-R sampler decides, after CK4's rising crossing: the part of theta_ck4 that is the retimer's, from the
-fallback run) and retimer.ckr_delay_ps (CKR after the CK4 edge that makes it).
-A failed or empty simulation, or a sweep that gives fewer steps than it must, exits non-zero with
-the log's path. Cost, measured at typ with the first TDC (52 stages): 2370 PSP transistors (TDC
-1857, retimer 404, counter 73, divider 36), ~280 time points and ~1000 Newton iterations a simulated ns, ~11 us of one core a
-transistor and iteration: 27 s of one core per simulated ns (6 ns with KLU), so ~4.8 h for each
-run's 644 ns, the two runs side by side: far over the plan's 20 minutes (design review R10) and the
-bench's `minutes` in signoff/ilitrace.toml. The TDC is 80 % of it. The deck solves with KLU
-(transient only; KLU breaks .noise, which this bench does not run) and saves only what it reads.
-Each run also writes steps.csv (per step: time, path, n, k, code and its error) for the model's
-code-error map, and the bench retimer_sweep.png (each step's error, both modes).
+Printed (name = number; signoff adds `retimer.`): backward_steps, step_error_lsb (dual-edge),
+fallback_backward_steps, fallback_step_error_lsb, and reported: lsb_ps, steps, f_steps (steps made
+by F in dual-edge), logic_step_error_lsb, ckr_min_high_ns, ckr_min_low_ns (no runt: CKR's shortest
+high and low times, dual-edge), power_mw (the dual-edge retimer cell alone, over the judged edges),
+r_aperture_ps (where the R sampler decides, after CK4's rising crossing, from the fallback's CKR in
+the chunks: the part of theta_ck4 that is the retimer's) and ckr_delay_ps (CKR after the CK4 edge
+that makes it). Files: dual/steps.csv and fallback/steps.csv (per judged edge: time in its chunk's
+run, path, n, k, code and its step and error, the chunk, FREF's slide from the sweep's first edge)
+for the model's code-error map, and retimer_sweep.png (each step's error, both modes).
+A failed or empty simulation, a log line that does not parse, a missing log or an error line of
+the wrapper, or a chunk that gives fewer judged edges than it must, exits non-zero with the path.
+
+Cost: 1,220 transistors x about 147 ns a chunk. Measured in signoff sim with the 8 cores shared
+with other benches (load 6-9): typ 35-40 minutes of wall time and 126-128 core-minutes (the short
+runs 7.5 minutes, the TDC fit sets it; the four chunks 27-33 minutes at once, about 10 ms of one
+core a device-ns), slow 30 minutes and 110 core-minutes (build/work-ret/typ-chunks2, typ-chunks,
+slow-chunks). The R sampler's aperture is taken on the deck's own CK4, whose edge is
+about 170 ps 10-90 % (two retimers, the counter and its wire on the divider's output inverter): an
+ideal 42 ps edge put it 53 ps early at typ (11.9 ps, against 65.2 ps from the fallback's CKR in
+the sweep, whose 16 ps steps bracket it; 57.4 ps from the deck's own CK4): the typ run measured
+above (build/work-ret/typ-chunks) set theta_ck4 from the ideal edge.
 """
 
+import json
+import re
 import sys
+import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -63,127 +107,256 @@ from common import ROOT, BenchError, main, ngspice, report  # noqa: E402
 from cosim import compile_cosim  # noqa: E402
 
 T_CKV = 250e-12              # ideal CKV: 4.0 GHz
+T4 = 4 * T_CKV               # CK4
 EDGE = 42e-12                # CKV and FREF source edges, 0-100 % (25 ps 20-80 %)
 SLIDE = 16e-12               # FREF later against CKV by this each reference cycle
 T_REF = 8e-9 + SLIDE         # so FREF's period is 8 ns + 16 ps
 N_STEPS = 64                 # judged steps: 64 x 16 ps = 1.024 ns, one CK4 period and one step
-WARM = 8                     # reference cycles after the first valid code not judged (sel_fall's pipeline: 5)
-LATENCY = 3                  # CKR edges from a FREF edge to its last logged stage (D2)
-T_FREF0 = 3e-9               # first FREF rising edge: the dividers and counter run by then
-T_RAMP = 0.5e-9              # supplies ramp from 0 to vdd
-T_RST = (0.7e-9, 1.2e-9)     # rst_n: up with the supply, low at 0.7 ns (its falling edge resets), up at 1.2 ns
-T_CKV0 = 0.8e-9              # first CKV edge, after the ramp
-START_CYCLES = 3             # FREF edges before the first valid code: retimer select and both pipelines fill
-T_STOP = T_FREF0 + (START_CYCLES + WARM + N_STEPS + 1 + LATENCY + 1) * T_REF
+CHUNKS = 4
+PER_CHUNK = N_STEPS // CHUNKS          # steps a chunk; it judges PER_CHUNK + 1 FREF edges
+T_FREF0 = 3e-9               # chunk 0's warm-up FREF edge: the divider, counter and TDC line run by then
+T_DRAIN = 7.2e-9             # after the last FREF edge: its capture is made (<= 6.6 ns), CKR is low
+T_TAIL = 7.5e-9              # the run's end after the last FREF edge
+T_SET = 0.3e-9               # the select is set this long before the warm-up edge
 T_MAX = 5e-12                # largest time step (architecture: <= 5 ps for counts)
 NQ = 46
+DVP_Q10 = round(SLIDE / T_CKV * 1024)   # the slide in the logic's dv units
+# the logic's select hysteresis (rtl/ilitrace_logic.sv): F below |theta| 896/4096, R above 1152/4096
+SEL_LOW, SEL_HIGH = 896 / 4096, 1152 / 4096
+DEVICES = 1220
+COSIM_IN = [("ckr_d", 1), ("ckr_cap_d", 1), ("ckr_f", 1), ("ckr_cap_f", 1), ("ck4", 1), ("rst_n", 1),
+            ("q", NQ), ("sa", 2), ("sb", 2), ("cr_d", 3), ("cf_d", 3), ("path_d", 1),
+            ("cr_f", 3), ("cf_f", 3), ("path_f", 1)]
+COSIM_OUT = [("sel_fall_d", 1), ("force_r_d", 1), ("sel_fall_f", 1)]
+MODES = ("dual", "fallback")
+# waves.dat columns after time
+W_FREF, W_CK4, W_CKR_D, W_CAP_D, W_PATH_D, W_SEL_D, W_CKR_F, W_CAP_F = range(1, 9)
+FIELDS = ["n", "eps", "rv", "phr", "phe", "pd_path", "hit", "sel_fall", "force_r", "seq", "path",
+          "cr", "cf", "sa", "sb"]
 
 
-def deck_body(vdd, top, mode):
-    """Sources, the blocks on transistors, the logic, one transient; waveforms of CKR and its
-    neighbours to waves.dat; the retimer's own supply current."""
-    force = "force_r" if mode == "dual" else "VDD"
-    qs = " ".join(f"q_{i}" for i in range(NQ - 1, -1, -1))
-    logic_lines = [f"q_{i}" for i in range(NQ)] + ["sa_1", "sa_0", "sb_1", "sb_0", "cr_2", "cr_1", "cr_0",
-                                                   "cf_2", "cf_1", "cf_0", "path", "ckr", "ckr_cap"]
-    loads = "\n".join(f"cw_{n} {n} 0 5f" for n in logic_lines)
-    half = T_CKV / 2
-    logic = top.spice(vdd=vdd, delay=T_MAX)   # d_cosim's delay >= the largest step (benches/cosim.py)
+# --- the chunks' times ------------------------------------------------------------------------------
+def chunk_times(c):
+    """Chunk c's FREF source times (s): the warm-up edge, the judged edges' 50 % crossings, the stop
+    time and the drain."""
+    t0 = T_FREF0 + c * PER_CHUNK * SLIDE
+    judged = [t0 + (j + 1) * T_REF + EDGE / 2 for j in range(PER_CHUNK + 1)]
+    last = t0 + (PER_CHUNK + 1) * T_REF
+    return {"tfref0": t0, "judged": judged, "tstop": last + T_TAIL, "drain": last + T_DRAIN,
+            "meas": (t0 + T_REF, last), "set": t0 - T_SET}
+
+
+# --- the short runs: the logic's start values ---------------------------------------------------------
+AP_LO, AP_HI, AP_ITER = -100e-12, 250e-12, 10
+AP_WINDOW = (2.3e-9, 3.3e-9)     # the CK4 rising edge taken: the one in this window
+
+
+def aperture_circuit(fref):
+    """The deck's CK4 as the chunks make it (ideal CKV_D, the divider, the counter, both retimers on
+    CK4 and c, the same wire loads), FREF given."""
     return f"""
-* supplies, ramped from 0 in 0.5 ns (the operating point of ~2000 transistors with every latch
-* undecided does not converge at full supply); the retimer on its own source, to measure its power
-vdd VDD 0 pwl(0 0 {T_RAMP:.4g} {vdd})
-vddr VDDR 0 pwl(0 0 {T_RAMP:.4g} {vdd})
-* ideal 4 GHz CKV into the divider (CKV_D) and the TDC (CKV_T)
-vckd ckv_d 0 pulse(0 {vdd} {T_CKV0:.4g} {EDGE:.4g} {EDGE:.4g} {half - EDGE:.6g} {T_CKV:.6g})
-vckt ckv_t 0 pulse(0 {vdd} {T_CKV0:.4g} {EDGE:.4g} {EDGE:.4g} {half - EDGE:.6g} {T_CKV:.6g})
-* FREF: 125 MHz, 8 ns + 16 ps a period, so it slides 16 ps later against CKV each cycle
-vfref fref 0 pulse(0 {vdd} {T_FREF0:.6g} {EDGE:.4g} {EDGE:.4g} {T_REF / 2 - EDGE:.6g} {T_REF:.8g})
-* rst_n: up with the supply, down (the logic resets on this falling edge), up again
-vrst rst_n 0 pwl(0 0 {T_RAMP:.4g} {vdd} {T_RST[0]:.4g} {vdd} {T_RST[0] + 50e-12:.4g} 0 {T_RST[1]:.4g} 0 {T_RST[1] + 50e-12:.4g} {vdd})
-* clock path on CKV_D: the Johnson divide-by-4 (state g_1 g_0, a Gray code; CK4 = not g_1), the
-* counter on CK4
+vdd VDD 0 pwl(0 0 0.5n {{vdd}})
+vckd ckv_d 0 pulse(0 {{vdd}} 0.8n {EDGE:g} {EDGE:g} {T_CKV / 2 - EDGE:g} {T_CKV:g})
+{fref}
 xdiv VDD 0 ckv_d g_1 g_0 ck4 tspc_div4
 xcnt VDD 0 ck4 c_2 c_1 c_0 tspc_cnt3
-* the retimer: FORCE_R from the logic (dual-edge) or VDD (fallback)
-xret VDDR 0 fref ck4 c_2 c_1 c_0 sel_fall {force} ckr ckr_cap cr_2 cr_1 cr_0 cf_2 cf_1 cf_0 path retimer
-* the TDC
-xtdc VDD 0 fref ckv_t g_1 g_0 {qs} sa_1 sa_0 sb_1 sb_0 tdc
-* wire loads of the plan: 15 fF on CKV_D, 40 fF on CKV_T, 10 fF on the divider's outputs, 30 fF on
-* FREF, 5 fF on each logic line
+xret VDD 0 fref ck4 c_2 c_1 c_0 0 VDD ckr ckr_cap cr_2 cr_1 cr_0 cf_2 cf_1 cf_0 path retimer
+xret2 VDD 0 fref ck4 c_2 c_1 c_0 0 VDD ckr2 ckr_cap2 cr2_2 cr2_1 cr2_0 cf2_2 cf2_1 cf2_0 path2 retimer
 cw_ckd ckv_d 0 15f
-cw_ckt ckv_t 0 40f
 cw_g1 g_1 0 10f
 cw_g0 g_0 0 10f
 cw_ck4 ck4 0 10f
 cw_fref fref 0 30f
-{loads}
-* the logic; its force_r drives the net force_r (the retimer's FORCE_R only in dual-edge)
-{logic}
-.options method=trap klu
-.save v(fref) v(ck4) v(ckr) v(ckr_cap) v(path) v(sel_fall) i(vddr)
+"""
+
+
+def aperture_deck(tc):
+    """Bisect FREF's delay dly after CK4's rising crossing at tc until the R sampler's first stage
+    (r1) stops catching it at that edge; FREF has the chunks' 42 ps edges."""
+    fref = (f".param dly=0\nvfref fref 0 pwl(0 0 {{{tc - EDGE / 2:.5e} + dly}} 0 "
+            f"{{{tc + EDGE / 2:.5e} + dly}} {{vdd}})")
+    return aperture_circuit(fref) + f"""
 .control
 set num_threads=1
-tran {T_MAX:.3g} {T_STOP:.6g} 0 {T_MAX:.3g}
-meas tran iret avg i(vddr) from={T_FREF0 + 2 * T_REF:.6g} to={T_STOP:.6g}
-let p_ret = -iret * {vdd}
-print p_ret
-set wr_singlescale
-wrdata waves.dat v(fref) v(ck4) v(ckr) v(ckr_cap) v(path) v(sel_fall)
+let lo = {AP_LO}
+let hi = {AP_HI}
+let it = 0
+while it < {AP_ITER}
+  let mid = (lo + hi) / 2
+  alterparam dly = $&mid
+  reset
+  tran 2p {tc + 0.5e-9:.5e} 0 5p
+  let rr = v(xret.r1)
+  let rv = rr[length(rr) - 1]
+  if rv > 0.6
+    let lo = mid
+  else
+    let hi = mid
+  end
+  let it = it + 1
+end
+let fl = (lo + hi) / 2
+echo "r_aperture $&fl"
+quit
 .endc
 """
 
 
-COSIM_IN = [("ckr", 1), ("ckr_cap", 1), ("ck4", 1), ("rst_n", 1), ("q", NQ), ("sa", 2), ("sb", 2),
-            ("cr", 3), ("cf", 3), ("path", 1)]
-COSIM_OUT = [("sel_fall", 1), ("force_r", 1), ("lock", 1)]
+def r_aperture(e, workdir):
+    """The R sampler's decision after CK4's rising crossing at its port (s): the time of one CK4
+    rising edge from a run of the deck's clock path, then a bisection of FREF against it."""
+    workdir = Path(workdir)
+    find = aperture_circuit("vfref fref 0 0") + f"""
+.control
+set num_threads=1
+tran 2p {AP_WINDOW[1] + 0.1e-9:.5e} 0 5p
+set wr_singlescale
+wrdata ck4.dat v(ck4)
+quit
+.endc
+"""
+    ngspice("ck4_edges", find, workdir, minutes=15)
+    try:
+        w = np.loadtxt(workdir / "ck4.dat")
+    except (OSError, ValueError):
+        raise BenchError(f"no CK4 waveform in {workdir}") from None
+    half = 0.5 * e["vdd"]
+    up = crossings(w[:, 0], w[:, 1], half, True)
+    up = up[(up > AP_WINDOW[0]) & (up < AP_WINDOW[1])]
+    if len(up) != 1:
+        raise BenchError(f"{len(up)} CK4 rising edges in {AP_WINDOW} s, not one; see {workdir}")
+    log = ngspice("r_aperture", aperture_deck(float(up[0])), workdir, minutes=30)
+    m = re.search(r"(?m)^r_aperture\s+([-+0-9.eE]+)\s*$", log)
+    if not m:
+        raise BenchError(f"the aperture search printed no result; see {workdir / 'r_aperture.log'}")
+    ap = float(m.group(1))
+    res = (AP_HI - AP_LO) / 2 ** AP_ITER
+    if not (AP_LO + 2 * res < ap < AP_HI - 2 * res):
+        raise BenchError(f"the aperture search did not bracket the R sampler's decision; see {workdir}")
+    return ap
 
 
-def compile_logic(work):
-    """Icarus: the logic under the wrapper benches/cosim/retimer_top.v, in the run folder, by
-    benches/cosim.py (its ports of at most 32 bits; q is the nets q_51 .. q_0)."""
-    rtl = sorted((ROOT / "rtl").glob("*.sv"))
-    if not rtl:
-        raise BenchError(f"no logic in {ROOT / 'rtl'}: the bench runs the real ilitrace_logic")
-    return compile_cosim(work, "retimer_top", rtl + [ROOT / "benches/cosim/retimer_top.v"],
-                         inputs=COSIM_IN, outputs=COSIM_OUT, name="lg")
+def sa_skew(tdc_dir):
+    """How much earlier the state sampler sa reads a rising g bit than a falling one (ps), from the
+    TDC fit's aperture runs (tdc_lib writes ap_sa_1.dat, ap_sa_0.dat)."""
+    import tdc_lib
+    a = {}
+    for rise in (1, 0):
+        w = tdc_lib.load(Path(tdc_dir) / f"ap_sa_{rise}.dat")
+        vdd_half = 0.5 * max(np.max(w["v(g_1)"]), np.max(w["v(xfront.cks)"]))
+        tk = tdc_lib.first(w["time"], w["v(xfront.cks)"], vdd_half, True, 0.1e-9, "sa's clock")
+        tg = tdc_lib.first(w["time"], w["v(g_1)"], vdd_half, bool(rise), 0.1e-9, "g_1")
+        a[rise] = (tg - tk) * 1e12
+    return abs(a[1] - a[0])
 
 
-def run(e, mode):
-    """Compile the logic in this run's folder and run the deck there; return the folder."""
-    work = Path(e["dir"]) / mode
+def logic_start(clk, tdc, skew_sa_ps, ap_ps):
+    """The logic's learned registers' start values (its parameters) from the short runs (ps)."""
+    per = T_CKV * 1e12
+    skew = clk["in_to_ckvd_ps"] - clk["in_to_ckvt_ps"]      # the buffer's CKV_D after its CKV_T
+    switch = clk["state_d_ps"] - skew                        # after CKV_D: this deck's CKV_T is CKV_D
+    w_ps = min(clk["state_w_ps"] + skew_sa_ps, tdc["sb_delay_ps"])
+    p = {
+        "TDC_GAIN_Q10": round(tdc["step_ps"] / per * 1024),
+        "TDC_RF_Q10": round((tdc["offset_fall_ps"] - tdc["offset_ps"]) / per * 1024),
+        "STATE_D_Q10": round((switch + tdc["offset_ps"] - tdc["sa_offset_ps"]) / per * 1024),
+        "STATE_W_Q10": round(w_ps / per * 1024),
+        "THETA_CK4_Q12": round((clk["ckvd_to_ck4_ps"] + ap_ps + tdc["offset_ps"]) / (T4 * 1e12) * 4096),
+    }
+    d, w = p["STATE_D_Q10"], p["STATE_W_Q10"]
+    if not (0 < w < 1024 and w / 2 - 1024 < d < 2048 - w / 2) or not 0 < p["TDC_GAIN_Q10"] < 200 \
+            or not 0 <= p["TDC_RF_Q10"] < 1024:
+        raise BenchError(f"the short runs give start values outside the logic's ranges: {p}")
+    return p
+
+
+def fits(e, workdir):
+    """The short runs, three at once; the logic's start values and what they came from."""
+    import clk_lib
+    import tdc_lib
+    workdir = Path(workdir)
+    with ThreadPoolExecutor(max_workers=3) as pool:
+        jc = pool.submit(clk_lib.delays, e, workdir / "clk")
+        jt = pool.submit(tdc_lib.step, e, workdir / "tdc")
+        ja = pool.submit(r_aperture, e, workdir / "aperture")
+        clk, tdc, ap = jc.result(), jt.result(), ja.result()
+    miscount = {k: clk[k] for k in ("count_errors", "c_errors", "r1_errors") if clk.get(k)}
+    if miscount:
+        print(f"note: the transistor clock path miscounts at {e['corner']}: {miscount}; see {workdir / 'clk'}",
+              file=sys.stderr)
+    skew_sa = sa_skew(workdir / "tdc")
+    p = logic_start(clk, tdc, skew_sa, ap * 1e12)
+    info = {"logic": p, "r_aperture_ps": ap * 1e12, "sa_skew_ps": skew_sa,
+            "clk": {k: v for k, v in clk.items() if isinstance(v, (int, float))},
+            "tdc": {k: v for k, v in tdc.items() if isinstance(v, (int, float))}}
+    (workdir / "logic_start.json").write_text(json.dumps(info, indent=1) + "\n")
+    return p, ap
+
+
+# --- one chunk --------------------------------------------------------------------------------------
+def deck_text(e, c, logic_cir):
+    """benches/retimer.sp with this corner's header and netlist and chunk c's parameters."""
+    t = chunk_times(c)
+    src = (ROOT / "benches/retimer.sp").read_text()
+    inc = {"header.spice": e["header"], "cells.spice": e["netlist"],
+           "tdc.spice": str(ROOT / "spice/tdc.spice"), "retimer_logic.cir": str(logic_cir)}
+    out, seen = [], set()
+    for line in src.splitlines():
+        low = line.strip().lower()
+        if low.startswith(".include"):
+            name = Path(line.split()[1]).name
+            if name not in inc:
+                raise BenchError(f"benches/retimer.sp includes {name}, which the script does not know")
+            seen.add(name)
+            line = f".include {inc[name]}"
+        elif low.startswith(".param tfref0"):
+            seen.add("param")
+            line = (f".param tfref0={t['tfref0']:.6e} tstop={t['tstop']:.6e} tmeas0={t['meas'][0]:.6e} "
+                    f"tmeas1={t['meas'][1]:.6e} tmax={T_MAX:g} tref={T_REF:.6e} tedge={EDGE:g}")
+        elif low == ".end":
+            continue
+        out.append(line)
+    if seen != set(inc) | {"param"}:
+        raise BenchError(f"benches/retimer.sp lacks {sorted(set(inc) | {'param'} - seen)}")
+    return "\n".join(out)
+
+
+def run_chunk(e, c, p, ap, minutes):
+    """Compile the logic for chunk c in its folder and run its deck there; return the folder."""
+    from pll import extra_ports, logic_sources
+    work = Path(e["dir"]) / f"chunk{c}"
     work.mkdir(parents=True, exist_ok=True)
-    top = compile_logic(work)
-    body = deck_body(e["vdd"], top, mode)
-    ngspice(f"retimer_{mode}", body, work, minutes=330, extra_includes=[ROOT / "spice/tdc.spice"])
+    t = chunk_times(c)
+    rtl = logic_sources()
+    params = dict(p, T_F0=f"{t['judged'][0] * 1e12:.1f}", T_SET=f"{t['set'] * 1e12:.1f}",
+                  AP=f"{ap * 1e12:.2f}", T4=f"{T4 * 1e12:.1f}", DVP_Q10=DVP_Q10,
+                  T_DRAIN=f"{t['drain'] * 1e12:.1f}")
+    top = compile_cosim(work, "retimer_top", rtl + [ROOT / "benches/cosim/retimer_top.v"],
+                        inputs=COSIM_IN, outputs=COSIM_OUT, name="lg", parameters=params,
+                        defines={"LOGIC_EXTRA_PORTS": extra_ports(rtl)})
+    cir = work / "retimer_logic.cir"
+    # d_cosim's delay >= the largest step (benches/cosim.py)
+    cir.write_text(top.spice(vdd=e["vdd"], delay=T_MAX) + "\n")
+    ngspice("retimer", deck_text(e, c, cir), work, header=False, netlist=False, minutes=minutes)
     return work
 
 
-def power_of(work):
-    """The retimer's mean power (W) from the run's log."""
-    log = work / f"retimer_{work.name}.log"
-    m = [ln for ln in log.read_text().splitlines() if ln.strip().startswith("p_ret")]
-    if not m:
-        raise BenchError(f"no retimer power in {log}")
-    return float(m[-1].split("=")[1])
-
-
-def waves_of(work):
-    path = work / "waves.dat"
-    if not path.is_file():
-        raise BenchError(f"no waveforms {path}")
-    w = np.loadtxt(path)
-    if w.ndim != 2 or w.shape[0] < 1000:
-        raise BenchError(f"{path} holds no waveform")
-    return w
-
-
+# --- reading the runs -----------------------------------------------------------------------------
 def read_log(path):
+    """The CKR lines of one logic's log and the index of the first of the wrapper's drain edges.
+    A line that does not parse, an error line, or no drain marker is an error."""
+    path = Path(path)
     if not path.is_file():
         raise BenchError(f"the logic wrote no log {path}")
-    rows = []
+    rows, drain = [], None
     for line in path.read_text().splitlines():
-        if not line.strip() or line.startswith("#"):
+        if not line.strip():
+            continue
+        if line.startswith("#"):
+            if line.startswith("# error"):
+                raise BenchError(f"{path}: {line[2:]}")
+            if line.strip() == "# drain":
+                drain = len(rows)
             continue
         f = line.split()
         if len(f) != 17:
@@ -191,16 +364,47 @@ def read_log(path):
         # before the first FREF edge has gone through, the captures are unknown (x): such a row is
         # no sample (hit 0)
         known = not any(ch in "xXzZ" for ch in "".join(f[1:]))
-        val = (lambda x: int(x)) if known else (lambda x: int(x) if x.lstrip("-").isdigit() else -1)
-        names = ["n", "eps", "rv", "phr", "phe", "pd_path", "hit", "sel_fall", "force_r", "seq", "path",
-                 "cr", "cf", "sa", "sb"]
-        row = {"t": float(f[0]) * 1e-12}
-        row.update({k: val(x) for k, x in zip(names, f[1:16])})
-        row["q"] = [(int(f[16], 16) >> i) & 1 for i in range(NQ)] if known else None
-        if not known:
-            row["hit"] = 0
+        try:
+            row = {"t": float(f[0]) * 1e-12}
+            if known:
+                row.update({k: int(x) for k, x in zip(FIELDS, f[1:16])})
+                row["q"] = [(int(f[16], 16) >> i) & 1 for i in range(NQ)]
+            else:
+                row.update({k: (int(x) if x.lstrip("-").isdigit() else -1) for k, x in zip(FIELDS, f[1:16])})
+                row["q"] = None
+                row["hit"] = 0
+        except ValueError:
+            raise BenchError(f"a bad line in {path}: {line!r}") from None
         rows.append(row)
-    return rows
+    if drain is None:
+        raise BenchError(f"{path} has no drain marker: the run ended before its last capture went through")
+    return rows, drain
+
+
+def chunk_samples(rows, drain, c, where):
+    """The judged edges of chunk c from one logic's log: per edge its D1 row (n, q, path) and the D2
+    row after it (rv). The wrapper's first drain edge is CKR edge PER_CHUNK + 1 (judged edges 0 ..
+    PER_CHUNK; D1 of edge k comes at CKR edge k + 2), so edge k's D1 row is drain - PER_CHUNK + 1 + k.
+    Every judged edge must hold a valid TDC code, and each D1 row before the drain must come
+    within 0.2 .. 3.5 ns after FREF edge k + 2 (so no CKR was lost or added)."""
+    t = chunk_times(c)
+    base = drain - PER_CHUNK + 1
+    if base < 0 or len(rows) < drain + 3:
+        raise BenchError(f"{where}: {len(rows)} CKR lines with the drain at {drain}: too few for "
+                         f"{PER_CHUNK + 1} judged edges")
+    out = []
+    for k in range(PER_CHUNK + 1):
+        r, r2 = rows[base + k], rows[base + k + 1]
+        if not (r["hit"] and r["q"] is not None and first_transition(r["q"])):
+            raise BenchError(f"{where}: judged edge {k} has no valid TDC code (line at {r['t'] * 1e9:.3f} ns)")
+        if base + k < drain:
+            t_edge = t["judged"][0] + (k + 2) * T_REF if k + 2 <= PER_CHUNK else None
+            if t_edge is not None and not (0.2e-9 < r["t"] - t_edge < 3.5e-9):
+                raise BenchError(f"{where}: the CKR line of judged edge {k} at {r['t'] * 1e9:.3f} ns is not "
+                                 f"0.2-3.5 ns after FREF edge {k + 2} ({t_edge * 1e9:.3f} ns): a CKR was lost or added")
+        out.append({"t": t["judged"][k], "n": r["n"], "eps": r["eps"], "q": r["q"], "pd_path": r["pd_path"],
+                    "rv": r2["rv"]})
+    return out
 
 
 def transitions(q):
@@ -219,72 +423,105 @@ def first_transition(q):
     return (fall[0], 1) if not rise or (fall and fall[0] < rise[0]) else (rise[0], 0)
 
 
-def sweep(rows, work):
-    """The judged samples of one run: D1 fields of row j belong to FREF edge j-2's capture; the rows
-    are consecutive FREF edges. Returns the per-step arrays and P."""
-    valid = [j for j, r in enumerate(rows) if r["hit"] and r["q"] is not None and first_transition(r["q"])]
-    if not valid:
-        raise BenchError(f"no valid TDC code in {work / 'retimer.log'}")
-    first = valid[0] + WARM
-    sel = rows[first:first + N_STEPS + 1]
-    if len(rows) < first + N_STEPS + 2 or any(not (r["hit"] and r["q"] is not None) for r in sel):
-        raise BenchError(f"the sweep gave {len(sel) - 1} judged steps with valid codes, not {N_STEPS}; "
-                         f"see {work / 'retimer.log'} and {work / 'retimer_' + work.name + '.log'}")
-    # P: the CKV period in TDC steps, half the distance of like transitions (two CKV periods apart);
-    # rf: how much later, in steps, the line reads a falling CKV/2 edge than a rising one, from the
-    # distances rise -> fall (P - rf) and fall -> rise (P + rf)
-    dist, up, down = [], [], []
-    for r in rows[valid[0]:]:
-        if r["q"] is None:
-            continue
-        rise, fall = transitions(r["q"])
-        dist += [x / 2 for x in np.diff(rise)] + [x / 2 for x in np.diff(fall)]
-        marks = sorted([(i, 0) for i in rise] + [(i, 1) for i in fall])
-        for (i0, f0), (i1, f1) in zip(marks, marks[1:]):
-            (down if f1 else up).append(i1 - i0)
-    if len(dist) < N_STEPS or not up or not down:
-        raise BenchError(f"too few whole CKV periods in the TDC codes ({len(dist)}) to normalise; "
-                         f"see {work / 'retimer.log'}")
-    P = float(np.mean(dist))
-    rf = (float(np.mean(up)) - float(np.mean(down))) / 2
-    first_k = [first_transition(r["q"]) for r in sel]
-    k = np.array([i + (rf if f else 0.0) for i, f in first_k], float)
-    n = np.array([r["n"] for r in sel], float)
-    rv = np.mod(n + 1 - (k - 0.5) / P, 32)
-    d = np.diff(rv)
-    d = (d + 16) % 32 - 16                 # wrap32(R_V[k] - R_V[k-1] - 32), UI
-    code_step = -d                          # the phase-error code's step, UI
+def normalisation(chunks, where):
+    """P (the CKV period in TDC steps) and rf (how much later, in steps, the line reads a falling
+    CKV/2 edge than a rising one) from every judged code: neighbouring transitions are one CKV period
+    apart, rise -> fall P - rf steps and fall -> rise P + rf."""
+    up, down = [], []
+    for samples in chunks:
+        for s in samples:
+            rise, fall = transitions(s["q"])
+            marks = sorted([(i, 0) for i in rise] + [(i, 1) for i in fall])
+            for (i0, f0), (i1, f1) in zip(marks, marks[1:]):
+                (down if f1 else up).append(i1 - i0)
+    if len(up) + len(down) < N_STEPS or not up or not down:
+        raise BenchError(f"too few neighbouring transitions in the TDC codes ({len(up)} fall -> rise, "
+                         f"{len(down)} rise -> fall) to normalise ({where})")
+    return (float(np.mean(up)) + float(np.mean(down))) / 2, (float(np.mean(up)) - float(np.mean(down))) / 2
+
+
+def sweep(chunks, gain_q10, where="the sweep"):
+    """The judged steps of one mode, joined across the chunks (each chunk's PER_CHUNK + 1 edges give
+    its PER_CHUNK steps). The bench's eps is taken in the period of the logic's own (eps_q10, logged
+    with n): where the logic read a transition less one CKV period, so does the bench. gain_q10 is
+    the logic's TDC gain, for logic_step_error_lsb. Returns the per-step errors, the figures and the
+    rows of steps.csv."""
+    if len(chunks) != CHUNKS or any(len(s) != PER_CHUNK + 1 for s in chunks):
+        raise BenchError(f"{where}: {[len(s) for s in chunks]} judged edges a chunk, not {CHUNKS} x {PER_CHUNK + 1}")
+    P, rf = normalisation(chunks, where)
     applied = -SLIDE / T_CKV                # the slide's step of the code, UI
-    err_lsb = np.abs(code_step - applied) * P
-    backward = int(np.sum(code_step * np.sign(applied) < 0))
-    # the logic's own normalisation (rv_q10 of the D2 stage: one row later)
-    rvl = np.array([rows[first + 1 + i]["rv"] for i in range(N_STEPS + 1)], float) / 1024
-    dl = (np.diff(rvl) + 16) % 32 - 16
-    gain = None
-    with open(ROOT / "rtl/ilitrace_logic.sv") as fh:
-        for line in fh:
-            if "TDC_GAIN_Q10" in line and "parameter" in line:
-                gain = float(line.split("=")[1].split(",")[0])
-                break
-    logic_err = float(np.max(np.abs(-dl - applied)) * 1024 / gain) if gain else float("nan")
-    with open(work / "steps.csv", "w") as fh:
-        fh.write("t_ns,path,n,k,code_ui,step_ui,error_lsb\n")
-        for i, r in enumerate(sel):
-            step = code_step[i - 1] if i else 0.0
-            e = err_lsb[i - 1] if i else 0.0
-            fh.write(f"{r['t'] * 1e9:.4f},{r['pd_path']},{r['n']},{k[i]:.2f},{-rv[i]:.5f},{step:.5f},{e:.3f}\n")
-    return {"P": P, "err_lsb": err_lsb, "err": float(np.max(err_lsb)), "backward": backward, "logic_err": logic_err,
-            "f_steps": int(sum(r["pd_path"] for r in sel[1:]))}
+    err, back, logic_err, f_steps, table, wraps = [], 0, [], 0, [], 0
+    for c, samples in enumerate(chunks):
+        first_k = [first_transition(s["q"]) for s in samples]
+        k = np.array([i + (rf if f else 0.0) for i, f in first_k], float)
+        eps = (k - 0.5) / P
+        wrap = np.round(eps - np.array([s["eps"] for s in samples], float) / 1024)
+        wraps += int(np.sum(wrap != 0))
+        n = np.array([s["n"] for s in samples], float)
+        rv = np.mod(n + 1 - (eps - wrap), 32)
+        d = (np.diff(rv) + 16) % 32 - 16            # wrap32(R_V[k] - R_V[k-1] - 32), UI
+        step = -d                                   # the phase-error code's step, UI
+        e = np.abs(step - applied) * P
+        err += list(e)
+        back += int(np.sum(step * np.sign(applied) < 0))
+        rvl = np.array([s["rv"] for s in samples], float) / 1024
+        dl = (np.diff(rvl) + 16) % 32 - 16
+        logic_err += list(np.abs(-dl - applied) * 1024 / gain_q10)
+        f_steps += int(sum(s["pd_path"] for s in samples[1:]))
+        for i, s in enumerate(samples):
+            if c and not i:
+                continue                            # the boundary edge: the chunk before gave it
+            table.append((s["t"] * 1e9, s["pd_path"], s["n"], k[i], -rv[i], step[i - 1] if i else 0.0,
+                          e[i - 1] if i else 0.0, c, (c * PER_CHUNK + i) * SLIDE * 1e12))
+    err = np.array(err)
+    return {"P": P, "rf": rf, "err_lsb": err, "err": float(np.max(err)), "backward": back,
+            "logic_err": float(np.max(logic_err)), "f_steps": f_steps, "table": table, "wraps": wraps}
 
 
-def pulses(w):
-    """CKR's shortest high and low times (s), from its first rising edge after the first FREF edge
-    (before it, the supply ramp and the undecided latches make one start-up pulse)."""
-    t, v = w[:, 0], w[:, 3]
+def write_steps(path, table):
+    path.parent.mkdir(parents=True, exist_ok=True)
+    with open(path, "w") as fh:
+        fh.write("t_ns,path,n,k,code_ui,step_ui,error_lsb,chunk,slide_ps\n")
+        for t, p, n, k, code, step, e, c, sl in table:
+            fh.write(f"{t:.4f},{p},{n},{k:.2f},{code:.5f},{step:.5f},{e:.3f},{c},{sl:.0f}\n")
+
+
+def waves_of(work):
+    path = Path(work) / "waves.dat"
+    if not path.is_file():
+        raise BenchError(f"no waveforms {path}")
+    try:
+        w = np.loadtxt(path)
+    except ValueError:
+        raise BenchError(f"{path} holds text that is not a number") from None
+    if w.ndim != 2 or w.shape[0] < 1000 or w.shape[1] != 9:
+        raise BenchError(f"{path} holds no waveform of the deck's eight signals")
+    return w
+
+
+def power_of(work):
+    """The dual-edge retimer's mean power (W) from the run's log."""
+    log = Path(work) / "retimer.log"
+    m = re.search(r"(?im)^\s*iret_d\s*=\s*([-+0-9.eE]+)", log.read_text() if log.is_file() else "")
+    if not m:
+        raise BenchError(f"no retimer supply current in {log}")
+    return float(m.group(1))
+
+
+def crossings(t, v, vth, rising):
+    b = v > vth
+    idx = np.where((~b[:-1] & b[1:]) if rising else (b[:-1] & ~b[1:]))[0]
+    return t[idx] + (vth - v[idx]) / (v[idx + 1] - v[idx]) * (t[idx + 1] - t[idx])
+
+
+def pulses(w, t_first, col=W_CKR_D):
+    """CKR's shortest high and low times (s), from its first rising edge after the chunk's first
+    FREF edge (before it, the supply ramp and the undecided latches may make one start-up pulse)."""
+    t, v = w[:, 0], w[:, col]
     vth = 0.5 * np.max(v)
     rise = crossings(t, v, vth, True)
     fall = crossings(t, v, vth, False)
-    rise = rise[rise > T_FREF0]
+    rise = rise[rise > t_first]
     if len(rise) < 2:
         raise BenchError("CKR made fewer than two pulses after the first FREF edge")
     fall = fall[fall > rise[0]]
@@ -294,68 +531,78 @@ def pulses(w):
     return float(np.min(high)), float(np.min(low))
 
 
-def crossings(t, v, vth, rising):
-    b = v > vth
-    idx = np.where((~b[:-1] & b[1:]) if rising else (b[:-1] & ~b[1:]))[0]
-    return t[idx] + (vth - v[idx]) / (v[idx + 1] - v[idx]) * (t[idx + 1] - t[idx])
-
-
-def aperture(w, vdd):
-    """Where the R sampler decides, from the fallback run: for each FREF edge, its delay after the
-    last CK4 rising crossing (ph) and CKR's delay after FREF (lag). The lag grows by one CK4 period
-    where FREF crosses the sampler's aperture. Returns the aperture (s after CK4's rising crossing:
-    the mean of the phases either side of the drop) and CKR's delay after the CK4 edge that makes
-    it (median, s), the second edge after the one that caught FREF."""
-    t = w[:, 0]
-    fref = crossings(t, w[:, 1], vdd / 2, True)
-    ck4 = crossings(t, w[:, 2], vdd / 2, True)
-    ckr = crossings(t, w[:, 3], vdd / 2, True)
-    period = float(np.median(np.diff(ck4)))
-    ph, lag = [], []
-    for f in fref:
-        prev = ck4[ck4 <= f]
-        after = ckr[ckr > f]
-        if len(prev) == 0 or len(after) == 0 or after[0] - f > 4 * period:
-            continue
-        ph.append(f - prev[-1])
-        lag.append(after[0] - f)
-    ph, lag = np.array(ph), np.array(lag)
-    # FREF slides later, so CKR - FREF shrinks by the slide each cycle and grows by one CK4 period
-    # where FREF passes the aperture (the next edge catches it); the run's ~80 cycles slide FREF
-    # over more than one period, so it may pass the aperture twice, at the same phase
-    jumps = np.where(np.abs(np.diff(lag)) > 0.5 * period)[0]
-    if len(jumps) == 0 or np.any(np.diff(lag)[jumps] < 0):
-        raise BenchError(f"the fallback run's CKR does not step one CK4 period later where FREF passes the "
-                         f"R sampler (steps at {len(jumps)} edges)")
-    aps = 0.5 * (ph[jumps] + ph[jumps + 1])
+def aperture(ws, vdd, col=W_CKR_F):
+    """Where the R sampler decides, from the fallback's CKR in each chunk: for each FREF edge, its
+    delay after the last CK4 rising crossing (ph) and CKR's delay after FREF (lag). The lag grows by
+    one CK4 period where FREF crosses the sampler's aperture, which lies inside one chunk (each
+    chunk's edges span 272 ps with its warm-up edge and overlap the next chunk's first). Returns the
+    aperture (s after CK4's rising crossing: the mean of the phases either side of the step) and
+    CKR's delay after the CK4 edge that makes it (median, s), the second edge after the one that
+    caught FREF."""
+    aps, dly = [], []
+    for w in ws:
+        t = w[:, 0]
+        fref = crossings(t, w[:, W_FREF], vdd / 2, True)
+        ck4 = crossings(t, w[:, W_CK4], vdd / 2, True)
+        ckr = crossings(t, w[:, col], vdd / 2, True)
+        ph, lag = [], []
+        for f in fref:
+            prev = ck4[ck4 <= f]
+            after = ckr[ckr > f]
+            if len(prev) == 0 or len(after) == 0 or after[0] - f > 4 * T4:
+                continue
+            ph.append(f - prev[-1])
+            lag.append(after[0] - f)
+        ph, lag = np.array(ph), np.array(lag)
+        if len(ph) < 2:
+            raise BenchError("the fallback's CKR follows fewer than two FREF edges in a chunk")
+        jumps = np.where(np.abs(np.diff(lag)) > 0.5 * T4)[0]
+        if np.any(np.diff(lag)[jumps] < 0):
+            raise BenchError("the fallback's CKR comes a CK4 period earlier as FREF slides later")
+        aps += list(0.5 * (ph[jumps] + ph[jumps + 1]))
+        dly.append((ph, lag))
+    if not aps:
+        raise BenchError("the fallback's CKR does not step one CK4 period later anywhere in the sweep: "
+                         "FREF never passed the R sampler")
+    aps = np.array(aps)
     if np.ptp(aps) > 2 * SLIDE:
-        raise BenchError(f"the R sampler's aperture moves over the run: {aps * 1e12} ps after CK4")
+        raise BenchError(f"the R sampler's aperture moves over the sweep: {aps * 1e12} ps after CK4")
     ap = float(np.mean(aps))
-    d = lag + ph - np.where(ph < ap, 1, 2) * period
+    d = np.concatenate([lag + ph - np.where(ph < ap, 1, 2) * T4 for ph, lag in dly])
     return ap, float(np.median(d))
 
 
-def analyse(dual_dir, fallback_dir, vdd):
-    """Every figure, from the two runs' folders (logic logs, waveforms, ngspice logs)."""
-    dual = sweep(read_log(dual_dir / "retimer.log"), dual_dir)
-    fb = sweep(read_log(fallback_dir / "retimer.log"), fallback_dir)
-    hi, lo = pulses(waves_of(dual_dir))
-    ap, d_ckr = aperture(waves_of(fallback_dir), vdd)
-    plot(dual, fb, dual_dir.parent / "retimer_sweep.png")
+def analyse(works, vdd, gain_q10, png=None):
+    """Every figure from the chunks' folders (logic logs, waveforms, ngspice logs)."""
+    res = {}
+    for mode in MODES:
+        chunks = []
+        for c, work in enumerate(works):
+            rows, drain = read_log(Path(work) / f"retimer_{mode}.log")
+            chunks.append(chunk_samples(rows, drain, c, Path(work) / f"retimer_{mode}.log"))
+        res[mode] = sweep(chunks, gain_q10, mode)
+        write_steps(Path(works[0]).parent / mode / "steps.csv", res[mode]["table"])
+    ws = [waves_of(w) for w in works]
+    hl = [pulses(w, chunk_times(c)["tfref0"]) for c, w in enumerate(ws)]
+    ap, d_ckr = aperture(ws, vdd)
+    p_mw = -np.mean([power_of(w) for w in works]) * vdd * 1e3
+    if png:
+        plot(res["dual"], res["fallback"], png)
+    dual, fb = res["dual"], res["fallback"]
     return {
-        "retimer.backward_steps": dual["backward"],
-        "retimer.step_error_lsb": dual["err"],
-        "retimer.fallback_backward_steps": fb["backward"],
-        "retimer.fallback_step_error_lsb": fb["err"],
-        "retimer.lsb_ps": T_CKV / dual["P"] * 1e12,
-        "retimer.steps": N_STEPS,
-        "retimer.f_steps": dual["f_steps"],
-        "retimer.logic_step_error_lsb": dual["logic_err"],
-        "retimer.ckr_min_high_ns": hi * 1e9,
-        "retimer.ckr_min_low_ns": lo * 1e9,
-        "retimer.power_mw": power_of(dual_dir) * 1e3,
-        "retimer.r_aperture_ps": ap * 1e12,
-        "retimer.ckr_delay_ps": d_ckr * 1e12,
+        "backward_steps": dual["backward"],
+        "step_error_lsb": dual["err"],
+        "fallback_backward_steps": fb["backward"],
+        "fallback_step_error_lsb": fb["err"],
+        "lsb_ps": T_CKV / dual["P"] * 1e12,
+        "steps": len(dual["err_lsb"]),
+        "f_steps": dual["f_steps"],
+        "logic_step_error_lsb": dual["logic_err"],
+        "ckr_min_high_ns": min(h for h, _ in hl) * 1e9,
+        "ckr_min_low_ns": min(lo for _, lo in hl) * 1e9,
+        "power_mw": p_mw,
+        "r_aperture_ps": ap * 1e12,
+        "ckr_delay_ps": d_ckr * 1e12,
     }
 
 
@@ -372,6 +619,8 @@ def plot(dual, fb, path):
     ax.step(x, dual["err_lsb"], where="mid", label="dual-edge")
     ax.step(x, fb["err_lsb"], where="mid", label="fallback (R only)")
     ax.axhline(2, color="k", lw=0.8, ls="--")
+    for c in range(1, CHUNKS):
+        ax.axvline(c * PER_CHUNK * SLIDE * 1e12 + SLIDE * 1e12 / 2, color="0.8", lw=0.6)
     ax.set_xlabel("FREF slide (ps)")
     ax.set_ylabel("|step - 16 ps| (LSB)")
     ax.set_yscale("symlog", linthresh=2)
@@ -383,10 +632,17 @@ def plot(dual, fb, path):
 
 
 def bench(e):
-    with ThreadPoolExecutor(max_workers=2) as pool:
-        jobs = {m: pool.submit(run, e, m) for m in ("dual", "fallback")}
-        work = {m: j.result() for m, j in jobs.items()}
-    report(analyse(work["dual"], work["fallback"], e["vdd"]))
+    t0 = time.time()
+    p, ap = fits(e, Path(e["dir"]) / "fits")
+    t_fit = time.time() - t0
+    with ThreadPoolExecutor(max_workers=CHUNKS) as pool:
+        jobs = [pool.submit(run_chunk, e, c, p, ap, 90) for c in range(CHUNKS)]
+        works = [j.result() for j in jobs]
+    t_run = time.time() - t0 - t_fit
+    figures = analyse(works, e["vdd"], p["TDC_GAIN_Q10"], Path(e["dir"]) / "retimer_sweep.png")
+    print(f"retimer at {e['corner']}: short runs {t_fit / 60:.1f} min, chunks {t_run / 60:.1f} min (four at once); "
+          f"logic start {p}, R aperture {ap * 1e12:.1f} ps", file=sys.stderr)
+    report(figures)
 
 
 if __name__ == "__main__":

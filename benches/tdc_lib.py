@@ -38,7 +38,19 @@ T0 = 3.5e-9             # the first FREF edge: at slow the buffer starts CKV_T n
 FREF_EDGE = 100e-12     # 0-100 %
 R_SOURCE = 50.0
 READ = 4.9e-9           # q, sa, sb are read this long after each FREF edge (just before the next)
-T_STOP = T0 + (CONVERSIONS - 1) * T_FREF + READ + 150e-12
+FIT_CONVERSIONS = 4     # the settle, loop and retimer benches' fit of the behavioural TDC (step()):
+                        # each code holds about four transitions, so four conversions give the step
+                        # and both offsets, at 40 % of the bench's time
+
+
+# The line run's largest time step. At slow, 5 ps against 2 ps moved the step by 0.02 ps (16.087
+# against 16.106 ps), the range by 0.9 ps and the offsets by 0.7 ps, in half the time (the CI run
+# of d881814 at 2 ps; build/work-lead/tdc5p at 5 ps, on the same netlist).
+LINE_MAX_STEP = 5e-12
+
+
+def t_stop(conversions):
+    return T0 + (conversions - 1) * T_FREF + READ + 150e-12
 GRAY = [(0, 0), (0, 1), (1, 1), (1, 0)]
 # the state steps (one Gray bit) this long after each FREF source edge, between sa's and sb's
 # instants; the bench fails if it falls within SAB_GUARD of either
@@ -251,10 +263,10 @@ def aperture(env, workdir):
 
 
 # --- 2. the line in its bench ---------------------------------------------------------------------
-def gray_pwl(vdd, bit, corner):
+def gray_pwl(vdd, bit, corner, conversions=CONVERSIONS):
     """g_bit: the Gray state steps once a conversion, G_SWITCH after each FREF source edge."""
     pts = [(0.0, GRAY[0][bit] * vdd)]
-    for k in range(CONVERSIONS):
+    for k in range(conversions):
         ts = T0 + k * T_FREF + G_SWITCH[corner]
         old, new = GRAY[k % 4][bit], GRAY[(k + 1) % 4][bit]
         pts += [(ts - 15e-12, old * vdd), (ts + 15e-12, new * vdd)]
@@ -270,7 +282,7 @@ def line_nodes():
     return nodes
 
 
-def line_deck(vdd, corner):
+def line_deck(vdd, corner, conversions=CONVERSIONS):
     qs = " ".join(f"q_{i}" for i in range(N - 1, -1, -1))
     per = 1 / F_CKV
     return f"""
@@ -297,8 +309,8 @@ rfref frs fref {R_SOURCE}
 cw_f fref 0 30f
 * the divider's state through its output inverters (about 1 kohm) and 10 fF of wire, one Gray step
 * a conversion between sa's and sb's instants
-vg1 g1s 0 {gray_pwl(vdd, 0, corner)}
-vg0 g0s 0 {gray_pwl(vdd, 1, corner)}
+vg1 g1s 0 {gray_pwl(vdd, 0, corner, conversions)}
+vg0 g0s 0 {gray_pwl(vdd, 1, corner, conversions)}
 rg1 g1s g_1 1k
 rg0 g0s g_0 1k
 cg1 g_1 0 10f
@@ -311,8 +323,8 @@ xtdc VDD 0 fref ckv_t g_1 g_0 {qs} sa_1 sa_0 sb_1 sb_0 tdc
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
-tran 1p {T_STOP:.4e} 0 2p
-meas tran iavg avg i(vdd) from={T0:.4e} to={T0 + CONVERSIONS * T_FREF - 0.1e-9:.4e}
+tran 1p {t_stop(conversions):.4e} 0 {LINE_MAX_STEP:.0e}
+meas tran iavg avg i(vdd) from={T0:.4e} to={T0 + conversions * T_FREF - 0.1e-9:.4e}
 wrdata tdc.dat {' '.join(line_nodes())}
 .endc
 """
@@ -337,7 +349,7 @@ def _trace(edges_by_node, e, i):
     return e - t
 
 
-def measure(env, workdir):
+def measure(env, workdir, conversions=CONVERSIONS):
     """Both runs at env's corner; the figures (seconds, watts) and the per-stage arrays."""
     from common import measures
     workdir = Path(workdir)
@@ -349,15 +361,15 @@ def measure(env, workdir):
     vdd = env["vdd"]
     half = vdd / 2
     a, a_sa = aperture(env, workdir)
-    log = ngspice("tdc_line", line_deck(vdd, env["corner"]), workdir,
+    log = ngspice("tdc_line", line_deck(vdd, env["corner"], conversions), workdir,
                   extra_includes=[ROOT / "spice/tdc.spice"], minutes=30)
     iavg = measures(log, ["iavg"])["iavg"]
     devices = count_devices(text + "\n" + (ROOT / "spice/tdc.spice").read_text())
     w = load(workdir / "tdc.dat")
-    return analyse(w, vdd, a, a_sa, workdir) | {"power": -iavg * vdd, "devices": devices, "a": a, "a_sa": a_sa}
+    return analyse(w, vdd, a, a_sa, workdir, conversions) | {"power": -iavg * vdd, "devices": devices, "a": a, "a_sa": a_sa}
 
 
-def analyse(w, vdd, a, a_sa, where="the run"):
+def analyse(w, vdd, a, a_sa, where="the run", conversions=CONVERSIONS):
     """The figures from the line's waveforms w (dict of arrays: time and the nodes of line_nodes(),
     without the xtdc. prefix inside v() allowed too) and the apertures."""
     half = vdd / 2
@@ -376,8 +388,8 @@ def analyse(w, vdd, a, a_sa, where="the run"):
     rising_at = {n: crossings(t, V(n), half, True) for n in [f"c_{i}" for i in range(N)]}
 
     t_fref = crossings(t, V("fref"), half, True, T0 - 0.2e-9)
-    if len(t_fref) != CONVERSIONS:
-        raise BenchError(f"{len(t_fref)} FREF rising edges in {where}, against {CONVERSIONS}")
+    if len(t_fref) != conversions:
+        raise BenchError(f"{len(t_fref)} FREF rising edges in {where}, against {conversions}")
 
     # the fast line's pulses at the last stage, and its stage delay, over the conversions
     lo, hi = t_fref[0] + 1.5e-9, t_fref[-1] + READ     # the line is full at every stage by then
@@ -393,9 +405,9 @@ def analyse(w, vdd, a, a_sa, where="the run"):
     fast_stage = float((to_last - to_first) / (N - 1))
 
     gray_read = {(0, 0): 0, (0, 1): 1, (1, 1): 3, (1, 0): 2}
-    S = {1: np.zeros((CONVERSIONS, N)), 0: np.zeros((CONVERSIONS, N))}
-    TF = np.zeros((CONVERSIONS, N))
-    q_read = np.zeros((CONVERSIONS, N))
+    S = {1: np.zeros((conversions, N)), 0: np.zeros((conversions, N))}
+    TF = np.zeros((conversions, N))
+    q_read = np.zeros((conversions, N))
     valid, bad, skipped, sab, sa_off, sb_del = [], set(), 0, 0, [], []
     undecided = 0
     judged = []
@@ -478,7 +490,7 @@ def analyse(w, vdd, a, a_sa, where="the run"):
     offset = float(rel(S[1]).mean())
     offset_fall = float(rel(S[0]).mean())
     if not valid:
-        raise BenchError(f"no bit of q was judged in {CONVERSIONS} conversions ({where})")
+        raise BenchError(f"no bit of q was judged in {conversions} conversions ({where})")
     bad_stages = sorted({i for _, i in bad})
     first_bad = min(bad_stages, default=N)
     span = float((s[:, first_bad - 1] - s[:, 0]).mean()) if first_bad > 1 else 0.0
@@ -491,12 +503,12 @@ def analyse(w, vdd, a, a_sa, where="the run"):
     }
 
 
-def step(env, workdir):
+def step(env, workdir, conversions=FIT_CONVERSIONS):
     """The measured step and offsets at env's corner, for the settle bench's behavioural TDC (ps):
     q_i = ckv/2's level at FREF + offset + i x step, offset_ps for the CKV_T edges whose ckv/2
     transition rises, offset_fall_ps for those whose falls; sa samples the state at
     FREF + sa_offset_ps, sb D = sb_delay_ps after sa."""
-    m = measure(env, workdir)
+    m = measure(env, workdir, conversions)
     if m["bad"]:
         raise BenchError(f"the TDC code is wrong at stages {m['bad'][:4]}; see {workdir}")
     if m["sab_errors"]:

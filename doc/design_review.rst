@@ -21,27 +21,33 @@ the item on ``signoff/pending`` that holds it.
      - A synchronous Johnson ÷4 (``cells/tspc_div4.sch``) whose Gray state counts up; CK4 = ¬g1
        rises at the wrap to 0, where c steps.
      - ``benches/clk_lib.py`` count check inside every settle run's fit (count, c and R1 errors);
-       settle bench decode check against CKV_T's own edges. Open: the retimer sweep on
-       transistors (``retimer_monotonic``, ``retimer_step`` pending).
+       settle bench decode check against CKV_T's own edges; the retimer sweep on transistors in four
+       chunks (``benches/retimer.py``): 0 backward steps and 1.39 LSB at typ, 2 and 15.6 LSB at
+       slow (signoff sim, build/work-ret/typ-chunks2 and slow-chunks; ``retimer_monotonic`` and
+       ``retimer_step`` pending for slow and fast).
    * - R2
      - sa and sb too close at slow; the CK4 lag eats the sampler margin.
      - high
      - The Johnson state is sampled at FREF and FREF + D and the logic takes the copy away from its
        transition by ε; θ corrected by θ_ck4; hysteresis on the select.
-     - tdc bench checks sa and sb at each corner (``sab_errors``); settle bench decode check. Open:
-       d, w and θ_ck4 are typical constants (``logic_state_window`` pending).
+     - tdc bench checks sa and sb at each corner (``sab_errors``); settle bench decode check
+       (``settle_decode``, 0 at every corner); the retimer sweep (R1). d, w and θ_ck4 are learned
+       (R14); the sweep's two count errors at slow sit where the samplers' rising/falling skew
+       widens the window past D (doc/failures.md, open).
    * - R3
      - The search's residual rails the fine bank and the search repeats forever.
      - high
      - Nearest-code step after each search; R_R loaded from R_V; a 128-unit fine bank.
-     - settle bench from reset at every corner (``lock_typ``, ``lock``). Open: re-centring
-       (``logic_recentring``).
+     - settle bench from reset at every corner (``lock_typ``, ``lock``); hitless re-centring in the
+       logic bench's ``drift`` case (a miss with the pessimistic sampler model) and ``band_low``,
+       ``band_high`` (lock lost at the band ends: open, doc/failures.md).
    * - R4
      - Logic on CKR cannot start itself; LOCK stays with FREF lost.
      - high
      - Enables and start codes are asynchronous-reset values.
-     - settle bench starts from reset with no register write. Open: the watchdog
-       (``logic_watchdog``) and its logic bench case.
+     - settle bench starts from reset with no register write; logic bench ``power_up``,
+       ``reset_in_search`` (met) and ``fref_stop`` (the watchdog's re-arm; a miss with the
+       pessimistic sampler model, ``logic`` pending).
    * - R5
      - The logic timed at 8 ns while CKR cycles can be 6.8 ns.
      - medium
@@ -52,7 +58,8 @@ the item on ``signoff/pending`` that holds it.
      - The loop constants give 1.33 MHz at +15 % loop gain.
      - medium
      - Gains re-derived for the 5.2-cycle latency: α 0.0359, ρ 1.50e-4.
-     - Open: the model bench (``bandwidth``, ``peaking`` pending).
+     - model bench at every corner: 1.027 MHz, 0.76 dB with the learned TDC gain; 0.65–1.58 MHz
+       with the reset constants (build/work-model/final2-typ, -slow, -fast).
    * - R7
      - 48 TDC stages leave too little step and range margin.
      - medium
@@ -68,7 +75,9 @@ the item on ``signoff/pending`` that holds it.
      - The jitter budget was too optimistic; fine step 200 kHz.
      - medium
      - Fine step ≤ 150 kHz; K̂_DCO from R_V with ε.
-     - dco bench ``fine_step_khz`` at every corner. Open: jitter by source (``jitter``).
+     - dco bench ``fine_step_khz`` at every corner (row ``fine_step``); model bench jitter by
+       source (linear sum 0.77–0.93 ps; the time-domain run 3.1–18.5 ps with a limit cycle inside
+       one TDC step and the top TDC bin past one period at fast: ``jitter`` pending).
    * - R10
      - Transistor benches far over CI's time.
      - high
@@ -88,13 +97,21 @@ the item on ``signoff/pending`` that holds it.
    * - R13
      - Peak 1.507 V at fast, top code.
      - medium
-     - Open: an AMP table by coarse code, the limit on gate–source, gate–drain and drain–source.
-     - Open (later work).
+     - The limit on gate–source, gate–drain and drain–source (the dco bench's ``peak_v``, row
+       ``dco_stress``; the largest voltage between any terminals is reported as ``peak_any_v``).
+       Open: the AMP table by coarse code (R22).
+     - dco bench at fast: 1.455 V at an off coarse switch, gate to drain (signoff sim,
+       build/work-lead/dco-fast); 1.507 V between the pair's gate and bulk, which the limit does not
+       hold.
    * - R14
      - The state window moves ±44 ps over corners; the decode holds ±20 ps.
      - high
-     - Open: d, w and θ_ck4 learned by the logic.
-     - Open (``logic_state_window``).
+     - d, w and θ_ck4 learned by the logic at start-up and tracked in lock (doc/design.md, "Logic:
+       calibration and sequencer").
+     - settle bench at every corner (0 closed-loop count errors); logic bench ``window_move``
+       (±60 ps in lock: a miss, ``logic`` pending); loop bench at slow: one count error where the
+       window learned on behavioural blocks misses the transistor samplers' skew (open,
+       doc/failures.md).
    * - R15
      - The serializer's buffer shares VDDD; 6 mV of FREF-rate ripple breaks the spur.
      - medium
@@ -115,8 +132,9 @@ the item on ``signoff/pending`` that holds it.
    * - R18
      - A fixed typical TDC gain puts the fast corner's bandwidth over the limit.
      - high
-     - Open: TDC normalisation in the logic.
-     - Open (``logic_tdc_normalisation``).
+     - The logic learns the TDC period and the rise/fall offset (doc/design.md).
+     - settle bench: the learned step within 0.2 % of each corner's TDC fit; model bench: 1.027 MHz
+       at every corner with it, 1.58 MHz at fast with the typical constant.
    * - R19
      - The retimer deck runs 27 s of one core per simulated ns; the loop deck 70–80 min.
      - high
@@ -127,7 +145,8 @@ the item on ``signoff/pending`` that holds it.
      - The revised budget summed to 90 min before the model, logic and flow.
      - high
      - Every deck priced at 9 ms per device-ns; the retimer in 4 chunks.
-     - ``.ci/run`` time. Open: the chunked retimer sweep.
+     - ``.ci/run`` time; the retimer sweep in four chunks: 126–128 core-minutes at typ, 110 at slow,
+       over the plan's 100 (build/work-ret).
    * - R21
      - The loop deck's start codes put the DCO 9.1 MHz off; the rail ramp rings.
      - high
@@ -149,5 +168,6 @@ the item on ``signoff/pending`` that holds it.
    * - R24
      - Learning needs ε to sweep; after a FREF loss it stands still.
      - medium
-     - Open: learning ends when ε has filled its bins; the re-arm reloads the reset codes.
-     - Open (``logic_state_window``, ``logic_watchdog``).
+     - Learning ends when ε has filled 8 groups of 4 bins (at slow a 16 ps step leaves single bins
+       empty: doc/failures.md); the re-arm reloads the reset codes.
+     - logic bench ``exact_32`` (met) and ``fref_stop`` (a miss, ``logic`` pending).

@@ -1,8 +1,5 @@
 // ilitrace: the loop logic on the retimed reference CKR (architecture, "Phase detector", "Logic";
-// contract in doc/design.md). First cut: phase detector with glitch filter, start-up sequencer
-// with coarse and mid band search by counting, type-II PI filter with two gears, lock detector.
-// The SPI register file, TDC normalisation, DCO gain, re-centring and the CK4 watchdog are later
-// work; their registers are the parameters below (reset values), and force_r is 0.
+// contract and register map in doc/design.md).
 //
 // Pipeline (R5). FREF edge k is sampled by the TDC, the state samples (sa at FREF, sb at FREF + D)
 // and the retimer; then
@@ -12,53 +9,43 @@
 //   CKR(k+3)    D2: R_V, raw phi_E, glitch filter, theta, dv          (rv_q10, phe_q10)
 //   CKR(k+4)    F1: PI filter products                                 (p_q22, inc_q22)
 //   CKR(k+5)    F2: PI sum, rounding, fine code -> fi[], integrator    (fi, fi_cnt, integ)
-// TOTAL LATENCY: the fine code reacts to FREF edge k at CKR edge k+5, i.e. 5 reference cycles plus
-// CKR's delay behind FREF (1 to 2 CK4 periods, ~0.2 cycle): 5.2 REFERENCE CYCLES (the model uses it).
-// Each stage is one decode, one multiply or one add deep. Why five: decode to fine code in two
-// stages took 8-11 ns on the slow library (1.08 V, 125 C) against CKR's 6.5 ns; in these five,
-// placed and repaired by OpenROAD on that library with ideal clocks, every path meets 6.5 ns (an
-// estimate; the flow bench signs timing off). The loop gains below are set for this latency.
-// The band search reads dv from D2: a code change at CKR edge j is clean in dv from CKR edge j+5.
+// The fine code reacts to FREF edge k at CKR edge k+5: 5.2 reference cycles with CKR's delay behind
+// FREF. The band search and the calibration read dv from D2: a code change at CKR edge j is clean in
+// dv from CKR edge j+5.
+//
+// The learned registers (TDC gain and falling offset, the state window d and w, the retimer's
+// sampler instants theta_ck4) start from the parameters below, which are only their reset values;
+// the sequencer learns them after reset, and in lock they are tracked.
 `timescale 1ns/1ps
 module ilitrace_logic #(
   parameter int N_TDC         = 46,        // TDC stages
-  // step/T_CKV and the falling CKV/2 edges' offset against the rising ones, 2^-10 CKV periods: the
-  // typical tdc bench (11.47 ps step, falling edges read 97.2 ps late); constants for now
-  parameter int TDC_GAIN_Q10  = 47,
-  parameter int TDC_RF_Q10    = 398,
-  // the divider state's switch d after the TDC's CKV edge and its window w (2^-10 CKV periods):
-  // sb is used where FREF falls within w/2 of d, sa elsewhere (il_pd_decode). d is the clock path's
-  // switch after CKV_T (benches/clk_lib.py at typ: 129.6 ps, w 65.5 ps) in the TDC's frame, whose
-  // sampling instants run 131.5 ps ahead of FREF and sa 23.7 ps behind it (tdc bench at typ):
-  // -25.6 ps. w covers the clock path's window and the state samplers' 56 ps between rising and
-  // falling g bits, up to D (111.7 ps). Constants now, registers in later work (R2, R14).
-  parameter int STATE_D_Q10   = -105,
-  parameter int STATE_W_Q10   = 457,
-  // CK4's sampling instant behind the TDC's CKV edge, 2^-12 CK4 periods: CKV_D -> CK4 225 ps less
-  // CKV_T's 2 ps lead (clk_lib at typ), plus the R sampler's aperture, 39 ps after CK4 (the
-  // retimer's unit bench at typ), less the TDC frame's 131.5 ps lead: 130.5 ps of a 1 ns CK4 period
-  parameter int THETA_CK4_Q12 = 534,
+  // reset values of the learned registers (the typical benches), 2^-10 CKV periods unless said
+  parameter int TDC_GAIN_Q10  = 47,        // TDC step / T_CKV
+  parameter int TDC_RF_Q10    = 398,       // falling CKV/2 transitions read this much late
+  parameter int STATE_D_Q10   = -105,      // the state's switch after the TDC's CKV edge
+  parameter int STATE_W_Q10   = 457,       // the window around it in which sb is used
+  parameter int THETA_CK4_Q12 = 534,       // the R sampler's instant after the edge of state 0, 2^-12 CK4 periods
   parameter int FREF_HZ       = 125_000_000,
-  parameter int KFINE_HZ      = 87_500,    // mean fine step near 4 GHz, typical dco bench (signoff sim dco --corner typ): a constant for now
-  // loop gains, 8-bit mantissa and shift, for the 5.2-cycle latency below (z-domain check):
-  // tracking 0.0359 / 1.50e-4: 1.02 MHz, 0.85-1.22 MHz over +-15 % loop gain, <= 0.86 dB peaking;
-  // wide 0.0801 / 6.98e-4: 3.5 MHz, <= 0.96 dB peaking (settling and the phase-step test)
-  parameter int ALPHA_TRK_M   = 147, parameter int ALPHA_TRK_S = 12,
-  parameter int RHO_TRK_M     = 157, parameter int RHO_TRK_S   = 20,
-  parameter int ALPHA_WID_M   = 164, parameter int ALPHA_WID_S = 11,
-  parameter int RHO_WID_M     = 183, parameter int RHO_WID_S   = 18,
-  parameter int ALIVE_CYCLES  = 16,        // CKR edges seen before the search starts
-  parameter int SETTLE_CYCLES = 8,         // after a code change: DCO settling + the pipeline
-  parameter int COARSE_WIN    = 64,        // coarse search window, CKR cycles
-  parameter int MID_WIN       = 256,       // mid search window, CKR cycles
+  parameter int KFINE_HZ      = 87_500,    // reset K_DCO (fine step)
+  parameter int KMID_HZ       = 2_400_000, // reset mid step
+  parameter int ALIVE_CYCLES  = 16,        // CKR edges seen before calibration starts
+  parameter int SETTLE_CYCLES = 8,         // ALIGN: R_R <- R_V this many CKR edges after the last code change
+  parameter int SEARCH_SETTLE = 6,         // after a code change in the search and the measurements
+  parameter int COARSE_WIN    = 32,        // coarse search window, CKR cycles
+  parameter int MID_WIN       = 32,        // mid search window, CKR cycles
+  parameter int MEAS_WIN      = 64,        // K_DCO and mid-step windows, CKR cycles (K_DCO's scale assumes 64)
+  parameter int P_LOG         = 4,         // 2^P_LOG period samples of each polarity
+  parameter int STALL_CYCLES  = 256,       // no new phase bin for this long: CO steps by one (R24)
+  parameter int P_TIMEOUT     = 1024,      // period samples at the found band: give up after this
   parameter int LOCK_IN       = 64,        // |phi_E| < 1/8 for this many cycles: lock
   parameter int LOCK_OUT      = 4,         // |phi_E| > 1/2 for this many cycles: loss
   parameter int WIDE_TIMEOUT  = 4096,      // no lock in the wide gear within this: search again
-  parameter logic [1:0] AMP_NOM = 2'd2     // DCO tail trim: 2 = nominal 2.5 mA (binary fingers around it)
+  parameter int WIDE_TRIES    = 4,         // searches in a row without lock: calibration fails
+  parameter int RECENTRE_WAIT = 8          // cycles between re-centrings
 ) (
   input  logic         ckr,
   input  logic         ckr_cap,
-  input  logic         ck4,        // for the CK4 watchdog (later work); unused here
+  input  logic         ck4,
   input  logic         rst_n,
   input  logic [N_TDC-1:0] q,
   input  logic [1:0]   sa,
@@ -72,23 +59,107 @@ module ilitrace_logic #(
   output logic [1:0]   amp,
   output logic         sel_fall,
   output logic         force_r,
-  output logic         lock
+  output logic         lock,
+  input  logic         spi_csn,
+  input  logic         spi_sck,
+  input  logic         spi_mosi,
+  output logic         spi_miso,
+  output logic         cal_fail
 );
   localparam int FCW       = 32;
   localparam int FI_CENTRE = 64;
   localparam logic [127:0] FI_RESET = {{(128 - FI_CENTRE){1'b0}}, {FI_CENTRE{1'b1}}};
+  localparam int G_RESET      = TDC_GAIN_Q10 * 64;
+  localparam int P_RESET_Q8   = (1 << 24) / G_RESET;
+  localparam longint KHAT_RESET  = (longint'(KFINE_HZ) * (64'd1 << 24) + FREF_HZ / 2) / FREF_HZ;
+  localparam longint SCALE_RESET = (longint'(FREF_HZ) * 4096 + KFINE_HZ / 2) / KFINE_HZ;
+  localparam int MSTEP_RESET  = (KMID_HZ * 256 + KFINE_HZ / 2) / KFINE_HZ;
+  localparam int KHAT_MIN = 4096, KHAT_MAX = 40000;       // 30 .. 300 kHz a fine step
+  localparam int P_MIN_Q8 = 8 * 256, P_MAX_Q8 = 48 * 256; // CKV period in TDC steps
+  localparam int M_MIN_Q8 = 2 * 256, M_MAX_Q8 = 100 * 256;
 
   // sequencer states (seq_state)
   localparam logic [2:0] S_ALIVE  = 3'd0,  // count CKR edges: CKR is alive
-                         S_COARSE = 3'd1,  // coarse 4-bit binary search, 64-cycle windows
-                         S_MID    = 3'd2,  // mid 6-bit binary search, 256-cycle windows
+                         S_COARSE = 3'd1,  // coarse 4-bit binary search
+                         S_MID    = 3'd2,  // mid 6-bit binary search
                          S_ALIGN  = 3'd3,  // settle, then R_R <- R_V
                          S_WIDE   = 3'd4,  // loop closed, wide gear, until lock
-                         S_TRACK  = 3'd5;  // loop closed, tracking gear (hitless switch)
+                         S_TRACK  = 3'd5,  // loop closed, tracking gear, re-centring
+                         S_CAL    = 3'd6,  // learning (reset band) or measuring (found band)
+                         S_FAIL   = 3'd7;  // calibration cannot succeed: loop open, cal_fail
+  // calibration steps (cstep)
+  localparam logic [3:0] C_P     = 4'd0,   // TDC period samples while the phase sweeps every bin
+                         C_PDIV  = 4'd1,   // g = 1/P, rf = RF/P
+                         C_D     = 4'd2,   // state window histogram
+                         C_DSCAN = 4'd3,
+                         C_T     = 4'd4,   // retimer sampler histogram
+                         C_TSCAN = 4'd5,
+                         M_A     = 4'd6,   // found band, FI 0: window A, period samples again
+                         M_B     = 4'd7,   // FI 128: window B
+                         M_C     = 4'd9,   // mid code + 1 (- 1 at the top), FI 0: window C; g, rf again
+                         M_KDIV  = 4'd10,  // f_ref / K_DCO
+                         M_MDIV  = 4'd11,  // mid step in fine LSB, while the loop closes
+                         M_DONE  = 4'd12;
 
   logic [2:0]  seq_state;
-  logic        closed;                     // loop closed (S_WIDE, S_TRACK)
+  logic [3:0]  cstep;
+  logic        closed;
   assign closed = (seq_state == S_WIDE) || (seq_state == S_TRACK);
+
+  // ================================================================ register file, watchdog
+  logic [6:0]  rd_addr;
+  logic [7:0]  rd_data;
+  logic [2:0]  ctrl_b;                     // bank (spi_sck domain)
+  logic        restart_tgl_b, wd_ack, wd_event;
+  logic [3:0]  co_man;
+  logic [5:0]  mi_man;
+  logic [7:0]  fi_man;
+  logic [3:0][7:0] gain_m_b;
+  logic [3:0][4:0] gain_s_b;
+  logic [31:0] amp_tab;
+
+  il_spi u_spi (
+    .rst_n(rst_n), .spi_csn(spi_csn), .spi_sck(spi_sck), .spi_mosi(spi_mosi), .spi_miso(spi_miso),
+    .rd_addr(rd_addr), .rd_data(rd_data), .wd_event(wd_event), .wd_ack(wd_ack),
+    .ctrl(ctrl_b), .restart_tgl(restart_tgl_b), .co_man(co_man), .mi_man(mi_man), .fi_man(fi_man),
+    .gain_m(gain_m_b), .gain_s(gain_s_b), .amp_tab(amp_tab));
+
+  // The CKR domain takes the bank while spi_csn has been high for two CKR edges: no frame is then
+  // in progress, so the bank holds still while it is taken.
+  logic        csn_s, ctrl_take;
+  logic [2:0]  ctrl_s, ctrl_k;
+  logic        restart_s, restart_k;
+  logic [3:0][7:0] gain_m_s, gain_m_k;
+  logic [3:0][4:0] gain_s_s, gain_s_k;
+  logic        hold, manual_k, restart_req;
+
+  il_sync #(.W(1), .RESET(1'b1)) u_csn (.clk(ckr), .rst_n(rst_n), .d(spi_csn), .q(csn_s));
+  il_sync #(.W(3 + 1 + 32 + 20)) u_bank (.clk(ckr), .rst_n(rst_n),
+    .d({ctrl_b, restart_tgl_b, gain_m_b, gain_s_b}), .q({ctrl_s, restart_s, gain_m_s, gain_s_s}));
+  assign ctrl_take = csn_s && spi_csn;
+
+  always_ff @(posedge ckr or negedge rst_n)
+    if (!rst_n) begin
+      ctrl_k <= '0; restart_k <= 1'b0;
+      gain_m_k <= {8'd183, 8'd164, 8'd157, 8'd147};
+      gain_s_k <= {5'd18, 5'd11, 5'd20, 5'd12};
+    end else if (ctrl_take) begin
+      ctrl_k <= ctrl_s; restart_k <= restart_s; gain_m_k <= gain_m_s; gain_s_k <= gain_s_s;
+    end
+  assign hold        = ctrl_k[2];
+  assign manual_k    = ctrl_k[1];
+  assign restart_req = ctrl_take && (restart_s != restart_k);
+
+  // CKR watchdog: its firing resets the CKR domain below (codes, sequencer, filter, learning)
+  logic ckr_tgl, wd_fired;
+  logic arst_n;
+  always_ff @(posedge ckr or negedge rst_n)
+    if (!rst_n) ckr_tgl <= 1'b0;
+    else        ckr_tgl <= !ckr_tgl;
+  il_watchdog u_wd (.ck4(ck4), .rst_n(rst_n), .ckr_tgl(ckr_tgl), .fired(wd_fired), .event_tgl(wd_event));
+  // wd_fired falls 2 to 3 CK4 periods after a CKR edge, 5 before the next: the release needs no
+  // synchroniser
+  assign arst_n = rst_n && !wd_fired;
 
   // ================================================================ S1, S2: capture, no logic before
   logic [N_TDC-1:0] q_c, q_r;
@@ -110,30 +181,59 @@ module ilitrace_logic #(
       q_r <= q_c; sa_r <= sa_c; sb_r <= sb_c; cr_r <= cr_c; cf_r <= cf_c; path_r <= path_c;
     end
 
+  // ================================================================ learned registers
+  logic [13:0] g_q16;                      // TDC step / T_CKV, 2^-16
+  logic [9:0]  rf_q10;                     // falling transitions' offset
+  logic [15:0] p_q8;                       // CKV period in TDC steps, 8.8
+  logic signed [12:0] d_pos, e2_pos;       // sa's switch d and sb's, d - D (2^-10 CKV periods)
+  logic signed [11:0] thr_pos, thf_pos;    // the R and F samplers' instants (2^-12 CK4, mod 1)
+  logic signed [12:0] dd;                  // D = d - e2
+  logic [10:0] w_q10;
+  logic [11:0] thf_rel;
+  logic [15:0] khat;                       // K_DCO, f_ref 2^-24
+  logic [23:0] scale_q12;                  // f_ref / K_DCO, 12 fraction bits
+  logic [15:0] mstep_q8;                   // mid step, fine LSB 8.8
+
+  assign dd      = d_pos - e2_pos;
+  assign w_q10   = (dd <= 0) ? 11'd0 : (dd >= 13'sd1024) ? 11'd0 :
+                   (dd > 13'sd512) ? 11'(13'sd1024 - dd) : 11'(dd);
+  assign thf_rel = 12'(thf_pos - thr_pos);
+
   // ================================================================ D1: TDC decode, edge count
-  logic [2*N_TDC-1:0] first_d1;
-  logic [5:0]  k_d1;
+  logic [5:0]  k_d1, k2_d1;
+  logic        fall_d1, hit_d1, hit2_d1;
   logic [9:0]  eps_d1;
-  logic        hit_d1;
   logic [4:0]  n_d1;
+  logic [1:0]  nlo_d1;
 
-  il_tdc_decode #(.N(N_TDC), .TDC_GAIN_Q10(TDC_GAIN_Q10), .TDC_RF_Q10(TDC_RF_Q10)) u_tdc (
-    .q(q_r), .first(first_d1), .k(k_d1), .eps_q10(eps_d1), .hit(hit_d1));
+  il_tdc_decode #(.N(N_TDC)) u_tdc (
+    .q(q_r), .g_q16(g_q16), .rf_q10(rf_q10), .k(k_d1), .fall(fall_d1), .k2(k2_d1),
+    .eps_q10(eps_d1), .hit(hit_d1), .hit2(hit2_d1));
 
-  il_pd_decode #(.N(N_TDC), .TDC_GAIN_Q10(TDC_GAIN_Q10), .TDC_RF_Q10(TDC_RF_Q10), .STATE_D_Q10(STATE_D_Q10),
-                 .STATE_W_Q10(STATE_W_Q10), .THETA_CK4_Q12(THETA_CK4_Q12)) u_pd (
-    .first(first_d1), .sa(sa_r), .sb(sb_r), .cr(cr_r), .cf(cf_r), .path(path_r), .n(n_d1));
+  il_pd_decode u_pd (
+    .eps_q10(eps_d1), .d_q10(12'(d_pos)), .w_q10(w_q10), .th_r_q12(13'(thr_pos)), .th_f_q12(thf_rel),
+    .sa(sa_r), .sb(sb_r), .cr(cr_r), .cf(cf_r), .path(path_r), .n(n_d1), .n_lo(nlo_d1));
 
   logic [4:0]  n_fref;      // CKV edge count at FREF, mod 32
   logic [9:0]  eps_q10;     // eps, 10 fraction bits
   logic        pd_path;     // retimer path of this sample (1: F)
   logic        tdc_hit;     // the TDC code had a transition
+  logic        obs_d;       // sa and sb disagree
+  logic        obs_t;       // cr and cf disagree
+  logic        per_ok, per_fall;   // a period sample: two transitions, the first falling
+  logic [5:0]  per_dk;
 
   always_ff @(posedge ckr or negedge rst_n)
     if (!rst_n) begin
       n_fref <= '0; eps_q10 <= '0; pd_path <= 1'b0; tdc_hit <= 1'b0;
+      obs_d <= 1'b0; obs_t <= 1'b0; per_ok <= 1'b0; per_fall <= 1'b0; per_dk <= '0;
     end else begin
-      n_fref <= n_d1; eps_q10 <= eps_d1; pd_path <= path_r; tdc_hit <= hit_d1;
+      n_fref   <= n_d1; eps_q10 <= eps_d1; pd_path <= path_r; tdc_hit <= hit_d1;
+      obs_d    <= sa_r != sb_r;
+      obs_t    <= cr_r != cf_r;
+      per_ok   <= hit2_d1 && (k2_d1 - k_d1 >= 6'd3);
+      per_fall <= fall_d1;
+      per_dk   <= k2_d1 - k_d1;
     end
 
   // ================================================================ D2: R_V, phi_E, glitch filter
@@ -142,41 +242,38 @@ module ilitrace_logic #(
   logic signed [14:0] phr_q10;     // raw phi_E = wrap32(R_R - R_V)
   logic signed [15:0] phe_q10;     // phi_E the filter uses (glitch-held), 5.10 signed
   logic signed [14:0] dv_q10;      // wrap32(R_V[k] - R_V[k-1] - FCW): frequency error, UI a cycle
-  logic signed [11:0] theta_q12;   // FREF behind the CK4 rise, CK4 periods, wrapped to [-1/2, 1/2)
-  logic        held;               // phe_q10 is a held value
+  logic signed [11:0] theta_q12;   // FREF behind the R sampler, CK4 periods, wrapped to [-1/2, 1/2)
+  logic        held;
   logic [7:0]  glitch_cnt;
-  logic        rv_ok, dv_ok;       // rv_q10 (dv_q10) comes from valid TDC codes
+  logic        rv_ok, dv_ok;
   logic signed [11:0] phl_q10;     // phe_q10 limited to +-2 UI: the filter's input
 
   logic [4:0]  nv_d2, ri_d2;
   logic [14:0] rv_d2, phr_d2, dphe_d2;
   logic signed [11:0] phl_d2;
-  logic [12:0] u_d2;
+  logic [12:0] u_d2;               // n mod 4 + 1 - eps: CKV periods since the edge of state 0, 2^-10
   logic        glitch;
 
-  // R_V = n + 1 - eps;  phi_E = R_R - R_V = (R_R - (n + 1)) + eps: the integer subtraction is 5 bits
-  // wide and only the fraction is added across all 15 (mod 32 = the 15-bit wrap)
+  // R_V = n + 1 - eps;  phi_E = R_R - R_V = (R_R - (n + 1)) + eps
   assign nv_d2  = n_fref + 5'd1;
   assign ri_d2  = rr_q10[14:10] - nv_d2;
   assign rv_d2  = {nv_d2, 10'd0} - {5'd0, eps_q10};
   assign phr_d2 = {ri_d2, rr_q10[9:0]} + {5'd0, eps_q10};
   assign phl_d2 = ($signed(phr_d2) > 15'sd2047)  ? 12'sd2047 :
                   ($signed(phr_d2) < -15'sd2048) ? -12'sd2048 : 12'(phr_d2);
-  // theta = (n mod 4 + 1 - eps)/4 - theta_ck4; (n mod 4 + 1 - eps) in CKV periods, 2^-10, is
-  // the CK4 phase in 2^-12 CK4 periods
   assign u_d2   = {1'b0, n_fref[1:0], 10'd0} + 13'd1024 - {3'd0, eps_q10};
 
   // glitch filter (the 60 GHz ADPLL's, "Phase Detection and Glitch Removal"): a jump of more than
   // 1/2 UI from the value used last cycle is held for one cycle; never twice in a row, so a true
-  // step passes a cycle late. Active with the loop closed; in search phe_q10 follows the raw value.
+  // step passes a cycle late. Active with the loop closed.
   assign dphe_d2 = {ri_d2, rr_q10[9:0]} + {5'd0, eps_q10} - phe_q10[14:0];
   assign glitch  = closed && !held && tdc_hit &&
                    (($signed(dphe_d2) > 15'sd512) || ($signed(dphe_d2) < -15'sd512));
 
-  always_ff @(posedge ckr or negedge rst_n)
-    if (!rst_n) begin
+  always_ff @(posedge ckr or negedge arst_n)
+    if (!arst_n) begin
       rv_q10 <= '0; phr_q10 <= '0; phe_q10 <= '0; phl_q10 <= '0; dv_q10 <= '0; theta_q12 <= '0;
-      held <= 1'b0; glitch_cnt <= '0; rv_ok <= 1'b0; dv_ok <= 1'b0;
+      held <= 1'b0; rv_ok <= 1'b0; dv_ok <= 1'b0;
     end else begin
       rv_ok     <= tdc_hit;
       dv_ok     <= tdc_hit && rv_ok;
@@ -187,34 +284,33 @@ module ilitrace_logic #(
         phl_q10 <= phl_d2;
       end
       held      <= glitch;
-      if (glitch && glitch_cnt != 8'hff) glitch_cnt <= glitch_cnt + 8'd1;
-      dv_q10    <= rv_d2 - rv_q10 - 15'(FCW << 10);   // FCW is 0 mod 32: kept for reading
-      theta_q12 <= 12'(u_d2 - 13'(THETA_CK4_Q12));
+      dv_q10    <= rv_d2 - rv_q10 - 15'(FCW << 10);
+      theta_q12 <= 12'(u_d2 - 13'(thr_pos));
     end
 
-  // R_R += FCW every CKR (a no-op mod 32 for FCW = 32, written as the equation); loaded from R_V
-  // at the end of the band search (state S_ALIGN) so that phi_E starts near 0 (R3).
-  logic load_rr;
   always_ff @(posedge ckr or negedge rst_n)
-    if (!rst_n)       rr_q10 <= '0;
+    if (!rst_n)                             glitch_cnt <= '0;
+    else if (glitch && glitch_cnt != 8'hff) glitch_cnt <= glitch_cnt + 8'd1;
+
+  // R_R += FCW every CKR (a no-op mod 32 for FCW = 32); loaded from R_V in ALIGN (R3)
+  logic load_rr;
+  always_ff @(posedge ckr or negedge arst_n)
+    if (!arst_n)      rr_q10 <= '0;
     else if (load_rr) rr_q10 <= rv_d2;
     else              rr_q10 <= rr_q10 + 15'(FCW << 10);
 
-  // sel_fall: F when FREF lies within a quarter CK4 period of the rising edge, R beyond, with 1/16
-  // hysteresis (+-1/32 around 1/4), from the previous cycle's theta. The select set at CKR edge
-  // k+4 serves FREF edge k+5, five cycles after the theta it comes from; FREF moves against CK4 by
-  // dv/4 CK4 periods a cycle (dv in UI), which is dv in 2^-12 CK4 units, so theta is carried
-  // forward by 5 dv: zero in lock, and it keeps the select fresh during the band search (frequency
-  // off by up to 10 %). The dv used (dvp) is the last one that agreed within 1/2 UI with the one
-  // before it, so a count error (which moves dv one way, then back) never steers the select.
+  // sel_fall: F when FREF lies within a quarter CK4 period of the R sampler's edge, R beyond, with
+  // 1/16 hysteresis, from theta carried forward by 5 cycles of measured frequency error (the select
+  // set at CKR edge k+4 serves FREF edge k+5). The dv used is the last one that agreed within 1/2 UI
+  // with the one before it, so a count error never steers the select.
   localparam int SEL_AHEAD = 5;
   logic signed [14:0] dv_prev, dvp, ddv;
   logic [11:0] th_pred, th_abs;
   assign ddv     = dv_q10 - dv_prev;
   assign th_pred = 12'(theta_q12 + SEL_AHEAD * dvp);
   assign th_abs  = th_pred[11] ? 12'(-th_pred) : th_pred;
-  always_ff @(posedge ckr or negedge rst_n)
-    if (!rst_n) begin
+  always_ff @(posedge ckr or negedge arst_n)
+    if (!arst_n) begin
       sel_fall <= 1'b0; dv_prev <= '0; dvp <= '0;
     end else begin
       dv_prev <= dv_q10;
@@ -225,52 +321,152 @@ module ilitrace_logic #(
       end
     end
 
+  // ================================================================ learning
+  // TDC period (R18): the distance between the first two transitions of a code is P - RF after a
+  // rising first transition and P + RF after a falling one (P, RF in steps); 2^P_LOG of each,
+  // taken while the phase sweeps, give P and RF to a fraction of a step. Learning reads D1.
+  localparam int PN = 1 << P_LOG;
+  logic [10:0] sum_r, sum_f;
+  logic [P_LOG:0] num_r, num_f;
+  logic        per_en, per_clear, per_full;
+  logic [15:0] p_new_q8;
+  logic signed [15:0] rf_new_q8;
+  logic signed [31:0] rf_prod;
+  assign per_full  = (num_r == (P_LOG+1)'(PN)) && (num_f == (P_LOG+1)'(PN));
+  assign p_new_q8  = 16'({5'd0, sum_r} + {5'd0, sum_f}) << (7 - P_LOG);
+  assign rf_new_q8 = 16'($signed({5'd0, sum_f}) - $signed({5'd0, sum_r})) <<< (7 - P_LOG);
+
+  always_ff @(posedge ckr or negedge arst_n)
+    if (!arst_n) begin
+      sum_r <= '0; sum_f <= '0; num_r <= '0; num_f <= '0;
+    end else if (per_clear) begin
+      sum_r <= '0; sum_f <= '0; num_r <= '0; num_f <= '0;
+    end else if (per_en && per_ok && !hold) begin
+      if (!per_fall && num_r != (P_LOG+1)'(PN)) begin sum_r <= sum_r + 11'(per_dk); num_r <= num_r + 1'b1; end
+      if ( per_fall && num_f != (P_LOG+1)'(PN)) begin sum_f <= sum_f + 11'(per_dk); num_f <= num_f + 1'b1; end
+    end
+
+  // the state window (R14) and the samplers' instants: one histogram, used twice
+  logic        h_clear, h_en, h_obs, h_scan, h_full, h_grew, h_done, h_ok;
+  logic [4:0]  h_bin, h_start;
+  logic [5:0]  h_len;
+  logic        learn_t;              // 1: the histogram takes theta's samples
+  il_hist32 #(.FILL(2)) u_hist (
+    .clk(ckr), .rst_n(arst_n), .clear(h_clear), .en(h_en), .bin(h_bin), .obs(h_obs), .scan(h_scan),
+    .full(h_full), .grew(h_grew), .done(h_done), .ok(h_ok), .start(h_start), .len(h_len));
+  assign h_bin = learn_t ? u_d2[11:7] : eps_q10[9:5];
+  assign h_obs = learn_t ? obs_t : obs_d;
+
+  // tracking in lock: tau = 1 - eps against d and d - D, the CK4 phase against both instants
+  logic        trk_en, ld_d, ld_t;
+  logic signed [12:0] tau, del_d, del_e2, ld_dval, ld_e2val;
+  logic signed [11:0] del_r, del_f, ld_rval, ld_fval;
+  assign tau    = 13'sd1024 - 13'($signed({1'b0, eps_q10}));
+  assign del_d  = 13'($signed(10'(tau - d_pos)));
+  assign del_e2 = 13'($signed(10'(tau - e2_pos)));
+  assign del_r  = 12'(u_d2) - thr_pos;
+  assign del_f  = 12'(u_d2) - thf_pos;
+  assign ld_dval  = 13'(11'd1024 - 11'({h_start, 5'd0})) & 13'h3FF;
+  assign ld_e2val = ld_dval - 13'({h_len, 5'd0});
+  assign ld_fval  = 12'({h_start, 7'd0});
+  assign ld_rval  = 12'({h_start, 7'd0} + {h_len, 7'd0});
+
+  il_edge_track #(.W(13), .FRAC(4), .WIN(128), .RESET(STATE_D_Q10)) u_trk_d (
+    .clk(ckr), .rst_n(arst_n), .load(ld_d), .load_val(ld_dval), .en(trk_en && tdc_hit),
+    .delta(del_d), .obs(obs_d), .after(1'b0), .pos(d_pos));
+  il_edge_track #(.W(13), .FRAC(4), .WIN(128), .RESET(STATE_D_Q10 - STATE_W_Q10)) u_trk_e2 (
+    .clk(ckr), .rst_n(arst_n), .load(ld_d), .load_val(ld_e2val), .en(trk_en && tdc_hit),
+    .delta(del_e2), .obs(obs_d), .after(1'b1), .pos(e2_pos));
+  il_edge_track #(.W(12), .FRAC(4), .WIN(256), .RESET(THETA_CK4_Q12)) u_trk_r (
+    .clk(ckr), .rst_n(arst_n), .load(ld_t), .load_val(ld_rval), .en(trk_en && tdc_hit),
+    .delta(del_r), .obs(obs_t), .after(1'b0), .pos(thr_pos));
+  il_edge_track #(.W(12), .FRAC(4), .WIN(256), .RESET(THETA_CK4_Q12 + 2048)) u_trk_f (
+    .clk(ckr), .rst_n(arst_n), .load(ld_t), .load_val(ld_fval), .en(trk_en && tdc_hit),
+    .delta(del_f), .obs(obs_t), .after(1'b1), .pos(thf_pos));
+
+  // the divider for the calibration's quotients
+  logic        div_start, div_busy, div_done;
+  logic [39:0] div_num, div_quot;
+  logic [15:0] div_den;
+  logic [6:0]  div_bits;
+  il_div #(.NW(40), .DW(16)) u_div (
+    .clk(ckr), .rst_n(arst_n), .start(div_start), .num(div_num), .den(div_den), .nbits(div_bits),
+    .busy(div_busy), .done(div_done), .quot(div_quot));
+
   // ================================================================ F1, F2: PI filter, fine code
   logic        gear;               // 1 wide, 0 tracking
   logic signed [33:0] p_q22;       // F1: (G_P + G_I) phi, fine LSB Q22
   logic signed [33:0] inc_q22;     // F1: G_I phi
   logic signed [31:0] integ;       // integrator rho * sum(phi_E), fine LSB, 22 fraction bits
   logic [7:0]  fi_cnt;             // fine code, 0 .. 128
+  logic [7:0]  fi_cnt_out;         // the fine count driven
+  logic [127:0] fi_q;              // the fine bank's lines
   logic signed [33:0] p_f1, inc_f1;
   logic signed [31:0] integ_nx;
-  logic [7:0]  fi_nx;
+  logic [7:0]  fi_nx, fi_sel;
   logic [127:0] fi_th;
-  logic        closed_f1;          // the F1 products come from a closed-loop cycle
-  logic        restart;            // loss of lock or wide-gear timeout: search again
+  logic        closed_f1;
+  logic        restart;            // loss of lock, failed re-centring or wide-gear timeout
+  logic        fi_load;            // the sequencer sets the fine code (measurements, ALIGN)
+  logic [7:0]  fi_load_val;
+  logic        rc_go, rc_up;       // re-centring: move the integrator now, the mid code next cycle
+  logic [20:0] g_q12 [4];          // alpha_trk, rho_trk, alpha_wid, rho_wid in fine LSB per UI
+  logic [20:0] g_f;
+  logic [1:0]  g_sel;
+  logic [20:0] gpi_trk, gpi_wid;
 
-  il_pi_gain #(.FREF_HZ(FREF_HZ), .KFINE_HZ(KFINE_HZ),
-               .ALPHA_TRK_M(ALPHA_TRK_M), .ALPHA_TRK_S(ALPHA_TRK_S),
-               .RHO_TRK_M(RHO_TRK_M), .RHO_TRK_S(RHO_TRK_S),
-               .ALPHA_WID_M(ALPHA_WID_M), .ALPHA_WID_S(ALPHA_WID_S),
-               .RHO_WID_M(RHO_WID_M), .RHO_WID_S(RHO_WID_S)) u_gain (
-    .phi_q10(phl_q10), .gear(gear), .p_q22(p_f1), .inc_q22(inc_f1));
-  il_pi_sum #(.FI_CENTRE(FI_CENTRE)) u_sum (
-    .p_q22(p_q22), .inc_q22(inc_q22), .integ(integ), .integ_nx(integ_nx), .fi_cnt(fi_nx));
-  il_therm u_th (.cnt(fi_nx), .fi(fi_th));
-
+  // one multiplier forms the four gains in turn, each refreshed every 4 cycles (the registers and
+  // the scale change only between calibrations)
+  il_gain_scale u_gs (.m(gain_m_k[g_sel]), .s(gain_s_k[g_sel]), .scale_q12(scale_q12), .g_q12(g_f));
   always_ff @(posedge ckr or negedge rst_n)
     if (!rst_n) begin
+      for (int j = 0; j < 4; j++) g_q12[j] <= '0;
+      g_sel <= '0;
+    end else begin
+      g_q12[g_sel] <= g_f;
+      g_sel <= g_sel + 2'd1;
+    end
+  assign gpi_trk = g_q12[0] + g_q12[1];
+  assign gpi_wid = g_q12[2] + g_q12[3];
+
+  il_pi_gain u_gain (
+    .phi_q10(phl_q10), .gear(gear), .gpi_trk(gpi_trk), .gi_trk(g_q12[1]), .gpi_wid(gpi_wid),
+    .gi_wid(g_q12[3]), .p_q22(p_f1), .inc_q22(inc_f1));
+  il_pi_sum #(.FI_CENTRE(FI_CENTRE)) u_sum (
+    .p_q22(p_q22), .inc_q22(inc_q22), .integ(integ), .integ_nx(integ_nx), .fi_cnt(fi_nx));
+  assign fi_sel = fi_load ? fi_load_val : fi_nx;
+  il_therm u_th (.cnt(fi_sel), .fi(fi_th));
+
+  always_ff @(posedge ckr or negedge arst_n)
+    if (!arst_n) begin
       p_q22 <= '0; inc_q22 <= '0; closed_f1 <= 1'b0;
-      integ <= '0; fi_cnt <= 8'(FI_CENTRE); fi <= FI_RESET;
+      integ <= '0; fi_cnt <= 8'(FI_CENTRE); fi_q <= FI_RESET;
     end else begin
       p_q22     <= p_f1;
       inc_q22   <= inc_f1;
       closed_f1 <= closed && !restart;
       if (restart) begin
-        integ <= '0; fi_cnt <= 8'(FI_CENTRE); fi <= FI_RESET;
-      end else if (closed && closed_f1) begin
-        integ <= integ_nx; fi_cnt <= fi_nx; fi <= fi_th;
+        integ <= '0; fi_cnt <= 8'(FI_CENTRE); fi_q <= FI_RESET;
+      end else if (fi_load) begin
+        integ <= '0; fi_cnt <= fi_load_val; fi_q <= fi_th;
+      end else if (closed && closed_f1 && !hold) begin
+        // a re-centring moves the integrator by the mid step now and the mid code at the next
+        // edge, when the fine code that follows from the moved integrator reaches the DCO with it
+        integ  <= rc_go ? (rc_up ? integ_nx + 32'({mstep_q8, 14'd0}) : integ_nx - 32'({mstep_q8, 14'd0}))
+                        : integ_nx;
+        fi_cnt <= fi_nx; fi_q <= fi_th;
       end
     end
 
   // lock: |phi_E| < 1/8 for LOCK_IN consecutive cycles; loss: |phi_E| > 1/2 for LOCK_OUT cycles
   logic [6:0]  lk_cnt;
   logic [15:0] phe_abs;
-  logic        lock_lost;
+  logic        lock_lost, rc_fail;
+  logic [7:0]  loss_cnt;
   assign phe_abs   = phe_q10[15] ? 16'(-phe_q10) : 16'(phe_q10);
-  assign lock_lost = lock && (phe_abs > 16'd512) && (lk_cnt == 7'(LOCK_OUT - 1));
-  always_ff @(posedge ckr or negedge rst_n)
-    if (!rst_n) begin
+  assign lock_lost = lock && (((phe_abs > 16'd512) && (lk_cnt == 7'(LOCK_OUT - 1))) || rc_fail);
+  always_ff @(posedge ckr or negedge arst_n)
+    if (!arst_n) begin
       lock <= 1'b0; lk_cnt <= '0;
     end else if (!closed || restart) begin
       lock <= 1'b0; lk_cnt <= '0;
@@ -285,77 +481,224 @@ module ilitrace_logic #(
         else lk_cnt <= lk_cnt + 7'd1;
       end else lk_cnt <= '0;
     end
+  always_ff @(posedge ckr or negedge rst_n)
+    if (!rst_n)                                 loss_cnt <= '0;
+    else if (lock_lost && loss_cnt != 8'hff)    loss_cnt <= loss_cnt + 8'd1;
 
-  // ================================================================ sequencer and band search
-  // Binary search of a bank (bank bits at 1 lower f): trial = found bits | the bit under test; the
-  // window sums dv, the frequency error in units of f_ref/window; a positive sum (too fast) keeps
-  // the bit. After the last bit the code's neighbour on the other side of the target is measured
-  // and the nearer of the two kept (R3): residual <= 1/2 step + one count.
+  // ================================================================ sequencer
+  // Band search: binary, a bank bit at 1 lowers f; trial = found bits | the bit under test; the
+  // window sums dv (frequency error, UI a cycle); a positive sum (too fast) keeps the bit. After the
+  // last bit the code's neighbour across the target is measured and the nearer kept (R3).
   logic [3:0]  co_q;
   logic [5:0]  mi_q;
   logic [12:0] cnt;                // settle / window / wait counter
   logic [1:0]  ph;                 // 0 settling after a code change, 1 summing, 2 deciding
-  logic [2:0]  sbit;               // bit under test
-  logic        nb;                 // measuring the neighbour
-  logic signed [23:0] acc;         // window sum of dv, UI 5.10 (+8 bits for 256 cycles)
-  logic signed [23:0] err_last;    // error of the last binary-search trial
-  logic [5:0]  code_last;          // the last binary-search trial
+  logic [2:0]  sbit;
+  logic        nb;
+  logic signed [23:0] acc;         // window sum of dv, UI 5.10
+  logic signed [23:0] err_last;
+  logic [5:0]  code_last;
+  logic signed [23:0] sum_a, sum_b, sum_c;
+  logic        mid_down;           // window C was taken at mi - 1
+  logic [8:0]  stall;              // cycles without a new filled bin
+  logic [3:0]  co_steps;           // CO steps for lack of a sweep (R24)
+  logic [2:0]  wide_fails;
+  logic [3:0]  rc_wait;
+  logic        rc_pend, rc_pend_up;
+  logic [10:0] p_wait;
 
-  logic signed [23:0] acc_abs, err_abs;
+  logic signed [23:0] acc_abs, err_abs, dab, dac;
   logic [5:0]  code_cur, code_max, code_keep, code_nb, code_done;
   logic [12:0] win_last;
-  logic        keep;
+  logic        keep, win_end, settled;
   assign code_cur  = (seq_state == S_COARSE) ? {2'b00, co_q} : mi_q;
   assign code_max  = (seq_state == S_COARSE) ? 6'd15 : 6'd63;
-  assign win_last  = (seq_state == S_COARSE) ? 13'(COARSE_WIN - 1) : 13'(MID_WIN - 1);
+  assign win_last  = (seq_state == S_COARSE) ? 13'(COARSE_WIN - 1) :
+                     (seq_state == S_MID)    ? 13'(MID_WIN - 1) : 13'(MEAS_WIN - 1);
   assign keep      = (acc > 0);
   assign code_keep = keep ? code_cur : (code_cur & ~(6'd1 << sbit));
   assign code_nb   = keep ? code_cur + 6'd1 : code_cur - 6'd1;
   assign acc_abs   = acc[23]      ? -acc      : acc;
   assign err_abs   = err_last[23] ? -err_last : err_last;
-  // the search's result: the nearer of the last trial and its neighbour (or the trial at the rail)
   assign code_done = (nb && !(acc_abs < err_abs)) ? code_last : code_cur;
+  assign settled   = (ph == 2'd0) && (cnt == 13'(SEARCH_SETTLE - 1));
+  assign win_end   = (ph == 2'd1) && (cnt == win_last);
+  assign dab       = sum_a - sum_b;
+  assign dac       = mid_down ? sum_c - sum_a : sum_a - sum_c;
 
-  assign restart = lock_lost || (seq_state == S_WIDE && cnt == 13'(WIDE_TIMEOUT - 1));
-  assign load_rr = (seq_state == S_ALIGN) && (cnt == 13'(SETTLE_CYCLES - 1));
+  assign rc_fail  = (seq_state == S_TRACK) && rc_go && (rc_up ? (mi_q == 6'd63) : (mi_q == 6'd0));
+  assign restart  = lock_lost || (seq_state == S_WIDE && cnt == 13'(WIDE_TIMEOUT - 1));
+  assign load_rr  = (seq_state == S_ALIGN) && (cnt == 13'(SETTLE_CYCLES - 1));
+  assign per_en   = (seq_state == S_CAL) && (cstep == C_P || cstep == M_A || cstep == M_B);
+  assign learn_t  = (cstep == C_T);
+  assign h_en     = (seq_state == S_CAL) && tdc_hit && !hold && (cstep == C_P || cstep == C_D || cstep == C_T);
+  assign trk_en   = (seq_state == S_TRACK) && !hold;
+  assign ld_d     = (seq_state == S_CAL) && (cstep == C_DSCAN) && h_done && h_ok;
+  assign ld_t     = (seq_state == S_CAL) && (cstep == C_TSCAN) && h_done && h_ok;
 
-  always_ff @(posedge ckr or negedge rst_n)
-    if (!rst_n) begin
-      seq_state <= S_ALIVE; gear <= 1'b1;
+  // re-centring (R3): in TRACK, FI outside 32 .. 96 steps the mid code by one; FI < 32 (the loop
+  // wants more frequency) lowers it and takes the mid step off the integrator
+  assign rc_go = (seq_state == S_TRACK) && !hold && closed_f1 && (rc_wait == 4'd0) && !rc_pend &&
+                 ((fi_nx < 8'd32) || (fi_nx > 8'd96));
+  assign rc_up = fi_nx > 8'd96;
+
+  // divider operands
+  always_comb begin
+    div_num = '0; div_den = '0; div_bits = 7'd40;
+    case (cstep)
+      C_PDIV, M_C: begin div_num = 40'd1 << 24; div_den = p_new_q8;      div_bits = 7'd25; end
+      M_KDIV:      begin div_num = 40'd1 << 36; div_den = 16'(dab <<< 1); div_bits = 7'd37; end
+      default:     begin div_num = 40'(dac) << 15; div_den = 16'(dab);    div_bits = 7'd40; end
+    endcase
+  end
+  assign rf_prod = rf_new_q8 * $signed({2'b0, div_quot[13:0]});
+
+  always_ff @(posedge ckr or negedge arst_n)
+    if (!arst_n) begin
+      seq_state <= S_ALIVE; cstep <= C_P; gear <= 1'b1;
       co_q <= 4'd8; mi_q <= 6'd32;
       cnt <= '0; ph <= 2'd0; sbit <= 3'd3; nb <= 1'b0;
       acc <= '0; err_last <= '0; code_last <= '0;
+      sum_a <= '0; sum_b <= '0; sum_c <= '0; mid_down <= 1'b0;
+      stall <= '0; co_steps <= '0; wide_fails <= '0;
+      rc_wait <= '0; rc_pend <= 1'b0; rc_pend_up <= 1'b0; p_wait <= '0;
+      h_clear <= 1'b1; h_scan <= 1'b0; per_clear <= 1'b1; div_start <= 1'b0;
+      fi_load <= 1'b0; fi_load_val <= 8'(FI_CENTRE);
+      g_q16 <= 14'(G_RESET); rf_q10 <= 10'(TDC_RF_Q10); p_q8 <= 16'(P_RESET_Q8);
+      khat <= 16'(KHAT_RESET); scale_q12 <= 24'(SCALE_RESET); mstep_q8 <= 16'(MSTEP_RESET);
+    end else if (restart_req || (manual_k && seq_state != S_ALIVE)) begin
+      // RESTART, or MANUAL set: back to ALIVE on the reset codes
+      seq_state <= S_ALIVE; cstep <= C_P; gear <= 1'b1;
+      co_q <= 4'd8; mi_q <= 6'd32; cnt <= '0; ph <= 2'd0; nb <= 1'b0;
+      co_steps <= '0; wide_fails <= '0; rc_pend <= 1'b0;
+      h_clear <= 1'b1; per_clear <= 1'b1; fi_load <= 1'b1; fi_load_val <= 8'(FI_CENTRE);
     end else if (restart) begin
-      seq_state <= S_COARSE; gear <= 1'b1;
-      co_q <= 4'd8; mi_q <= 6'd32;
-      cnt <= '0; ph <= 2'd0; sbit <= 3'd3; nb <= 1'b0; acc <= '0;
+      // lock lost, a failed re-centring or no lock in the wide gear: search again from the reset codes
+      if (!lock_lost && wide_fails == 3'(WIDE_TRIES - 1)) seq_state <= S_FAIL;
+      else                                                 seq_state <= S_COARSE;
+      if (!lock_lost) wide_fails <= wide_fails + 3'd1;
+      gear <= 1'b1; co_q <= 4'd8; mi_q <= 6'd32;
+      cnt <= '0; ph <= 2'd0; sbit <= 3'd3; nb <= 1'b0; acc <= '0; rc_pend <= 1'b0;
+    end else if (hold) begin
+      fi_load <= 1'b0;
     end else begin
+      h_clear <= 1'b0; h_scan <= 1'b0; per_clear <= 1'b0; div_start <= 1'b0; fi_load <= 1'b0;
       case (seq_state)
         S_ALIVE:
-          if (cnt == 13'(ALIVE_CYCLES - 1)) begin
-            seq_state <= S_COARSE; cnt <= '0; ph <= 2'd0; sbit <= 3'd3; nb <= 1'b0;
-            co_q <= 4'd8; mi_q <= 6'd32;
+          if (manual_k) cnt <= '0;
+          else if (cnt == 13'(ALIVE_CYCLES - 1)) begin
+            seq_state <= S_CAL; cstep <= C_P; cnt <= '0; stall <= '0;
+            co_q <= 4'd8; mi_q <= 6'd32; h_clear <= 1'b1; per_clear <= 1'b1;
           end else cnt <= cnt + 13'd1;
+
+        S_CAL:
+          case (cstep)
+            // learning on the reset band; the phase must visit every bin (R24)
+            C_P, C_D, C_T: begin
+              if (h_clear || per_clear) ;   // the histogram clears at this edge
+              else if ((cstep == C_P && h_full && per_full) || (cstep != C_P && h_full)) begin
+                stall <= '0;
+                if (cstep == C_P) begin cstep <= C_PDIV; div_start <= 1'b1; end
+                else begin cstep <= (cstep == C_D) ? C_DSCAN : C_TSCAN; h_scan <= 1'b1; end
+              end else if (h_grew) stall <= '0;
+              else if (stall == 9'(STALL_CYCLES - 1)) begin
+                // the phase stands still: step CO and learn again
+                stall <= '0; h_clear <= 1'b1; per_clear <= 1'b1; cstep <= C_P;
+                co_q <= co_q + 4'd1; co_steps <= co_steps + 4'd1;
+                if (co_steps == 4'd15) seq_state <= S_FAIL;
+              end else stall <= stall + 9'd1;
+            end
+
+            C_PDIV:
+              if (p_new_q8 < 16'(P_MIN_Q8) || p_new_q8 > 16'(P_MAX_Q8)) seq_state <= S_FAIL;
+              else if (div_done) begin
+                g_q16  <= div_quot[13:0];
+                rf_q10 <= 10'(rf_prod >>> 14);
+                p_q8   <= p_new_q8;
+                cstep  <= C_D; h_clear <= 1'b1;
+              end
+
+            C_DSCAN, C_TSCAN:
+              if (h_done) begin
+                if (!h_ok) seq_state <= S_FAIL;
+                else if (cstep == C_DSCAN) begin cstep <= C_T; h_clear <= 1'b1; stall <= '0; end
+                else begin
+                  seq_state <= S_COARSE; cnt <= '0; ph <= 2'd0; sbit <= 3'd3; nb <= 1'b0;
+                  co_q <= 4'd8; mi_q <= 6'd32;
+                end
+              end
+
+            // measurements on the found band: windows of MEAS_WIN cycles
+            M_A, M_B, M_C: begin
+              // g and rf of the found band arrive during window C
+              if (cstep == M_C && div_done) begin
+                g_q16  <= div_quot[13:0];
+                rf_q10 <= 10'(rf_prod >>> 14);
+                p_q8   <= p_new_q8;
+              end
+              case (ph)
+                2'd0: if (settled) begin ph <= 2'd1; cnt <= '0; acc <= '0; end
+                      else cnt <= cnt + 13'd1;
+                2'd1: begin
+                  acc <= acc + 24'(dv_q10);
+                  if (win_end) begin ph <= 2'd2; cnt <= '0; end
+                  else cnt <= cnt + 13'd1;
+                end
+                default:
+                  if (cstep == M_A) begin
+                    sum_a <= acc; cstep <= M_B; ph <= 2'd0;
+                    fi_load <= 1'b1; fi_load_val <= 8'd128;
+                  end else if (cstep == M_B) begin
+                    // wait for the period samples; window C next, one mid step up the code (down
+                    // at the top), FI 0, while g and rf are divided
+                    sum_b <= acc;
+                    if (per_full) begin
+                      if (p_new_q8 < 16'(P_MIN_Q8) || p_new_q8 > 16'(P_MAX_Q8)) seq_state <= S_FAIL;
+                      else begin
+                        cstep <= M_C; ph <= 2'd0; cnt <= '0; div_start <= 1'b1;
+                        mid_down <= (mi_q == 6'd63);
+                        mi_q <= (mi_q == 6'd63) ? mi_q - 6'd1 : mi_q + 6'd1;
+                        fi_load <= 1'b1; fi_load_val <= 8'd0;
+                      end
+                    end else if (p_wait == 11'(P_TIMEOUT - 1)) seq_state <= S_FAIL;
+                    else p_wait <= p_wait + 11'd1;
+                  end else if (!div_busy) begin
+                    sum_c <= acc; cstep <= M_KDIV; ph <= 2'd0;
+                    mi_q <= mid_down ? mi_q + 6'd1 : mi_q - 6'd1;
+                    fi_load <= 1'b1; fi_load_val <= 8'(FI_CENTRE);
+                  end
+              endcase
+            end
+
+            M_KDIV:
+              if (ph == 2'd0) begin
+                if ((dab <<< 1) < 24'sd4096 || (dab <<< 1) > 24'sd40000) seq_state <= S_FAIL;
+                else begin khat <= 16'(dab <<< 1); div_start <= 1'b1; ph <= 2'd1; end
+              end else if (div_done) begin
+                // the mid step is divided while the loop aligns and closes (M_MDIV below)
+                scale_q12 <= div_quot[23:0]; cstep <= M_MDIV; div_start <= 1'b1;
+                seq_state <= S_ALIGN; cnt <= '0; ph <= 2'd0;
+              end
+
+            default: seq_state <= S_FAIL;
+          endcase
 
         S_COARSE, S_MID:
           case (ph)
-            2'd0:   // settle after a code change
-              if (cnt == 13'(SETTLE_CYCLES - 1)) begin ph <= 2'd1; cnt <= '0; acc <= '0; end
-              else cnt <= cnt + 13'd1;
-            2'd1: begin   // sum the window
+            2'd0: if (settled) begin ph <= 2'd1; cnt <= '0; acc <= '0; end
+                  else cnt <= cnt + 13'd1;
+            2'd1: begin
               acc <= acc + 24'(dv_q10);
-              if (cnt == win_last) begin ph <= 2'd2; cnt <= '0; end
+              if (win_end) begin ph <= 2'd2; cnt <= '0; end
               else cnt <= cnt + 13'd1;
             end
-            default: begin   // acc is the frequency error of code_cur
+            default: begin
               ph <= 2'd0;
               if (!nb && sbit != 3'd0) begin
-                // keep or clear this bit, try the next lower one
                 if (seq_state == S_COARSE) co_q <= 4'(code_keep | (6'd1 << (sbit - 3'd1)));
                 else                       mi_q <= code_keep | (6'd1 << (sbit - 3'd1));
                 sbit <= sbit - 3'd1;
-              end else if (!nb && !(keep && code_cur == code_max)) begin
-                // last bit done: measure the neighbour across the target
+              end else if (!nb && !(keep && code_cur == code_max) && !(!keep && code_cur == 6'd0)) begin
                 err_last <= acc; code_last <= code_cur; nb <= 1'b1;
                 if (seq_state == S_COARSE) co_q <= 4'(code_nb);
                 else                       mi_q <= code_nb;
@@ -365,8 +708,10 @@ module ilitrace_logic #(
                   co_q <= 4'(code_done);
                   seq_state <= S_MID; sbit <= 3'd5; mi_q <= 6'd32;
                 end else begin
+                  // measure on the found band, from FI 0: window A, with period samples
                   mi_q <= code_done;
-                  seq_state <= S_ALIGN;
+                  seq_state <= S_CAL; cstep <= M_A; per_clear <= 1'b1; p_wait <= '0;
+                  fi_load <= 1'b1; fi_load_val <= 8'd0;
                 end
               end
             end
@@ -379,17 +724,81 @@ module ilitrace_logic #(
           end else cnt <= cnt + 13'd1;
 
         S_WIDE:
-          if (lock) begin seq_state <= S_TRACK; gear <= 1'b0; cnt <= '0; end
+          if (lock) begin seq_state <= S_TRACK; gear <= 1'b0; cnt <= '0; wide_fails <= '0; end
           else cnt <= cnt + 13'd1;
 
-        S_TRACK: ;   // loss of lock restarts the search (above)
+        S_TRACK: begin
+          if (rc_wait != 4'd0) rc_wait <= rc_wait - 4'd1;
+          if (rc_go) begin rc_pend <= 1'b1; rc_pend_up <= rc_up; rc_wait <= 4'(RECENTRE_WAIT - 1); end
+          if (rc_pend) begin
+            rc_pend <= 1'b0;
+            mi_q <= rc_pend_up ? mi_q + 6'd1 : mi_q - 6'd1;
+          end
+        end
 
-        default: seq_state <= S_ALIVE;
+        default: ;   // S_FAIL: only RESTART or rst_n leaves it
       endcase
+
+      // the mid step's division, started as the loop aligns
+      if (cstep == M_MDIV && div_done && seq_state != S_CAL) begin
+        if (div_quot < 40'(M_MIN_Q8) || div_quot > 40'(M_MAX_Q8)) seq_state <= S_FAIL;
+        else mstep_q8 <= div_quot[15:0];
+        cstep <= M_DONE;
+      end
     end
 
-  assign co      = co_q;
-  assign mi      = mi_q;
-  assign amp     = AMP_NOM;
-  assign force_r = 1'b0;   // the register file's FORCE_R (later work): dual-edge from reset
+  // ================================================================ read mux (unsynchronised: doc/design.md)
+  logic signed [15:0] d_rd, th_rd;
+  assign d_rd  = 16'(d_pos);
+  assign th_rd = 16'(thr_pos);
+  assign rd_data =
+    (rd_addr == 7'h00) ? {5'd0, ctrl_b} :
+    (rd_addr == 7'h01) ? {4'd0, co_man} :
+    (rd_addr == 7'h02) ? {2'd0, mi_man} :
+    (rd_addr == 7'h03) ? fi_man :
+    (rd_addr == 7'h04) ? gain_m_b[0] :
+    (rd_addr == 7'h05) ? {3'd0, gain_s_b[0]} :
+    (rd_addr == 7'h06) ? gain_m_b[1] :
+    (rd_addr == 7'h07) ? {3'd0, gain_s_b[1]} :
+    (rd_addr == 7'h08) ? gain_m_b[2] :
+    (rd_addr == 7'h09) ? {3'd0, gain_s_b[2]} :
+    (rd_addr == 7'h0A) ? gain_m_b[3] :
+    (rd_addr == 7'h0B) ? {3'd0, gain_s_b[3]} :
+    (rd_addr == 7'h10) ? amp_tab[7:0] :
+    (rd_addr == 7'h11) ? amp_tab[15:8] :
+    (rd_addr == 7'h12) ? amp_tab[23:16] :
+    (rd_addr == 7'h13) ? amp_tab[31:24] :
+    (rd_addr == 7'h20) ? {wd_event ^ wd_ack, seq_state, gear, pd_path, cal_fail, lock} :
+    (rd_addr == 7'h21) ? {4'd0, co} :
+    (rd_addr == 7'h22) ? {2'd0, mi} :
+    (rd_addr == 7'h23) ? fi_cnt_out :
+    (rd_addr == 7'h24) ? khat[7:0] :
+    (rd_addr == 7'h25) ? khat[15:8] :
+    (rd_addr == 7'h26) ? p_q8[7:0] :
+    (rd_addr == 7'h27) ? p_q8[15:8] :
+    (rd_addr == 7'h28) ? d_rd[7:0] :
+    (rd_addr == 7'h29) ? d_rd[15:8] :
+    (rd_addr == 7'h2A) ? w_q10[7:0] :
+    (rd_addr == 7'h2B) ? {5'd0, w_q10[10:8]} :
+    (rd_addr == 7'h2C) ? th_rd[7:0] :
+    (rd_addr == 7'h2D) ? th_rd[15:8] :
+    (rd_addr == 7'h2E) ? glitch_cnt :
+    (rd_addr == 7'h2F) ? loss_cnt :
+    (rd_addr == 7'h30) ? rf_q10[7:0] :
+    (rd_addr == 7'h31) ? {6'd0, rf_q10[9:8]} :
+    (rd_addr == 7'h32) ? mstep_q8[7:0] :
+    (rd_addr == 7'h33) ? mstep_q8[15:8] :
+    8'd0;
+
+  // ================================================================ outputs
+  logic [127:0] fi_man_th;
+  il_therm u_th_man (.cnt(fi_man), .fi(fi_man_th));
+  // MANUAL drives the codes from the bank directly, so that they reach the DCO with CKR stopped
+  assign co       = ctrl_b[1] ? co_man : co_q;
+  assign mi       = ctrl_b[1] ? mi_man : mi_q;
+  assign fi       = ctrl_b[1] ? fi_man_th : fi_q;
+  assign fi_cnt_out = ctrl_b[1] ? fi_man : fi_cnt;
+  assign amp      = amp_tab[{co, 1'b0} +: 2];
+  assign force_r  = ctrl_k[0];
+  assign cal_fail = (seq_state == S_FAIL);
 endmodule

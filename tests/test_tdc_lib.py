@@ -28,6 +28,19 @@ def test_known_step_and_offsets():
     assert m["fast_stage"] == pytest.approx(tdc_waves.DF, abs=0.5e-12)
 
 
+def test_fit_conversions():
+    """The loop benches' shorter fit (tdc_lib.FIT_CONVERSIONS) finds the same step and offsets, and
+    a run with a different number of FREF edges than the analysis expects fails."""
+    n = tdc_lib.FIT_CONVERSIONS
+    w = tdc_waves.waves(tdc_lib, conversions=n)
+    m = tdc_lib.analyse(w, tdc_waves.VDD, APERTURE, tdc_waves.A_SA, conversions=n)
+    assert m["step"] == pytest.approx(tdc_waves.STEP, abs=0.05e-12)
+    assert m["offset"] == pytest.approx(tdc_waves.OFFSET, abs=0.3e-12)
+    assert m["offset_fall"] == pytest.approx(tdc_waves.OFFSET_FALL, abs=0.3e-12)
+    with pytest.raises(BenchError, match="FREF rising edges"):
+        tdc_lib.analyse(w, tdc_waves.VDD, APERTURE, tdc_waves.A_SA)
+
+
 def test_swapped_lines_fail():
     w = tdc_waves.waves(tdc_lib, ds=tdc_waves.DF, df=tdc_waves.DS)
     with pytest.raises(BenchError, match="do not advance"):

@@ -12,9 +12,14 @@
 //   line with the codes and the logic's observed signals.
 //
 // loop_params.vh is written by benches/loop_lib.py in the run folder: `CO, `MI, `INTEG (Q22),
-// `FI_CNT, `ALIGN_CNT, `T_LOAD (ps: when the state is assigned), `LOG_FILE.
+// `FI_CNT, `ALIGN_CNT, `T_LOAD (ps: when the state is assigned), `LOG_FILE; learned.vh by
+// benches/pll.py: the logic's learned registers at the end of the settle run at this corner (TDC gain
+// and offset, state window, retimer sampler instants, K_DCO and the mid step), preloaded with the
+// lock state, so that the transistor loop starts on what the logic learned at the corner. The SPI
+// port idles.
 `timescale 1ps/1fs
 `include "loop_params.vh"
+`include "learned.vh"
 module loop_top (
   input  wire        ckr, input wire ckr_cap, input wire ck4,
   input  wire [45:0] q, input wire [1:0] sa, input wire [1:0] sb,
@@ -27,7 +32,8 @@ module loop_top (
   ilitrace_logic u_logic (
     .ckr(ckr), .ckr_cap(ckr_cap), .ck4(ck4), .rst_n(rst_n), .q(q), .sa(sa), .sb(sb),
     .cr(cr), .cf(cf), .path(path),
-    .co(co), .mi(mi), .fi(fi), .amp(amp), .sel_fall(sel_fall), .force_r(force_r), .lock(lock));
+    .co(co), .mi(mi), .fi(fi), .amp(amp), .sel_fall(sel_fall), .force_r(force_r), .lock(lock),
+    .spi_csn(1'b1), .spi_sck(1'b0), .spi_mosi(1'b0), .spi_miso(), .cal_fail());
 
   // Reset on rst_n's falling edge (x -> 0 at time 0), release, then preload the lock state; all of
   // it within the first 2 ps of the run, before the first CKR edge.
@@ -40,7 +46,18 @@ module loop_top (
     u_logic.mi_q      = `MI;
     u_logic.integ     = `INTEG;
     u_logic.fi_cnt    = `FI_CNT;
-    for (i = 0; i < 128; i = i + 1) u_logic.fi[i] = (i < `FI_CNT);
+    for (i = 0; i < 128; i = i + 1) u_logic.fi_q[i] = (i < `FI_CNT);
+    u_logic.g_q16     = `L_G_Q16;
+    u_logic.rf_q10    = `L_RF_Q10;
+    u_logic.p_q8      = `L_P_Q8;
+    u_logic.khat      = `L_KHAT;
+    u_logic.scale_q12 = `L_SCALE_Q12;
+    u_logic.mstep_q8  = `L_MSTEP_Q8;
+    u_logic.cstep     = 4'd12;       // calibration done
+    u_logic.u_trk_d.acc  = (`L_D_Q10)   * 16;
+    u_logic.u_trk_e2.acc = (`L_E2_Q10)  * 16;
+    u_logic.u_trk_r.acc  = (`L_THR_Q12) * 16;
+    u_logic.u_trk_f.acc  = (`L_THF_Q12) * 16;
     u_logic.seq_state = 3'd3;        // ALIGN: R_R <- R_V when cnt reaches SETTLE_CYCLES - 1
     u_logic.cnt       = `ALIGN_CNT;
     u_logic.gear      = 1'b1;        // wide: it stays so until lock (64 cycles), after this run

@@ -29,12 +29,14 @@ def _wave(t, edges, start):
     return v
 
 
-def waves(lib, ds=DS, df=DF):
-    """The dict of arrays for lib.analyse, from lib's constants (N, CONVERSIONS, T0, T_FREF, ...)."""
-    t = np.arange(0.0, lib.T_STOP, 1e-12)
+def waves(lib, ds=DS, df=DF, conversions=None):
+    """The dict of arrays for lib.analyse, from lib's constants (N, CONVERSIONS, T0, T_FREF, ...);
+    `conversions` FREF edges (lib.CONVERSIONS if not given)."""
+    conversions = conversions or lib.CONVERSIONS
+    t = np.arange(0.0, lib.t_stop(conversions), 1e-12)
     w = {"time": t}
     tc = 1 / lib.F_CKV
-    ck = np.arange(0.1e-9, lib.T_STOP, tc)
+    ck = np.arange(0.1e-9, lib.t_stop(conversions), tc)
     w["v(ckv_t)"] = _wave(t, np.sort(np.concatenate([ck, ck + tc / 2])), 0)
     dq_up = ck[0::2] + 100e-12            # dq rises after even CKV_T edges, falls after odd ones
     dq_dn = ck[1::2] + 120e-12
@@ -42,7 +44,7 @@ def waves(lib, ds=DS, df=DF):
     w["v(xtdc.xfront.dq)"] = _wave(t, dq, 0)
     w["v(xtdc.xfront.te)"] = _wave(t, dq + 20e-12, 1)
     c0 = dq + 40e-12
-    tF = lib.T0 + np.arange(lib.CONVERSIONS) * lib.T_FREF + 50e-12
+    tF = lib.T0 + np.arange(conversions) * lib.T_FREF + 50e-12
     fref = np.sort(np.concatenate([tF, tF + lib.T_FREF / 2]))
     w["v(fref)"] = _wave(t, fref, 0)
     for i in range(lib.N):
@@ -62,12 +64,12 @@ def waves(lib, ds=DS, df=DF):
         w[f"v(q_{i})"] = q
     # the state: one Gray step 90 ps after each FREF edge; sa before it, sb after
     for bit, name in ((0, "g_1"), (1, "g_0")):
-        lv = [lib.GRAY[k % 4][bit] for k in range(lib.CONVERSIONS + 1)]
-        flips = [tF[k] + 90e-12 for k in range(lib.CONVERSIONS) if lv[k + 1] != lv[k]]
+        lv = [lib.GRAY[k % 4][bit] for k in range(conversions + 1)]
+        flips = [tF[k] + 90e-12 for k in range(conversions) if lv[k + 1] != lv[k]]
         w[f"v({name})"] = _wave(t, np.array(flips), lv[0])
         for s, shift in (("sa", 0), ("sb", 1)):
             out = np.full_like(t, lv[0] * VDD)
-            for k in range(lib.CONVERSIONS):
+            for k in range(conversions):
                 out[t >= tF[k] + 200e-12] = lv[k + shift] * VDD
             w[f"v({s}_{1 - bit})"] = out
     return w

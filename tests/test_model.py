@@ -1,0 +1,204 @@
+import json
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+import control
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "model"))
+import ilitrace_model as m  # noqa: E402
+
+CASES = Path(__file__).resolve().parent / "cases"
+
+
+def params(**kw):
+    base = dict(k_fine_hz=87.5e3, tdc_step_s=11.47e-12, dco_white_1mhz=1e-12, dco_flicker_1mhz=0.0,
+                tdc_gain_logic=11.47 / 250)
+    base.update(kw)
+    return m.Params(**base).checked()
+
+
+def test_type_one_loop_bandwidth_against_closed_form():
+    # no latency, no integrator: H = a / (z - 1 + a), |H| = 1/sqrt(2) where
+    # cos(wT) = (1 + (1 - a)^2 - 2 a^2) / (2 (1 - a))
+    a = 0.05
+    p = params(latency=1e-9)
+    bw, pk = m.bandwidth_peaking(p, (a, 0.0))
+    want = math.acos((1 + (1 - a) ** 2 - 2 * a * a) / (2 * (1 - a))) * p.f_ref / (2 * math.pi)
+    assert bw == pytest.approx(want, rel=2e-3)
+    assert pk < 0.01
+
+
+def test_tracking_gear_at_the_logic_latency():
+    # the contract's z-domain figures: 1.02 MHz, 0.85-1.22 MHz over +-15 % loop gain, <= 0.86 dB
+    bw, pk = m.bandwidth_peaking(params())
+    assert bw == pytest.approx(1.02e6, rel=0.02)
+    lo, pk_lo = m.bandwidth_peaking(params(k_fine_hz=87.5e3 * 0.85, k_fine_logic_hz=87.5e3))
+    hi, _ = m.bandwidth_peaking(params(k_fine_hz=87.5e3 * 1.15, k_fine_logic_hz=87.5e3))
+    assert lo == pytest.approx(0.85e6, rel=0.02) and hi == pytest.approx(1.22e6, rel=0.02)
+    assert 0.7 < pk_lo < 0.87
+    # twice the gain, or the plan's 2.2 cycles, give other answers
+    assert m.bandwidth_peaking(params(k_fine_hz=175e3, k_fine_logic_hz=87.5e3))[0] > 1.8e6
+    assert m.bandwidth_peaking(params(latency=2.2))[0] < 0.9 * bw
+
+
+def test_wide_gear():
+    bw, pk = m.bandwidth_peaking(params(), "wide")
+    assert bw == pytest.approx(3.5e6, rel=0.03) and pk < 0.97
+
+
+def test_step_response_matches_the_transfer_function():
+    # the time-domain arithmetic against H's own step response: sign and latency agree
+    p = params(k_fine_hz=95e3, k_fine_logic_hz=87.5e3)
+    r = m.step_response(95e3, 87.5e3, cycles=40, quantise=False)
+    H, _, _ = m.closed_loop(p, "wide")
+    _, y = control.step_response(H, T=np.arange(40) / p.f_ref)
+    assert np.allclose(r["x"], 0.25 * np.ravel(y), atol=1e-9)
+    assert r["x"][5] == 0 and r["x"][6] > 0          # nothing moves before the latency has passed
+    assert r["dfi"][0] < 0                            # FREF earlier: fine code down, DCO faster
+
+
+def test_step_error_pct_both_orders_and_lengths():
+    a, b = np.zeros(18), np.full(18, 0.025)
+    assert m.step_error_pct(a, b) == pytest.approx(10.0)
+    assert m.step_error_pct(b, a) == pytest.approx(10.0)
+    with pytest.raises(m.ParameterError):
+        m.step_error_pct(a, b[:10])
+
+
+def test_flat_noise_integrates_to_its_area():
+    p = params()
+    f = m.offsets()
+    s0 = 1e-14
+    want = math.sqrt(s0 * (m.BAND[1] - m.BAND[0])) * p.t_v * 1e12
+    assert m.integrate_ps(f, np.full_like(f, s0), p.t_v) == pytest.approx(want, rel=1e-3)
+
+
+def test_shaped_noise_has_its_variance():
+    rng = np.random.default_rng(3)
+    x = m.shaped_noise(lambda f: np.full_like(f, 2e-9), 1 << 16, 125e6, rng)
+    assert np.var(x) == pytest.approx(2e-9 * 125e6 / 2, rel=0.03)
+
+
+def test_tone_level():
+    p = params()
+    n = 1 << 15
+    k = np.arange(n)
+    amp_ui = 1e-3                       # 2 pi 1e-3 rad peak: 20 log10(pi 1e-3) = -50.1 dBc
+    x = amp_ui * np.sin(2 * np.pi * 1234 / n * k) + 1e-6 * np.random.default_rng(1).standard_normal(n)
+    run = m.Run(x, x, x, 0, 0, 0.0)
+    level, where = m.spur_dbc(p, run)
+    assert level == pytest.approx(20 * math.log10(math.pi * 1e-3), abs=0.3)
+    assert where == pytest.approx(1234 / n * p.f_ref, rel=1e-3)
+
+
+def test_loop_locks_to_the_offset_with_the_right_sign():
+    for offset in (1.5e6, -1.5e6):
+        p = params(offset_hz=offset)
+        r = m.simulate(p, "dual", 0.3, n=2048, settle=512, noise=False)
+        assert abs(np.mean(r.phi)) < 0.05
+        assert np.mean(r.fi) == pytest.approx(64 + offset / p.k_fine_hz, abs=1.0)
+
+
+def test_retimer_map_in_both_modes_and_both_orders():
+    for ap in (30e-12, 48e-12):         # the sampler decides before and after the logic's 39 ps
+        p = params(aperture_r_s=ap)
+        mid = (ap + 39e-12) / 2 / p.t_ck4
+        fb = m.simulate(p, "fallback", mid, n=1024, settle=256, noise=False)
+        du = m.simulate(p, "dual", mid, n=1024, settle=256, noise=False)
+        assert fb.count_errors > 0 and fb.glitches > 0
+        assert du.count_errors == 0 and du.path_f == 1.0
+    rng = np.random.default_rng(1)
+    p = params(aperture_r_s=48e-12)
+    th = 43e-12 / p.t_ck4                 # past the logic's instant, before the sampler's
+    assert m.retimer_error(th, 0.0, "R", p, rng) == -4.0
+    p = params(aperture_r_s=30e-12)
+    th = 35e-12 / p.t_ck4
+    assert m.retimer_error(th, 0.0, "R", p, rng) == 4.0
+    # learned instants: no error unless the TDC's quantisation puts theta across the instant
+    p = params(aperture_r_s=30e-12, aperture_logic_r_s=30e-12)
+    assert m.retimer_error(35e-12 / p.t_ck4, 0.0, "R", p, rng) == 0.0
+    assert m.retimer_error(35e-12 / p.t_ck4, -6e-12 / p.t_ck4, "R", p, rng) == 4.0
+    p = params(aperture_f_s=-30e-12, aperture_logic_f_s=-30e-12)
+    assert m.retimer_error(0.5 - 25e-12 / p.t_ck4, 0.0, "F", p, rng) == 0.0
+
+
+def test_parameter_files():
+    p = m.load_params(CASES / "model_typ.json")
+    assert p.offset_hz == 1.234e6
+    with pytest.raises(m.ParameterError):
+        m.load_params(CASES / "model_garbled.json")
+    with pytest.raises(m.ParameterError):
+        m.load_params(CASES / "model_missing.json")
+    raw = json.loads((CASES / "model_typ.json").read_text())
+    with pytest.raises(m.ParameterError):
+        m.Params(**(raw | {"tdc_step_s": float("nan")})).checked()
+    with pytest.raises(m.ParameterError):
+        m.Params(**(raw | {"k_fine_hz": -1.0})).checked()
+
+
+def test_unstable_loop_fails():
+    with pytest.raises(m.ParameterError):
+        m.bandwidth_peaking(params(k_fine_hz=87.5e3 * 12, k_fine_logic_hz=87.5e3))
+
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+import model as bench  # noqa: E402
+
+
+def test_kick_fit_recovers_steps_of_both_signs():
+    period = 250e-12
+    times = 9e-9 + np.arange(30) * 1.6e-9 + np.arange(30) / 30 * period
+    want = 0.5e-12 * np.sin(2 * np.pi * np.arange(30) / 30) * (1 - 2 * (np.arange(30) % 2))
+    z = 5e-9 + np.arange(int(55e-9 / period)) * period
+    shift = np.zeros_like(z)
+    for tk, d in zip(times, want):
+        age = z - tk
+        shift += np.where(age > 0, d + 0.3 * d * np.exp(-np.maximum(age, 0) / 1.4e-9), 0.0)
+    got, tau, resid = bench.fit_kicks(z + shift, times, z[z < times[0] - 0.1e-9], "a test")
+    assert np.allclose(got, want, atol=0.01e-12)
+    assert tau == pytest.approx(1.4e-9)
+    with pytest.raises(bench.BenchError):
+        noisy = z + shift + 0.2e-12 * np.random.default_rng(1).standard_normal(len(z))
+        bench.fit_kicks(noisy, times, z[z < times[0] - 0.1e-9], "a test")
+
+
+def test_noise_terms_against_hand_figures():
+    x = 2 * np.pi * np.arange(30) / 30
+    s = 1e12 * np.cos(x)                           # rad/C
+    white, flick = bench.noise_terms(s, np.full(30, 1e-22), np.full(30, 1e-20))
+    w = 2 * (2 * np.pi * 1e6) ** 2
+    assert white == pytest.approx(0.5e24 * 1e-22 / w)
+    assert flick == pytest.approx(0.0, abs=1e-30)  # a symmetric source on an odd ISF: no upconversion
+    side = (1e-10 * (1 + np.cos(x))) ** 2
+    _, flick = bench.noise_terms(s, np.zeros(30), side)
+    assert flick == pytest.approx(2 * (0.5e12 * 1e-10) ** 2 / w)
+
+
+def line_waves(slow, fast, vdd=1.2):
+    # FREF rises at the line's start and alternates polarity stage by stage; CKV/2 is a 500 ps
+    # square wave entering stage 0 and delayed by `fast` a stage
+    import tdc_lib
+    t = np.arange(0, tdc_lib.T0 + 3e-9, 0.5e-12)
+    ramp = lambda t0, up: np.clip((t - t0) / 20e-12 + 0.5, 0, 1) * vdd if up else \
+        (1 - np.clip((t - t0) / 20e-12 + 0.5, 0, 1)) * vdd
+    t_f = tdc_lib.T0 + 0.1e-9
+    w = {"time": t, "v(fref)": ramp(t_f, True)}
+    for i in range(46):
+        w[f"v(xtdc.f_{i})"] = ramp(t_f + 30e-12 + i * slow, i % 2 == 0)
+        phase = (t - 0.123e-9 - i * fast) % 500e-12
+        w[f"v(xtdc.c_{i})"] = np.where(phase < 250e-12, vdd, 0.0)
+    return w
+
+
+def test_vernier_step_known_answer_and_swapped_lines():
+    assert bench.vernier_step(line_waves(45e-12, 33e-12), 1.2, "a test") == pytest.approx(12e-12, abs=0.05e-12)
+    assert bench.vernier_step(line_waves(40e-12, 31.5e-12), 1.2, "a test") == pytest.approx(8.5e-12, abs=0.05e-12)
+    with pytest.raises(bench.BenchError):
+        bench.vernier_step(line_waves(33e-12, 45e-12), 1.2, "a test")
+    w = line_waves(45e-12, 33e-12)
+    del w["v(xtdc.c_20)"]
+    with pytest.raises(bench.BenchError):
+        bench.vernier_step(w, 1.2, "a test")

@@ -1,0 +1,165 @@
+"""The retimer sweep's analysis (benches/retimer.py) on synthetic logs (tests/cases/retimer_logs.py):
+chunk times and joining, known step errors, a backward step, and logs that must fail."""
+
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT / "tests" / "cases"))
+
+import retimer  # noqa: E402
+import retimer_logs  # noqa: E402
+from common import BenchError  # noqa: E402
+
+P_TRUE = retimer_logs.T_CKV / retimer_logs.STEP      # the CKV period in TDC steps
+GAIN_Q10 = retimer_logs.GAIN_Q10
+
+
+def write(tmp_path, per_chunk=None, mode="dual"):
+    """Four chunk folders with this mode's logs; per_chunk[c] gives chunk_log's arguments."""
+    per_chunk = per_chunk or {}
+    works = []
+    for c in range(retimer.CHUNKS):
+        w = tmp_path / f"chunk{c}"
+        w.mkdir(exist_ok=True)
+        (w / f"retimer_{mode}.log").write_text(retimer_logs.chunk_log(retimer, c, **per_chunk.get(c, {})))
+        works.append(w)
+    return works
+
+
+def samples(works, mode="dual"):
+    out = []
+    for c, w in enumerate(works):
+        rows, drain = retimer.read_log(w / f"retimer_{mode}.log")
+        out.append(retimer.chunk_samples(rows, drain, c, w))
+    return out
+
+
+def test_chunks_cover_the_sweep():
+    """Each chunk judges 17 FREF edges 16 ps apart in phase; chunk c's first is chunk c-1's last, and
+    the four cover 64 steps, 1.024 ns: one CK4 period and a step."""
+    phases = []
+    t00 = retimer.chunk_times(0)["judged"][0]
+    for c in range(retimer.CHUNKS):
+        t = retimer.chunk_times(c)
+        # FREF's phase against CKV (which starts alike in every chunk), from chunk 0's first judged
+        # edge: 8 ns is 32 CKV periods
+        ph = [((x - t00) % 8e-9) for x in t["judged"]]
+        phases.append(np.round(np.array(ph) * 1e12, 3))
+        assert len(t["judged"]) == retimer.PER_CHUNK + 1
+        assert t["drain"] < t["tstop"] and t["drain"] - t["judged"][-1] > 6.6e-9
+        assert t["set"] < t["tfref0"]
+    for c in range(1, retimer.CHUNKS):
+        assert phases[c][0] == phases[c - 1][-1]
+    allp = np.unique(np.concatenate(phases))
+    assert len(allp) == retimer.N_STEPS + 1
+    assert allp[-1] - allp[0] == pytest.approx(1024.0)
+
+
+def test_clean_sweep_joins_64_steps(tmp_path):
+    works = write(tmp_path)
+    r = retimer.sweep(samples(works), GAIN_Q10)
+    # the sweep passes the case where a falling edge before its samplers' start leaves the next
+    # edge's transition first, which the logic reads less one period (and so must the bench)
+    assert r["wraps"] >= 2
+    assert len(r["err_lsb"]) == retimer.N_STEPS
+    assert r["backward"] == 0
+    assert r["P"] == pytest.approx(P_TRUE, rel=0.03)
+    assert r["err"] < 1.0
+    assert r["logic_err"] < 1.0
+    # steps.csv: the first edge and the 16 more of each chunk, the slide from 0 to 1024 ps
+    assert len(r["table"]) == retimer.N_STEPS + 1
+    assert [row[-1] for row in r["table"]] == pytest.approx([16.0 * j for j in range(retimer.N_STEPS + 1)])
+    retimer.write_steps(tmp_path / "dual" / "steps.csv", r["table"])
+    lines = (tmp_path / "dual" / "steps.csv").read_text().splitlines()
+    assert lines[0] == "t_ns,path,n,k,code_ui,step_ui,error_lsb,chunk,slide_ps"
+    assert len(lines) == retimer.N_STEPS + 2
+
+
+def test_code_error_of_known_size(tmp_path):
+    """The TDC code of chunk 2's edge 7 read 5 stages late: the steps into and out of it are 5 LSB
+    off (within one LSB of quantisation), and the code goes backward once (5 LSB back against the
+    slide's 1.4)."""
+    works = write(tmp_path, {2: {"bumps": {7: (0, 5)}}})
+    r = retimer.sweep(samples(works), GAIN_Q10)
+    j = 2 * retimer.PER_CHUNK + 7            # step into the edge (steps are numbered from 1)
+    assert r["err_lsb"][j - 1] == pytest.approx(5, abs=1.0)
+    assert r["err_lsb"][j] == pytest.approx(5, abs=1.0)
+    others = np.delete(r["err_lsb"], [j - 1, j])
+    assert np.max(others) < 1.0
+    assert r["backward"] == 1
+
+
+def test_count_error_is_a_backward_step(tmp_path):
+    """n one count high at chunk 0's edge 16 (its last): one step a whole CKV period (P LSB) off,
+    going the slide's way, and none lost at the boundary: chunk 1's first step is judged from its
+    own first two edges, clean."""
+    works = write(tmp_path, {0: {"bumps": {16: (1, 0)}}})
+    r = retimer.sweep(samples(works), GAIN_Q10)
+    assert r["err_lsb"][15] == pytest.approx(r["P"], abs=1.0)
+    assert r["err_lsb"][16] < 1.0
+    assert r["backward"] == 0
+    works = write(tmp_path, {0: {"bumps": {16: (-1, 0)}}})
+    r = retimer.sweep(samples(works), GAIN_Q10)
+    assert r["backward"] == 1 and r["err_lsb"][15] == pytest.approx(r["P"], abs=1.0)
+
+
+def test_garbled_or_missing_logs_fail(tmp_path):
+    works = write(tmp_path)
+    log = works[1] / "retimer_dual.log"
+    good = log.read_text()
+    # a line cut short
+    lines = good.splitlines()
+    lines[8] = " ".join(lines[8].split()[:12])
+    log.write_text("\n".join(lines) + "\n")
+    with pytest.raises(BenchError, match="bad line"):
+        samples(works)
+    # a code that is not hexadecimal
+    lines = good.splitlines()
+    lines[8] = lines[8].rsplit(" ", 1)[0] + " 12g4"
+    log.write_text("\n".join(lines) + "\n")
+    with pytest.raises(BenchError, match="bad line"):
+        samples(works)
+    # the wrapper's error line
+    log.write_text(good + "# error: a capture at 150000.0 ps, after the drain's guard\n")
+    with pytest.raises(BenchError, match="after the drain"):
+        samples(works)
+    # a run that ended before the drain
+    log.write_text(good.split("# drain")[0])
+    with pytest.raises(BenchError, match="no drain"):
+        samples(works)
+    # no log at all
+    log.unlink()
+    with pytest.raises(BenchError, match="wrote no log"):
+        samples(works)
+
+
+def test_lost_ckr_fails(tmp_path):
+    """A CKR edge missing in the middle of a chunk moves every line before it by one edge."""
+    works = write(tmp_path, {3: {"drop": 9}})
+    with pytest.raises(BenchError, match="lost or added"):
+        samples(works)
+
+
+def test_too_few_chunks_fail(tmp_path):
+    works = write(tmp_path)
+    with pytest.raises(BenchError, match="judged edges a chunk"):
+        retimer.sweep(samples(works)[:3], GAIN_Q10)
+
+
+def test_logic_start_from_typical_runs():
+    """The typical runs' figures quoted in the logic's notes give its typical constants, less the
+    buffer's 2 ps CKV_D-after-CKV_T skew that this deck (CKV_T = CKV_D) does not have."""
+    clk = {"in_to_ckvd_ps": 52.0, "in_to_ckvt_ps": 50.0, "state_d_ps": 129.6, "state_w_ps": 65.5,
+           "ckvd_to_ck4_ps": 225.0}
+    tdc = {"step_ps": 11.47, "offset_ps": -131.5, "offset_fall_ps": -131.5 + 97.2, "sa_offset_ps": 23.7,
+           "sb_delay_ps": 111.7}
+    p = retimer.logic_start(clk, tdc, 56.0, 39.0)
+    assert p == {"TDC_GAIN_Q10": 47, "TDC_RF_Q10": 398, "STATE_D_Q10": round((127.6 - 131.5 - 23.7) / 250 * 1024),
+                 "STATE_W_Q10": 458, "THETA_CK4_Q12": round((225 + 39 - 131.5) * 4.096)}
+    with pytest.raises(BenchError, match="outside"):
+        retimer.logic_start(dict(clk, state_d_ps=900.0), tdc, 56.0, 39.0)

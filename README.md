@@ -13,8 +13,11 @@ the bands, detects the phase error and filters it (type-II PI, 1 MHz).
 Status: first cut, unfinished. Every analog block is first-cut transistors; nothing is drawn yet.
 The loop locks from reset at every corner on behavioural blocks fitted to the transistor benches
 (settle bench), and the whole transistor loop deck, started in lock, runs in CI at every corner.
-The logic's TDC gain, state window and DCO gain are typical constants, and the model, the logic's
-bench and its flow are not built. `signoff/pending` lists every row not met, with its reason.
+The logic learns its TDC period and rise/fall offset, its state window and the DCO's gain at
+start-up (no corner constant is left), searches the bands, closes the loop, detects lock and its
+loss, re-centres the fine bank, has an SPI register file and a CK4 watchdog; its self-checking
+bench and the model run in CI, the logic's flow and the layout are not built. `signoff/pending`
+lists every row not met, with its reason.
 
 ## Block diagram
 
@@ -97,6 +100,11 @@ transistor deck started in lock with a ¼-UI phase step) and write its lock-tran
 
     make loop                 # CORNER=slow or CORNER=fast for the other corners
 
+Run the model at the typical corner (its parameters from its own short runs of the blocks) and
+write the phase-noise plot by source `doc/phase_noise.png`:
+
+    make model-plot           # CORNER=slow or CORNER=fast for the other corners
+
 Pass the tests (the command that CI runs, through `.ci/run`): the measurement code's tests, every
 check of `signoff run signoff/ilitrace.toml` at every corner, then the pending list:
 
@@ -128,7 +136,8 @@ plan's 1,350. The CI's longest path is a loop run queued behind the benches befo
 | `spice/` | hand-written levels above the cells: coil, DCO, clock path, TDC, analog top |
 | `rtl/` | the loop logic (SystemVerilog) |
 | `behav/` | behavioural blocks for the settle bench: Verilog-A DCO, Verilog dividers, retimer, TDC |
-| `benches/` | the benches: `dco.py`, `tdc.py`, `retimer.py`, `pll.py` (settle, loop) and their libraries; `retimer_unit.py` (by hand) |
-| `tests/` | tests of the measurement code, with their inputs in `tests/cases/` |
+| `benches/` | the benches: `dco.py`, `tdc.py`, `retimer.py` (with its deck `retimer.sp`), `pll.py` (settle, loop), `model.py`, `logic.py` (with the self-checking bench in `benches/logic/`) and their libraries; `retimer_unit.py` (by hand) |
+| `model/` | the loop's model (`ilitrace_model.py`): the loop in z, noise by source, the reference-rate run with the retimer's error map |
+| `tests/` | tests of the measurement code and the model, with their inputs in `tests/cases/`; `tests/faults/` holds the planted fault (a patch) |
 | `signoff/` | the sign-off configuration, the locked limits, the pending list |
-| `doc/` | design contract, datasheet, design failures, design review table, plots |
+| `doc/` | design contract, design failures, design review table, plots (`phase_noise.png` is written by the model bench: `make model-plot`) |

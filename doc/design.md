@@ -96,11 +96,10 @@ are tracked in `doc/design_review.rst`. This page is what the files agree on.
   at this latency.
 - The filter's output is in fine-bank LSB: FI = clamp(64 − round(G_P·φ_E + I), 0, 128), with
   G_P = α·f_ref/K_fine (minus: the fine bank lowers f).
-- The TDC gain (47/1024: 11.47 ps of 250 ps) and the falling transitions' offset (398/1024:
-  97.2 ps), K_fine (87.5 kHz, the mean fine step near 4 GHz), the state decode's d and w and θ_ck4
-  are parameters of `ilitrace_logic` from the typical benches; learning them in the logic is later
-  work (the TDC normalisation, the learned state window), and until then the decode holds at typ
-  only.
+- The TDC gain, the falling transitions' offset, K_DCO, the mid step, the state decode's d and w
+  and θ_ck4 are learned by the logic at every start ("Logic: calibration and sequencer"). The
+  parameters of `ilitrace_logic` with the typical benches' values (TDC gain 47/1024, offset
+  398/1024, K_fine 87.5 kHz, d −105, w 457, θ_ck4 534) are only their reset values.
 
 ## Simulation conventions
 
@@ -114,13 +113,17 @@ are tracked in `doc/design_review.rst`. This page is what the files agree on.
 ## Logic: signals the benches observe
 
 `rtl/ilitrace_logic.sv`, module `ilitrace_logic` (one module a file in `rtl/`; compile `rtl/*.sv`
-with `iverilog -g2012`, every file has `timescale 1ns/1ps`). Ports, in order: inputs `ckr ckr_cap
-ck4 rst_n q[45:0] sa[1:0] sb[1:0] cr[2:0] cf[2:0] path`; outputs `co[3:0] mi[5:0] fi[127:0] amp[1:0]
-sel_fall force_r lock`. `rst_n` is an asynchronous reset that acts on its falling edge: in Icarus,
-drive it from x or 1 to 0 in an `initial` block (a declaration `logic rst_n = 0` makes no edge, and
-the registers then stay x). Reset values start the DCO with no register write (R4): co 8, mi 32, fi
-count 64 (`fi[63:0]` = 1), amp 2 (the nominal tail; AMP trims by binary fingers around it), sel_fall
-0 (R), force_r 0 (dual-edge; the register file comes with later work).
+with `iverilog -g2012`, every file has `timescale 1ns/1ps`; Yosys reads them with `read_slang`).
+Ports, in order: inputs `ckr ckr_cap ck4 rst_n q[45:0] sa[1:0] sb[1:0] cr[2:0] cf[2:0] path`;
+outputs `co[3:0] mi[5:0] fi[127:0] amp[1:0] sel_fall force_r lock`; then the register port, inputs
+`spi_csn spi_sck spi_mosi`, outputs `spi_miso cal_fail` ("Logic: register file"). A bench that does
+not use the register port ties `spi_csn` high and `spi_sck`, `spi_mosi` low (`benches/pll.py`
+`extra_ports` does it by name). `rst_n` is an asynchronous reset that acts on its falling edge: in
+Icarus, drive it from x or 1 to 0 in an `initial` block (a declaration `logic rst_n = 0` makes no
+edge, and the registers then stay x); a bench that drives the register port takes `spi_csn` high
+after time 0 as well, so that the frame logic sees its reset. Reset values start the DCO with no
+register write (R4): co 8, mi 32, fi count 64 (`fi[63:0]` = 1), amp 2 for every coarse code,
+sel_fall 0 (R), force_r 0 (dual-edge).
 
 Pipeline, for the FREF edge k (all on CKR except the first stage):
 
@@ -128,80 +131,247 @@ Pipeline, for the FREF edge k (all on CKR except the first stage):
 |---|---|---|
 | CKR_CAP k | S1 | `q sa sb cr cf path` registered, no logic before |
 | CKR k+1 | S2 | S1 registered on CKR, no logic before |
-| CKR k+2 | D1 | `n_fref` (with `sa` or `sb` chosen by ε, below), `eps_q10`, `pd_path`, `tdc_hit` |
+| CKR k+2 | D1 | `n_fref` (with `sa` or `sb` chosen by ε, below), `eps_q10`, `pd_path`, `tdc_hit`, the learning samples `obs_d`, `obs_t`, `per_ok`, `per_fall`, `per_dk` |
 | CKR k+3 | D2 | `rv_q10`, `phr_q10`, `phe_q10`, `dv_q10`, `theta_q12` |
 | CKR k+4 | F1 | `p_q22`, `inc_q22` (filter products) |
-| CKR k+5 | F2 | `fi`, `fi_cnt`, `integ` |
+| CKR k+5 | F2 | `fi_q` (the `fi` port outside MANUAL), `fi_cnt`, `integ` |
 
 Loop latency: the fine code reacts to FREF edge k at CKR edge k+5, 5 reference cycles plus CKR's
-delay behind FREF (1 to 2 CK4 periods): **5.2 reference cycles**. The gains are set for it
-(tracking α 0.0359, ρ 1.50e-4: 1.02 MHz, ≤ 0.86 dB peaking over ±15 % loop gain; wide α 0.0801,
-ρ 6.98e-4: 3.5 MHz). `sel_fall` is set at CKR edge k+4 from the theta of FREF edge k, carried
-forward by 5 cycles of measured frequency error; the retimer uses it from FREF edge k+5.
+delay behind FREF (1 to 2 CK4 periods): **5.2 reference cycles**. `sel_fall` is set at CKR edge k+4
+from the theta of FREF edge k, carried forward by 5 cycles of measured frequency error; the retimer
+uses it from FREF edge k+5. D1 now holds a 7 × 14-bit multiply (ε from the learned gain) and the
+state decode's comparisons with the learned registers; its depth is for the flow to check.
 
 Observed signals (hierarchical names in the top module; read them just after a CKR rising edge):
 
 | name | width | meaning |
 |---|---|---|
-| `n_fref` | 5 | CKV rising edges mod 32 at FREF, n = 4c + (n mod 4), n mod 4 from `sa` or `sb` (gray2bin, below) (D1) |
-| `eps_q10` | 10 | ε, 10 fraction bits: (k − ½)·TDC_GAIN_Q10 for the first transition at q index k, plus TDC_RF_Q10 for a falling one, taken mod 1024 (a falling edge before its samplers start is seen as the next edge, one period later), 0 if negative (D1) |
+| `n_fref` | 5 | CKV rising edges mod 32 at FREF, n = 4c + (n mod 4), n mod 4 from `sa` or `sb` (D1) |
+| `eps_q10` | 10 | ε, 10 fraction bits: ((2k − 1)·`g_q16`/2 + 2^5)/2^6 for the first transition at q index k, plus `rf_q10` for a falling one, taken mod 1024 (D1); 0 for a code with no transition |
 | `rv_q10` | 15 | R_V = n + 1 − ε mod 32, unsigned 5.10, raw (D2) |
 | `phr_q10` | 15 | raw φ_E = wrap32(R_R − R_V), signed 5.10 (D2) |
-| `phe_q10` | 16 | φ_E the filter uses this cycle, signed 5.10: the glitch filter's output (held one cycle on a jump > ½ UI, loop closed only; held too for a sample whose TDC code has no transition, as after reset); else equal to `phr_q10` (D2). The filter sees it limited to ±2 UI (`phl_q10`) |
-| `dv_q10` | 15 | wrap32(R_V[k] − R_V[k−1] − 32), signed 5.10: the frequency error in UI per reference cycle, what the band search sums (D2) |
+| `phe_q10` | 16 | φ_E the filter uses this cycle, signed 5.10: the glitch filter's output (held one cycle on a jump > ½ UI, loop closed only; held too for a sample whose TDC code has no transition); else equal to `phr_q10` (D2). The filter sees it limited to ±2 UI (`phl_q10`) |
+| `dv_q10` | 15 | wrap32(R_V[k] − R_V[k−1] − 32), signed 5.10: the frequency error in UI per reference cycle, what the band search and the measurements sum (D2) |
 | `theta_q12` | 12 | θ = (n mod 4 + 1 − ε)/4 − θ_ck4, signed, 2^−12 CK4 periods, wrapped to [−½, ½) (D2) |
 | `pd_path` | 1 | the retimer path of this sample (1: F) (D1) |
-| `glitch_cnt` | 8 | glitches held since reset, saturating (counted with the loop closed) |
-| `seq_state` | 3 | 0 ALIVE (count 16 CKR edges), 1 COARSE search, 2 MID search, 3 ALIGN (R_R ← R_V), 4 WIDE (loop closed, wide gear, until lock), 5 TRACK (tracking gear) |
+| `glitch_cnt` | 8 | glitches held since `rst_n`, saturating |
+| `loss_cnt` | 8 | losses of lock since `rst_n`, saturating |
+| `seq_state` | 3 | 0 ALIVE, 1 COARSE, 2 MID, 3 ALIGN (R_R ← R_V), 4 WIDE (loop closed, wide gear, until lock), 5 TRACK, 6 CAL, 7 FAIL |
+| `cstep` | 4 | the calibration's step within CAL (below); 12 when calibration is complete |
+| `cal_fail` | 1 | the port: `seq_state` is FAIL |
 | `gear` | 1 | 1 wide, 0 tracking |
-| `integ` | 32 | integrator ρ·Σφ_E scaled by f_ref/K_fine: fine-bank LSB, signed, 22 fraction bits, clamped to ±64 LSB |
+| `integ` | 32 | integrator ρ·Σφ_E scaled by f_ref/K̂_DCO: fine-bank LSB, signed, 22 fraction bits, clamped to ±64 LSB |
 | `fi_cnt` | 8 | the fine code (count of `fi` bits at 1), 0 … 128 |
-| `rr_q10` | 15 | R_R mod 32, unsigned 5.10 (R_R += 32 each CKR is a no-op mod 32) |
-| `co_q`, `mi_q` | 4, 6 | the coarse and mid codes (drive `co`, `mi`) |
-| `lock` | 1 | \|φ_E\| < 1/8 for 64 cycles sets it, > ½ for 4 cycles clears it and restarts the search |
+| `rr_q10` | 15 | R_R mod 32, unsigned 5.10 |
+| `co_q`, `mi_q` | 4, 6 | the coarse and mid codes (drive `co`, `mi` outside MANUAL) |
+| `g_q16`, `rf_q10`, `p_q8` | 14, 10, 16 | TDC step / T_CKV in 2^−16; the falling transitions' offset in 2^−10 CKV periods; the CKV period in steps, 8.8 |
+| `d_pos`, `e2_pos` | 13, 13 | sa's switch d and sb's switch d − D after the TDC's CKV edge, signed, 2^−10 CKV periods (`u_trk_d.acc`, `u_trk_e2.acc` hold them with 4 more fraction bits) |
+| `w_q10` | 11 | the decode's window, min(D, 1024 − D) |
+| `thr_pos`, `thf_pos` | 12, 12 | the R and F samplers' instants after the edge of state 0, signed mod 1, 2^−12 CK4 periods (`u_trk_r.acc`, `u_trk_f.acc`); θ_ck4 = `thr_pos`, the F boundary `thf_rel` = `thf_pos` − `thr_pos` mod 4096 |
+| `khat`, `scale_q12`, `mstep_q8` | 16, 24, 16 | K̂_DCO in f_ref·2^−24; f_ref/K̂_DCO with 12 fraction bits (the gains' scale); the mid step in fine LSB, 8.8 |
+| `lock` | 1 | \|φ_E\| < 1/8 for 64 cycles sets it; > ½ for 4 cycles or a failed re-centring clears it and restarts the search |
 
-Fine code: FI = clamp(64 − round(G_P·φ + I), 0, 128), with G_P = α·f_ref/K_fine and I the
+Fine code: FI = clamp(64 − round(G_P·φ + I), 0, 128), with G_P = α·f_ref/K̂_DCO and I the
 integrator (`integ`).
 
 State decode (`rtl/il_pd_decode.sv`, stage D1; the contract's "State samples"). gray2bin maps
 (g1 g0) 00, 01, 11, 10 to 0, 1, 2, 3. With τ = (1 − ε)·T and x = d − τ, in 2^−10 CKV periods:
 
 - FREF in a switch window, |x − 1024·j| < w/2 (the switch of edge n − j falls at FREF): n mod 4 =
-  gray2bin(`sb`) + j. For d in [w/2, 1024 − w/2) only j = 0 exists, the contract's rule; j = −1
-  (d < w/2) and j = 1 (d > 1024 − w/2) keep the decode right for any d in (w/2 − 1024, 2048 − w/2).
-- Elsewhere: n mod 4 = gray2bin(`sa`) + [x > 0] + [x > 1024] − [x < −1024] (for 0 ≤ d < T: + 1 if
-  τ < d; for d < 0, − 1 where the switch of the edge after FREF's frame has already come).
-- c as before: `cr` + 1 on the R path if θ < 0, `cf` − 1 on the F path if θ ≥ ½.
-
-Every comparison of ε is an OR over the TDC's one-hot transition vector with a constant mask, so
-the decode adds no depth to D1 (when d and w become registers, the masks can be formed from them
-off the D1 path and registered).
-
-| parameter | value | meaning |
-|---|---|---|
-| `STATE_D_Q10` | −105 | d: the state's switch after the TDC's CKV rising edge, in the TDC's frame, 2^−10 CKV periods: the clock path's 129.6 ps after CKV_T, plus the line's offset (−131.5 ps), less sa's instant (23.7 ps), at typ |
-| `STATE_W_Q10` | 457 | w: the window around d in which `sb` is used (±55.8 ps): the clock path's 65.5 ps window and the state samplers' 56 ps between rising and falling g bits, no wider than D (111.7 ps at typ) |
-| `THETA_CK4_Q12` | 534 | θ_ck4, 2^−12 CK4 periods (= 2^−10 CKV periods): CK4 225 ps after CKV_D, the R sampler 39 ps after CK4, less CKV_T's 2 ps lead and the line's 131.5 ps: 130.5 ps |
-
-What the decode tolerates (the logic's hand benches, ideal front end with the state switching at
-d_true ± s/2, s the spread): |d_true − d| ≤ (w − s)/2, and D from w/2 + s/2 + |d_true − d| to
-T − w/2 − s/2 − |d_true − d| (looser than the contract's [w, T − w]). The window sits at d in
-units of the assumed period (the TDC gain is the 250 ps one): with CKV off by ΔT the window moves
-by ΔT against the true switch, so during the band search at |ΔT| > (w − s)/2 (CKV 8 % off or more)
-a FREF near the switch can read ±1 count; the search's sums are not moved by it (an error adds +1
-and −1 to consecutive dv). Across corners d moves by more than ±20 ps (the state's switch moves
-with the TSPC clock-to-Q, the line's offset with its stages: −197 ps slow, −86 ps fast), and D
-leaves little room at typ for the state samplers' 56 ps rising/falling skew: the constants hold at
-typ only, and the learned d and w of later work end this.
+  gray2bin(`sb`) + j. For d in [w/2, 1024 − w/2) only j = 0 exists; j = −1 (d < w/2) and j = 1
+  (d > 1024 − w/2) keep the decode right for any d in (w/2 − 1024, 2048 − w/2).
+- Elsewhere: n mod 4 = gray2bin(`sa`) + [x > 0] + [x > 1024] − [x < −1024].
+- c from the capture of this CKR's path, with θ = u − θ_ck4 (u = n mod 4 + 1 − ε in 2^−10 CKV
+  periods, θ here unwrapped): R path `cr` + [θ < 0] − [θ ≥ 4096]; F path `cf` − [θ ≥ θ_F] +
+  [θ < θ_F − 4096], θ_F the F sampler's instant after the R sampler's (2048 at reset). The second
+  term of each only arises in the fallback (R alone) or with θ_ck4 < 0.
 
 Starting "in lock" (loop bench), two ways, both tried on an ideal DCO:
 - TRACK: after the reset pulse and before the first CKR edge, assign by hierarchical name `co_q`,
-  `mi_q`, `integ` (the settle run's final values), `rr_q10` = R_V at the deck's first FREF edge,
-  i.e. round((n + 1 − ε)·1024) mod 2^15 for the deck's initial state (φ_E then starts near 0),
-  `gear` (1 for the phase-step test; it stays), `lock = 1` and `seq_state = 5`. The pipeline fills
-  in 5 CKR cycles (samples before the first valid TDC code are held at φ_E = 0, `fi` stays at its
-  reset value until the first closed cycle), then `fi` follows from `integ` and φ_E.
-- ALIGN: assign `co_q`, `mi_q`, `integ`, `seq_state = 3` and `cnt = 4`: R_R is loaded from the
-  first valid R_V at the 4th CKR edge and the loop closes in the wide gear at the 6th; `lock`
-  follows 64 cycles later, and with it the switch to the tracking gear (assign `gear` after that if
-  the wide gear must stay).
+  `mi_q`, `integ` (the settle run's final values), the learned registers (below), `rr_q10` = R_V at
+  the deck's first FREF edge, i.e. round((n + 1 − ε)·1024) mod 2^15 for the deck's initial state,
+  `gear`, `lock = 1` and `seq_state = 5`. The pipeline fills in 5 CKR cycles (samples before the
+  first valid TDC code are held at φ_E = 0), then `fi` follows from `integ` and φ_E.
+- ALIGN (what `benches/cosim/loop_top.v` does): assign `co_q`, `mi_q`, `integ`, `fi_cnt`, `fi_q`,
+  `seq_state = 3` and `cnt = 4`: R_R is loaded from the first valid R_V at the 4th CKR edge and the
+  loop closes in the wide gear at the 6th; `lock` follows 64 cycles later, and with it the switch to
+  the tracking gear.
+- In both, the learned registers are preloaded from the settle run at the same corner
+  (`settle_state.json`, "learned"; `benches/pll.py` writes them to `learned.vh`): `g_q16`,
+  `rf_q10`, `p_q8`, `khat`, `scale_q12`, `mstep_q8`, `cstep = 12`, and the trackers' `acc` = 16 ×
+  `d_q10`, `e2_q10`, `th_r_q12`, `thf_abs_q12`. Left at their reset values they are the typical
+  constants, which miscount at slow and fast.
+
+## Logic: calibration and sequencer
+
+After `rst_n` (or RESTART, or the CK4 watchdog) the sequencer runs on the reset codes, with no
+register write:
+
+| seq_state / cstep | what | ends |
+|---|---|---|
+| ALIVE | counts 16 CKR edges | CKR is alive |
+| CAL / 0 (C_P) | TDC period samples; sweep check | 16 period samples of each polarity and the sweep check full |
+| CAL / 1 | g = 2^24/P_q8 (serial divider, 25 cycles), rf = RF·g | |
+| CAL / 2, 3 | state window histogram (sa ≠ sb against ε); scan | sweep check full; 33-cycle scan |
+| CAL / 4, 5 | sampler histogram (cr ≠ cf against u = n mod 4 + 1 − ε); scan | as above |
+| COARSE | 4-bit binary search, 32-cycle windows, then the nearer of the last trial and its neighbour | 5 windows |
+| MID | 6-bit binary search, 32-cycle windows, nearer code | 7 windows |
+| CAL / 6, 7 | found band, FI 0 (window A) and FI 128 (window B), 64 cycles each; period samples again | both windows and 16 period samples of each polarity |
+| CAL / 9 | mid code + 1 (− 1 at 63), FI 0: window C; g and rf of the found band divided meanwhile | |
+| CAL / 10 | K̂_DCO = 2·(A − B) (f_ref·2^−24), f_ref/K̂_DCO = 2^36/K̂ | |
+| ALIGN | FI 64, mid code restored, R_R ← R_V after 8 edges; the mid step 2^15·(A − C)/(A − B) is divided meanwhile | 10 edges |
+| WIDE | loop closed, wide gear | lock |
+| TRACK | tracking gear, learned edges tracked, re-centring | loss of lock |
+
+Every window has 6 settling cycles before it (a code change at CKR edge j is clean in dv from edge
+j + 5). A window's sum of dv telescopes to R_V at its ends, so its error is the two ends' ε error,
+about one TDC step: 80–160 kHz over 64–32 cycles, against 2.4 MHz mid steps and the 11 MHz of the
+fine bank's whole span (K̂_DCO within about 1 %; the mid step within a few per cent, which moves a
+re-centring by under one fine step).
+
+TDC period (R18). The line carries CKV/2, so the first two transitions of a code are neighbouring
+CKV edges: k2 − k1 = P − RF after a rising first transition and P + RF after a falling one (P the
+CKV period and RF the falling transitions' offset, in steps). The sums of 16 distances of each kind
+give P_q8 = 8·(S_r + S_f) and RF_q8 = 8·(S_f − S_r); a distance under 3 steps (a sampler left
+between the rails) is not taken. Then ε = (k − ½ + RF·[falling])/P: the loop's gain follows the
+corner's step. P and RF are learned on the reset band and again on the found band (FI at 0 and 128,
+where the phase sweeps).
+
+State window (R14). sa and sb disagree exactly when FREF falls between sb's switch and sa's: in
+τ = (1 − ε)·T, on (d − D, d). A histogram of 32 ε bins holds a vote a bin (+1 disagree, −1 agree,
+±7) and the scan takes the longest run of positive bins: its start in ε is 1 − d/T and its length
+D/T. d = 1024 − 32·start (mod 1024) and w = min(D, 1024 − D): the window reaches half way from sa's
+switch to sb's on either side, whatever the corner's D (87–141 ps). The retimer's samplers are
+learned alike from the counter captures after d is known: cr and cf differ when FREF falls between
+the F sampler's instant and the R sampler's, so the run of (cr ≠ cf) over 32 bins of u (the CK4
+phase after the edge of state 0) ends at θ_ck4 and starts at θ_ck4 + θ_F. An empty bin takes no
+side, and an edge across empty bins is put in the middle of the gap.
+
+Sweep check (R24). The TDC's step at slow (16 ps) is two 32nd bins wide, so not every bin of ε can
+be hit; learning waits instead until each of 8 groups of 4 bins (31 ps, wider than any step the
+specification allows) holds 4 samples. A phase that stands still (a band within about 0.5 MHz of a
+multiple of f_ref) fills no new group: after 256 cycles without one, CO steps by one and the
+calibration starts again from the period samples; 16 such steps end in FAIL.
+
+Tracking in lock. In TRACK each learned edge (d, d − D, θ_ck4, θ_ck4 + θ_F) is moved by 1/16 of
+its unit whenever a sample within 128 (256 for θ) of it contradicts it: the estimate settles at
+the edge's 50 % point and follows it as temperature moves it, wherever FREF sits near it.
+
+Re-centring (R3). In TRACK, when the fine code leaves 32 … 96 the integrator moves by the measured
+mid step at one edge and the mid code by one at the next, when the fine code that follows from the
+moved integrator reaches the DCO with it: the step is hitless to the mid step's accuracy. At most
+one re-centring every 8 cycles; one that would take the mid code past 0 or 63 is a loss of lock.
+
+Loss and restart. Loss of lock (|φ_E| > ½ for 4 cycles or a failed re-centring) and a wide gear
+that does not lock within 4096 cycles restart the coarse search from the reset codes with the
+learned registers kept; four wide-gear timeouts in a row end in FAIL.
+
+FAIL and `cal_fail`. Calibration cannot succeed when: the phase never sweeps (16 CO steps; a stuck
+TDC gives no samples at all); P lies outside 8 … 48 steps; a histogram has no edge (sa and sb never
+or always disagree, cr and cf likewise); K̂_DCO lies outside 4,096 … 40,000 (30 … 300 kHz a fine
+step); the mid step lies outside 2 … 100 fine LSB; the period samples at the found band take over
+1,024 cycles; four wide-gear timeouts in a row. FAIL leaves the loop open on the codes it had,
+raises `cal_fail` (STATUS bit 1) and holds until RESTART, `rst_n` or the CK4 watchdog; it never
+hangs in a search.
+
+CK4 watchdog (R4, R24). A toggle on CKR is synchronised into CK4; after it has moved once, 32 CK4
+periods (4 reference cycles) without a move fire the watchdog: its flip-flop resets the CKR domain
+asynchronously (sequencer, filter, codes, learned registers; not the counters or the register bank),
+so the codes return to 8, 32, 64 and LOCK clears at once, with CKR stopped. When CKR moves again the
+reset is released 2–3 CK4 periods after a CKR edge (5 before the next, so it needs no synchroniser)
+and the sequencer starts from ALIVE. STATUS bit 7 records the firing until STATUS is read.
+
+The settle bench with this logic (`signoff sim signoff/ilitrace.toml settle --corner C --samples 0
+-j 1`, schematic fits, behavioural loop): lock from reset at 8.34 µs (slow), 8.52 µs (fast) and
+8.10 µs (typ), no count error with the loop closed at any of them, and 36, 30 and 6 count
+errors before lock. The learned TDC step and falling offset match the settle runs' own tdc fits to
+0.2 % and 0.3 ps: 16.10 ps and 148.2 ps against 16.08 ps and 148.4 ps (slow), 11.57 ps and 97.2 ps
+against 11.56 ps and 97.3 ps (typ), 8.45 ps and 65.9 ps against 8.43 ps and 66.2 ps (fast).
+Learned there: K̂_DCO 91.0, 94.6 and 96.4 kHz, mid step 28.8, 24.2 and 20.3 fine LSB, d
+832, 864 and 928 and w 448, 448 and 352 (2^−10 CKV periods), slow, typ and fast. The loop bench at slow (`signoff sim ... loop --corner slow`, on the logic as
+it was before its four gains came to share one multiplier), started on the learned registers of its
+own settle run, gave 1 count error and no sign error in its ten counted cycles (the CI run of the typical constants gave 5 and 0); doc/failures.md, "Loop deck at
+slow: a window learned on behavioural blocks". The loop bench at fast with this logic gave no count
+error and no sign error (the CI run of the typical constants: 2 and 1).
+
+Hand runs in Icarus on behavioural blocks fitted by those settle runs (build/work-logic/iv, not
+kept): lock from reset at 8.2 µs (slow) and 8.5 µs (fast); no count error with the loop closed; the count
+errors left before lock fall in the learning steps (before d and θ_ck4 are known) and in one or
+two pairs in the band search, where the trial band is up to 10 % off the period that d and g were
+learned at. The sums telescope, so a pair inside a window cancels; one across a window's end
+moves that window's sum by one UI, which may cost one mid code, within the fine bank's reach.
+A fine bank ten times too weak or too strong ends in FAIL at CAL / 10; a TDC with no transition in
+FAIL after 33 µs; FREF stopped for 1 µs in lock clears LOCK, reloads the reset codes and locks again
+9.2 µs after FREF returns; a frequency drift of 0.7 MHz/µs in lock makes two hitless re-centrings
+(no loss, no count error).
+
+## Logic: register file
+
+The register file is reached through an SPI port on `ilitrace_logic`, appended after `lock`:
+inputs `spi_csn` (active low), `spi_sck`, `spi_mosi`; outputs `spi_miso`, `cal_fail`. With no
+access (`spi_csn` high, `spi_sck` and `spi_mosi` low) every register keeps its reset value, and the
+part starts, calibrates and locks from `rst_n` alone.
+
+Protocol: SPI mode 0 (`spi_mosi` sampled on `spi_sck` rising edges, `spi_miso` changed on falling
+edges), `spi_sck` ≤ 10 MHz, one 16-bit frame for each `spi_csn` low, MSB first.
+
+| frame bit | meaning |
+|---|---|
+| 15 | 1 read, 0 write |
+| 14:8 | address |
+| 7:0 | write data (ignored on a read) |
+
+A write is stored at the frame's 16th `spi_sck` rising edge in the register bank, which is clocked
+by `spi_sck` and reset by `rst_n`; a frame with fewer than 16 rising edges writes nothing. The CKR
+domain takes a new copy of the bank through two-flop synchronisers only while the synchronised
+`spi_csn` is high, so a write takes effect two to three CKR cycles after `spi_csn` rises and a
+multi-byte value is never taken half written. On a read, `spi_miso` shifts out the addressed
+register's 8 bits, MSB first, during frame bits 7:0: bit 7 is driven from the falling edge after the
+8th rising edge, each later bit from the next falling edge. The value is sampled at that falling
+edge from the CKR domain without a handshake, so a read while the value changes may return a torn
+byte; set HOLD to read learned values as one. `spi_miso` is 0 outside a read. Unmapped addresses
+read 0 and ignore writes. A value of more than one byte has its low byte at the lower address.
+
+Writable registers:
+
+| address | name | reset | bits |
+|---|---|---|---|
+| 0x00 | CTRL | 0x00 | [0] FORCE_R: retime on CK4 rising edges only (the fallback); [1] MANUAL: loop open, the codes come from CO_MAN, MI_MAN and FI_MAN, the sequencer waits in ALIVE; [2] HOLD: the fine code, the integrator, the learning and the sequencer are frozen; [7] RESTART: writing 1 re-arms the sequencer from the reset codes, reads 0 |
+| 0x01 | CO_MAN | 8 | [3:0] coarse code in MANUAL |
+| 0x02 | MI_MAN | 32 | [5:0] mid code in MANUAL |
+| 0x03 | FI_MAN | 64 | [7:0] fine count in MANUAL, 0 … 128 (larger values read as 128) |
+| 0x04 | ALPHA_TRK_M | 147 | tracking α mantissa: α = M·2^−S |
+| 0x05 | ALPHA_TRK_S | 12 | [4:0] tracking α shift |
+| 0x06 | RHO_TRK_M | 157 | tracking ρ mantissa |
+| 0x07 | RHO_TRK_S | 20 | [4:0] tracking ρ shift |
+| 0x08 | ALPHA_WID_M | 164 | wide α mantissa |
+| 0x09 | ALPHA_WID_S | 11 | [4:0] wide α shift |
+| 0x0A | RHO_WID_M | 183 | wide ρ mantissa |
+| 0x0B | RHO_WID_S | 18 | [4:0] wide ρ shift |
+| 0x10–0x13 | AMP | 0xAA each | the DCO tail trim for each coarse code, 2 bits a code: code 0 in bits 1:0 of 0x10 … code 15 in bits 7:6 of 0x13 (reset 2 for every code, the nominal tail) |
+
+The reset gains are the loop constants above: tracking α 0.0359, ρ 1.50e-4; wide α 0.0801,
+ρ 6.98e-4. The filter's gains in fine LSB per UI are G_P = α·f_ref/K̂_DCO and G_I = ρ·f_ref/K̂_DCO,
+formed from these registers and the measured K̂_DCO; a shift above 24 acts as 24.
+
+Read-only registers:
+
+| address | name | bits and unit |
+|---|---|---|
+| 0x20 | STATUS | [0] lock; [1] cal_fail; [2] retimer path of the last sample (1: F); [3] gear (1 wide); [6:4] seq_state; [7] the CK4 watchdog has fired since the last read of STATUS or reset (cleared by the read) |
+| 0x21 | CO | [3:0] coarse code driven |
+| 0x22 | MI | [5:0] mid code driven |
+| 0x23 | FI | fine count driven, 0 … 128 |
+| 0x24–0x25 | KDCO | K̂_DCO, the fine step, unsigned, in f_ref·2^−24 (7.45 Hz): 12,080 is 90 kHz |
+| 0x26–0x27 | TDC_P | the CKV period in TDC steps, unsigned 8.8 (15.5 steps read 3,968) |
+| 0x28–0x29 | STATE_D | d, signed, 2^−10 CKV periods |
+| 0x2A–0x2B | STATE_W | w, unsigned, 2^−10 CKV periods |
+| 0x2C–0x2D | THETA_CK4 | θ_ck4, signed, 2^−12 CK4 periods |
+| 0x2E | GLITCH | glitches held since reset, saturating at 255 |
+| 0x2F | LOSS | losses of lock since reset (lock cleared by |φ_E| or by a failed re-centring), saturating at 255 |
+| 0x30–0x31 | TDC_RF | the falling CKV/2 transitions' offset rf, unsigned, 2^−10 CKV periods |
+| 0x32–0x33 | MID_STEP | the mid step in fine LSB, unsigned 8.8 |
+
+seq_state: 0 ALIVE, 1 COARSE, 2 MID, 3 ALIGN, 4 WIDE, 5 TRACK, 6 CAL (learning and measuring),
+7 FAIL (calibration could not succeed; `cal_fail` is 1, the loop is open on the codes it had, and
+only RESTART, `rst_n` or a firing of the CK4 watchdog leaves it).

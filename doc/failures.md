@@ -349,3 +349,240 @@ Each failure met while designing: what failed, its cause, its fix. Newest last.
 - Fix: the search spans −100 to 200 ps in 9 halvings (0.6 ps): seed 1 at slow gives 15.82 ps
   (build/work-lead/tdc-s1).
 
+
+## Logic: a sweep check on 32 bins of ε never filled at slow
+- Failed: with learning waiting until ε had filled all 32 of its bins (R24), the behavioural loop at
+  slow never left the first calibration step: CO stepped 16 times and the sequencer failed
+  (Icarus, the slow corner's fitted blocks, build/work-logic/iv).
+- Cause: the slow corner's TDC step (16.1 ps, 66/1024 of a period) is wider than a bin (7.8 ps),
+  and ε takes only the values of its two transition lattices: 5 of the 32 bins were never hit.
+- Fix: the sweep is judged on 8 groups of 4 bins (31 ps, wider than the 18 ps step the
+  specification allows), each with 4 samples; the scan lets an empty bin take no side and puts an
+  edge across empty bins in the middle of the gap. The slow run then locks at 8.3 µs.
+
+## Logic: a histogram taken before its clear
+- Failed: the state window's step ended one cycle after it began and its scan found no edge:
+  FAIL at slow.
+- Cause: the clear was registered, so in its first cycle the step saw the previous step's full
+  histogram, and the scan then ran on the cleared one.
+- Fix: a learning step waits for the clear to take effect before it tests `full`.
+
+## Logic: the SPI frame counter unknown in Icarus
+- Failed: the first read through the register port returned x (hand run in Icarus).
+- Cause: the frame logic was reset only by `spi_csn` high, and a high level held from time 0 gives
+  Icarus no edge to act on.
+- Fix: the frame logic is reset by `rst_n` low as well, and a bench that drives the port takes
+  `spi_csn` high after time 0 (doc/design.md, "Logic: signals the benches observe"). With the port
+  tied idle `spi_miso` is 0 from reset.
+
+## Logic: the typical state window and TDC gain learned instead
+- Failed: the open entry "Logic: one state window for every corner" (the decode's d, w, θ_ck4 and
+  the TDC gain were typical constants and miscounted at slow and fast).
+- Fix: the logic learns the TDC period and falling offset, d and w, and the retimer samplers'
+  instants at every start, and tracks the edges in lock (doc/design.md, "Logic: calibration and
+  sequencer"); the constants are only reset values. Behavioural loops at slow, typ and fast lock
+  with no count error with the loop closed (Icarus, build/work-logic/iv); the settle bench's runs
+  are in the report of each run.
+
+## Logic bench: Icarus read known outputs as unknown
+- Failed: the logic bench's first reset test counted every CK4 edge as one with an x or z output,
+  while every output printed 0 or 1.
+- Cause: Icarus 13's `$isunknown` returns 1 for a known vector wider than 64 bits (the outputs with
+  the 128-bit fine word).
+- Fix: the bench tests the outputs' XOR reduction against x (`(^v) !== 1'bx`).
+
+## Logic bench: the behavioural TDC took most of the run
+- Failed: 10 ms of one core a reference cycle, about 25 minutes for the bench's cases.
+- Cause: each of the 46 stages searched the DCO's edges back from the newest one (80 % of the run).
+- Fix: the stage from which each edge is seen is worked out once an edge: 4.5 ms a cycle, about 5
+  minutes for the cases (commit bff6f63's logic).
+
+## Logic bench: count errors judged by steps missed a wrong region
+- Failed: with the state decode's Gray-to-binary step removed for sb (the bench's planted fault),
+  the FREF sweep at +1 MHz counted 48 steps of R_V off by a count, the same as the clean logic.
+- Cause: a region of phases decoded one count off changes R_V's step only where FREF enters and
+  leaves it, two steps a passage, and those fall where the clean decode already misses (the state
+  window's edges).
+- Fix: a count error is a sample whose whole-count difference from the truth is not the most
+  common one of its set (the samples in lock, or the whole sweep): 473 against 40 for the clean
+  logic in the same sweep (commit bff6f63's logic).
+
+## Model bench: the coil's own noise read as flicker
+- Failed: `.noise` at the DCO's bias points, with VP and VN held by sources across the whole
+  oscillator, gave 120 pA/√Hz of differential current at 1 MHz, which the model took as flicker.
+- Cause: at 1 MHz the coil is a short between the held nodes, so its series resistance's thermal
+  noise flowed through the holding sources; in the oscillator that current circulates in the coil
+  and never reaches the tank voltage.
+- Fix: `.noise` runs on the core without its coil; the coil's loss enters as 4kT/R_p across the
+  tank.
+
+## Model bench: kick responses read before the amplitude settled, and kicks of one sign
+- Failed: the phase shift of each charge kick, read from the crossings 0.7 to 2.5 ns after it, was
+  off by up to 0.2 ps of 0.5 ps. With a joint fit, kicks of 2 % of the tank's charge all of one
+  sign still gave the ISF a mean of −0.045, and the DCO's flicker term at 1 MHz read −98.7 dBc/Hz
+  (typical corner, build/work-model/typ).
+- Cause: the tank's amplitude relaxes back after a kick with a time constant of 1.4–2 ns, and
+  through AM-PM conversion the phase keeps moving meanwhile. A shift's part in dq², the same sign
+  for either kick, then adds to the ISF's mean, to which the flicker term is most sensitive.
+- Fix: every crossing of the run is fitted at once, each kick as a step plus a decaying part with a
+  common time constant (about 2 fs rms left), and the kicks alternate in sign: ISF mean 0.005,
+  flicker −106.2 dBc/Hz at 1 MHz (build/work-model/final2-typ).
+
+## Model: the F path's capture edge wrapped at the R edge
+- Failed: in dual-edge mode the time-domain run counted ±4 UI errors on the F path whenever FREF
+  sat near the CK4 rising edge, where the F path is the safe one.
+- Cause: the edge that the logic assumes was taken from its own θ wrapped to half a period around
+  the falling edge, and that wrap point is the rising edge, where θ and the sampler's phase lie on
+  either side of it.
+- Fix: the assumed edge is referred to the same edge as the sampler's; no errors in dual-edge mode.
+
+## Loop: limit cycle inside one TDC step (open)
+- Failed: the model bench's time-domain run at typ (build/work-model/final2-typ) gives 3.09 ps
+  rms of jitter in dual-edge mode at its worst lock phase, against the specification's 1.5 ps,
+  while the linear budget of the same parameters sums to 0.88 ps; without any noise source the same
+  loop still jitters 3.2 ps, with a tone at 387 kHz, −35.1 dBc (a hand run of the model on the same
+  parameters). Over 65 lock phases the short runs' rms phase lies between 0.68 and 3.1 ps (median
+  0.86); at slow, 3.99 ps at the worst phase.
+- Cause: with an 11.9 ps TDC step and no dither, the measured phase stands still inside a TDC bin;
+  the integrator ramps until the phase crosses a bin edge, and the proportional step there (2.4
+  fine LSB for one TDC LSB) with 5.2 cycles of latency overshoots, so the loop cycles across one or
+  two bins. The DCO's own noise in the loop (about 0.2 ps) is too small to dither it. Where the
+  lock phase puts ε near a bin edge the cycle stays small; mid-bin it spans the whole step.
+- Fix: open. In the model a 3 ps step gives 1.7 ps at the worst lock phase; dithering the phase
+  (the fine bank's ΣΔ of later work, or a dither on R_R) is the other way.
+
+## Logic: the top TDC bin reads past one period (open)
+- Failed: in the model bench at fast (build/work-model/final2-fast), the dual-edge run jitters
+  18.5 ps rms with 3,841 glitches and no retimer error, at lock phases where FREF lies within about
+  4 ps of a CKV edge; 0.52 ps at other lock phases (a hand run of the model on the same
+  parameters).
+- Cause: the logic reconstructs ε as (k − ½) times the TDC gain and takes it mod 1. At fast the
+  period holds 29.37 steps of 8.51 ps, so the top bin (k = 30) is more than half full and its centre
+  reads 251 ps of a 250 ps period: mod 1 that is ε ≈ 0, and R_V is one UI off. The same happens
+  with an exact gain; it happens at any corner where the period is more than half a step past a
+  whole number of steps (typ 20.94, slow 14.77 steps are not).
+- Fix: open (logic): take the top bin's centre between its lower edge and one period.
+
+## Logic: lock lost where the target needs the fine bank's outer codes at a band end (open)
+- Failed: in the logic bench, with the target 1.5 MHz inside the lowest frequency of the range
+  (coarse 15, mid 63, fine near 112) or inside the highest (coarse 0, mid 0, fine near 16), LOCK
+  rises (8.0 and 9.5 µs) and is lost once or twice in the next 1,024 cycles, while the DCO runs
+  1.1 % fast and 1.6 % slow on average; the same with ideal state sampling.
+- Cause: a re-centring that would take the mid code past 63 or 0 is a loss of lock (doc/design.md,
+  "Logic: calibration and sequencer"), and the search then finds the same band again.
+- Fix: open (the bench's cases band_low and band_high stay as misses).
+
+## Logic: the learned state window against the samplers' skew (open)
+- Failed: in the logic bench at typ, with the state samplers reading a rising g bit 56 ps before a
+  falling one ("TDC: state samplers read rising and falling g bits apart") and reading either state
+  within the clock path's 65.5 ps window about each switch, the logic learns d 52.5 ps early
+  (66 ps at slow), measures K_DCO 16 % high, fails to relock after FREF returns (FAIL), loses lock
+  in the drift and the ±60 ps window move, and the FREF sweeps find 413 and 219 of 2,000 samples a
+  count off: 44 of 184 checks fail. With the skew alone (a 10 ps window) 16 fail (the band ends,
+  the window move, the sweeps and the fast corner's sweep); with neither, only the band ends.
+- Cause: the window as the samplers see it (about 122 ps at typ) is wider than D (112 ps), and
+  rising and falling g bits switch 56 ps apart, while the logic learns one window for every edge,
+  so the votes of the two kinds of edge disagree over the 56 ps between them (not traced further in
+  the logic). The bench's random reading over the whole 65.5 ps is the pessimistic end of what the
+  clock path's window allows.
+- Fix: open. A window for each kind of edge (sa shows which bit switches next), samplers that
+  decide alike, or per-edge switch times measured by the tdc bench in place of the random window
+  (benches/logic/model.toml).
+
+## Retimer sweep: one deck a mode, over CI's line
+- Failed: the sweep ran as two decks, one a mode (about 1,020 transistors each: the TDC, divider,
+  counter and one retimer), each 80 FREF cycles (644 ns) in one piece: about 100 core-minutes a
+  mode, stopped at the bench's 20-minute line in CI (the CI run of d881814).
+- Cause: each deck repeated the TDC (711 transistors), divider and counter for one 200-transistor
+  retimer, and the 64 steps ran in series behind 8 judged-out cycles for the select's pipeline and
+  the logic's own pipeline at the end.
+- Fix: both retimers in one deck on the shared TDC, divider and counter (1,220 transistors), each
+  with its own logic in one d_cosim wrapper; four chunks of 18 FREF edges run at once, each from its
+  own FREF phase, with the logic's learned registers set from the bench's short runs at the corner
+  and its select from the phase; the wrapper's own CKR edges carry the last capture through the
+  pipeline. signoff sim at typ (build/work-ret/typ-chunks): 40 minutes, 128 core-minutes.
+
+## Retimer bench: the transient ran twice
+- Failed: a chunk's ngspice kept running after it had written its waveforms; its log held a
+  second transient.
+- Cause: in batch mode ngspice runs a deck's `.tran` line again after a `.control` section that
+  has run it, unless the section ends with `quit`.
+- Fix: `quit` at the end of the control section (benches/retimer.sp).
+
+## Retimer bench: too few like transitions to normalise
+- Failed: on synthetic codes of the 46-stage line (11.47 ps, 516 ps of range) the sweep's
+  normalisation found 4 distances where it needs 64 (tests/test_retimer.py).
+- Cause: it took the CKV period from distances between like transitions, two CKV periods apart,
+  which a code of about two CKV periods seldom holds.
+- Fix: P from neighbouring transitions of opposite polarity: rise -> fall is P - rf steps, fall ->
+  rise P + rf.
+
+## Retimer bench: count and eps in different frames
+- Failed: the typ sweep read 4 backward steps and a 22.4 LSB step error, each a whole CKV period.
+- Cause: the logic takes eps mod 1 (a falling edge before its samplers' start is read as the next
+  edge, less one period) and counts n in that frame; the bench's own normalised eps was not wrapped,
+  so R_V = n + 1 - eps was one period off on those edges.
+- Fix: the bench takes its eps in the period of the logic's own (eps_q10, logged with n): the
+  same run's logs give 0 backward steps and 1.39 LSB.
+
+## Retimer bench: the R sampler's aperture from an ideal CK4 edge
+- Failed: the short run that sets the logic's theta_ck4 put the R sampler's decision 11.9 ps after
+  CK4's crossing at typ; the fallback retimer's CKR in the sweep stepped a CK4 period later at
+  65.2 ps (build/work-ret/typ-chunks), so the start theta_ck4 was 53 ps early.
+- Cause: the short run drove CK4 with an ideal 42 ps edge; the deck's CK4 rises in about 170 ps
+  (10-90 %), from the divider's output inverter into two retimers, the counter and its wire, and the
+  retimer's clock buffers switch later on it.
+- Fix: the short run times a rising edge of the deck's own CK4 (divider, counter and both retimers)
+  and bisects FREF against it: 57.4 ps at typ (build/work-ret/plumb/ap1), within the sweep's 16 ps
+  step of the fallback's figure.
+
+## Loop deck at slow: a window learned on behavioural blocks (open)
+- Failed: the loop bench at slow, started on the registers that the logic learned in its settle run
+  at slow, read one count 1 UI high in its ten counted cycles (`signoff sim ... loop --corner slow`:
+  count_errors 1, sign_errors 0; the typical constants gave 5 in the CI run of d881814). FREF lay
+  0.5 ps after a CKV edge, and `sb`, taken D = 143 ps later, had already seen the state that the
+  learned d (203 ps after the edge in the TDC's frame) puts 60 ps later.
+- Cause (from the logs, not yet shown by a transistor run of the samplers alone): the settle
+  bench's behavioural TDC samples the divider state ideally, so the window it
+  learns is the clock path's (its fits put it at −171/1024, the logic learned −192/1024); the
+  transistor state samplers read a rising g bit 83 ps earlier than a falling one at slow ("TDC:
+  state samplers read rising and falling g bits apart"), which moves the window on transistors by
+  more than the decode's margin there, (w − spread)/2 ≈ 13 ps.
+- Fix: open. On the part the logic learns the window on the transistors themselves; the benches
+  need either the samplers' rising/falling skew in the behavioural TDC of the settle bench, or the
+  loop deck's window learned from a short transistor run at the corner.
+
+## Retimer sweep at slow: count errors next to the state's switch (open)
+- Failed: signoff sim at slow (build/work-ret/slow-chunks): two count errors in the 64 steps, the
+  same in both modes and on the R path (FREF 272-288 ps and 528 ps into the sweep, eps 0.85-0.93):
+  n one high for one or two edges, 2 backward steps and 15.6 LSB (one CKV period at 16.07 ps).
+  The retimer is not in it: both retimers and both logics read the same counts there.
+- Cause (from the logs, not traced in the waveforms): those edges lie 55-75 ps after the state's
+  switch as the logic places it (d -38 ps from the short runs), at the edge of its window (w 143 ps,
+  capped at D); at slow the switch as the samplers see it spans about 182 ps (the clock path's 99 ps
+  window and the state samplers' 83 ps between rising and falling g bits), more than D, so neither
+  sa nor sb is clean across all of it.
+- Fix: open; as "TDC: state samplers read rising and falling g bits apart": state samplers that
+  decide alike, or a longer D with a w that covers the window.
+
+## Settle and loop benches: the TDC fit took 80 % of their time
+- Failed: the settle bench took 21–23 minutes a corner in the CI run of d881814, 19 of them in its
+  transistor fits and 14.5 in the TDC's line run alone; the loop bench repeats the settle run, so
+  the line ran three times a corner with the tdc bench's.
+- Cause: the fit ran the tdc bench's whole line deck, ten conversions at a 2 ps largest step, for
+  the four numbers that the behavioural TDC takes (step, the two offsets, the samplers' instants).
+- Fix: the fit runs four conversions (`tdc_lib.FIT_CONVERSIONS`; each code holds about four
+  transitions), and the line deck's largest step is 5 ps for the bench and the fits alike: at
+  slow, 5 ps against 2 ps moved the step by 0.02 ps, the range by 0.9 ps and the offsets by 0.7
+  ps, in half the time (build/work-lead/tdc5p against the CI run of d881814). The settle bench now
+  takes about 10 minutes of one core a corner (signoff sim, build/work-lead/settle-typ).
+
+## DCO bench: the stress figure took the pair's gate against the bulk
+- Failed: the dco bench's `peak_v` read 1.507 V at fast (the CI run of d881814), over the plan's
+  1.5 V, between XM1's gate (VN) and its bulk.
+- Cause: it took the largest voltage between any two terminals of any device, bulk included; the
+  plan's limit (R13) holds gate-source, gate-drain and drain-source only.
+- Fix: `peak_v` is the largest of those three over the core's transistors, printed with the
+  transistor and its terminal pair, and is the row `dco_stress`; the voltage between any two
+  terminals stays reported as `peak_any_v`. At fast: 1.455 V, an off coarse-bank switch gate to
+  drain, at the top of the range (signoff sim, build/work-lead/dco-fast).
