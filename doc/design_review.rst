@@ -83,7 +83,9 @@ the item on ``signoff/pending`` that holds it.
      - high
      - Loop started in lock; the TDC cut to 46 stages on CKV/2 and the retimer to its device
        budget (R19, R20).
-     - ``.ci/run`` time and the bench times in the README.
+     - ``.ci/run`` time and the bench times in the README: 99.2 minutes in the CI run of 926402b,
+       over the 75 (and the revised plan's 85); the retimer sweep was stopped at its 60-minute line
+       at typ and fast there. Open.
    * - R11
      - The DCO's lowest code at slow, Q 10, does not start (loop gain 0.95).
      - high

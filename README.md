@@ -38,11 +38,13 @@ lists every row not met, with its reason.
 ## Results
 
 Every figure below comes from one run of `.ci/run` (`signoff run signoff/ilitrace.toml`) in a
-clean clone of commit d881814 on 2026-12-20, 8 cores ("the CI run"), unless its line names another
-run. Every figure is from the schematic (xschem cells with the plan's wire loads; nothing is drawn
-yet), except the settle bench's, which come from behavioural blocks fitted on the schematic at
-that corner. Limits are the specification's; "pending" means the row is on `signoff/pending` with
-its reason.
+clean clone of commit 926402b on 2026-12-20, 8 cores ("the CI run"), unless its line names another
+run. Every transistor figure is from the schematic (xschem cells with the plan's wire loads;
+nothing is drawn yet); the settle bench's come from behavioural blocks fitted on the schematic at
+that corner; the model's from the model (model/ilitrace_model.py) with its parameters from its own
+short runs of the schematic at that corner; the logic bench's from the logic in Icarus around a
+behavioural loop. Limits are the specification's, or the plan's where the row says "plan";
+"pending" means the row is on `signoff/pending` with its reason.
 
 | row | figure | typ | slow | fast | limit | status |
 |---|---|---|---|---|---|---|
@@ -50,39 +52,65 @@ its reason.
 | range_high | dco.f_high_ghz | 4.460 | 4.283 | 4.654 | ≥ 4.10 GHz | met |
 | coarse_overlap | dco.coarse_overlap_pct | 71.2 | 71.5 | 70.8 | ≥ 20 % | met |
 | mid_overlap | dco.mid_overlap_pct | 77.6 | 73.8 | 81.0 | ≥ 20 % | met |
-| (R8) | dco.peak_v | 1.412 | 1.342 | 1.507 | plan: ≤ 1.5 V | 7 mV over at fast, top code |
-| (R9) | dco.fine_step_khz | 98.5 | 96.1 | 102.4 | plan: ≤ 150 kHz | met |
-| tdc_step | tdc.step_ps | 11.47 | 16.11 | 8.30 | ≤ 18 ps at slow | met |
-| tdc_range | tdc.range_ps | 516 | 725 | 373 | ≥ 300 ps | met |
-| tdc_step_mismatch | tdc.step_ps, seeds 1–3 | – | no figure, 15.80, 15.79 | – | ≤ 18 ps | pending: seed 1's sampler search did not bracket |
-| tdc_range_mismatch | tdc.range_ps, seeds 1–3 | – | – | 363.7, 370.9, 363.7 | ≥ 300 ps | met |
-| retimer_monotonic, retimer_step | retimer.* | stopped at 20 min | stopped | stopped | 0 steps, ≤ 2 LSB | pending: the sweep in one piece is over its line |
+| dco_stress (plan, R13) | dco.peak_v | 1.371 | 1.307 | 1.455 | ≤ 1.5 V | met (gate–source, gate–drain, drain–source) |
+| fine_step (plan) | dco.fine_step_khz | 98.5 | 96.1 | 102.4 | ≤ 150 kHz | met |
+| tdc_step | tdc.step_ps | 11.47 | 16.09 | 8.29 | ≤ 18 ps at slow | met |
+| tdc_range | tdc.range_ps | 516 | 724 | 373 | ≥ 300 ps | met |
+| tdc_step_mismatch | tdc.step_ps, seeds 1–3 | – | 15.81, 15.79, 15.79 | – | ≤ 18 ps | met |
+| tdc_range_mismatch | tdc.range_ps, seeds 1–3 | – | – | 362.6, 370.2, 363.0 | ≥ 300 ps | met |
+| tdc_devices (plan) | tdc.devices | 711 | 711 | 711 | ≤ 720 | met |
+| retimer_monotonic | retimer.backward_steps | 0 (signoff sim) | 1 | stopped | 0 steps | pending: a count error next to the state's switch at slow; typ and fast stopped at the 60-minute line in CI |
+| retimer_step | retimer.step_error_lsb | 1.39 (signoff sim) | 14.56 | stopped | ≤ 2 LSB | pending: as retimer_monotonic |
+| (reported) | retimer.fallback_step_error_lsb | 86.7 (signoff sim) | 62.2 | stopped | – | – |
 | lock_typ | settle.locked | 1 | – | – | 1 | met |
 | lock | settle.locked | 1 | 1 | 1 | 1 | met |
-| (reported) | settle.lock_time_us | 18.62 | 18.49 | 18.49 | – | – |
-| count_typ | loop.count_errors | 0 (hand run) | – | – | 0 | met in the hand run; 1 in the CI run (eps clamp, since replaced) |
-| sign_typ | loop.sign_errors | 0 (hand run) | – | – | 0 | met in the hand run; 1 in the CI run (eps clamp) |
-| count, sign | loop.* | 0, 0 (hand run) | 5, 0 | 2, 1 | 0 | pending: typical constants at slow and fast |
-| power | loop.power_mw | 14.25 | 12.51 | 16.09 | ≤ 90 mW at typ | met (14.25 in both runs) |
-| jitter, spur, bandwidth, peaking, model_agreement | model.* | not built | | | | pending |
-| logic, logic_checks, setup, hold, drc, lvs, antenna | logic.*, flow.* | not built | | | | pending |
+| (reported) | settle.lock_time_us | 8.10 | 8.34 | 8.52 | – | – |
+| settle_decode (project) | settle.decode_errors | 0 | 0 | 0 | 0 | met |
+| count_typ, count | loop.count_errors | 0 | 1 | 0 | 0 | count_typ met; count pending (slow) |
+| sign_typ, sign | loop.sign_errors | 0 | 0 | 0 | 0 | met |
+| power | loop.power_mw | 14.25 | 12.51 | 16.09 | ≤ 90 mW at typ | met |
+| model_agreement | loop.step_error_pct | not printed | | | ≤ 20 % | pending: the loop bench does not yet compare with the model |
+| bandwidth | model.bandwidth_mhz | 1.027 | 1.027 | 1.027 | 0.7–1.3 MHz | met |
+| peaking | model.peaking_db | 0.76 | 0.76 | 0.76 | ≤ 1.5 dB | met |
+| jitter | model.jitter_ps | 3.09 | 3.99 | 18.5 | ≤ 1.5 ps rms | pending: a limit cycle inside one TDC step; the top TDC bin past one period at fast |
+| spur | model.spur_dbc | −33.8 | −33.1 | −16.7 | ≤ −40 dBc | pending: as jitter |
+| (reported) | model.jitter_fallback_ps, spur_fallback_dbc | 18.3, −18.6 | 11.2, −28.3 | 24.8, −18.1 | – | – |
+| (reported) | model.dco_pn_1mhz_dbc | −105.9 | −108.3 | −106.4 | – | – |
+| logic | logic.failures | 44 | – | – | 0 | pending: lock lost at the band ends; the learned window against the samplers' skew |
+| logic_checks | logic.checks | 184 | – | – | ≥ 100 | met |
+| setup, hold, drc, lvs, antenna | flow.* | not built | | | | pending |
 
-The loop rows come from the transistor deck (1,404 transistors, 128 ns, started in lock from the
-settle run's codes) in two runs. The CI run (commit d881814) printed them under names that signoff
-does not read (`loop.count_errors` for `count_errors`), so they were not judged there; its
-command logs give count 1, 5, 2 and sign 1, 0, 1 (typ, slow, fast), and at typ and fast the loop
-sat where the logic clamped eps, a dead zone since removed (doc/failures.md). The hand run
-(build/work-lead/loopdeck-typ) ran the same deck at typ with commit 08fd0e7's logic on that CI
-run's settle state: count 0 (largest error 0.04 UI), first correction −32 fine LSB for a +0.275 UI
-step, 14.25 mW. In both the transistor DCO started 3.8 MHz below 4.0 GHz (R21 asks for one fine
-step) and the loop was still pulling it in at the end of the record.
+The model's jitter by source, linear (typ / slow / fast, ps rms): TDC quantisation 0.54 / 0.76 /
+0.38, DCO flicker 0.65 / 0.45 / 0.62, fine step 0.21 / 0.21 / 0.22, DCO thermal 0.13 / 0.17 / 0.10,
+reference 0.07; their sum 0.88 / 0.93 / 0.77. The time-domain run at the worst of 65 lock phases
+gives the row's figure: without dither the loop cycles across one or two TDC bins (3.2 ps with no
+noise source at all at typ), and at fast the logic reads the top TDC bin's centre past one period
+(doc/failures.md, both open). `doc/phase_noise.png` (phase noise by source at typ) was written by the
+model bench's plot function on the parameters of its run at typ (signoff sim,
+build/work-model/final2-typ), the same figures as the CI run's.
+
+The loop rows come from the transistor deck (1,404 transistors, 128 ns), started in the lock state
+that the bench's own settle run finds at that corner, on the registers the logic learned there.
+At slow its one count error falls where FREF lies 0.5 ps after a CKV edge: the state window that
+the logic learned on the settle bench's behavioural TDC, which samples the divider state ideally,
+misses the transistor samplers' 83 ps rising/falling skew (doc/failures.md, open). The transistor
+DCO still starts 3.2–4.0 MHz below 4.0 GHz (R21 asks for one fine step).
+
+The retimer bench was stopped at its 60-minute line at typ and fast in the CI run, its chunks about
+80 % through under a load of 15–17 on the 8 cores; at slow it finished in 59.3 minutes (doc/failures.md,
+"Retimer sweep in CI"). Its typ figures come from `signoff sim` on an idle machine on this commit's
+tree (build/work-lead/ret-final-typ, 34 minutes, 126 core-minutes). At slow, FREF edges next to the
+divider state's switch read n one high in both modes (the CI run: 1 backward step, 14.6 LSB; an
+earlier `signoff sim` on the logic of commit bff6f63, build/work-ret/slow-chunks: 2 and 15.6 LSB;
+doc/failures.md, open). Fast has no figure yet.
 
 Other figures of the CI run: DCO core power 3.29 / 3.50 / 3.44 mW and differential swing 0.367 /
-0.358 / 0.416 V near 4 GHz (typ / slow / fast); TDC 711 transistors, 2.62 / 2.29 / 2.99 mW, rising
-against falling CKV/2 edges 97 / 148 / 67 ps apart, state sampler delay D 111.7 / 140.7 / 87.4 ps.
-The settle runs made 3 / 175 / 42 count errors in the band search and none with the loop closed.
-The retimer holds 200 transistors; its unit bench (`benches/retimer_unit.py`, the contract checked
-at 16 FREF phases in each mode) is run by hand and is not in CI yet.
+0.358 / 0.416 V near 4 GHz (typ / slow / fast); the largest voltage between any two terminals of a
+core device, bulk included, 1.412 / 1.342 / 1.507 V (the pair's gate against its bulk, which the
+stress limit does not hold); TDC 711 transistors, 2.62 / 2.28 / 3.00 mW, rising against falling
+CKV/2 edges 98 / 148 / 67 ps apart, state sampler delay D 111.7 / 140.6 / 87.4 ps. The settle runs
+made 6 / 36 / 30 count errors before the loop closed (the learning steps, before d and
+θ_ck4 are known) and none after, and held lock 5.1 µs with φ_E 0.028 / 0.031 / 0.041 UI rms.
 
 Tuning bands (the dco bench at each corner): `doc/dco_tuning.png`.
 
@@ -113,20 +141,20 @@ check of `signoff run signoff/ilitrace.toml` at every corner, then the pending l
 ## Bench times
 
 Times of the CI run (signoff's own run folders; the 8 cores were shared by all the jobs at once,
-so each is longer than alone). The whole `.ci/run` took 89.4 minutes, its spec check 5,301 s.
+and the retimer's four chunks a corner ran beside the seven other jobs that signoff counts, so
+each is longer than alone). The whole `.ci/run` took 99.2 minutes, its spec check 5,621 s,
+over the plan's 85 minutes (R10, R20).
 
 | bench | typ | slow | fast | what sets it |
 |---|---|---|---|---|
-| dco | 15.7 min | 15.8 min | 16.1 min | 38 transistor runs of the core with its 256 fine-unit devices |
-| tdc | 14.9 min | 15.0 min | 15.5 min | the 46-stage line (711 transistors) and the buffer, 10 conversions at 2 ps steps |
-| tdc, mismatch seeds | – | 2.3 (seed 1 failed), 15.0, 15.5 min | 17.8, 18.1, 17.6 min | as tdc |
-| retimer | stopped at 20 min | stopped at 20 min | stopped at 20 min | the sweep in one piece needs about 100 core-minutes a mode |
-| settle | 23.2 min | 22.8 min | 21.2 min | transistor fits (about 19 min, 80 % of it the TDC) and 1.3 min of behavioural loop |
-| loop | 46.7 min | 43.8 min | 52.8 min | the settle run again, then 22–30 min of the transistor deck |
-
-The loop deck costs about 8 ms of one core per transistor and simulated ns in CI (1,404
-transistors, 128 ns, 24 min at typ), near the plan's price; it holds 4 % more transistors than the
-plan's 1,350. The CI's longest path is a loop run queued behind the benches before it.
+| dco | 13.1 min | 12.6 min | 12.4 min | 38 transistor runs of the core with its 256 fine-unit devices |
+| tdc | 7.0 min | 6.6 min | 7.3 min | the 46-stage line (711 transistors) and the buffer, 10 conversions at 5 ps steps |
+| tdc, mismatch seeds | – | 6.5, 6.6, 8.7 min | 10.2, 10.1, 10.3 min | as tdc |
+| retimer | stopped at 60 min | 59.3 min | stopped at 60 min | short runs (6.6 min), then four chunks of 1,220 transistors and 147 ns at once: 126 core-minutes at typ alone |
+| model | 17.2 min | 17.6 min | 19.7 min | six DCO codes, 30 charge kicks, `.noise` at 30 bias points, one TDC conversion, the retimer's samplers: 9 core-minutes alone |
+| settle | 20.3 min | 20.1 min | 21.9 min | transistor fits (four TDC conversions) and 5 µs of held lock on behavioural blocks: about 10 minutes alone |
+| loop | 54.0 min | 47.8 min | 56.6 min | the settle run again, then the transistor deck (22–30 minutes of one core alone) |
+| logic | 7.1 min (once) | – | – | the logic bench's cases in Icarus |
 
 ## Files
 

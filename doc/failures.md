@@ -586,3 +586,15 @@ Each failure met while designing: what failed, its cause, its fix. Newest last.
   transistor and its terminal pair, and is the row `dco_stress`; the voltage between any two
   terminals stays reported as `peak_any_v`. At fast: 1.455 V, an off coarse-bank switch gate to
   drain, at the top of the range (signoff sim, build/work-lead/dco-fast).
+
+## Retimer sweep in CI: its 60-minute line too short under CI's load
+- Failed: in the CI run of 926402b the retimer bench was stopped at its 60-minute line at typ and
+  fast, with each chunk about 80 % through its 18 FREF edges (slow finished in 59.3 minutes, its
+  chunks in 52.7); alone on the machine the bench
+  takes 34-40 minutes (signoff sim at typ, build/work-ret/typ-chunks2, build/work-lead/ret-final-typ).
+- Cause: signoff gives the bench one core, while its four chunks run at once; with the three
+  corners' twelve chunks beside the model, settle and loop jobs, the machine carried a load of
+  15-17 on its 8 cores for an hour, and each chunk ran at about half speed.
+- Fix: open. The sweep's price (126-128 core-minutes at typ, 110 at slow, against the plan's 100)
+  and CI's load both have to come down: fewer devices in the deck (the TDC is 711 of its 1,220),
+  or the chunks spread so that CI's load stays near 8.
