@@ -25,12 +25,13 @@ true operating point a current pulse from VN to VP puts the charge A x C_tank on
 A / R_coil = 0.2 A in it). FREF is an ideal 125 MHz clock (42 ps edges), first edge at 3 ns; from
 edge STEP_EDGE on, every edge comes 62.5 ps earlier: a 1/4-UI step (1 UI = one CKV period, 250 ps).
 The sequencer's ALIGN (counter preset ALIGN_CNT) loads R_R from R_V of one of the first FREF edges
-and closes the loop in the wide gear two CKR edges later; the step comes four cycles after the first
-counted one, with the loop closed, and the run ends when the last counted cycle's R_V is logged
-(128 ns). A CKR pulse while VDDD rises, before the first FREF edge, only advances that counter; a
-log line more than half a reference period after its FREF edge is no sample. Time: 1,404
-transistors for 128 ns took 24 minutes at typ in CI (about 8 ms of one core a transistor and
-simulated ns, d_cosim included); ngspice is given 80.
+and closes the loop in the wide gear two CKR edges later; the step comes one edge after the first
+whose phi_E the closed loop takes (three cycles after the first counted one), and the run ends when
+the step's thirteenth edge's phi_E is logged (168 ns). A CKR pulse while VDDD rises, before the
+first FREF edge, only advances that counter; a log line more than half a reference period after its
+FREF edge is no sample. Time: 1,404 transistors for 128 ns took 22 minutes at typ alone (signoff
+sim; about 7.5 ms of one core a transistor and simulated ns, d_cosim included), so about 29 for the
+168 ns; ngspice is given 80.
 
 Pipeline (doc/design.md): CKR edge j follows FREF edge j by one or two CK4 periods; the log line of
 CKR edge j holds n_fref, eps_q10, tdc_hit of FREF edge j-2 (D1), rv_q10, phe_q10 of edge j-3 (D2),
@@ -55,6 +56,21 @@ them):
                      positive or zero (wrong or absent), else 0.
   loop.power_mw      mean power from VDD and VDDD of ilitrace_analog (transistors only) from FREF
                      edge K0 to K0+10 (loop.power_dco_mw: VDD alone, bias and oscillator).
+  loop.step_error_pct the phase step, model against transistors (step_agreement says exactly how):
+                     the loop's output phase error (the tank's phase at each FREF edge against R_R)
+                     at the FREF edges from the step's first, STEP_EDGE, to the last one whose phi_E
+                     the run logs (LAST_EDGE - 3), against model/ilitrace_model.py step_response with
+                     this run's gains, learned K_DCO and TDC gain, the settle fit's fine step, the
+                     latency of the CKR lines and the loop's start (phi_E when the loop closes, the
+                     tank's frequency before any answer reaches it): 100 x rms(phase - model) /
+                     (1/4 UI). Aligned by the edge numbers, not by a fit.
+                     Reported beside it: loop.step_error_phie_pct (the logic's own reading phi_E,
+                     phe_q10, in place of the tank's phase: each sample carries the TDC's
+                     quantisation, up to half a step, which a linear model does not follow; one step
+                     is 18.5 % of the 1/4-UI step at typ and 25.7 % at slow), loop.step_cycles,
+                     loop.step_f_off_mhz, loop.step_latency, loop.step_fi_clamped (fine codes at the
+                     bank's end that reach the phase inside the record: the model has no such clamp);
+                     loop_step.csv in the run folder holds both responses and the model's, edge by edge.
   reported also:     loop.max_count_error_ui, loop.first_dfi_lsb (the change above), loop.step_phe_ui
                      (phi_E's jump seen by the filter, s+3 against s+2), loop.fi_shift (lock state's
                      fine code against the settle count), loop.f_start_mhz (the transistor DCO's
@@ -62,7 +78,9 @@ them):
                      loop.amp_v, loop.sim_minutes, loop.points.
 
 A failed or empty simulation, a missing log line or a missing crossing raises common.BenchError with
-the log's path: no figure is computed from it.
+the log's path: no figure is computed from it. So does a step model that cannot be built (a missing
+settle-state entry, the logic's gain registers not found, the model not loading or failing): that is
+checked before the transient.
 """
 
 import json
@@ -87,12 +105,16 @@ T_FREF0 = 3e-9              # first FREF edge (edge 0): the tank and the divider
 ALIGN_CNT = 2               # ALIGN counter preset: R_R <- R_V at CKR edge 5 (R_V of FREF edge 2)
 COUNT_EDGE = 2              # K0: the first counted cycle (the reference of the comparison)
 N_COUNT = 10                # counted cycles after it
-# The step comes inside the counted cycles, once the loop has closed (CKR edge 7): the count compares
-# R_V with the tank's own phase at the same FREF edges, so the step does not move it. The run ends
-# when the last counted edge's R_V has passed D2 (CKR edge K0 + N_COUNT + 3), by which the fine code
-# has answered the step (CKR edge s + 5).
-STEP_EDGE = COUNT_EDGE + 4  # the first FREF edge after the step
-LAST_EDGE = COUNT_EDGE + N_COUNT + 3
+# The step comes at the FREF edge after the first one whose phi_E the closed filter takes (the loop
+# closes at CKR edge 7, which carries phi_E of FREF edge 4), inside the counted cycles: the count
+# compares R_V with the tank's own phase at the same FREF edges, so the step does not move it. The
+# closing edge's phi_E is the model's start, measured before the step, so the step's size stays known
+# to the comparison (a step on the closing edge itself would be read into the start).
+STEP_EDGE = COUNT_EDGE + 3  # the first FREF edge after the step
+# The run ends when phi_E of FREF edge STEP_EDGE + 12 is logged (D2, CKR edge STEP_EDGE + 15): 13
+# edges of the step's record, the last eight of them with the fine code's answer in the phase (the
+# architecture's record: 18 reference cycles after the rails, about 165 ns; this run is 168 ns).
+LAST_EDGE = STEP_EDGE + 15
 T_CKR = 5e-9                # CKR follows its FREF edge by at most this (3.6 ns measured at typ)
 T_STOP = T_FREF0 + LAST_EDGE * T_REF + T_CKR
 T_MAX = 5e-12               # largest time step (architecture: <= 5 ps for counts); d_cosim's delay
@@ -247,17 +269,26 @@ def wrap32(x):
     return (x + 16.0) % 32.0 - 16.0
 
 
-def analyse(rows, t, vd, log):
-    """The figures from the log lines and the tank's waveform (see the module's docstring)."""
-    edges = fref_edges() + EDGE / 2            # FREF's mid-swing crossings
-    z = rising_zero(t, vd)
-    if len(z) < 100:
-        raise BenchError(f"only {len(z)} tank cycles in the run: the DCO did not oscillate; see {log}")
+def lines_by_edge(rows):
+    """The log's lines by their FREF edge: a line belongs to the last FREF edge (mid-swing) before it,
+    if it comes within half a reference period of it; other lines are no sample."""
+    edges = fref_edges() + EDGE / 2
     by_edge = {}
     for r in rows:
         j = int(np.searchsorted(edges, r["t"])) - 1
         if j >= 0 and r["t"] - edges[j] < T_REF / 2:
             by_edge[j] = r
+    return by_edge
+
+
+def analyse(rows, t, vd, log, step_in):
+    """The figures from the log lines and the tank's waveform (see the module's docstring); step_in,
+    the model's parameters for this run (step_inputs), for the step's comparison (step_agreement)."""
+    edges = fref_edges() + EDGE / 2            # FREF's mid-swing crossings
+    z = rising_zero(t, vd)
+    if len(z) < 100:
+        raise BenchError(f"only {len(z)} tank cycles in the run: the DCO did not oscillate; see {log}")
+    by_edge = lines_by_edge(rows)
 
     def row(j, what):
         if j not in by_edge:
@@ -301,7 +332,185 @@ def analyse(rows, t, vd, log):
     f_start = 1.0 / np.polyfit(np.arange(len(sel)), sel, 1)[0] if len(sel) > 10 else float("nan")
     good = [abs(x) for x in errs if x == x]
     return {"count": count, "errs": errs, "max_err": max(good) if good else float("nan"), "dfi": dfi,
-            "sign": 0 if dfi < 0 else 1, "step_phe": (p3 - p2) / 1024.0, "f_start": f_start}
+            "sign": 0 if dfi < 0 else 1, "step_phe": (p3 - p2) / 1024.0, "f_start": f_start,
+            "step": step_agreement(by_edge, z, step_in, log)}
+
+
+# ---- the phase step against the model (loop.step_error_pct) -----------------------------------------
+
+STEP_UI = T_STEP / UI        # the step's size, 1/4 UI
+STEP_LAST = LAST_EDGE - 3    # the last FREF edge whose phi_E the run logs (D2 at CKR edge LAST_EDGE)
+CLOSED = (4, 5)              # seq_state WIDE and TRACK: the loop closed
+GEAR_WIDE = 1
+OPEN_WINDOW = 5              # FREF edge k's fine code reaches the DCO at CKR edge k + 5
+LOGIC_SV = ROOT / "rtl" / "ilitrace_logic.sv"
+MODEL_PY = ROOT / "model" / "ilitrace_model.py"
+
+
+def logic_gains(path=LOGIC_SV):
+    """The wide gear's alpha and rho as mantissa and shift, as the logic holds them: the loop deck
+    writes no register, so they are the reset values of gain_m_k and gain_s_k (ALPHA_TRK, RHO_TRK,
+    ALPHA_WID, RHO_WID from bit 0 up)."""
+    path = Path(path)
+    if not path.is_file():
+        raise BenchError(f"no logic {path}: the step's model takes its gains from it")
+    text = path.read_text()
+    out = []
+    for name in ("gain_m_k", "gain_s_k"):
+        m = re.search(name + r"\s*<=\s*\{([^}]*)\}", text)
+        vals = re.findall(r"\d+'d(\d+)", m.group(1)) if m else []
+        if len(vals) != 4:
+            raise BenchError(f"no reset value of {name} (four fields) in {path}")
+        out.append([int(v) for v in reversed(vals)])
+    (m, sh) = out
+    return {"alpha": (m[2], sh[2]), "rho": (m[3], sh[3])}
+
+
+def gain_q12(m, shift, scale_q12):
+    """rtl/il_gain_scale.sv: g = m x scale >> shift, fine LSB per UI with 12 fraction bits,
+    saturating at 2^21 - 1."""
+    return min((m * scale_q12) >> min(shift, 24), (1 << 21) - 1)
+
+
+def step_inputs(state, ls, where, logic=LOGIC_SV):
+    """The model's parameters for this run (where: the files they come from, for the message).
+    k_fine_hz: the DCO's fine step at the lock code from the settle run's fit, F_TARGET / 2 x C_fine /
+    C_tank (C_tank: the lock state's, for 4.0 GHz); k_logic_hz: the K_DCO the logic learned, f_ref x
+    4096 / scale_q12; alpha, rho: the wide gear, as il_gain_scale forms G_P and G_I from the reset gain
+    registers and scale_q12 (alpha = G_P / scale, so that alpha f_ref / k_logic is the logic's G_P to
+    its 12 bits); tdc_ratio: the logic's eps per TDC step (g_q16 / 2^16) over the settle fit's TDC
+    step / UI. A missing or non-numeric entry fails."""
+    try:
+        scale = int(state["learned"]["scale_q12"])
+        g16 = int(state["learned"]["g_q16"])
+        cfi = float(state["dco"]["fit"]["cfi"])
+        tdc_s = float(state["delays_ps"]["step"]) * 1e-12
+        c_tank = float(ls["c_tank"])
+    except (KeyError, TypeError, ValueError) as error:
+        raise BenchError(f"the step's model needs learned scale_q12 and g_q16, the DCO fit's cfi, the "
+                         f"TDC step and the tank C: {error!r} is missing or not a number in {where}") from None
+    bad = [n for n, v in (("scale_q12", scale), ("g_q16", g16), ("cfi", cfi), ("TDC step", tdc_s),
+                          ("c_tank", c_tank)) if not (np.isfinite(v) and v > 0)]
+    if bad:
+        raise BenchError(f"the step's model cannot be built: {', '.join(bad)} not positive in {where}")
+    g = logic_gains(logic)
+    ga, gr = gain_q12(*g["alpha"], scale), gain_q12(*g["rho"], scale)
+    return {"k_fine_hz": F_TARGET / 2 * cfi / c_tank, "k_logic_hz": 4096 / T_REF / scale,
+            "alpha": ga / scale, "rho": gr / scale, "g_p": ga / 4096, "g_i": gr / 4096,
+            "tdc_ratio": (g16 / 65536) / (tdc_s * F_TARGET), "where": str(where)}
+
+
+def model_step(inp, k_c, phi_c, f_off, latency):
+    """The model's phi_E (UI) at FREF edges k_c ... STEP_LAST: model/ilitrace_model.py step_response,
+    which applies its step at its first edge, so by superposition of two of its runs (linear: no
+    rounding, the clamps not reached): from the loop's closing at k_c with phi_E = phi_c and the DCO
+    f_off off 4.0 GHz, and the 1/4-UI step from STEP_EDGE on."""
+    try:
+        if str(MODEL_PY.parent) not in sys.path:
+            sys.path.insert(0, str(MODEL_PY.parent))
+        import ilitrace_model as model
+    except Exception as error:          # noqa: BLE001 - any failure to load it fails the bench
+        raise BenchError(f"the model {MODEL_PY} cannot be loaded: {error!r}") from None
+    kw = dict(k_fine_hz=inp["k_fine_hz"], k_fine_logic_hz=inp["k_logic_hz"],
+              tdc_gain_ratio=inp["tdc_ratio"], latency=latency, gear=(inp["alpha"], inp["rho"]),
+              f_ref=1 / T_REF, quantise=False)
+    try:
+        a = model.step_response(cycles=STEP_LAST - k_c + 1, step_ui=0.0, phi0_ui=phi_c / inp["tdc_ratio"],
+                                offset_hz=f_off, **kw)["phi_e"]
+        b = model.step_response(cycles=STEP_LAST - STEP_EDGE + 1, step_ui=STEP_UI, **kw)["phi_e"]
+        out = np.array(a, dtype=float)
+        out[STEP_EDGE - k_c:] += np.asarray(b, dtype=float)
+    except Exception as error:          # noqa: BLE001
+        raise BenchError(f"the model's step_response ({MODEL_PY}) fails with the parameters of "
+                         f"{inp['where']}: {error!r}") from None
+    if out.shape != (STEP_LAST - k_c + 1,) or not np.all(np.isfinite(out)):
+        raise BenchError(f"the model's step_response ({MODEL_PY}) gave no finite response of "
+                         f"{STEP_LAST - k_c + 1} cycles with the parameters of {inp['where']}")
+    return out
+
+
+def step_agreement(by_edge, z, inp, log):
+    """The transistor loop's answer to the 1/4-UI step against the model's (loop.step_error_pct is
+    tank_error_pct below, loop.step_error_phie_pct is error_pct).
+
+    Signals: phi_E as the logic's filter takes it, phe_q10 / 1024 (after the glitch filter, before the
+    +-2 UI limit, which it does not reach), on the CKR line of FREF edge k + 3 (D2): the loop's own
+    reading of the phase error that the model's step_response gives (its phi_e), and the one the
+    fine code answers; and the loop's output phase error, the same from the tank's own phase (below).
+    The row (model against transistors, the phase-step response) is taken on the output phase: the
+    reading adds at every sample the TDC's quantisation, up to half a step, which the linear model
+    does not follow (one step is 18.5 % of the step at typ, 25.7 % at slow: a perfect TDC can read
+    past the row's 20 % from its start sample alone).
+    Cycles: the FREF edges k = STEP_EDGE ... STEP_LAST, the step's first edge to the last one whose
+    phi_E the run logs (13: CKR edges up to LAST_EDGE). The two are aligned by those edge numbers,
+    from the FREF edges' times in the deck and the CKR lines' times, never by a fit.
+    Model: model_step with this run's parameters (step_inputs) and its start, taken from the run before
+    the loop has answered anything: the closing edge k_c, the first FREF edge whose phi_E the filter
+    takes (its CKR line k_c + 3 closed: the filter's F2 at k_c + 5 needs the loop closed at CKR edges
+    k_c + 4 and k_c + 5); phi_c, phi_E at k_c; f_off, the tank's mean frequency less 4.0 GHz from its
+    zero crossings between FREF edges k_c and k_c + 5 (the fine code is still the lock state's then:
+    the first answer reaches the DCO at CKR edge k_c + 5); latency, the mean time from FREF edge k
+    to the CKR line k + 5 (the fine code's), k = k_c ... LAST_EDGE - 5, in reference periods.
+        error_pct = 100 x rms_k(phi_E,k - phi_model,k) / (1/4 UI)
+    The same with the tank's own phase error in place of phi_E (no TDC reading: Phi_k as the count
+    check's, phi_c / g + 32 (k - k_c) - (Phi_k - Phi_k_c), against the model's phi_e / g, g the
+    logic's TDC scale over the true one) is tank_error_pct, the row's figure: both it and the model
+    start from the one sample phi_c, so its quantisation cancels, and the difference between the two
+    figures is the TDC reading's share (its quantisation and non-linearity). A missing or
+    non-numeric line, or a loop that is
+    not closed in the wide gear over the record, fails (BenchError with the log's path)."""
+    edges = fref_edges() + EDGE / 2
+    k_c = next((k for k in range(STEP_EDGE + 1)
+                if by_edge.get(k + 3, {}).get("seq_state") in CLOSED), None)
+    if k_c is None:
+        raise BenchError(f"the loop was not closed at the step (FREF edge {STEP_EDGE}): no step "
+                         f"response to compare; see {log}")
+    for j in range(k_c + 3, LAST_EDGE + 1):
+        r = by_edge.get(j)
+        if r is None:
+            raise BenchError(f"no CKR line for FREF edge {j} (the step's record); see {log}")
+        if any(r.get(n) is None for n in ("phe_q10", "seq_state", "gear")):
+            raise BenchError(f"the CKR line of FREF edge {j} has no numeric phe_q10, seq_state or "
+                             f"gear; see {log}")
+        if r["seq_state"] not in CLOSED or r["gear"] != GEAR_WIDE:
+            raise BenchError(f"the loop left the wide gear at CKR edge {j} (seq_state "
+                             f"{r['seq_state']}, gear {r['gear']}): the step's record is not the "
+                             f"model's loop; see {log}")
+    phi_c = by_edge[k_c + 3]["phe_q10"] / 1024.0
+    win = z[(z > edges[k_c]) & (z < edges[k_c + OPEN_WINDOW])]
+    if len(win) < 100:
+        raise BenchError(f"only {len(win)} tank cycles between FREF edges {k_c} and "
+                         f"{k_c + OPEN_WINDOW}: no start frequency for the model; see {log}")
+    f_off = 1.0 / np.polyfit(np.arange(len(win)), win, 1)[0] - F_TARGET
+    latency = float(np.mean([(by_edge[k + 5]["t"] - edges[k]) / T_REF for k in range(k_c, LAST_EDGE - 4)]))
+    # Where the loop closes on the step's first edge (STEP_EDGE = k_c), phi_c holds the step already:
+    # the model starts from the phase error without it and applies the step itself.
+    phi_0 = phi_c - (STEP_UI * inp["tdc_ratio"] if k_c >= STEP_EDGE else 0.0)
+    model = model_step(inp, k_c, phi_0, f_off, latency)[STEP_EDGE - k_c:]
+    ks = np.arange(STEP_EDGE, STEP_LAST + 1)
+    meas = np.array([by_edge[k + 3]["phe_q10"] / 1024.0 for k in ks])
+
+    def tank(k):
+        i = int(np.searchsorted(z, edges[k])) - 1
+        if i < 0 or i + 1 >= len(z):
+            raise BenchError(f"no tank crossing around FREF edge {k}; see {log}")
+        return i + (edges[k] - z[i]) / (z[i + 1] - z[i])
+
+    # fine codes at the bank's end (0 or 128) that reach the phase inside the record (answering
+    # edges up to STEP_LAST - 6): the model's step_response has no such clamp
+    clamped = sum(1 for k in range(k_c, STEP_LAST - 5) if by_edge[k + 5].get("fi_cnt") in (0, 128))
+    # the tank's phase error: the true phase in place of the TDC's reading (the model's phi_e without
+    # the logic's TDC scale), from the same start phi_c
+    ratio = inp["tdc_ratio"]
+    tank_c = tank(k_c)
+    true = np.array([phi_c / ratio + 32 * (k - k_c) - (tank(k) - tank_c) for k in ks])
+
+    def pct(x, y):
+        return float(100 * np.sqrt(np.mean((x - y) ** 2)) / STEP_UI)
+
+    return {"error_pct": pct(meas, model), "tank_error_pct": pct(true, model / ratio), "k_c": k_c,
+            "phi_c": phi_c, "f_off": f_off, "latency": latency, "edges": ks, "phi_e": meas,
+            "tank": true, "model": model, "fi_clamped": clamped}
 
 
 def run(e, state, workdir):
@@ -311,6 +520,9 @@ def run(e, state, workdir):
     t0 = time.time()
     ls = lock_state(e, state, workdir / "lock")
     (workdir / "lock_state.json").write_text(json.dumps(ls, indent=1) + "\n")
+    # the step's model, built before the transient so that a missing input fails at once
+    step_in = step_inputs(state, ls, f"{workdir / 'settle_state.json'}, {workdir / 'lock_state.json'}")
+    model_step(step_in, COUNT_EDGE, 0.0, 0.0, 5.2)
     params_vh(workdir / "loop_params.vh", ls)
     rtl = sorted((ROOT / "rtl").glob("*.sv"))
     if not rtl:
@@ -335,11 +547,16 @@ def run(e, state, workdir):
     rows = read_log(workdir / "loop_log.txt")
     if not rows:
         raise BenchError(f"no CKR was logged: the loop never ran; see {log}")
-    a = analyse(rows, w[:, 0], w[:, 1], log)
+    a = analyse(rows, w[:, 0], w[:, 1], log, step_in)
     with open(workdir / "loop_count.csv", "w") as fh:
         fh.write("fref_edge,err_ui\n")
         for i, x in enumerate(a["errs"]):
             fh.write(f"{COUNT_EDGE + 1 + i},{x:.5f}\n")
+    st = a["step"]
+    with open(workdir / "loop_step.csv", "w") as fh:
+        fh.write("fref_edge,phi_e_ui,model_ui,tank_ui\n")
+        for k, x, y, v in zip(st["edges"], st["phi_e"], st["model"], st["tank"]):
+            fh.write(f"{k},{x:.5f},{y:.5f},{v:.5f}\n")
     print(f"loop at {e['corner']}: lock state co {ls['co']} mi {ls['mi']} fi {ls['fi_star']:.2f} "
           f"(settle {ls['fi_settle']}), amplitude {ls['amp_v']:.3f} V; check {t1 - t0:.0f} s, "
           f"transient {t_sim / 60:.1f} min, {int(float(p.group(1)))} time points, {len(rows)} CKR; "
@@ -351,6 +568,12 @@ def run(e, state, workdir):
         "power_dco_mw": -float(m.group(1)) * e["vdd"] * 1e3,
         "max_count_error_ui": a["max_err"],
         "first_dfi_lsb": a["dfi"],
+        "step_error_pct": st["tank_error_pct"],
+        "step_error_phie_pct": st["error_pct"],
+        "step_cycles": len(st["edges"]),
+        "step_f_off_mhz": st["f_off"] / 1e6,
+        "step_latency": st["latency"],
+        "step_fi_clamped": st["fi_clamped"],
         "step_phe_ui": a["step_phe"],
         "fi_shift": ls["fi_star"] - ls["fi_settle"],
         "f_start_mhz": a["f_start"] / 1e6 - F_TARGET / 1e6,

@@ -4,10 +4,10 @@
     ILITRACE_PLOT=doc/phase_noise.png ...   also writes the phase-noise plot there
 
 The runs, each on the corner's header and netlist, in $SIGNOFF_DIR:
-- DCO codes (dco_lib.frequencies, core and coil loaded by the real cml2cmos): the reset codes, the
-  coarse and mid LSB and the empty fine bank around them give each bank's gain and the band nearest
-  FCW f_ref; at that band, fine counts 32 and 96 give the fine step over the tracking range and the
-  offset at FI 64.
+- DCO codes (dco_lib.frequencies, core and coil loaded by the real cml2cmos): the reset codes and
+  the coarse and mid LSB below them give those banks' gains and the band nearest FCW f_ref; at that
+  band, fine counts 32 and 96 give the fine step over the tracking range and the offset at FI 64
+  (five runs).
 - DCO phase noise: one transient at the lock code (FI 64) with 30 differential charge kicks of 2 %
   of the tank's charge, of alternate signs, at phases spread over the cycle; each one's lasting
   phase shift gives the impulse sensitivity s(x) = dphi/dq. Then `.noise` of the core with VP and
@@ -17,17 +17,19 @@ The runs, each on the corner's header and netlist, in $SIGNOFF_DIR:
   + 2 mean(s sqrt(S_flicker))^2 / (2 (2 pi f)^2): each side's flicker is one source that the cycle
   modulates, the two independent (a tail current's noise, which reaches both sides together, is
   taken as two halves).
-- TDC: one conversion of the tdc bench's line deck: the FREF line's delay over 44 stages less the
-  CKV/2 line's. The samplers' own decision offsets, which the tdc bench measures, are left out, and
+- TDC: one conversion of the tdc bench's line deck, stopped at 7.2 ns once FREF has passed stage
+  44: the FREF line's delay over 44 stages less the CKV/2 line's. The samplers' own decision offsets, which the tdc bench measures, are left out, and
   so is the DNL: the model's quantiser has a uniform step.
 - Retimer: the retimer cell on a CK4 with the divider's slow edges (about 170 ps, 10-90 %) from
   500 ohm, FREF from 50 ohm with 100 ps edges. For the R and the F sampler the
   FREF delay after the CK4 edge is bisected (7 runs) until the sampler flips (its aperture), and the
   sampler's delay with FREF 1 and 10 ps before the flip gives its regeneration time constant; the
-  window that resolves either way is where that delay would reach the next CK4 edge.
+  window that resolves either way is where that delay would reach the next CK4 edge. The crossings
+  that place the flip against the CK4 edge come from the run 1 ps before it (9 runs a sampler).
 The model (model/ilitrace_model.py) then gives the figures, with the logic's learned values (TDC
 gain, K_DCO, the samplers' instants) taken as the measured ones, and the logic's TDC quantisation of
-theta left as the misalignment that remains. Not modelled: the FREF receiver (not built), supply
+theta left as the misalignment that remains. The reference is the logic's: R_R loaded from R_V in
+ALIGN (the centre of the TDC bin read then), and phi_E carries il_dither's reset offset and dither. Not modelled: the FREF receiver (not built), supply
 ripple (no bench gives its edge delay yet), the fine bank's DNL, the TDC samplers that do not
 regenerate.
 """
@@ -71,12 +73,13 @@ BOLTZMANN = 1.380649e-23
 
 def dco_gains(e, work):
     import dco_lib
-    pts = [RESET, (7, 32, 64), (8, 31, 64), (8, 32, 0)]
+    # the fine bank's own step is measured at the lock band below (fine counts 32 and 96)
+    pts = [RESET, (7, 32, 64), (8, 31, 64)]
     f = dco_lib.frequencies(e, work, [pt + (AMP,) for pt in pts], settle=DCO_SETTLE, window=DCO_WINDOW,
                             load="buffer", name="dco_bands")
     c = dco_lib.tank_c(f)
-    c_co, c_mi, c_fi = c[0] - c[1], c[0] - c[2], (c[0] - c[3]) / 64
-    if min(c_co, c_mi, c_fi) <= 0:
+    c_co, c_mi = c[0] - c[1], c[0] - c[2]
+    if min(c_co, c_mi) <= 0:
         raise BenchError(f"a bank does not lower the frequency: {f}; see {work}")
     # the band: the coarse and mid codes whose C at FI 64 comes nearest FCW f_ref's
     need = dco_lib.tank_c(F_LOCK) - c[0]
@@ -90,7 +93,7 @@ def dco_gains(e, work):
         raise BenchError(f"band ({co}, {mi}) gives {g[0] / 1e9:.4f}-{g[1] / 1e9:.4f} GHz: 4.0 GHz is not within "
                          f"the tracking range; see {work}")
     return {"co": co, "mi": mi, "k_fine": k_fine, "offset": f64 - F_LOCK, "f64": f64,
-            "coarse_step": f[1] - f[0], "mid_step": f[2] - f[0], "fine_step_reset": (f[3] - f[0]) / 64}
+            "coarse_step": f[1] - f[0], "mid_step": f[2] - f[0]}
 
 
 # ---- DCO phase noise ---------------------------------------------------------------------------
@@ -264,6 +267,9 @@ def vernier_step(w, vdd, where, last=44):
         raise BenchError(f"{len(fref)} FREF edges in the TDC run; see {where}")
     tf = [tdc_lib.first(t, v(f"f_{i}"), half, i % 2 == 0, fref[0] - 50e-12, f"FREF at stage {i}")
           for i in (0, last)]
+    if t[-1] < tf[1] + 0.5e-9:
+        raise BenchError(f"the TDC run ends {(t[-1] - tf[1]) * 1e12:.0f} ps after FREF reached stage {last}, "
+                         f"inside the 0.5 ns the CKV/2 edges are taken from (TDC_STOP); see {where}")
     edges = {i: tdc_lib.crossings(t, v(f"c_{i}"), half) for i in range(last + 1)}
     near = edges[last][np.abs(edges[last] - tf[1]) < 0.5e-9]
     if not len(near):
@@ -294,10 +300,20 @@ def tdc(e, work):
         raise BenchError(f"the netlist lacks {', '.join(missing)}: list them in the model bench's cells")
     work.mkdir(parents=True, exist_ok=True)
     (work / "tdc.dat").unlink(missing_ok=True)
-    ngspice("tdc_line", tdc_lib.line_deck(e["vdd"], e["corner"], 1), work,
-            extra_includes=[ROOT / "spice/tdc.spice"], minutes=20)
+    # the line deck as the tdc bench runs it, stopped once FREF has passed stage 44 (its supply
+    # current, which the tdc bench averages over the whole conversion, is not wanted here)
+    deck, n_tran = re.subn(r"(?m)^tran (\S+) \S+ ", rf"tran \1 {TDC_STOP:.4e} ", tdc_lib.line_deck(e["vdd"], e["corner"], 1))
+    deck, n_meas = re.subn(r"(?m)^meas tran iavg .*\n", "", deck)
+    if n_tran != 1 or n_meas != 1:
+        raise BenchError("tdc_lib.line_deck's control lines are not the ones the model bench shortens")
+    ngspice("tdc_line", deck, work, extra_includes=[ROOT / "spice/tdc.spice"], minutes=20)
     step = vernier_step(tdc_lib.load(work / "tdc.dat"), e["vdd"], work)
     return {"step": step, "edges": []}
+
+
+TDC_STOP = 7.2e-9             # the line run's end: FREF reaches stage 44 by 6.5 ns at slow (CI run of
+                              # 926402b), and the CKV/2 edges within 0.5 ns of it are all in; the
+                              # steps of that run cut here are the same to the last digit at all corners
 
 
 # ---- retimer samplers ----------------------------------------------------------------------------
@@ -344,10 +360,11 @@ def retimer_control(which, edge, read):
                   f"meas tran tq{k} when v({node}) = {{vdd / 2}} rise=1 from={edge - 0.1e-9:.4e}",
                   f"meas tran tc{k} when v(ck4) = {{vdd / 2}} {'rise' if which == 'R' else 'fall'}=1 from={edge - 0.2e-9:.4e}",
                   f'echo "tau {which} {k} $&tq{k} $&tc{k}"']
-    # the flip itself, for the crossings at the aperture
-    lines += ["alterparam dly = $&fl", "reset", f"tran 2p {read:.4e} 0 2p",
-              f"meas tran ac when v(ck4) = {{vdd / 2}} {'rise' if which == 'R' else 'fall'}=1 from={edge - 0.2e-9:.4e}",
-              "meas tran af when v(fref) = {vdd / 2} rise=1", f'echo "cross {which} $&ac $&af"']
+        if k == len(TAU_POINTS) - 1:
+            # the crossings at the aperture, from this run: FREF's source is the flip's ramp moved
+            # by d, and the line before the sampler is the same, so its crossing moves by d too
+            lines += ["meas tran af when v(fref) = {vdd / 2} rise=1", f"let af = af - ({d})",
+                      f'echo "cross {which} $&tc{k} $&af"']
     return lines
 
 
@@ -459,6 +476,7 @@ def run(e):
         "retimer_aperture_r_ps": rt["R"]["aperture"] * 1e12, "retimer_aperture_f_ps": rt["F"]["aperture"] * 1e12,
         "retimer_tau_r_ps": rt["R"]["tau"] * 1e12, "retimer_tau_f_ps": rt["F"]["tau"] * 1e12,
         "loop_gain": p.loop_gain(),
+        "dither_offset_lsb": model.DITHER.offset, "dither_width_lsb": model.DITHER.white,
     })
     clock["total_s"] = time.time() - start
     for k, v in clock.items():

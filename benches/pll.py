@@ -12,8 +12,10 @@ reads them under the bench's name (settle.locked, settle.lock_time_us):
     phase_rms_ui, phase_peak_ui   the phase error phi_E (phe_q10) over the N_AFTER cycles of held
                     lock, rms and largest magnitude, in CKV cycles (reported; printed only when locked)
 
-The fits, each simulated here at the corner (no cache, nothing shared with another bench), and
-each only what the behavioural blocks take:
+The fits, three at once, each simulated at the corner and each only what the behavioural blocks
+take; the clock path and the TDC through benches/fitcache.py, which makes them once a corner for
+the retimer, settle and loop benches (the same netlists and sources: the same key), and the whole
+settle run too, which the loop bench of the corner takes from this one:
 - the DCO (benches/dco_lib.py `frequencies`, one session of six 7 ns runs): the tank model of
   behav/dco.va, f = 1 / (2 pi sqrt(L C)), C = c0 + coarse bits + mid bits + fine count x unit, with
   L = 1 nH. Six code points: the reset codes; each bank's MSB switched out (coarse, mid: its own
@@ -39,7 +41,9 @@ or the stop time, whichever is first. Outputs in the run folder ($SIGNOFF_DIR/se
                        the decode's n is judged against it (count errors, kept in settle_state.json and
                        printed with the run's summary; the search may take a few, the closed loop none)
     settle_state.json  the final state (codes, fine word, R_R and R_V, integrator, gear, sequencer,
-                       DCO phase and frequency, fitted parameters): `loop` starts its deck from it
+                       the learned registers with each kind of state edge's switches, DCO phase and
+                       frequency, fitted parameters): `loop` starts its deck from it
+    shared.json        (fitcache) whether this run made the settle state or took it, and where from
     settle.sp/.log     the deck and ngspice's log; fits/ holds the transistor fits' decks
 
 A fit or a simulation that fails, or a log with no CKR, raises common.BenchError: one line with the
@@ -54,10 +58,12 @@ import shutil
 import subprocess
 import sys
 import time
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import common  # noqa: E402
+import fitcache  # noqa: E402
 from common import BenchError, ROOT  # noqa: E402
 from cosim import compile_cosim  # noqa: E402
 
@@ -133,16 +139,10 @@ def fit_dco(e, workdir):
     return p, dict(zip(DCO_POINTS, freqs)), residual
 
 
-def fit_delays(e, workdir):
-    """Clock-path and TDC delays in ps from the transistor benches at this corner: clk_lib.delays
-    (spice/clkpath.spice from an ideal tank signal, one run) and tdc_lib.step (the 46-stage line)."""
-    try:
-        import clk_lib
-        import tdc_lib
-    except ImportError as error:
-        raise BenchError(f"{error.name}.py is missing in benches/: the settle bench fits its delays on it") from None
-    clk_dir = Path(workdir) / "clk"
-    d = clk_lib.delays(e, clk_dir)
+def fit_delays(e, d, clk_dir, t):
+    """Clock-path and TDC delays in ps from the transistor runs at this corner: d from clk_lib.delays
+    (spice/clkpath.spice from an ideal tank signal, one run, in clk_dir) and t from tdc_lib.step (the
+    46-stage line), both through fitcache (shared with the other benches of this corner)."""
     need = ("in_to_ckvd_ps", "in_to_ckvt_ps", "ckvd_to_g0_ps", "ckvd_to_g1_ps", "ckvd_to_ck4_ps", "ck4_to_c_ps")
     missing = [k for k in need if k not in d]
     if missing:
@@ -157,7 +157,6 @@ def fit_delays(e, workdir):
           "g0": float(d["ckvd_to_g0_ps"]), "g1": float(d["ckvd_to_g1_ps"]),
           "ck4": float(d["ckvd_to_ck4_ps"]), "cnt": float(d["ck4_to_c_ps"]),
           "retimer": T_RT_PS, "sel": T_SEL_PS}
-    t = tdc_lib.step(e, Path(workdir) / "tdc")
     need = ("step_ps", "offset_ps", "offset_fall_ps", "sa_offset_ps", "sb_delay_ps")
     missing = [k for k in need if k not in t]
     if missing:
@@ -211,8 +210,8 @@ def extra_ports(files):
 
 # The logic's learned registers as settle_top.v logs them (2^-10 CKV periods, 2^-12 CK4 periods,
 # doc/design.md "Logic: register file"), and the names under which loop_top.v preloads them.
-LEARNED = {"g_q16": "L_G_Q16", "rf_q10": "L_RF_Q10", "p_q8": "L_P_Q8", "d_q10": "L_D_Q10",
-           "e2_q10": "L_E2_Q10", "th_r_q12": "L_THR_Q12", "thf_abs_q12": "L_THF_Q12", "khat": "L_KHAT",
+LEARNED = {"g_q16": "L_G_Q16", "rf_q10": "L_RF_Q10", "p_q8": "L_P_Q8", "d_r_q10": "L_DR_Q10",
+           "d_f_q10": "L_DF_Q10", "e2_r_q10": "L_E2R_Q10", "e2_f_q10": "L_E2F_Q10", "th_r_q12": "L_THR_Q12", "thf_abs_q12": "L_THF_Q12", "khat": "L_KHAT",
            "scale_q12": "L_SCALE_Q12", "mstep_q8": "L_MSTEP_Q8"}
 
 
@@ -313,17 +312,32 @@ def read_log(path):
     return rows, events
 
 
-def settle(e):
-    run = e["dir"] / "settle"
+def fits(e, workdir):
+    """The three short transistor runs at this corner, at once: the clock path and the TDC's fit
+    (fitcache: made once a corner for the retimer, settle and loop benches) and the DCO's codes."""
+    workdir = Path(workdir)
+    t0 = time.time()
+    with ThreadPoolExecutor(max_workers=3) as pool:
+        jc = pool.submit(fitcache.clock_path, e, workdir / "clk")
+        jt = pool.submit(fitcache.tdc_fit, e, workdir / "tdc")
+        jd = pool.submit(fit_dco, e, workdir / "dco")
+        (d, clk_dir), (t, _) = jc.result(), jt.result()
+        t_clk_tdc = time.time() - t0
+        p, points, residual = jd.result()
+    ps, info = fit_delays(e, d, clk_dir, t)
+    return ps, info, p, points, residual, t_clk_tdc
+
+
+def settle_run(e, run):
+    """From reset to lock at e's corner, in the folder run: the settle state and the figures."""
+    run = Path(run)
     if run.exists():
         shutil.rmtree(run)
     run.mkdir(parents=True)
     t0 = time.time()
 
-    # 1. Fits on transistors at this corner (the short ones first).
-    ps, info = fit_delays(e, run / "fits")
-    t_clk_tdc = time.time() - t0
-    p, points, residual = fit_dco(e, run / "fits" / "dco")
+    # 1. Fits on transistors at this corner.
+    ps, info, p, points, residual, t_clk_tdc = fits(e, run / "fits")
     t_fit = time.time() - t0
 
     # 2. Compile: the DCO by OpenVAF, the Verilog side by Icarus.
@@ -405,7 +419,8 @@ def settle(e):
         "r_v_cycles": q10(last["rv_q10"]),
         "r_r_cycles": q10(prev["rv_q10"], last["phe_q10"]),
         "filter": {k: num(last[k]) for k in ("integ", "gear", "seq_state")},
-        "learned": {k: num(last[k]) for k in (*LEARNED, "w_q10", "th_f_q12", "cal_fail", "loss_cnt") if k in last},
+        "learned": {k: num(last[k]) for k in (*LEARNED, "d_q10", "e2_q10", "w_q10", "th_f_q12", "cal_fail",
+                                               "loss_cnt") if k in last},
         "dco": {"phase_cycles": end["settle_end_phase"], "f_hz": end["settle_end_fmon"] * 1e9,
                 "fit": p, "fit_points_hz": {str(k): v for k, v in points.items()}, "fit_residual": residual},
         "delays_ps": ps, "clock_path": info,
@@ -431,18 +446,32 @@ def settle(e):
                              f"see {run / 'settle_log.txt'}")
         figures["phase_rms_ui"] = math.sqrt(sum(v * v for v in held) / len(held))
         figures["phase_peak_ui"] = max(abs(v) for v in held)
-    common.report(figures)
+    return {"state": state, "figures": figures}
+
+
+def settle_shared(e):
+    """settle_run at e's corner through fitcache: the settle bench makes it, and the loop bench of
+    the same corner, netlists and sources takes it from there (or makes it, run alone)."""
+    return fitcache.shared("settle", e, e["dir"] / "settle", lambda w: settle_run(e, w))
+
+
+def settle(e):
+    result, _ = settle_shared(e)
+    common.report(result["figures"])
 
 
 def loop(e):
-    """The whole transistor deck, started in the lock state that this run finds itself: the settle run
-    above (behavioural, from reset to lock) gives the coarse and mid codes, loop_lib checks the fine
-    code on the transistor DCO, and runs ten counted cycles and the 1/4-UI phase step
-    (benches/loop_lib.py says how each figure is taken)."""
-    settle(e)
+    """The whole transistor deck, started in the lock state that this corner's settle run found
+    (behavioural, from reset to lock; the settle bench's own run, or this bench's where it runs
+    alone): its coarse and mid codes and learned registers; loop_lib checks the fine code on the
+    transistor DCO, and runs ten counted cycles and the 1/4-UI phase step (benches/loop_lib.py says
+    how each figure is taken). The settle figures are the settle bench's and are not printed here."""
+    result, made_in = settle_shared(e)
     import loop_lib
-    state = json.loads((e["dir"] / "settle" / "settle_state.json").read_text())
+    state = result["state"]
     (e["dir"] / "loop").mkdir(parents=True, exist_ok=True)
+    (e["dir"] / "loop" / "settle_state.json").write_text(
+        json.dumps({"settle_run": str(made_in), **state}, indent=1) + "\n")
     learned_vh(e["dir"] / "loop" / "learned.vh", state.get("learned", {}))
     common.report(loop_lib.run(e, state, e["dir"] / "loop"))
 

@@ -39,7 +39,9 @@ loop's to show):
     TDC_RF_Q10     (falling transitions' offset - rising ones') / 250 ps x 1024
     STATE_D_Q10    the state's switch after CKV (the clock path's window centre, referred to
                    CKV_D: this deck's CKV_T is CKV_D) + the TDC's rising offset - sa's instant
-    STATE_W_Q10    the clock path's window + the state samplers' rising/falling skew, at most D
+    STATE_W_Q10    D, from sa's instant to sb's (the TDC fit's sb_delay_ps): the logic starts sb's
+                   switch of each kind of edge at STATE_D - D (the logic's tracked edges of both
+                   kinds start alike; their rising/falling skew is the samplers', sampler_skew)
     THETA_CK4_Q12  CK4 after CKV_D + the R sampler's aperture + the TDC's rising offset (ps of a
                    1 ns CK4 period x 4.096)
   They are written to fits/logic_start.json.
@@ -236,26 +238,12 @@ quit
     return ap
 
 
-def sa_skew(tdc_dir):
-    """How much earlier the state sampler sa reads a rising g bit than a falling one (ps), from the
-    TDC fit's aperture runs (tdc_lib writes ap_sa_1.dat, ap_sa_0.dat)."""
-    import tdc_lib
-    a = {}
-    for rise in (1, 0):
-        w = tdc_lib.load(Path(tdc_dir) / f"ap_sa_{rise}.dat")
-        vdd_half = 0.5 * max(np.max(w["v(g_1)"]), np.max(w["v(xfront.cks)"]))
-        tk = tdc_lib.first(w["time"], w["v(xfront.cks)"], vdd_half, True, 0.1e-9, "sa's clock")
-        tg = tdc_lib.first(w["time"], w["v(g_1)"], vdd_half, bool(rise), 0.1e-9, "g_1")
-        a[rise] = (tg - tk) * 1e12
-    return abs(a[1] - a[0])
-
-
-def logic_start(clk, tdc, skew_sa_ps, ap_ps):
+def logic_start(clk, tdc, ap_ps):
     """The logic's learned registers' start values (its parameters) from the short runs (ps)."""
     per = T_CKV * 1e12
     skew = clk["in_to_ckvd_ps"] - clk["in_to_ckvt_ps"]      # the buffer's CKV_D after its CKV_T
     switch = clk["state_d_ps"] - skew                        # after CKV_D: this deck's CKV_T is CKV_D
-    w_ps = min(clk["state_w_ps"] + skew_sa_ps, tdc["sb_delay_ps"])
+    w_ps = tdc["sb_delay_ps"]
     p = {
         "TDC_GAIN_Q10": round(tdc["step_ps"] / per * 1024),
         "TDC_RF_Q10": round((tdc["offset_fall_ps"] - tdc["offset_ps"]) / per * 1024),
@@ -272,21 +260,19 @@ def logic_start(clk, tdc, skew_sa_ps, ap_ps):
 
 def fits(e, workdir):
     """The short runs, three at once; the logic's start values and what they came from."""
-    import clk_lib
-    import tdc_lib
+    import fitcache
     workdir = Path(workdir)
     with ThreadPoolExecutor(max_workers=3) as pool:
-        jc = pool.submit(clk_lib.delays, e, workdir / "clk")
-        jt = pool.submit(tdc_lib.step, e, workdir / "tdc")
+        jc = pool.submit(fitcache.clock_path, e, workdir / "clk")
+        jt = pool.submit(fitcache.tdc_fit, e, workdir / "tdc")
         ja = pool.submit(r_aperture, e, workdir / "aperture")
-        clk, tdc, ap = jc.result(), jt.result(), ja.result()
+        (clk, _), (tdc, _), ap = jc.result(), jt.result(), ja.result()
     miscount = {k: clk[k] for k in ("count_errors", "c_errors", "r1_errors") if clk.get(k)}
     if miscount:
         print(f"note: the transistor clock path miscounts at {e['corner']}: {miscount}; see {workdir / 'clk'}",
               file=sys.stderr)
-    skew_sa = sa_skew(workdir / "tdc")
-    p = logic_start(clk, tdc, skew_sa, ap * 1e12)
-    info = {"logic": p, "r_aperture_ps": ap * 1e12, "sa_skew_ps": skew_sa,
+    p = logic_start(clk, tdc, ap * 1e12)
+    info = {"logic": p, "r_aperture_ps": ap * 1e12,
             "clk": {k: v for k, v in clk.items() if isinstance(v, (int, float))},
             "tdc": {k: v for k, v in tdc.items() if isinstance(v, (int, float))}}
     (workdir / "logic_start.json").write_text(json.dumps(info, indent=1) + "\n")

@@ -12,6 +12,10 @@ and, reported:
   valid_ns         the latest time after FREF at which a bit of q settles (within 10 % of its rail)
   last_pulse_ps    the narrowest ckv/2 pulse at stage 45; last_pulse_stages in fast stage delays
   sa_offset_ps     sa's sampling instant after FREF; sb_delay_ps: D, sb's after sa's
+  sampler_skew_ps  the largest |rising - falling| decision instant of a state sampler (sa, sb), against
+                   FREF: how far apart in time it reads a rising and a falling g bit (the row
+                   sampler_skew); sa_skew_ps and sb_skew_ps each sampler's falling less rising instant
+                   (positive: a rising g bit is read earlier)
   wrong_bits       bits of q against ckv/2 at their samplers (ten conversions x 46)
   sab_errors       bits of sa and sb against the state before and after its step
   valid_ns counts the judged bits; bits with a data edge within a step of their decision (two in
@@ -53,6 +57,9 @@ def run(env):
         "slow_stage_ps": m["slow_stage"] * 1e12,
         "sa_offset_ps": m["sa_offset"] * 1e12,
         "sb_delay_ps": m["sb_delay"] * 1e12,
+        "sampler_skew_ps": m["sampler_skew"] * 1e12,
+        "sa_skew_ps": (m["state_instants"][("sa", 0)] - m["state_instants"][("sa", 1)]) * 1e12,
+        "sb_skew_ps": (m["state_instants"][("sb", 0)] - m["state_instants"][("sb", 1)]) * 1e12,
         "wrong_bits": m["wrong_bits"],
         "sab_errors": m["sab_errors"],
         "undecided_bits": m["undecided"],

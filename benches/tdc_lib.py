@@ -6,7 +6,9 @@ Two ngspice runs at the corner that signoff names (both in measure()):
    (rising-edge sampler) and an odd one (falling-edge sampler), and for a rising and a falling edge at
    the sampler's data input, the data edge's delay after FREF's is bisected until the bit flips:
    a = t(data at vdd/2) - t(FREF line at vdd/2), both at the stage's inputs, is where that sampler
-   decides. The same for the state sampler sa: g_1's step at the TDC's port against sa's clock.
+   decides. The same for the state samplers sa and sb, for a rising and a falling g_1 step at the
+   TDC's port, against FREF's at the port: their skew is the difference between the two directions'
+   instants (sampler_skew).
 2. line_deck: spice/tdc.spice in the plan's bench. CKV_T from cml2cmos's TDC branch, fed by a
    tank-like sine; FREF from 50 ohm with 100 ps edges, ten conversions at a 5 ns period (the
    phase against CKV slides 0.3 CKV periods a conversion). At each conversion and stage, the ckv/2
@@ -128,6 +130,10 @@ def count_devices(netlist, top="tdc"):
 AP_LO, AP_HI, AP_ITER = -100e-12, 200e-12, 9
 AP_CASES = [(2, 1), (2, 0), (3, 1), (3, 0)]   # (stage, data rising at its input: 1, falling: 0)
 EDGE = 30e-12
+# the state samplers of g_1 (g_0's are sized alike): name, output, clock, and the g_1 step's delays
+# after FREF's source edge between which its flip is bisected (sb decides D, 96-150 ps, after sa)
+STATE_SAMPLERS = (("sa", "sa_1", "cks", AP_LO, AP_HI + 100e-12),
+                  ("sb", "sb_1", "ckb", AP_LO + 100e-12, AP_HI + 250e-12))
 
 
 def aperture_deck(vdd):
@@ -162,18 +168,19 @@ alterparam dly = $&fl
 reset
 tran 1p 0.8n 0 2p
 wrdata ap_{st}_{rise}.dat v(f_{st}) v(c_{st}) v(q_{st})""")
-    # sa: g_1 steps (rise: 0 -> 1) dly after FREF's source edge; sa_1 reads the new value if early
-    for rise in (1, 0):
-        ctl.append(f"""alterparam gpol = {rise}
-let lo = {AP_LO}
-let hi = {AP_HI + 100e-12}
+    # sa, sb: g_1 steps (rise: 0 -> 1) dly after FREF's source edge; sa_1 (sb_1) reads the new value if early
+    for name, out, _, lo, hi in STATE_SAMPLERS:
+        for rise in (1, 0):
+            ctl.append(f"""alterparam gpol = {rise}
+let lo = {lo}
+let hi = {hi}
 let it = 0
 while it < {AP_ITER}
   let mid = (lo + hi) / 2
   alterparam gdly = $&mid
   reset
   tran 1p 0.8n 0 2p
-  let qq = v(sa_1)
+  let qq = v({out})
   let qv = qq[length(qq) - 1]
   if abs(qv - {rise * vdd}) < {vdd / 2}
     let lo = mid
@@ -183,11 +190,11 @@ while it < {AP_ITER}
   let it = it + 1
 end
 let fl = (lo + hi) / 2
-echo "flipsa {rise} $&fl"
+echo "flip{name} {rise} $&fl"
 alterparam gdly = $&fl
 reset
 tran 1p 0.8n 0 2p
-wrdata ap_sa_{rise}.dat v(g_1) v(xfront.cks) v(xfront.ckb) v(sa_1)""")
+wrdata ap_{name}_{rise}.dat v(g_1) v(fref) v(xfront.cks) v(xfront.ckb) v({out})""")
     stages = "\n".join(f"x{i} VDD 0 f_{i} c_{i} f_{i + 1} c_{i + 1} q_{i} {'tdc_stage_odd' if i % 2 else 'tdc_stage_even'}"
                        for i in range(5))
     wires = "\n".join(f"cwf{i} f_{i} 0 1.5f\ncwc{i} c_{i} 0 1.5f" for i in range(6))
@@ -211,6 +218,10 @@ rg1 g1s g_1 1k
 cg1 g_1 0 10f
 vck ckv_t 0 0
 xfront VDD 0 fref ckv_t g_1 0 ff cf sa_1 sa_0 sb_1 sb_0 tdc_front
+* the logic's register and wire on each state sampler's output, as in the line deck: a sampler
+* does not regenerate, and near its flip its output drifts by the charge it drives
+csa sa_1 0 5f
+csb sb_1 0 5f
 .control
 set wr_singlescale
 set wr_vecnames
@@ -225,10 +236,38 @@ let fl = 0
 """
 
 
+def state_instants(workdir, vdd):
+    """inst[(name, rising)]: for the state samplers sa and sb, g_1's crossing at the port minus FREF's
+    at the port where the sampler flips, for a rising (1) and a falling (0) g_1 step, from the
+    aperture runs' ap_sa_*.dat and ap_sb_*.dat in workdir (seconds). FREF, not the sampler's own
+    clock, is the reference: sb's clock (ckb, a slow edge) crosses up to 15 ps later when it finds
+    sb's input stacks charged (g_1 high) than when they are not, so against ckb the two directions
+    would differ by that much less than they do in time."""
+    half = vdd / 2
+    inst = {}
+    for name, _, _, _, _ in STATE_SAMPLERS:
+        for rise in (1, 0):
+            w = load(Path(workdir) / f"ap_{name}_{rise}.dat")
+            for col in ("v(g_1)", "v(fref)"):
+                if col not in w:
+                    raise BenchError(f"ap_{name}_{rise}.dat in {workdir} lacks {col}")
+            t = w["time"]
+            tf = first(t, w["v(fref)"], half, True, 0.1e-9, "FREF")
+            tg = first(t, w["v(g_1)"], half, bool(rise), 0.1e-9, "g_1")
+            inst[(name, rise)] = float(tg - tf)
+    return inst
+
+
+def sampler_skew(inst):
+    """The largest |rising - falling| decision instant over the state samplers (seconds): how far
+    apart in time one sampler reads a rising and a falling g bit."""
+    return max(abs(inst[(name, 1)] - inst[(name, 0)]) for name, *_ in STATE_SAMPLERS)
+
+
 def aperture(env, workdir):
     """a[(odd, rising)]: data crossing minus FREF-line crossing at the stage's inputs where its sampler
     flips; a_sa: g_1's crossing at the port minus sa's clock's crossing where sa_1 flips (mean of
-    both directions)."""
+    both directions); inst: state_instants() of sa and sb, against FREF."""
     log = ngspice("tdc_aperture", aperture_deck(env["vdd"]), workdir, minutes=15)
     half = env["vdd"] / 2
     res = (AP_HI - AP_LO) / 2 ** AP_ITER
@@ -246,20 +285,23 @@ def aperture(env, workdir):
         tf = first(t, w[f"v(f_{st})"], half, st % 2 == 0, 0.1e-9, f"FREF at stage {st}")
         tc = first(t, w[f"v(c_{st})"], half, bool(rise), 0.1e-9, f"data at stage {st}")
         a[(st % 2, rise)] = tc - tf
+    for name, _, _, lo, hi in STATE_SAMPLERS:
+        r = (hi - lo) / 2 ** AP_ITER
+        for rise in (1, 0):
+            m = re.search(rf"flip{name} {rise} (\S+)", log)
+            if not m:
+                raise BenchError(f"the aperture search of {name} printed no result; see {workdir}")
+            if not (lo + 2 * r < float(m.group(1)) < hi - 2 * r):
+                raise BenchError(f"the aperture search of {name} ({'rising' if rise else 'falling'} g_1) "
+                                 f"did not bracket the flip; see {workdir}")
     a_sa = []
     for rise in (1, 0):
-        m = re.search(rf"flipsa {rise} (\S+)", log)
-        if not m:
-            raise BenchError(f"the aperture search of sa printed no result; see {workdir}")
-        fl = float(m.group(1))
-        if not (AP_LO + 2 * res < fl < AP_HI + 100e-12 - 2 * res):
-            raise BenchError(f"the aperture search of sa did not bracket the flip; see {workdir}")
         w = load(Path(workdir) / f"ap_sa_{rise}.dat")
         t = w["time"]
         tk = first(t, w["v(xfront.cks)"], half, True, 0.1e-9, "sa's clock")
         tg = first(t, w["v(g_1)"], half, bool(rise), 0.1e-9, "g_1")
         a_sa.append(tg - tk)
-    return a, float(np.mean(a_sa))
+    return a, float(np.mean(a_sa)), state_instants(workdir, env["vdd"])
 
 
 # --- 2. the line in its bench ---------------------------------------------------------------------
@@ -360,13 +402,14 @@ def measure(env, workdir, conversions=CONVERSIONS):
                          "list them in the bench's cell entry of signoff/ilitrace.toml")
     vdd = env["vdd"]
     half = vdd / 2
-    a, a_sa = aperture(env, workdir)
+    a, a_sa, inst = aperture(env, workdir)
     log = ngspice("tdc_line", line_deck(vdd, env["corner"], conversions), workdir,
                   extra_includes=[ROOT / "spice/tdc.spice"], minutes=30)
     iavg = measures(log, ["iavg"])["iavg"]
     devices = count_devices(text + "\n" + (ROOT / "spice/tdc.spice").read_text())
     w = load(workdir / "tdc.dat")
-    return analyse(w, vdd, a, a_sa, workdir, conversions) | {"power": -iavg * vdd, "devices": devices, "a": a, "a_sa": a_sa}
+    return analyse(w, vdd, a, a_sa, workdir, conversions) | {"power": -iavg * vdd, "devices": devices, "a": a, "a_sa": a_sa,
+                                                                 "state_instants": inst, "sampler_skew": sampler_skew(inst)}
 
 
 def analyse(w, vdd, a, a_sa, where="the run", conversions=CONVERSIONS):

@@ -159,7 +159,7 @@ C {lab_pin.sym} -20 1200 0 0 {name=l98 lab=FREF}
 C {lab_pin.sym} 20 1230 0 1 {name=l99 lab=kd}
 C {lab_pin.sym} 20 1200 0 1 {name=l100 lab=VDD}
 C {sg13g2_pr/rppd.sym} 400 1200 0 0 {name=R1 w=0.5u l=14u model=rppd body=VSS spiceprefix=X b=0 m=1}
-T {14u: D 112 ps typ, 141 slow, 87 fast; rc spreads less than gates} 440 1140 0 0 0.15 0.15 {}
+T {14u: D 121 ps typ, 148 slow, 96 fast (sb's 2.8u clock gates load ckb); rc spreads less than gates} 440 1140 0 0 0.15 0.15 {}
 C {lab_pin.sym} 400 1170 0 1 {name=l101 lab=kd}
 C {lab_pin.sym} 400 1230 0 1 {name=l102 lab=kr}
 C {sg13g2_pr/cap_cmim.sym} 800 1200 0 0 {name=C1 model=cap_cmim w=2.6u l=2.6u m=1 spiceprefix=X}
@@ -176,24 +176,26 @@ C {lab_pin.sym} 20 1370 0 1 {name=l109 lab=VDD}
 C {lab_pin.sym} -20 1400 0 0 {name=l110 lab=kr}
 C {lab_pin.sym} 20 1430 0 1 {name=l111 lab=ckb}
 C {lab_pin.sym} 20 1400 0 1 {name=l112 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 1400 0 0 {name=M28 l=0.13u w=0.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {state input} 440 1340 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 1400 0 0 {name=M28 l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {state input, 0.8 against 0.5 p: a rising g_1 reaches the samplers fast and is read later, a falling one slowly and is read earlier; the TSPCs alone read them 55-80 ps apart} 440 1340 0 0 0.15 0.15 {}
 C {lab_pin.sym} 420 1370 0 1 {name=l113 lab=g1b}
 C {lab_pin.sym} 380 1400 0 0 {name=l114 lab=g_1}
 C {lab_pin.sym} 420 1430 0 1 {name=l115 lab=VSS}
 C {lab_pin.sym} 420 1400 0 1 {name=l116 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 1400 0 0 {name=M29 l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 1400 0 0 {name=M29 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {0.5 against M28's 0.8: g1b rises slowly, so a falling g_1 must come early to be read} 840 1340 0 0 0.15 0.15 {}
 C {lab_pin.sym} 820 1370 0 1 {name=l117 lab=VDD}
 C {lab_pin.sym} 780 1400 0 0 {name=l118 lab=g_1}
 C {lab_pin.sym} 820 1430 0 1 {name=l119 lab=g1b}
 C {lab_pin.sym} 820 1400 0 1 {name=l120 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 1400 0 0 {name=M30 l=0.13u w=0.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {state input} 1240 1340 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 1400 0 0 {name=M30 l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {state input: 0.8 n, 0.5 p as M28, M29: rising and falling g_0 read alike} 1240 1340 0 0 0.15 0.15 {}
 C {lab_pin.sym} 1220 1370 0 1 {name=l121 lab=g0b}
 C {lab_pin.sym} 1180 1400 0 0 {name=l122 lab=g_0}
 C {lab_pin.sym} 1220 1430 0 1 {name=l123 lab=VSS}
 C {lab_pin.sym} 1220 1400 0 1 {name=l124 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 1600 0 0 {name=M31 l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1600 0 0 {name=M31 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {0.5 as M29} 40 1540 0 0 0.15 0.15 {}
 C {lab_pin.sym} 20 1570 0 1 {name=l125 lab=VDD}
 C {lab_pin.sym} -20 1600 0 0 {name=l126 lab=g_0}
 C {lab_pin.sym} 20 1630 0 1 {name=l127 lab=g0b}
@@ -306,14 +308,14 @@ C {lab_pin.sym} 820 2370 0 1 {name=l197 lab=n35}
 C {lab_pin.sym} 780 2400 0 0 {name=l198 lab=x5}
 C {lab_pin.sym} 820 2430 0 1 {name=l199 lab=VSS}
 C {lab_pin.sym} 820 2400 0 1 {name=l200 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 2400 0 0 {name=M50 l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {tspc input, ck low: a = not d} 1240 2340 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 2400 0 0 {name=M50 l=0.13u w=2.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {tspc input, ck low: a = not d; 2.8 against sa's 1.2: ckb's slow rc-fed edge (about 120 ps 10-90, cks 45) reads a falling g later still; the stronger stack reads a rising g later and holds a up against M52 longer} 1240 2340 0 0 0.15 0.15 {}
 C {lab_pin.sym} 1220 2370 0 1 {name=l201 lab=VDD}
 C {lab_pin.sym} 1180 2400 0 0 {name=l202 lab=g1b}
 C {lab_pin.sym} 1220 2430 0 1 {name=l203 lab=n16}
 C {lab_pin.sym} 1220 2400 0 1 {name=l204 lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 2600 0 0 {name=M51 l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {clock gate} 40 2540 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 2600 0 0 {name=M51 l=0.13u w=2.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {clock gate, 2.8 as M50} 40 2540 0 0 0.15 0.15 {}
 C {lab_pin.sym} 20 2570 0 1 {name=l205 lab=n16}
 C {lab_pin.sym} -20 2600 0 0 {name=l206 lab=ckb}
 C {lab_pin.sym} 20 2630 0 1 {name=l207 lab=a6}
@@ -360,14 +362,14 @@ C {lab_pin.sym} 1220 2770 0 1 {name=l233 lab=n36}
 C {lab_pin.sym} 1180 2800 0 0 {name=l234 lab=x6}
 C {lab_pin.sym} 1220 2830 0 1 {name=l235 lab=VSS}
 C {lab_pin.sym} 1220 2800 0 1 {name=l236 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 3000 0 0 {name=M59 l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {tspc input, ck low: a = not d} 40 2940 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 3000 0 0 {name=M59 l=0.13u w=2.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {tspc input, ck low: a = not d; 2.8 as M50} 40 2940 0 0 0.15 0.15 {}
 C {lab_pin.sym} 20 2970 0 1 {name=l237 lab=VDD}
 C {lab_pin.sym} -20 3000 0 0 {name=l238 lab=g0b}
 C {lab_pin.sym} 20 3030 0 1 {name=l239 lab=n17}
 C {lab_pin.sym} 20 3000 0 1 {name=l240 lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 3000 0 0 {name=M60 l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {clock gate} 440 2940 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 3000 0 0 {name=M60 l=0.13u w=2.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {clock gate, 2.8 as M50} 440 2940 0 0 0.15 0.15 {}
 C {lab_pin.sym} 420 2970 0 1 {name=l241 lab=n17}
 C {lab_pin.sym} 380 3000 0 0 {name=l242 lab=ckb}
 C {lab_pin.sym} 420 3030 0 1 {name=l243 lab=a7}

@@ -24,6 +24,8 @@ BAND = (10e3, 100e6)
 GEARS = {"tracking": (147 / 2 ** 12, 157 / 2 ** 20), "wide": (164 / 2 ** 11, 183 / 2 ** 18)}
 SELECT_IN, SELECT_OUT = 1 / 4 - 1 / 32, 1 / 4 + 1 / 32   # sel_fall hysteresis, CK4 periods
 REF_FLOOR_DBC = -150.0        # reference clock's phase-noise floor at 125 MHz, dBc/Hz (assumed)
+DITHER_SEED = 0x2A5A5A5A      # il_dither's LFSR after reset (31 bits, not zero)
+DITHER_STEPS = 8              # LFSR shifts a CKR edge: 8 fresh bits a sample
 
 
 class ParameterError(ValueError):
@@ -204,6 +206,7 @@ def source_psds(p, f, gear="tracking"):
         "dco_thermal": e2 * 2 * p.dco_white_1mhz * (1e6 / f) ** 2 / (2 * np.pi) ** 2,
         "dco_flicker": e2 * 2 * p.dco_flicker_1mhz * (1e6 / f) ** 3 / (2 * np.pi) ** 2,
         "fine_step": f2 * (p.k_fine_hz / p.f_ref) ** 2 / 12 * white,
+        "dither": h2 * (DITHER.white * lsb) ** 2 / 12 * white,     # il_dither's white part, as the TDC's
     }
 
 
@@ -259,6 +262,78 @@ def retimer_error(theta, qerr, path, p, rng):
     return 4.0 * (actual - assumed)
 
 
+# ---- the logic's decode and dither -----------------------------------------------------------------
+
+def decode_eps(k, g, rf=0.0, fall=False):
+    """il_tdc_decode's eps for a first transition at q index k (the CKV edge between k - 1 and k
+    steps after the line's start), g = 1/P the learned step over T_V (2^-16), rf the falling
+    transitions' offset (2^-10): the bin's centre (k - 1/2) g + rf, or for a bin whose lower edge
+    lies below one period and its upper edge past it, the middle of its lower edge and the period,
+    ((k - 1) g + rf + 1) / 2, whichever is smaller; each rounded to 2^-10 as the logic does; then
+    mod 1. k = 0 (no transition) reads 0. The model's TDC sees rising edges only (rf = 0)."""
+    if k < 1:
+        return 0.0
+    g_q16 = round(g * 65536)
+    rf_q10 = round(rf * 1024) if fall else 0
+    ec = (((2 * k - 1) * g_q16 + 64) >> 7) + rf_q10
+    lo = (((2 * k - 2) * g_q16 + 64) >> 7) + rf_q10
+    el = (lo + 1025) >> 1
+    e = el if (lo < 1024 and el < ec) else ec
+    return (e % 1024) / 1024
+
+
+def lfsr_bytes(n, seed=DITHER_SEED, steps=DITHER_STEPS):
+    """il_dither's LFSR: 31 bits, x^31 + x^28 + 1 (maximal, period 2^31 - 1), shifted `steps` times
+    a CKR edge, new bit s[30] ^ s[27] into s[0]; the sample is s[7:0] after the shifts (8 bits
+    no earlier sample has held). n samples from the seed, unsigned 0..255."""
+    s = seed & 0x7FFFFFFF
+    if s == 0:
+        raise ParameterError("the dither's LFSR must not start at zero")
+    out = np.empty(n, dtype=np.int64)
+    for k in range(n):
+        for _ in range(steps):
+            s = ((s << 1) | (((s >> 30) ^ (s >> 27)) & 1)) & 0x7FFFFFFF
+        out[k] = s & 0xFF
+    return out
+
+
+_LFSR_CACHE = {}
+
+
+@dataclass(frozen=True)
+class Dither:
+    """il_dither's output, added to phi_E after the glitch filter in TRACK, in TDC LSB
+    (times the logic's learned step g): a constant offset and a white uniform part `white` wide,
+    centred (the LFSR's byte r: white (r - 128) / 256). The register holds both in 1/8 LSB."""
+    offset: float = 0.0
+    white: float = 0.0
+
+
+DITHER_OFF = Dither()
+# The reset setting, from the model sweep (build/work-model/notes.md): ALIGN leaves the reference at
+# the centre of a TDC bin, a dead zone one step wide in which the loop cycles; half a step moves it
+# to the bin's edge, and a white half step keeps the two bins' readings from falling into a pattern
+# when the edge is a few tenths of a step away (DNL, a drifting step).
+DITHER = Dither(offset=0.5, white=0.5)
+
+
+def dither_ui(p, d, n, seed=DITHER_SEED):
+    """il_dither's output in UI for n CKR edges from its reset state, as the logic forms it:
+    d_q10 = floor((256 OFF + (r - 128) WID) g_q16 / 2^17), OFF = 8 offset and WID = 8 white the
+    register's fields (1/8 LSB), r the LFSR's byte."""
+    if d == DITHER_OFF:
+        return np.zeros(n)
+    off_q3, wid_q3 = round(8 * d.offset), round(8 * d.white)
+    if not (0 <= off_q3 <= 15 and 0 <= wid_q3 <= 15 and off_q3 == 8 * d.offset and wid_q3 == 8 * d.white):
+        raise ParameterError(f"the dither {d} is not a register setting (0 .. 15/8 LSB in 1/8)")
+    key = (seed, n)
+    if key not in _LFSR_CACHE:
+        _LFSR_CACHE[key] = lfsr_bytes(n, seed)
+    total = off_q3 * 256 + (_LFSR_CACHE[key] - 128) * wid_q3
+    g_q16 = round(p.tdc_gain() * 65536)
+    return np.floor(total * g_q16 / 2 ** 17) / 1024
+
+
 # ---- time domain ----------------------------------------------------------------------------------
 
 def shaped_noise(psd, n, fs, rng):
@@ -286,11 +361,15 @@ class Run:
 
 
 def simulate(p, mode="dual", theta0=0.0, n=1 << 16, seed=1, settle=4096, gear="tracking",
-             noise=True, retimer=True):
+             noise=True, retimer=True, dither=None, align=True):
     """The loop at the reference rate with the logic's arithmetic: TDC quantiser (measured stage
-    instants), glitch filter, PI filter with its rounding and clamps, fine code, latency, and the
-    retimer's code errors in either mode ("dual" or "fallback") at lock phase theta0 (FREF in CK4
-    periods after the CK4 rise, as the samplers see it)."""
+    instants), glitch filter, il_dither's offset and dither added to phi_E after the glitch filter
+    and before the filter's clamp (in the tracking gear: TRACK), PI filter with its rounding and
+    clamps, fine code, latency, and the retimer's code errors in either mode ("dual" or "fallback")
+    at lock phase theta0 (FREF in CK4 periods after the CK4 rise, as the samplers see it). With
+    align, the reference R_R is the logic's: loaded from R_V in ALIGN, so its fraction is the decoded
+    centre of the bin the DCO's phase stood in (here at x = 0); without, R_R is the true phase at
+    theta0 (the reference anywhere in its bin). dither: a Dither (None: the logic's reset one)."""
     if mode not in ("dual", "fallback"):
         raise ParameterError(f"unknown retimer mode {mode!r}")
     rng = np.random.default_rng(seed)
@@ -314,6 +393,12 @@ def simulate(p, mode="dual", theta0=0.0, n=1 << 16, seed=1, settle=4096, gear="t
         ref = rng.standard_normal(total) * ref_sigma
     else:
         step, ref = np.zeros(total), np.zeros(total)
+    track = gains(gear) == GEARS["tracking"]
+    dith = dither_ui(p, DITHER if dither is None else dither, total) if track else np.zeros(total)
+    ref_off = 0.0
+    if align:
+        eps0 = (1.0 - 4 * theta0) % 1.0
+        ref_off = eps0 - decode_eps(int(np.searchsorted(edges, eps0 * t_v, side="right")), gain)
 
     integ = -p.offset_hz / p.k_fine_hz
     if abs(integ) > INTEG_LIMIT:
@@ -329,8 +414,8 @@ def simulate(p, mode="dual", theta0=0.0, n=1 << 16, seed=1, settle=4096, gear="t
         xt = x + ref[k]                                  # DCO phase at this FREF edge
         theta = theta0 + xt / 4
         eps = (1.0 - 4 * theta) % 1.0                    # FREF to the next CKV edge, CKV periods
-        code = int(np.searchsorted(edges, eps * t_v))
-        e_meas = ((code - 0.5) * gain) % 1.0            # the logic takes eps mod 1
+        code = int(np.searchsorted(edges, eps * t_v, side="right"))   # bin k: [edge k-1, edge k)
+        e_meas = decode_eps(code, gain)
         qerr = (eps - e_meas) / 4
         theta_logic = theta - p.aperture_logic_r_s / t4 + qerr
         if mode == "dual":
@@ -344,14 +429,14 @@ def simulate(p, mode="dual", theta0=0.0, n=1 << 16, seed=1, settle=4096, gear="t
         err = retimer_error(theta, qerr, path, p, rng) if retimer else 0.0
         errors += err != 0
         theta_logic_prev = theta_logic
-        phi_raw = wrap((-(xt + eps - e_meas) - err) / 32) * 32
+        phi_raw = wrap((-(xt + eps - e_meas) - err + ref_off) / 32) * 32
         if not held and abs(phi_raw - phi_used) > GLITCH_UI:
             held = True
             glitches += 1
         else:
             held = False
             phi_used = phi_raw
-        phi_f = min(max(phi_used, -PHI_LIMIT), PHI_LIMIT)
+        phi_f = min(max(phi_used + dith[k], -PHI_LIMIT), PHI_LIMIT)
         ntw = (gp + gi) * phi_f + integ
         integ = min(max(integ + gi * phi_f, -INTEG_LIMIT), INTEG_LIMIT)
         fi = min(max(FI_CENTRE - math.floor(ntw + 0.5), 0), FI_MAX)
@@ -407,7 +492,7 @@ def spur_dbc(p, run, band=BAND, guard=13.0):
     return max(best, limit), where
 
 
-def worst_phase(p, mode, seed=1, n=4096, phases=40):
+def worst_phase(p, mode, seed=1, n=4096, phases=40, dither=None, align=True):
     """The lock phase (CK4 periods) whose short run jitters most, and every candidate's rms phase
     (UI): a uniform grid and the points at and beside each sampler's decision and the logic's
     assumed one."""
@@ -419,7 +504,7 @@ def worst_phase(p, mode, seed=1, n=4096, phases=40):
         cands += [centre + d for d in (-0.004, -0.001, 0.0, 0.001, 0.004)]
     best, scores = None, []
     for th in cands:
-        r = simulate(p, mode, th % 1.0, n=n, seed=seed, settle=1024)
+        r = simulate(p, mode, th % 1.0, n=n, seed=seed, settle=1024, dither=dither, align=align)
         score = float(np.std(r.x))
         scores.append(score)
         if best is None or score > best[0]:

@@ -4,14 +4,15 @@
 // some bins without a sample, so the sweep is judged on 8 groups of 4 bins (31 ps, wider than any
 // step): `full` rises when every group holds FILL samples, which is what the sequencer waits for (R24:
 // learning ends only when the phase has swept every part of the period).
-// The scan walks the bins once around from the bin of the last 0 observed (outside the region), so
+// The scan walks the bins once around from the bin of the last 0 observed in a bin that votes 0
+// (outside the region; a 0 in a bin that still votes 1 would start the scan inside the run), so
 // that no run is cut at the start: an empty bin takes no side, and an edge between two
 // occupied bins with empty ones between is placed in the middle of the gap. It keeps the longest run
 // of positive votes: `start` is its first bin (the region's start, in bins), `len` its length. A lone
 // noisy bin does not move the result. `ok` is 0 when no bin votes 1 or no bin votes 0 (no edge).
 `timescale 1ns/1ps
 module il_hist32 #(
-  parameter int FILL = 4
+  parameter int FILL = 4         // 1 .. 15
 ) (
   input  logic       clk,
   input  logic       rst_n,
@@ -29,18 +30,18 @@ module il_hist32 #(
 );
   logic signed [3:0] vote [32];
   logic [1:0]  cnt [32];
-  logic [2:0]  gcnt [8];
+  logic [3:0]  gcnt [8];
   logic [7:0]  gfull;
   logic        busy, inrun;
   logic [4:0]  neg_bin;            // bin of the last 0 observed
-  logic [5:0]  i;
+  logic [6:0]  i;
   logic [5:0]  gap;
   logic [6:0]  cur_start, here;
   logic [6:0]  run_len;
   logic        occupied, pos;
 
   always_comb
-    for (int b = 0; b < 8; b++) gfull[b] = (gcnt[b] >= 3'(FILL));
+    for (int b = 0; b < 8; b++) gfull[b] = (gcnt[b] >= 4'(FILL));
   assign full = &gfull;
 
   always_ff @(posedge clk or negedge rst_n)
@@ -58,18 +59,19 @@ module il_hist32 #(
         if (obs  && vote[bin] != 4'sd7)  vote[bin] <= vote[bin] + 4'sd1;
         if (!obs && vote[bin] != -4'sd7) vote[bin] <= vote[bin] - 4'sd1;
         if (cnt[bin] != 2'd3) cnt[bin] <= cnt[bin] + 2'd1;
-        if (gcnt[bin[4:2]] != 3'd7) gcnt[bin[4:2]] <= gcnt[bin[4:2]] + 3'd1;
-        if (gcnt[bin[4:2]] == 3'(FILL - 1)) grew <= 1'b1;
-        if (!obs) neg_bin <= bin;
+        if (gcnt[bin[4:2]] != 4'd15) gcnt[bin[4:2]] <= gcnt[bin[4:2]] + 4'd1;
+        if (gcnt[bin[4:2]] == 4'(FILL - 1)) grew <= 1'b1;
+        if (!obs && vote[bin] <= 0) neg_bin <= bin;   // a bin that votes 0 after this sample
       end
     end
 
-  // scan: bins neg_bin .. neg_bin + 32 (mod 32), positions in bins, mod 32 at the end
+  // scan: bins neg_bin .. neg_bin + 64 (mod 32), twice around, so that a run through the first bin
+  // is also seen whole; positions in bins, mod 32 at the end
   logic [4:0] b_scan;
   assign b_scan   = neg_bin + i[4:0];
   assign occupied = cnt[b_scan] != 2'd0;
   assign pos      = vote[b_scan] > 0;
-  assign here     = {2'b0, neg_bin} + {1'b0, i} - {2'b0, gap[5:1]};
+  assign here     = {2'b0, neg_bin} + i - {2'b0, gap[5:1]};
   assign run_len  = here - cur_start;
   assign ok       = done && (len != 6'd0) && (len < 6'd32);
 
@@ -93,7 +95,7 @@ module il_hist32 #(
           if (run_len > {1'b0, len}) begin len <= 6'(run_len); start <= 5'(cur_start); end
         end
       end
-      if (i == 6'd32) begin busy <= 1'b0; done <= 1'b1; end
-      i <= i + 6'd1;
+      if (i == 7'd64) begin busy <= 1'b0; done <= 1'b1; end
+      i <= i + 7'd1;
     end
 endmodule

@@ -23,7 +23,7 @@ module ilitrace_logic #(
   parameter int TDC_GAIN_Q10  = 47,        // TDC step / T_CKV
   parameter int TDC_RF_Q10    = 398,       // falling CKV/2 transitions read this much late
   parameter int STATE_D_Q10   = -105,      // the state's switch after the TDC's CKV edge
-  parameter int STATE_W_Q10   = 457,       // the window around it in which sb is used
+  parameter int STATE_W_Q10   = 457,       // D, sa's instant to sb's: sb's switch starts at STATE_D - D
   parameter int THETA_CK4_Q12 = 534,       // the R sampler's instant after the edge of state 0, 2^-12 CK4 periods
   parameter int FREF_HZ       = 125_000_000,
   parameter int KFINE_HZ      = 87_500,    // reset K_DCO (fine step)
@@ -35,7 +35,7 @@ module ilitrace_logic #(
   parameter int MID_WIN       = 32,        // mid search window, CKR cycles
   parameter int MEAS_WIN      = 64,        // K_DCO and mid-step windows, CKR cycles (K_DCO's scale assumes 64)
   parameter int P_LOG         = 4,         // 2^P_LOG period samples of each polarity
-  parameter int STALL_CYCLES  = 256,       // no new phase bin for this long: CO steps by one (R24)
+  parameter int STALL_CYCLES  = 512,       // no new phase group for this long: CO steps by one (R24)
   parameter int P_TIMEOUT     = 1024,      // period samples at the found band: give up after this
   parameter int LOCK_IN       = 64,        // |phi_E| < 1/8 for this many cycles: lock
   parameter int LOCK_OUT      = 4,         // |phi_E| > 1/2 for this many cycles: loss
@@ -185,7 +185,12 @@ module ilitrace_logic #(
   logic [13:0] g_q16;                      // TDC step / T_CKV, 2^-16
   logic [9:0]  rf_q10;                     // falling transitions' offset
   logic [15:0] p_q8;                       // CKV period in TDC steps, 8.8
-  logic signed [12:0] d_pos, e2_pos;       // sa's switch d and sb's, d - D (2^-10 CKV periods)
+  logic signed [12:0] d_r_pos, d_f_pos;    // sa's switch d after a rising-bit and a falling-bit edge
+  logic signed [12:0] e2_r_pos, e2_f_pos;  // sb's switch, d - D, of each kind
+  logic signed [12:0] e2_fn, e2_pos;       // e2_f with d_f's turn; (e2_r + e2_f) / 2
+  logic signed [12:0] d_fsep, d_fn;        // d_f - d_r; d_f within half a period of d_r
+  logic signed [12:0] d_pos;               // (d_r + d_f) / 2 (STATE_D; the settle bench's d_q10)
+  logic signed [12:0] skew_q10;            // d_f - d_r: the samplers' rising/falling skew (STATE_SKEW)
   logic signed [11:0] thr_pos, thf_pos;    // the R and F samplers' instants (2^-12 CK4, mod 1)
   logic signed [12:0] dd;                  // D = d - e2
   logic [10:0] w_q10;
@@ -194,6 +199,15 @@ module ilitrace_logic #(
   logic [23:0] scale_q12;                  // f_ref / K_DCO, 12 fraction bits
   logic [15:0] mstep_q8;                   // mid step, fine LSB 8.8
 
+  // the trackers move each d on its own: d_f is taken within half a period of d_r, so that both
+  // count the same edge
+  assign d_fsep   = d_f_pos - d_r_pos;
+  assign d_fn     = (d_fsep > 13'sd512) ? d_f_pos - 13'sd1024 :
+                    (d_fsep <= -13'sd512) ? d_f_pos + 13'sd1024 : d_f_pos;
+  assign e2_fn    = e2_f_pos + d_fn - d_f_pos;
+  assign d_pos    = 13'((14'(d_r_pos) + 14'(d_fn)) >>> 1);
+  assign e2_pos   = 13'((14'(e2_r_pos) + 14'(e2_fn)) >>> 1);
+  assign skew_q10 = d_fn - d_r_pos;
   assign dd      = d_pos - e2_pos;
   assign w_q10   = (dd <= 0) ? 11'd0 : (dd >= 13'sd1024) ? 11'd0 :
                    (dd > 13'sd512) ? 11'(13'sd1024 - dd) : 11'(dd);
@@ -211,7 +225,8 @@ module ilitrace_logic #(
     .eps_q10(eps_d1), .hit(hit_d1), .hit2(hit2_d1));
 
   il_pd_decode u_pd (
-    .eps_q10(eps_d1), .d_q10(12'(d_pos)), .w_q10(w_q10), .th_r_q12(13'(thr_pos)), .th_f_q12(thf_rel),
+    .eps_q10(eps_d1), .d_r_q10(d_r_pos), .d_f_q10(d_fn), .e2_r_q10(e2_r_pos), .e2_f_q10(e2_fn),
+    .th_r_q12(13'(thr_pos)), .th_f_q12(thf_rel),
     .sa(sa_r), .sb(sb_r), .cr(cr_r), .cf(cf_r), .path(path_r), .n(n_d1), .n_lo(nlo_d1));
 
   logic [4:0]  n_fref;      // CKV edge count at FREF, mod 32
@@ -219,6 +234,7 @@ module ilitrace_logic #(
   logic        pd_path;     // retimer path of this sample (1: F)
   logic        tdc_hit;     // the TDC code had a transition
   logic        obs_d;       // sa and sb disagree
+  logic [1:0]  sb_d;        // sb, for the learning of the state's switches
   logic        obs_t;       // cr and cf disagree
   logic        per_ok, per_fall;   // a period sample: two transitions, the first falling
   logic [5:0]  per_dk;
@@ -226,10 +242,11 @@ module ilitrace_logic #(
   always_ff @(posedge ckr or negedge rst_n)
     if (!rst_n) begin
       n_fref <= '0; eps_q10 <= '0; pd_path <= 1'b0; tdc_hit <= 1'b0;
-      obs_d <= 1'b0; obs_t <= 1'b0; per_ok <= 1'b0; per_fall <= 1'b0; per_dk <= '0;
+      obs_d <= 1'b0; sb_d <= '0; obs_t <= 1'b0; per_ok <= 1'b0; per_fall <= 1'b0; per_dk <= '0;
     end else begin
       n_fref   <= n_d1; eps_q10 <= eps_d1; pd_path <= path_r; tdc_hit <= hit_d1;
       obs_d    <= sa_r != sb_r;
+      sb_d     <= sb_r;
       obs_t    <= cr_r != cf_r;
       per_ok   <= hit2_d1 && (k2_d1 - k_d1 >= 6'd3);
       per_fall <= fall_d1;
@@ -346,49 +363,109 @@ module ilitrace_logic #(
       if ( per_fall && num_f != (P_LOG+1)'(PN)) begin sum_f <= sum_f + 11'(per_dk); num_f <= num_f + 1'b1; end
     end
 
+  // the divider for the calibration's quotients (below)
+  logic        div_start, div_busy, div_done;
+  logic [39:0] div_num, div_quot;
+  logic [15:0] div_den;
+  logic [6:0]  div_bits;
+
   // the state window (R14) and the samplers' instants: one histogram, used twice
-  logic        h_clear, h_en, h_obs, h_scan, h_full, h_grew, h_done, h_ok;
+  logic        h_clear, h_en, h_obs, h_scan, h_full, h_grew, h_done, h_ok, h_kind_ok;
   logic [4:0]  h_bin, h_start;
   logic [5:0]  h_len;
   logic        learn_t;              // 1: the histogram takes theta's samples
-  il_hist32 #(.FILL(2)) u_hist (
+  il_hist32 #(.FILL(12)) u_hist (
     .clk(ckr), .rst_n(arst_n), .clear(h_clear), .en(h_en), .bin(h_bin), .obs(h_obs), .scan(h_scan),
     .full(h_full), .grew(h_grew), .done(h_done), .ok(h_ok), .start(h_start), .len(h_len));
   assign h_bin = learn_t ? u_d2[11:7] : eps_q10[9:5];
   assign h_obs = learn_t ? obs_t : obs_d;
 
-  // tracking in lock: tau = 1 - eps against d and d - D, the CK4 phase against both instants
-  logic        trk_en, ld_d, ld_t;
-  logic signed [12:0] tau, del_d, del_e2, ld_dval, ld_e2val;
+  // the state window is learned for each kind of edge in turn (h_kind 0: rising-bit edges, 1:
+  // falling-bit ones) on the samples whose sb reads 01 (it has seen edge 1, a rising g0, and not
+  // edge 2) or 10 (edge 3, a falling g0): sa and sb then disagree exactly on (d - D, d) of that edge
+  // alone; every other reading near d also arises from a neighbouring edge. Near d and near d - D the
+  // samplers read either state over the clock path's window, so the histogram's run of disagreement
+  // ends anywhere inside those two regions; its middle is the window's middle all the same, and the
+  // share of disagreements among the pass's samples (the phase sweeps evenly) is D. d is the middle
+  // plus D/2. The falling kind's d is taken within half a period of the rising kind's, so that both
+  // count the same edge.
+  logic        h_kind;
+  logic [11:0] dn_all, dn_dis;       // the pass's samples and disagreements
+  logic [10:0] dw_q10;               // D from their ratio (the divider, during the scan)
+  logic signed [12:0] ld_dsep, ld_dadj, ld_dmid;
+  always_ff @(posedge ckr or negedge arst_n)
+    if (!arst_n)                    begin dn_all <= '0; dn_dis <= '0; end
+    else if (h_clear)               begin dn_all <= '0; dn_dis <= '0; end
+    else if (h_en && cstep == C_D && dn_all != 12'hfff) begin
+      dn_all <= dn_all + 12'd1;
+      dn_dis <= dn_dis + 12'(obs_d);
+    end
+  assign dw_q10  = div_quot[10:0];
+  assign ld_dmid = (13'(11'd1024 - 11'({h_start, 5'd0}) - 11'({h_len, 4'd0})) & 13'h3FF) + 13'(dw_q10 >> 1);
+  assign h_kind_ok = (sb_d == (h_kind ? 2'b10 : 2'b01));
+
+  // tracking: tau = 1 - eps against d and d - D of each kind, the CK4 phase against both instants.
+  // Before TRACK, while the phase sweeps, d_r is tracked on the samples with sb = 01 and d_f on those
+  // with sb = 10, as they are learned (a reading of 00 or 11 on both samplers near d also arises from
+  // the sb switch of the edge before), and each kind's d - D follows its d. In TRACK FREF stands
+  // still, so its samples all come from one state of the divider and one edge: a sample counts for
+  // the d of the kind of sb's last switch (sb[0] = 1: rising-bit), and for the d - D of that kind
+  // when sa and sb disagree, else of the kind of sb's next switch (sb[1] = 0: rising-bit). Each edge
+  // moves on its own: one whose either-state region holds FREF settles where FREF is, and moving the
+  // others with it (tried) dragged them all by up to half that region.
+  logic        trk_en, ld_d, ld_t, trk_d_en, trk_fast, kb_d, kb_e2;
+  logic signed [12:0] tau, del_dr, del_df, del_e2r, del_e2f, ld_dval, ld_e2val;
   logic signed [11:0] del_r, del_f, ld_rval, ld_fval;
-  assign tau    = 13'sd1024 - 13'($signed({1'b0, eps_q10}));
-  assign del_d  = 13'($signed(10'(tau - d_pos)));
-  assign del_e2 = 13'($signed(10'(tau - e2_pos)));
+  logic signed [1:0]  dir_dr, dir_df, dir_e2r, dir_e2f;
+  assign tau     = 13'sd1024 - 13'($signed({1'b0, eps_q10}));
+  assign del_dr  = 13'($signed(10'(tau - d_r_pos)));
+  assign del_df  = 13'($signed(10'(tau - d_f_pos)));
+  assign del_e2r = 13'($signed(10'(tau - e2_r_pos)));
+  assign del_e2f = 13'($signed(10'(tau - e2_f_pos)));
+  assign kb_d    = sb_d[0];
+  assign kb_e2   = obs_d ? sb_d[0] : !sb_d[1];
   assign del_r  = 12'(u_d2) - thr_pos;
   assign del_f  = 12'(u_d2) - thf_pos;
-  assign ld_dval  = 13'(11'd1024 - 11'({h_start, 5'd0})) & 13'h3FF;
-  assign ld_e2val = ld_dval - 13'({h_len, 5'd0});
+  assign ld_dsep  = ld_dmid - d_r_pos;
+  assign ld_dadj  = !h_kind ? 13'sd0 : (ld_dsep > 13'sd512) ? -13'sd1024 :
+                    (ld_dsep <= -13'sd512) ? 13'sd1024 : 13'sd0;
+  assign ld_dval  = ld_dmid + ld_dadj;
+  assign ld_e2val = ld_dval - 13'(dw_q10);
   assign ld_fval  = 12'({h_start, 7'd0});
   assign ld_rval  = 12'({h_start, 7'd0} + {h_len, 7'd0});
+  // the state's edges are tracked from their learning on (in FAIL too: the decode stays right while
+  // the loop is open), by 2 units before TRACK (the histogram's edge lies anywhere in the region where
+  // the samplers read either state), by 1/16 in TRACK
+  assign trk_d_en = tdc_hit && !hold && (seq_state != S_ALIVE) &&
+                    ((seq_state != S_CAL) || (cstep >= C_T));
+  assign trk_fast = (seq_state != S_TRACK);
 
-  il_edge_track #(.W(13), .FRAC(4), .WIN(128), .RESET(STATE_D_Q10)) u_trk_d (
-    .clk(ckr), .rst_n(arst_n), .load(ld_d), .load_val(ld_dval), .en(trk_en && tdc_hit),
-    .delta(del_d), .obs(obs_d), .after(1'b0), .pos(d_pos));
-  il_edge_track #(.W(13), .FRAC(4), .WIN(128), .RESET(STATE_D_Q10 - STATE_W_Q10)) u_trk_e2 (
-    .clk(ckr), .rst_n(arst_n), .load(ld_d), .load_val(ld_e2val), .en(trk_en && tdc_hit),
-    .delta(del_e2), .obs(obs_d), .after(1'b1), .pos(e2_pos));
+  il_edge_track #(.W(13), .FRAC(4), .WIN(128), .RESET(STATE_D_Q10), .FAST(5)) u_trk_d (
+    .clk(ckr), .rst_n(arst_n), .load(ld_d && !h_kind), .load_val(ld_dval),
+    .en(trk_d_en && (trk_fast ? sb_d == 2'b01 : kb_d)), .fast(trk_fast), .delta(del_dr), .obs(obs_d),
+    .after(1'b0), .ext(1'b0), .ext_step(4'sd0), .dir(dir_dr), .pos(d_r_pos));
+  il_edge_track #(.W(13), .FRAC(4), .WIN(128), .RESET(STATE_D_Q10), .FAST(5)) u_trk_df (
+    .clk(ckr), .rst_n(arst_n), .load(ld_d && h_kind), .load_val(ld_dval),
+    .en(trk_d_en && (trk_fast ? sb_d == 2'b10 : !kb_d)), .fast(trk_fast), .delta(del_df), .obs(obs_d),
+    .after(1'b0), .ext(1'b0), .ext_step(4'sd0), .dir(dir_df), .pos(d_f_pos));
+  il_edge_track #(.W(13), .FRAC(4), .WIN(128), .RESET(STATE_D_Q10 - STATE_W_Q10), .FAST(5)) u_trk_e2 (
+    .clk(ckr), .rst_n(arst_n), .load(ld_d && !h_kind), .load_val(ld_e2val),
+    .en(trk_d_en && !trk_fast && kb_e2), .fast(trk_fast), .delta(del_e2r), .obs(obs_d), .after(1'b1),
+    .ext(trk_fast), .ext_step(4'(dir_dr)), .dir(dir_e2r), .pos(e2_r_pos));
+  il_edge_track #(.W(13), .FRAC(4), .WIN(128), .RESET(STATE_D_Q10 - STATE_W_Q10), .FAST(5)) u_trk_e2f (
+    .clk(ckr), .rst_n(arst_n), .load(ld_d && h_kind), .load_val(ld_e2val),
+    .en(trk_d_en && !trk_fast && !kb_e2), .fast(trk_fast), .delta(del_e2f), .obs(obs_d), .after(1'b1),
+    .ext(trk_fast), .ext_step(4'(dir_df)), .dir(dir_e2f), .pos(e2_f_pos));
   il_edge_track #(.W(12), .FRAC(4), .WIN(256), .RESET(THETA_CK4_Q12)) u_trk_r (
     .clk(ckr), .rst_n(arst_n), .load(ld_t), .load_val(ld_rval), .en(trk_en && tdc_hit),
-    .delta(del_r), .obs(obs_t), .after(1'b0), .pos(thr_pos));
+    .fast(1'b0), .delta(del_r), .obs(obs_t), .after(1'b0), .ext(1'b0), .ext_step(4'sd0), .dir(),
+    .pos(thr_pos));
   il_edge_track #(.W(12), .FRAC(4), .WIN(256), .RESET(THETA_CK4_Q12 + 2048)) u_trk_f (
     .clk(ckr), .rst_n(arst_n), .load(ld_t), .load_val(ld_fval), .en(trk_en && tdc_hit),
-    .delta(del_f), .obs(obs_t), .after(1'b1), .pos(thf_pos));
+    .fast(1'b0), .delta(del_f), .obs(obs_t), .after(1'b1), .ext(1'b0), .ext_step(4'sd0), .dir(),
+    .pos(thf_pos));
 
   // the divider for the calibration's quotients
-  logic        div_start, div_busy, div_done;
-  logic [39:0] div_num, div_quot;
-  logic [15:0] div_den;
-  logic [6:0]  div_bits;
   il_div #(.NW(40), .DW(16)) u_div (
     .clk(ckr), .rst_n(arst_n), .start(div_start), .num(div_num), .den(div_den), .nbits(div_bits),
     .busy(div_busy), .done(div_done), .quot(div_quot));
@@ -429,8 +506,19 @@ module ilitrace_logic #(
   assign gpi_trk = g_q12[0] + g_q12[1];
   assign gpi_wid = g_q12[2] + g_q12[3];
 
+  // The phase error's offset and dither in TRACK (rtl/il_dither.sv: half a TDC step moves the lock
+  // point from a bin's centre to its edge, and a white part half a step wide breaks the limit cycle
+  // inside one step); the lock detector and the glitch filter see phi_E without it.
+  logic signed [11:0] dith_q10;    // offset and dither, 2^-10 UI
+  logic signed [12:0] phd_sum;
+  logic signed [11:0] phd_q10;     // the filter's input: phl_q10 + dith_q10, held to 12 bits
+  il_dither u_dither (.clk(ckr), .rst_n(arst_n), .en(seq_state == S_TRACK), .g_q16(g_q16),
+                      .off_q3(4'd4), .wid_q3(4'd4), .d_q10(dith_q10));
+  assign phd_sum = 13'(phl_q10) + 13'(dith_q10);
+  assign phd_q10 = (phd_sum > 13'sd2047) ? 12'sd2047 : (phd_sum < -13'sd2048) ? -12'sd2048 : 12'(phd_sum);
+
   il_pi_gain u_gain (
-    .phi_q10(phl_q10), .gear(gear), .gpi_trk(gpi_trk), .gi_trk(g_q12[1]), .gpi_wid(gpi_wid),
+    .phi_q10(phd_q10), .gear(gear), .gpi_trk(gpi_trk), .gi_trk(g_q12[1]), .gpi_wid(gpi_wid),
     .gi_wid(g_q12[3]), .p_q22(p_f1), .inc_q22(inc_f1));
   il_pi_sum #(.FI_CENTRE(FI_CENTRE)) u_sum (
     .p_q22(p_q22), .inc_q22(inc_q22), .integ(integ), .integ_nx(integ_nx), .fi_cnt(fi_nx));
@@ -500,7 +588,7 @@ module ilitrace_logic #(
   logic [5:0]  code_last;
   logic signed [23:0] sum_a, sum_b, sum_c;
   logic        mid_down;           // window C was taken at mi - 1
-  logic [8:0]  stall;              // cycles without a new filled bin
+  logic [9:0]  stall;              // cycles without a new filled group
   logic [3:0]  co_steps;           // CO steps for lack of a sweep (R24)
   logic [2:0]  wide_fails;
   logic [3:0]  rc_wait;
@@ -526,21 +614,25 @@ module ilitrace_logic #(
   assign dab       = sum_a - sum_b;
   assign dac       = mid_down ? sum_c - sum_a : sum_a - sum_c;
 
-  assign rc_fail  = (seq_state == S_TRACK) && rc_go && (rc_up ? (mi_q == 6'd63) : (mi_q == 6'd0));
+  // at a band end (mid code 63 and the loop wants it higher, or 0 and lower) there is no re-centring:
+  // the loop holds lock on the fine code's outer codes, and loses it only when the fine code rails
+  assign rc_fail  = (seq_state == S_TRACK) && !hold && closed_f1 &&
+                    (((fi_nx == 8'd128) && (mi_q == 6'd63)) || ((fi_nx == 8'd0) && (mi_q == 6'd0)));
   assign restart  = lock_lost || (seq_state == S_WIDE && cnt == 13'(WIDE_TIMEOUT - 1));
   assign load_rr  = (seq_state == S_ALIGN) && (cnt == 13'(SETTLE_CYCLES - 1));
   assign per_en   = (seq_state == S_CAL) && (cstep == C_P || cstep == M_A || cstep == M_B);
   assign learn_t  = (cstep == C_T);
-  assign h_en     = (seq_state == S_CAL) && tdc_hit && !hold && (cstep == C_P || cstep == C_D || cstep == C_T);
+  assign h_en     = (seq_state == S_CAL) && tdc_hit && !hold &&
+                    (cstep == C_P || (cstep == C_D && h_kind_ok) || cstep == C_T);
   assign trk_en   = (seq_state == S_TRACK) && !hold;
-  assign ld_d     = (seq_state == S_CAL) && (cstep == C_DSCAN) && h_done && h_ok;
+  assign ld_d     = (seq_state == S_CAL) && (cstep == C_DSCAN) && h_done && h_ok && !div_busy && !div_start;
   assign ld_t     = (seq_state == S_CAL) && (cstep == C_TSCAN) && h_done && h_ok;
 
   // re-centring (R3): in TRACK, FI outside 32 .. 96 steps the mid code by one; FI < 32 (the loop
   // wants more frequency) lowers it and takes the mid step off the integrator
-  assign rc_go = (seq_state == S_TRACK) && !hold && closed_f1 && (rc_wait == 4'd0) && !rc_pend &&
-                 ((fi_nx < 8'd32) || (fi_nx > 8'd96));
   assign rc_up = fi_nx > 8'd96;
+  assign rc_go = (seq_state == S_TRACK) && !hold && closed_f1 && (rc_wait == 4'd0) && !rc_pend &&
+                 ((fi_nx < 8'd32) || (fi_nx > 8'd96)) && (rc_up ? (mi_q != 6'd63) : (mi_q != 6'd0));
 
   // divider operands
   always_comb begin
@@ -548,6 +640,7 @@ module ilitrace_logic #(
     case (cstep)
       C_PDIV, M_C: begin div_num = 40'd1 << 24; div_den = p_new_q8;      div_bits = 7'd25; end
       M_KDIV:      begin div_num = 40'd1 << 36; div_den = 16'(dab <<< 1); div_bits = 7'd37; end
+      C_DSCAN:     begin div_num = 40'(dn_dis) << 10; div_den = 16'(dn_all); div_bits = 7'd22; end
       default:     begin div_num = 40'(dac) << 15; div_den = 16'(dab);    div_bits = 7'd40; end
     endcase
   end
@@ -555,7 +648,7 @@ module ilitrace_logic #(
 
   always_ff @(posedge ckr or negedge arst_n)
     if (!arst_n) begin
-      seq_state <= S_ALIVE; cstep <= C_P; gear <= 1'b1;
+      seq_state <= S_ALIVE; cstep <= C_P; gear <= 1'b1; h_kind <= 1'b0;
       co_q <= 4'd8; mi_q <= 6'd32;
       cnt <= '0; ph <= 2'd0; sbit <= 3'd3; nb <= 1'b0;
       acc <= '0; err_last <= '0; code_last <= '0;
@@ -599,14 +692,17 @@ module ilitrace_logic #(
               else if ((cstep == C_P && h_full && per_full) || (cstep != C_P && h_full)) begin
                 stall <= '0;
                 if (cstep == C_P) begin cstep <= C_PDIV; div_start <= 1'b1; end
-                else begin cstep <= (cstep == C_D) ? C_DSCAN : C_TSCAN; h_scan <= 1'b1; end
+                else begin
+                  cstep <= (cstep == C_D) ? C_DSCAN : C_TSCAN; h_scan <= 1'b1;
+                  div_start <= (cstep == C_D);   // D = 1024 dn_dis / dn_all during the scan
+                end
               end else if (h_grew) stall <= '0;
-              else if (stall == 9'(STALL_CYCLES - 1)) begin
+              else if (stall == 10'(STALL_CYCLES - 1)) begin
                 // the phase stands still: step CO and learn again
                 stall <= '0; h_clear <= 1'b1; per_clear <= 1'b1; cstep <= C_P;
                 co_q <= co_q + 4'd1; co_steps <= co_steps + 4'd1;
                 if (co_steps == 4'd15) seq_state <= S_FAIL;
-              end else stall <= stall + 9'd1;
+              end else stall <= stall + 10'd1;
             end
 
             C_PDIV:
@@ -615,13 +711,16 @@ module ilitrace_logic #(
                 g_q16  <= div_quot[13:0];
                 rf_q10 <= 10'(rf_prod >>> 14);
                 p_q8   <= p_new_q8;
-                cstep  <= C_D; h_clear <= 1'b1;
+                cstep  <= C_D; h_kind <= 1'b0; h_clear <= 1'b1;
               end
 
             C_DSCAN, C_TSCAN:
-              if (h_done) begin
+              if (h_done && !div_busy && !div_start) begin
                 if (!h_ok) seq_state <= S_FAIL;
-                else if (cstep == C_DSCAN) begin cstep <= C_T; h_clear <= 1'b1; stall <= '0; end
+                else if (cstep == C_DSCAN && !h_kind) begin
+                  // the rising-bit edges' window is known: the falling-bit edges' next
+                  cstep <= C_D; h_kind <= 1'b1; h_clear <= 1'b1; stall <= '0;
+                end else if (cstep == C_DSCAN) begin cstep <= C_T; h_clear <= 1'b1; stall <= '0; end
                 else begin
                   seq_state <= S_COARSE; cnt <= '0; ph <= 2'd0; sbit <= 3'd3; nb <= 1'b0;
                   co_q <= 4'd8; mi_q <= 6'd32;
@@ -748,8 +847,9 @@ module ilitrace_logic #(
     end
 
   // ================================================================ read mux (unsynchronised: doc/design.md)
-  logic signed [15:0] d_rd, th_rd;
+  logic signed [15:0] d_rd, th_rd, sk_rd;
   assign d_rd  = 16'(d_pos);
+  assign sk_rd = 16'(skew_q10);
   assign th_rd = 16'(thr_pos);
   assign rd_data =
     (rd_addr == 7'h00) ? {5'd0, ctrl_b} :
@@ -788,6 +888,8 @@ module ilitrace_logic #(
     (rd_addr == 7'h31) ? {6'd0, rf_q10[9:8]} :
     (rd_addr == 7'h32) ? mstep_q8[7:0] :
     (rd_addr == 7'h33) ? mstep_q8[15:8] :
+    (rd_addr == 7'h34) ? sk_rd[7:0] :
+    (rd_addr == 7'h35) ? sk_rd[15:8] :
     8'd0;
 
   // ================================================================ outputs

@@ -62,7 +62,7 @@ def test_model_file_gives_every_corner():
     for corner in logic.CORNERS:
         assert f'(corner == "{corner}")' in svh
     assert svh.count("u_loop.tdc_step_ps = ") == 3
-    assert "u_loop.tdc_step_ps = 11.4738;" in svh and "u_loop.tdc_step_ps = 16.1062;" in svh
+    assert "u_loop.tdc_step_ps = 11.4709;" in svh and "u_loop.tdc_step_ps = 16.0871;" in svh
     assert "u_loop.cmi_f[5] = " in svh and "u_ret.ret_window_ps = " in svh
 
 
@@ -74,7 +74,7 @@ def test_short_model_file_fails():
 def test_model_value_not_finite_fails(tmp_path):
     good = (ROOT / "benches" / "logic" / "model.toml").read_text()
     bad = tmp_path / "model.toml"
-    bad.write_text(good.replace("tdc_step_ps = 11.4738", "tdc_step_ps = nan", 1))
+    bad.write_text(good.replace("tdc_step_ps = 11.4709", "tdc_step_ps = nan", 1))
     with pytest.raises(BenchError, match="tdc_step_ps is not a finite number"):
         logic.model_svh(bad)
     bad.write_text(good.replace("cco_f = [3.6908845485e-14, ", "cco_f = [", 1))

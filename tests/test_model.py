@@ -103,11 +103,12 @@ def test_loop_locks_to_the_offset_with_the_right_sign():
 
 
 def test_retimer_map_in_both_modes_and_both_orders():
+    # the reference at the true phase (align=False): the quantisation error moves theta across
     for ap in (30e-12, 48e-12):         # the sampler decides before and after the logic's 39 ps
         p = params(aperture_r_s=ap)
         mid = (ap + 39e-12) / 2 / p.t_ck4
-        fb = m.simulate(p, "fallback", mid, n=1024, settle=256, noise=False)
-        du = m.simulate(p, "dual", mid, n=1024, settle=256, noise=False)
+        fb = m.simulate(p, "fallback", mid, n=1024, settle=256, noise=False, align=False)
+        du = m.simulate(p, "dual", mid, n=1024, settle=256, noise=False, align=False)
         assert fb.count_errors > 0 and fb.glitches > 0
         assert du.count_errors == 0 and du.path_f == 1.0
     rng = np.random.default_rng(1)
@@ -202,3 +203,39 @@ def test_vernier_step_known_answer_and_swapped_lines():
     del w["v(xtdc.c_20)"]
     with pytest.raises(bench.BenchError):
         bench.vernier_step(w, 1.2, "a test")
+
+
+def test_top_bin_reads_inside_the_period():
+    # fast: 29.37 steps a period (g_q16 2231); the top bin (k = 30) is 0.37 full and closes at one
+    # period; the logic rounds each term to 2^-10
+    g = 2231 / 65536
+    q = 1 / 1024
+    assert m.decode_eps(10, g) == pytest.approx(9.5 * g, abs=q)
+    top = m.decode_eps(30, g)
+    assert top == pytest.approx((29 * g + 1) / 2, abs=q) and 29 * g < top < 1
+    assert m.decode_eps(29, g) == pytest.approx(28.5 * g, abs=q)        # the bin below: its centre
+    assert m.decode_eps(31, g) == pytest.approx(30.5 * g % 1.0, abs=q)  # wholly past one period
+    assert m.decode_eps(0, g) == 0.0                                      # no transition
+    # the logic's integer arithmetic (il_tdc_decode): (2k - 1) g_q16 + 64 >> 7, and (lo + 1025) >> 1
+    assert m.decode_eps(30, g) * 1024 == (((58 * 2231 + 64) >> 7) + 1025) >> 1
+
+
+def test_dither_matches_the_rtl():
+    # il_dither's d_q10 after reset at g_q16 3129, OFF 4, WID 4 (Icarus, tests/cases)
+    rows = [ln for ln in (CASES / "il_dither_q10.txt").read_text().splitlines() if not ln.startswith("#")]
+    rtl = np.array([int(v) for v in rows])
+    p = params(tdc_gain_logic=3129 / 65536)
+    mod = m.dither_ui(p, m.Dither(offset=0.5, white=0.5), len(rtl)) * 1024
+    assert np.array_equal(rtl, np.round(mod).astype(int))
+
+
+def test_align_leaves_a_dead_zone_that_half_a_step_removes():
+    # ALIGN loads R_R with the centre of the bin read: phi_E reads 0 across the whole bin, and the
+    # fine code's rounding (offset 6.4 fine LSB) walks the phase to its edges: a limit cycle of
+    # about 3 ps with no noise at all. Half a step on phi_E puts the lock point at the edge.
+    p = params(offset_hz=6.4 * 87.5e3)
+    for th in (0.1, 0.3):
+        off = m.simulate(p, "dual", th, n=4096, settle=1024, noise=False, dither=m.DITHER_OFF)
+        half = m.simulate(p, "dual", th, n=4096, settle=1024, noise=False, dither=m.Dither(offset=0.5))
+        assert np.std(off.x) * p.t_v * 1e12 > 2.5
+        assert np.std(half.x) * p.t_v * 1e12 < 1.0

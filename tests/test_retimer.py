@@ -158,8 +158,8 @@ def test_logic_start_from_typical_runs():
            "ckvd_to_ck4_ps": 225.0}
     tdc = {"step_ps": 11.47, "offset_ps": -131.5, "offset_fall_ps": -131.5 + 97.2, "sa_offset_ps": 23.7,
            "sb_delay_ps": 111.7}
-    p = retimer.logic_start(clk, tdc, 56.0, 39.0)
+    p = retimer.logic_start(clk, tdc, 39.0)
     assert p == {"TDC_GAIN_Q10": 47, "TDC_RF_Q10": 398, "STATE_D_Q10": round((127.6 - 131.5 - 23.7) / 250 * 1024),
                  "STATE_W_Q10": 458, "THETA_CK4_Q12": round((225 + 39 - 131.5) * 4.096)}
     with pytest.raises(BenchError, match="outside"):
-        retimer.logic_start(dict(clk, state_d_ps=900.0), tdc, 56.0, 39.0)
+        retimer.logic_start(dict(clk, state_d_ps=900.0), tdc, 39.0)

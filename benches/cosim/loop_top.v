@@ -54,8 +54,10 @@ module loop_top (
     u_logic.scale_q12 = `L_SCALE_Q12;
     u_logic.mstep_q8  = `L_MSTEP_Q8;
     u_logic.cstep     = 4'd12;       // calibration done
-    u_logic.u_trk_d.acc  = (`L_D_Q10)   * 16;
-    u_logic.u_trk_e2.acc = (`L_E2_Q10)  * 16;
+    u_logic.u_trk_d.acc   = (`L_DR_Q10)  * 16;   // the state's switches of each kind of edge
+    u_logic.u_trk_df.acc  = (`L_DF_Q10)  * 16;
+    u_logic.u_trk_e2.acc  = (`L_E2R_Q10) * 16;
+    u_logic.u_trk_e2f.acc = (`L_E2F_Q10) * 16;
     u_logic.u_trk_r.acc  = (`L_THR_Q12) * 16;
     u_logic.u_trk_f.acc  = (`L_THF_Q12) * 16;
     u_logic.seq_state = 3'd3;        // ALIGN: R_R <- R_V when cnt reaches SETTLE_CYCLES - 1

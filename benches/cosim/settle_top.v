@@ -58,18 +58,20 @@ module settle_top (
   integer fd, after;
   initial begin
     fd = $fopen(`LOG_FILE, "w");
-    $fdisplay(fd, "# t_ps co mi fc amp sel_fall force_r lock path cr cf sa sb n_fref eps_q10 rv_q10 phe_q10 pd_path glitch_cnt seq_state gear integ fi_hex cstep cal_fail g_q16 rf_q10 p_q8 d_q10 w_q10 th_r_q12 th_f_q12 khat mstep_q8 loss_cnt e2_q10 thf_abs_q12 scale_q12");
+    $fdisplay(fd, "# t_ps co mi fc amp sel_fall force_r lock path cr cf sa sb n_fref eps_q10 rv_q10 phe_q10 pd_path glitch_cnt seq_state gear integ fi_hex cstep cal_fail g_q16 rf_q10 p_q8 d_q10 w_q10 th_r_q12 th_f_q12 khat mstep_q8 loss_cnt e2_q10 thf_abs_q12 scale_q12 d_r_q10 d_f_q10 e2_r_q10 e2_f_q10");
     after = 0;
   end
   always @(posedge ckr) begin
-    $fdisplay(fd, "%0.1f %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %h %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d",
+    $fdisplay(fd, "%0.1f %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %h %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d",
               $realtime, co, mi, fc, amp, sel_fall, force_r, lock, path, cr, cf, sa, sb,
               u_logic.n_fref, u_logic.eps_q10, u_logic.rv_q10, u_logic.phe_q10, u_logic.pd_path,
               u_logic.glitch_cnt, u_logic.seq_state, u_logic.gear, u_logic.integ, fi,
               u_logic.cstep, u_logic.cal_fail, u_logic.g_q16, u_logic.rf_q10, u_logic.p_q8,
               $signed(u_logic.d_pos), u_logic.w_q10, $signed(u_logic.thr_pos), u_logic.thf_rel,
               u_logic.khat, u_logic.mstep_q8, u_logic.loss_cnt, $signed(u_logic.e2_pos),
-              $signed(u_logic.thf_pos), u_logic.scale_q12);
+              $signed(u_logic.thf_pos), u_logic.scale_q12,
+              $signed(u_logic.d_r_pos), $signed(u_logic.d_f_pos), $signed(u_logic.e2_r_pos),
+              $signed(u_logic.e2_f_pos));
     $fflush(fd);
     // Run on a while after lock, then raise done: the deck stops there.
     if (lock) after = after + 1; else after = 0;

@@ -94,6 +94,15 @@ are tracked in `doc/design_review.rst`. This page is what the files agree on.
   ≤ 0.86 dB peaking); wide α = 0.080, ρ = 6.98e-4 (3.5 MHz, ≤ 0.96 dB). The plan's values
   (α 0.040 / ρ 1.8e-4, wide α 0.16 / ρ 2.9e-3) reach 1.42 MHz at +15 % gain and 7 dB of peaking
   at this latency.
+- Offset and dither (rtl/il_dither.sv, in TRACK only): the filter takes `phd_q10` = `phl_q10` +
+  d, d = ((4·256 + (r − 128)·4)·`g_q16`) >> 17 in 2^−10 UI, r the low byte of a 31-bit LFSR
+  (x^31 + x^28 + 1, eight shifts a CKR cycle, fixed seed): half a TDC step of offset, which puts the
+  lock point on a bin's edge in place of its centre (ALIGN loads R_R from a bin's centre, and a
+  phase standing in a bin's dead zone made a limit cycle: doc/failures.md, "Loop: limit cycle
+  inside one TDC step"), and a white part half a step wide. WIDE is left without it. The lock
+  detector and the glitch filter see φ_E without it. model/ilitrace_model.py holds the same
+  equation (`dither_ui`); the amounts (4/8 and 4/8 of a step) are constants of the logic (no
+  register yet).
 - The filter's output is in fine-bank LSB: FI = clamp(64 − round(G_P·φ_E + I), 0, 128), with
   G_P = α·f_ref/K_fine (minus: the fine bank lowers f).
 - The TDC gain, the falling transitions' offset, K_DCO, the mid step, the state decode's d and w
@@ -147,10 +156,10 @@ Observed signals (hierarchical names in the top module; read them just after a C
 | name | width | meaning |
 |---|---|---|
 | `n_fref` | 5 | CKV rising edges mod 32 at FREF, n = 4c + (n mod 4), n mod 4 from `sa` or `sb` (D1) |
-| `eps_q10` | 10 | ε, 10 fraction bits: ((2k − 1)·`g_q16`/2 + 2^5)/2^6 for the first transition at q index k, plus `rf_q10` for a falling one, taken mod 1024 (D1); 0 for a code with no transition |
+| `eps_q10` | 10 | ε, 10 fraction bits: ((2k − 1)·`g_q16`/2 + 2^5)/2^6 for the first transition at q index k, plus `rf_q10` for a falling one; for the top bin (its lower edge (k − 1)·g + rf·[falling] below one period, its upper edge past it) the smaller of that and the middle of its lower edge and one period; taken mod 1024 (D1); 0 for a code with no transition |
 | `rv_q10` | 15 | R_V = n + 1 − ε mod 32, unsigned 5.10, raw (D2) |
 | `phr_q10` | 15 | raw φ_E = wrap32(R_R − R_V), signed 5.10 (D2) |
-| `phe_q10` | 16 | φ_E the filter uses this cycle, signed 5.10: the glitch filter's output (held one cycle on a jump > ½ UI, loop closed only; held too for a sample whose TDC code has no transition); else equal to `phr_q10` (D2). The filter sees it limited to ±2 UI (`phl_q10`) |
+| `phe_q10` | 16 | φ_E the filter uses this cycle, signed 5.10: the glitch filter's output (held one cycle on a jump > ½ UI, loop closed only; held too for a sample whose TDC code has no transition); else equal to `phr_q10` (D2). The filter sees it limited to ±2 UI (`phl_q10`), plus the offset and dither in TRACK (`phd_q10`) |
 | `dv_q10` | 15 | wrap32(R_V[k] − R_V[k−1] − 32), signed 5.10: the frequency error in UI per reference cycle, what the band search and the measurements sum (D2) |
 | `theta_q12` | 12 | θ = (n mod 4 + 1 − ε)/4 − θ_ck4, signed, 2^−12 CK4 periods, wrapped to [−½, ½) (D2) |
 | `pd_path` | 1 | the retimer path of this sample (1: F) (D1) |
@@ -165,22 +174,36 @@ Observed signals (hierarchical names in the top module; read them just after a C
 | `rr_q10` | 15 | R_R mod 32, unsigned 5.10 |
 | `co_q`, `mi_q` | 4, 6 | the coarse and mid codes (drive `co`, `mi` outside MANUAL) |
 | `g_q16`, `rf_q10`, `p_q8` | 14, 10, 16 | TDC step / T_CKV in 2^−16; the falling transitions' offset in 2^−10 CKV periods; the CKV period in steps, 8.8 |
-| `d_pos`, `e2_pos` | 13, 13 | sa's switch d and sb's switch d − D after the TDC's CKV edge, signed, 2^−10 CKV periods (`u_trk_d.acc`, `u_trk_e2.acc` hold them with 4 more fraction bits) |
-| `w_q10` | 11 | the decode's window, min(D, 1024 − D) |
+| `d_r_pos`, `d_f_pos` | 13, 13 | sa's switch d_r after a rising-bit edge (edges 1 and 2: g0, g1 rise) and d_f after a falling-bit one (3 and 0), after the TDC's CKV edge, signed, 2^−10 CKV periods (`u_trk_d.acc`, `u_trk_df.acc` hold them with 4 more fraction bits); the decode takes d_f within ±512 of d_r (`d_fn`) |
+| `e2_r_pos`, `e2_f_pos` | 13, 13 | sb's switch d − D of each kind (`u_trk_e2.acc`, `u_trk_e2f.acc`) |
+| `d_pos`, `e2_pos` | 13, 13 | (d_r + d_f)/2 and (e2_r + e2_f)/2 (what the settle bench records as d and e2) |
+| `skew_q10` | 13 | d_f − d_r: how much later the samplers see a falling g bit than a rising one |
+| `w_q10` | 11 | min(D, 1024 − D), D = `d_pos` − `e2_pos` (reported; the decode needs no window width) |
 | `thr_pos`, `thf_pos` | 12, 12 | the R and F samplers' instants after the edge of state 0, signed mod 1, 2^−12 CK4 periods (`u_trk_r.acc`, `u_trk_f.acc`); θ_ck4 = `thr_pos`, the F boundary `thf_rel` = `thf_pos` − `thr_pos` mod 4096 |
 | `khat`, `scale_q12`, `mstep_q8` | 16, 24, 16 | K̂_DCO in f_ref·2^−24; f_ref/K̂_DCO with 12 fraction bits (the gains' scale); the mid step in fine LSB, 8.8 |
-| `lock` | 1 | \|φ_E\| < 1/8 for 64 cycles sets it; > ½ for 4 cycles or a failed re-centring clears it and restarts the search |
+| `lock` | 1 | \|φ_E\| < 1/8 for 64 cycles sets it; > ½ for 4 cycles, or the fine code railed (0 or 128) with the mid code at the end that a re-centring would need past (0 or 63), clears it and restarts the search |
 
 Fine code: FI = clamp(64 − round(G_P·φ + I), 0, 128), with G_P = α·f_ref/K̂_DCO and I the
 integrator (`integ`).
 
 State decode (`rtl/il_pd_decode.sv`, stage D1; the contract's "State samples"). gray2bin maps
-(g1 g0) 00, 01, 11, 10 to 0, 1, 2, 3. With τ = (1 − ε)·T and x = d − τ, in 2^−10 CKV periods:
+(g1 g0) 00, 01, 11, 10 to 0, 1, 2, 3. Edges 1 and 2 raise a bit, 3 and 0 lower one, and the state
+samplers see the two kinds of switch apart (doc/failures.md, "Logic: the learned state window
+against the samplers' skew"): sa at d_r or d_f after the CKV edge, sb at e2_r = d_r − D or
+e2_f = d_f − D. A reading s names its two switches: the sampler has seen the switch of edge s
+(rising-bit for s = 1, 2, i.e. g0 = 1) and not that of edge s + 1 (rising-bit for s = 0, 1, i.e.
+g1 = 0). With τ = (1 − ε)·T, in 2^−10 CKV periods:
 
-- FREF in a switch window, |x − 1024·j| < w/2 (the switch of edge n − j falls at FREF): n mod 4 =
-  gray2bin(`sb`) + j. For d in [w/2, 1024 − w/2) only j = 0 exists; j = −1 (d < w/2) and j = 1
-  (d > 1024 − w/2) keep the decode right for any d in (w/2 − 1024, 2048 − w/2).
-- Elsewhere: n mod 4 = gray2bin(`sa`) + [x > 0] + [x > 1024] − [x < −1024].
+- from sa: n mod 4 = gray2bin(`sa`) + [x > 0] + [x > 1024] − [x < −1024], x = d_K(sa+1) − τ;
+- from sb: the same with `sb` and x = e2_K(sb+1) − τ;
+- each sampler's margin is the circular distance (mod 1024) from τ to the nearer of its reading's
+  two switches, and 0 when τ lies between d_K(s) and a later d_K(s+1) (both edge counts fit); the
+  decode takes the sampler with the larger margin (sa on a tie).
+
+With d_r = d_f this is the contract's decode with the window reaching half way from sa's switch to
+sb's. It decodes right wherever one sampler reads away from both of its switches; with the bench's
+samplers (reading either state over the clock path's whole window, and the skew) no decode can at
+every phase ("Logic: the learned state window against the samplers' skew").
 - c from the capture of this CKR's path, with θ = u − θ_ck4 (u = n mod 4 + 1 − ε in 2^−10 CKV
   periods, θ here unwrapped): R path `cr` + [θ < 0] − [θ ≥ 4096]; F path `cf` − [θ ≥ θ_F] +
   [θ < θ_F − 4096], θ_F the F sampler's instant after the R sampler's (2048 at reset). The second
@@ -199,7 +222,8 @@ Starting "in lock" (loop bench), two ways, both tried on an ideal DCO:
 - In both, the learned registers are preloaded from the settle run at the same corner
   (`settle_state.json`, "learned"; `benches/pll.py` writes them to `learned.vh`): `g_q16`,
   `rf_q10`, `p_q8`, `khat`, `scale_q12`, `mstep_q8`, `cstep = 12`, and the trackers' `acc` = 16 ×
-  `d_q10`, `e2_q10`, `th_r_q12`, `thf_abs_q12`. Left at their reset values they are the typical
+  `d_q10` (`u_trk_d` and `u_trk_df`), `e2_q10` (`u_trk_e2` and `u_trk_e2f`: the settle bench's
+  behavioural TDC has no sampler skew), `th_r_q12`, `thf_abs_q12`. Left at their reset values they are the typical
   constants, which miscount at slow and fast.
 
 ## Logic: calibration and sequencer
@@ -212,7 +236,7 @@ register write:
 | ALIVE | counts 16 CKR edges | CKR is alive |
 | CAL / 0 (C_P) | TDC period samples; sweep check | 16 period samples of each polarity and the sweep check full |
 | CAL / 1 | g = 2^24/P_q8 (serial divider, 25 cycles), rf = RF·g | |
-| CAL / 2, 3 | state window histogram (sa ≠ sb against ε); scan | sweep check full; 33-cycle scan |
+| CAL / 2, 3 | state window histogram (sa ≠ sb against ε) on the samples with sb = 01; scan and D; again on the samples with sb = 10 | sweep check full; 65-cycle scan, each kind |
 | CAL / 4, 5 | sampler histogram (cr ≠ cf against u = n mod 4 + 1 − ε); scan | as above |
 | COARSE | 4-bit binary search, 32-cycle windows, then the nearer of the last trial and its neighbour | 5 windows |
 | MID | 6-bit binary search, 32-cycle windows, nearer code | 7 windows |
@@ -234,14 +258,23 @@ CKV edges: k2 − k1 = P − RF after a rising first transition and P + RF after
 CKV period and RF the falling transitions' offset, in steps). The sums of 16 distances of each kind
 give P_q8 = 8·(S_r + S_f) and RF_q8 = 8·(S_f − S_r); a distance under 3 steps (a sampler left
 between the rails) is not taken. Then ε = (k − ½ + RF·[falling])/P: the loop's gain follows the
-corner's step. P and RF are learned on the reset band and again on the found band (FI at 0 and 128,
-where the phase sweeps).
+corner's step. In the top bin (its lower edge (k − 1 + RF·[falling])/P below one period, its upper
+edge past it) ε is the smaller of that and ((k − 1 + RF·[falling])/P + 1)/2, the middle of its lower
+edge and one period; a bin wholly past one period (the edge before it fell before its samplers
+started) keeps its centre; then mod 1. P and RF are learned on the reset band and again on the found
+band (FI at 0 and 128, where the phase sweeps).
 
 State window (R14). sa and sb disagree exactly when FREF falls between sb's switch and sa's: in
-τ = (1 − ε)·T, on (d − D, d). A histogram of 32 ε bins holds a vote a bin (+1 disagree, −1 agree,
-±7) and the scan takes the longest run of positive bins: its start in ε is 1 − d/T and its length
-D/T. d = 1024 − 32·start (mod 1024) and w = min(D, 1024 − D): the window reaches half way from sa's
-switch to sb's on either side, whatever the corner's D (87–141 ps). The retimer's samplers are
+τ = (1 − ε)·T, on (d − D, d). The window is learned for each kind of edge in turn, on the samples
+whose sb reads 01 (edge 1, rising g0) and then 10 (edge 3, falling g0): on those, sa and sb
+disagree on that edge's window alone, while a reading of 00 or 11 on both samplers near d also
+arises from the sb switch of a neighbouring edge. A histogram of 32 ε bins holds a vote a bin (+1
+disagree, −1 agree, ±7; 12 samples in each group of 4 bins) and the scan (twice around the bins)
+takes the longest run of positive bins. Near either switch the samplers may read either state over
+the clock path's window, so the run ends anywhere in those regions; its middle is the window's
+middle all the same, and the share of disagreements among the pass's samples (the phase sweeps
+evenly) is D/T, divided out during the scan. d = middle + D/2, e2 = middle − D/2; d_f is taken
+within half a period of d_r, so that both count the same edge. The retimer's samplers are
 learned alike from the counter captures after d is known: cr and cf differ when FREF falls between
 the F sampler's instant and the R sampler's, so the run of (cr ≠ cf) over 32 bins of u (the CK4
 phase after the edge of state 0) ends at θ_ck4 and starts at θ_ck4 + θ_F. An empty bin takes no
@@ -249,20 +282,32 @@ side, and an edge across empty bins is put in the middle of the gap.
 
 Sweep check (R24). The TDC's step at slow (16 ps) is two 32nd bins wide, so not every bin of ε can
 be hit; learning waits instead until each of 8 groups of 4 bins (31 ps, wider than any step the
-specification allows) holds 4 samples. A phase that stands still (a band within about 0.5 MHz of a
-multiple of f_ref) fills no new group: after 256 cycles without one, CO steps by one and the
+specification allows) holds 12 samples. A phase that stands still (a band within about 0.5 MHz of a
+multiple of f_ref) fills no new group: after 512 cycles without one, CO steps by one and the
 calibration starts again from the period samples; 16 such steps end in FAIL.
 
-Tracking in lock. In TRACK each learned edge (d, d − D, θ_ck4, θ_ck4 + θ_F) is moved by 1/16 of
-its unit whenever a sample within 128 (256 for θ) of it contradicts it: the estimate settles at
-the edge's 50 % point and follows it as temperature moves it, wherever FREF sits near it.
+Tracking. Each learned edge (d_r, d_f, and each kind's d − D; θ_ck4, θ_ck4 + θ_F) is moved by one
+step whenever a sample within 128 (256 for θ) of it contradicts it: the estimate settles at the
+edge's 50 % point, or the middle of a region over which the samplers read either state, and
+follows it as temperature moves it. The state's edges are tracked from their learning on, through
+the band search and in FAIL, by 2 units (32 tracking steps) until TRACK: the histogram's result may
+lie anywhere in the either-state region, and the phase sweeps there (a larger step rides the sweep
+instead of averaging it); then d_r on the samples with sb = 01 and d_f on those with sb = 10, as
+they are learned, and each kind's d − D follows its d. In TRACK (steps of 1/16) FREF stands still,
+so its samples come from one state of the divider: a sample counts for the d of the kind of sb's
+last switch (sb[0] = 1: rising-bit), and for the d − D of that kind when sa and sb disagree, else of
+the kind of sb's next switch (sb[1] = 0: rising-bit); each edge moves on its own (moving the four as
+one let the edge whose either-state region holds FREF drag the others by up to half that region).
+θ_ck4 and θ_ck4 + θ_F are tracked in TRACK only.
 
 Re-centring (R3). In TRACK, when the fine code leaves 32 … 96 the integrator moves by the measured
 mid step at one edge and the mid code by one at the next, when the fine code that follows from the
 moved integrator reaches the DCO with it: the step is hitless to the mid step's accuracy. At most
-one re-centring every 8 cycles; one that would take the mid code past 0 or 63 is a loss of lock.
+one re-centring every 8 cycles. At a band end (the mid code at 63 and the fine code above 96, or at
+0 and below 32) there is no re-centring: the loop holds lock on the fine bank's outer codes, and
+loses it only when the fine code rails (128 at mid code 63, 0 at mid code 0).
 
-Loss and restart. Loss of lock (|φ_E| > ½ for 4 cycles or a failed re-centring) and a wide gear
+Loss and restart. Loss of lock (|φ_E| > ½ for 4 cycles, or the fine code railed at a band end) and a wide gear
 that does not lock within 4096 cycles restart the coarse search from the reset codes with the
 learned registers kept; four wide-gear timeouts in a row end in FAIL.
 
@@ -292,7 +337,12 @@ Learned there: K̂_DCO 91.0, 94.6 and 96.4 kHz, mid step 28.8, 24.2 and 20.3 fin
 it was before its four gains came to share one multiplier), started on the learned registers of its
 own settle run, gave 1 count error and no sign error in its ten counted cycles (the CI run of the typical constants gave 5 and 0); doc/failures.md, "Loop deck at
 slow: a window learned on behavioural blocks". The loop bench at fast with this logic gave no count
-error and no sign error (the CI run of the typical constants: 2 and 1).
+error and no sign error (the CI run of the typical constants: 2 and 1). These figures are of the
+logic before the state window was learned for each kind of edge. With it, the settle bench at typ
+(hand run, `--out build/work-logic/settle-typ`) locks from reset at 18.06 µs (the two histogram
+passes of 12 samples a group take longer), no count error with the loop closed, 32 count errors
+before lock (the decode runs on the reset values until both kinds' windows are learned); learned
+d 934, e2 445, w 489, K̂_DCO 94.4 kHz. Slow and fast were not run again.
 
 Hand runs in Icarus on behavioural blocks fitted by those settle runs (build/work-logic/iv, not
 kept): lock from reset at 8.2 µs (slow) and 8.5 µs (fast); no count error with the loop closed; the count
@@ -364,13 +414,14 @@ Read-only registers:
 | 0x23 | FI | fine count driven, 0 … 128 |
 | 0x24–0x25 | KDCO | K̂_DCO, the fine step, unsigned, in f_ref·2^−24 (7.45 Hz): 12,080 is 90 kHz |
 | 0x26–0x27 | TDC_P | the CKV period in TDC steps, unsigned 8.8 (15.5 steps read 3,968) |
-| 0x28–0x29 | STATE_D | d, signed, 2^−10 CKV periods |
-| 0x2A–0x2B | STATE_W | w, unsigned, 2^−10 CKV periods |
+| 0x28–0x29 | STATE_D | d, the mean of the rising-bit and falling-bit edges' switches as sa sees them, (d_r + d_f)/2, signed, 2^−10 CKV periods |
+| 0x2A–0x2B | STATE_W | min(D, 1024 − D), D the learned delay from sa to sb, unsigned, 2^−10 CKV periods |
 | 0x2C–0x2D | THETA_CK4 | θ_ck4, signed, 2^−12 CK4 periods |
 | 0x2E | GLITCH | glitches held since reset, saturating at 255 |
-| 0x2F | LOSS | losses of lock since reset (lock cleared by |φ_E| or by a failed re-centring), saturating at 255 |
+| 0x2F | LOSS | losses of lock since reset (lock cleared by |φ_E| or by the fine code railed at a band end), saturating at 255 |
 | 0x30–0x31 | TDC_RF | the falling CKV/2 transitions' offset rf, unsigned, 2^−10 CKV periods |
 | 0x32–0x33 | MID_STEP | the mid step in fine LSB, unsigned 8.8 |
+| 0x34–0x35 | STATE_SKEW | d_f − d_r: how much later the state samplers see a falling g bit than a rising one, signed, 2^−10 CKV periods (0 for samplers that decide alike) |
 
 seq_state: 0 ALIVE, 1 COARSE, 2 MID, 3 ALIGN, 4 WIDE, 5 TRACK, 6 CAL (learning and measuring),
 7 FAIL (calibration could not succeed; `cal_fail` is 1, the loop is open on the codes it had, and

@@ -281,13 +281,36 @@ Each failure met while designing: what failed, its cause, its fix. Newest last.
 - Cause: the RC delay of sb's clock was too short.
 - Fix: rppd 5.5 → 14 µm: D 112 ps typ, 141 slow, 87 fast.
 
-## TDC: state samplers read rising and falling g bits apart (open)
+## TDC: state samplers read rising and falling g bits apart
 - Failed: the TSPC state samplers read a rising g bit 56 ps earlier than a falling one at typ (83 ps
-  at slow), which widens the state's window as the decode sees it to about 122 ps at typ, more than
-  D (112 ps).
-- Cause: a TSPC flip-flop's two data paths are unlike.
-- Fix: open. The decode's w is set to D at typ (457/1024); samplers that decide alike, or the
-  learned window of later work.
+  at slow) against sa's clock; against FREF, sa 58.5 / 85.9 / 41.3 ps and sb 87.0 / 120.2 / 60.4 ps
+  at typ / slow / fast (build/work-tdc/before-CORNER), which widened the state's window as the
+  decode sees it past D.
+- Cause: a TSPC flip-flop's input stage reads a rising bit through its pmos stack before the clock
+  and a falling one through its input nmos against the x stage after it; sb's clock, an inverter fed
+  by the RC's slow ramp (95–120 ps 10–90 % against 44 ps), reads a falling bit later still.
+- Fix: the g bits' inverters skewed (nmos 0.8 µm, pmos 0.5 µm: a falling g reaches the samplers
+  slowly) and sb's input stacks 2.8 µm against sa's 1.2 µm; no new devices (711). Against FREF: sa
+  0.2 / 1.7 / 1.0 ps and sb 2.8 / −5.1 / 0.2 ps at typ / slow / fast (signoff sim of the tdc bench,
+  build/work-tdc/typ, slow-mc, fast-mc; the bench prints sampler_skew_ps, row sampler_skew). D grew
+  by 10–12 ps (123.4 ps at typ) and sa's instant moved 12–23 ps earlier; the tdc rows stay met.
+- Open: with mismatch sb's skew spreads to −7.8 / −20.9 / 8.1 ps over the three seeds at slow (sa
+  within 4.1); the row sampler_skew is judged at the corners only. Not tried: a wider, longer input
+  nmos on sb, or one more inverter pair after the RC for a sharper ckb (+4 devices, 715).
+
+## TDC bench: sb's skew taken against its own clock read 15 ps small
+- Failed: the first run of the new sizes read sb's skew as 4.3 ps at typ against ckb, where the g_1
+  step's delays after FREF at which sb flips lay 19.3 ps apart (build/work-tdc/old/typ).
+- Cause: ckb is a slow edge, and sb's input stacks load it more when g_1 is high: ckb crossed about
+  15 ps later in the falling-g run than in the rising one.
+- Fix: the instants are taken against FREF's crossing at the port, which no g state moves.
+
+## TDC bench: state samplers' apertures without their load
+- Failed: the aperture run left sa_1 and sb_1 unloaded; on the same netlist at slow it read sb's
+  skew as 13.8 ps against 1.9 ps with 5 fF on the outputs (build/work-tdc/explore).
+- Cause: a sampler does not regenerate; at its flip its output sits between the rails and drifts,
+  and the read at the end of the run depends on the charge it drives.
+- Fix: 5 fF on sa_1 and sb_1 in the aperture run, as on every output in the line deck.
 
 ## TDC: samplers that do not regenerate (open)
 - Failed: a data edge within about one step of a sampler's decision leaves its q between the rails
@@ -436,58 +459,110 @@ Each failure met while designing: what failed, its cause, its fix. Newest last.
   either side of it.
 - Fix: the assumed edge is referred to the same edge as the sampler's; no errors in dual-edge mode.
 
-## Loop: limit cycle inside one TDC step (open)
+## Loop: limit cycle inside one TDC step
 - Failed: the model bench's time-domain run at typ (build/work-model/final2-typ) gives 3.09 ps
   rms of jitter in dual-edge mode at its worst lock phase, against the specification's 1.5 ps,
   while the linear budget of the same parameters sums to 0.88 ps; without any noise source the same
-  loop still jitters 3.2 ps, with a tone at 387 kHz, −35.1 dBc (a hand run of the model on the same
-  parameters). Over 65 lock phases the short runs' rms phase lies between 0.68 and 3.1 ps (median
-  0.86); at slow, 3.99 ps at the worst phase.
-- Cause: with an 11.9 ps TDC step and no dither, the measured phase stands still inside a TDC bin;
-  the integrator ramps until the phase crosses a bin edge, and the proportional step there (2.4
-  fine LSB for one TDC LSB) with 5.2 cycles of latency overshoots, so the loop cycles across one or
-  two bins. The DCO's own noise in the loop (about 0.2 ps) is too small to dither it. Where the
-  lock phase puts ε near a bin edge the cycle stays small; mid-bin it spans the whole step.
-- Fix: open. In the model a 3 ps step gives 1.7 ps at the worst lock phase; dithering the phase
-  (the fine bank's ΣΔ of later work, or a dither on R_R) is the other way.
+  loop still jitters 3.2 ps, with a tone at 387 kHz, −35.1 dBc (a run of the model on the same
+  parameters). At slow, 3.99 ps at the worst phase (the CI run of 926402b).
+- Cause: ALIGN loads R_R from R_V, which is the centre of the TDC bin read at that moment, so in
+  lock φ_E reads 0 anywhere in that bin: a dead zone one step wide, in which the DCO's phase drifts
+  with the fine code's rounding until it reaches an edge, where the proportional step (2.4 fine LSB
+  a TDC LSB) with 5.2 cycles of latency throws it across. The DCO's own noise (about 0.2 ps) is too
+  small to dither it. With ALIGN mirrored in the model every lock phase cycles: 3.44 / 4.75 / 2.54
+  ps (typ / slow / fast). A white dither on φ_E alone does not break it: the loop carries the DCO's
+  phase with the dither low-passed to about 0.15 of its rms, and 0 to 6 LSB wide left 2.0–4.9 ps at
+  every corner (the model's sweeps, build/work-model/notes.md).
+- Fix: rtl/il_dither.sv adds half a TDC step (in units of the learned step) to φ_E in TRACK, which
+  moves the lock point from the bin's centre to its edge, where every sample tells the loop which
+  side the phase is on, and a white uniform part half a step wide from a 31-bit LFSR; the lock
+  detector and the glitch filter see φ_E without it. The model holds the same equation: signoff sim
+  of the model bench, 0.730 / 1.057 / 0.526 ps and −54.2 / −48.5 / −60.4 dBc (build/work-model/
+  dither2-typ, dither2-slow, dither-fast); with the offset 0.3 step off the edge either way,
+  0.64–0.94 ps. Its own noise through the loop is 0.27 / 0.38 / 0.19 ps of the linear sum.
 
-## Logic: the top TDC bin reads past one period (open)
+## Logic: the top TDC bin reads past one period
 - Failed: in the model bench at fast (build/work-model/final2-fast), the dual-edge run jitters
   18.5 ps rms with 3,841 glitches and no retimer error, at lock phases where FREF lies within about
-  4 ps of a CKV edge; 0.52 ps at other lock phases (a hand run of the model on the same
-  parameters).
+  4 ps of a CKV edge; 0.52 ps at other lock phases (a run of the model on the same parameters).
 - Cause: the logic reconstructs ε as (k − ½) times the TDC gain and takes it mod 1. At fast the
   period holds 29.37 steps of 8.51 ps, so the top bin (k = 30) is more than half full and its centre
-  reads 251 ps of a 250 ps period: mod 1 that is ε ≈ 0, and R_V is one UI off. The same happens
-  with an exact gain; it happens at any corner where the period is more than half a step past a
-  whole number of steps (typ 20.94, slow 14.77 steps are not).
-- Fix: open (logic): take the top bin's centre between its lower edge and one period.
+  reads 251 ps of a 250 ps period: mod 1 that is ε ≈ 0, and R_V is one UI off.
+- Fix: for the bin whose lower edge lies below one period, ε = min((k − ½ + RF·[falling])/P,
+  ((k − 1 + RF·[falling])/P + 1)/2), then mod 1 (rtl/il_tdc_decode.sv); a bin wholly past one
+  period keeps its centre, since with CKV/2 on the line a first transition past one period is a
+  reading of its own whenever the edge before it fell before its samplers started (taken over every
+  bin, the rule broke exact_32 and window_move at 0.21 UI in lock: build/work-logic/r3b). The model
+  mirrors the decode: at fast on the CI parameters without dither, 18.5 ps with 3,841 glitches
+  became 2.54 ps with none (build/work-model/notes.md).
 
-## Logic: lock lost where the target needs the fine bank's outer codes at a band end (open)
+## Logic: lock lost where the target needs the fine bank's outer codes at a band end
 - Failed: in the logic bench, with the target 1.5 MHz inside the lowest frequency of the range
   (coarse 15, mid 63, fine near 112) or inside the highest (coarse 0, mid 0, fine near 16), LOCK
-  rises (8.0 and 9.5 µs) and is lost once or twice in the next 1,024 cycles, while the DCO runs
-  1.1 % fast and 1.6 % slow on average; the same with ideal state sampling.
-- Cause: a re-centring that would take the mid code past 63 or 0 is a loss of lock (doc/design.md,
-  "Logic: calibration and sequencer"), and the search then finds the same band again.
-- Fix: open (the bench's cases band_low and band_high stay as misses).
+  rises (8.0 and 9.5 µs) and is lost once or twice in the next 1,024 cycles (the CI run of 926402b).
+- Cause: a re-centring that would take the mid code past 63 or 0 was a loss of lock, and the search
+  then found the same band again.
+- Fix: at a band end there is no re-centring (the integrator is not moved either); lock holds on the
+  fine bank's outer codes and is lost only when the fine code rails (128 at mid 63, 0 at mid 0).
+  band_low and band_high pass (signoff sim of the logic bench, build/work-logic/final2).
 
-## Logic: the learned state window against the samplers' skew (open)
+## Logic: the learned state window against the samplers' skew (open at typ and slow)
 - Failed: in the logic bench at typ, with the state samplers reading a rising g bit 56 ps before a
   falling one ("TDC: state samplers read rising and falling g bits apart") and reading either state
-  within the clock path's 65.5 ps window about each switch, the logic learns d 52.5 ps early
-  (66 ps at slow), measures K_DCO 16 % high, fails to relock after FREF returns (FAIL), loses lock
-  in the drift and the ±60 ps window move, and the FREF sweeps find 413 and 219 of 2,000 samples a
-  count off: 44 of 184 checks fail. With the skew alone (a 10 ps window) 16 fail (the band ends,
-  the window move, the sweeps and the fast corner's sweep); with neither, only the band ends.
-- Cause: the window as the samplers see it (about 122 ps at typ) is wider than D (112 ps), and
-  rising and falling g bits switch 56 ps apart, while the logic learns one window for every edge,
-  so the votes of the two kinds of edge disagree over the 56 ps between them (not traced further in
-  the logic). The bench's random reading over the whole 65.5 ps is the pessimistic end of what the
-  clock path's window allows.
-- Fix: open. A window for each kind of edge (sa shows which bit switches next), samplers that
-  decide alike, or per-edge switch times measured by the tdc bench in place of the random window
-  (benches/logic/model.toml).
+  within the clock path's 65.5 ps window about each switch, the logic learned d 52.5 ps early
+  (66 ps at slow), measured K_DCO 16 % high, did not relock after FREF returned, lost lock in the
+  drift and the ±60 ps window move, and the FREF sweeps found 413 and 219 of 2,000 samples a count
+  off: 44 of 184 checks failed (the CI run of 926402b).
+- Cause (traced in runs of the logic bench with a monitor of the learned registers and the
+  samples, build/work-logic/dbg): one window for both kinds of edge mixed two windows 56 ps apart;
+  the histogram saw about one sample a bin, so its votes were noise; the scan could start at a bin
+  that still voted for the window and learn a one-bin run; inside the window the samplers read
+  either state at random, so a run's ends lie anywhere inside it and d came out early and D short;
+  and with the skew, sa = sb near one kind's sa switch also arises from the other kind's sb switch.
+- Fix: the window is learned for each kind of edge, on the samples with sb = 01 (rising g0) and then
+  sb = 10 (falling g0), on which sa and sb disagree exactly over that edge's window; 12 samples a
+  group of 4 bins; the scan goes twice round; d = the run's middle + D/2, D the share of
+  disagreements; the four state edges are tracked each on its own, in steps of 2 units before TRACK
+  and 1/16 in TRACK; the decode takes sa or sb, whichever reads farther from its own two switches
+  (no window width). STATE_D reads (d_r + d_f)/2 and a new STATE_SKEW (0x34) d_f − d_r. signoff sim
+  of the logic bench: 8 of 184 fail (build/work-logic/final2; with the dither wired,
+  build/work-lead/logic-dither, the same 8 checks). Lock from reset takes 18 µs in place of about 9
+  (two learning passes, a stall limit of 512 cycles), and the logic grew from 17,154 to 19,058
+  generic cells (build/work-logic/syn).
+- Open: the bench's sampler model leaves no decode right at every phase at typ and slow: an
+  enumeration of every reading it allows (build/work-logic/dec/opt2.py) finds an ε band where one
+  reading fits two counts, 11 ps wide at typ (sa = sb = 11 from n = 2 reading the new state or n = 3
+  the old), 42 ps at slow, none at fast and none at any corner without the skew. The sweeps (no count
+  error allowed) and corner_slow's sweep cannot pass on it; with the skew at 0 in a copy of the
+  model file, 3 of 184 fail (window_move and corner_slow's sweep, build/work-logic/noskew-a and
+  noskew-b). Samplers that decide alike are the fix ("TDC: state samplers read rising and falling g
+  bits apart").
+
+## Logic: tracking in big steps rode the sweep
+- Failed: a run of sweep_down with the state edges tracked in steps of 8 units before TRACK: d_r
+  moved 736 → 784 → 728 in one pass of the phase and ended 80 units early (build/work-logic/dbg).
+- Cause: in one pass the samples come in phase order; each contradiction moved the estimate at once,
+  so it followed the sweep through the either-state region and stopped at its far side.
+- Fix: 2 units a contradiction before TRACK, 1/16 in TRACK.
+
+## Logic: state edges moved as one in TRACK dragged each other
+- Failed: corner_fast sweep_one_count 15 with the four state edges moved by the sum of their steps in
+  TRACK (build/work-logic/final); 5 with each edge on its own (build/work-logic/r5b).
+- Cause: in lock FREF stood in one edge's either-state region; that edge settles wherever FREF is in
+  it, and the others moved with it, all 77 units down over 2,500 cycles, so the sweep after lock
+  began 90 units off.
+- Fix: each edge tracked on its own in TRACK.
+
+## Logic: window_move loses lock (open)
+- Failed: window_move, lock_through_window (1 loss) and no_count_error_locked (9 of 8,205) in
+  build/work-logic/final2; with the dither wired, 4 losses and 32 of 3,563 (build/work-lead/
+  logic-dither).
+- Cause (from a monitored run, build/work-logic/dbg): FREF locks 138 units from the nearest learned
+  state edge, outside every tracker's reach (128 units), so no sample contradicts any edge while
+  the divider's outputs move; when the falling-bit edge's sa window reaches FREF its estimate is
+  still where it was learned, the decode takes sa, and sa reads the state before the switch.
+- Fix: open. A wider reach in TRACK (256) with 1-unit steps did not help and let the estimates drift
+  in the drift case; samplers that decide alike would shrink the region.
 
 ## Retimer sweep: one deck a mode, over CI's line
 - Failed: the sweep ran as two decks, one a mode (about 1,020 transistors each: the TDC, divider,
@@ -598,3 +673,19 @@ Each failure met while designing: what failed, its cause, its fix. Newest last.
 - Fix: open. The sweep's price (126-128 core-minutes at typ, 110 at slow, against the plan's 100)
   and CI's load both have to come down: fewer devices in the deck (the TDC is 711 of its 1,220),
   or the chunks spread so that CI's load stays near 8.
+
+## Loop bench: the settle run made twice a corner, and the fits three times
+- Failed: in the CI run of 926402b the loop bench took 47-56 minutes a corner, 21 of them in a
+  settle run of its own (the clock path, the TDC fit and the DCO's codes one after another, then the
+  behavioural loop), the same run that the settle bench made beside it; the retimer bench ran the
+  same clock path and TDC fit a third time.
+- Cause: signoff runs each bench as its own job, so a bench had no way to take another's result;
+  the architecture's budget line for the loop ("the start codes come from the settle run") assumed
+  one script.
+- Fix: benches/fitcache.py: a run that several benches of a corner need (the clock path, the TDC
+  fit, the settle run) is made once under a SHA-256 key over the corner's header, the cells'
+  netlists and every source file, and taken by the other benches from build/fitcache/ (a lock per
+  key: a bench that needs a run another is making waits for it). The settle bench runs its three
+  fits at once. signoff sim of settle, then of loop, at typ on one tree: the settle bench took 5
+  minutes, and the loop bench took its lock state after waiting 234 s for it, with no run of its own
+  (each run folder's settle/shared.json says which run made the state).
