@@ -8,7 +8,7 @@ CELLS    := $(patsubst cells/%.sch,%,$(wildcard cells/*.sch))
 NETLISTS := $(patsubst %,build/cells/%.spice,$(CELLS))
 CORNER   ?= typ
 
-.PHONY: all netlists logic tests check loop model-plot pdk clean
+.PHONY: all netlists logic tests check loop model-plot pdk clean layout
 
 all: netlists logic
 
@@ -55,6 +55,17 @@ loop: netlists logic
 # The model at one corner (CORNER=typ by default) and its phase-noise plot by source.
 model-plot: netlists
 	ILITRACE_PLOT=$(CURDIR)/doc/phase_noise.png signoff sim signoff/ilitrace.toml model --corner $(CORNER) --out build/model-$(CORNER)
+
+# The DCO core's layout: Magic runs layout/dco_core.tcl in build/layout/ and writes dco_core.gds
+# there (never committed); EXTBlock goes over the rppd bodies after it (layout/extblock.py, with
+# the klayout module of $PYTHON_EXE). Checked by `signoff run signoff/dco_core.toml`.
+layout: pdk
+	@mkdir -p build/layout && rm -f build/layout/*.mag build/layout/*.gds
+	cd build/layout && magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc \
+	  $(CURDIR)/layout/dco_core.tcl > magic.log 2>&1 < /dev/null
+	@test -s build/layout/dco_core.gds || { echo "error: Magic wrote no GDS; see build/layout/magic.log" >&2; exit 1; }
+	$${PYTHON_EXE:-python3} layout/extblock.py build/layout/dco_core.gds dco_core
+	@grep -E "^(AREA|TRUNK)" build/layout/magic.log
 
 clean:
 	rm -rf build

@@ -29,9 +29,8 @@ and closes the loop in the wide gear two CKR edges later; the step comes one edg
 whose phi_E the closed loop takes (three cycles after the first counted one), and the run ends when
 the step's thirteenth edge's phi_E is logged (168 ns). A CKR pulse while VDDD rises, before the
 first FREF edge, only advances that counter; a log line more than half a reference period after its
-FREF edge is no sample. Time: 1,404 transistors for 128 ns took 22 minutes at typ alone (signoff
-sim; about 7.5 ms of one core a transistor and simulated ns, d_cosim included), so about 29 for the
-168 ns; ngspice is given 80.
+FREF edge is no sample. Time: 1,404 transistors for the 168 ns took 44-54 minutes in the CI run of
+7035b87, the 8 cores shared with every other job; ngspice is given 80.
 
 Pipeline (doc/design.md): CKR edge j follows FREF edge j by one or two CK4 periods; the log line of
 CKR edge j holds n_fref, eps_q10, tdc_hit of FREF edge j-2 (D1), rv_q10, phe_q10 of edge j-3 (D2),

@@ -126,6 +126,7 @@ DVP_Q10 = round(SLIDE / T_CKV * 1024)   # the slide in the logic's dv units
 # the logic's select hysteresis (rtl/ilitrace_logic.sv): F below |theta| 896/4096, R above 1152/4096
 SEL_LOW, SEL_HIGH = 896 / 4096, 1152 / 4096
 DEVICES = 1220
+MIN_PAIRS = 6                # neighbouring transitions of each kind that the normalisation needs
 COSIM_IN = [("ckr_d", 1), ("ckr_cap_d", 1), ("ckr_f", 1), ("ckr_cap_f", 1), ("ck4", 1), ("rst_n", 1),
             ("q", NQ), ("sa", 2), ("sb", 2), ("cr_d", 3), ("cf_d", 3), ("path_d", 1),
             ("cr_f", 3), ("cf_f", 3), ("path_f", 1)]
@@ -420,9 +421,14 @@ def normalisation(chunks, where):
             marks = sorted([(i, 0) for i in rise] + [(i, 1) for i in fall])
             for (i0, f0), (i1, f1) in zip(marks, marks[1:]):
                 (down if f1 else up).append(i1 - i0)
-    if len(up) + len(down) < N_STEPS or not up or not down:
+    # Each distance is a whole number of steps; over FREF phases spread across the sweep their mean
+    # lands within about 0.5 / sqrt(n) steps of P -+ rf. At fast the line holds only 1.57 periods, so
+    # a code holds two transitions only where its first lies near the line's start: about 8 of the
+    # 68 judged codes give fall -> rise, 24 rise -> fall (the CI run of 7035b87). MIN_PAIRS of each
+    # keep P within about 0.15 step (0.5 % at fast).
+    if len(up) < MIN_PAIRS or len(down) < MIN_PAIRS:
         raise BenchError(f"too few neighbouring transitions in the TDC codes ({len(up)} fall -> rise, "
-                         f"{len(down)} rise -> fall) to normalise ({where})")
+                         f"{len(down)} rise -> fall; {MIN_PAIRS} of each needed) to normalise ({where})")
     return (float(np.mean(up)) + float(np.mean(down))) / 2, (float(np.mean(up)) - float(np.mean(down))) / 2
 
 

@@ -22,9 +22,9 @@ the item on ``signoff/pending`` that holds it.
        rises at the wrap to 0, where c steps.
      - ``benches/clk_lib.py`` count check inside every settle run's fit (count, c and R1 errors);
        settle bench decode check against CKV_T's own edges; the retimer sweep on transistors in four
-       chunks (``benches/retimer.py``): 0 backward steps and 1.39 LSB at typ, 2 and 15.6 LSB at
-       slow (signoff sim, build/work-ret/typ-chunks2 and slow-chunks; ``retimer_monotonic`` and
-       ``retimer_step`` pending for slow and fast).
+       chunks (``benches/retimer.py``): 0 backward steps and 1.40 / 1.00 LSB at typ / slow in the CI
+       run of 7035b87; fast 0 and 1.07 LSB from the same run's chunks with the normalisation of the
+       next commit (README).
    * - R2
      - sa and sb too close at slow; the CK4 lag eats the sampler margin.
      - high
@@ -32,22 +32,21 @@ the item on ``signoff/pending`` that holds it.
        transition by ε; θ corrected by θ_ck4; hysteresis on the select.
      - tdc bench checks sa and sb at each corner (``sab_errors``); settle bench decode check
        (``settle_decode``, 0 at every corner); the retimer sweep (R1). d, w and θ_ck4 are learned
-       (R14); the sweep's two count errors at slow sit where the samplers' rising/falling skew
-       widens the window past D (doc/failures.md, open).
+       (R14); the state samplers read rising and falling g bits within 2.8 / 5.1 / 1.0 ps (row
+       ``sampler_skew``), and the sweep's count errors at slow are gone (the CI run of 7035b87).
    * - R3
      - The search's residual rails the fine bank and the search repeats forever.
      - high
      - Nearest-code step after each search; R_R loaded from R_V; a 128-unit fine bank.
      - settle bench from reset at every corner (``lock_typ``, ``lock``); hitless re-centring in the
-       logic bench's ``drift`` case (a miss with the pessimistic sampler model) and ``band_low``,
-       ``band_high`` (lock lost at the band ends: open, doc/failures.md).
+       logic bench's ``drift`` case, and ``band_low``, ``band_high`` (lock held on the fine bank's
+       outer codes): met in the CI run of 7035b87.
    * - R4
      - Logic on CKR cannot start itself; LOCK stays with FREF lost.
      - high
      - Enables and start codes are asynchronous-reset values.
      - settle bench starts from reset with no register write; logic bench ``power_up``,
-       ``reset_in_search`` (met) and ``fref_stop`` (the watchdog's re-arm; a miss with the
-       pessimistic sampler model, ``logic`` pending).
+       ``reset_in_search`` and ``fref_stop`` (the watchdog's re-arm): met in the CI run of 7035b87.
    * - R5
      - The logic timed at 8 ns while CKR cycles can be 6.8 ns.
      - medium
@@ -76,16 +75,18 @@ the item on ``signoff/pending`` that holds it.
      - medium
      - Fine step ≤ 150 kHz; K̂_DCO from R_V with ε.
      - dco bench ``fine_step_khz`` at every corner (row ``fine_step``); model bench jitter by
-       source (linear sum 0.77–0.93 ps; the time-domain run 3.1–18.5 ps with a limit cycle inside
-       one TDC step and the top TDC bin past one period at fast: ``jitter`` pending).
+       source (linear sum 0.79–1.01 ps with the dither's own share) and the time-domain run at the
+       worst lock phase, 0.73 / 1.05 / 0.52 ps with the phase error's offset and dither (rows
+       ``jitter`` and ``spur`` met, the CI run of 7035b87).
    * - R10
      - Transistor benches far over CI's time.
      - high
      - Loop started in lock; the TDC cut to 46 stages on CKV/2 and the retimer to its device
        budget (R19, R20).
-     - ``.ci/run`` time and the bench times in the README: 99.2 minutes in the CI run of 926402b,
-       over the 75 (and the revised plan's 85); the retimer sweep was stopped at its 60-minute line
-       at typ and fast there. Open.
+     - ``.ci/run`` time and the bench times in the README: 103.6 minutes in the CI run of 7035b87
+       (99.2 in that of 926402b), over the 75 and the revised plan's 85: open. The settle and loop
+       benches share their fits and the settle run (``benches/fitcache.py``); the retimer sweep and
+       the loop decks set the time.
    * - R11
      - The DCO's lowest code at slow, Q 10, does not start (loop gain 0.95).
      - high
@@ -110,10 +111,11 @@ the item on ``signoff/pending`` that holds it.
      - high
      - d, w and θ_ck4 learned by the logic at start-up and tracked in lock (doc/design.md, "Logic:
        calibration and sequencer").
-     - settle bench at every corner (0 closed-loop count errors); logic bench ``window_move``
-       (±60 ps in lock: a miss, ``logic`` pending); loop bench at slow: one count error where the
-       window learned on behavioural blocks misses the transistor samplers' skew (open,
-       doc/failures.md).
+     - settle bench at every corner (0 closed-loop count errors); the window is learned for each
+       kind of divider edge; logic bench ``window_move`` (±60 ps in lock) met; loop bench 0 count
+       errors at every corner (the CI run of 7035b87). Open: the logic bench's corner_slow sweep,
+       84 of 2,000 samples a count off with its random reading over the clock path's whole window
+       (``logic`` pending).
    * - R15
      - The serializer's buffer shares VDDD; 6 mV of FREF-rate ripple breaks the spur.
      - medium
@@ -141,21 +143,23 @@ the item on ``signoff/pending`` that holds it.
      - The retimer deck runs 27 s of one core per simulated ns; the loop deck 70–80 min.
      - high
      - TDC ≤ 720 devices, retimer ≤ 200; the loop deck started with its phase error applied.
-     - The loop bench in CI at every corner: the deck takes 22–30 minutes (the CI run of commit
-       d881814); the README's bench times.
+     - The loop bench in CI at every corner: the deck of 168 ns takes 44–54 minutes under CI's
+       load (the CI run of 7035b87); the README's bench times.
    * - R20
      - The revised budget summed to 90 min before the model, logic and flow.
      - high
      - Every deck priced at 9 ms per device-ns; the retimer in 4 chunks.
-     - ``.ci/run`` time; the retimer sweep in four chunks: 126–128 core-minutes at typ, 110 at slow,
-       over the plan's 100 (build/work-ret).
+     - ``.ci/run`` time; the retimer sweep in four chunks: 126–128 core-minutes at typ, 110 at slow
+       alone, over the plan's 100 (build/work-ret); 62–65 minutes a corner in the CI run of 7035b87.
    * - R21
      - The loop deck's start codes put the DCO 9.1 MHz off; the rail ramp rings.
      - high
      - Start codes corrected on the transistor DCO alone (``benches/loop_lib.py``). Open: rails
        through package models over 20 ns.
-     - loop bench prints ``fi_shift`` and ``f_start_mhz``: the start is still 3.8 MHz low at typ
-       (the CI run of commit d881814), open.
+     - loop bench prints ``fi_shift`` and ``f_start_mhz``: the start is still 3.8 / 4.0 MHz low at
+       typ / slow (the CI run of 7035b87), open (doc/failures.md, "Loop deck: the transistor DCO
+       starts 3–4.5 MHz low"); the model starts from the deck's own frequency, and the step's
+       response agrees with it to 9.8 / 6.3 % (``model_agreement``).
    * - R22
      - One fixed tail cannot hold both the slow bottom code's start-up and the fast top code's
        peak.
@@ -172,4 +176,4 @@ the item on ``signoff/pending`` that holds it.
      - medium
      - Learning ends when ε has filled 8 groups of 4 bins (at slow a 16 ps step leaves single bins
        empty: doc/failures.md); the re-arm reloads the reset codes.
-     - logic bench ``exact_32`` (met) and ``fref_stop`` (a miss, ``logic`` pending).
+     - logic bench ``exact_32`` and ``fref_stop`` (met in the CI run of 7035b87).

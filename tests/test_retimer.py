@@ -163,3 +163,32 @@ def test_logic_start_from_typical_runs():
                  "STATE_W_Q10": 458, "THETA_CK4_Q12": round((225 + 39 - 131.5) * 4.096)}
     with pytest.raises(BenchError, match="outside"):
         retimer.logic_start(dict(clk, state_d_ps=900.0), tdc, 39.0)
+
+
+def line_code(phase_ps, step_ps, rf_steps, nq=retimer.NQ, t_ckv=250.0):
+    """A TDC code of the CKV/2 line: stage i samples at phase_ps + i x step_ps; CKV/2 is high from
+    2k T_CKV to (2k + 1) T_CKV; a falling edge is read rf_steps later, so it shows rf_steps lower in
+    the code (rise -> fall P - rf steps apart, as benches/retimer.py normalisation takes it)."""
+    q = []
+    for i in range(nq):
+        x = phase_ps + i * step_ps
+        k, r = divmod(x, 2 * t_ckv)
+        q.append(1 if r < t_ckv - rf_steps * step_ps else 0)
+    return q
+
+
+def test_normalisation_on_a_short_line():
+    """At fast the 46 stages hold 1.57 periods (8.29 ps steps): few codes hold two transitions, and
+    the normalisation still finds P and rf from them (the CI run of 7035b87 had 8 and 24 pairs)."""
+    step, rf = 8.29, 8.0
+    chunks = [[{"q": line_code(17.0 + 16.0 * (17 * c + j), step, rf)} for j in range(17)] for c in range(4)]
+    p, rf_found = retimer.normalisation(chunks, "test")
+    assert p == pytest.approx(250.0 / step, abs=0.3)
+    assert rf_found == pytest.approx(rf, abs=0.3)
+
+
+def test_normalisation_with_too_few_pairs_fails():
+    step = 8.29
+    chunks = [[{"q": line_code(17.0 + 16.0 * j, step, 8.0)} for j in range(3)]]
+    with pytest.raises(BenchError, match="too few neighbouring transitions"):
+        retimer.normalisation(chunks, "test")

@@ -611,7 +611,7 @@ Each failure met while designing: what failed, its cause, its fix. Newest last.
   and bisects FREF against it: 57.4 ps at typ (build/work-ret/plumb/ap1), within the sweep's 16 ps
   step of the fallback's figure.
 
-## Loop deck at slow: a window learned on behavioural blocks (open)
+## Loop deck at slow: a window learned on behavioural blocks
 - Failed: the loop bench at slow, started on the registers that the logic learned in its settle run
   at slow, read one count 1 UI high in its ten counted cycles (`signoff sim ... loop --corner slow`:
   count_errors 1, sign_errors 0; the typical constants gave 5 in the CI run of d881814). FREF lay
@@ -623,11 +623,12 @@ Each failure met while designing: what failed, its cause, its fix. Newest last.
   transistor state samplers read a rising g bit 83 ps earlier than a falling one at slow ("TDC:
   state samplers read rising and falling g bits apart"), which moves the window on transistors by
   more than the decode's margin there, (w − spread)/2 ≈ 13 ps.
-- Fix: open. On the part the logic learns the window on the transistors themselves; the benches
-  need either the samplers' rising/falling skew in the behavioural TDC of the settle bench, or the
-  loop deck's window learned from a short transistor run at the corner.
+- Fix: state samplers that decide alike ("TDC: state samplers read rising and falling g bits
+  apart"), so the behavioural TDC's ideal sampling and the transistor samplers see one switch: the
+  CI run of 7035b87 counts 0 errors at slow (and at typ). The settle bench's behavioural TDC still
+  samples ideally; the samplers' remaining skew is the tdc bench's row sampler_skew.
 
-## Retimer sweep at slow: count errors next to the state's switch (open)
+## Retimer sweep at slow: count errors next to the state's switch
 - Failed: signoff sim at slow (build/work-ret/slow-chunks): two count errors in the 64 steps, the
   same in both modes and on the R path (FREF 272-288 ps and 528 ps into the sweep, eps 0.85-0.93):
   n one high for one or two edges, 2 backward steps and 15.6 LSB (one CKV period at 16.07 ps).
@@ -637,8 +638,9 @@ Each failure met while designing: what failed, its cause, its fix. Newest last.
   capped at D); at slow the switch as the samplers see it spans about 182 ps (the clock path's 99 ps
   window and the state samplers' 83 ps between rising and falling g bits), more than D, so neither
   sa nor sb is clean across all of it.
-- Fix: open; as "TDC: state samplers read rising and falling g bits apart": state samplers that
-  decide alike, or a longer D with a w that covers the window.
+- Fix: state samplers that decide alike ("TDC: state samplers read rising and falling g bits
+  apart"): in the CI run of 7035b87 the sweep at slow gives 0 backward steps and 1.00 LSB in both
+  modes.
 
 ## Settle and loop benches: the TDC fit took 80 % of their time
 - Failed: the settle bench took 21–23 minutes a corner in the CI run of d881814, 19 of them in its
@@ -670,9 +672,11 @@ Each failure met while designing: what failed, its cause, its fix. Newest last.
 - Cause: signoff gives the bench one core, while its four chunks run at once; with the three
   corners' twelve chunks beside the model, settle and loop jobs, the machine carried a load of
   15-17 on its 8 cores for an hour, and each chunk ran at about half speed.
-- Fix: open. The sweep's price (126-128 core-minutes at typ, 110 at slow, against the plan's 100)
-  and CI's load both have to come down: fewer devices in the deck (the TDC is 711 of its 1,220),
-  or the chunks spread so that CI's load stays near 8.
+- Fix: the bench's line is 100 minutes, and its clock-path and TDC fits are shared with the settle
+  and loop benches (benches/fitcache.py). In the CI run of 7035b87 the bench took 65.3 / 61.9 /
+  65.0 minutes (typ / slow / fast) under the same load, each corner's chunks 54–59 minutes. The sweep's
+  price itself (126 core-minutes at typ against the plan's 100) is not cut: the CI run's whole time
+  stays over the plan (README, "Bench times").
 
 ## Loop bench: the settle run made twice a corner, and the fits three times
 - Failed: in the CI run of 926402b the loop bench took 47-56 minutes a corner, 21 of them in a
@@ -686,6 +690,78 @@ Each failure met while designing: what failed, its cause, its fix. Newest last.
   fit, the settle run) is made once under a SHA-256 key over the corner's header, the cells'
   netlists and every source file, and taken by the other benches from build/fitcache/ (a lock per
   key: a bench that needs a run another is making waits for it). The settle bench runs its three
-  fits at once. signoff sim of settle, then of loop, at typ on one tree: the settle bench took 5
-  minutes, and the loop bench took its lock state after waiting 234 s for it, with no run of its own
-  (each run folder's settle/shared.json says which run made the state).
+  fits at once. In the CI run of 7035b87 the settle benches took the retimer bench's clock-path and
+  TDC fits and ran 9.6–11.6 minutes a corner (20–22 before), and each loop bench took its corner's
+  settle state with no run of its own (after waiting 0, 0 and 284 s; each run folder's
+  settle/shared.json and fits/*/shared.json say which run made what).
+
+## Loop bench: a step record too short to compare with the model
+- Failed: the first step_error_pct, on the logic's reading φ_E over the seven FREF edges from the
+  step to the end of the record, read 23.1 / 25.4 / 6.9 % on the CI run of 926402b's loop decks
+  (typ / slow / fast; build/work-agree/notes.md), against the row's 20 %, while the tank's own
+  phase against the same model read 2.2 / 0.5 / 0.9 %.
+- Cause: the record ended six cycles after the step, so with 5.2 cycles of latency the loop's answer
+  reached only the last compared edge: the figure held the start drift and the TDC's reading, not
+  the answer. A reading carries up to half a TDC step at every sample, which a linear model does not
+  follow, and the one start sample both begin from puts up to a step between them: one step is
+  18.5 % of the ¼-UI step at typ and 25.7 % at slow, so a perfect TDC can read past 20 % at slow.
+  Over that short record a tank answering a step of the wrong sign read only 10.8 % on the tank's
+  phase (tests/test_loop_agreement.py).
+- Fix: the step comes one edge after the loop closes (FREF edge 5) and the run goes on to the
+  architecture's record, 168 ns: 13 compared edges, the last eight with the fine code's answer in
+  the phase. The row's figure is the loop's output phase (the tank's phase at each FREF edge against
+  R_R) against the model's, both from the same start sample; the reading's figure is printed beside
+  it as step_error_phie_pct. The wrong-sign tank now reads well past 20 % (the test above).
+
+## Loop deck: the transistor DCO starts 3–4.5 MHz low (open, R21)
+- Failed: in the CI run of 7035b87 the tank runs 3.77 / 4.01 / 3.21 MHz below 4.0 GHz over the
+  first FREF edges (loop.f_start_mhz, typ / slow / fast) although the lock state's fine code gives
+  4.0 GHz on the DCO alone (the check's two runs, within one fine step); at typ it drifts from −2.72
+  MHz at 1 ns to −3.93 at 21 ns and −4.33 at 57 ns (zero crossings of the deck's VP − VN in 4 ns
+  windows, loop/typ/loop/loop_waves.dat). The loop then moves the fine code by 40–50 steps in the
+  record, and at slow it reaches the bank's end three times (loop.step_fi_clamped 3).
+- Cause: not found. Ruled out by a run of the DCO with the real buffer alone
+  (build/work-lead/opcodes): with the lock codes from the operating point on it holds 4.0 GHz within
+  0.13 MHz for 60 ns; with the reset codes at the operating point and the lock codes from 20 ps on
+  it starts 16.7 MHz low and settles to 0.16 MHz low with a time constant of about 8 ns (the banks'
+  plates), unlike the deck. What the deck adds: the real divider, TDC and retimer on the buffer's
+  outputs in place of lumped loads, VDDD for the buffer, and the codes through d_cosim's bridges.
+- Fix: open. The bench measures the start from the deck itself and the model starts there
+  (step_f_off_mhz), so the comparison holds; R21's one fine step is not met.
+
+## DCO core layout, first cut (layout/dco_core.tcl)
+Faults met while drawing the core, each with its fix; the runs are `make layout` then `signoff run
+signoff/dco_core.toml` by hand (build/layout, build/signoff/dco_core: DRC, LVS and the C-only
+extraction pass; its two rows have no bench yet, see signoff/pending, dco_core_layout).
+- Small generated devices broke metal and via spacing (M1.b, M2.b, V1.b on 0.15/0.13 and
+  0.31/0.3 devices): the kit's generators put Via1 and a Metal2 stub on every terminal. Fix: every
+  MOS generated with Metal1 terminals and one gate contact; the script places its own vias.
+- Via cuts missing from the GDS (LVS: 541 NMOS against 294, pull-up drains open): contact areas
+  drawn at exactly cut plus border fall off Magic's cut grid. Fix: 0.26 µm areas (Via1-4), 0.8 µm
+  (TopVia1).
+- One plate node a bit (LVS: 162 MIM caps against 26): the schematic gives each bank bit one plate
+  node. Fix: the plates of a bit's slices joined by a Metal4 strap (its cost below).
+- rppd without EXTBlock (LVS: no device; then DRC Rppd.d): Magic writes rppd without it. Fix:
+  layout/extblock.py adds EXTBlock over each body with its heads, 0.18 µm beyond.
+- Substrate-only ties to VSS (RX's end, CX's plate): moved beside the fine rows' VSS tracks.
+- Rows overlapping after the tank tracks were widened (VSS shorted to VP): row heights from the
+  extents each run prints.
+- XP and XN not symmetric (204 against 155 fF): both fine tracks ran to the axis and the packer put
+  them on different levels. Fix: tracks extend outward only; 201.3 fF each.
+- Open (not a DRC or LVS fault): the drawn wiring adds 110–219 fF to the core's differential
+  capacitance (AC at 4 GHz, typ, schematic against extracted, build/work-layout/ac: top code 1.216
+  against 1.435 pF, bottom 1.878 against 1.988 pF); the banks' span falls from 662 to 553 fF and,
+  were the core the whole tank, the top frequency would fall by 7.9 %: range_high (4.10 GHz) is at
+  risk until the dco bench runs on the extracted core. The plate straps are the cause (3.7 fF of
+  wiring a mid unit against its 4.6 fF cap); each unit with its own plate nodes in the schematic,
+  a smaller CFIX and a shorter trunk are the next cut.
+
+## Retimer bench: too few pairs at fast
+- Failed: in the CI run of 7035b87 the retimer bench at fast ran its four chunks to the end and then
+  stopped: "too few neighbouring transitions in the TDC codes (8 fall -> rise, 24 rise -> fall)".
+- Cause: the normalisation asked for 64 neighbouring pairs of transitions in all; at fast the 46
+  stages of 8.29 ps hold 1.57 CKV periods, so a code holds two transitions only where its first lies
+  near the line's start.
+- Fix: 6 pairs of each kind (each mean within about 0.15 step); tests/test_retimer.py builds codes
+  of such a short line. The same analysis on the CI run's own chunk folders gives 0 backward steps
+  and 1.07 LSB in both modes, with an LSB of 8.287 ps (the TDC's step at fast).
