@@ -210,8 +210,9 @@ def extra_ports(files):
 
 # The logic's learned registers as settle_top.v logs them (2^-10 CKV periods, 2^-12 CK4 periods,
 # doc/design.md "Logic: register file"), and the names under which loop_top.v preloads them.
-LEARNED = {"g_q16": "L_G_Q16", "rf_q10": "L_RF_Q10", "p_q8": "L_P_Q8", "d_r_q10": "L_DR_Q10",
-           "d_f_q10": "L_DF_Q10", "e2_r_q10": "L_E2R_Q10", "e2_f_q10": "L_E2F_Q10", "th_r_q12": "L_THR_Q12", "thf_abs_q12": "L_THF_Q12", "khat": "L_KHAT",
+LEARNED = {"g_q16": "L_G_Q16", "rf_q10": "L_RF_Q10", "p_q8": "L_P_Q8",
+           "d_r_q10": "L_DR_Q10", "d_f_q10": "L_DF_Q10", "e2_r_q10": "L_E2R_Q10", "e2_f_q10": "L_E2F_Q10",
+           "th_r_q12": "L_THR_Q12", "thf_abs_q12": "L_THF_Q12", "khat": "L_KHAT",
            "scale_q12": "L_SCALE_Q12", "mstep_q8": "L_MSTEP_Q8"}
 
 
