@@ -89,8 +89,8 @@ normalisation asked for 64 neighbouring pairs of transitions, and at fast the 46
 1.57 CKV periods, so 68 codes gave 8 and 24 (doc/failures.md, "Retimer bench: too few pairs at
 fast"). The next commit asks for 6 of each kind; its analysis, run on the CI run's own chunk
 folders (`retimer.analyse` on retimer/fast/chunk0–3), gives the fast figures above (0 backward
-steps, 1.07 LSB, LSB 8.287 ps). The fallback mode's 86.8 LSB at typ is its count errors where FREF
-lies near the R sampler's aperture, which the dual-edge mode removes (the reason for it).
+steps, 1.07 LSB, LSB 8.287 ps). The fallback mode's 86.8 LSB at typ is one step of about one CK4
+period (87 LSB), a count slip of its single sampler; the dual-edge mode has none there.
 
 The model's jitter by source, linear (typ / slow / fast, ps rms): TDC quantisation 0.54 / 0.76 /
 0.38, DCO flicker 0.65 / 0.45 / 0.62, dither 0.27 / 0.38 / 0.19, fine step 0.21 / 0.21 / 0.22,
@@ -99,7 +99,8 @@ at the worst of 65 lock phases gives the row's figure; the logic offsets its pha
 TDC step and dithers it by half a step in tracking (rtl/il_dither.sv), which ends the limit cycle
 inside one TDC step that gave 3.1–4.0 ps before (doc/failures.md). `doc/phase_noise.png` (phase
 noise by source at typ) was written by the model bench's plot function on the parameters of its run
-at typ (signoff sim, build/work-model/dither-typ), the same figures as the CI run's.
+at typ (signoff sim, build/work-model/dither-typ, on the TDC of that hour: jitter 0.730 ps against
+the CI run's 0.735).
 
 The loop rows come from the transistor deck (1,404 transistors, 168 ns), started in the lock state
 of the settle bench's run at that corner, on the registers the logic learned there; the ¼-UI step
