@@ -99,8 +99,8 @@ at the worst of 65 lock phases gives the row's figure; the logic offsets its pha
 TDC step and dithers it by half a step in tracking (rtl/il_dither.sv), which ends the limit cycle
 inside one TDC step that gave 3.1–4.0 ps before (doc/failures.md). `doc/phase_noise.png` (phase
 noise by source at typ) was written by the model bench's plot function on the parameters of its run
-at typ (signoff sim, build/work-model/dither-typ, on the TDC of that hour: jitter 0.730 ps against
-the CI run's 0.735).
+at typ (signoff sim, build/work-model/dither-typ, made while the TDC front's sizes were still
+moving: its jitter 0.730 ps against the CI run's 0.735).
 
 The loop rows come from the transistor deck (1,404 transistors, 168 ns), started in the lock state
 of the settle bench's run at that corner, on the registers the logic learned there; the ¼-UI step
