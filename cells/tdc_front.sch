@@ -159,7 +159,7 @@ C {lab_pin.sym} -20 1200 0 0 {name=l98 lab=FREF}
 C {lab_pin.sym} 20 1230 0 1 {name=l99 lab=kd}
 C {lab_pin.sym} 20 1200 0 1 {name=l100 lab=VDD}
 C {sg13g2_pr/rppd.sym} 400 1200 0 0 {name=R1 w=0.5u l=14u model=rppd body=VSS spiceprefix=X b=0 m=1}
-T {14u: D 121 ps typ, 148 slow, 96 fast (sb's 2.8u clock gates load ckb); rc spreads less than gates} 440 1140 0 0 0.15 0.15 {}
+T {14u: D 123 ps typ, 151 slow, 98 fast (tdc bench, sb_delay_ps; sb's 2.8u clock gates load ckb); rc spreads less than gates} 440 1140 0 0 0.15 0.15 {}
 C {lab_pin.sym} 400 1170 0 1 {name=l101 lab=kd}
 C {lab_pin.sym} 400 1230 0 1 {name=l102 lab=kr}
 C {sg13g2_pr/cap_cmim.sym} 800 1200 0 0 {name=C1 model=cap_cmim w=2.6u l=2.6u m=1 spiceprefix=X}
