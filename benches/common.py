@@ -8,8 +8,10 @@ that signoff names.
 
 import os
 import re
+import resource
 import subprocess
 import sys
+import time
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -109,9 +111,19 @@ def report(figures):
         print(f"{name} = {value:.6g}")
 
 
+def cpu_minutes():
+    """CPU time of this process and of every simulator run it has waited for, in minutes."""
+    own, runs = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
+    return (own.ru_utime + own.ru_stime + runs.ru_utime + runs.ru_stime) / 60
+
+
 def main(run):
-    """Call run(env) and turn a BenchError into one line and a non-zero exit, never a traceback."""
+    """Call run(env) and turn a BenchError into one line and a non-zero exit, never a traceback.
+    A bench that ends prints its own cost beside its figures: cpu_minutes (its own and its
+    simulators' CPU time) and wall_minutes."""
+    start = time.time()
     try:
         run(env())
     except BenchError as error:
         fail(str(error))
+    report({"cpu_minutes": cpu_minutes(), "wall_minutes": (time.time() - start) / 60})

@@ -103,8 +103,8 @@ the item on ``signoff/pending`` that holds it.
      - The limit on gate–source, gate–drain and drain–source (the dco bench's ``peak_v``, row
        ``dco_stress``; the largest voltage between any terminals is reported as ``peak_any_v``).
        Open: the AMP table by coarse code (R22).
-     - dco bench at fast: 1.455 V at an off coarse switch, gate to drain (signoff sim,
-       build/work-lead/dco-fast); 1.507 V between the pair's gate and bulk, which the limit does not
+     - dco bench at fast: 1.455 V at an off coarse switch, gate to drain (a hand run of
+       signoff sim, not kept); 1.507 V between the pair's gate and bulk, which the limit does not
        hold.
    * - R14
      - The state window moves ±44 ps over corners; the decode holds ±20 ps.

@@ -154,7 +154,7 @@ Each failure met while designing: what failed, its cause, its fix. Newest last.
 - Failed: the retimer sweep (retimer, dividers, counter, 52-stage TDC, about 2,900 transistors)
   runs at about 27 s of one core per simulated nanosecond: 512 ns a mode takes about 4 hours,
   against the plan's 20 minutes (R10). A 6 ns piece of its deck took 173 s with ngspice's default
-  solver and 152 s with KLU (a hand run, build/work-lead/speed, not kept). The loop deck, larger still,
+  solver and 152 s with KLU (a hand run, not kept). The loop deck, larger still,
   would take over an hour for its 140 ns.
 - Cause: every time step evaluates every PSP transistor; the TDC alone is about 2,300 of them
   (46 a stage), and the 4 GHz clock keeps the step at about 4 ps throughout.
@@ -210,8 +210,8 @@ Each failure met while designing: what failed, its cause, its fix. Newest last.
 - Cause: the DCO library loads VP/VN with 60 fF a side; the real `cml2cmos` loads less.
 - Fix: the settle bench's DCO fit and the loop bench's fine-code check run the tank with the real
   cml2cmos and the wire to it (`benches/dco_lib.py`, load "buffer"): the same code ran 4012.9 MHz
-  with it against 4000.0 MHz with the 60 fF budget at typ (build/work-lead/dcoload), and the first
-  loop run on the new TDC drifted 11.5 MHz fast from the budget's codes (build/work-lead/loop-typ).
+  with it against 4000.0 MHz with the 60 fF budget at typ (a hand run, not kept), and the first
+  loop run on the new TDC drifted 11.5 MHz fast from the budget's codes (a hand run, not kept).
   The dco bench keeps the budget load for its range rows.
 
 ## Loop deck: too slow for CI
@@ -361,7 +361,7 @@ Each failure met while designing: what failed, its cause, its fix. Newest last.
   edge's, a period later; its eps lies in [1, 1.39), which the decode clamped to 1023.
 - Fix: eps is taken mod 1 (`rtl/il_tdc_decode.sv`, `rtl/il_pd_decode.sv`); the behavioural loop at
   typ then locks with no closed-loop count error at eight start phases (hand runs in Icarus,
-  build/work-lead/iv, not kept). With the typical gain at fast (8.3 ps against 11.47 built in) a
+  not kept). With the typical gain at fast (8.3 ps against 11.47 built in) a
   normal edge can read past 1 and wrap: the TDC normalisation of later work ends that.
 
 ## TDC bench: the samplers' aperture search did not bracket under mismatch
@@ -370,7 +370,7 @@ Each failure met while designing: what failed, its cause, its fix. Newest last.
 - Cause: at slow that sampler flips with the data edge 115 ps after FREF's, 5 ps inside the
   search's upper end, and the seed moved it past.
 - Fix: the search spans −100 to 200 ps in 9 halvings (0.6 ps): seed 1 at slow gives 15.82 ps
-  (build/work-lead/tdc-s1).
+  (a hand run of signoff sim, not kept).
 
 
 ## Logic: a sweep check on 32 bins of ε never filled at slow
@@ -526,7 +526,7 @@ Each failure met while designing: what failed, its cause, its fix. Newest last.
   and 1/16 in TRACK; the decode takes sa or sb, whichever reads farther from its own two switches
   (no window width). STATE_D reads (d_r + d_f)/2 and a new STATE_SKEW (0x34) d_f − d_r. signoff sim
   of the logic bench: 8 of 184 fail (build/work-logic/final2; with the dither wired,
-  build/work-lead/logic-dither, the same 8 checks). Lock from reset takes 18 µs in place of about 9
+  a hand run not kept, the same 8 checks). Lock from reset takes 18 µs in place of about 9
   (two learning passes, a stall limit of 512 cycles), and the logic grew from 17,154 to 19,058
   generic cells (build/work-logic/syn).
 - Open: the bench's sampler model leaves no decode right at every phase at typ and slow: an
@@ -555,8 +555,8 @@ Each failure met while designing: what failed, its cause, its fix. Newest last.
 
 ## Logic: window_move loses lock (open)
 - Failed: window_move, lock_through_window (1 loss) and no_count_error_locked (9 of 8,205) in
-  build/work-logic/final2; with the dither wired, 4 losses and 32 of 3,563 (build/work-lead/
-  logic-dither).
+  build/work-logic/final2; with the dither wired, 4 losses and 32 of 3,563 (a hand
+  run, not kept).
 - Cause (from a monitored run, build/work-logic/dbg): FREF locks 138 units from the nearest learned
   state edge, outside every tracker's reach (128 units), so no sample contradicts any edge while
   the divider's outputs move; when the falling-bit edge's sa window reaches FREF its estimate is
@@ -651,8 +651,8 @@ Each failure met while designing: what failed, its cause, its fix. Newest last.
 - Fix: the fit runs four conversions (`tdc_lib.FIT_CONVERSIONS`; each code holds about four
   transitions), and the line deck's largest step is 5 ps for the bench and the fits alike: at
   slow, 5 ps against 2 ps moved the step by 0.02 ps, the range by 0.9 ps and the offsets by 0.7
-  ps, in half the time (build/work-lead/tdc5p against the CI run of d881814). The settle bench now
-  takes about 10 minutes of one core a corner (signoff sim, build/work-lead/settle-typ).
+  ps, in half the time (a hand run, not kept, against the CI run of d881814). The settle bench now
+  takes about 10 minutes of one core a corner (a hand run of signoff sim, not kept).
 
 ## DCO bench: the stress figure took the pair's gate against the bulk
 - Failed: the dco bench's `peak_v` read 1.507 V at fast (the CI run of d881814), over the plan's
@@ -662,13 +662,13 @@ Each failure met while designing: what failed, its cause, its fix. Newest last.
 - Fix: `peak_v` is the largest of those three over the core's transistors, printed with the
   transistor and its terminal pair, and is the row `dco_stress`; the voltage between any two
   terminals stays reported as `peak_any_v`. At fast: 1.455 V, an off coarse-bank switch gate to
-  drain, at the top of the range (signoff sim, build/work-lead/dco-fast).
+  drain, at the top of the range (a hand run of signoff sim, not kept).
 
 ## Retimer sweep in CI: its 60-minute line too short under CI's load
 - Failed: in the CI run of 926402b the retimer bench was stopped at its 60-minute line at typ and
   fast, with each chunk about 80 % through its 18 FREF edges (slow finished in 59.3 minutes, its
   chunks in 52.7); alone on the machine the bench
-  takes 34-40 minutes (signoff sim at typ, build/work-ret/typ-chunks2, build/work-lead/ret-final-typ).
+  takes 34-40 minutes (hand runs of signoff sim at typ, build/work-ret/typ-chunks2 and one more, not kept).
 - Cause: signoff gives the bench one core, while its four chunks run at once; with the three
   corners' twelve chunks beside the model, settle and loop jobs, the machine carried a load of
   15-17 on its 8 cores for an hour, and each chunk ran at about half speed.
@@ -721,7 +721,7 @@ Each failure met while designing: what failed, its cause, its fix. Newest last.
   windows, loop/typ/loop/loop_waves.dat). The loop then moves the fine code by 40–50 steps in the
   record, and at slow it reaches the bank's end three times (loop.step_fi_clamped 3).
 - Cause: not found. Ruled out by a run of the DCO with the real buffer alone
-  (build/work-lead/opcodes): with the lock codes from the operating point on it holds 4.0 GHz within
+  (a hand run, not kept): with the lock codes from the operating point on it holds 4.0 GHz within
   0.13 MHz for 60 ns; with the reset codes at the operating point and the lock codes from 20 ps on
   it starts 16.7 MHz low and settles to 0.16 MHz low with a time constant of about 8 ns (the banks'
   plates), unlike the deck. What the deck adds: the real divider, TDC and retimer on the buffer's
