@@ -1,3 +1,4 @@
+import importlib.util
 import json
 import math
 import sys
@@ -221,9 +222,13 @@ def test_top_bin_reads_inside_the_period():
 
 
 def test_dither_matches_the_rtl():
-    # il_dither's d_q10 after reset at g_q16 3129, OFF 4, WID 4 (Icarus, tests/cases)
-    rows = [ln for ln in (CASES / "il_dither_q10.txt").read_text().splitlines() if not ln.startswith("#")]
-    rtl = np.array([int(v) for v in rows])
+    # il_dither's d_q10 after reset at g_q16 3129, OFF 4, WID 4, from a fresh Icarus run of the RTL
+    # (tests/cases/il_dither_q10.py); the stored file is that generator's output
+    spec = importlib.util.spec_from_file_location("il_dither_q10", CASES / "il_dither_q10.py")
+    gen = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(gen)
+    rtl = np.array(gen.values())
+    assert (CASES / "il_dither_q10.txt").read_text() == gen.text()
     p = params(tdc_gain_logic=3129 / 65536)
     mod = m.dither_ui(p, m.Dither(offset=0.5, white=0.5), len(rtl)) * 1024
     assert np.array_equal(rtl, np.round(mod).astype(int))
