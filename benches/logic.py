@@ -32,6 +32,11 @@ on the tank.
 | exact_32 | the reset codes at exactly 32 f_ref, sa in the middle of the window | lock, no cal_fail, no count error (R24) |
 | cal_fail_tdc | the TDC line dead | cal_fail within 32,768 cycles, never LOCK, STATUS, RESTART re-arms |
 | gain_x3 | every bank step three times the fitted one, about the same reset frequency | lock, KDCO read against the tripled fine step |
+| hold | HOLD written in lock for 30 us, the eight learned values read meanwhile (R34) | each value read as the register holds it; LOCK, the codes, the sequencer and the learned values unchanged; lock held after the release, no search |
+| kdco_count_error | one count error planted at the last sample of the first K_DCO window: both state samplers read one state on (R36) | the planted error seen against the truth; KDCO within 5 %, the mid step within 5 % of the loop's |
+| fallback_f | FREF moved in ALIGN so that lock comes on the F path at the R sampler's instant, then FORCE_R (R37) | locked on F; R path only for 2,048 cycles with no search and LOCK high; lock held |
+| out_of_range | the target 100 kHz inside the range's lowest frequency, where the fine code rails in lock (R37) | cal_fail within 32,768 cycles, held, LOCK low |
+| phase_hit | FREF phase hits of 1/2 UI, then 1.5 UI, in lock (R49) | back to LOCK and abs(phi_E) < 1/8 for 64 cycles, no search, the same codes; no loss at 1/2 UI; the relock times reported |
 | sweep_up, sweep_down | the DCO held 1 MHz above (below) the target | no count error in any of 16 phase bins of the CK4 period, both paths (R1) |
 | corner_slow, corner_fast | every value of the loop at that corner | lock, the measured TDC period and state window, no count error in lock, then none with the DCO held 1 MHz off (R14, R18) |
 
@@ -60,8 +65,8 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 BENCH = ROOT / "benches" / "logic"
 CASES = ["power_up", "reset_in_search", "fref_stop", "fallback", "drift", "band_low", "band_high",
-         "window_move", "exact_32", "cal_fail_tdc", "gain_x3", "sweep_up", "sweep_down", "corner_slow",
-         "corner_fast"]
+         "window_move", "exact_32", "cal_fail_tdc", "gain_x3", "hold", "kdco_count_error", "fallback_f",
+         "out_of_range", "phase_hit", "sweep_up", "sweep_down", "corner_slow", "corner_fast"]
 CORNERS = ("typ", "slow", "fast")
 CASE_MINUTES = 30        # a case that runs longer than this is a hung simulator, not a result
 

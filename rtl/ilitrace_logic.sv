@@ -38,9 +38,14 @@ module ilitrace_logic #(
   parameter int STALL_CYCLES  = 512,       // no new phase group for this long: CO steps by one (R24)
   parameter int P_TIMEOUT     = 1024,      // period samples at the found band: give up after this
   parameter int LOCK_IN       = 64,        // |phi_E| < 1/8 for this many cycles: lock
-  parameter int LOCK_OUT      = 4,         // |phi_E| > 1/2 for this many cycles: loss
+  parameter int LOCK_OUT      = 16,        // |phi_E| > 1/2 for this many cycles: loss (R49: three times
+                                           // the 5.2-cycle latency, so a 1/2 UI hit is not a loss)
   parameter int WIDE_TIMEOUT  = 4096,      // no lock in the wide gear within this: search again
   parameter int WIDE_TRIES    = 4,         // searches in a row without lock: calibration fails
+  parameter int LOSS_TRIES    = 4,         // losses of lock, none held LOCK_GOOD cycles: calibration fails
+  parameter int LOCK_GOOD     = 4096,      // lock held this long clears the count of losses
+  parameter int RELOCK_INTEG  = 48,        // a loss with abs(integrator) under this (fine LSB) re-locks
+                                           // from ALIGN on the same codes
   parameter int RECENTRE_WAIT = 8          // cycles between re-centrings
 ) (
   input  logic         ckr,
@@ -160,6 +165,19 @@ module ilitrace_logic #(
   // wd_fired falls 2 to 3 CK4 periods after a CKR edge, 5 before the next: the release needs no
   // synchroniser
   assign arst_n = rst_n && !wd_fired;
+
+  // HOLD (R34) freezes the fine code, the integrator, the learning, the sequencer, lock and its
+  // counters. The phase drifts meanwhile, so at its release with the loop closed R_R is loaded from
+  // R_V again (the lock phase moves by the drift), and the filter and the lock detector stay frozen
+  // until the realigned phi_E has reached them (hold_f, 4 cycles more).
+  logic [2:0]  hold_tail;
+  logic        hold_f, realign;
+  always_ff @(posedge ckr or negedge arst_n)
+    if (!arst_n)                hold_tail <= '0;
+    else if (hold)              hold_tail <= 3'd4;
+    else if (hold_tail != 3'd0) hold_tail <= hold_tail - 3'd1;
+  assign hold_f  = hold || (hold_tail != 3'd0);
+  assign realign = closed && !hold && (hold_tail == 3'd4);
 
   // ================================================================ S1, S2: capture, no logic before
   logic [N_TDC-1:0] q_c, q_r;
@@ -284,7 +302,7 @@ module ilitrace_logic #(
   // 1/2 UI from the value used last cycle is held for one cycle; never twice in a row, so a true
   // step passes a cycle late. Active with the loop closed.
   assign dphe_d2 = {ri_d2, rr_q10[9:0]} + {5'd0, eps_q10} - phe_q10[14:0];
-  assign glitch  = closed && !held && tdc_hit &&
+  assign glitch  = closed && !held && tdc_hit && !hold_f &&
                    (($signed(dphe_d2) > 15'sd512) || ($signed(dphe_d2) < -15'sd512));
 
   always_ff @(posedge ckr or negedge arst_n)
@@ -313,7 +331,7 @@ module ilitrace_logic #(
   logic load_rr;
   always_ff @(posedge ckr or negedge arst_n)
     if (!arst_n)      rr_q10 <= '0;
-    else if (load_rr) rr_q10 <= rv_d2;
+    else if (load_rr || realign) rr_q10 <= rv_d2;
     else              rr_q10 <= rr_q10 + 15'(FCW << 10);
 
   // sel_fall: F when FREF lies within a quarter CK4 period of the R sampler's edge, R beyond, with
@@ -321,9 +339,13 @@ module ilitrace_logic #(
   // set at CKR edge k+4 serves FREF edge k+5). The dv used is the last one that agreed within 1/2 UI
   // with the one before it, so a count error never steers the select.
   localparam int SEL_AHEAD = 5;
-  logic signed [14:0] dv_prev, dvp, ddv;
+  logic signed [14:0] dv_prev, dvp, ddv, dv_use;
   logic [11:0] th_pred, th_abs;
   assign ddv     = dv_q10 - dv_prev;
+  // what the windows sum (R36): a dv that disagrees with the one before it by more than 1/2 UI is
+  // replaced by the last that agreed, so one count error (+1 then -1, or a 4-cycle slip) at a
+  // window's end or inside it leaves the window's sum as it was
+  assign dv_use  = (dv_ok && (ddv <= 15'sd512) && (ddv >= -15'sd512)) ? dv_q10 : dvp;
   assign th_pred = 12'(theta_q12 + SEL_AHEAD * dvp);
   assign th_abs  = th_pred[11] ? 12'(-th_pred) : th_pred;
   always_ff @(posedge ckr or negedge arst_n)
@@ -483,7 +505,8 @@ module ilitrace_logic #(
   logic [7:0]  fi_nx, fi_sel;
   logic [127:0] fi_th;
   logic        closed_f1;
-  logic        restart;            // loss of lock, failed re-centring or wide-gear timeout
+  logic        restart;            // loss of lock out of band, failed re-centring or wide-gear timeout
+  logic        relock;             // loss of lock in band: ALIGN again on the same codes (R49)
   logic        fi_load;            // the sequencer sets the fine code (measurements, ALIGN)
   logic [7:0]  fi_load_val;
   logic        rc_go, rc_up;       // re-centring: move the integrator now, the mid code next cycle
@@ -520,8 +543,11 @@ module ilitrace_logic #(
   il_pi_gain u_gain (
     .phi_q10(phd_q10), .gear(gear), .gpi_trk(gpi_trk), .gi_trk(g_q12[1]), .gpi_wid(gpi_wid),
     .gi_wid(g_q12[3]), .p_q22(p_f1), .inc_q22(inc_f1));
+  // with the loop open the sum takes no phase, so that in ALIGN the fine code follows the integrator
+  // alone (after a relock in band it holds the frequency the loop had)
   il_pi_sum #(.FI_CENTRE(FI_CENTRE)) u_sum (
-    .p_q22(p_q22), .inc_q22(inc_q22), .integ(integ), .integ_nx(integ_nx), .fi_cnt(fi_nx));
+    .p_q22(closed_f1 ? p_q22 : 34'sd0), .inc_q22(closed_f1 ? inc_q22 : 34'sd0), .integ(integ),
+    .integ_nx(integ_nx), .fi_cnt(fi_nx));
   assign fi_sel = fi_load ? fi_load_val : fi_nx;
   il_therm u_th (.cnt(fi_sel), .fi(fi_th));
 
@@ -532,12 +558,14 @@ module ilitrace_logic #(
     end else begin
       p_q22     <= p_f1;
       inc_q22   <= inc_f1;
-      closed_f1 <= closed && !restart;
+      closed_f1 <= closed && !restart && !relock;
       if (restart) begin
         integ <= '0; fi_cnt <= 8'(FI_CENTRE); fi_q <= FI_RESET;
       end else if (fi_load) begin
         integ <= '0; fi_cnt <= fi_load_val; fi_q <= fi_th;
-      end else if (closed && closed_f1 && !hold) begin
+      end else if (seq_state == S_ALIGN && !hold) begin
+        fi_cnt <= fi_nx; fi_q <= fi_th;
+      end else if (closed && closed_f1 && !hold_f) begin
         // a re-centring moves the integrator by the mid step now and the mid code at the next
         // edge, when the fine code that follows from the moved integrator reaches the DCO with it
         integ  <= rc_go ? (rc_up ? integ_nx + 32'({mstep_q8, 14'd0}) : integ_nx - 32'({mstep_q8, 14'd0}))
@@ -546,18 +574,27 @@ module ilitrace_logic #(
       end
     end
 
-  // lock: |phi_E| < 1/8 for LOCK_IN consecutive cycles; loss: |phi_E| > 1/2 for LOCK_OUT cycles
+  // lock: |phi_E| < 1/8 for LOCK_IN consecutive cycles; loss: |phi_E| > 1/2 for LOCK_OUT cycles, or
+  // a failed re-centring; all held while HOLD is set
   logic [6:0]  lk_cnt;
   logic [15:0] phe_abs;
-  logic        lock_lost, rc_fail;
+  logic        lock_lost, rc_fail, in_band, loss_fail;
   logic [7:0]  loss_cnt;
+  logic [1:0]  loss_tries;         // losses since lock last held LOCK_GOOD cycles (R37)
+  logic [11:0] good_cnt;
   assign phe_abs   = phe_q10[15] ? 16'(-phe_q10) : 16'(phe_q10);
-  assign lock_lost = lock && (((phe_abs > 16'd512) && (lk_cnt == 7'(LOCK_OUT - 1))) || rc_fail);
+  assign lock_lost = lock && !hold_f && (((phe_abs > 16'd512) && (lk_cnt == 7'(LOCK_OUT - 1))) || rc_fail);
+  // the frequency still in band: no failed re-centring and the integrator well inside its range
+  assign in_band   = !rc_fail && (integ < $signed(32'(RELOCK_INTEG <<< 22))) && (integ > -$signed(32'(RELOCK_INTEG <<< 22)));
+  assign loss_fail = lock_lost && (loss_tries == 2'(LOSS_TRIES - 1));
+  assign relock    = lock_lost && in_band && !loss_fail;
   always_ff @(posedge ckr or negedge arst_n)
     if (!arst_n) begin
       lock <= 1'b0; lk_cnt <= '0;
-    end else if (!closed || restart) begin
+    end else if (!closed || restart || relock) begin
       lock <= 1'b0; lk_cnt <= '0;
+    end else if (hold_f) begin
+      // lock and its counter held
     end else if (!lock) begin
       if (phe_abs < 16'd128) begin
         if (lk_cnt == 7'(LOCK_IN - 1)) begin lock <= 1'b1; lk_cnt <= '0; end
@@ -572,6 +609,20 @@ module ilitrace_logic #(
   always_ff @(posedge ckr or negedge rst_n)
     if (!rst_n)                                 loss_cnt <= '0;
     else if (lock_lost && loss_cnt != 8'hff)    loss_cnt <= loss_cnt + 8'd1;
+
+  // losses are counted until lock holds LOCK_GOOD cycles; the LOSS_TRIES-th ends in FAIL, so a
+  // target that no band holds does not cycle search, lock, loss without end
+  always_ff @(posedge ckr or negedge arst_n)
+    if (!arst_n) begin
+      loss_tries <= '0; good_cnt <= '0;
+    end else if (restart_req || manual_k) begin
+      loss_tries <= '0; good_cnt <= '0;
+    end else if (lock_lost) begin
+      loss_tries <= loss_tries + 2'd1; good_cnt <= '0;
+    end else if (lock && !hold_f) begin
+      if (good_cnt == 12'(LOCK_GOOD - 1)) loss_tries <= '0;
+      else good_cnt <= good_cnt + 12'd1;
+    end
 
   // ================================================================ sequencer
   // Band search: binary, a bank bit at 1 lowers f; trial = found bits | the bit under test; the
@@ -616,9 +667,9 @@ module ilitrace_logic #(
 
   // at a band end (mid code 63 and the loop wants it higher, or 0 and lower) there is no re-centring:
   // the loop holds lock on the fine code's outer codes, and loses it only when the fine code rails
-  assign rc_fail  = (seq_state == S_TRACK) && !hold && closed_f1 &&
+  assign rc_fail  = (seq_state == S_TRACK) && !hold_f && closed_f1 &&
                     (((fi_nx == 8'd128) && (mi_q == 6'd63)) || ((fi_nx == 8'd0) && (mi_q == 6'd0)));
-  assign restart  = lock_lost || (seq_state == S_WIDE && cnt == 13'(WIDE_TIMEOUT - 1));
+  assign restart  = (lock_lost && !relock) || (seq_state == S_WIDE && cnt == 13'(WIDE_TIMEOUT - 1) && !hold_f);
   assign load_rr  = (seq_state == S_ALIGN) && (cnt == 13'(SETTLE_CYCLES - 1));
   assign per_en   = (seq_state == S_CAL) && (cstep == C_P || cstep == M_A || cstep == M_B);
   assign learn_t  = (cstep == C_T);
@@ -629,9 +680,11 @@ module ilitrace_logic #(
   assign ld_t     = (seq_state == S_CAL) && (cstep == C_TSCAN) && h_done && h_ok;
 
   // re-centring (R3): in TRACK, FI outside 32 .. 96 steps the mid code by one; FI < 32 (the loop
-  // wants more frequency) lowers it and takes the mid step off the integrator
+  // wants more frequency) lowers it and takes the mid step off the integrator. Not while
+  // |phi_E| > 1/2: after a phase hit the proportional path alone takes FI out of 32 .. 96.
   assign rc_up = fi_nx > 8'd96;
-  assign rc_go = (seq_state == S_TRACK) && !hold && closed_f1 && (rc_wait == 4'd0) && !rc_pend &&
+  assign rc_go = (seq_state == S_TRACK) && !hold_f && closed_f1 && (rc_wait == 4'd0) && !rc_pend &&
+                 (phe_abs <= 16'd512) &&
                  ((fi_nx < 8'd32) || (fi_nx > 8'd96)) && (rc_up ? (mi_q != 6'd63) : (mi_q != 6'd0));
 
   // divider operands
@@ -665,10 +718,14 @@ module ilitrace_logic #(
       co_q <= 4'd8; mi_q <= 6'd32; cnt <= '0; ph <= 2'd0; nb <= 1'b0;
       co_steps <= '0; wide_fails <= '0; rc_pend <= 1'b0;
       h_clear <= 1'b1; per_clear <= 1'b1; fi_load <= 1'b1; fi_load_val <= 8'(FI_CENTRE);
+    end else if (relock) begin
+      // lock lost in band (a phase hit): align again on the codes and the integrator it had
+      seq_state <= S_ALIGN; gear <= 1'b1; cnt <= '0; rc_pend <= 1'b0;
     end else if (restart) begin
-      // lock lost, a failed re-centring or no lock in the wide gear: search again from the reset codes
-      if (!lock_lost && wide_fails == 3'(WIDE_TRIES - 1)) seq_state <= S_FAIL;
-      else                                                 seq_state <= S_COARSE;
+      // lock lost out of band, a failed re-centring or no lock in the wide gear: search again from
+      // the reset codes; the last of WIDE_TRIES timeouts or of LOSS_TRIES losses ends in FAIL
+      if ((!lock_lost && wide_fails == 3'(WIDE_TRIES - 1)) || loss_fail) seq_state <= S_FAIL;
+      else                                                                 seq_state <= S_COARSE;
       if (!lock_lost) wide_fails <= wide_fails + 3'd1;
       gear <= 1'b1; co_q <= 4'd8; mi_q <= 6'd32;
       cnt <= '0; ph <= 2'd0; sbit <= 3'd3; nb <= 1'b0; acc <= '0; rc_pend <= 1'b0;
@@ -739,7 +796,7 @@ module ilitrace_logic #(
                 2'd0: if (settled) begin ph <= 2'd1; cnt <= '0; acc <= '0; end
                       else cnt <= cnt + 13'd1;
                 2'd1: begin
-                  acc <= acc + 24'(dv_q10);
+                  acc <= acc + 24'(dv_use);
                   if (win_end) begin ph <= 2'd2; cnt <= '0; end
                   else cnt <= cnt + 13'd1;
                 end
@@ -787,7 +844,7 @@ module ilitrace_logic #(
             2'd0: if (settled) begin ph <= 2'd1; cnt <= '0; acc <= '0; end
                   else cnt <= cnt + 13'd1;
             2'd1: begin
-              acc <= acc + 24'(dv_q10);
+              acc <= acc + 24'(dv_use);
               if (win_end) begin ph <= 2'd2; cnt <= '0; end
               else cnt <= cnt + 13'd1;
             end

@@ -33,6 +33,9 @@ module lb_loop (
 
   integer seed = 1;
   bit     ready = 1'b0;            // the bench has set every value
+  bit     plant = 1'b0;            // one count error: at the next FREF edge both state samplers read
+                                   // one Gray state on, so n reads one more (the bench clears it)
+  bit     planted = 1'b0;          // set at the FREF edge that took the plant
 
   // truth at each FREF edge: CKV_T's phase at q_0's instant (FREF + tdc_off_ps), cycles mod 32
   real    truth_r;
@@ -105,8 +108,20 @@ module lb_loop (
     return (n4 == 0) ? 2'b00 : (n4 == 1) ? 2'b01 : (n4 == 2) ? 2'b11 : 2'b10;
   endfunction
 
-  always @(posedge fref) begin #(tdc_sa_ps) sa = state_at($realtime); end
-  always @(posedge fref) begin #(tdc_sa_ps + tdc_d_ps) sb = state_at($realtime); end
+  function automatic logic [1:0] gray_next(input logic [1:0] g);
+    return {g[0], !g[1]};
+  endfunction
+
+  bit plant_now = 1'b0;
+  always @(posedge fref) begin
+    plant_now = plant;
+    planted = plant;
+    plant = 1'b0;
+    #(tdc_sa_ps) sa = plant_now ? gray_next(state_at($realtime)) : state_at($realtime);
+  end
+  always @(posedge fref) begin
+    #(tdc_sa_ps + tdc_d_ps) sb = plant_now ? gray_next(state_at($realtime)) : state_at($realtime);
+  end
 
   // q[i]: CKV/2 at FREF + offset + i step, where CKV/2 toggles at every CKV_T rising edge (high
   // after an odd edge); a rising transition is read at tdc_off_ps, a falling one at tdc_off_fall_ps.

@@ -69,13 +69,19 @@ module tb_logic;
   // reference
   bit  fref_on = 1'b1;
   real fref_ps = 8000.0, fref_first_ps = 3123.0, fref_restart_ps = 1234.5;
+  real hit_ps = 0.0;               // a phase hit: the next FREF edge this much late (taken once)
+  integer hit_idx = -1;            // the truth index of the first FREF edge after the hit
   initial begin
     #(fref_first_ps);
     forever begin
       if (fref_on) begin
         fref = 1'b1;
         #(fref_ps / 2.0) fref = 1'b0;
-        #(fref_ps / 2.0);
+        if (hit_ps != 0.0) begin
+          #(fref_ps / 2.0 + hit_ps);
+          hit_ps = 0.0;
+          hit_idx = u_loop.truth_idx + 1;
+        end else #(fref_ps / 2.0);
       end else begin
         @(fref_on);
         #(fref_restart_ps);
@@ -116,6 +122,27 @@ module tb_logic;
   // CKR_CAP edges, and those of the F path
   integer caps = 0, caps_f = 0;
   always @(posedge ckr_cap) begin caps++; caps_f += (path === 1'b1); end
+
+  // watched while `watch` is set: code moves at CK4 edges, CKR edges outside TRACK, CKR edges in the
+  // band search or the calibration
+  bit     watch = 1'b0;
+  logic [3:0]   co_w;
+  logic [5:0]   mi_w;
+  logic [127:0] fi_w;
+  integer code_moves = 0, off_track = 0, in_search = 0;
+  task automatic watch_from_now();
+    co_w = co; mi_w = mi; fi_w = fi;
+    code_moves = 0; off_track = 0; in_search = 0;
+    watch = 1'b1;
+  endtask
+  always @(posedge ck4) if (watch && (co !== co_w || mi !== mi_w || fi !== fi_w)) begin
+    code_moves++;
+    co_w = co; mi_w = mi; fi_w = fi;
+  end
+  always @(posedge ckr) if (watch) begin
+    off_track += (u_logic.seq_state !== 3'd5);
+    in_search += (u_logic.seq_state === 3'd1 || u_logic.seq_state === 3'd2 || u_logic.seq_state === 3'd6);
+  end
 
   // lock: rises, falls, time of the last rise
   integer lock_rises = 0, lock_falls = 0;
@@ -674,6 +701,220 @@ module tb_logic;
     unknown_check();
   endtask
 
+  // the eight learned values: address, the register's value at HOLD, the value read (module scope:
+  // Icarus faults on unpacked arrays in an automatic task)
+  logic [6:0]  addr [0:7];
+  logic [15:0] want [0:7], got [0:7];
+
+  // HOLD in lock for 30 us (R34): lock, the codes and the sequencer stay as they are while the eight
+  // learned values are read, each read as the register holds it; then lock goes on after HOLD
+  task automatic case_hold();
+    bit ok;
+    int falls0;
+    real t0;
+    power_up();
+    lock_from_reset(ok);
+    cycles(256);
+`ifdef LB_SPI
+    begin
+      int bad, moved;
+      addr[0] = KDCO; addr[1] = TDC_P; addr[2] = STATE_D; addr[3] = 7'h2A;     // STATE_W
+      addr[4] = 7'h2C; addr[5] = 7'h30; addr[6] = 7'h32; addr[7] = 7'h34;      // THETA_CK4 TDC_RF MID_STEP STATE_SKEW
+      spi_write(CTRL, 8'h04);
+      cycles(8);
+      t0 = $realtime;
+      falls0 = lock_falls;
+      watch_from_now();
+      want[0] = u_logic.khat; want[1] = u_logic.p_q8; want[2] = u_logic.d_rd; want[3] = u_logic.w_q10;
+      want[4] = u_logic.th_rd; want[5] = u_logic.rf_q10; want[6] = u_logic.mstep_q8; want[7] = u_logic.sk_rd;
+      for (int i = 0; i < 8; i++) begin
+        logic [15:0] v;
+        spi_read16(addr[i], v);
+        got[i] = v;
+      end
+      bad = 0;
+      for (int i = 0; i < 8; i++) bad += (got[i] !== want[i]);
+      check("hold_reads_as_one", bad == 0,
+            $sformatf("%0d of 8 learned values read otherwise than the registers held at HOLD (KDCO %0d, TDC_P %0d, STATE_D %0d, STATE_W %0d)",
+                      bad, got[0], got[1], $signed(got[2]), got[3]));
+      while ($realtime - t0 < 30.0e6) @(posedge fref);
+      moved = 0;
+      moved += (u_logic.khat !== want[0]) + (u_logic.p_q8 !== want[1]) + (u_logic.d_rd !== want[2]);
+      moved += (u_logic.mstep_q8 !== want[6]) + (u_logic.sk_rd !== want[7]);
+      check("hold_lock_held", lock === 1'b1 && lock_falls == falls0,
+            $sformatf("LOCK %b, %0d losses in %0.1f us of HOLD", lock, lock_falls - falls0, ($realtime - t0) / 1.0e6));
+      check("hold_codes_held", code_moves == 0 && off_track == 0 && moved == 0,
+            $sformatf("%0d code changes, %0d CKR edges outside TRACK, %0d learned values moved in HOLD", code_moves, off_track, moved));
+      figure("hold_us", ($realtime - t0) / 1.0e6);
+      watch = 1'b0;
+      spi_write(CTRL, 8'h00);
+      cycles(8);
+      clear_stats();
+      watch_from_now();
+      held_checks(1024, "released");
+      check("released_no_search", in_search == 0,
+            $sformatf("%0d CKR edges in the search or calibration after HOLD", in_search));
+      watch = 1'b0;
+    end
+`else
+    check("hold_reads_as_one", 1'b0, "the logic has no SPI port");
+    check("hold_lock_held", 1'b0, "the logic has no SPI port");
+    check("hold_codes_held", 1'b0, "the logic has no SPI port");
+`endif
+    decode_checks();
+    unknown_check();
+  endtask
+
+  // one count error at the end of the first K_DCO window (R36): both state samplers read one state on
+  // at the FREF edge whose frequency error the window sums last; K_DCO and the mid step still hold
+  task automatic case_kdco_count_error();
+    bit ok, seen;
+    int k, pidx, m;
+    real fine_hz, mid_hz, kd_hz, ms;
+    power_up();
+    // armed after the CKR edge that leaves window A's counter 4 before its last sample: the next FREF
+    // edge is the window's last (the sum at CKR k + 4 takes the dv of FREF edge k)
+    k = 0;
+    while (!(u_logic.seq_state === 3'd6 && u_logic.cstep === 4'd6 && u_logic.ph === 2'd1 && u_logic.cnt === 13'd59)
+           && k < LOCK_BOUND) begin @(posedge ckr); #1; k++; end
+    check("window_a", k < LOCK_BOUND, $sformatf("K_DCO window A after %0d cycles", k));
+    clear_stats();
+    u_loop.plant = 1'b1;
+    @(posedge fref);
+    #1 pidx = u_loop.truth_idx + 1;
+    cycles(12);
+    m = mode_of(ALL);
+    check("planted_count_error", off_mode(ALL) == 1 && at_count(ALL, m + 1) == 1,
+          $sformatf("%0d of %0d samples off the most common count (%0d), %0d one count above it", off_mode(ALL), total(ALL), m,
+                    at_count(ALL, m + 1)));
+    lock_from_reset(ok);
+    cycles(64);
+    learned_checks();
+    begin
+      int fc, mi2;
+      fc = ones(fi);
+      mi2 = (mi == 63) ? 62 : mi + 1;
+      fine_hz = (f_at(co, mi, 0) - f_at(co, mi, 128)) / 128.0;
+      mid_hz = (mi == 63) ? f_at(co, mi2, 0) - f_at(co, mi, 0) : f_at(co, mi, 0) - f_at(co, mi2, 0);
+      ms = u_logic.mstep_q8 / 256.0;
+      check("mid_step_measured", ms > 0.95 * mid_hz / fine_hz && ms < 1.05 * mid_hz / fine_hz,
+            $sformatf("mid step %0.2f fine steps, the loop's %0.2f (within 5 %%)", ms, mid_hz / fine_hz));
+      figure("mid_step_error_pct", 100.0 * (ms / (mid_hz / fine_hz) - 1.0));
+      kd_hz = u_logic.khat * 125.0e6 / 16777216.0;
+      fine_hz = (f_at(co, mi, fc - 1) - f_at(co, mi, fc + 1)) / 2.0;
+      figure("kdco_error_pct", 100.0 * (kd_hz / fine_hz - 1.0));
+    end
+    unknown_check();
+  endtask
+
+  // FREF moved in ALIGN so that R_R is loaded with FREF at the R sampler's instant: lock on the F
+  // path; then FORCE_R puts the R sampler on FREF (R37)
+  task automatic case_fallback_f();
+    bit ok;
+    int k, th, n_f, n_c, glitch0, rises0;
+    real t_ck4;
+    power_up();
+    k = 0;
+    while (u_logic.seq_state !== 3'd3 && k < LOCK_BOUND) begin @(posedge ckr); #1; k++; end
+    // theta of FREF edge j - 3 at CKR edge j; R_R takes R_V of FREF edge j + 5
+    th = $signed(u_logic.theta_q12) + 8 * $signed(u_logic.dvp);
+    t_ck4 = 4.0e12 / f_at(co, mi, ones(fi));
+    hit_ps = t_ck4 * ((-th) & 4095) / 4096.0;
+    lock_from_reset(ok);
+    cycles(256);
+    check("locked_on_f", lock === 1'b1 && sel_fall === 1'b1,
+          $sformatf("LOCK %b, sel_fall %b, theta %0d of 4096 after the R sampler", lock, sel_fall, $signed(u_logic.theta_q12)));
+    figure("theta_q12", $signed(u_logic.theta_q12));
+`ifdef LB_SPI
+    clear_stats();
+    glitch0 = u_logic.glitch_cnt;
+    rises0 = lock_rises;
+    watch_from_now();
+    spi_write(CTRL, 8'h01);
+    cycles(8);
+    n_f = caps_f;
+    n_c = caps;
+    cycles(2048);
+    check("f_to_r_path_r_only", caps - n_c > 2000 && caps_f == n_f,
+          $sformatf("%0d of %0d captures in 2048 cycles from the F path", caps_f - n_f, caps - n_c));
+    check("f_to_r_no_search", in_search == 0 && lock === 1'b1,
+          $sformatf("LOCK %b, %0d CKR edges in the search or calibration, %0d relocks", lock, in_search, lock_rises - rises0));
+    watch = 1'b0;
+    figure("glitches", u_logic.glitch_cnt - glitch0);
+    figure("count_errors", off_mode(ALL));
+    held_checks(512, "f_to_r");
+`else
+    check("f_to_r_path_r_only", 1'b0, "the logic has no SPI port");
+    check("f_to_r_no_search", 1'b0, "the logic has no SPI port");
+`endif
+    unknown_check();
+  endtask
+
+  // the target 100 kHz (about one fine step) inside the range's lowest frequency: the fine code rails
+  // in lock, so no band holds it, and the search, lock, loss cycle ends in FAIL (R37); a target
+  // farther out never locks and ends in FAIL by the wide gear's timeouts
+  task automatic case_out_of_range();
+    int k = 0;
+    u_loop.c0_f = c0_for(4.0e9 - 0.1e6, 15, 63, 128);
+    power_up();
+    while (cal_fail !== 1'b1 && k < CAL_BOUND) begin @(posedge fref); k++; end
+    check("cal_fail_set", cal_fail === 1'b1,
+          $sformatf("cal_fail %b after %0d reference cycles (bound %0d), %0d lock rises", cal_fail, k, CAL_BOUND, lock_rises));
+    cycles(256);
+    check("cal_fail_holds", cal_fail === 1'b1 && lock === 1'b0, $sformatf("cal_fail %b, LOCK %b 256 cycles later", cal_fail, lock));
+    figure("cycles", k);
+    figure("lock_rises", lock_rises);
+    unknown_check();
+  endtask
+
+  // FREF phase hits in lock (R49): half a UI keeps the bands; a hit of 1.5 UI loses lock and relocks
+  // from the alignment, on the same codes
+  task automatic phase_hit(input real ui, input string tag);
+    int n, good, rises0, falls0, co_s, mi_s;
+    real t_hit, t_back;
+    bit back;
+    co_s = co; mi_s = mi;
+    rises0 = lock_rises;
+    falls0 = lock_falls;
+    watch_from_now();
+    hit_ps = ui * 1.0e12 / f_at(co, mi, ones(fi));
+    wait (hit_ps == 0.0);
+    t_hit = $realtime;
+    // back: LOCK high and abs(phi_E) under 1/8 UI for 64 cycles running
+    n = 0; good = 0; back = 1'b0;
+    while (!back && n < LOCK_BOUND) begin
+      @(posedge ckr); #1; n++;
+      if (lock === 1'b1 && (u_logic.phe_q10 < 128 && u_logic.phe_q10 > -128)) good++;
+      else good = 0;
+      if (good == 64) begin back = 1'b1; t_back = $realtime - 64 * fref_ps; end
+    end
+    check({tag, "_back"}, back, back ? $sformatf("LOCK and abs(phi_E) < 1/8 from %0.2f us after the hit", (t_back - t_hit) / 1.0e6)
+                                     : $sformatf("not back in %0d cycles", n));
+    check({tag, "_no_search"}, in_search == 0 && co === co_s && mi === mi_s,
+          $sformatf("%0d CKR edges in the search or calibration; co %0d mi %0d", in_search, co, mi));
+    figure({tag, "_relock_us"}, back ? (t_back - t_hit) / 1.0e6 : -1.0);
+    figure({tag, "_losses"}, lock_falls - falls0);
+    watch = 1'b0;
+  endtask
+
+  task automatic case_phase_hit();
+    bit ok;
+    int co0, mi0;
+    power_up();
+    lock_from_reset(ok);
+    cycles(512);
+    co0 = co; mi0 = mi;
+    phase_hit(0.5, "half_ui");
+    check("half_ui_lock_held", lock_falls == 0, $sformatf("%0d losses", lock_falls));
+    cycles(512);
+    phase_hit(1.5, "ui_1p5");
+    check("same_codes", co === co0 && mi === mi0, $sformatf("co %0d mi %0d, before the hits %0d %0d", co, mi, co0, mi0));
+    clear_stats();
+    held_checks(512, "after_hits");
+    decode_checks();
+    unknown_check();
+  endtask
+
   // one case a run
   initial begin
     string corner;
@@ -696,6 +937,11 @@ module tb_logic;
     else if (case_name == "exact_32")        case_exact_32();
     else if (case_name == "cal_fail_tdc")    case_cal_fail_tdc();
     else if (case_name == "gain_x3")         case_gain_x3();
+    else if (case_name == "hold")            case_hold();
+    else if (case_name == "kdco_count_error") case_kdco_count_error();
+    else if (case_name == "fallback_f")      case_fallback_f();
+    else if (case_name == "out_of_range")    case_out_of_range();
+    else if (case_name == "phase_hit")       case_phase_hit();
     else if (case_name == "sweep_up")        case_sweep(1.0e6);
     else if (case_name == "sweep_down")      case_sweep(-1.0e6);
     else if (corner != "typ")                case_corner();
