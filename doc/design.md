@@ -181,7 +181,9 @@ Observed signals (hierarchical names in the top module; read them just after a C
 | `w_q10` | 11 | min(D, 1024 − D), D = `d_pos` − `e2_pos` (reported; the decode needs no window width) |
 | `thr_pos`, `thf_pos` | 12, 12 | the R and F samplers' instants after the edge of state 0, signed mod 1, 2^−12 CK4 periods (`u_trk_r.acc`, `u_trk_f.acc`); θ_ck4 = `thr_pos`, the F boundary `thf_rel` = `thf_pos` − `thr_pos` mod 4096 |
 | `khat`, `scale_q12`, `mstep_q8` | 16, 24, 16 | K̂_DCO in f_ref·2^−24; f_ref/K̂_DCO with 12 fraction bits (the gains' scale); the mid step in fine LSB, 8.8 |
-| `lock` | 1 | \|φ_E\| < 1/8 for 64 cycles sets it; > ½ for 4 cycles, or the fine code railed (0 or 128) with the mid code at the end that a re-centring would need past (0 or 63), clears it and restarts the search |
+| `lock` | 1 | \|φ_E\| < 1/8 for 64 cycles sets it; > ½ for 16 cycles, or the fine code railed (0 or 128) with the mid code at the end that a re-centring would need past (0 or 63), clears it: in band it re-locks from ALIGN, else the search restarts ("Loss and restart"); held while HOLD is set |
+| `loss_tries` | 2 | losses of lock since lock last held 4,096 cycles; the fourth ends in FAIL |
+| `hold_f` | 1 | HOLD, or one of the 4 cycles after it (the filter and the lock detector stay frozen) |
 
 Fine code: FI = clamp(64 − round(G_P·φ + I), 0, 128), with G_P = α·f_ref/K̂_DCO and I the
 integrator (`integ`).
@@ -251,7 +253,15 @@ Every window has 6 settling cycles before it (a code change at CKR edge j is cle
 j + 5). A window's sum of dv telescopes to R_V at its ends, so its error is the two ends' ε error,
 about one TDC step: 80–160 kHz over 64–32 cycles, against 2.4 MHz mid steps and the 11 MHz of the
 fine bank's whole span (K̂_DCO within about 1 %; the mid step within a few per cent, which moves a
-re-centring by under one fine step).
+re-centring by under one fine step). A count error at a window's end would not cancel: one count
+at window A's last sample moved K̂_DCO by 16 % and the mid step by 61 % at typ (R36; the logic
+bench's case kdco_count_error run by hand on the RTL of 513132a). So the windows sum `dv_use`: a dv that differs from the one before
+it by more than ½ UI (the test that the select's `dvp` already makes) is replaced by the last dv
+that passed it. A count error gives +1 then −1 (a 4-cycle slip +4 then −4), so its two or three
+samples are replaced by their neighbours' value, and the sum keeps its one-step error wherever the
+error falls; within a window dv moves by under 0.1 UI a cycle (FI 0 to 128 is 0.09 UI), so a true
+sample never fails the test after the settling cycles. With it the same case reads K̂_DCO 0.05 %
+and the mid step 2.5 % off the loop's (signoff sim of the logic bench on c67bbf5).
 
 TDC period (R18). The line carries CKV/2, so the first two transitions of a code are neighbouring
 CKV edges: k2 − k1 = P − RF after a rising first transition and P + RF after a falling one (P the
@@ -307,15 +317,32 @@ one re-centring every 8 cycles. At a band end (the mid code at 63 and the fine c
 0 and below 32) there is no re-centring: the loop holds lock on the fine bank's outer codes, and
 loses it only when the fine code rails (128 at mid code 63, 0 at mid code 0).
 
-Loss and restart. Loss of lock (|φ_E| > ½ for 4 cycles, or the fine code railed at a band end) and a wide gear
-that does not lock within 4096 cycles restart the coarse search from the reset codes with the
-learned registers kept; four wide-gear timeouts in a row end in FAIL.
+Loss and restart. Loss of lock is |φ_E| > ½ for 16 cycles (three times the loop's 5.2-cycle
+latency, so that a FREF phase hit of ½ UI, which reads just over ½ until the loop's answer arrives,
+is no loss; R49), or the fine code railed at a band end. A loss with the frequency still in band (no
+railed fine code, and the integrator within ±48 fine LSB) re-locks from ALIGN on the codes and the
+integrator it had: in ALIGN the filter takes no phase, so the fine code follows the integrator
+alone, R_R is loaded from R_V after 8 cycles, and the wide gear closes the loop. Any other loss, and
+a wide gear that does not lock within 4096 cycles, restart the coarse search from the reset codes
+with the learned registers kept. Four wide-gear timeouts in a row end in FAIL; so does the fourth
+loss of lock before lock has held 4,096 cycles (`loss_tries`, R37), so that a target that no band
+holds (the fine code railing in lock at a band end) does not cycle search, lock, loss without end.
+A re-centring waits while |φ_E| > ½: after a phase hit the proportional path alone takes the fine
+code out of 32 … 96.
+
+HOLD (R34). While HOLD is set the fine code, the integrator, the learning, the sequencer, LOCK and
+its counters are frozen (a loss of lock is neither seen nor acted on), so the learned registers can
+be read as one. The DCO runs on the held codes and the phase drifts meanwhile; at HOLD's release,
+with the loop closed, R_R is loaded from R_V again (the lock phase moves by the drift), and the
+filter and the lock detector stay frozen 4 cycles more, until the realigned φ_E reaches them; the
+glitch filter is off over the same time.
 
 FAIL and `cal_fail`. Calibration cannot succeed when: the phase never sweeps (16 CO steps; a stuck
 TDC gives no samples at all); P lies outside 8 … 48 steps; a histogram has no edge (sa and sb never
 or always disagree, cr and cf likewise); K̂_DCO lies outside 4,096 … 40,000 (30 … 300 kHz a fine
 step); the mid step lies outside 2 … 100 fine LSB; the period samples at the found band take over
-1,024 cycles; four wide-gear timeouts in a row. FAIL leaves the loop open on the codes it had,
+1,024 cycles; four wide-gear timeouts in a row; four losses of lock, none after lock held 4,096
+cycles. FAIL leaves the loop open on the codes it had,
 raises `cal_fail` (STATUS bit 1) and holds until RESTART, `rst_n` or the CK4 watchdog; it never
 hangs in a search.
 
@@ -386,7 +413,7 @@ Writable registers:
 
 | address | name | reset | bits |
 |---|---|---|---|
-| 0x00 | CTRL | 0x00 | [0] FORCE_R: retime on CK4 rising edges only (the fallback); [1] MANUAL: loop open, the codes come from CO_MAN, MI_MAN and FI_MAN, the sequencer waits in ALIVE; [2] HOLD: the fine code, the integrator, the learning and the sequencer are frozen; [7] RESTART: writing 1 re-arms the sequencer from the reset codes, reads 0 |
+| 0x00 | CTRL | 0x00 | [0] FORCE_R: retime on CK4 rising edges only (the fallback); [1] MANUAL: loop open, the codes come from CO_MAN, MI_MAN and FI_MAN, the sequencer waits in ALIVE; [2] HOLD: the fine code, the integrator, the learning, the sequencer and LOCK are frozen (at its release R_R is realigned; "Logic: calibration and sequencer"); [7] RESTART: writing 1 re-arms the sequencer from the reset codes, reads 0 |
 | 0x01 | CO_MAN | 8 | [3:0] coarse code in MANUAL |
 | 0x02 | MI_MAN | 32 | [5:0] mid code in MANUAL |
 | 0x03 | FI_MAN | 64 | [7:0] fine count in MANUAL, 0 … 128 (larger values read as 128) |

@@ -765,3 +765,49 @@ extraction pass; its two rows have no bench yet, see signoff/pending, dco_core_l
 - Fix: 6 pairs of each kind (each mean within about 0.15 step); tests/test_retimer.py builds codes
   of such a short line. The same analysis on the CI run's own chunk folders gives 0 backward steps
   and 1.07 LSB in both modes, with an LSB of 8.287 ps (the TDC's step at fast).
+
+## Logic: HOLD dropped lock (R34)
+- Failed: the logic bench's case hold (HOLD written 256 cycles into lock, held 30 µs while the eight
+  learned values are read) on the RTL of 513132a, run by hand: LOCK fell once in HOLD, the codes
+  went back to the reset values and the search ran again after the release; 6 of 12 checks failed.
+- Cause: the loss of lock was not gated by HOLD and a restart took priority over it; with the fine
+  code frozen the phase drifts, so |φ_E| passed ½.
+- Fix: lock, its counters and every loss-restart are held while HOLD is set; at the release R_R is
+  loaded from R_V again and the filter and lock detector wait 4 cycles (`hold_f`). The case passes,
+  12 of 12 (signoff sim of the logic bench on c67bbf5).
+
+## Logic: K_DCO and the mid step from a window's two end samples (R36)
+- Failed: case kdco_count_error (both state samplers read one state on at window A's last sample)
+  on the RTL of 513132a: K̂_DCO 16.2 % and the mid step 61 % off the loop's.
+- Cause: a window's sum of dv telescopes to R_V at its two ends; a count error there does not cancel.
+- Fix: the windows sum dv only where it agrees within ½ UI with the dv before it (the select's own
+  test), else the last dv that agreed. The case reads 0.05 % and 2.5 % (signoff sim on c67bbf5).
+
+## Logic: a FREF phase hit of ½ UI restarted the band search (R49)
+- Failed: case phase_hit on the RTL of 513132a: a ½ UI hit in lock lost lock, the search restarted
+  from the reset codes and LOCK with |φ_E| < 1/8 came back 6.42 µs later; a 1.5 UI hit the same.
+- Cause: the loss window (4 cycles) was shorter than the loop's 5.2-cycle latency, and every loss
+  restarted the search.
+- Fix: loss after 16 cycles above ½; a loss with the integrator within ±48 fine LSB re-locks from
+  ALIGN on the same codes. A first cut relocked through the search after the 1.5 UI hit: the
+  proportional path alone took the fine code past 96 and two re-centrings moved the integrator to
+  50 LSB; a re-centring now waits while |φ_E| > ½. Back in 0.32 µs with no loss after ½ UI, 0.75 µs
+  after 1.5 UI (one loss, same codes) (signoff sim on c67bbf5).
+
+## Logic: a target that no band holds cycled search, lock, loss (R37)
+- Failed: case out_of_range (the target 100 kHz inside the range's lowest frequency, where the fine
+  code rails in lock) on the RTL of 513132a: 23 lock rises and no cal_fail in 32,768 cycles.
+- Cause: losses of lock restarted the search without count; only wide-gear timeouts counted.
+- Fix: the fourth loss before lock holds 4,096 cycles ends in FAIL: cal_fail after 7,207 cycles and
+  4 lock rises (signoff sim on c67bbf5). Targets 20, 60 and 200 kHz beyond the range never locked
+  and ended in FAIL through the wide-gear timeouts on the RTL of 513132a (hand runs).
+
+## Logic: FORCE_R in lock on the F path (R37, part open)
+- Failed: case fallback_f (FREF moved in ALIGN so that lock comes at the R sampler's instant, on the
+  F path; then FORCE_R) on the RTL of 513132a: 17 glitches, 32 count errors, a loss and a band
+  search within 2,048 cycles.
+- Cause: with FREF at the R sampler's instant the R path slips ±4 cycles at random; the glitch
+  filter holds one sample, not a run, and 4 cycles above ½ were a loss.
+- Fix: the loss window of 16 cycles (R49 above) holds lock: no loss and no search (signoff sim on
+  c67bbf5). Open: at this phase the slips go on, 115 glitches and 156 count errors in 2,048 cycles
+  in the same run; the fallback's spur and jitter there are the model's to count.
