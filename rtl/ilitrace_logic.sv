@@ -339,13 +339,11 @@ module ilitrace_logic #(
   // set at CKR edge k+4 serves FREF edge k+5). The dv used is the last one that agreed within 1/2 UI
   // with the one before it, so a count error never steers the select.
   localparam int SEL_AHEAD = 5;
-  logic signed [14:0] dv_prev, dvp, ddv, dv_use;
+  logic signed [14:0] dv_prev, dvp, ddv;
   logic [11:0] th_pred, th_abs;
-  assign ddv     = dv_q10 - dv_prev;
-  // what the windows sum (R36): a dv that disagrees with the one before it by more than 1/2 UI is
-  // replaced by the last that agreed, so one count error (+1 then -1, or a 4-cycle slip) at a
-  // window's end or inside it leaves the window's sum as it was
-  assign dv_use  = (dv_ok && (ddv <= 15'sd512) && (ddv >= -15'sd512)) ? dv_q10 : dvp;
+  logic        dv_agree;         // dv within 1/2 UI of the one before it (also the windows' test)
+  assign ddv      = dv_q10 - dv_prev;
+  assign dv_agree = dv_ok && (ddv <= 15'sd512) && (ddv >= -15'sd512);
   assign th_pred = 12'(theta_q12 + SEL_AHEAD * dvp);
   assign th_abs  = th_pred[11] ? 12'(-th_pred) : th_pred;
   always_ff @(posedge ckr or negedge arst_n)
@@ -353,7 +351,7 @@ module ilitrace_logic #(
       sel_fall <= 1'b0; dv_prev <= '0; dvp <= '0;
     end else begin
       dv_prev <= dv_q10;
-      if (dv_ok && (ddv <= 15'sd512) && (ddv >= -15'sd512)) dvp <= dv_q10;
+      if (dv_agree) dvp <= dv_q10;
       if (rv_ok) begin
         if      (th_abs < 12'd896)  sel_fall <= 1'b1;   // 1/4 - 1/32
         else if (th_abs > 12'd1152) sel_fall <= 1'b0;   // 1/4 + 1/32
@@ -650,6 +648,14 @@ module ilitrace_logic #(
   logic [5:0]  code_cur, code_max, code_keep, code_nb, code_done;
   logic [12:0] win_last;
   logic        keep, win_end, settled;
+  // a window's sum telescopes to R_V at its two ends, so a count error there stays in it (R36): the
+  // window is taken again when its first dv or the dv after its last fails dv_agree (a count error
+  // at R_V[k] moves dv[k] and dv[k + 1] by opposite counts), at most three times running
+  logic        win_bad;          // the window's first dv failed dv_agree
+  logic        dec_first;        // the first cycle of a window's decision
+  logic        redo_win;
+  logic [1:0]  redo;
+  assign redo_win = dec_first && (win_bad || !dv_agree) && (redo != 2'd3);
   assign code_cur  = (seq_state == S_COARSE) ? {2'b00, co_q} : mi_q;
   assign code_max  = (seq_state == S_COARSE) ? 6'd15 : 6'd63;
   assign win_last  = (seq_state == S_COARSE) ? 13'(COARSE_WIN - 1) :
@@ -708,6 +714,7 @@ module ilitrace_logic #(
       sum_a <= '0; sum_b <= '0; sum_c <= '0; mid_down <= 1'b0;
       stall <= '0; co_steps <= '0; wide_fails <= '0;
       rc_wait <= '0; rc_pend <= 1'b0; rc_pend_up <= 1'b0; p_wait <= '0;
+      win_bad <= 1'b0; dec_first <= 1'b0; redo <= '0;
       h_clear <= 1'b1; h_scan <= 1'b0; per_clear <= 1'b1; div_start <= 1'b0;
       fi_load <= 1'b0; fi_load_val <= 8'(FI_CENTRE);
       g_q16 <= 14'(G_RESET); rf_q10 <= 10'(TDC_RF_Q10); p_q8 <= 16'(P_RESET_Q8);
@@ -733,6 +740,8 @@ module ilitrace_logic #(
       fi_load <= 1'b0;
     end else begin
       h_clear <= 1'b0; h_scan <= 1'b0; per_clear <= 1'b0; div_start <= 1'b0; fi_load <= 1'b0;
+      dec_first <= win_end;
+      if (dec_first && !redo_win) redo <= '0;
       case (seq_state)
         S_ALIVE:
           if (manual_k) cnt <= '0;
@@ -796,12 +805,15 @@ module ilitrace_logic #(
                 2'd0: if (settled) begin ph <= 2'd1; cnt <= '0; acc <= '0; end
                       else cnt <= cnt + 13'd1;
                 2'd1: begin
-                  acc <= acc + 24'(dv_use);
+                  acc <= acc + 24'(dv_q10);
+                  if (cnt == 13'd0) win_bad <= !dv_agree;
                   if (win_end) begin ph <= 2'd2; cnt <= '0; end
                   else cnt <= cnt + 13'd1;
                 end
                 default:
-                  if (cstep == M_A) begin
+                  if (redo_win) begin
+                    ph <= 2'd1; acc <= '0; redo <= redo + 2'd1;
+                  end else if (cstep == M_A) begin
                     sum_a <= acc; cstep <= M_B; ph <= 2'd0;
                     fi_load <= 1'b1; fi_load_val <= 8'd128;
                   end else if (cstep == M_B) begin
@@ -844,11 +856,14 @@ module ilitrace_logic #(
             2'd0: if (settled) begin ph <= 2'd1; cnt <= '0; acc <= '0; end
                   else cnt <= cnt + 13'd1;
             2'd1: begin
-              acc <= acc + 24'(dv_use);
+              acc <= acc + 24'(dv_q10);
+              if (cnt == 13'd0) win_bad <= !dv_agree;
               if (win_end) begin ph <= 2'd2; cnt <= '0; end
               else cnt <= cnt + 13'd1;
             end
-            default: begin
+            default: if (redo_win) begin
+              ph <= 2'd1; acc <= '0; redo <= redo + 2'd1;
+            end else begin
               ph <= 2'd0;
               if (!nb && sbit != 3'd0) begin
                 if (seq_state == S_COARSE) co_q <= 4'(code_keep | (6'd1 << (sbit - 3'd1)));

@@ -20,6 +20,8 @@ module lb_retimer (
 );
   real ret_aperture_ps, ret_window_ps, ret_ckr_ps;
   integer seed = 7;
+  bit     slip = 1'b0;             // a 4-cycle slip: the next FREF edge's captures read the counter
+  bit     slip_now = 1'b0;         // one on (the bench sets it, the FREF edge takes and clears it)
 
   real    t_rise;                  // last FREF rising edge
   integer n_fref = -1;             // FREF rising edges so far, less one
@@ -39,6 +41,8 @@ module lb_retimer (
   always @(posedge fref) begin
     t_rise = $realtime;
     n_fref = n_fref + 1;
+    slip_now = slip;
+    slip = 1'b0;
   end
 
   real    tk;                      // the CK4 edge in hand
@@ -86,7 +90,7 @@ module lb_retimer (
         got[p] = 1'b1;
         second[p] = e + 1;
         tag = n_fref;
-        if (p == 1) cr = cv; else cf = cv;
+        if (p == 1) cr = cv + 3'(slip_now); else cf = cv + 3'(slip_now);
       end
     end
 

@@ -765,28 +765,35 @@ module tb_logic;
     unknown_check();
   endtask
 
-  // one count error at the end of the first K_DCO window (R36): both state samplers read one state on
-  // at the FREF edge whose frequency error the window sums last; K_DCO and the mid step still hold
-  task automatic case_kdco_count_error();
-    bit ok, seen;
-    int k, pidx, m;
-    real fine_hz, mid_hz, kd_hz, ms;
-    power_up();
-    // armed after the CKR edge that leaves window A's counter 4 before its last sample: the next FREF
-    // edge is the window's last (the sum at CKR k + 4 takes the dv of FREF edge k)
+  // count errors at the ends of the K_DCO and mid-step windows (R36): at the FREF edge whose
+  // frequency error window A sums last both state samplers read one state on (one count), and at
+  // window C's last the retimer's captures read the counter one on (a 4-cycle slip); K_DCO and the
+  // mid step still hold
+  task automatic plant_at_window_end(input logic [3:0] step, input bit slip, input string tag);
+    int k, m, size;
+    // armed after the CKR edge that leaves the window's counter 4 before its last sample: the next
+    // FREF edge is the window's last (the sum at CKR k + 4 takes the dv of FREF edge k)
     k = 0;
-    while (!(u_logic.seq_state === 3'd6 && u_logic.cstep === 4'd6 && u_logic.ph === 2'd1 && u_logic.cnt === 13'd59)
+    while (!(u_logic.seq_state === 3'd6 && u_logic.cstep === step && u_logic.ph === 2'd1 && u_logic.cnt === 13'd59)
            && k < LOCK_BOUND) begin @(posedge ckr); #1; k++; end
-    check("window_a", k < LOCK_BOUND, $sformatf("K_DCO window A after %0d cycles", k));
+    check({tag, "_window"}, k < LOCK_BOUND, $sformatf("window (cstep %0d) after %0d cycles", step, k));
     clear_stats();
-    u_loop.plant = 1'b1;
-    @(posedge fref);
-    #1 pidx = u_loop.truth_idx + 1;
+    size = slip ? 4 : 1;
+    if (slip) u_ret.slip = 1'b1;
+    else      u_loop.plant = 1'b1;
     cycles(12);
     m = mode_of(ALL);
-    check("planted_count_error", off_mode(ALL) == 1 && at_count(ALL, m + 1) == 1,
-          $sformatf("%0d of %0d samples off the most common count (%0d), %0d one count above it", off_mode(ALL), total(ALL), m,
-                    at_count(ALL, m + 1)));
+    check({tag, "_planted"}, off_mode(ALL) == 1 && at_count(ALL, m + size) == 1,
+          $sformatf("%0d of %0d samples off the most common count (%0d), %0d of them %0d above it", off_mode(ALL), total(ALL), m,
+                    at_count(ALL, m + size), size));
+  endtask
+
+  task automatic case_kdco_count_error();
+    bit ok;
+    real fine_hz, mid_hz, kd_hz, ms;
+    power_up();
+    plant_at_window_end(4'd6, 1'b0, "count_a");
+    plant_at_window_end(4'd9, 1'b1, "slip_c");
     lock_from_reset(ok);
     cycles(64);
     learned_checks();
