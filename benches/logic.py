@@ -33,7 +33,7 @@ on the tank.
 | cal_fail_tdc | the TDC line dead | cal_fail within 32,768 cycles, never LOCK, STATUS, RESTART re-arms |
 | gain_x3 | every bank step three times the fitted one, about the same reset frequency | lock, KDCO read against the tripled fine step |
 | hold | HOLD written in lock for 30 us, the eight learned values read meanwhile (R34) | each value read as the register holds it; LOCK, the codes, the sequencer and the learned values unchanged; lock held after the release, no search |
-| kdco_count_error | one count error planted at the last sample of the first K_DCO window: both state samplers read one state on (R36) | the planted error seen against the truth; KDCO within 5 %, the mid step within 5 % of the loop's |
+| kdco_count_error | one count error at the last sample of K_DCO window A (both state samplers read one state on), a 4-cycle slip at window C's last (the retimer's captures read the counter one on) (R36) | each planted error seen against the truth; KDCO within 5 %, the mid step within 5 % of the loop's |
 | fallback_f | FREF moved in ALIGN so that lock comes on the F path at the R sampler's instant, then FORCE_R (R37) | locked on F; R path only for 2,048 cycles with no search and LOCK high; lock held |
 | out_of_range | the target 100 kHz inside the range's lowest frequency, where the fine code rails in lock (R37) | cal_fail within 32,768 cycles, held, LOCK low |
 | phase_hit | FREF phase hits of 1/2 UI, then 1.5 UI, in lock (R49) | back to LOCK and abs(phi_E) < 1/8 for 64 cycles, no search, the same codes; no loss at 1/2 UI; the relock times reported |

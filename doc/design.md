@@ -253,15 +253,20 @@ Every window has 6 settling cycles before it (a code change at CKR edge j is cle
 j + 5). A window's sum of dv telescopes to R_V at its ends, so its error is the two ends' ε error,
 about one TDC step: 80–160 kHz over 64–32 cycles, against 2.4 MHz mid steps and the 11 MHz of the
 fine bank's whole span (K̂_DCO within about 1 %; the mid step within a few per cent, which moves a
-re-centring by under one fine step). A count error at a window's end would not cancel: one count
-at window A's last sample moved K̂_DCO by 16 % and the mid step by 61 % at typ (R36; the logic
-bench's case kdco_count_error run by hand on the RTL of 513132a). So the windows sum `dv_use`: a dv that differs from the one before
-it by more than ½ UI (the test that the select's `dvp` already makes) is replaced by the last dv
-that passed it. A count error gives +1 then −1 (a 4-cycle slip +4 then −4), so its two or three
-samples are replaced by their neighbours' value, and the sum keeps its one-step error wherever the
-error falls; within a window dv moves by under 0.1 UI a cycle (FI 0 to 128 is 0.09 UI), so a true
-sample never fails the test after the settling cycles. With it the same case reads K̂_DCO 0.05 %
-and the mid step 2.5 % off the loop's (signoff sim of the logic bench on c67bbf5).
+re-centring by under one fine step). A count error at a window's end would not cancel: one count at
+window A's last sample moved K̂_DCO by 16 % and the mid step by 61 % at typ (R36; the logic bench's
+case kdco_count_error with that error alone, run by hand on the RTL of 513132a). So a window is
+taken again when its first dv, or the dv after its last, differs by more than ½ UI from the dv
+before it (the test that the select's `dvp` already makes, `dv_agree`): a count error at R_V[k]
+moves dv[k] and dv[k + 1] by opposite counts (±1, or ±4 for a retimer slip), so one at either end
+fails the test, while one inside the window cancels in the sum. Within a window dv moves by under
+0.1 UI a cycle (FI 0 to 128 is 0.09 UI), so a clean window passes after its settling cycles. A
+window is taken at most four times running; the fourth is kept whatever its ends read. Summing the
+last agreeing dv in place of a failing one (tried first) broke the telescoping: each replaced sample
+adds up to one TDC step to the sum, about 3.7 % of the mid step's A − C at typ, and with a 4-cycle
+slip at window C's end the mid step read 6.4 % off (hand run). With both errors planted the case
+reads K̂_DCO 0.08 % and the mid step −1.5 % off the loop's (signoff sim of the logic bench on
+d739683).
 
 TDC period (R18). The line carries CKV/2, so the first two transitions of a code are neighbouring
 CKV edges: k2 − k1 = P − RF after a rising first transition and P + RF after a falling one (P the
@@ -328,7 +333,10 @@ with the learned registers kept. Four wide-gear timeouts in a row end in FAIL; s
 loss of lock before lock has held 4,096 cycles (`loss_tries`, R37), so that a target that no band
 holds (the fine code railing in lock at a band end) does not cycle search, lock, loss without end.
 A re-centring waits while |φ_E| > ½: after a phase hit the proportional path alone takes the fine
-code out of 32 … 96.
+code out of 32 … 96. The logic bench's case phase_hit: after a ½ UI hit LOCK stays and |φ_E| is
+under 1/8 again for 64 cycles from 0.32 µs after it; after a 1.5 UI hit lock is lost once and
+comes back from ALIGN on the same codes in 0.75 µs (signoff sim of the logic bench on d739683; the
+RTL of 513132a lost lock at both and searched again, 6.4 µs).
 
 HOLD (R34). While HOLD is set the fine code, the integrator, the learning, the sequencer, LOCK and
 its counters are frozen (a loss of lock is neither seen nor acted on), so the learned registers can

@@ -774,14 +774,19 @@ extraction pass; its two rows have no bench yet, see signoff/pending, dco_core_l
   code frozen the phase drifts, so |φ_E| passed ½.
 - Fix: lock, its counters and every loss-restart are held while HOLD is set; at the release R_R is
   loaded from R_V again and the filter and lock detector wait 4 cycles (`hold_f`). The case passes,
-  12 of 12 (signoff sim of the logic bench on c67bbf5).
+  12 of 12 (signoff sim of the logic bench on d739683).
 
 ## Logic: K_DCO and the mid step from a window's two end samples (R36)
-- Failed: case kdco_count_error (both state samplers read one state on at window A's last sample)
-  on the RTL of 513132a: K̂_DCO 16.2 % and the mid step 61 % off the loop's.
+- Failed: case kdco_count_error with one error alone (both state samplers read one state on at
+  window A's last sample), run by hand on the RTL of 513132a: K̂_DCO 16.2 % and the mid step 61 %
+  off the loop's; with a 4-cycle slip at window C's end as well, 16.2 % and 12.1 %.
 - Cause: a window's sum of dv telescopes to R_V at its two ends; a count error there does not cancel.
-- Fix: the windows sum dv only where it agrees within ½ UI with the dv before it (the select's own
-  test), else the last dv that agreed. The case reads 0.05 % and 2.5 % (signoff sim on c67bbf5).
+- Fix: a window whose first dv, or the dv after its last, differs by more than ½ UI from the dv
+  before it (the select's own test) is taken again, at most three times running. A first cut
+  summed the last agreeing dv in place of a failing one: with a 4-cycle slip also planted at window
+  C's end the mid step read 6.4 % off (each replaced sample costs up to one TDC step of the sum).
+  With both errors planted the case reads K̂_DCO 0.08 % and the mid step −1.5 % off the loop's
+  (signoff sim of the logic bench on d739683).
 
 ## Logic: a FREF phase hit of ½ UI restarted the band search (R49)
 - Failed: case phase_hit on the RTL of 513132a: a ½ UI hit in lock lost lock, the search restarted
@@ -792,14 +797,14 @@ extraction pass; its two rows have no bench yet, see signoff/pending, dco_core_l
   ALIGN on the same codes. A first cut relocked through the search after the 1.5 UI hit: the
   proportional path alone took the fine code past 96 and two re-centrings moved the integrator to
   50 LSB; a re-centring now waits while |φ_E| > ½. Back in 0.32 µs with no loss after ½ UI, 0.75 µs
-  after 1.5 UI (one loss, same codes) (signoff sim on c67bbf5).
+  after 1.5 UI (one loss, same codes) (signoff sim on d739683).
 
 ## Logic: a target that no band holds cycled search, lock, loss (R37)
 - Failed: case out_of_range (the target 100 kHz inside the range's lowest frequency, where the fine
   code rails in lock) on the RTL of 513132a: 23 lock rises and no cal_fail in 32,768 cycles.
 - Cause: losses of lock restarted the search without count; only wide-gear timeouts counted.
-- Fix: the fourth loss before lock holds 4,096 cycles ends in FAIL: cal_fail after 7,207 cycles and
-  4 lock rises (signoff sim on c67bbf5). Targets 20, 60 and 200 kHz beyond the range never locked
+- Fix: the fourth loss before lock holds 4,096 cycles ends in FAIL: cal_fail after 7,233 cycles and
+  4 lock rises (signoff sim on d739683). Targets 20, 60 and 200 kHz beyond the range never locked
   and ended in FAIL through the wide-gear timeouts on the RTL of 513132a (hand runs).
 
 ## Logic: FORCE_R in lock on the F path (R37, part open)
@@ -809,5 +814,5 @@ extraction pass; its two rows have no bench yet, see signoff/pending, dco_core_l
 - Cause: with FREF at the R sampler's instant the R path slips ±4 cycles at random; the glitch
   filter holds one sample, not a run, and 4 cycles above ½ were a loss.
 - Fix: the loss window of 16 cycles (R49 above) holds lock: no loss and no search (signoff sim on
-  c67bbf5). Open: at this phase the slips go on, 115 glitches and 156 count errors in 2,048 cycles
+  d739683). Open: at this phase the slips go on, 115 glitches and 156 count errors in 2,048 cycles
   in the same run; the fallback's spur and jitter there are the model's to count.
