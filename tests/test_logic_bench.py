@@ -1,3 +1,4 @@
+import re
 import sys
 from pathlib import Path
 
@@ -118,3 +119,10 @@ def test_bench_error_exits_non_zero(monkeypatch, capsys, tmp_path):
     assert logic.main(["--cases", "power_up", "--out", str(tmp_path)]) == 1
     captured = capsys.readouterr()
     assert captured.out == "" and "power_up.log" in captured.err
+
+
+def test_every_case_is_one_of_the_bench():
+    """Each case that benches/logic.py runs is dispatched by tb_logic.sv (the corners by name)."""
+    tb = (ROOT / "benches" / "logic" / "tb_logic.sv").read_text()
+    for case in logic.CASES:
+        assert re.search(rf'if\s+\(case_name == "{case}"\)', tb), case
