@@ -541,11 +541,8 @@ module ilitrace_logic #(
   il_pi_gain u_gain (
     .phi_q10(phd_q10), .gear(gear), .gpi_trk(gpi_trk), .gi_trk(g_q12[1]), .gpi_wid(gpi_wid),
     .gi_wid(g_q12[3]), .p_q22(p_f1), .inc_q22(inc_f1));
-  // with the loop open the sum takes no phase, so that in ALIGN the fine code follows the integrator
-  // alone (after a relock in band it holds the frequency the loop had)
   il_pi_sum #(.FI_CENTRE(FI_CENTRE)) u_sum (
-    .p_q22(closed_f1 ? p_q22 : 34'sd0), .inc_q22(closed_f1 ? inc_q22 : 34'sd0), .integ(integ),
-    .integ_nx(integ_nx), .fi_cnt(fi_nx));
+    .p_q22(p_q22), .inc_q22(inc_q22), .integ(integ), .integ_nx(integ_nx), .fi_cnt(fi_nx));
   assign fi_sel = fi_load ? fi_load_val : fi_nx;
   il_therm u_th (.cnt(fi_sel), .fi(fi_th));
 
@@ -554,8 +551,10 @@ module ilitrace_logic #(
       p_q22 <= '0; inc_q22 <= '0; closed_f1 <= 1'b0;
       integ <= '0; fi_cnt <= 8'(FI_CENTRE); fi_q <= FI_RESET;
     end else begin
-      p_q22     <= p_f1;
-      inc_q22   <= inc_f1;
+      // with the loop open the products are 0, so that in ALIGN the fine code follows the integrator
+      // alone (after a relock in band it holds the frequency the loop had)
+      p_q22     <= (closed && !restart && !relock) ? p_f1 : 34'sd0;
+      inc_q22   <= (closed && !restart && !relock) ? inc_f1 : 34'sd0;
       closed_f1 <= closed && !restart && !relock;
       if (restart) begin
         integ <= '0; fi_cnt <= 8'(FI_CENTRE); fi_q <= FI_RESET;
@@ -578,12 +577,13 @@ module ilitrace_logic #(
   logic [15:0] phe_abs;
   logic        lock_lost, rc_fail, in_band, loss_fail;
   logic [7:0]  loss_cnt;
-  logic [1:0]  loss_tries;         // losses since lock last held LOCK_GOOD cycles (R37)
+  logic [1:0]  loss_tries;         // losses since lock last held LOCK_GOOD cycles (R37; LOSS_TRIES <= 4)
   logic [11:0] good_cnt;
   assign phe_abs   = phe_q10[15] ? 16'(-phe_q10) : 16'(phe_q10);
   assign lock_lost = lock && !hold_f && (((phe_abs > 16'd512) && (lk_cnt == 7'(LOCK_OUT - 1))) || rc_fail);
   // the frequency still in band: no failed re-centring and the integrator well inside its range
-  assign in_band   = !rc_fail && (integ < $signed(32'(RELOCK_INTEG <<< 22))) && (integ > -$signed(32'(RELOCK_INTEG <<< 22)));
+  assign in_band   = !rc_fail && (integ < $signed(32'(RELOCK_INTEG <<< 22))) &&
+                     (integ > -$signed(32'(RELOCK_INTEG <<< 22)));
   assign loss_fail = lock_lost && (loss_tries == 2'(LOSS_TRIES - 1));
   assign relock    = lock_lost && in_band && !loss_fail;
   always_ff @(posedge ckr or negedge arst_n)
