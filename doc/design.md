@@ -142,7 +142,7 @@ Pipeline, for the FREF edge k (all on CKR except the first stage):
 | CKR k+1 | S2 | S1 registered on CKR, no logic before |
 | CKR k+2 | D1 | `n_fref` (with `sa` or `sb` chosen by ε, below), `eps_q10`, `pd_path`, `tdc_hit`, the learning samples `obs_d`, `obs_t`, `per_ok`, `per_fall`, `per_dk` |
 | CKR k+3 | D2 | `rv_q10`, `phr_q10`, `phe_q10`, `dv_q10`, `theta_q12` |
-| CKR k+4 | F1 | `p_q22`, `inc_q22` (filter products) |
+| CKR k+4 | F1 | `p_q22`, `inc_q22` (filter products; 0 with the loop open, so that in ALIGN the fine code follows the integrator alone) |
 | CKR k+5 | F2 | `fi_q` (the `fi` port outside MANUAL), `fi_cnt`, `integ` |
 
 Loop latency: the fine code reacts to FREF edge k at CKR edge k+5, 5 reference cycles plus CKR's
