@@ -59,8 +59,12 @@ import os
 import re
 import subprocess
 import sys
+import time
 import tomllib
 from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from common import cpu_minutes  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 BENCH = ROOT / "benches" / "logic"
@@ -238,6 +242,7 @@ def main(argv=None):
     ap.add_argument("--rtl", default=str(ROOT / "rtl"), help="the logic's sources (default rtl/)")
     ap.add_argument("--out", default=os.environ.get("SIGNOFF_DIR") or str(ROOT / "build" / "work-bench" / "logic"))
     args = ap.parse_args(argv)
+    start = time.time()
     cases = [c for c in args.cases.split(",") if c]
     unknown = [c for c in cases if c not in CASES]
     if unknown or not cases:
@@ -268,6 +273,8 @@ def main(argv=None):
             print(f"{case}_{name} = {value:.6g}")
     if "power_up" in results and "lock_time_us" in results["power_up"][2]:
         print(f"lock_time_us = {results['power_up'][2]['lock_time_us']:.6g}")
+    print(f"cpu_minutes = {cpu_minutes():.6g}")
+    print(f"wall_minutes = {(time.time() - start) / 60:.6g}")
     return 0
 
 
