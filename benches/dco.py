@@ -4,12 +4,14 @@ Runs (all in $SIGNOFF_DIR/dco, each code one transient, tank started by a curren
 0. bias_cgm alone: its operating point, and IDCO after a 1 ns and a 20 us supply ramp and after EN
    goes low and high again; the bench stops with an error if the bias does not start.
 1. Every coarse code at both ends of its band: mid 0 and fine 0 (its top), mid 63 and fine 128 (its
-   bottom). Range, coarse steps and coarse overlap come from these 32 runs.
+   bottom), each read 1 to 3 ns after the kick. Range, coarse steps and coarse overlap come from these
+   32 runs.
 2. At the coarse code whose band centre lies nearest 4.0 GHz (the loop's band): the mid codes on both
    sides of every binary carry (0 1 2 3 4 7 8 15 16 31 32 63) at fine 0, and fine 128 at mid 0 and 63;
    the largest mid step is the largest of these carry steps and LSB steps, and the mid overlap is the
    smaller fine range (of mid 0 and 63) less the largest mid step, as a share of that fine range.
-3. Fine counts 0 32 64 96 128 at mid 32 of that band, with longer windows. The fine step is taken
+   These and the fine counts below are read 2 to 4 ns after the kick.
+3. Fine counts 0 32 64 96 128 at mid 32 of that band. The fine step is taken
    from the bank's capacitance: the tank C of the five runs (f = 1/(2 pi sqrt(L C))) fitted by a
    quadratic in the count, which is smooth because the units are identical and only the divider bends
    the curve; the largest single step of that fit is the figure (the first one, at count 0).
@@ -22,9 +24,15 @@ Runs (all in $SIGNOFF_DIR/dco, each code one transient, tank started by a curren
    swing and the power (supply current of core, coil and bias) are those at the loop's band. A third
    run at the top with AMP 1 shows what the trim down leaves (a # line, not a figure).
 
+Every code's frequency and the fall of its amplitude over its window (%/ns, negative where it
+grows) go to dco/dco_codes.csv in the run folder (benches/plot_dco.py draws the bands from it). A
+falling amplitude is reported, not failed: 2 ns after a full-amplitude kick a dying code (the slow
+corner's lowest, R11) and a live one settling to a lower amplitude both fall; the start-up run from a
+small kick tells them apart (R11, later work).
+
 Prints (signoff names them dco.NAME): f_low_ghz, f_high_ghz, coarse_overlap_pct, mid_overlap_pct,
-peak_v, peak_any_v, fine_step_khz, mid_step_mhz, coarse_step_mhz, vdiff_v, power_mw; lines starting with # are
-the per-code detail.
+peak_v, peak_any_v, fine_step_khz, mid_step_mhz, coarse_step_mhz, vdiff_v, power_mw, amp_fall_pct_ns
+(the fastest fall of any code's amplitude); lines starting with # are the per-code detail.
 """
 
 import sys
@@ -39,6 +47,20 @@ import dco_lib  # noqa: E402
 AMP = 2                      # nominal tail, 2.5 mA
 MID_CODES = [0, 1, 2, 3, 4, 7, 8, 15, 16, 31, 32, 63]
 FINE_CODES = [0, 32, 64, 96, 128]
+# the frequency runs: settle after the kick, fit window, largest step, and the crossings the fit
+# needs (6: 2 ns at 3.45 GHz holds 6 or 7). Against 2 + 3 ns and 3 + 6 ns (signoff sim at typ and
+# slow, the same runs refitted) no figure moves by more than 1.1 MHz, 0.05 points or 0.1 kHz
+COARSE_RUN = dict(settle=1e-9, window=2e-9, step=4e-12, min_cycles=6)
+BAND_RUN = dict(settle=2e-9, window=2e-9, step=4e-12, min_cycles=6)
+
+
+def write_codes(path, corner, sessions):
+    """Every code's frequency, one a row (benches/plot_dco.py draws the bands from it)."""
+    rows = [f"# corner {corner}", "session,co,mi,fi,amp,f_hz,fall_pct_ns"]
+    for name, codes, freqs, falls in sessions:
+        rows += [f"{name},{co},{mi},{fi},{amp},{f:.1f},{x:.3f}"
+                 for (co, mi, fi, amp), f, x in zip(codes, freqs, falls)]
+    path.write_text("\n".join(rows) + "\n")
 
 
 def run(env):
@@ -57,11 +79,12 @@ def run(env):
     # 1. coarse sweep, both ends of every band
     tops = [(co, 0, 0, AMP) for co in range(16)]
     bots = [(co, 63, 128, AMP) for co in range(16)]
-    f = dco_lib.frequencies(env, work, tops + bots, settle=2e-9, window=3e-9, step=4e-12,
-                            name="coarse")
+    f = dco_lib.frequencies(env, work, tops + bots, name="coarse", **COARSE_RUN)
+    fall = -100 * np.array(dco_lib.amplitude_changes(work, "coarse", 32)) / (COARSE_RUN["window"] * 1e9)
     hi, lo = np.array(f[:16]), np.array(f[16:])
     for co in range(16):
-        print(f"# coarse {co:2d}: {lo[co] / 1e9:.4f} .. {hi[co] / 1e9:.4f} GHz")
+        print(f"# coarse {co:2d}: {lo[co] / 1e9:.4f} .. {hi[co] / 1e9:.4f} GHz; amplitude falls "
+              f"{fall[16 + co]:+.2f} .. {fall[co]:+.2f} %/ns")
     if np.any(np.diff(hi) >= 0) or np.any(np.diff(lo) >= 0):
         raise BenchError("the coarse bank is not monotonic (frequency must fall as the code rises); "
                          f"see {work}")
@@ -78,8 +101,10 @@ def run(env):
     # every figure of the band from this one session (same settling and window: no mixing of runs)
     mids = [(cs, m, 0, AMP) for m in MID_CODES]
     fines = [(cs, 0, 128, AMP), (cs, 63, 128, AMP)] + [(cs, 32, k, AMP) for k in FINE_CODES if k != 0]
-    g = dco_lib.frequencies(env, work, mids + fines, settle=3e-9, window=6e-9, step=4e-12,
-                            name="band")
+    g = dco_lib.frequencies(env, work, mids + fines, name="band", **BAND_RUN)
+    fall_band = -100 * np.array(dco_lib.amplitude_changes(work, "band", len(g))) / (BAND_RUN["window"] * 1e9)
+    write_codes(work / "dco_codes.csv", env["corner"],
+                [("coarse", tops + bots, f, fall), ("band", mids + fines, g, fall_band)])
     fm = dict(zip(MID_CODES, g[:len(mids)]))
     f_0_128, f_63_128 = g[len(mids)], g[len(mids) + 1]
     ff = dict(zip(FINE_CODES, [fm[32]] + g[len(mids) + 2:]))
@@ -130,6 +155,7 @@ def run(env):
         "mid_step_mhz": float(mid_step) / 1e6,
         "coarse_step_mhz": float(coarse_step) / 1e6,
         "vdiff_v": band["vdiff_v"],
+        "amp_fall_pct_ns": float(max(np.max(fall), np.max(fall_band))),
         "power_mw": band["power_mw"],
     })
 

@@ -8,6 +8,7 @@ Used by benches/dco.py and, later, by the settle/loop scripts that fit the Veril
     f = dco_lib.frequencies(e, e["dir"] / "dco", [(8, 32, 64, 2), (0, 0, 0, 2)])   # Hz, one per code
     c = dco_lib.tank_c(f)                       # differential tank C (F) that each frequency means
     pk = dco_lib.peaks(e, e["dir"] / "dco", (0, 0, 0, 2))  # {"peak_v": V, "device": name, ...}
+    a = dco_lib.amplitude_changes(e["dir"] / "dco", "dco_freq", 2)   # each run's envelope over its window
 
 A code is (co, mi, fi, amp): co 0..15 and mi 0..63 are the binary bank codes, fi 0..128 is the fine
 count (thermometer: fi_0 ... fi_(fi-1) are 1), amp 0..3 the tail trim (2 is nominal, 2.5 mA).
@@ -22,6 +23,8 @@ of rising zero crossings of VP - VN, each crossing interpolated linearly between
 step is at most `step`; dco.py uses 4 ps, 55 or more points a cycle, whose trap integration reads
 about 0.1 % low against 2 ps, the same for every code, so steps and overlaps keep it out). A failed
 or missing run raises BenchError (from common.py) with the log's path; no figure is computed from it.
+The fit needs min_cycles crossings on a line; with max_decay it also fails an amplitude that falls
+by more than that share over the window (a dying tank's crossings lie on a line too).
 
     b = dco_lib.bias_startup(e, e["dir"] / "dco")   # bias_cgm alone: IDCO at its operating point,
                                                     # after a 1 ns and a 20 us supply ramp, EN off/on
@@ -112,8 +115,30 @@ def crossings(t, v):
     return t[i] - v[i] * (t[i + 1] - t[i]) / (v[i + 1] - v[i])
 
 
-def fit_frequency(t, v, min_cycles=10):
-    """Frequency from a least-squares line through the rising crossings (crossing n at t0 + n T)."""
+def amplitude_change(t, v):
+    """Relative change of the oscillation's amplitude over the window: the amplitude of each cycle
+    (half its peak-to-peak between rising crossings), a line fitted to its log against time, and that
+    line's end over its start, less 1 (negative where the envelope decays)."""
+    tc = crossings(t, v)
+    if len(tc) < 3:
+        raise BenchError(f"only {len(tc)} rising crossings in the window: the DCO did not oscillate")
+    mid, amp = [], []
+    for a, b in zip(tc[:-1], tc[1:]):
+        sel = (t >= a) & (t < b)
+        if np.count_nonzero(sel) < 4:
+            raise BenchError("fewer than four points in a cycle: the step is too long for the envelope")
+        mid.append((a + b) / 2)
+        amp.append((np.max(v[sel]) - np.min(v[sel])) / 2)
+    if min(amp) <= 0:
+        raise BenchError("a cycle without swing in the window: the DCO did not oscillate")
+    rate = np.polyfit(mid, np.log(amp), 1)[0]
+    return float(np.expm1(rate * (t[-1] - t[0])))
+
+
+def fit_frequency(t, v, min_cycles=10, *, max_decay=None):
+    """Frequency from a least-squares line through the rising crossings (crossing n at t0 + n T).
+    With max_decay, the amplitude must not fall by more than that share over the window: the
+    crossings of a dying tank lie on a line as well as a sustained oscillation's do."""
     tc = crossings(t, v)
     if len(tc) < min_cycles:
         raise BenchError(f"only {len(tc)} rising crossings in the window: the DCO did not oscillate")
@@ -122,13 +147,18 @@ def fit_frequency(t, v, min_cycles=10):
     resid = tc - np.polyval(np.polyfit(n, tc, 1), n)
     if np.max(np.abs(resid)) > 0.05 * period:
         raise BenchError("crossings do not lie on a line: the frequency is not steady in the window")
+    if max_decay is not None:
+        change = amplitude_change(t, v)
+        if change < -max_decay:
+            raise BenchError(f"the amplitude falls by {-100 * change:.1f} % over the window (at most "
+                             f"{100 * max_decay:g} %): the DCO does not sustain its oscillation")
     return 1.0 / period
 
 
 def frequencies(env, workdir, codes, settle=3e-9, window=8e-9, step=2e-12, name="dco_freq", minutes=30,
-                load="budget"):
+                load="budget", *, min_cycles=10, max_decay=None):
     """Frequency in Hz of each (co, mi, fi, amp) code, on transistors at the corner (one session),
-    with the tank loaded as circuit() says."""
+    with the tank loaded as circuit() says; min_cycles and max_decay go to fit_frequency."""
     workdir = Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
     codes = list(codes)
@@ -156,9 +186,21 @@ def frequencies(env, workdir, codes, settle=3e-9, window=8e-9, step=2e-12, name=
         if d.ndim != 2 or len(d) < 100:
             raise BenchError(f"run {k} (code {code}) has too few points; see {dat}")
         try:
-            out.append(fit_frequency(d[:, 0], d[:, 1]))
+            out.append(fit_frequency(d[:, 0], d[:, 1], min_cycles, max_decay=max_decay))
         except BenchError as error:
             raise BenchError(f"code {code}: {error}; see {dat}") from None
+    return out
+
+
+def amplitude_changes(workdir, name, count):
+    """amplitude_change of each run of the last frequencies() call of that name in workdir."""
+    out = []
+    for k in range(count):
+        dat = Path(workdir) / f"{name}_{k}.dat"
+        if not dat.exists():
+            raise BenchError(f"run {k} left no data; see {dat}")
+        d = np.loadtxt(dat, skiprows=1)
+        out.append(amplitude_change(d[:, 0], d[:, 1]))
     return out
 
 

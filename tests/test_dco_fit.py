@@ -1,0 +1,102 @@
+"""dco_lib's frequency fit on known waveforms: a steady tone, a dying tank, too few cycles."""
+
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+import dco_lib  # noqa: E402
+from common import BenchError  # noqa: E402
+
+F0 = 4.0e9
+STEP = 4e-12                       # the dco bench's largest time step
+
+
+def tone(window, tau=None, settle=2e-9, f=F0, a=0.45):
+    """VP - VN sampled every STEP over [settle, settle + window]; tau: the envelope's time constant
+    (positive decays, negative grows), None for a steady amplitude."""
+    t = np.arange(settle, settle + window + STEP / 2, STEP)
+    env = np.ones_like(t) if tau is None else np.exp(-(t - settle) / tau)
+    return t, a * env * np.sin(2 * np.pi * f * t + 0.3)
+
+
+@pytest.mark.parametrize("window", [1.5e-9, 2e-9, 3e-9, 6e-9])
+def test_steady_tone_gives_its_frequency(window):
+    t, v = tone(window)
+    assert dco_lib.fit_frequency(t, v, 5, max_decay=0.05) == pytest.approx(F0, rel=2e-6)
+    assert abs(dco_lib.amplitude_change(t, v)) < 1e-3
+
+
+def bench_runs():
+    """The frequency runs of the dco bench, as it calls dco_lib.frequencies."""
+    import dco
+    return {"dco coarse": dco.COARSE_RUN, "dco band": dco.BAND_RUN}
+
+
+@pytest.mark.parametrize("name", ["dco coarse", "dco band"])
+def test_each_bench_run_reads_a_steady_tone_at_its_corners_lowest(name):
+    # the slow corner's lowest frequency (3.45 GHz) gives the run its crossings
+    run = bench_runs()[name]
+    t, v = tone(run["window"], settle=run["settle"], f=3.4e9)
+    assert dco_lib.fit_frequency(t, v, run["min_cycles"]) == pytest.approx(3.4e9, rel=2e-6)
+
+
+@pytest.mark.parametrize("name", ["dco coarse", "dco band"])
+def test_the_envelope_rate_does_not_depend_on_the_window(name):
+    # the dco bench reports each code's fall in %/ns: the short window reads what a long one does
+    run = bench_runs()[name]
+    tau = 2 * 150 / (2 * np.pi * 3.5e9)      # a dying tank: the core makes up 93 % of Q 11's loss
+    rates = []
+    for window in (run["window"], 6e-9):
+        t, v = tone(window, tau=tau, f=3.5e9)
+        rates.append(np.log1p(dco_lib.amplitude_change(t, v)) / window)
+    assert rates[0] == pytest.approx(-1 / tau, rel=0.02)
+    assert rates[1] == pytest.approx(-1 / tau, rel=0.02)
+
+
+def test_dying_tank_fails_the_envelope_check():
+    t, v = tone(2e-9, tau=2 * 150 / (2 * np.pi * F0))
+    with pytest.raises(BenchError, match="does not sustain"):
+        dco_lib.fit_frequency(t, v, 6, max_decay=0.1)
+    t, v = tone(2e-9, tau=2e-9 / 0.04)         # settling from above, 4 % over the window
+    assert dco_lib.fit_frequency(t, v, 6, max_decay=0.1) == pytest.approx(F0, rel=2e-6)
+
+
+def test_dying_tank_passes_the_crossings_check_alone():
+    # why the envelope check is there: the crossings of a decaying tone lie on a line
+    t, v = tone(6e-9, tau=5e-9)
+    assert dco_lib.fit_frequency(t, v) == pytest.approx(F0, rel=2e-6)
+
+
+def test_growing_and_settling_envelopes_pass():
+    t, v = tone(2e-9, tau=-100e-9)
+    assert dco_lib.amplitude_change(t, v) > 0
+    dco_lib.fit_frequency(t, v, 5, max_decay=0.03)
+    t, v = tone(2e-9, tau=200e-9)          # 1 % over the window: an amplitude settling from above
+    dco_lib.fit_frequency(t, v, 5, max_decay=0.03)
+
+
+def test_too_few_cycles():
+    t, v = tone(1.0e-9)
+    with pytest.raises(BenchError, match="rising crossings"):
+        dco_lib.fit_frequency(t, v)
+    with pytest.raises(BenchError, match="rising crossings"):
+        dco_lib.fit_frequency(t, v, 5)
+
+
+def test_defaults_unchanged():
+    # the loop and pll benches call these with their defaults: no envelope check, ten cycles
+    t, v = tone(2.6e-9, tau=5e-9)
+    assert dco_lib.fit_frequency(t, v) == pytest.approx(F0, rel=2e-6)
+    t, v = tone(2.0e-9)
+    with pytest.raises(BenchError):
+        dco_lib.fit_frequency(t, v)
+
+
+def test_a_chirp_fails_the_crossings_check():
+    t = np.arange(2e-9, 5e-9, STEP)
+    v = np.sin(2 * np.pi * (F0 * t + 0.5 * 0.3 * F0 / 3e-9 * (t - 2e-9) ** 2))
+    with pytest.raises(BenchError, match="line"):
+        dco_lib.fit_frequency(t, v)

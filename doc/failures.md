@@ -765,3 +765,16 @@ extraction pass; its two rows have no bench yet, see signoff/pending, dco_core_l
 - Fix: 6 pairs of each kind (each mean within about 0.15 step); tests/test_retimer.py builds codes
   of such a short line. The same analysis on the CI run's own chunk folders gives 0 backward steps
   and 1.07 LSB in both modes, with an LSB of 8.287 ps (the TDC's step at fast).
+
+## DCO bench: the frequency reader passed a dying tank (open, R11, R27)
+- Failed: at slow the lowest code (coarse 15, mid 63, fine 128) does not sustain: after the bench's
+  kick its amplitude falls from 0.22 V to 7 mV in 39 ns (a 40 ns run of the bench's circuit), yet
+  the bench read it as f_low, 3.447 GHz (signoff sim dco at slow on 513132a), and reads 3.448 GHz
+  with its shorter windows. Every coarse code from 9 down at slow falls by more than 3 %/ns.
+- Cause: the fit checked only that ten crossings lie on a line, which a dying ring's do; the kick
+  starts every code at full amplitude.
+- Fix: each code's amplitude fall over its window is measured (dco_lib.amplitude_change) and
+  reported (dco.amp_fall_pct_ns, a column of dco_codes.csv, pale bars in doc/dco_tuning.png);
+  fit_frequency fails on it when given max_decay. The dco bench does not fail on it yet: 2 ns after
+  the kick a live code settling to a lower amplitude falls too (coarse 8's top at slow: 2.2 %/ns,
+  steady at 0.279 V by 20 ns). The start-up run from a small kick (R11) is the check.
