@@ -7,7 +7,7 @@ The runs, each on the corner's header and netlist, in $SIGNOFF_DIR:
 - DCO codes (dco_lib.frequencies, core and coil loaded by the real cml2cmos): the reset codes and
   the coarse and mid LSB below them give those banks' gains and the band nearest FCW f_ref; at that
   band, fine counts 32 and 96 give the fine step over the tracking range and the offset at FI 64
-  (five runs).
+  (five runs; the first three read 2 to 4 ns after the kick, the last two 3 to 7 ns).
 - DCO phase noise: one transient at the lock code (FI 64) with 30 differential charge kicks of 2 %
   of the tank's charge, of alternate signs, at phases spread over the cycle; each one's lasting
   phase shift gives the impulse sensitivity s(x) = dphi/dq. Then `.noise` of the core with VP and
@@ -54,10 +54,15 @@ import ilitrace_model as model  # noqa: E402
 F_LOCK = model.FCW * model.F_REF
 AMP = 2
 RESET = (8, 32, 64)
-DCO_SETTLE, DCO_WINDOW = 3e-9, 4e-9
+# the DCO runs (2 ps: the offset at FI 64 is absolute). The bands' runs only choose the lock band;
+# the lock runs give K_fine and the offset, which move the loop's figures at 10 kHz, so they keep
+# their longer settle and window
+DCO_RUN = dict(settle=2e-9, window=2e-9, step=2e-12, min_cycles=6)
+LOCK_RUN = dict(settle=3e-9, window=4e-9, step=2e-12, min_cycles=10)
 KICKS = 30
 KICK_SHARE = 0.02             # of the tank's peak charge; alternate signs, so that the shift's part
-                              # in dq^2 does not bias the ISF's mean (the flicker term)
+                              # in dq^2 does not bias the ISF's mean (the flicker term); only in
+                              # part: doc/failures.md, "the ISF's mean carries the kicks' dq^2"
 KICK_START, KICK_GAP = 9e-9, 1.6e-9
 KICK_SKIP = 0.7e-9            # amplitude settling after a kick, left out of the phase fit
 KICK_STEP = 4e-12             # largest time step: 62 points a cycle (the phase shifts are differences)
@@ -75,8 +80,7 @@ def dco_gains(e, work):
     import dco_lib
     # the fine bank's own step is measured at the lock band below (fine counts 32 and 96)
     pts = [RESET, (7, 32, 64), (8, 31, 64)]
-    f = dco_lib.frequencies(e, work, [pt + (AMP,) for pt in pts], settle=DCO_SETTLE, window=DCO_WINDOW,
-                            load="buffer", name="dco_bands")
+    f = dco_lib.frequencies(e, work, [pt + (AMP,) for pt in pts], load="buffer", name="dco_bands", **DCO_RUN)
     c = dco_lib.tank_c(f)
     c_co, c_mi = c[0] - c[1], c[0] - c[2]
     if min(c_co, c_mi) <= 0:
@@ -85,8 +89,8 @@ def dco_gains(e, work):
     need = dco_lib.tank_c(F_LOCK) - c[0]
     co = int(np.clip(RESET[0] + math.floor(need / c_co), 0, 15))
     mi = int(np.clip(round(RESET[1] + (need - (co - RESET[0]) * c_co) / c_mi), 0, 63))
-    g = dco_lib.frequencies(e, work, [(co, mi, 32, AMP), (co, mi, 96, AMP)], settle=DCO_SETTLE,
-                            window=DCO_WINDOW, load="buffer", name="dco_lock")
+    g = dco_lib.frequencies(e, work, [(co, mi, 32, AMP), (co, mi, 96, AMP)], load="buffer", name="dco_lock",
+                            **LOCK_RUN)
     k_fine = (g[0] - g[1]) / 64
     f64 = (g[0] + g[1]) / 2
     if not 0 < k_fine < 1e6 or abs(f64 - F_LOCK) > 64 * k_fine:
@@ -328,6 +332,8 @@ TAU_POINTS = (-10e-12, -1e-12)            # FREF this much before the flip: the 
 
 def retimer_deck(vdd):
     return f"""
+* KLU: 5 % less CPU on this deck than the default solver, the same flips and delays
+.options klu
 .param dly=0 tedge={EDGE_R}
 vdd vdd 0 {vdd}
 vz zero 0 0

@@ -30,12 +30,15 @@ def test_steady_tone_gives_its_frequency(window):
 
 
 def bench_runs():
-    """The frequency runs of the dco bench, as it calls dco_lib.frequencies."""
+    """The frequency runs of the dco and model benches, as they call dco_lib.frequencies."""
+    sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "model"))
     import dco
-    return {"dco coarse": dco.COARSE_RUN, "dco band": dco.BAND_RUN}
+    import model
+    return {"dco coarse": dco.COARSE_RUN, "dco band": dco.BAND_RUN, "model bands": model.DCO_RUN,
+            "model lock": model.LOCK_RUN}
 
 
-@pytest.mark.parametrize("name", ["dco coarse", "dco band"])
+@pytest.mark.parametrize("name", ["dco coarse", "dco band", "model bands", "model lock"])
 def test_each_bench_run_reads_a_steady_tone_at_its_corners_lowest(name):
     # the slow corner's lowest frequency (3.45 GHz) gives the run its crossings
     run = bench_runs()[name]

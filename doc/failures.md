@@ -778,3 +778,26 @@ extraction pass; its two rows have no bench yet, see signoff/pending, dco_core_l
   fit_frequency fails on it when given max_decay. The dco bench does not fail on it yet: 2 ns after
   the kick a live code settling to a lower amplitude falls too (coarse 8's top at slow: 2.2 %/ns,
   steady at 0.279 V by 20 ns). The start-up run from a small kick (R11) is the check.
+
+## Model bench: the ISF's mean carries the kicks' dq^2 (open)
+- Failed: fewer kicks could not be shown to hold the DCO's L(1 MHz): at typ (the kick run of
+  signoff sim model on 513132a, rerun by hand with one setting changed) 30 kicks give
+  −105.9 dBc/Hz, the same 30 with every sign swapped −104.3, 20 kicks −107.7, 30 at a 1.2 ns
+  gap −107.0; the white part stays within 0.1 dB and the ISF's rms within 0.5 %.
+- Cause: alternate signs cancel a shift's part in dq^2 only between neighbouring phases, and the
+  flicker term is the square of the ISF's weighted mean, a small remainder of large parts. The two
+  runs of 30 together, each phase kicked with both signs, give −103.9 dBc/Hz: the bench's figure
+  reads about 2 dB low, and the loop's jitter 0.006 ps low (0.735 against 0.741 ps at typ).
+- Fix: the bench keeps its 30 kicks. Open: kick each phase with both signs (60 kicks, twice the
+  run), or take the ISF's mean from a DC current's frequency shift.
+
+## Model bench: the loop's figures move with the DCO's offset at 10 kHz
+- Failed: reading the lock codes 2 to 5 ns after the kick in place of 3 to 7 ns moves the offset
+  at FI 64 by −66 kHz, and with it the spur from −53.6 to −55.8 dBc and the jitter from 0.735 to
+  0.711 ps at typ (the model on that run's parameters).
+- Cause: the worst of 40 FREF phases is picked from short runs, and the dither pattern follows the
+  integrator's fraction of a fine step: offsets of 500, 530, 540, 550 and 560 kHz give jitter
+  0.717–0.748 ps and spur −53.1 to −54.6 dBc, while the frequency still rises by about 6 kHz/ns
+  4 to 6 ns after the kick.
+- Fix: the lock runs keep 3 + 4 ns; only the runs that choose the band are shorter. Open: the
+  figures' spread over the offset's own uncertainty is their resolution, about ±0.02 ps and ±1 dB.
