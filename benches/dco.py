@@ -52,6 +52,8 @@ FINE_CODES = [0, 32, 64, 96, 128]
 # slow, the same runs refitted) no figure moves by more than 1.1 MHz, 0.05 points or 0.1 kHz
 COARSE_RUN = dict(settle=1e-9, window=2e-9, step=4e-12, min_cycles=6)
 BAND_RUN = dict(settle=2e-9, window=2e-9, step=4e-12, min_cycles=6)
+# the peak runs: 4 ps reads the fast corner's peak_v 0.6 mV higher than 2 ps (1.4560 against 1.4554 V)
+PEAK_RUN = dict(settle=5e-9, step=4e-12)
 
 
 def write_codes(path, corner, sessions):
@@ -137,9 +139,9 @@ def run(env):
           f"at 127; mean {np.mean(fine_steps) / 1e3:.1f} kHz")
 
     # 4. device peaks and swing
-    top = dco_lib.peaks(env, work, (0, 0, 0, AMP), settle=5e-9, name="peak_top")
-    band = dco_lib.peaks(env, work, (cs, 32, 64, AMP), settle=5e-9, name="peak_band")
-    trim = dco_lib.peaks(env, work, (0, 0, 0, AMP - 1), settle=5e-9, name="peak_top_amp1")
+    top = dco_lib.peaks(env, work, (0, 0, 0, AMP), name="peak_top", **PEAK_RUN)
+    band = dco_lib.peaks(env, work, (cs, 32, 64, AMP), name="peak_band", **PEAK_RUN)
+    trim = dco_lib.peaks(env, work, (0, 0, 0, AMP - 1), name="peak_top_amp1", **PEAK_RUN)
     for nm, r in (("top", top), ("band", band), ("top with AMP 1 (2.3 mA)", trim)):
         print(f"# peak at the {nm}: {r['peak_v']:.3f} V ({r['device']}); any two terminals {r['peak_any_v']:.3f} V "
               f"({r['device_any']}); swing {r['vdiff_v']:.3f} V; {r['f_hz'] / 1e9:.4f} GHz; {r['power_mw']:.3f} mW")
