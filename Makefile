@@ -8,7 +8,7 @@ CELLS    := $(patsubst cells/%.sch,%,$(wildcard cells/*.sch))
 NETLISTS := $(patsubst %,build/cells/%.spice,$(CELLS))
 CORNER   ?= typ
 
-.PHONY: all netlists logic tests check loop model-plot pdk clean layout
+.PHONY: all netlists logic tests check loop model-plot dco-plot pdk clean layout
 
 all: netlists logic
 
@@ -55,6 +55,11 @@ loop: netlists logic
 # The model at one corner (CORNER=typ by default) and its phase-noise plot by source.
 model-plot: netlists
 	ILITRACE_PLOT=$(CURDIR)/doc/phase_noise.png signoff sim signoff/ilitrace.toml model --corner $(CORNER) --out build/model-$(CORNER)
+
+# The DCO's tuning bands at the three corners (the dco bench's own code tables) and their plot.
+dco-plot: netlists
+	for c in slow typ fast; do signoff sim signoff/ilitrace.toml dco --corner $$c --samples 0 --out build/dco-$$c || exit 1; done
+	$(PYTHON) benches/plot_dco.py doc/dco_tuning.png build/dco-slow build/dco-typ build/dco-fast --run "signoff sim dco on commit $$(git rev-parse --short HEAD)"
 
 # The DCO core's layout: Magic runs layout/dco_core.tcl in build/layout/ and writes dco_core.gds
 # there (never committed); EXTBlock goes over the rppd bodies after it (layout/extblock.py, with
