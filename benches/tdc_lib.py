@@ -1,14 +1,18 @@
 """The vernier TDC on transistors at one corner: its samplers' apertures, then the line in its bench.
 
-Two ngspice runs at the corner that signoff names (both in measure()):
+ngspice runs at the corner that signoff names (all in measure()):
 
-1. aperture_deck: five stages and the front from ideal edges through line inverters. For an even stage
-   (rising-edge sampler) and an odd one (falling-edge sampler), and for a rising and a falling edge at
-   the sampler's data input, the data edge's delay after FREF's is bisected until the bit flips:
-   a = t(data at vdd/2) - t(FREF line at vdd/2), both at the stage's inputs, is where that sampler
-   decides. The same for the state samplers sa and sb, for a rising and a falling g_1 step at the
-   TDC's port, against FREF's at the port: their skew is the difference between the two directions'
-   instants (sampler_skew).
+1. aperture_deck, eight small decks: for an even stage (rising-edge sampler) and an odd one
+   (falling-edge sampler), each with the stages before it and the one after it from ideal edges
+   through line inverters, and for a rising and a falling edge at the sampler's data input, the data
+   edge's delay after FREF's is bisected until the bit flips: a = t(data at vdd/2) - t(FREF line at
+   vdd/2), both at the stage's inputs, is where that sampler decides. The same for the state samplers
+   sa and sb, on the front alone, for a rising and a falling g_1 step at the TDC's port, against
+   FREF's at the port: their skew is the difference between the two directions' instants
+   (sampler_skew). Each bisection starts from a 16 ps bracket around the corner's known flip and
+   widens only where a bracket end does not hold (bracketed()). Under mismatch each deck draws its
+   own devices: the stage decks the same draws as the line inverters and stages 0-4 of the single
+   deck before them (the same instances in the same order), the front's deck another draw.
 2. line_deck: spice/tdc.spice in the plan's bench. CKV_T from cml2cmos's TDC branch, fed by a
    tank-like sine; FREF from 50 ohm with 100 ps edges, ten conversions at a 5 ns period (the
    phase against CKV slides 0.3 CKV periods a conversion). At each conversion and stage, the ckv/2
@@ -45,6 +49,10 @@ FIT_CONVERSIONS = 4     # the settle, loop and retimer benches' fit of the behav
                         # and both offsets, at 40 % of the bench's time
 
 
+# The line run keeps ngspice's default sparse solver. KLU, side by side at slow: 209 against 223
+# CPU-s (-6.5 %), figures equal; but at typ its operating point warns of a singular matrix (a PSP103
+# noise node) before gmin stepping, which the run's check takes as an error (doc/failures.md). On the
+# aperture decks (70 devices) it gained nothing (4.1-5.3 s either way).
 # The line run's largest time step. At slow, 5 ps against 2 ps moved the step by 0.02 ps (16.087
 # against 16.106 ps), the range by 0.9 ps and the offsets by 0.7 ps, in half the time (the CI run
 # of d881814 at 2 ps; build/work-lead/tdc5p at 5 ps, on the same netlist).
@@ -127,62 +135,84 @@ def count_devices(netlist, top="tdc"):
 
 
 # --- 1. the samplers' apertures -----------------------------------------------------------------
-AP_LO, AP_HI, AP_ITER = -100e-12, 200e-12, 9
+# Each search bisects the data (or g_1) edge's delay after FREF's source edge until the sampler's bit
+# flips, on a deck of its own, from a narrow bracket around where that sampler is known to flip at the
+# corner (AP_KNOWN). A search whose result sits within two halvings of a bracket end did not bracket:
+# it is run again on a wider bracket on that side, up to the case's limits (AP_LIMIT), and fails there.
 AP_CASES = [(2, 1), (2, 0), (3, 1), (3, 0)]   # (stage, data rising at its input: 1, falling: 0)
 EDGE = 30e-12
-# the state samplers of g_1 (g_0's are sized alike): name, output, clock, and the g_1 step's delays
-# after FREF's source edge between which its flip is bisected (sb decides D, 96-150 ps, after sa)
-STATE_SAMPLERS = (("sa", "sa_1", "cks", AP_LO, AP_HI + 100e-12),
-                  ("sb", "sb_1", "ckb", AP_LO + 100e-12, AP_HI + 250e-12))
+AP_RES = 0.5e-12        # every search's final bracket, at most: the skew and offsets are read to it
+AP_HALF = 8e-12         # the first bracket: the known flip +- this (mismatch seeds move a flip a few ps)
+# the state samplers of g_1 (g_0's are sized alike): name, output, clock
+STATE_SAMPLERS = (("sa", "sa_1", "cks"), ("sb", "sb_1", "ckb"))
+# the widest searches, as the full-range bisections before: a flip outside is an error
+# (sb decides D, 96-150 ps, after sa)
+AP_LIMIT = {2: (-100e-12, 200e-12), 3: (-100e-12, 200e-12),
+            "sa": (-100e-12, 300e-12), "sb": (0.0, 450e-12)}
+# where each sampler flips (seconds of edge delay after FREF's source edge), by corner: the
+# full-range bisections (0.6-0.9 ps) of the aperture deck before it was split, signoff sim on 513132a.
+# a stale entry (the cells changed) costs a wider search, never a wrong flip
+AP_KNOWN = {
+    "typ": {(2, 1): 70.21e-12, (2, 0): -29.98e-12, (3, 1): -17.09e-12, (3, 0): 81.93e-12,
+            ("sa", 1): 30.08e-12, ("sa", 0): 30.08e-12, ("sb", 1): 146.34e-12, ("sb", 0): 148.98e-12},
+    "slow": {(2, 1): 97.75e-12, (2, 0): -47.56e-12, (3, 1): -31.74e-12, (3, 0): 115.92e-12,
+             ("sa", 1): 24.61e-12, ("sa", 0): 26.17e-12, ("sb", 1): 167.43e-12, ("sb", 0): 162.16e-12},
+    "fast": {(2, 1): 52.05e-12, (2, 0): -19.43e-12, (3, 1): -10.06e-12, (3, 0): 59.08e-12,
+             ("sa", 1): 34.77e-12, ("sa", 0): 35.55e-12, ("sb", 1): 127.88e-12, ("sb", 0): 127.88e-12},
+}
 
 
-def aperture_deck(vdd):
-    """Stages 0-4 from ideal edges through line-sized inverters (each line's source edge enters at
-    0.2 ns, the data edge dly later), and the front for sa; bisect dly until the bit flips."""
-    ctl = []
-    for st, rise in AP_CASES:
-        # the data edge at stage st rises (rise = 1) or falls; c_0 carries it inverted at odd stages
-        up = rise if st % 2 == 0 else 1 - rise
-        early = (1 - rise) if st % 2 == 0 else rise   # Q if the sampler sees the edge: not CI (even), CI (odd)
-        ctl.append(f"""alterparam pol = {up}
-let lo = {AP_LO}
-let hi = {AP_HI}
+def ap_cases():
+    return AP_CASES + [(name, rise) for name, *_ in STATE_SAMPLERS for rise in (1, 0)]
+
+
+def bracketed(run, known, limits, what, where=""):
+    """The flip of one search. run(lo, hi, halvings) bisects [lo, hi] that many times and returns the
+    final bracket's middle. From known +- AP_HALF; where the result sits within two halvings of an end,
+    the flip lies past it (or at it): again on a bracket twice as wide on that side, overlapping the
+    last by AP_HALF, until the flip is inside or the bracket reaches the limits. A result that turns
+    back (past the end it came from) is an error as well: the sampler's decision is not monotonic."""
+    lim_lo, lim_hi = limits
+    lo, hi = max(known - AP_HALF, lim_lo), min(known + AP_HALF, lim_hi)
+    came = 0
+    tried = []
+    while True:
+        halvings = max(1, int(np.ceil(np.log2((hi - lo) / AP_RES - 1e-9))))
+        res = (hi - lo) / 2 ** halvings
+        fl = run(lo, hi, halvings)
+        tried.append(f"{lo * 1e12:.1f} to {hi * 1e12:.1f} ps")
+        side = 1 if fl > hi - 2 * res else -1 if fl < lo + 2 * res else 0
+        if not side:
+            return fl, res, len(tried)
+        if side == -came or (side > 0 and hi >= lim_hi) or (side < 0 and lo <= lim_lo):
+            raise BenchError(f"the aperture search of {what} did not bracket the flip "
+                             f"(tried {', '.join(tried)}){where}")
+        width = 2 * (hi - lo)
+        if side > 0:
+            lo, hi = hi - AP_HALF, min(hi - AP_HALF + width, lim_hi)
+        else:
+            lo, hi = max(lo + AP_HALF - width, lim_lo), lo + AP_HALF
+        came = side
+
+
+def bisection(param, out, early_v, vdd, lo, hi, halvings, tag, wave_nodes):
+    """The control lines of one search: bisect param over [lo, hi]; the bit out reads early_v (within
+    vdd/2) where the edge comes before the sampler decides; then the waveforms at the flip."""
+    return f""".control
+set wr_singlescale
+set wr_vecnames
+option numdgt=7
+let lo = {lo:.6e}
+let hi = {hi:.6e}
 let it = 0
-while it < {AP_ITER}
+while it < {halvings}
   let mid = (lo + hi) / 2
-  alterparam dly = $&mid
-  reset
-  tran 1p 0.8n 0 2p
-  let qq = v(q_{st})
-  let qv = qq[length(qq) - 1]
-  if abs(qv - {early * vdd}) < {vdd / 2}
-    let lo = mid
-  else
-    let hi = mid
-  end
-  let it = it + 1
-end
-let fl = (lo + hi) / 2
-echo "flip {st} {rise} $&fl"
-alterparam dly = $&fl
-reset
-tran 1p 0.8n 0 2p
-wrdata ap_{st}_{rise}.dat v(f_{st}) v(c_{st}) v(q_{st})""")
-    # sa, sb: g_1 steps (rise: 0 -> 1) dly after FREF's source edge; sa_1 (sb_1) reads the new value if early
-    for name, out, _, lo, hi in STATE_SAMPLERS:
-        for rise in (1, 0):
-            ctl.append(f"""alterparam gpol = {rise}
-let lo = {lo}
-let hi = {hi}
-let it = 0
-while it < {AP_ITER}
-  let mid = (lo + hi) / 2
-  alterparam gdly = $&mid
+  alterparam {param} = $&mid
   reset
   tran 1p 0.8n 0 2p
   let qq = v({out})
   let qv = qq[length(qq) - 1]
-  if abs(qv - {rise * vdd}) < {vdd / 2}
+  if abs(qv - {early_v}) < {vdd / 2}
     let lo = mid
   else
     let hi = mid
@@ -190,27 +220,30 @@ while it < {AP_ITER}
   let it = it + 1
 end
 let fl = (lo + hi) / 2
-echo "flip{name} {rise} $&fl"
-alterparam gdly = $&fl
+echo "flip $&fl"
+alterparam {param} = $&fl
 reset
 tran 1p 0.8n 0 2p
-wrdata ap_{name}_{rise}.dat v(g_1) v(fref) v(xfront.cks) v(xfront.ckb) v({out})""")
-    stages = "\n".join(f"x{i} VDD 0 f_{i} c_{i} f_{i + 1} c_{i + 1} q_{i} {'tdc_stage_odd' if i % 2 else 'tdc_stage_even'}"
-                       for i in range(5))
-    wires = "\n".join(f"cwf{i} f_{i} 0 1.5f\ncwc{i} c_{i} 0 1.5f" for i in range(6))
-    return f"""
-.param dly=0 pol=1 gdly=0 gpol=1
+wrdata ap_{tag}.dat {' '.join(wave_nodes)}
+.endc
+"""
+
+
+def aperture_deck(vdd, case, lo, hi, halvings):
+    """One search's deck. A stage (2 or 3): stages 0 to st + 1 (the next one loads st's outputs) from
+    ideal edges through line-sized inverters, FREF's source edge entering at 0.2 ns, the data edge dly
+    later, rising (1) or falling (0) at stage st's input. sa or sb: the front alone, g_1 stepping
+    (1: 0 -> 1) gdly after FREF's source edge."""
+    who, rise = case
+    if who in ("sa", "sb"):
+        out = dict((n, o) for n, o, _ in STATE_SAMPLERS)[who]
+        # sa_1 (sb_1) reads the new value if g_1 steps early
+        control = bisection("gdly", out, rise * vdd, vdd, lo, hi, halvings, f"{who}_{rise}",
+                            ["v(g_1)", "v(fref)", "v(xfront.cks)", "v(xfront.ckb)", f"v({out})"])
+        return f"""
+.param gdly=0 gpol={rise}
 vdd VDD 0 {vdd}
-* ideal edges into line inverters: FREF's rises at f_0, the data edge rises (pol 1) or falls at c_0
-vf fa 0 pwl(0 {vdd} 0.2n {vdd} {0.2e-9 + EDGE:.4e} 0)
-vc ca 0 pwl(0 {{pol * {vdd}}} {{0.2n + dly}} {{pol * {vdd}}} {{0.2n + {EDGE:.4e} + dly}} {{(1 - pol) * {vdd}}})
-xif0 f_0 fa 0 0 sg13_lv_nmos w=0.8u l=0.13u
-xif1 f_0 fa VDD VDD sg13_lv_pmos w=1.6u l=0.13u
-xic0 c_0 ca 0 0 sg13_lv_nmos w=1.2u l=0.13u
-xic1 c_0 ca VDD VDD sg13_lv_pmos w=2.4u l=0.13u
-{stages}
-{wires}
-* the front, for sa: FREF from an ideal edge through 50 ohm, g_1 steps gdly after it
+* FREF from an ideal edge through 50 ohm, g_1 steps gdly after it
 vfr frs 0 pwl(0 0 0.2n 0 {0.2e-9 + FREF_EDGE:.4e} {vdd})
 rfr frs fref {R_SOURCE}
 vg1 g1s 0 pwl(0 {{(1 - gpol) * {vdd}}} {{0.2n + gdly}} {{(1 - gpol) * {vdd}}} {{0.2n + {EDGE:.4e} + gdly}} {{gpol * {vdd}}})
@@ -222,18 +255,29 @@ xfront VDD 0 fref ckv_t g_1 0 ff cf sa_1 sa_0 sb_1 sb_0 tdc_front
 * does not regenerate, and near its flip its output drifts by the charge it drives
 csa sa_1 0 5f
 csb sb_1 0 5f
-.control
-set wr_singlescale
-set wr_vecnames
-option numdgt=7
-let lo = 0
-let hi = 0
-let mid = 0
-let it = 0
-let fl = 0
-{chr(10).join(ctl)}
-.endc
-"""
+{control}"""
+    st = who
+    # the data edge at stage st rises (rise = 1) or falls; c_0 carries it inverted at odd stages
+    up = rise if st % 2 == 0 else 1 - rise
+    early = (1 - rise) if st % 2 == 0 else rise   # Q if the sampler sees the edge: not CI (even), CI (odd)
+    control = bisection("dly", f"q_{st}", early * vdd, vdd, lo, hi, halvings, f"{st}_{rise}",
+                        [f"v(f_{st})", f"v(c_{st})", f"v(q_{st})"])
+    stages = "\n".join(f"x{i} VDD 0 f_{i} c_{i} f_{i + 1} c_{i + 1} q_{i} {'tdc_stage_odd' if i % 2 else 'tdc_stage_even'}"
+                       for i in range(st + 2))
+    wires = "\n".join(f"cwf{i} f_{i} 0 1.5f\ncwc{i} c_{i} 0 1.5f" for i in range(st + 3))
+    return f"""
+.param dly=0 pol={up}
+vdd VDD 0 {vdd}
+* ideal edges into line inverters: FREF's rises at f_0, the data edge rises (pol 1) or falls at c_0
+vf fa 0 pwl(0 {vdd} 0.2n {vdd} {0.2e-9 + EDGE:.4e} 0)
+vc ca 0 pwl(0 {{pol * {vdd}}} {{0.2n + dly}} {{pol * {vdd}}} {{0.2n + {EDGE:.4e} + dly}} {{(1 - pol) * {vdd}}})
+xif0 f_0 fa 0 0 sg13_lv_nmos w=0.8u l=0.13u
+xif1 f_0 fa VDD VDD sg13_lv_pmos w=1.6u l=0.13u
+xic0 c_0 ca 0 0 sg13_lv_nmos w=1.2u l=0.13u
+xic1 c_0 ca VDD VDD sg13_lv_pmos w=2.4u l=0.13u
+{stages}
+{wires}
+{control}"""
 
 
 def state_instants(workdir, vdd):
@@ -245,7 +289,7 @@ def state_instants(workdir, vdd):
     would differ by that much less than they do in time."""
     half = vdd / 2
     inst = {}
-    for name, _, _, _, _ in STATE_SAMPLERS:
+    for name, *_ in STATE_SAMPLERS:
         for rise in (1, 0):
             w = load(Path(workdir) / f"ap_{name}_{rise}.dat")
             for col in ("v(g_1)", "v(fref)"):
@@ -264,36 +308,38 @@ def sampler_skew(inst):
     return max(abs(inst[(name, 1)] - inst[(name, 0)]) for name, *_ in STATE_SAMPLERS)
 
 
+def search(env, workdir, case):
+    """One sampler's flip at env's corner (seconds of edge delay after FREF's source edge), its deck
+    run as often as the bracket needs (bracketed())."""
+    who, rise = case
+    what = (f"stage {who} ({'rising' if rise else 'falling'} data)" if who in (2, 3)
+            else f"{who} ({'rising' if rise else 'falling'} g_1)")
+    known = AP_KNOWN[env["corner"]][case]
+
+    def run(lo, hi, halvings):
+        log = ngspice(f"tdc_ap_{who}_{rise}", aperture_deck(env["vdd"], case, lo, hi, halvings), workdir,
+                      minutes=10)
+        m = re.search(r"(?m)^flip (\S+)", log)
+        if not m:
+            raise BenchError(f"the aperture search of {what} printed no result; see {workdir}")
+        return float(m.group(1))
+    return bracketed(run, known, AP_LIMIT[who], what, f"; see {workdir}")[0]
+
+
 def aperture(env, workdir):
     """a[(odd, rising)]: data crossing minus FREF-line crossing at the stage's inputs where its sampler
     flips; a_sa: g_1's crossing at the port minus sa's clock's crossing where sa_1 flips (mean of
     both directions); inst: state_instants() of sa and sb, against FREF."""
-    log = ngspice("tdc_aperture", aperture_deck(env["vdd"]), workdir, minutes=15)
+    for case in ap_cases():
+        search(env, workdir, case)
     half = env["vdd"] / 2
-    res = (AP_HI - AP_LO) / 2 ** AP_ITER
     a = {}
     for st, rise in AP_CASES:
-        m = re.search(rf"flip {st} {rise} (\S+)", log)
-        if not m:
-            raise BenchError(f"the aperture search of stage {st} printed no result; see {workdir}")
-        fl = float(m.group(1))
-        if not (AP_LO + 2 * res < fl < AP_HI - 2 * res):
-            raise BenchError(f"the aperture search of stage {st} ({'rising' if rise else 'falling'} data) "
-                             f"did not bracket the flip; see {workdir}")
         w = load(Path(workdir) / f"ap_{st}_{rise}.dat")
         t = w["time"]
         tf = first(t, w[f"v(f_{st})"], half, st % 2 == 0, 0.1e-9, f"FREF at stage {st}")
         tc = first(t, w[f"v(c_{st})"], half, bool(rise), 0.1e-9, f"data at stage {st}")
         a[(st % 2, rise)] = tc - tf
-    for name, _, _, lo, hi in STATE_SAMPLERS:
-        r = (hi - lo) / 2 ** AP_ITER
-        for rise in (1, 0):
-            m = re.search(rf"flip{name} {rise} (\S+)", log)
-            if not m:
-                raise BenchError(f"the aperture search of {name} printed no result; see {workdir}")
-            if not (lo + 2 * r < float(m.group(1)) < hi - 2 * r):
-                raise BenchError(f"the aperture search of {name} ({'rising' if rise else 'falling'} g_1) "
-                                 f"did not bracket the flip; see {workdir}")
     a_sa = []
     for rise in (1, 0):
         w = load(Path(workdir) / f"ap_sa_{rise}.dat")

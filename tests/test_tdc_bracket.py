@@ -1,0 +1,90 @@
+"""The samplers' aperture searches (tdc_lib.bracketed): a bisection from a narrow bracket around the
+known flip, widened on the side where a bracket end does not hold, up to the case's limits.
+run() stands for one deck's bisection against a sampler that flips at a given delay."""
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+
+import tdc_lib  # noqa: E402
+from common import BenchError  # noqa: E402
+
+LIMITS = (-100e-12, 200e-12)
+
+
+def sampler(flip, runs):
+    """run(lo, hi, halvings) as the deck does it: the edge is early (the bit reads it) before flip."""
+    def run(lo, hi, halvings):
+        runs.append((lo, hi, halvings))
+        for _ in range(halvings):
+            mid = (lo + hi) / 2
+            lo, hi = (mid, hi) if mid < flip else (lo, mid)
+        return (lo + hi) / 2
+    return run
+
+
+def test_known_flip_in_one_deck():
+    runs = []
+    fl, res, decks = tdc_lib.bracketed(sampler(112.3e-12, runs), 110e-12, LIMITS, "test")
+    assert decks == 1 and len(runs) == 1
+    assert res <= tdc_lib.AP_RES * (1 + 1e-9)
+    assert fl == pytest.approx(112.3e-12, abs=res)
+    lo, hi, _ = runs[0]
+    assert hi - lo <= 2 * tdc_lib.AP_HALF + 1e-18
+
+
+@pytest.mark.parametrize("flip", [131e-12, 70e-12, 195e-12, -97e-12, 118.2e-12, 101.9e-12])
+def test_flip_outside_first_bracket_found_by_widening(flip):
+    runs = []
+    fl, res, decks = tdc_lib.bracketed(sampler(flip, runs), 110e-12, LIMITS, "test")
+    assert decks > 1
+    assert res <= tdc_lib.AP_RES * (1 + 1e-9)
+    assert fl == pytest.approx(flip, abs=res)
+    # every later bracket overlaps the one before and lies within the limits
+    for (lo0, hi0, _), (lo1, hi1, _) in zip(runs, runs[1:]):
+        assert lo1 < hi0 and hi1 > lo0
+        assert LIMITS[0] <= lo1 < hi1 <= LIMITS[1]
+
+
+@pytest.mark.parametrize("flip", [250e-12, -150e-12, 199.9e-12])
+def test_flip_past_the_limits_fails(flip):
+    with pytest.raises(BenchError, match="did not bracket"):
+        tdc_lib.bracketed(sampler(flip, []), 110e-12, LIMITS, "test")
+
+
+def test_search_that_turns_back_fails():
+    """A sampler read as late at one end and early at the other, whichever bracket: never a flip."""
+    def run(lo, hi, halvings):
+        return hi - 1e-13 if len(calls) % 2 == 0 else lo + 1e-13
+    calls = []
+
+    def counted(lo, hi, halvings):
+        fl = run(lo, hi, halvings)
+        calls.append(fl)
+        return fl
+    with pytest.raises(BenchError, match="did not bracket"):
+        tdc_lib.bracketed(counted, 110e-12, LIMITS, "test")
+    assert len(calls) == 2
+
+
+def test_every_case_has_a_known_flip_and_limits():
+    for corner in ("typ", "slow", "fast"):
+        for case in tdc_lib.ap_cases():
+            known = tdc_lib.AP_KNOWN[corner][case]
+            lo, hi = tdc_lib.AP_LIMIT[case[0]]
+            assert lo + tdc_lib.AP_HALF < known < hi - tdc_lib.AP_HALF
+
+
+def test_decks_are_small():
+    """Each search's deck holds its own sampler and what loads it, not the others."""
+    for case in tdc_lib.ap_cases():
+        deck = tdc_lib.aperture_deck(1.2, case, 100e-12, 116e-12, 5)
+        stages = deck.count("tdc_stage_")
+        if case[0] in ("sa", "sb"):
+            assert stages == 0 and deck.count("tdc_front") == 1
+        else:
+            assert stages == case[0] + 2 and "tdc_front" not in deck
+        assert "let hi = 1.160000e-10" in deck and "while it < 5" in deck

@@ -765,3 +765,13 @@ extraction pass; its two rows have no bench yet, see signoff/pending, dco_core_l
 - Fix: 6 pairs of each kind (each mean within about 0.15 step); tests/test_retimer.py builds codes
   of such a short line. The same analysis on the CI run's own chunk folders gives 0 backward steps
   and 1.07 LSB in both modes, with an LSB of 8.287 ps (the TDC's step at fast).
+
+## TDC bench: KLU on the line deck stopped at typ
+- Failed: with `.options klu` in the line deck, the tdc bench at typ stopped with "ngspice reported
+  'Warning: singular matrix'" (check node n.xtdc.x43.xm4.nsg13_lv_pmos#NOI), though the transient ran
+  to its end (signoff sim at typ, tdc_lib of 513132a with KLU in the line deck).
+- Cause: KLU's first Newton step of the operating point finds PSP103's noise node singular and falls
+  back to gmin stepping; the bench takes any singular-matrix line as an error. At slow the same deck
+  gave no warning and saved only 6.5 % (209 against 223 CPU-s side by side, figures equal).
+- Fix: the line deck keeps the default sparse solver; the aperture decks too (KLU gained nothing on
+  70 devices).
