@@ -27,6 +27,7 @@ error, never a default.
 """
 
 import re
+import sys
 from pathlib import Path
 
 import numpy as np
@@ -323,7 +324,11 @@ def search(env, workdir, case):
         if not m:
             raise BenchError(f"the aperture search of {what} printed no result; see {workdir}")
         return float(m.group(1))
-    return bracketed(run, known, AP_LIMIT[who], what, f"; see {workdir}")[0]
+    fl, _, decks = bracketed(run, known, AP_LIMIT[who], what, f"; see {workdir}")
+    if decks > 1:
+        print(f"note: the aperture search of {what} widened its bracket {decks - 1} times: the flip at "
+              f"{fl * 1e12:.2f} ps, {(fl - known) * 1e12:+.2f} ps from the corner's known one", file=sys.stderr)
+    return fl
 
 
 def aperture(env, workdir):

@@ -88,3 +88,34 @@ def test_decks_are_small():
         else:
             assert stages == case[0] + 2 and "tdc_front" not in deck
         assert "let hi = 1.160000e-10" in deck and "while it < 5" in deck
+
+
+def fake_ngspice(flips, decks):
+    """ngspice for search(): reads the deck's bracket and halvings and bisects against flips[case]."""
+    import re
+
+    def run(name, body, workdir, **kw):
+        decks.append(name)
+        lo = float(re.search(r"let lo = (\S+)", body).group(1))
+        hi = float(re.search(r"let hi = (\S+)", body).group(1))
+        n = int(re.search(r"while it < (\d+)", body).group(1))
+        flip = flips[name]
+        if flip is None:
+            return "no result\n"
+        return f"flip {sampler(flip, [])(lo, hi, n):.6e}\n"
+    return run
+
+
+def test_search_reads_each_deck(monkeypatch, tmp_path, capsys):
+    known = tdc_lib.AP_KNOWN["slow"]
+    flips = {"tdc_ap_3_0": known[(3, 0)] + 1.2e-12, "tdc_ap_sb_1": known[("sb", 1)] + 40e-12,
+             "tdc_ap_2_1": None}
+    decks = []
+    monkeypatch.setattr(tdc_lib, "ngspice", fake_ngspice(flips, decks))
+    env = {"corner": "slow", "vdd": 1.14}
+    assert tdc_lib.search(env, tmp_path, (3, 0)) == pytest.approx(flips["tdc_ap_3_0"], abs=0.5e-12)
+    assert decks == ["tdc_ap_3_0"] and "widened" not in capsys.readouterr().err
+    assert tdc_lib.search(env, tmp_path, ("sb", 1)) == pytest.approx(flips["tdc_ap_sb_1"], abs=0.5e-12)
+    assert decks.count("tdc_ap_sb_1") > 1 and "sb (rising g_1) widened" in capsys.readouterr().err
+    with pytest.raises(BenchError, match="stage 2 \\(rising data\\) printed no result"):
+        tdc_lib.search(env, tmp_path, (2, 1))
