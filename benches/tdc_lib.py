@@ -7,12 +7,12 @@ ngspice runs at the corner that signoff names (all in measure()):
    through line inverters, and for a rising and a falling edge at the sampler's data input, the data
    edge's delay after FREF's is bisected until the bit flips: a = t(data at vdd/2) - t(FREF line at
    vdd/2), both at the stage's inputs, is where that sampler decides. The same for the state samplers
-   sa and sb, on the front alone, for a rising and a falling g_1 step at the TDC's port, against
-   FREF's at the port: their skew is the difference between the two directions' instants
-   (sampler_skew). Each bisection starts from a 16 ps bracket around the corner's known flip and
-   widens only where a bracket end does not hold (bracketed()). Under mismatch each deck draws its
-   own devices: the stage decks the same draws as the line inverters and stages 0-4 of the single
-   deck before them (the same instances in the same order), the front's deck another draw.
+   sa and sb, on the front behind five quiet stages, for a rising and a falling g_1 step at the TDC's
+   port, against FREF's at the port: their skew is the difference between the two directions'
+   instants (sampler_skew). Each bisection starts from a 16 ps bracket around the corner's known flip
+   and widens only where a bracket end does not hold (bracketed()). Under mismatch a deck draws its
+   devices in the order of its lines: every deck holds its sampler in the place it had in the single
+   aperture deck before, so a mismatch seed gives each sampler the same draw as there.
 2. line_deck: spice/tdc.spice in the plan's bench. CKV_T from cml2cmos's TDC branch, fed by a
    tank-like sine; FREF from 50 ohm with 100 ps edges, ten conversions at a 5 ns period (the
    phase against CKV slides 0.3 CKV periods a conversion). At each conversion and stage, the ckv/2
@@ -230,11 +230,32 @@ wrdata ap_{tag}.dat {' '.join(wave_nodes)}
 """
 
 
+def line_start(vdd, stages, held=False):
+    """Stages 0 to stages - 1 from ideal edges through line-sized inverters: FREF's source edge enters
+    at 0.2 ns, the data edge dly later, rising (pol 1) or falling at c_0; held: both sources still."""
+    if held:
+        src = f"vf fa 0 {vdd}\nvc ca 0 {vdd}"
+    else:
+        src = f"""vf fa 0 pwl(0 {vdd} 0.2n {vdd} {0.2e-9 + EDGE:.4e} 0)
+vc ca 0 pwl(0 {{pol * {vdd}}} {{0.2n + dly}} {{pol * {vdd}}} {{0.2n + {EDGE:.4e} + dly}} {{(1 - pol) * {vdd}}})"""
+    xs = "\n".join(f"x{i} VDD 0 f_{i} c_{i} f_{i + 1} c_{i + 1} q_{i} {'tdc_stage_odd' if i % 2 else 'tdc_stage_even'}"
+                   for i in range(stages))
+    wires = "\n".join(f"cwf{i} f_{i} 0 1.5f\ncwc{i} c_{i} 0 1.5f" for i in range(stages + 1))
+    return f"""{src}
+xif0 f_0 fa 0 0 sg13_lv_nmos w=0.8u l=0.13u
+xif1 f_0 fa VDD VDD sg13_lv_pmos w=1.6u l=0.13u
+xic0 c_0 ca 0 0 sg13_lv_nmos w=1.2u l=0.13u
+xic1 c_0 ca VDD VDD sg13_lv_pmos w=2.4u l=0.13u
+{xs}
+{wires}"""
+
+
 def aperture_deck(vdd, case, lo, hi, halvings):
-    """One search's deck. A stage (2 or 3): stages 0 to st + 1 (the next one loads st's outputs) from
-    ideal edges through line-sized inverters, FREF's source edge entering at 0.2 ns, the data edge dly
-    later, rising (1) or falling (0) at stage st's input. sa or sb: the front alone, g_1 stepping
-    (1: 0 -> 1) gdly after FREF's source edge."""
+    """One search's deck. A stage (2 or 3): line_start() to stage st + 1 (the next one loads st's
+    outputs), the data edge rising (1) or falling (0) at stage st's input. sa or sb: the front, g_1
+    stepping (1: 0 -> 1) gdly after FREF's source edge, behind line_start() of five stages held still:
+    under mismatch a deck draws its devices in the order of its lines, and these give the front the
+    draw that it had behind them in the single aperture deck before (a mismatch seed keeps its front)."""
     who, rise = case
     if who in ("sa", "sb"):
         out = dict((n, o) for n, o, _ in STATE_SAMPLERS)[who]
@@ -244,6 +265,8 @@ def aperture_deck(vdd, case, lo, hi, halvings):
         return f"""
 .param gdly=0 gpol={rise}
 vdd VDD 0 {vdd}
+* the mismatch draws ahead of the front's (quiet)
+{line_start(vdd, 5, held=True)}
 * FREF from an ideal edge through 50 ohm, g_1 steps gdly after it
 vfr frs 0 pwl(0 0 0.2n 0 {0.2e-9 + FREF_EDGE:.4e} {vdd})
 rfr frs fref {R_SOURCE}
@@ -263,21 +286,11 @@ csb sb_1 0 5f
     early = (1 - rise) if st % 2 == 0 else rise   # Q if the sampler sees the edge: not CI (even), CI (odd)
     control = bisection("dly", f"q_{st}", early * vdd, vdd, lo, hi, halvings, f"{st}_{rise}",
                         [f"v(f_{st})", f"v(c_{st})", f"v(q_{st})"])
-    stages = "\n".join(f"x{i} VDD 0 f_{i} c_{i} f_{i + 1} c_{i + 1} q_{i} {'tdc_stage_odd' if i % 2 else 'tdc_stage_even'}"
-                       for i in range(st + 2))
-    wires = "\n".join(f"cwf{i} f_{i} 0 1.5f\ncwc{i} c_{i} 0 1.5f" for i in range(st + 3))
     return f"""
 .param dly=0 pol={up}
 vdd VDD 0 {vdd}
 * ideal edges into line inverters: FREF's rises at f_0, the data edge rises (pol 1) or falls at c_0
-vf fa 0 pwl(0 {vdd} 0.2n {vdd} {0.2e-9 + EDGE:.4e} 0)
-vc ca 0 pwl(0 {{pol * {vdd}}} {{0.2n + dly}} {{pol * {vdd}}} {{0.2n + {EDGE:.4e} + dly}} {{(1 - pol) * {vdd}}})
-xif0 f_0 fa 0 0 sg13_lv_nmos w=0.8u l=0.13u
-xif1 f_0 fa VDD VDD sg13_lv_pmos w=1.6u l=0.13u
-xic0 c_0 ca 0 0 sg13_lv_nmos w=1.2u l=0.13u
-xic1 c_0 ca VDD VDD sg13_lv_pmos w=2.4u l=0.13u
-{stages}
-{wires}
+{line_start(vdd, st + 2)}
 {control}"""
 
 

@@ -79,12 +79,14 @@ def test_every_case_has_a_known_flip_and_limits():
 
 
 def test_decks_are_small():
-    """Each search's deck holds its own sampler and what loads it, not the others."""
+    """Each search's deck holds its own sampler and what loads it, not the others; the front's
+    deck has the five stages ahead of it (its mismatch draw), their sources still."""
     for case in tdc_lib.ap_cases():
         deck = tdc_lib.aperture_deck(1.2, case, 100e-12, 116e-12, 5)
         stages = deck.count("tdc_stage_")
         if case[0] in ("sa", "sb"):
-            assert stages == 0 and deck.count("tdc_front") == 1
+            assert stages == 5 and deck.count("tdc_front") == 1
+            assert deck.index("x4 VDD") < deck.index("xfront") and "vf fa 0 1.2\n" in deck
         else:
             assert stages == case[0] + 2 and "tdc_front" not in deck
         assert "let hi = 1.160000e-10" in deck and "while it < 5" in deck
@@ -119,3 +121,15 @@ def test_search_reads_each_deck(monkeypatch, tmp_path, capsys):
     assert decks.count("tdc_ap_sb_1") > 1 and "sb (rising g_1) widened" in capsys.readouterr().err
     with pytest.raises(BenchError, match="stage 2 \\(rising data\\) printed no result"):
         tdc_lib.search(env, tmp_path, (2, 1))
+
+
+def test_instances_in_the_single_decks_order():
+    """Under mismatch a deck draws its devices in the order of its lines: every deck's instances are
+    the first ones of the single aperture deck before (line inverters, stages 0-4, the front), in that
+    order, so that each sampler keeps its draw."""
+    single = ["xif0", "xif1", "xic0", "xic1"] + [f"x{i}" for i in range(5)] + ["xfront"]
+    for case in tdc_lib.ap_cases():
+        deck = tdc_lib.aperture_deck(1.2, case, 100e-12, 116e-12, 5)
+        names = [line.split()[0] for line in deck.splitlines() if line[:1] == "x"]
+        assert names == single[:len(names)]
+        assert names[-1] == ("xfront" if case[0] in ("sa", "sb") else f"x{case[0] + 1}")

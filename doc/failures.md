@@ -775,3 +775,14 @@ extraction pass; its two rows have no bench yet, see signoff/pending, dco_core_l
   gave no warning and saved only 6.5 % (209 against 223 CPU-s side by side, figures equal).
 - Fix: the line deck keeps the default sparse solver; the aperture decks too (KLU gained nothing on
   70 devices).
+
+## TDC bench: the split aperture decks drew another mismatch sample for the front
+- Failed: with the state samplers' searches on the front alone, mismatch seed 2 at slow gave
+  sampler_skew 3.23 ps against 20.94 ps from the single aperture deck (seed 1: 4.22 against 7.76),
+  while the stages' flips agreed within the bisection (signoff sim at slow with two samples, tdc_lib
+  of 3f74437 against 513132a, side by side).
+- Cause: a mismatch deck draws its devices in the order of its lines; the front had come after the
+  line inverters and stages 0-4, and alone it drew the first values: another sample, not a finer
+  measure of the same one.
+- Fix: the front's decks hold those five stages ahead of it, their sources still; every deck's
+  instances are the single deck's first ones in its order (tests/test_tdc_bracket.py).
