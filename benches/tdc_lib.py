@@ -143,7 +143,8 @@ def count_devices(netlist, top="tdc"):
 AP_CASES = [(2, 1), (2, 0), (3, 1), (3, 0)]   # (stage, data rising at its input: 1, falling: 0)
 EDGE = 30e-12
 AP_RES = 0.5e-12        # every search's final bracket, at most: the skew and offsets are read to it
-AP_HALF = 8e-12         # the first bracket: the known flip +- this (mismatch seeds move a flip a few ps)
+AP_HALF = 8e-12         # the first bracket: the known flip +- this (mismatch seeds 1-2 at slow move the
+                        # stages' flips by up to 7 ps, sb's by 18 ps: one widening)
 # the state samplers of g_1 (g_0's are sized alike): name, output, clock
 STATE_SAMPLERS = (("sa", "sa_1", "cks"), ("sb", "sb_1", "ckb"))
 # the widest searches, as the full-range bisections before: a flip outside is an error
