@@ -852,3 +852,24 @@ extraction pass; its two rows have no bench yet, see signoff/pending, dco_core_l
   4 to 6 ns after the kick.
 - Fix: the lock runs keep 3 + 4 ns; only the runs that choose the band are shorter. Open: the
   figures' spread over the offset's own uncertainty is their resolution, about ±0.02 ps and ±1 dB.
+
+## TDC bench: KLU on the line deck stopped at typ
+- Failed: with `.options klu` in the line deck, the tdc bench at typ stopped with "ngspice reported
+  'Warning: singular matrix'" (check node n.xtdc.x43.xm4.nsg13_lv_pmos#NOI), though the transient ran
+  to its end (signoff sim at typ, tdc_lib of 513132a with KLU in the line deck).
+- Cause: KLU's first Newton step of the operating point finds PSP103's noise node singular and falls
+  back to gmin stepping; the bench takes any singular-matrix line as an error. At slow the same deck
+  gave no warning and saved only 6.5 % (209 against 223 CPU-s side by side, figures equal).
+- Fix: the line deck keeps the default sparse solver; the aperture decks too (KLU gained nothing on
+  70 devices).
+
+## TDC bench: the split aperture decks drew another mismatch sample for the front
+- Failed: with the state samplers' searches on the front alone, mismatch seed 2 at slow gave
+  sampler_skew 3.23 ps against 20.94 ps from the single aperture deck (seed 1: 4.22 against 7.76),
+  while the stages' flips agreed within the bisection (signoff sim at slow with two samples, tdc_lib
+  of 3f74437 against 513132a, side by side).
+- Cause: a mismatch deck draws its devices in the order of its lines; the front had come after the
+  line inverters and stages 0-4, and alone it drew the first values: another sample, not a finer
+  measure of the same one.
+- Fix: the front's decks hold those five stages ahead of it, their sources still; every deck's
+  instances are the single deck's first ones in its order (tests/test_tdc_bracket.py).
