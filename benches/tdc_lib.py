@@ -56,7 +56,7 @@ FIT_CONVERSIONS = 4     # the settle, loop and retimer benches' fit of the behav
 # aperture decks (70 devices) it gained nothing (4.1-5.3 s either way).
 # The line run's largest time step. At slow, 5 ps against 2 ps moved the step by 0.02 ps (16.087
 # against 16.106 ps), the range by 0.9 ps and the offsets by 0.7 ps, in half the time (the CI run
-# of d881814 at 2 ps; build/work-lead/tdc5p at 5 ps, on the same netlist).
+# of d881814 at 2 ps; a hand run at 5 ps on the same netlist, not kept).
 LINE_MAX_STEP = 5e-12
 
 
