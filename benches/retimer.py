@@ -260,14 +260,17 @@ def logic_start(clk, tdc, ap_ps):
 
 
 def fits(e, workdir):
-    """The short runs, three at once; the logic's start values and what they came from."""
-    import fitcache
+    """The short runs, three at once, each in its own folder under workdir (this bench's own: no
+    result is taken from another bench's run); the logic's start values and what they came from."""
+    import clk_lib
+    import tdc_lib
     workdir = Path(workdir)
+    workdir.mkdir(parents=True, exist_ok=True)
     with ThreadPoolExecutor(max_workers=3) as pool:
-        jc = pool.submit(fitcache.clock_path, e, workdir / "clk")
-        jt = pool.submit(fitcache.tdc_fit, e, workdir / "tdc")
+        jc = pool.submit(clk_lib.delays, e, workdir / "clk")
+        jt = pool.submit(tdc_lib.step, e, workdir / "tdc")
         ja = pool.submit(r_aperture, e, workdir / "aperture")
-        (clk, _), (tdc, _), ap = jc.result(), jt.result(), ja.result()
+        clk, tdc, ap = jc.result(), jt.result(), ja.result()
     miscount = {k: clk[k] for k in ("count_errors", "c_errors", "r1_errors") if clk.get(k)}
     if miscount:
         print(f"note: the transistor clock path miscounts at {e['corner']}: {miscount}; see {workdir / 'clk'}",

@@ -192,3 +192,33 @@ def test_normalisation_with_too_few_pairs_fails():
     chunks = [[{"q": line_code(17.0 + 16.0 * j, step, 8.0)} for j in range(3)]]
     with pytest.raises(BenchError, match="too few neighbouring transitions"):
         retimer.normalisation(chunks, "test")
+
+
+def test_fits_run_in_their_own_folders(tmp_path, monkeypatch):
+    """The short runs are the bench's own: each is called with a folder under the bench's, and the
+    start values are computed from what they return (no result taken from elsewhere)."""
+    import clk_lib
+    import tdc_lib
+    called = {}
+    clk = {"in_to_ckvd_ps": 52.0, "in_to_ckvt_ps": 50.0, "state_d_ps": 129.6, "state_w_ps": 65.5,
+           "ckvd_to_ck4_ps": 225.0, "count_errors": 0}
+    tdc = {"step_ps": 11.47, "offset_ps": -131.5, "offset_fall_ps": -34.3, "sa_offset_ps": 23.7,
+           "sb_delay_ps": 111.7}
+
+    def fake(kind, value):
+        def run(e, workdir):
+            called[kind] = Path(workdir)
+            return value
+        return run
+
+    monkeypatch.setattr(clk_lib, "delays", fake("clk", clk))
+    monkeypatch.setattr(tdc_lib, "step", fake("tdc", tdc))
+    monkeypatch.setattr(retimer, "r_aperture", fake("aperture", 39.0e-12))
+    p, ap = retimer.fits({"corner": "typ"}, tmp_path / "fits")
+    assert set(called) == {"clk", "tdc", "aperture"}
+    assert all(w.parent == tmp_path / "fits" for w in called.values())
+    assert len({str(w) for w in called.values()}) == 3
+    assert p == retimer.logic_start(clk, tdc, 39.0) and ap == 39.0e-12
+    assert (tmp_path / "fits" / "logic_start.json").is_file()
+    assert "fitcache" not in (ROOT / "benches" / "retimer.py").read_text()
+
