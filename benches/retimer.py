@@ -33,8 +33,9 @@ loop's to show):
   short runs at the corner (run folder fits/): the clock path (benches/clk_lib.py `delays`), the TDC
   (benches/tdc_lib.py `step`, its short fit) and the R sampler's aperture (`r_aperture`: the
   deck's own CK4, from the divider with the counter and both retimers on it, one of its rising
-  edges timed, then FREF bisected against it), each taken as the logic's design notes take the
-  typical constants (rtl/ilitrace_logic.sv):
+  edges timed, then FREF bisected against it in 8 runs over 87.5 ps around 0.449 of the retimer's
+  own clock delay after that edge, the ratio at typ), each taken as the logic's design notes take
+  the typical constants (rtl/ilitrace_logic.sv):
     TDC_GAIN_Q10   the TDC step / 250 ps x 1024
     TDC_RF_Q10     (falling transitions' offset - rising ones') / 250 ps x 1024
     STATE_D_Q10    the state's switch after CKV (the clock path's window centre, referred to
@@ -150,8 +151,10 @@ def chunk_times(c):
 
 
 # --- the short runs: the logic's start values ---------------------------------------------------------
-AP_LO, AP_HI, AP_ITER = -100e-12, 250e-12, 10
 AP_WINDOW = (2.3e-9, 3.3e-9)     # the CK4 rising edge taken: the one in this window
+AP_RATIO = 0.449                 # the R sampler's decision / its own clock's delay after CK4 (typ)
+AP_SPAN, AP_ITER = 87.5e-12, 8   # the search around that guess: 0.34 ps at the end
+AP_TRIES = 3                     # a search that ends at a side moves one span that way, this often
 
 
 def aperture_circuit(fref):
@@ -173,16 +176,16 @@ cw_fref fref 0 30f
 """
 
 
-def aperture_deck(tc):
-    """Bisect FREF's delay dly after CK4's rising crossing at tc until the R sampler's first stage
-    (r1) stops catching it at that edge; FREF has the chunks' 42 ps edges."""
+def aperture_deck(tc, lo, hi, vdd):
+    """Bisect FREF's delay dly after CK4's rising crossing at tc, over lo .. hi, until the R
+    sampler's first stage (r1) stops catching it at that edge; FREF has the chunks' 42 ps edges."""
     fref = (f".param dly=0\nvfref fref 0 pwl(0 0 {{{tc - EDGE / 2:.5e} + dly}} 0 "
             f"{{{tc + EDGE / 2:.5e} + dly}} {{vdd}})")
     return aperture_circuit(fref) + f"""
 .control
 set num_threads=1
-let lo = {AP_LO}
-let hi = {AP_HI}
+let lo = {lo:.5e}
+let hi = {hi:.5e}
 let it = 0
 while it < {AP_ITER}
   let mid = (lo + hi) / 2
@@ -191,7 +194,7 @@ while it < {AP_ITER}
   tran 2p {tc + 0.5e-9:.5e} 0 5p
   let rr = v(xret.r1)
   let rv = rr[length(rr) - 1]
-  if rv > 0.6
+  if rv > {vdd / 2:g}
     let lo = mid
   else
     let hi = mid
@@ -206,15 +209,18 @@ quit
 
 
 def r_aperture(e, workdir):
-    """The R sampler's decision after CK4's rising crossing at its port (s): the time of one CK4
-    rising edge from a run of the deck's clock path, then a bisection of FREF against it."""
+    """The R sampler's decision after CK4's rising crossing at its port (s). One run of the deck's
+    clock path times one CK4 rising edge and the retimer's own ck after it (its two clock
+    inverters); the bisection of FREF against that edge searches AP_SPAN around AP_RATIO times
+    ck's delay, and moves one span to the side where a search ends at a side."""
     workdir = Path(workdir)
+    vdd = e["vdd"]
     find = aperture_circuit("vfref fref 0 0") + f"""
 .control
 set num_threads=1
 tran 2p {AP_WINDOW[1] + 0.1e-9:.5e} 0 5p
 set wr_singlescale
-wrdata ck4.dat v(ck4)
+wrdata ck4.dat v(ck4) v(xret.ck)
 quit
 .endc
 """
@@ -223,20 +229,34 @@ quit
         w = np.loadtxt(workdir / "ck4.dat")
     except (OSError, ValueError):
         raise BenchError(f"no CK4 waveform in {workdir}") from None
-    half = 0.5 * e["vdd"]
-    up = crossings(w[:, 0], w[:, 1], half, True)
+    if w.ndim != 2 or w.shape[1] != 3:
+        raise BenchError(f"{workdir / 'ck4.dat'} holds no CK4 and ck waveforms")
+    t = w[:, 0]
+    up = crossings(t, w[:, 1], vdd / 2, True)
     up = up[(up > AP_WINDOW[0]) & (up < AP_WINDOW[1])]
     if len(up) != 1:
         raise BenchError(f"{len(up)} CK4 rising edges in {AP_WINDOW} s, not one; see {workdir}")
-    log = ngspice("r_aperture", aperture_deck(float(up[0])), workdir, minutes=30)
-    m = re.search(r"(?m)^r_aperture\s+([-+0-9.eE]+)\s*$", log)
-    if not m:
-        raise BenchError(f"the aperture search printed no result; see {workdir / 'r_aperture.log'}")
-    ap = float(m.group(1))
-    res = (AP_HI - AP_LO) / 2 ** AP_ITER
-    if not (AP_LO + 2 * res < ap < AP_HI - 2 * res):
-        raise BenchError(f"the aperture search did not bracket the R sampler's decision; see {workdir}")
-    return ap
+    tc = float(up[0])
+    ck = crossings(t, w[:, 2], vdd / 2, True)
+    ck = ck[(ck > tc) & (ck < tc + T4 / 4)]
+    if len(ck) != 1:
+        raise BenchError(f"the retimer's ck does not rise once within {T4 / 4 * 1e12:.0f} ps of CK4; see {workdir}")
+    lo = AP_RATIO * (float(ck[0]) - tc) - AP_SPAN / 2
+    res = AP_SPAN / 2 ** AP_ITER
+    for n in range(AP_TRIES):
+        hi = lo + AP_SPAN
+        log = ngspice(f"r_aperture{n or ''}", aperture_deck(tc, lo, hi, vdd), workdir, minutes=15)
+        m = re.search(r"(?m)^r_aperture\s+([-+0-9.eE]+)\s*$", log)
+        if not m:
+            raise BenchError(f"the aperture search printed no result; see {workdir}")
+        ap = float(m.group(1))
+        if ap < lo + 2 * res:
+            lo -= AP_SPAN - 4 * res
+        elif ap > hi - 2 * res:
+            lo += AP_SPAN - 4 * res
+        else:
+            return ap
+    raise BenchError(f"the aperture search did not bracket the R sampler's decision in {AP_TRIES} spans; see {workdir}")
 
 
 def logic_start(clk, tdc, ap_ps):

@@ -222,3 +222,38 @@ def test_fits_run_in_their_own_folders(tmp_path, monkeypatch):
     assert (tmp_path / "fits" / "logic_start.json").is_file()
     assert "fitcache" not in (ROOT / "benches" / "retimer.py").read_text()
 
+
+
+def test_aperture_search_moves_to_the_flip(tmp_path, monkeypatch):
+    """The search starts around AP_RATIO times the retimer's ck delay; one that ends at a side moves
+    a span that way and searches again; one that never brackets the flip fails."""
+    tc, ck_delay = 2.56e-9, 128e-12
+    t = np.arange(0, 3.4e-9, 2e-12)
+    ramp = lambda t0: np.clip((t - t0) / 170e-12 + 0.5, 0, 1) * 1.2   # noqa: E731
+    w = np.column_stack([t, ramp(tc), ramp(tc + ck_delay)])
+    decks = []
+
+    def fake(flip):
+        def ngspice(name, body, workdir, **kw):
+            if name == "ck4_edges":
+                Path(workdir).mkdir(parents=True, exist_ok=True)
+                np.savetxt(Path(workdir) / "ck4.dat", w)
+                return ""
+            lo = float(body.split("let lo = ")[1].split()[0])
+            hi = float(body.split("let hi = ")[1].split()[0])
+            decks.append((lo, hi))
+            res = (hi - lo) / 2 ** retimer.AP_ITER
+            return f"r_aperture {min(max(flip, lo + res / 2), hi - res / 2):.6e}\n"
+        return ngspice
+
+    monkeypatch.setattr(retimer, "ngspice", fake(57.4e-12))
+    ap = retimer.r_aperture({"vdd": 1.2}, tmp_path / "a")
+    assert ap == pytest.approx(57.4e-12) and len(decks) == 1
+    assert decks[0][0] < retimer.AP_RATIO * ck_delay < decks[0][1]
+    decks.clear()
+    monkeypatch.setattr(retimer, "ngspice", fake(130e-12))
+    assert retimer.r_aperture({"vdd": 1.2}, tmp_path / "b") == pytest.approx(130e-12)
+    assert len(decks) == 2 and decks[1][0] > decks[0][0]
+    monkeypatch.setattr(retimer, "ngspice", fake(900e-12))
+    with pytest.raises(BenchError, match="did not bracket"):
+        retimer.r_aperture({"vdd": 1.2}, tmp_path / "c")
