@@ -121,7 +121,7 @@ T_FREF0 = 3e-9               # chunk 0's warm-up FREF edge: the divider, counter
 T_DRAIN = 7.2e-9             # after the last FREF edge: its capture is made (<= 6.6 ns), CKR is low
 T_TAIL = 7.5e-9              # the run's end after the last FREF edge
 T_SET = 0.3e-9               # the select is set this long before the warm-up edge
-T_MAX = 5e-12                # largest time step (architecture: <= 5 ps for counts)
+T_MAX = 5e-12                # largest time step: 2.5 ps gives the same codes, 7.5 and 10 ps do not
 NQ = 46
 DVP_Q10 = round(SLIDE / T_CKV * 1024)   # the slide in the logic's dv units
 # the logic's select hysteresis (rtl/ilitrace_logic.sv): F below |theta| 896/4096, R above 1152/4096

@@ -132,8 +132,9 @@ cw_cff2 cf_f_2 0 5f
 cw_cff1 cf_f_1 0 5f
 cw_cff0 cf_f_0 0 5f
 
-* trap, steps of at most 5 ps (the adc_bridges read the logic's inputs at the analog time points);
-* KLU for the transient; only what the script reads is saved
+* trap, steps of at most 5 ps (the adc_bridges read the logic's inputs at the analog time points;
+* 7.5 and 10 ps move TDC codes on which 2.5 and 5 ps agree); KLU for the transient; only what the
+* script reads is saved
 .options method=trap klu
 .save v(fref) v(ck4) v(ckr_d) v(ckr_cap_d) v(path_d) v(sel_fall_d) v(ckr_f) v(ckr_cap_f) i(vddrd)
 .tran {tmax} {tstop} 0 {tmax}

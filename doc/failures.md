@@ -765,3 +765,31 @@ extraction pass; its two rows have no bench yet, see signoff/pending, dco_core_l
 - Fix: 6 pairs of each kind (each mean within about 0.15 step); tests/test_retimer.py builds codes
   of such a short line. The same analysis on the CI run's own chunk folders gives 0 backward steps
   and 1.07 LSB in both modes, with an LSB of 8.287 ps (the TDC's step at fast).
+
+## Retimer sweep: a larger time step moves TDC codes
+- Failed: a larger largest step (T_MAX) for the chunks changed judged codes. Chunk 0 at typ, the
+  deck of 513132a run by hand at four steps side by side from one set of start values (CPU of
+  each ngspice run, 8 cores loaded 8-10): 2.5 ps 33.2 CPU-minutes (67,795 time points, mean step
+  2.2 ps), 5 ps 24.0 (40,294; 3.6 ps), 7.5 ps 19.4 (32,076; 4.6 ps), 10 ps 17.8 (27,682; 5.3 ps).
+  2.5 and 5 ps log the same at all 17 judged edges of both modes (every TDC bit, n, eps, sa, sb,
+  path, cr, cf, rv, phe); their CK4 and CKR edges agree within 0.07 ps, CKR_CAP within 0.33 ps.
+  7.5 ps reads edge 14's first transition one stage later (19 -> 20) and edge 10's second one
+  stage later; 10 ps those two and edge 12 (22 -> 23, n and eps wrapped alike); CK4 edges move by
+  up to 0.27 ps (7.5) and 0.47 ps (10).
+- Cause: the larger step's integration error moves the edges by a few tenths of a ps, and a stage
+  whose FREF and CKV/2 edges meet closer than that reads the other way (a stage is 11.6 ps). Not an undecided bit read by the bridge: the codes hold no bubble,
+  and CKR_CAP takes them nanoseconds after the line has decided (inferred: the line's waveforms
+  were not saved).
+- Fix: none taken; T_MAX stays 5 ps, which the 2.5 ps run confirms. KLU is already in the deck.
+
+## Retimer bench: the R sampler's aperture on a replayed CK4
+- Failed: a cheaper aperture search, one retimer on CK4 replayed from the clock-path run as an ideal
+  source, put the R sampler's decision 57.9 ps after CK4 at typ (58.3 ps with the record thinned to
+  115 points), against 57.4 ps from the deck's own clock path; 1 ps steps gave the same in both
+  decks (runs by hand on the working tree of 2a41587, one typ header).
+- Cause: an ideal CK4 takes no kickback from the retimers on it; the loaded net does, and that moves
+  the decision by 0.5 ps, above the search's 0.34 ps resolution.
+- Fix: the search stays on the deck's own clock path (divider, counter, both retimers) and is
+  narrowed instead: 87.5 ps around 0.449 times the retimer's own clock delay after the CK4 edge (the
+  ratio at typ), 8 runs in place of 10 over 350 ps, moved a span where it ends at a side: 57.58 ps
+  against 57.40 ps; 77 CPU-seconds with the CK4 run against about 117 (not side by side).
