@@ -780,7 +780,12 @@ extraction pass; its two rows have no bench yet, see signoff/pending, dco_core_l
   whose FREF and CKV/2 edges meet closer than that reads the other way (a stage is 11.6 ps). Not an undecided bit read by the bridge: the codes hold no bubble,
   and CKR_CAP takes them nanoseconds after the line has decided (inferred: the line's waveforms
   were not saved).
-- Fix: none taken; T_MAX stays 5 ps, which the 2.5 ps run confirms. KLU is already in the deck.
+- Fix: none taken; T_MAX stays 5 ps, which the 2.5 ps run confirms. KLU is already in the deck, and
+  looser tolerances were tried on chunk 0 side by side, stopped at 61-69 ns: with 588-592
+  CPU-seconds each, the default, reltol 2e-3, vntol 1e-5 with abstol 1e-10, and trtol 14 all stood
+  between the logic's 61 and 69 ns lines (the same pace within about 13 %) with the same codes;
+  reltol 2e-3 passed 69 ns first, and moved the CKR and CK4 times that the logic sees by 2.7 ps.
+  None taken: not measured to the end.
 
 ## Retimer bench: the R sampler's aperture on a replayed CK4
 - Failed: a cheaper aperture search, one retimer on CK4 replayed from the clock-path run as an ideal
