@@ -85,15 +85,15 @@ for the model's code-error map, and retimer_sweep.png (each step's error, both m
 A failed or empty simulation, a log line that does not parse, a missing log or an error line of
 the wrapper, or a chunk that gives fewer judged edges than it must, exits non-zero with the path.
 
-Cost: 1,220 transistors x about 147 ns a chunk. Measured in signoff sim with the 8 cores shared
-with other benches (load 6-9): typ 35-40 minutes of wall time and 126-128 core-minutes (the short
-runs 7.5 minutes, the TDC fit sets it; the four chunks 27-33 minutes at once, about 10 ms of one
-core a device-ns), slow 30 minutes and 110 core-minutes (build/work-ret/typ-chunks2, typ-chunks,
-slow-chunks). The R sampler's aperture is taken on the deck's own CK4, whose edge is
-about 170 ps 10-90 % (two retimers, the counter and its wire on the divider's output inverter): an
-ideal 42 ps edge put it 53 ps early at typ (11.9 ps, against 65.2 ps from the fallback's CKR in
-the sweep, whose 16 ps steps bracket it; 57.4 ps from the deck's own CK4): the typ run measured
-above (build/work-ret/typ-chunks) set theta_ck4 from the ideal edge.
+Cost: 1,220 transistors x about 147 ns a chunk, at steps of at most 5 ps (2.5 ps gives the same
+codes at every judged edge of chunk 0 at typ; 7.5 and 10 ps, 19 % and 26 % cheaper, move a stage
+of the code at 2 and 3 of its 17 edges; doc/failures.md). signoff sim at typ on commit 27be23f, the
+8 cores shared with other work (load 8-10): 27 minutes of wall time and 92 core-minutes, the sum of
+every ngspice run's CPU time: the short runs 5.4 (3.4 minutes, three at once: the TDC fit 3.4, the
+clock path 0.7, the aperture search 1.3), the four chunks 86 (23.6 minutes at once, about 7 ms of
+one core a device-ns). The R sampler's aperture is taken on the deck's own CK4, whose edge is about
+170 ps 10-90 % (two retimers, the counter and its wire on the divider's output inverter): an ideal
+42 ps edge put it 53 ps early at typ, and the same CK4 replayed as an ideal source 0.5 ps late.
 """
 
 import json
