@@ -797,4 +797,6 @@ extraction pass; its two rows have no bench yet, see signoff/pending, dco_core_l
 - Fix: the search stays on the deck's own clock path (divider, counter, both retimers) and is
   narrowed instead: 87.5 ps around 0.449 times the retimer's own clock delay after the CK4 edge (the
   ratio at typ), 8 runs in place of 10 over 350 ps, moved a span where it ends at a side: 57.58 ps
-  against 57.40 ps; 77 CPU-seconds with the CK4 run against about 117 (not side by side).
+  against 57.40 ps at typ; at slow 81.53 against 81.66, at fast 36.48 against 36.55, each in its
+  first span, with 80-88 CPU-seconds against 98-103 (the CK4 run included; slow and fast side by
+  side, on headers written by hand like signoff's, on 60b8701).
