@@ -91,7 +91,8 @@ of the code at 2 and 3 of its 17 edges; doc/failures.md). signoff sim at typ on 
 8 cores shared with other work (load 8-10): 27 minutes of wall time and 92 core-minutes, the sum of
 every ngspice run's CPU time: the short runs 5.4 (3.4 minutes, three at once: the TDC fit 3.4, the
 clock path 0.7, the aperture search 1.3), the four chunks 86 (23.6 minutes at once, about 7 ms of
-one core a device-ns). The R sampler's aperture is taken on the deck's own CK4, whose edge is about
+one core a device-ns); slow on c5faeef (load falling from 8 to 1) 23 minutes and 83 core-minutes
+(short runs 5.0, chunks 78). The R sampler's aperture is taken on the deck's own CK4, whose edge is about
 170 ps 10-90 % (two retimers, the counter and its wire on the divider's output inverter): an ideal
 42 ps edge put it 53 ps early at typ, and the same CK4 replayed as an ideal source 0.5 ps late.
 """
