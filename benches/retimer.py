@@ -33,8 +33,9 @@ loop's to show):
   short runs at the corner (run folder fits/): the clock path (benches/clk_lib.py `delays`), the TDC
   (benches/tdc_lib.py `step`, its short fit) and the R sampler's aperture (`r_aperture`: the
   deck's own CK4, from the divider with the counter and both retimers on it, one of its rising
-  edges timed, then FREF bisected against it), each taken as the logic's design notes take the
-  typical constants (rtl/ilitrace_logic.sv):
+  edges timed, then FREF bisected against it in 8 runs over 87.5 ps around 0.449 of the retimer's
+  own clock delay after that edge, the ratio at typ), each taken as the logic's design notes take
+  the typical constants (rtl/ilitrace_logic.sv):
     TDC_GAIN_Q10   the TDC step / 250 ps x 1024
     TDC_RF_Q10     (falling transitions' offset - rising ones') / 250 ps x 1024
     STATE_D_Q10    the state's switch after CKV (the clock path's window centre, referred to
@@ -84,15 +85,16 @@ for the model's code-error map, and retimer_sweep.png (each step's error, both m
 A failed or empty simulation, a log line that does not parse, a missing log or an error line of
 the wrapper, or a chunk that gives fewer judged edges than it must, exits non-zero with the path.
 
-Cost: 1,220 transistors x about 147 ns a chunk. Measured in signoff sim with the 8 cores shared
-with other benches (load 6-9): typ 35-40 minutes of wall time and 126-128 core-minutes (the short
-runs 7.5 minutes, the TDC fit sets it; the four chunks 27-33 minutes at once, about 10 ms of one
-core a device-ns), slow 30 minutes and 110 core-minutes (build/work-ret/typ-chunks2, typ-chunks,
-slow-chunks). The R sampler's aperture is taken on the deck's own CK4, whose edge is
-about 170 ps 10-90 % (two retimers, the counter and its wire on the divider's output inverter): an
-ideal 42 ps edge put it 53 ps early at typ (11.9 ps, against 65.2 ps from the fallback's CKR in
-the sweep, whose 16 ps steps bracket it; 57.4 ps from the deck's own CK4): the typ run measured
-above (build/work-ret/typ-chunks) set theta_ck4 from the ideal edge.
+Cost: 1,220 transistors x about 147 ns a chunk, at steps of at most 5 ps (2.5 ps gives the same
+codes at every judged edge of chunk 0 at typ; 7.5 and 10 ps, 19 % and 26 % cheaper, move a stage
+of the code at 2 and 3 of its 17 edges; doc/failures.md). signoff sim at typ on commit 27be23f, the
+8 cores shared with other work (load 8-10): 27 minutes of wall time and 92 core-minutes, the sum of
+every ngspice run's CPU time: the short runs 5.4 (3.4 minutes, three at once: the TDC fit 3.4, the
+clock path 0.7, the aperture search 1.3), the four chunks 86 (23.6 minutes at once, about 7 ms of
+one core a device-ns); slow on c5faeef (load falling from 8 to 1) 23 minutes and 83 core-minutes
+(short runs 5.0, chunks 78). The R sampler's aperture is taken on the deck's own CK4, whose edge is about
+170 ps 10-90 % (two retimers, the counter and its wire on the divider's output inverter): an ideal
+42 ps edge put it 53 ps early at typ, and the same CK4 replayed as an ideal source 0.5 ps late.
 """
 
 import json
@@ -120,7 +122,7 @@ T_FREF0 = 3e-9               # chunk 0's warm-up FREF edge: the divider, counter
 T_DRAIN = 7.2e-9             # after the last FREF edge: its capture is made (<= 6.6 ns), CKR is low
 T_TAIL = 7.5e-9              # the run's end after the last FREF edge
 T_SET = 0.3e-9               # the select is set this long before the warm-up edge
-T_MAX = 5e-12                # largest time step (architecture: <= 5 ps for counts)
+T_MAX = 5e-12                # largest time step: 2.5 ps gives the same codes, 7.5 and 10 ps do not
 NQ = 46
 DVP_Q10 = round(SLIDE / T_CKV * 1024)   # the slide in the logic's dv units
 # the logic's select hysteresis (rtl/ilitrace_logic.sv): F below |theta| 896/4096, R above 1152/4096
@@ -150,8 +152,10 @@ def chunk_times(c):
 
 
 # --- the short runs: the logic's start values ---------------------------------------------------------
-AP_LO, AP_HI, AP_ITER = -100e-12, 250e-12, 10
 AP_WINDOW = (2.3e-9, 3.3e-9)     # the CK4 rising edge taken: the one in this window
+AP_RATIO = 0.449                 # the R sampler's decision / its own clock's delay after CK4 (typ)
+AP_SPAN, AP_ITER = 87.5e-12, 8   # the search around that guess: 0.34 ps at the end
+AP_TRIES = 3                     # a search that ends at a side moves one span that way, this often
 
 
 def aperture_circuit(fref):
@@ -173,16 +177,16 @@ cw_fref fref 0 30f
 """
 
 
-def aperture_deck(tc):
-    """Bisect FREF's delay dly after CK4's rising crossing at tc until the R sampler's first stage
-    (r1) stops catching it at that edge; FREF has the chunks' 42 ps edges."""
+def aperture_deck(tc, lo, hi, vdd):
+    """Bisect FREF's delay dly after CK4's rising crossing at tc, over lo .. hi, until the R
+    sampler's first stage (r1) stops catching it at that edge; FREF has the chunks' 42 ps edges."""
     fref = (f".param dly=0\nvfref fref 0 pwl(0 0 {{{tc - EDGE / 2:.5e} + dly}} 0 "
             f"{{{tc + EDGE / 2:.5e} + dly}} {{vdd}})")
     return aperture_circuit(fref) + f"""
 .control
 set num_threads=1
-let lo = {AP_LO}
-let hi = {AP_HI}
+let lo = {lo:.5e}
+let hi = {hi:.5e}
 let it = 0
 while it < {AP_ITER}
   let mid = (lo + hi) / 2
@@ -191,7 +195,7 @@ while it < {AP_ITER}
   tran 2p {tc + 0.5e-9:.5e} 0 5p
   let rr = v(xret.r1)
   let rv = rr[length(rr) - 1]
-  if rv > 0.6
+  if rv > {vdd / 2:g}
     let lo = mid
   else
     let hi = mid
@@ -206,15 +210,18 @@ quit
 
 
 def r_aperture(e, workdir):
-    """The R sampler's decision after CK4's rising crossing at its port (s): the time of one CK4
-    rising edge from a run of the deck's clock path, then a bisection of FREF against it."""
+    """The R sampler's decision after CK4's rising crossing at its port (s). One run of the deck's
+    clock path times one CK4 rising edge and the retimer's own ck after it (its two clock
+    inverters); the bisection of FREF against that edge searches AP_SPAN around AP_RATIO times
+    ck's delay, and moves one span to the side where a search ends at a side."""
     workdir = Path(workdir)
+    vdd = e["vdd"]
     find = aperture_circuit("vfref fref 0 0") + f"""
 .control
 set num_threads=1
 tran 2p {AP_WINDOW[1] + 0.1e-9:.5e} 0 5p
 set wr_singlescale
-wrdata ck4.dat v(ck4)
+wrdata ck4.dat v(ck4) v(xret.ck)
 quit
 .endc
 """
@@ -223,20 +230,34 @@ quit
         w = np.loadtxt(workdir / "ck4.dat")
     except (OSError, ValueError):
         raise BenchError(f"no CK4 waveform in {workdir}") from None
-    half = 0.5 * e["vdd"]
-    up = crossings(w[:, 0], w[:, 1], half, True)
+    if w.ndim != 2 or w.shape[1] != 3:
+        raise BenchError(f"{workdir / 'ck4.dat'} holds no CK4 and ck waveforms")
+    t = w[:, 0]
+    up = crossings(t, w[:, 1], vdd / 2, True)
     up = up[(up > AP_WINDOW[0]) & (up < AP_WINDOW[1])]
     if len(up) != 1:
         raise BenchError(f"{len(up)} CK4 rising edges in {AP_WINDOW} s, not one; see {workdir}")
-    log = ngspice("r_aperture", aperture_deck(float(up[0])), workdir, minutes=30)
-    m = re.search(r"(?m)^r_aperture\s+([-+0-9.eE]+)\s*$", log)
-    if not m:
-        raise BenchError(f"the aperture search printed no result; see {workdir / 'r_aperture.log'}")
-    ap = float(m.group(1))
-    res = (AP_HI - AP_LO) / 2 ** AP_ITER
-    if not (AP_LO + 2 * res < ap < AP_HI - 2 * res):
-        raise BenchError(f"the aperture search did not bracket the R sampler's decision; see {workdir}")
-    return ap
+    tc = float(up[0])
+    ck = crossings(t, w[:, 2], vdd / 2, True)
+    ck = ck[(ck > tc) & (ck < tc + T4 / 4)]
+    if len(ck) != 1:
+        raise BenchError(f"the retimer's ck does not rise once within {T4 / 4 * 1e12:.0f} ps of CK4; see {workdir}")
+    lo = AP_RATIO * (float(ck[0]) - tc) - AP_SPAN / 2
+    res = AP_SPAN / 2 ** AP_ITER
+    for n in range(AP_TRIES):
+        hi = lo + AP_SPAN
+        log = ngspice(f"r_aperture{n or ''}", aperture_deck(tc, lo, hi, vdd), workdir, minutes=15)
+        m = re.search(r"(?m)^r_aperture\s+([-+0-9.eE]+)\s*$", log)
+        if not m:
+            raise BenchError(f"the aperture search printed no result; see {workdir}")
+        ap = float(m.group(1))
+        if ap < lo + 2 * res:
+            lo -= AP_SPAN - 4 * res
+        elif ap > hi - 2 * res:
+            lo += AP_SPAN - 4 * res
+        else:
+            return ap
+    raise BenchError(f"the aperture search did not bracket the R sampler's decision in {AP_TRIES} spans; see {workdir}")
 
 
 def logic_start(clk, tdc, ap_ps):
@@ -260,14 +281,17 @@ def logic_start(clk, tdc, ap_ps):
 
 
 def fits(e, workdir):
-    """The short runs, three at once; the logic's start values and what they came from."""
-    import fitcache
+    """The short runs, three at once, each in its own folder under workdir (this bench's own: no
+    result is taken from another bench's run); the logic's start values and what they came from."""
+    import clk_lib
+    import tdc_lib
     workdir = Path(workdir)
+    workdir.mkdir(parents=True, exist_ok=True)
     with ThreadPoolExecutor(max_workers=3) as pool:
-        jc = pool.submit(fitcache.clock_path, e, workdir / "clk")
-        jt = pool.submit(fitcache.tdc_fit, e, workdir / "tdc")
+        jc = pool.submit(clk_lib.delays, e, workdir / "clk")
+        jt = pool.submit(tdc_lib.step, e, workdir / "tdc")
         ja = pool.submit(r_aperture, e, workdir / "aperture")
-        (clk, _), (tdc, _), ap = jc.result(), jt.result(), ja.result()
+        clk, tdc, ap = jc.result(), jt.result(), ja.result()
     miscount = {k: clk[k] for k in ("count_errors", "c_errors", "r1_errors") if clk.get(k)}
     if miscount:
         print(f"note: the transistor clock path miscounts at {e['corner']}: {miscount}; see {workdir / 'clk'}",
