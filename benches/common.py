@@ -54,9 +54,9 @@ ERRORS = re.compile(r"(?im)^(error|.*\berror\b:|.*fatal|.*singular matrix|.*time
                     r".*could not find a valid modelname|.*unknown subckt|.*no such vector|.*measure .* failed)")
 
 
-def ngspice(name, body, workdir, header=True, netlist=True, minutes=30, extra_includes=()):
-    """Write NAME.sp in workdir (models, cells, the given body, .end), run it with one thread, and
-    return the log's text. Raise BenchError with the log's path on any ngspice error, a non-zero exit,
+def ngspice(name, body, workdir, header=True, netlist=True, minutes=30, extra_includes=(), nice=0):
+    """Write NAME.sp in workdir (models, cells, the given body, .end), run it with one thread (at the
+    given nice level), and return the log's text. Raise BenchError with the log's path on any ngspice error, a non-zero exit,
     a time-out or an empty log."""
     e = env()
     workdir = Path(workdir)
@@ -79,7 +79,8 @@ def ngspice(name, body, workdir, header=True, netlist=True, minutes=30, extra_in
         run_env["SPICE_USERINIT_DIR"] = str(workdir)
     try:
         done = subprocess.run(["ngspice", "-b", deck.name], cwd=workdir, capture_output=True, text=True,
-                              timeout=minutes * 60, env=run_env)
+                              timeout=minutes * 60, env=run_env,
+                              preexec_fn=(lambda: os.nice(nice)) if nice else None)
     except subprocess.TimeoutExpired:
         raise BenchError(f"ngspice ran over {minutes} minutes on {deck}; see {log}") from None
     text = done.stdout + done.stderr

@@ -117,6 +117,8 @@ SLIDE = 16e-12               # FREF later against CKV by this each reference cyc
 T_REF = 8e-9 + SLIDE         # so FREF's period is 8 ns + 16 ps
 N_STEPS = 64                 # judged steps: 64 x 16 ps = 1.024 ns, one CK4 period and one step
 CHUNKS = 4
+CHUNK_NICE = 10             # the chunks' scheduling priority (see run_chunk)
+CHUNK_MINUTES = 110         # a chunk's time-out: a hung simulator, never a figure
 PER_CHUNK = N_STEPS // CHUNKS          # steps a chunk; it judges PER_CHUNK + 1 FREF edges
 T_FREF0 = 3e-9               # chunk 0's warm-up FREF edge: the divider, counter and TDC line run by then
 T_DRAIN = 7.2e-9             # after the last FREF edge: its capture is made (<= 6.6 ns), CKR is low
@@ -348,7 +350,9 @@ def run_chunk(e, c, p, ap, minutes):
     cir = work / "retimer_logic.cir"
     # d_cosim's delay >= the largest step (benches/cosim.py)
     cir.write_text(top.spice(vdd=e["vdd"], delay=T_MAX) + "\n")
-    ngspice("retimer", deck_text(e, c, cir), work, header=False, netlist=False, minutes=minutes)
+    # signoff counts the bench as one job while its four chunks run at once: at nice 10 they take the
+    # cores that the other jobs leave and never slow a serial bench beside them
+    ngspice("retimer", deck_text(e, c, cir), work, header=False, netlist=False, minutes=minutes, nice=CHUNK_NICE)
     return work
 
 
@@ -652,7 +656,7 @@ def bench(e):
     p, ap = fits(e, Path(e["dir"]) / "fits")
     t_fit = time.time() - t0
     with ThreadPoolExecutor(max_workers=CHUNKS) as pool:
-        jobs = [pool.submit(run_chunk, e, c, p, ap, 90) for c in range(CHUNKS)]
+        jobs = [pool.submit(run_chunk, e, c, p, ap, CHUNK_MINUTES) for c in range(CHUNKS)]
         works = [j.result() for j in jobs]
     t_run = time.time() - t0 - t_fit
     figures = analyse(works, e["vdd"], p["TDC_GAIN_Q10"], Path(e["dir"]) / "retimer_sweep.png")
