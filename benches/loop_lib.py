@@ -3,16 +3,21 @@ started in the lock state that the script finds itself: ten counted reference cy
 FREF phase step in the wide gear among them.
 
     import loop_lib
-    figures = loop_lib.run(e, state, workdir)   # e = common.env(); state = settle_state.json's dict
+    ls = loop_lib.lock_state(e, codes, workdir / "check")
+    figures = loop_lib.run(e, state, workdir, ls)
+    # e = common.env(); codes and state from benches/pll.py loop_start (this bench's short runs)
 
-The lock state. The coarse and mid codes are the settle run's (state["codes"]). The fine code for
-4.0 GHz is checked on the transistor DCO at this corner (benches/dco_lib.py `frequencies`, core and
-coil loaded by the real cml2cmos and the wire to it, as in the deck): two runs at the settle run's fine count -16 and +16, the tank C linear
-in the count between them, the count fi* that gives 4.0 GHz interpolated. The fine code is round(fi*)
-and the integrator 64 - fi* (Q22), so that FI = 64 - round(G_P phi_E + I) gives it with phi_E = 0;
-the settle run's own integrator is replaced by it (reported: loop.fi_shift, fi* minus the settle
-count). A fi* off the bank (outside 4 ... 124) means that the settle codes do not hold 4.0 GHz on
-transistors: an error, not a figure. The same runs give the tank's amplitude (peak of VP - VN).
+The lock state. The coarse and mid codes and the fine count for 4.0 GHz come from the DCO fit at the
+corner (codes: co, mi, fi_count). The fine code is checked on the transistor DCO (benches/dco_lib.py
+`frequencies`, core and coil loaded by the real cml2cmos and the wire to it, as in the deck) at the
+deck's largest step (T_MAX, 5 ps) and method (trap, the header's): trap reads a tank's frequency
+low by about (omega h)^2 / 12, 5 MHz at 4 GHz and 5 ps, so a check at a finer step puts the deck's
+tank that much below 4.0 GHz. Two runs at the fit's count -16 and +16, the tank C linear in the
+count between them, the count fi* that gives 4.0 GHz interpolated. The fine code is round(fi*) and
+the integrator 64 - fi* (Q22), so that FI = 64 - round(G_P phi_E + I) gives it with phi_E = 0
+(reported: loop.fi_shift, fi* minus the fit's count). A fi* off the bank (outside 4 ... 124) means
+that the codes do not hold 4.0 GHz on transistors: an error, not a figure. The same runs give the
+tank's amplitude (peak of VP - VN).
 
 The deck (one ngspice transient, trap, KLU, largest step 5 ps, one thread): the corner's supplies (VDDD,
 the digital blocks', ramped from 0 V after the operating point: with every latch undecided at full
@@ -59,7 +64,7 @@ them):
                      the loop's output phase error (the tank's phase at each FREF edge against R_R)
                      at the FREF edges from the step's first, STEP_EDGE, to the last one whose phi_E
                      the run logs (LAST_EDGE - 3), against model/ilitrace_model.py step_response with
-                     this run's gains, learned K_DCO and TDC gain, the settle fit's fine step, the
+                     this run's gains, learned K_DCO and TDC gain, the DCO fit's fine step, the
                      latency of the CKR lines and the loop's start (phi_E when the loop closes, the
                      tank's frequency before any answer reaches it): 100 x rms(phase - model) /
                      (1/4 UI). Aligned by the edge numbers, not by a fit.
@@ -72,18 +77,20 @@ them):
                      loop_step.csv in the run folder holds both responses and the model's, edge by edge.
   reported also:     loop.max_count_error_ui, loop.first_dfi_lsb (the change above), loop.step_phe_ui
                      (phi_E's jump seen by the filter, s+3 against s+2), loop.fi_shift (lock state's
-                     fine code against the settle count), loop.f_start_mhz (the transistor DCO's
+                     fine code against the DCO fit's count), loop.f_start_mhz (the transistor DCO's
                      frequency in the deck before the loop closes, FREF edges 0 to 4, minus 4000 MHz),
-                     loop.amp_v, loop.sim_minutes, loop.points.
+                     loop.amp_v, loop.sim_minutes and loop.sim_cpu_minutes (the deck's transient,
+                     wall and CPU), loop.points.
 
 A failed or empty simulation, a missing log line or a missing crossing raises common.BenchError with
 the log's path: no figure is computed from it. So does a step model that cannot be built (a missing
-settle-state entry, the logic's gain registers not found, the model not loading or failing): that is
+start-state entry, the logic's gain registers not found, the model not loading or failing): that is
 checked before the transient.
 """
 
 import json
 import re
+import resource
 import sys
 import time
 from pathlib import Path
@@ -119,7 +126,7 @@ T_STOP = T_FREF0 + LAST_EDGE * T_REF + T_CKR
 T_MAX = 5e-12               # largest time step (architecture: <= 5 ps for counts); d_cosim's delay
 T_RAMP = 0.5e-9             # VDDD's ramp from 0 V (the digital blocks' latches start decided)
 T_KICK = 65e-12             # the start-up pulse's charge time (60 ps flat, 5 ps edges)
-FI_SPAN = 16                # the fine check's two counts: settle count -16 and +16
+FI_SPAN = 16                # the fine check's two counts: the DCO fit's count -16 and +16
 FI_CENTRE = 64
 Q22 = 1 << 22
 AMP = 2                     # the logic's reset value of the tail trim (nominal)
@@ -145,24 +152,25 @@ def fref_pwl(vdd):
     return " ".join(pts)
 
 
-def lock_state(e, state, workdir):
+def lock_state(e, codes, workdir):
     """The lock state at this corner: codes, fine count and integrator for 4.0 GHz on the transistor
-    DCO, and the tank's amplitude and C there."""
+    DCO at the deck's largest step and method, and the tank's amplitude and C there. codes: co, mi and
+    fi_count, the DCO fit's fine count for 4.0 GHz (rounded)."""
     try:
-        co = int(state["codes"]["co"])
-        mi = int(state["codes"]["mi"])
-        fc = int(state["codes"]["fi_count"])
+        co = int(codes["co"])
+        mi = int(codes["mi"])
+        fc = int(codes["fi_count"])
     except (KeyError, TypeError, ValueError):
-        raise BenchError(f"the settle state has no numeric codes co, mi, fi_count: {state.get('codes')}") from None
+        raise BenchError(f"no numeric codes co, mi, fi_count: {codes}") from None
     lo, hi = max(0, fc - FI_SPAN), min(128, fc + FI_SPAN)
     workdir = Path(workdir)
     f = dco_lib.frequencies(e, workdir, [(co, mi, lo, AMP), (co, mi, hi, AMP)], name="loop_dco",
-                            load="buffer")
+                            step=T_MAX, load="buffer")
     c_lo, c_hi = dco_lib.tank_c(f)
     c_t = float(dco_lib.tank_c(F_TARGET))
     fi_star = lo + (c_t - c_lo) / (c_hi - c_lo) * (hi - lo)
     if not (4 <= fi_star <= 124):
-        raise BenchError(f"the settle codes co {co}, mi {mi} do not hold 4.0 GHz on the transistor DCO at "
+        raise BenchError(f"the codes co {co}, mi {mi} do not hold 4.0 GHz on the transistor DCO at "
                          f"{e['corner']}: f = {f[0] / 1e6:.3f} MHz at fi {lo}, {f[1] / 1e6:.3f} MHz at fi {hi}, "
                          f"fi* = {fi_star:.1f}; see {workdir}")
     amps = []
@@ -170,7 +178,7 @@ def lock_state(e, state, workdir):
         d = np.loadtxt(workdir / f"loop_dco_{k}.dat", skiprows=1)
         amps.append(float(np.max(np.abs(d[:, 1]))))
     fi_cnt = int(round(fi_star))
-    return {"co": co, "mi": mi, "fi_cnt": fi_cnt, "fi_star": fi_star, "fi_settle": fc,
+    return {"co": co, "mi": mi, "fi_cnt": fi_cnt, "fi_star": fi_star, "fi_fit": fc,
             "integ": int(round((FI_CENTRE - fi_star) * Q22)), "amp_v": float(np.mean(amps)),
             "c_tank": c_t, "f_check_hz": [float(x) for x in f]}
 
@@ -234,6 +242,12 @@ option numdgt=12
 wrdata loop_waves.dat loop_vd
 .endc
 """
+
+
+def cpu_s():
+    """CPU seconds of this process's finished children (the simulators)."""
+    r = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return r.ru_utime + r.ru_stime
 
 
 def num(x):
@@ -373,11 +387,11 @@ def gain_q12(m, shift, scale_q12):
 
 def step_inputs(state, ls, where, logic=LOGIC_SV):
     """The model's parameters for this run (where: the files they come from, for the message).
-    k_fine_hz: the DCO's fine step at the lock code from the settle run's fit, F_TARGET / 2 x C_fine /
+    k_fine_hz: the DCO's fine step at the lock code from the DCO fit, F_TARGET / 2 x C_fine /
     C_tank (C_tank: the lock state's, for 4.0 GHz); k_logic_hz: the K_DCO the logic learned, f_ref x
     4096 / scale_q12; alpha, rho: the wide gear, as il_gain_scale forms G_P and G_I from the reset gain
     registers and scale_q12 (alpha = G_P / scale, so that alpha f_ref / k_logic is the logic's G_P to
-    its 12 bits); tdc_ratio: the logic's eps per TDC step (g_q16 / 2^16) over the settle fit's TDC
+    its 12 bits); tdc_ratio: the logic's eps per TDC step (g_q16 / 2^16) over the TDC fit's
     step / UI. A missing or non-numeric entry fails."""
     try:
         scale = int(state["learned"]["scale_q12"])
@@ -512,15 +526,14 @@ def step_agreement(by_edge, z, inp, log):
             "tank": true, "model": model, "fi_clamped": clamped}
 
 
-def run(e, state, workdir):
-    """The loop on transistors at e's corner from `state` (settle_state.json); returns the figures."""
+def run(e, state, workdir, ls):
+    """The loop on transistors at e's corner from the start state `state` (benches/pll.py loop_start)
+    and the lock state `ls` (lock_state); returns the figures."""
     workdir = Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
-    t0 = time.time()
-    ls = lock_state(e, state, workdir / "lock")
     (workdir / "lock_state.json").write_text(json.dumps(ls, indent=1) + "\n")
     # the step's model, built before the transient so that a missing input fails at once
-    step_in = step_inputs(state, ls, f"{workdir / 'settle_state.json'}, {workdir / 'lock_state.json'}")
+    step_in = step_inputs(state, ls, f"{workdir / 'start' / 'start_state.json'}, {workdir / 'lock_state.json'}")
     model_step(step_in, COUNT_EDGE, 0.0, 0.0, 5.2)
     params_vh(workdir / "loop_params.vh", ls)
     rtl = sorted((ROOT / "rtl").glob("*.sv"))
@@ -530,9 +543,9 @@ def run(e, state, workdir):
                           inputs=INPUTS, outputs=OUTPUTS, include_dirs=[workdir], name="loop")
     (workdir / "loop_log.txt").unlink(missing_ok=True)
     (workdir / "loop_waves.dat").unlink(missing_ok=True)
-    t1 = time.time()
+    t1, c1 = time.time(), cpu_s()
     text = ngspice("loop", deck_body(e, cosim, ls), workdir, minutes=80, extra_includes=INCLUDES)
-    t_sim = time.time() - t1
+    t_sim, c_sim = time.time() - t1, cpu_s() - c1
     log = workdir / "loop.log"
     m = re.search(r"(?m)^loop_iavg\s*=\s*([-+0-9.eE]+)", text)
     md = re.search(r"(?m)^loop_idavg\s*=\s*([-+0-9.eE]+)", text)
@@ -557,8 +570,8 @@ def run(e, state, workdir):
         for k, x, y, v in zip(st["edges"], st["phi_e"], st["model"], st["tank"]):
             fh.write(f"{k},{x:.5f},{y:.5f},{v:.5f}\n")
     print(f"loop at {e['corner']}: lock state co {ls['co']} mi {ls['mi']} fi {ls['fi_star']:.2f} "
-          f"(settle {ls['fi_settle']}), amplitude {ls['amp_v']:.3f} V; check {t1 - t0:.0f} s, "
-          f"transient {t_sim / 60:.1f} min, {int(float(p.group(1)))} time points, {len(rows)} CKR; "
+          f"(DCO fit {ls['fi_fit']}), amplitude {ls['amp_v']:.3f} V; "
+          f"transient {t_sim / 60:.1f} min ({c_sim / 60:.1f} CPU), {int(float(p.group(1)))} time points, {len(rows)} CKR; "
           f"run folder {workdir}", file=sys.stderr)
     return {
         "count_errors": a["count"],
@@ -574,9 +587,10 @@ def run(e, state, workdir):
         "step_latency": st["latency"],
         "step_fi_clamped": st["fi_clamped"],
         "step_phe_ui": a["step_phe"],
-        "fi_shift": ls["fi_star"] - ls["fi_settle"],
+        "fi_shift": ls["fi_star"] - ls["fi_fit"],
         "f_start_mhz": a["f_start"] / 1e6 - F_TARGET / 1e6,
         "amp_v": ls["amp_v"],
         "sim_minutes": t_sim / 60,
+        "sim_cpu_minutes": c_sim / 60,
         "points": int(float(p.group(1))),
     }

@@ -12,10 +12,8 @@ reads them under the bench's name (settle.locked, settle.lock_time_us):
     phase_rms_ui, phase_peak_ui   the phase error phi_E (phe_q10) over the N_AFTER cycles of held
                     lock, rms and largest magnitude, in CKV cycles (reported; printed only when locked)
 
-The fits, three at once, each simulated at the corner and each only what the behavioural blocks
-take; the clock path and the TDC through benches/fitcache.py, which makes them once a corner for
-the retimer, settle and loop benches (the same netlists and sources: the same key), and the whole
-settle run too, which the loop bench of the corner takes from this one:
+The fits, three at once in the run's own folder (fits/clk, fits/tdc, fits/dco), each simulated at
+the corner and each only what the behavioural blocks take; no other bench's result is read:
 - the DCO (benches/dco_lib.py `frequencies`, one session of six 7 ns runs): the tank model of
   behav/dco.va, f = 1 / (2 pi sqrt(L C)), C = c0 + coarse bits + mid bits + fine count x unit, with
   L = 1 nH. Six code points: the reset codes; each bank's MSB switched out (coarse, mid: its own
@@ -42,9 +40,38 @@ or the stop time, whichever is first. Outputs in the run folder ($SIGNOFF_DIR/se
                        printed with the run's summary; the search may take a few, the closed loop none)
     settle_state.json  the final state (codes, fine word, R_R and R_V, integrator, gear, sequencer,
                        the learned registers with each kind of state edge's switches, DCO phase and
-                       frequency, fitted parameters): `loop` starts its deck from it
-    shared.json        (fitcache) whether this run made the settle state or took it, and where from
+                       frequency, fitted parameters), for reading by hand; no bench takes it
     settle.sp/.log     the deck and ngspice's log; fits/ holds the transistor fits' decks
+
+loop: the whole transistor deck (benches/loop_lib.py, which says how each figure is taken), started
+in lock from a state that this bench finds itself at the corner, with no settle run, in
+$SIGNOFF_DIR/loop/start. Three short runs at once (the third and first with a second run after them):
+- the clock path (clk_lib.delays, as the settle bench's), then the retimer's samplers on the top's
+  CK4 (retimer_samplers: an ideal CKV_D into the divider, the counter and the retimer with the top's
+  wire loads; one run times a CK4 rising edge, its fall and the CKV_D edge into state 0, then FREF is
+  bisected against each for the R and F samplers' first stages);
+- the TDC fit (tdc_lib.step, as the settle bench's);
+- the DCO fit (fit_dco, the settle bench's six points) at the deck's largest step, 5 ps, and trap
+  (the header's), so that the codes are the deck's tank's; then the fine check (loop_lib.lock_state).
+From them, each of the logic's registers that loop_top.v preloads is computed as the logic learns it:
+  co, mi         band_search: the logic's binary search (fine count 64) with its neighbour check, on
+                 the fitted tank; fi_cnt and integ from the fine check, around the fit's count for
+                 4.0 GHz (fine_count)
+  g_q16, rf_q10, p_q8   tdc_registers: the period samples' P = 250 ps / step and RF = (falling
+                 offset - rising offset) / step, and the logic's divisions
+  d_r, d_f, e2_r, e2_f  state_registers: g_0's rising and falling switch after CKV_T from the
+                 clock-path run's waveform, the TDC's rising offset, and the state samplers' instants
+                 for a rising and a falling g bit (the TDC fit's line run, parted by its aperture runs)
+  th_r, thf_abs  theta_registers: CK4's rise and fall after CKV_D and the R and F samplers' apertures
+                 (the samplers run), CKV_D after CKV_T (clock path), the TDC's rising offset
+  khat, scale_q12, mstep_q8   dco_registers: the logic's windows A, B, C on the fitted tank at the
+                 found codes, and its divisions
+Each learned value is the edge or gain to which the logic's learning and tracking settle, not one
+histogram's draw. A value outside the logic's bounds is an error, as it would be the logic's FAIL.
+The run folder's loop/start/start_state.json holds them with their inputs, loop/start_state.txt (and
+the bench's log) the `# start state` block that lists each value and where it came from. Reported
+beside loop_lib's figures: start_minutes and start_cpu_minutes (the short runs and the check, wall
+and CPU of the simulators).
 
 A fit or a simulation that fails, or a log with no CKR, raises common.BenchError: one line with the
 log's path and a non-zero exit, never a figure.
@@ -54,6 +81,7 @@ import json
 import math
 import os
 import re
+import resource
 import shutil
 import subprocess
 import sys
@@ -61,9 +89,10 @@ import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
+import numpy as np
+
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import common  # noqa: E402
-import fitcache  # noqa: E402
 from common import BenchError, ROOT  # noqa: E402
 from cosim import compile_cosim  # noqa: E402
 
@@ -111,15 +140,16 @@ def dco_model(p, co, mi, fc):
     return 1.0 / (2 * math.pi * math.sqrt(L_COIL * c))
 
 
-def fit_dco(e, workdir):
-    """Tank capacitances from the transistor DCO at this corner (dco_lib.frequencies): a bit's weight
-    is the change of C = 1 / ((2 pi f)^2 L) when that bit alone flips from the reset codes."""
+def fit_dco(e, workdir, step=2e-12):
+    """Tank capacitances from the transistor DCO at this corner (dco_lib.frequencies, largest time
+    step `step`): a bit's weight is the change of C = 1 / ((2 pi f)^2 L) when that bit alone flips
+    from the reset codes."""
     try:
         import dco_lib
     except ImportError:
         raise BenchError("benches/dco_lib.py is missing: the DCO fit needs the transistor DCO's frequencies") from None
     freqs = list(dco_lib.frequencies(e, workdir, [pt + (AMP,) for pt in DCO_POINTS],
-                                     settle=DCO_SETTLE, window=DCO_WINDOW, load="buffer"))
+                                     settle=DCO_SETTLE, window=DCO_WINDOW, step=step, load="buffer"))
     if len(freqs) != len(DCO_POINTS) or not all(f and f > 1e9 for f in freqs):
         raise BenchError(f"dco_lib.frequencies gave {freqs} for {DCO_POINTS}; see {workdir}")
     c = {pt: tank_c(f) for pt, f in zip(DCO_POINTS, freqs)}
@@ -208,8 +238,9 @@ def extra_ports(files):
     return "".join(t + ", " for t in ties)
 
 
-# The logic's learned registers as settle_top.v logs them (2^-10 CKV periods, 2^-12 CK4 periods,
-# doc/design.md "Logic: register file"), and the names under which loop_top.v preloads them.
+# The logic's learned registers as settle_top.v logs them and the loop bench computes them (2^-10 CKV
+# periods, 2^-12 CK4 periods, doc/design.md "Logic: register file"), and the names under which
+# loop_top.v preloads them.
 LEARNED = {"g_q16": "L_G_Q16", "rf_q10": "L_RF_Q10", "p_q8": "L_P_Q8",
            "d_r_q10": "L_DR_Q10", "d_f_q10": "L_DF_Q10", "e2_r_q10": "L_E2R_Q10", "e2_f_q10": "L_E2F_Q10",
            "th_r_q12": "L_THR_Q12", "thf_abs_q12": "L_THF_Q12", "khat": "L_KHAT",
@@ -217,11 +248,11 @@ LEARNED = {"g_q16": "L_G_Q16", "rf_q10": "L_RF_Q10", "p_q8": "L_P_Q8",
 
 
 def learned_vh(path, learned):
-    """loop_top.v's preload of the learned registers from the settle run's last line."""
+    """loop_top.v's preload of the learned registers (loop_start's)."""
     bad = [k for k in LEARNED if not isinstance(learned.get(k), int)]
     if bad:
-        raise BenchError(f"the settle run logged no numeric {', '.join(bad)}: the loop cannot start on its learned registers")
-    lines = ["// Generated by benches/pll.py: the logic's learned registers at the end of the settle run."]
+        raise BenchError(f"no integer start value for {', '.join(bad)}: the loop cannot start on its learned registers")
+    lines = ["// Generated by benches/pll.py: the logic's learned registers from the loop bench's short runs."]
     lines += [f"`define {name} {learned[k]}" for k, name in LEARNED.items()]
     Path(path).write_text("\n".join(lines) + "\n")
 
@@ -314,18 +345,20 @@ def read_log(path):
 
 
 def fits(e, workdir):
-    """The three short transistor runs at this corner, at once: the clock path and the TDC's fit
-    (fitcache: made once a corner for the retimer, settle and loop benches) and the DCO's codes."""
+    """The three short transistor runs at this corner, at once, each in its own folder under
+    workdir: the clock path (clk/), the TDC's fit (tdc/) and the DCO's codes (dco/)."""
+    import clk_lib
+    import tdc_lib
     workdir = Path(workdir)
     t0 = time.time()
     with ThreadPoolExecutor(max_workers=3) as pool:
-        jc = pool.submit(fitcache.clock_path, e, workdir / "clk")
-        jt = pool.submit(fitcache.tdc_fit, e, workdir / "tdc")
+        jc = pool.submit(clk_lib.delays, e, workdir / "clk")
+        jt = pool.submit(tdc_lib.step, e, workdir / "tdc")
         jd = pool.submit(fit_dco, e, workdir / "dco")
-        (d, clk_dir), (t, _) = jc.result(), jt.result()
+        d, t = jc.result(), jt.result()
         t_clk_tdc = time.time() - t0
         p, points, residual = jd.result()
-    ps, info = fit_delays(e, d, clk_dir, t)
+    ps, info = fit_delays(e, d, workdir / "clk", t)
     return ps, info, p, points, residual, t_clk_tdc
 
 
@@ -450,32 +483,413 @@ def settle_run(e, run):
     return {"state": state, "figures": figures}
 
 
-def settle_shared(e):
-    """settle_run at e's corner through fitcache: the settle bench makes it, and the loop bench of
-    the same corner, netlists and sources takes it from there (or makes it, run alone)."""
-    return fitcache.shared("settle", e, e["dir"] / "settle", lambda w: settle_run(e, w))
-
-
 def settle(e):
-    result, _ = settle_shared(e)
-    common.report(result["figures"])
+    common.report(settle_run(e, e["dir"] / "settle")["figures"])
+
+
+# ---- the loop bench's start state, from its own short runs ------------------------------------------
+
+F_TARGET = FCW * 1e12 / T_REF     # 4.0 GHz
+T_CKV_PS = 1e12 / F_TARGET        # 250 ps
+T_CK4_PS = 4 * T_CKV_PS
+FI_SEARCH = 64                    # the fine count through the band search: the reset code
+MEAS_WIN = 64                     # the logic's K_DCO and mid-step windows, CKR cycles
+# the logic's bounds on what it learns (rtl/ilitrace_logic.sv): outside them it goes to FAIL
+P_MIN_Q8, P_MAX_Q8 = 8 * 256, 48 * 256
+KHAT_MIN, KHAT_MAX = 4096, 40000
+M_MIN_Q8, M_MAX_Q8 = 2 * 256, 100 * 256
+# the retimer's samplers: FREF's mid-swing crossing after CK4's, bisected (0.34 ps), on the top's CK4
+AP_LO, AP_HI, AP_ITER = -100e-12, 250e-12, 10
+AP_EDGE = 42e-12                  # CKV_D and FREF edges, 0-100 %
+AP_CKVD0 = 0.8e-9
+AP_WINDOW = (2.3e-9, 3.3e-9)      # the CK4 rising edge taken
+AP_READ = 0.4e-9                  # the sampler's output read this long after the CK4 edge
+
+
+def band_search(p):
+    """The coarse and mid codes that the logic's band search finds on the fitted tank (dco_model):
+    each bank binary from its MSB with the fine count at its reset value, a bit kept where the window
+    reads the DCO fast, then the last trial against its neighbour across the target, the nearer kept
+    (rtl/ilitrace_logic.sv, S_COARSE and S_MID). A window's sum of dv telescopes to its two ends, so
+    it reads the sign of f - 4.0 GHz; the mid search runs on the coarse code found."""
+    def search(width, err):
+        code, bit, top = 1 << (width - 1), width - 1, (1 << width) - 1
+        while True:
+            acc = err(code)
+            keep = acc > 0
+            if bit:
+                code = (code if keep else code & ~(1 << bit)) | (1 << (bit - 1))
+                bit -= 1
+            elif (keep and code == top) or (not keep and code == 0):
+                return code
+            else:
+                nb = code + 1 if keep else code - 1
+                return nb if abs(err(nb)) < abs(acc) else code
+    co = search(4, lambda c: dco_model(p, c, 32, FI_SEARCH) - F_TARGET)
+    mi = search(6, lambda m: dco_model(p, co, m, FI_SEARCH) - F_TARGET)
+    return co, mi
+
+
+def fine_count(p, co, mi):
+    """The fitted tank's fine count (unrounded) for 4.0 GHz at these codes."""
+    c = (tank_c(F_TARGET) - p["c0"] - sum(p[f"cco{i}"] for i in range(4) if co >> i & 1)
+         - sum(p[f"cmi{i}"] for i in range(6) if mi >> i & 1))
+    return c / p["cfi"]
+
+
+def dco_registers(p, co, mi):
+    """K_DCO, f_ref / K_DCO and the mid step as the logic measures them on the found band (CAL
+    M_A ... M_MDIV): windows of 64 cycles summing dv = R_V's step - 32 in 2^-10 UI, telescoped to
+    64 x 1024 x (f / f_ref - 32) and rounded once: A at FI 0, B at FI 128, C at FI 0 one mid code up
+    (down at 63); khat = 2 (A - B), scale_q12 = 2^36 // khat, mstep_q8 = 2^15 (A - C) // (A - B),
+    the serial divider's floor."""
+    fref = 1e12 / T_REF
+
+    def window(m, fi):
+        return round(MEAS_WIN * 1024 * (dco_model(p, co, m, fi) / fref - FCW))
+    down = mi == 63
+    a, b, c = window(mi, 0), window(mi, 128), window(mi - 1 if down else mi + 1, 0)
+    khat = 2 * (a - b)
+    if not KHAT_MIN <= khat <= KHAT_MAX:
+        raise BenchError(f"K_DCO from the DCO fit at co {co}, mi {mi} is {khat} x f_ref / 2^24, outside the "
+                         f"logic's {KHAT_MIN} ... {KHAT_MAX}: the logic would fail its calibration")
+    mstep = ((c - a if down else a - c) << 15) // (a - b)
+    if not M_MIN_Q8 <= mstep <= M_MAX_Q8:
+        raise BenchError(f"the mid step from the DCO fit at co {co}, mi {mi} is {mstep / 256:.2f} fine steps, "
+                         f"outside the logic's {M_MIN_Q8 / 256:g} ... {M_MAX_Q8 / 256:g}")
+    return {"khat": khat, "scale_q12": (1 << 36) // khat, "mstep_q8": mstep}
+
+
+def tdc_registers(t):
+    """The TDC's gain and falling offset as the logic learns them from its period samples (CAL C_P,
+    C_PDIV): 16 distances of each kind sum to P - RF and P + RF steps each, so P_q8 = 256 P and
+    RF_q8 = 256 RF on the logic's grid of 8 (1/32 step), P = T_CKV / step and RF = (falling offset -
+    rising offset) / step from the TDC fit; g_q16 = 2^24 // P_q8 (the divider's floor), rf_q10 =
+    RF_q8 x g_q16 >> 14 on 10 bits."""
+    step = float(t["step_ps"])
+    p_q8 = 8 * round(32 * T_CKV_PS / step)
+    if not P_MIN_Q8 <= p_q8 <= P_MAX_Q8:
+        raise BenchError(f"the TDC fit's step {step:.3f} ps puts {p_q8 / 256:.2f} steps in a CKV period, outside "
+                         f"the logic's {P_MIN_Q8 / 256:g} ... {P_MAX_Q8 / 256:g}")
+    g_q16 = (1 << 24) // p_q8
+    rf_q8 = 8 * round(32 * (float(t["offset_fall_ps"]) - float(t["offset_ps"])) / step)
+    return {"g_q16": g_q16, "rf_q10": ((rf_q8 * g_q16) >> 14) % 1024, "p_q8": p_q8}
+
+
+def crossings(t, v, level, rising):
+    above = v > level
+    i = np.nonzero((~above[:-1] & above[1:]) if rising else (above[:-1] & ~above[1:]))[0]
+    return t[i] + (t[i + 1] - t[i]) * (level - v[i]) / (v[i + 1] - v[i])
+
+
+def g0_switches(e, clk_dir, d):
+    """g_0's switch after CKV_T (ps) for each kind of edge (True: rising, edge 1; False: falling,
+    edge 3), from the clock-path run's own waveform (clk_lib.delays' clkpath.txt): the middle of each
+    edge's 10-90 % band after the CKV_D edge that caused it, averaged, plus the buffer's CKV_D after
+    its CKV_T (as clk_lib refers the state's window to CKV_T)."""
+    import clk_lib
+    path = Path(clk_dir) / "clkpath.txt"
+    try:
+        raw = np.loadtxt(path, skiprows=1)
+    except (OSError, ValueError):
+        raise BenchError(f"the clock-path run left no waveform {path}") from None
+    if raw.ndim != 2 or raw.shape[1] != len(clk_lib.NODES) + 1:
+        raise BenchError(f"{path} does not hold time and {len(clk_lib.NODES)} nodes")
+    t = raw[:, 0]
+    w = {n: raw[:, k + 1] for k, n in enumerate(clk_lib.NODES)}
+    vdd = e["vdd"]
+    ckd = crossings(t, w["ckv_d"], vdd / 2, True)
+    ckd = ckd[ckd > clk_lib.T_SETTLE]
+    skew = float(d["in_to_ckvd_ps"]) - float(d["in_to_ckvt_ps"])
+    out = {}
+    for rising in (True, False):
+        mids = crossings(t, w["g_0"], vdd / 2, rising)
+        first = crossings(t, w["g_0"], (0.1 if rising else 0.9) * vdd, rising)
+        last = crossings(t, w["g_0"], (0.9 if rising else 0.1) * vdd, rising)
+        centres = [(first[first < x].max() + last[last > x].min()) / 2 - ckd[ckd <= x].max()
+                   for x in mids[mids > clk_lib.T_SETTLE]
+                   if (ckd <= x).any() and (first < x).any() and (last > x).any()]
+        if len(centres) < 3:
+            raise BenchError(f"g_0 makes {len(centres)} {'rising' if rising else 'falling'} edges after CKV_D "
+                             f"in the clock-path run; see {clk_dir}")
+        out[rising] = float(np.mean(centres)) * 1e12 + skew
+    return out
+
+
+def state_registers(e, d, clk_dir, t, tdc_dir):
+    """The state samplers' switch of each kind of edge, as the logic learns it (CAL C_D, C_DSCAN: on
+    the samples whose sb reads 01, then 10, sa and sb disagree exactly between sb's switch and sa's,
+    d = that run's middle + D/2, D its share) and tracks it to its middle: in the TDC's frame
+    (tau = FREF + offset - CKV_T's edge), 2^-10 CKV periods,
+        d_K  = (g_0's switch of kind K after CKV_T + the TDC's rising offset - sa's instant for a
+               g bit of that direction) / 250 ps x 1024,
+        e2_K = d_K - (sb's instant - sa's) / 250 ps x 1024,
+    with the samplers' instants from the TDC fit: the line run's sa_offset_ps and sb_delay_ps (their
+    mean over both directions), parted by direction as its aperture runs read a rising and a falling
+    g_1 step (tdc_lib.state_instants). d_f is taken within half a period of d_r, as the logic does."""
+    import tdc_lib
+    sw = g0_switches(e, clk_dir, d)
+    try:
+        inst = {k: v * 1e12 for k, v in tdc_lib.state_instants(tdc_dir, e["vdd"]).items()}
+    except (OSError, ValueError, KeyError, AttributeError) as error:
+        raise BenchError(f"the TDC fit's aperture runs give no state samplers' instants by direction "
+                         f"({error!r}); see {tdc_dir}") from None
+    sa0, sb0 = (inst[("sa", 1)] + inst[("sa", 0)]) / 2, (inst[("sb", 1)] + inst[("sb", 0)]) / 2
+    off, sa, dd = float(t["offset_ps"]), float(t["sa_offset_ps"]), float(t["sb_delay_ps"])
+    q = 1024 / T_CKV_PS
+    out, info = {}, {}
+    for kind, rise in (("r", 1), ("f", 0)):
+        a = sa + inst[("sa", rise)] - sa0
+        b = sa + dd + inst[("sb", rise)] - sb0
+        out[f"d_{kind}_q10"] = round((sw[bool(rise)] + off - a) * q)
+        out[f"e2_{kind}_q10"] = round((sw[bool(rise)] + off - b) * q)
+        info[kind] = {"g0_switch_ps": sw[bool(rise)], "sa_ps": a, "sb_ps": b}
+    sep = out["d_f_q10"] - out["d_r_q10"]
+    shift = -1024 if sep > 512 else 1024 if sep <= -512 else 0
+    out["d_f_q10"] += shift
+    out["e2_f_q10"] += shift
+    for kind in "rf":
+        dw = out[f"d_{kind}_q10"] - out[f"e2_{kind}_q10"]
+        if not (0 < dw < 1024 and -1024 < out[f"d_{kind}_q10"] < 2048):
+            raise BenchError(f"the short runs put the state's switch outside the logic's ranges: {out}")
+    return out, info
+
+
+def aperture_circuit(fref):
+    """The top's CK4: an ideal CKV_D into the divider and the counter with the clock path's wire
+    loads (spice/clkpath.spice), the retimer on CK4 and c with FREF's and c's wires
+    (spice/top.spice); the TDC's state samplers on g are left out."""
+    return f"""
+vdd VDD 0 pwl(0 0 0.5n {{vdd}})
+vckd ckv_d 0 pulse(0 {{vdd}} {AP_CKVD0:g} {AP_EDGE:g} {AP_EDGE:g} {T_CKV_PS * 1e-12 / 2 - AP_EDGE:g} {T_CKV_PS * 1e-12:g})
+{fref}
+xdiv VDD 0 ckv_d g_1 g_0 ck4 tspc_div4
+xcnt VDD 0 ck4 c_2 c_1 c_0 tspc_cnt3
+xret VDD 0 fref ck4 c_2 c_1 c_0 0 0 ckr ckr_cap cr_2 cr_1 cr_0 cf_2 cf_1 cf_0 path retimer
+cw_d ckv_d 0 15f
+cw_g1 g_1 0 10f
+cw_g0 g_0 0 10f
+cw_ck4 ck4 0 10f
+cw_fref fref 0 30f
+cw_c2 c_2 0 5f
+cw_c1 c_1 0 5f
+cw_c0 c_0 0 5f
+"""
+
+
+def aperture_search(e, workdir, name, tc, node):
+    """FREF's mid-swing crossing after CK4's at tc (s) at which the sampler whose first stage is
+    `node` stops catching FREF at that edge, bisected."""
+    fref = (f".param dly=0\nvfref fref 0 pwl(0 0 {{{tc - AP_EDGE / 2:.5e} + dly}} 0 "
+            f"{{{tc + AP_EDGE / 2:.5e} + dly}} {{vdd}})")
+    log = ngspice_run(name, aperture_circuit(fref) + f"""
+.control
+set num_threads=1
+let lo = {AP_LO}
+let hi = {AP_HI}
+let it = 0
+while it < {AP_ITER}
+  let mid = (lo + hi) / 2
+  alterparam dly = $&mid
+  reset
+  tran 2p {tc + AP_READ:.5e} 0 5p
+  let rr = v({node})
+  let rv = rr[length(rr) - 1]
+  if rv > {e['vdd'] / 2:g}
+    let lo = mid
+  else
+    let hi = mid
+  end
+  let it = it + 1
+end
+let fl = (lo + hi) / 2
+echo "aperture $&fl"
+quit
+.endc
+""", workdir)
+    m = re.search(r"(?m)^aperture\s+([-+0-9.eE]+)\s*$", log)
+    if not m:
+        raise BenchError(f"the aperture search of {node} printed no result; see {workdir / (name + '.log')}")
+    ap = float(m.group(1))
+    res = (AP_HI - AP_LO) / 2 ** AP_ITER
+    if not AP_LO + 2 * res < ap < AP_HI - 2 * res:
+        raise BenchError(f"the aperture search of {node} did not bracket its decision; see {workdir}")
+    return ap
+
+
+def ngspice_run(name, body, workdir):
+    return common.ngspice(name, body, workdir, minutes=20)
+
+
+def retimer_samplers(e, workdir):
+    """The R and F samplers' instants after the CKV_D edge into state 0 (ps), on the top's CK4: one
+    run times a CK4 rising edge, the falling one after it and the CKV_D edge that made them (the
+    last CKV_D rise before g_1's fall); then FREF is bisected against each (R: xret.r1 on CK4's rise,
+    F: xret.f1 on its fall)."""
+    workdir = Path(workdir)
+    ngspice_run("ck4_edges", aperture_circuit("vfref fref 0 0") + f"""
+.control
+set num_threads=1
+tran 2p {AP_WINDOW[1] + 0.6e-9:.5e} 0 5p
+set wr_singlescale
+wrdata ck4.dat v(ckv_d) v(g_1) v(ck4)
+quit
+.endc
+""", workdir)
+    try:
+        w = np.loadtxt(workdir / "ck4.dat")
+        t, ckd, g1, ck4 = w[:, 0], w[:, 1], w[:, 2], w[:, 3]
+    except (OSError, ValueError, IndexError):
+        raise BenchError(f"no CK4 waveform in {workdir}") from None
+    half = e["vdd"] / 2
+    up = crossings(t, ck4, half, True)
+    up = up[(up > AP_WINDOW[0]) & (up < AP_WINDOW[1])]
+    if len(up) != 1:
+        raise BenchError(f"{len(up)} CK4 rising edges in {AP_WINDOW} s, not one; see {workdir}")
+    tc_r = float(up[0])
+    down = crossings(t, ck4, half, False)
+    down = down[down > tc_r]
+    g1_fall = crossings(t, g1, half, False)
+    g1_fall = g1_fall[(g1_fall < tc_r) & (g1_fall > tc_r - 2 * T_CKV_PS * 1e-12)]
+    ckd_up = crossings(t, ckd, half, True)
+    if not len(down) or len(g1_fall) != 1 or not (ckd_up < g1_fall[0]).any():
+        raise BenchError(f"no CK4 fall after {tc_r * 1e9:.3f} ns, or no one fall of g_1 with its CKV_D edge "
+                         f"before it; see {workdir}")
+    tc_f = float(down[0])
+    t0 = float(ckd_up[ckd_up < g1_fall[0]].max())
+    ap_r = aperture_search(e, workdir, "aperture_r", tc_r, "xret.r1")
+    ap_f = aperture_search(e, workdir, "aperture_f", tc_f, "xret.f1")
+    return {"ck4_rise_ps": (tc_r - t0) * 1e12, "ck4_fall_ps": (tc_f - t0) * 1e12,
+            "ap_r_ps": ap_r * 1e12, "ap_f_ps": ap_f * 1e12}
+
+
+def wrap12(x):
+    return (round(x) + 2048) % 4096 - 2048
+
+
+def theta_registers(d, t, s):
+    """The retimer's sampler instants as the logic learns them (CAL C_T, C_TSCAN: the run of cr != cf
+    over the CK4 phase u = n mod 4 + 1 - eps ends at the R sampler's instant and starts at the F
+    sampler's) and tracks them: in the TDC's frame, after the CKV_T edge into state 0, 2^-12 CK4
+    periods, signed mod 1,
+        th_r = (CKV_D after CKV_T + CK4's rise after its CKV_D edge + R's aperture + the TDC's
+               rising offset) / 1 ns x 4096,
+        thf_abs = the same with CK4's fall and F's aperture."""
+    base = float(d["in_to_ckvd_ps"]) - float(d["in_to_ckvt_ps"]) + float(t["offset_ps"])
+    q = 4096 / T_CK4_PS
+    return {"th_r_q12": wrap12((base + s["ck4_rise_ps"] + s["ap_r_ps"]) * q),
+            "thf_abs_q12": wrap12((base + s["ck4_fall_ps"] + s["ap_f_ps"]) * q)}
+
+
+def cpu_s():
+    r = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return r.ru_utime + r.ru_stime
+
+
+def loop_start(e, workdir):
+    """The loop's start state at e's corner from this bench's own short runs, three at once in
+    workdir: the clock path (clk/) then the retimer's samplers on the top's CK4 (samplers/); the TDC
+    fit (tdc/); the DCO fit at the deck's largest step (dco/), the band search on it and the fine
+    check (check/, loop_lib.lock_state). Returns the state loop_lib.run takes and the lock state."""
+    import clk_lib
+    import loop_lib
+    import tdc_lib
+    workdir = Path(workdir)
+    if workdir.exists():
+        shutil.rmtree(workdir)
+    workdir.mkdir(parents=True)
+    t0, c0 = time.time(), cpu_s()
+
+    def clock_and_samplers():
+        d = clk_lib.delays(e, workdir / "clk")
+        return d, retimer_samplers(e, workdir / "samplers")
+
+    def dco_and_check():
+        p, points, residual = fit_dco(e, workdir / "dco", step=loop_lib.T_MAX)
+        co, mi = band_search(p)
+        fc = fine_count(p, co, mi)
+        if not 0 <= fc <= 128:
+            raise BenchError(f"the DCO fit at {e['corner']} holds 4.0 GHz at co {co}, mi {mi} only at fine count "
+                             f"{fc:.1f}, off the bank; see {workdir / 'dco'}")
+        codes = {"co": co, "mi": mi, "fi_count": round(fc), "fi_fit": fc}
+        return p, points, residual, codes, loop_lib.lock_state(e, codes, workdir / "check")
+
+    with ThreadPoolExecutor(max_workers=3) as pool:
+        jc = pool.submit(clock_and_samplers)
+        jt = pool.submit(tdc_lib.step, e, workdir / "tdc")
+        jd = pool.submit(dco_and_check)
+        (d, smp), t = jc.result(), jt.result()
+        p, points, residual, codes, ls = jd.result()
+    ps, info = fit_delays(e, d, workdir / "clk", t)        # the same range checks as the settle bench's
+    learned = {**tdc_registers(t)}
+    states, state_info = state_registers(e, d, workdir / "clk", t, workdir / "tdc")
+    learned.update(states)
+    learned.update(theta_registers(d, t, smp))
+    learned.update(dco_registers(p, codes["co"], codes["mi"]))
+    missing = [k for k in LEARNED if not isinstance(learned.get(k), int)]
+    if missing:
+        raise BenchError(f"no start value for {', '.join(missing)} from the short runs")
+    state = {"corner": e["corner"], "codes": codes, "learned": learned,
+             "dco": {"fit": p, "fit_points_hz": {str(k): v for k, v in points.items()}, "fit_residual": residual,
+                     "fit_step_s": loop_lib.T_MAX},
+             "delays_ps": ps, "clock_path": info, "samplers": {"state": state_info, "retimer": smp},
+             "run": {"wall_s": round(time.time() - t0, 1), "cpu_s": round(cpu_s() - c0, 1)}}
+    (workdir / "start_state.json").write_text(json.dumps(state, indent=1) + "\n")
+    return state, ls
+
+
+def start_block(state, ls):
+    """The `# start state` block: each preloaded value and what it came from."""
+    c, g = state["codes"], state["learned"]
+    s = state["samplers"]
+    ret = s["retimer"]
+    rows = [
+        ("co", c["co"], "band search (S_COARSE) on the DCO fit at the deck's step, fi 64"),
+        ("mi", c["mi"], "band search (S_MID) on the DCO fit at the deck's step, fi 64"),
+        ("fi_cnt", ls["fi_cnt"], f"fine check on the transistor DCO: fi* {ls['fi_star']:.2f} "
+                                 f"(DCO fit {c['fi_fit']:.2f})"),
+        ("integ", ls["integ"], "(64 - fi*) x 2^22"),
+        ("g_q16", g["g_q16"], f"TDC fit: step {state['delays_ps']['step']:.3f} ps, P_q8 {g['p_q8']}"),
+        ("rf_q10", g["rf_q10"], f"TDC fit: falling offset {state['delays_ps']['off_fall']:.2f} ps - rising "
+                                f"{state['delays_ps']['off']:.2f} ps"),
+        ("p_q8", g["p_q8"], "TDC fit: 250 ps / step, on the logic's grid of 1/32 step"),
+    ]
+    for kind, name in (("r", "rising"), ("f", "falling")):
+        k = s["state"][kind]
+        rows.append((f"d_{kind}_q10", g[f"d_{kind}_q10"], f"clock path: g_0 {name} {k['g0_switch_ps']:.1f} ps after "
+                     f"CKV_T; TDC fit: sa {k['sa_ps']:.1f} ps, offset {state['delays_ps']['off']:.2f} ps"))
+        rows.append((f"e2_{kind}_q10", g[f"e2_{kind}_q10"], f"the same with sb {k['sb_ps']:.1f} ps"))
+    rows += [
+        ("th_r_q12", g["th_r_q12"], f"samplers run: CK4 rise {ret['ck4_rise_ps']:.1f} ps after CKV_D, R aperture "
+                                    f"{ret['ap_r_ps']:.1f} ps; clock path's CKV_D-CKV_T; TDC offset"),
+        ("thf_abs_q12", g["thf_abs_q12"], f"samplers run: CK4 fall {ret['ck4_fall_ps']:.1f} ps, F aperture "
+                                          f"{ret['ap_f_ps']:.1f} ps; the same"),
+        ("khat", g["khat"], "DCO fit: 2 (A - B), windows at fi 0 and 128 on the found band"),
+        ("scale_q12", g["scale_q12"], "2^36 // khat"),
+        ("mstep_q8", g["mstep_q8"], "DCO fit: 2^15 (A - C) // (A - B), C one mid code over"),
+    ]
+    lines = [f"# start state at {state['corner']} (this bench's short runs; the logic's values as it learns them)"]
+    lines += [f"#   {n:<12} {v:>10}   {why}" for n, v, why in rows]
+    return "\n".join(lines)
 
 
 def loop(e):
-    """The whole transistor deck, started in the lock state that this corner's settle run found
-    (behavioural, from reset to lock; the settle bench's own run, or this bench's where it runs
-    alone): its coarse and mid codes and learned registers; loop_lib checks the fine code on the
-    transistor DCO, and runs ten counted cycles and the 1/4-UI phase step (benches/loop_lib.py says
-    how each figure is taken). The settle figures are the settle bench's and are not printed here."""
-    result, made_in = settle_shared(e)
+    """The whole transistor deck, started in lock from this bench's own short runs at the corner
+    (loop_start: the codes, the fine check and the logic's learned registers, each computed as the
+    logic learns it; the `# start state` block lists them and their sources); loop_lib runs ten
+    counted cycles and the 1/4-UI phase step (benches/loop_lib.py says how each figure is taken)."""
     import loop_lib
-    state = result["state"]
-    (e["dir"] / "loop").mkdir(parents=True, exist_ok=True)
-    (e["dir"] / "loop" / "settle_state.json").write_text(
-        json.dumps({"settle_run": str(made_in), **state}, indent=1) + "\n")
-    learned_vh(e["dir"] / "loop" / "learned.vh", state.get("learned", {}))
-    common.report(loop_lib.run(e, state, e["dir"] / "loop"))
-
+    work = e["dir"] / "loop"
+    work.mkdir(parents=True, exist_ok=True)
+    state, ls = loop_start(e, work / "start")
+    learned_vh(work / "learned.vh", state["learned"])
+    block = start_block(state, ls)
+    (work / "start_state.txt").write_text(block + "\n")
+    print(block, file=sys.stderr)
+    figures = loop_lib.run(e, state, work, ls)
+    figures["start_minutes"] = state["run"]["wall_s"] / 60
+    figures["start_cpu_minutes"] = state["run"]["cpu_s"] / 60
+    common.report(figures)
 
 def model(e):
     raise BenchError("the model bench is not built yet")

@@ -1,8 +1,10 @@
-"""The lock transient as one small PNG: python3 benches/plot_loop.py RUN_FOLDER OUT.png
+"""The lock transient as one small PNG: python3 benches/plot_loop.py RUN_FOLDER OUT.png [SETTLE_FOLDER]
 
 RUN_FOLDER is a loop run's --out folder (`make loop`: build/loop-typ; signoff leaves the bench's files
-in RUN_FOLDER/spec/loop/CORNER/); the script finds settle_log.txt (the settle part, behavioural DCO,
-reset to lock) and loop_log.txt (the transistor part) anywhere below it.
+in RUN_FOLDER/spec/loop/CORNER/), SETTLE_FOLDER a settle run's of the same corner (RUN_FOLDER where
+not given: the two benches run apart, so a loop run holds no settle log). The script finds
+settle_log.txt (the settle part, behavioural DCO, reset to lock) below SETTLE_FOLDER and
+loop_log.txt (the transistor part) below RUN_FOLDER.
 Left: the settle part against time: the coarse, mid and fine codes, and phi_E.
 Right: the transistor part: phi_E and the fine code FI at every CKR, the 1/4-UI FREF step marked.
 Exits non-zero with a message when a log is missing or empty.
@@ -35,16 +37,17 @@ def table(path):
     return rows
 
 
-def find(folder, name):
+def find(folder, name, bench):
     hits = sorted(Path(folder).rglob(name), key=lambda p: p.stat().st_mtime)
     if not hits:
-        sys.exit(f"error: no {name} below {folder}: run the loop bench first (make loop)")
+        sys.exit(f"error: no {name} below {folder}: run the {bench} bench first "
+                 f"(signoff sim signoff/ilitrace.toml {bench} --corner CORNER --out FOLDER)")
     return hits[-1]
 
 
-def main(folder, out):
-    settle = table(find(folder, "settle_log.txt"))
-    loop_path = find(folder, "loop_log.txt")
+def main(folder, out, settle_folder=None):
+    settle = table(find(settle_folder or folder, "settle_log.txt", "settle"))
+    loop_path = find(folder, "loop_log.txt", "loop")
     loop = table(loop_path)
     if not settle or not loop:
         sys.exit(f"error: an empty log below {folder}")
@@ -84,6 +87,6 @@ def main(folder, out):
 
 
 if __name__ == "__main__":
-    if len(sys.argv) != 3:
-        sys.exit("usage: python3 benches/plot_loop.py RUN_FOLDER OUT.png")
-    main(sys.argv[1], sys.argv[2])
+    if len(sys.argv) not in (3, 4):
+        sys.exit("usage: python3 benches/plot_loop.py RUN_FOLDER OUT.png [SETTLE_FOLDER]")
+    main(*sys.argv[1:])

@@ -12,11 +12,11 @@
 //   line with the codes and the logic's observed signals.
 //
 // loop_params.vh is written by benches/loop_lib.py in the run folder: `CO, `MI, `INTEG (Q22),
-// `FI_CNT, `ALIGN_CNT, `T_LOAD (ps: when the state is assigned), `LOG_FILE; learned.vh by
-// benches/pll.py: the logic's learned registers at the end of the settle run at this corner (TDC gain
-// and offset, state window, retimer sampler instants, K_DCO and the mid step), preloaded with the
-// lock state, so that the transistor loop starts on what the logic learned at the corner. The SPI
-// port idles.
+// `FI_CNT, `ALIGN_CNT, `LOG_FILE; learned.vh by benches/pll.py: the logic's learned registers
+// (TDC gain, period and falling offset, the state's switches of each kind of edge, the R and F
+// sampler instants, K_DCO, the gains' scale and the mid step), each computed from the bench's own
+// short runs at this corner as the logic learns it, preloaded with the lock state, so that the
+// transistor loop starts on what the logic would have learned at the corner. The SPI port idles.
 `timescale 1ps/1fs
 `include "loop_params.vh"
 `include "learned.vh"
