@@ -626,7 +626,10 @@ def state_registers(e, d, clk_dir, t, tdc_dir):
         e2_K = d_K - (sb's instant - sa's) / 250 ps x 1024,
     with the samplers' instants from the TDC fit: the line run's sa_offset_ps and sb_delay_ps (their
     mean over both directions), parted by direction as its aperture runs read a rising and a falling
-    g_1 step (tdc_lib.state_instants). d_f is taken within half a period of d_r, as the logic does."""
+    g_1 step (tdc_lib.state_instants). The logic takes the run's middle mod one period, so its d_r
+    lies in [D/2, 1024 + D/2): whole periods are moved to put it there, which moves the edge count n
+    and with it the CK4 phase u (returned as `frame`, 2^-10 CKV periods, for theta_registers); d_f
+    is taken within half a period of d_r, as the logic does."""
     import tdc_lib
     sw = g0_switches(e, clk_dir, d)
     try:
@@ -644,6 +647,9 @@ def state_registers(e, d, clk_dir, t, tdc_dir):
         out[f"d_{kind}_q10"] = round((sw[bool(rise)] + off - a) * q)
         out[f"e2_{kind}_q10"] = round((sw[bool(rise)] + off - b) * q)
         info[kind] = {"g0_switch_ps": sw[bool(rise)], "sa_ps": a, "sb_ps": b}
+    frame = -1024 * math.floor((out["d_r_q10"] - (out["d_r_q10"] - out["e2_r_q10"]) / 2) / 1024)
+    for k in out:
+        out[k] += frame
     sep = out["d_f_q10"] - out["d_r_q10"]
     shift = -1024 if sep > 512 else 1024 if sep <= -512 else 0
     out["d_f_q10"] += shift
@@ -652,7 +658,7 @@ def state_registers(e, d, clk_dir, t, tdc_dir):
         dw = out[f"d_{kind}_q10"] - out[f"e2_{kind}_q10"]
         if not (0 < dw < 1024 and -1024 < out[f"d_{kind}_q10"] < 2048):
             raise BenchError(f"the short runs put the state's switch outside the logic's ranges: {out}")
-    return out, info
+    return out, info, frame
 
 
 def aperture_circuit(fref):
@@ -767,18 +773,20 @@ def wrap12(x):
     return (round(x) + 2048) % 4096 - 2048
 
 
-def theta_registers(d, t, s):
+def theta_registers(d, t, s, frame):
     """The retimer's sampler instants as the logic learns them (CAL C_T, C_TSCAN: the run of cr != cf
     over the CK4 phase u = n mod 4 + 1 - eps ends at the R sampler's instant and starts at the F
     sampler's) and tracks them: in the TDC's frame, after the CKV_T edge into state 0, 2^-12 CK4
     periods, signed mod 1,
         th_r = (CKV_D after CKV_T + CK4's rise after its CKV_D edge + R's aperture + the TDC's
-               rising offset) / 1 ns x 4096,
-        thf_abs = the same with CK4's fall and F's aperture."""
+               rising offset) / 1 ns x 4096 + frame,
+        thf_abs = the same with CK4's fall and F's aperture,
+    frame: state_registers' whole periods, by which the logic's edge count, and so its u, differ
+    from the count of the CKV_T edge that made the state."""
     base = float(d["in_to_ckvd_ps"]) - float(d["in_to_ckvt_ps"]) + float(t["offset_ps"])
     q = 4096 / T_CK4_PS
-    return {"th_r_q12": wrap12((base + s["ck4_rise_ps"] + s["ap_r_ps"]) * q),
-            "thf_abs_q12": wrap12((base + s["ck4_fall_ps"] + s["ap_f_ps"]) * q)}
+    return {"th_r_q12": wrap12((base + s["ck4_rise_ps"] + s["ap_r_ps"]) * q + frame),
+            "thf_abs_q12": wrap12((base + s["ck4_fall_ps"] + s["ap_f_ps"]) * q + frame)}
 
 
 def cpu_s():
@@ -822,9 +830,9 @@ def loop_start(e, workdir):
         p, points, residual, codes, ls = jd.result()
     ps, info = fit_delays(e, d, workdir / "clk", t)        # the same range checks as the settle bench's
     learned = {**tdc_registers(t)}
-    states, state_info = state_registers(e, d, workdir / "clk", t, workdir / "tdc")
+    states, state_info, frame = state_registers(e, d, workdir / "clk", t, workdir / "tdc")
     learned.update(states)
-    learned.update(theta_registers(d, t, smp))
+    learned.update(theta_registers(d, t, smp, frame))
     learned.update(dco_registers(p, codes["co"], codes["mi"]))
     missing = [k for k in LEARNED if not isinstance(learned.get(k), int)]
     if missing:
@@ -832,7 +840,8 @@ def loop_start(e, workdir):
     state = {"corner": e["corner"], "codes": codes, "learned": learned,
              "dco": {"fit": p, "fit_points_hz": {str(k): v for k, v in points.items()}, "fit_residual": residual,
                      "fit_step_s": loop_lib.T_MAX},
-             "delays_ps": ps, "clock_path": info, "samplers": {"state": state_info, "retimer": smp},
+             "delays_ps": ps, "clock_path": info,
+             "samplers": {"state": state_info, "retimer": smp, "frame_q10": frame},
              "run": {"wall_s": round(time.time() - t0, 1), "cpu_s": round(cpu_s() - c0, 1)}}
     (workdir / "start_state.json").write_text(json.dumps(state, indent=1) + "\n")
     return state, ls
@@ -859,9 +868,10 @@ def start_block(state, ls):
         rows.append((f"d_{kind}_q10", g[f"d_{kind}_q10"], f"clock path: g_0 {name} {k['g0_switch_ps']:.1f} ps after "
                      f"CKV_T; TDC fit: sa {k['sa_ps']:.1f} ps, offset {state['delays_ps']['off']:.2f} ps"))
         rows.append((f"e2_{kind}_q10", g[f"e2_{kind}_q10"], f"the same with sb {k['sb_ps']:.1f} ps"))
+    rows[-4] = (rows[-4][0], rows[-4][1], rows[-4][2] + f"; {s['frame_q10']:+d} (the logic's frame)")
     rows += [
         ("th_r_q12", g["th_r_q12"], f"samplers run: CK4 rise {ret['ck4_rise_ps']:.1f} ps after CKV_D, R aperture "
-                                    f"{ret['ap_r_ps']:.1f} ps; clock path's CKV_D-CKV_T; TDC offset"),
+                                    f"{ret['ap_r_ps']:.1f} ps; clock path's CKV_D-CKV_T; TDC offset; frame"),
         ("thf_abs_q12", g["thf_abs_q12"], f"samplers run: CK4 fall {ret['ck4_fall_ps']:.1f} ps, F aperture "
                                           f"{ret['ap_f_ps']:.1f} ps; the same"),
         ("khat", g["khat"], "DCO fit: 2 (A - B), windows at fi 0 and 128 on the found band"),
