@@ -647,7 +647,7 @@ def state_registers(e, d, clk_dir, t, tdc_dir):
         out[f"d_{kind}_q10"] = round((sw[bool(rise)] + off - a) * q)
         out[f"e2_{kind}_q10"] = round((sw[bool(rise)] + off - b) * q)
         info[kind] = {"g0_switch_ps": sw[bool(rise)], "sa_ps": a, "sb_ps": b}
-    frame = -1024 * math.floor((out["d_r_q10"] - (out["d_r_q10"] - out["e2_r_q10"]) / 2) / 1024)
+    frame = logic_frame(out["d_r_q10"], out["e2_r_q10"])
     for k in out:
         out[k] += frame
     sep = out["d_f_q10"] - out["d_r_q10"]
@@ -659,6 +659,12 @@ def state_registers(e, d, clk_dir, t, tdc_dir):
         if not (0 < dw < 1024 and -1024 < out[f"d_{kind}_q10"] < 2048):
             raise BenchError(f"the short runs put the state's switch outside the logic's ranges: {out}")
     return out, info, frame
+
+
+def logic_frame(d_r, e2_r):
+    """The whole periods (2^-10 CKV periods) that put d_r where the logic learns it, in
+    [D/2, 1024 + D/2) with D = d_r - e2_r: the middle of the disagreement run is taken mod 1."""
+    return -1024 * math.floor((d_r - (d_r - e2_r) / 2) / 1024)
 
 
 def aperture_circuit(fref):

@@ -86,3 +86,11 @@ def test_crossings_interpolate():
     v = np.array([0.0, 1.0, 0.0, 1.0])
     assert list(pll.crossings(t, v, 0.5, True)) == [0.5, 2.5]
     assert list(pll.crossings(t, v, 0.5, False)) == [1.5]
+
+
+@pytest.mark.parametrize("d_r, e2_r, frame", [(-36, -546, 1024), (988, 478, 0), (300, -200, 0),
+                                              (1300, 800, -1024), (-1100, -1600, 2048)])
+def test_state_switch_in_the_logic_s_frame(d_r, e2_r, frame):
+    assert pll.logic_frame(d_r, e2_r) == frame
+    mid = d_r + frame - (d_r - e2_r) / 2
+    assert 0 <= mid < 1024
