@@ -765,3 +765,38 @@ extraction pass; its two rows have no bench yet, see signoff/pending, dco_core_l
 - Fix: 6 pairs of each kind (each mean within about 0.15 step); tests/test_retimer.py builds codes
   of such a short line. The same analysis on the CI run's own chunk folders gives 0 backward steps
   and 1.07 LSB in both modes, with an LSB of 8.287 ps (the TDC's step at fast).
+
+## Loop bench: started from another bench's run
+- Failed: the loop bench took its start (codes, fine count, the logic's learned registers and
+  integrator) from the settle bench's final state, and the clock-path and TDC fits through a shared
+  cache of the retimer bench's runs: a bench read files that another bench wrote, waited for it
+  (the last loop deck started 62 minutes into the CI run of 513132a), and started the transistor
+  loop on registers learned on behavioural blocks.
+- Cause: the start state was the settle run's, for want of a way to make it from short runs.
+- Fix: the loop bench makes its own start from three short runs at the corner (the clock path and
+  then the retimer's samplers on the top's CK4, the TDC fit, the DCO fit and then the fine check)
+  and computes each register that loop_top.v preloads as the logic learns it (benches/pll.py,
+  loop_start; the bench prints a `# start state` block with each value and its source); the settle
+  bench runs its fits in its own folder. signoff sim loop at typ on the code of e643357: count and
+  sign errors 0, power 14.27 mW, step_error_pct 8.91 (9.76 in the CI run of 7035b87),
+  step_error_phie_pct 16.99 (17.6); the short runs took 4.4 minutes and 8.1 CPU-minutes. The
+  registers agree with those the logic learned in the settle run at typ to within the logic's own
+  sampling (d_r 988 against 970, e2_r 478 against 462, g_q16 3030 against 3043, khat 12662 against
+  12672); theta_ck4 is 219 units (53 ps) later, the R sampler's aperture, which the behavioural
+  retimer of the settle run does not have.
+
+## Loop deck: the fine check at another time step than the deck's (R21, R31)
+- Failed: the deck's tank ran 3.77 / 4.01 / 3.21 MHz below 4.0 GHz over its first FREF edges (CI
+  run of 7035b87, "Loop deck: the transistor DCO starts 3–4.5 MHz low") though the fine check put
+  its code at 4.0 GHz.
+- Cause: trap reads a tank's frequency low by about (omega h)^2 / 12; the check ran at a 2 ps
+  largest step and the deck at 5 ps: 4.42 MHz apart at 4 GHz. The check's two runs side by side at
+  typ (co 7, mi 31, fine counts 46 and 78): 2 ps read 4.43 and 4.42 MHz higher than 5 ps (fi* 121.1
+  against 71.4).
+- Fix: the loop bench's DCO fit and fine check run at the deck's step (5 ps) and method (trap, the
+  header's); the check costs 0.52 CPU-minutes in place of 1.23 (side by side, the machine loaded).
+  signoff sim loop at typ on the code of e643357: the deck's tank, in 4 ns windows of its zero
+  crossings, reads +1.37 MHz at 4-8 ns, +0.10 at 52-56 ns and +0.003 at 76-80 ns, before the loop's
+  first answer; step_f_off_mhz 0.10 (FREF edges 4-9), f_start_mhz +0.63 (edges 0-4). Open: a start
+  transient of +1.4 MHz decaying in about 25 ns (the old run drifted 1.6 MHz down over its first 57
+  ns alike) keeps the first 50 ns outside one fine step; the trap offset is gone.
