@@ -777,13 +777,14 @@ extraction pass; its two rows have no bench yet, see signoff/pending, dco_core_l
   then the retimer's samplers on the top's CK4, the TDC fit, the DCO fit and then the fine check)
   and computes each register that loop_top.v preloads as the logic learns it (benches/pll.py,
   loop_start; the bench prints a `# start state` block with each value and its source); the settle
-  bench runs its fits in its own folder. signoff sim loop at typ on the code of e643357: count and
-  sign errors 0, power 14.27 mW, step_error_pct 8.91 (9.76 in the CI run of 7035b87),
-  step_error_phie_pct 16.99 (17.6); the short runs took 4.4 minutes and 8.1 CPU-minutes. The
-  registers agree with those the logic learned in the settle run at typ to within the logic's own
-  sampling (d_r 988 against 970, e2_r 478 against 462, g_q16 3030 against 3043, khat 12662 against
-  12672); theta_ck4 is 219 units (53 ps) later, the R sampler's aperture, which the behavioural
-  retimer of the settle run does not have.
+  bench runs its fits in its own folder. signoff sim loop on commit 649eab5 at typ (slow on
+  a389d97, the same arithmetic): count and sign errors 0 / 0, power 14.27 / 12.53 mW,
+  step_error_pct 8.91 / 1.41 (9.76 / 6.29 in the CI run of 7035b87), step_error_phie_pct 16.99 /
+  12.05 (17.6 / 20.9); the short runs took 3.5-4.8 minutes and 6.8-8.1 CPU-minutes. At typ the
+  registers agree with those the logic learned in the settle run (signoff sim settle at typ on
+  e643357) to within the logic's own sampling (d_r 988 against 970, e2_r 478 against 462, g_q16
+  3030 against 3043, khat 12662 against 12672); theta_ck4 is 219 units (53 ps) later: the R
+  sampler's aperture, which the settle run's behavioural retimer does not have.
 
 ## Loop deck: the fine check at another time step than the deck's (R21, R31)
 - Failed: the deck's tank ran 3.77 / 4.01 / 3.21 MHz below 4.0 GHz over its first FREF edges (CI
@@ -795,8 +796,9 @@ extraction pass; its two rows have no bench yet, see signoff/pending, dco_core_l
   against 71.4).
 - Fix: the loop bench's DCO fit and fine check run at the deck's step (5 ps) and method (trap, the
   header's); the check costs 0.52 CPU-minutes in place of 1.23 (side by side, the machine loaded).
-  signoff sim loop at typ on the code of e643357: the deck's tank, in 4 ns windows of its zero
-  crossings, reads +1.37 MHz at 4-8 ns, +0.10 at 52-56 ns and +0.003 at 76-80 ns, before the loop's
-  first answer; step_f_off_mhz 0.10 (FREF edges 4-9), f_start_mhz +0.63 (edges 0-4). Open: a start
-  transient of +1.4 MHz decaying in about 25 ns (the old run drifted 1.6 MHz down over its first 57
-  ns alike) keeps the first 50 ns outside one fine step; the trap offset is gone.
+  signoff sim loop at typ on 649eab5: the deck's tank, in 4 ns windows of its zero crossings,
+  reads +1.37 MHz at 4-8 ns, +0.10 at 52-56 ns and +0.003 at 76-80 ns, before the loop's first
+  answer; step_f_off_mhz 0.10 (FREF edges 4-9), f_start_mhz +0.63 (edges 0-4; -3.77 before). At
+  slow (a389d97): f_start_mhz +0.46 (-4.01), step_f_off_mhz -0.05, step_fi_clamped 0 (3). Open: a
+  start transient of +1.4-1.6 MHz decaying in about 25 ns (the old runs drifted 1.6 MHz down over
+  their first 57 ns alike) keeps the first 50 ns outside one fine step; the trap offset is gone.
