@@ -777,10 +777,11 @@ extraction pass; its two rows have no bench yet, see signoff/pending, dco_core_l
   then the retimer's samplers on the top's CK4, the TDC fit, the DCO fit and then the fine check)
   and computes each register that loop_top.v preloads as the logic learns it (benches/pll.py,
   loop_start; the bench prints a `# start state` block with each value and its source); the settle
-  bench runs its fits in its own folder. signoff sim loop on commit 649eab5 at typ (slow on
-  a389d97, the same arithmetic): count and sign errors 0 / 0, power 14.27 / 12.53 mW,
-  step_error_pct 8.91 / 1.41 (9.76 / 6.29 in the CI run of 7035b87), step_error_phie_pct 16.99 /
-  12.05 (17.6 / 20.9); the short runs took 3.5-4.8 minutes and 6.8-8.1 CPU-minutes. At typ the
+  bench runs its fits in its own folder. signoff sim loop at typ / slow / fast (on 649eab5,
+  a389d97 with the same arithmetic, a1aff74): count and sign errors 0 at each, power 14.27 / 12.53
+  / 16.13 mW, step_error_pct 8.91 / 1.41 / 0.91 (9.76 / 6.29 / 4.27 in the CI run of 7035b87),
+  step_error_phie_pct 16.99 / 12.05 / 8.32 (17.6 / 20.9 / 7.9); the short runs took 3.3-4.8
+  minutes and 6.8-8.1 CPU-minutes. At typ the
   registers agree with those the logic learned in the settle run (signoff sim settle at typ on
   e643357) to within the logic's own sampling (d_r 988 against 970, e2_r 478 against 462, g_q16
   3030 against 3043, khat 12662 against 12672); theta_ck4 is 219 units (53 ps) later: the R
@@ -799,6 +800,8 @@ extraction pass; its two rows have no bench yet, see signoff/pending, dco_core_l
   signoff sim loop at typ on 649eab5: the deck's tank, in 4 ns windows of its zero crossings,
   reads +1.37 MHz at 4-8 ns, +0.10 at 52-56 ns and +0.003 at 76-80 ns, before the loop's first
   answer; step_f_off_mhz 0.10 (FREF edges 4-9), f_start_mhz +0.63 (edges 0-4; -3.77 before). At
-  slow (a389d97): f_start_mhz +0.46 (-4.01), step_f_off_mhz -0.05, step_fi_clamped 0 (3). Open: a
-  start transient of +1.4-1.6 MHz decaying in about 25 ns (the old runs drifted 1.6 MHz down over
-  their first 57 ns alike) keeps the first 50 ns outside one fine step; the trap offset is gone.
+  slow (a389d97): f_start_mhz +0.46 (-4.01), step_f_off_mhz -0.05, step_fi_clamped 0 (3). At fast
+  (a1aff74): f_start_mhz +1.20 (-3.21), and the tank settles 0.50 MHz high (76-80 ns). Open: a
+  start transient of +1.4-1.8 MHz decaying in about 25 ns (the old runs drifted 1.6 MHz down over
+  their first 57 ns alike) keeps the first 50 ns outside one fine step, and at fast a 0.5 MHz offset
+  that the check does not see; the trap offset is gone.
