@@ -908,3 +908,43 @@ extraction pass; its two rows have no bench yet, see signoff/pending, dco_core_l
   against 57.40 ps at typ; at slow 81.53 against 81.66, at fast 36.48 against 36.55, each in its
   first span, with 80-88 CPU-seconds against 98-103 (the CK4 run included; slow and fast side by
   side, on headers written by hand like signoff's, on 60b8701).
+
+## Loop bench: started from another bench's run
+- Failed: the loop bench took its start (codes, fine count, the logic's learned registers and
+  integrator) from the settle bench's final state, and the clock-path and TDC fits through a shared
+  cache of the retimer bench's runs: a bench read files that another bench wrote, waited for it
+  (the last loop deck started 62 minutes into the CI run of 513132a), and started the transistor
+  loop on registers learned on behavioural blocks.
+- Cause: the start state was the settle run's, for want of a way to make it from short runs.
+- Fix: the loop bench makes its own start from three short runs at the corner (the clock path and
+  then the retimer's samplers on the top's CK4, the TDC fit, the DCO fit and then the fine check)
+  and computes each register that loop_top.v preloads as the logic learns it (benches/pll.py,
+  loop_start; the bench prints a `# start state` block with each value and its source); the settle
+  bench runs its fits in its own folder. signoff sim loop at typ / slow / fast (on 649eab5,
+  a389d97 with the same arithmetic, a1aff74): count and sign errors 0 at each, power 14.27 / 12.53
+  / 16.13 mW, step_error_pct 8.91 / 1.41 / 0.91 (9.76 / 6.29 / 4.27 in the CI run of 7035b87),
+  step_error_phie_pct 16.99 / 12.05 / 8.32 (17.6 / 20.9 / 7.9); the short runs took 3.3-4.8
+  minutes and 6.8-8.1 CPU-minutes. At typ the
+  registers agree with those the logic learned in the settle run (signoff sim settle at typ on
+  e643357) to within the logic's own sampling (d_r 988 against 970, e2_r 478 against 462, g_q16
+  3030 against 3043, khat 12662 against 12672); theta_ck4 is 219 units (53 ps) later: the R
+  sampler's aperture, which the settle run's behavioural retimer does not have.
+
+## Loop deck: the fine check at another time step than the deck's (R21, R31)
+- Failed: the deck's tank ran 3.77 / 4.01 / 3.21 MHz below 4.0 GHz over its first FREF edges (CI
+  run of 7035b87, "Loop deck: the transistor DCO starts 3–4.5 MHz low") though the fine check put
+  its code at 4.0 GHz.
+- Cause: trap reads a tank's frequency low by about (omega h)^2 / 12; the check ran at a 2 ps
+  largest step and the deck at 5 ps: 4.42 MHz apart at 4 GHz. The check's two runs side by side at
+  typ (co 7, mi 31, fine counts 46 and 78): 2 ps read 4.43 and 4.42 MHz higher than 5 ps (fi* 121.1
+  against 71.4).
+- Fix: the loop bench's DCO fit and fine check run at the deck's step (5 ps) and method (trap, the
+  header's); the check costs 0.52 CPU-minutes in place of 1.23 (side by side, the machine loaded).
+  signoff sim loop at typ on 649eab5: the deck's tank, in 4 ns windows of its zero crossings,
+  reads +1.37 MHz at 4-8 ns, +0.10 at 52-56 ns and +0.003 at 76-80 ns, before the loop's first
+  answer; step_f_off_mhz 0.10 (FREF edges 4-9), f_start_mhz +0.63 (edges 0-4; -3.77 before). At
+  slow (a389d97): f_start_mhz +0.46 (-4.01), step_f_off_mhz -0.05, step_fi_clamped 0 (3). At fast
+  (a1aff74): f_start_mhz +1.20 (-3.21), and the tank settles 0.50 MHz high (76-80 ns). Open: a
+  start transient of +1.4-1.8 MHz decaying in about 25 ns (the old runs drifted 1.6 MHz down over
+  their first 57 ns alike) keeps the first 50 ns outside one fine step, and at fast a 0.5 MHz offset
+  that the check does not see; the trap offset is gone.
