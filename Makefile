@@ -47,9 +47,10 @@ check: tests netlists logic
 	signoff run signoff/ilitrace.toml; status=$$?; \
 	echo "== signoff/pending =="; cat signoff/pending; exit $$status
 
-# The loop at one corner (CORNER=typ by default) and its lock-transient plot.
+# The loop at one corner (CORNER=typ by default): the settle bench from reset and the transistor
+# deck started in lock, each on its own runs, and the lock-transient plot of both.
 loop: netlists logic
-	signoff sim signoff/ilitrace.toml loop --corner $(CORNER) --out build/loop-$(CORNER)
+	signoff sim signoff/ilitrace.toml settle loop --corner $(CORNER) --samples 0 --out build/loop-$(CORNER)
 	$(PYTHON) benches/plot_loop.py build/loop-$(CORNER) doc/lock_transient.png
 
 # The model at one corner (CORNER=typ by default) and its phase-noise plot by source.

@@ -172,7 +172,7 @@ def fit_dco(e, workdir, step=2e-12):
 def fit_delays(e, d, clk_dir, t):
     """Clock-path and TDC delays in ps from the transistor runs at this corner: d from clk_lib.delays
     (spice/clkpath.spice from an ideal tank signal, one run, in clk_dir) and t from tdc_lib.step (the
-    46-stage line), both through fitcache (shared with the other benches of this corner)."""
+    46-stage line), both run by this bench in its own folder."""
     need = ("in_to_ckvd_ps", "in_to_ckvt_ps", "ckvd_to_g0_ps", "ckvd_to_g1_ps", "ckvd_to_ck4_ps", "ck4_to_c_ps")
     missing = [k for k in need if k not in d]
     if missing:

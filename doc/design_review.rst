@@ -85,8 +85,8 @@ the item on ``signoff/pending`` that holds it.
        budget (R19, R20).
      - ``.ci/run`` time and the bench times in the README: 103.6 minutes in the CI run of 7035b87
        (99.2 in that of 926402b), over the 75 and the revised plan's 85: open. The settle and loop
-       benches share their fits and the settle run (``benches/fitcache.py``); the retimer sweep and
-       the loop decks set the time.
+       benches shared their fits and the settle run through a cache then (since removed, R25); the
+       retimer sweep and the loop decks set the time.
    * - R11
      - The DCO's lowest code at slow, Q 10, does not start (loop gain 0.95).
      - high

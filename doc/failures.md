@@ -673,7 +673,8 @@ Each failure met while designing: what failed, its cause, its fix. Newest last.
   corners' twelve chunks beside the model, settle and loop jobs, the machine carried a load of
   15-17 on its 8 cores for an hour, and each chunk ran at about half speed.
 - Fix: the bench's line is 100 minutes, and its clock-path and TDC fits are shared with the settle
-  and loop benches (benches/fitcache.py). In the CI run of 7035b87 the bench took 65.3 / 61.9 /
+  and loop benches (a cache of results shared between benches, since removed: benches share no
+  results). In the CI run of 7035b87 the bench took 65.3 / 61.9 /
   65.0 minutes (typ / slow / fast) under the same load, each corner's chunks 54–59 minutes. The sweep's
   price itself (126 core-minutes at typ against the plan's 100) is not cut: the CI run's whole time
   stays over the plan (README, "Bench times").
@@ -686,9 +687,10 @@ Each failure met while designing: what failed, its cause, its fix. Newest last.
 - Cause: signoff runs each bench as its own job, so a bench had no way to take another's result;
   the architecture's budget line for the loop ("the start codes come from the settle run") assumed
   one script.
-- Fix: benches/fitcache.py: a run that several benches of a corner need (the clock path, the TDC
+- Fix (since withdrawn: benches share no results, see "Loop bench: started from another bench's
+  run"): a cache, a run that several benches of a corner need (the clock path, the TDC
   fit, the settle run) is made once under a SHA-256 key over the corner's header, the cells'
-  netlists and every source file, and taken by the other benches from build/fitcache/ (a lock per
+  netlists and every source file, and taken by the other benches from a folder under build/ (a lock per
   key: a bench that needs a run another is making waits for it). The settle bench runs its three
   fits at once. In the CI run of 7035b87 the settle benches took the retimer bench's clock-path and
   TDC fits and ran 9.6–11.6 minutes a corner (20–22 before), and each loop bench took its corner's
