@@ -213,7 +213,7 @@ every phase ("Logic: the learned state window against the samplers' skew").
 
 Starting "in lock" (loop bench), two ways, both tried on an ideal DCO:
 - TRACK: after the reset pulse and before the first CKR edge, assign by hierarchical name `co_q`,
-  `mi_q`, `integ` (the settle run's final values), the learned registers (below), `rr_q10` = R_V at
+  `mi_q`, `integ` (the loop bench's start codes), the learned registers (below), `rr_q10` = R_V at
   the deck's first FREF edge, i.e. round((n + 1 − ε)·1024) mod 2^15 for the deck's initial state,
   `gear`, `lock = 1` and `seq_state = 5`. The pipeline fills in 5 CKR cycles (samples before the
   first valid TDC code are held at φ_E = 0), then `fi` follows from `integ` and φ_E.
@@ -221,12 +221,15 @@ Starting "in lock" (loop bench), two ways, both tried on an ideal DCO:
   `seq_state = 3` and `cnt = 4`: R_R is loaded from the first valid R_V at the 4th CKR edge and the
   loop closes in the wide gear at the 6th; `lock` follows 64 cycles later, and with it the switch to
   the tracking gear.
-- In both, the learned registers are preloaded from the settle run at the same corner
-  (`settle_state.json`, "learned"; `benches/pll.py` writes them to `learned.vh`): `g_q16`,
-  `rf_q10`, `p_q8`, `khat`, `scale_q12`, `mstep_q8`, `cstep = 12`, and the trackers' `acc` = 16 ×
-  `d_q10` (`u_trk_d` and `u_trk_df`), `e2_q10` (`u_trk_e2` and `u_trk_e2f`: the settle bench's
-  behavioural TDC has no sampler skew), `th_r_q12`, `thf_abs_q12`. Left at their reset values they are the typical
-  constants, which miscount at slow and fast.
+- In both, the learned registers are preloaded from values that the loop bench computes from its
+  own short runs at the corner, as the logic would learn them (`benches/pll.py`, the `# start
+  state` block of `loop/start_state.txt`, written to `learned.vh`): `g_q16`, `rf_q10`, `p_q8`
+  (the TDC fit), the trackers' `acc` of each kind of state edge (`u_trk_d`, `u_trk_df`, `u_trk_e2`,
+  `u_trk_e2f`: the clock path's switch of each direction against the TDC fit's sampler instants),
+  `th_r_q12`, `thf_abs_q12` (the retimer's R and F samplers on the top's own CK4), `khat`,
+  `scale_q12`, `mstep_q8` (the DCO fit at the deck's own time step), `cstep = 12`. No result of
+  another bench is read. Left at their reset values they are the typical constants, which miscount
+  at slow and fast.
 
 ## Logic: calibration and sequencer
 
