@@ -2,7 +2,8 @@ Design review table
 ===================
 
 Each finding of the design reviews of the plan (R1–R10 on the first plan, R11–R19 on the first
-transistor loop, R20–R24 on the revised plan), the fix that the design carries, and the test or run
+transistor loop, R20–R24 on the revised plan, R25–R41 on the first design at every corner, R42–R46
+on the plan's revision for them, R47–R50 from runs outside the corners), the fix that the design carries, and the test or run
 that covers it. "Covered" names a run that was made; "open" names what is still to be built, and
 the item on ``signoff/pending`` that holds it.
 
@@ -156,10 +157,11 @@ the item on ``signoff/pending`` that holds it.
      - high
      - Start codes corrected on the transistor DCO alone (``benches/loop_lib.py``). Open: rails
        through package models over 20 ns.
-     - loop bench prints ``fi_shift`` and ``f_start_mhz``: the start is still 3.8 / 4.0 MHz low at
-       typ / slow (the CI run of 7035b87), open (doc/failures.md, "Loop deck: the transistor DCO
-       starts 3–4.5 MHz low"); the model starts from the deck's own frequency, and the step's
-       response agrees with it to 9.8 / 6.3 % (``model_agreement``).
+     - loop bench prints ``fi_shift`` and ``f_start_mhz``: with the fine check at the deck's own 5 ps
+       step the start is +0.63 / +0.46 / +1.20 MHz (typ / slow / fast, the CI run of cd5a2dd), where
+       the check at 2 ps left it 3.2–4.0 MHz low (trap's (ωh)²/12); the remaining offset decays in
+       about 25 ns and is not yet within one fine step, open (doc/failures.md); the step's response
+       agrees with the model to 8.9 / 1.4 / 1.0 % (``model_agreement``).
    * - R22
      - One fixed tail cannot hold both the slow bottom code's start-up and the fast top code's
        peak.
@@ -177,3 +179,171 @@ the item on ``signoff/pending`` that holds it.
      - Learning ends when ε has filled 8 groups of 4 bins (at slow a 16 ps step leaves single bins
        empty: doc/failures.md); the re-arm reloads the reset codes.
      - logic bench ``exact_32`` and ``fref_stop`` (met in the CI run of 7035b87).
+   * - R25
+     - Benches shared results through a cache: the settle and loop benches took the retimer
+       bench's fits, the loop bench the settle bench's lock state.
+     - high
+     - No shared results and no cache: every bench runs what it needs at its corner in its own
+       folder. The loop bench finds its own start state from its own short runs (clock path and the
+       retimer's samplers on the top's CK4, TDC fit, DCO fit and fine check at the deck's step) and
+       computes the learned registers from them as the logic learns them.
+     - ``tests/test_retimer.py`` and ``tests/test_loop_start.py`` (each fit in the bench's own
+       folder; the start registers); the CI run of cd5a2dd: no bench reads another's results, and the
+       settle and loop benches run alone at typ by ``signoff sim`` give its figures (README).
+   * - R26
+     - CI at 103.6 of its 120 minutes with the cache; removing it adds about 75 core-minutes.
+     - high
+     - Cheaper benches, each saving measured against the setting it replaced (``doc/failures.md``):
+       shorter DCO windows, bracketed TDC aperture searches on small decks, a narrower R-sampler
+       search, the loop's fine check at the deck's own 5 ps step, KLU in the model's retimer deck; a
+       larger step in the retimer deck was measured and refused (7.5 and 10 ps move TDC codes). The
+       retimer's four chunks run at nice 10, so the serial loop decks are not slowed by them.
+     - ``.ci/run`` on a clean clone of cd5a2dd: 64.0 minutes (spec check 3,509 s, logic fault 285 s),
+       every row met before still met; each cut's comparison in ``doc/failures.md``, the bench table
+       in the README and ``doc/design.md``.
+   * - R27
+     - At slow the bottom code's tank decays in the dco bench's read window; band tops from coarse 7
+       down still shrink.
+     - high
+     - Open: an AMP table by coarse code for a start-up loop gain of at least 2 at slow; start-up
+       from a kick of at most 1 mV as a row; a frequency reader that fails on a decaying envelope.
+     - Open (``dco_amp_table`` on ``signoff/pending``).
+   * - R28
+     - At slow T − D = 99 ps against the state's window w = 99 ps: a band of FREF phases where both
+       samplers read at random (corner_slow: 84 of 2,000 samples a count off).
+     - high
+     - Open: D near T/2; min(D, T − D) − w − skew ≥ 15 ps as a row.
+     - Open (``ilitrace:spec:logic`` on ``signoff/pending``).
+   * - R29
+     - Every block on one rail with no decoupling; the model's spur leaves supply ripple out.
+     - high
+     - Open: VDDO, kit MIM decoupling, package models in the loop deck, ripple in the model's spur.
+     - Open (``supplies`` on ``signoff/pending``).
+   * - R30
+     - Ideal clocks into the retimer deck, an ideal FREF, the clock-path fit on an ideal sine, the
+       DCO's rows on a stand-in load.
+     - medium-high
+     - Open: ``fref_buf`` in every deck, CKV from the buffer's branches, the DCO's rows on the real
+       buffer, a duty row.
+     - Open (``fref_buf`` on ``signoff/pending``).
+   * - R31
+     - The loop deck starts 35–40 fine steps off lock; the agreement figure passes a gain of ×1.5.
+     - medium-high
+     - Open: a start within one fine step; the comparison from the loop's first answer on the tank's
+       phase and on φ_E.
+     - Open (later work); the start frequency is printed as ``loop.f_start_mhz``.
+   * - R32
+     - 4–9 of 460 TDC bits are mid-rail when the code is read.
+     - medium
+     - Open: regenerating samplers, or a decode shown right whichever way each undecided bit falls.
+     - tdc bench prints ``undecided_bits``; open (later work).
+   * - R33
+     - The retimer rows are judged on the bench's own normalisation.
+     - medium
+     - Open: the rows on the logic's normalised phase error, the bench's fit beside it.
+     - The bench prints ``logic_step_error_lsb`` beside the rows; open (later work).
+   * - R34
+     - HOLD in lock drops lock and returns the codes to their reset values.
+     - high
+     - Lock, its counters and any restart held while HOLD is set; R_R reloaded from R_V at its
+       release.
+     - logic bench case ``hold`` (30 µs of HOLD in lock, the eight learned values read over SPI):
+       met in the CI run of cd5a2dd
+   * - R35
+     - The bandwidth and peaking rows take the loop gain as 1.
+     - medium-high
+     - Open: the model takes the loop gain from the logic's own learning, and the gains from the RTL.
+     - Open (later work).
+   * - R36
+     - K̂_DCO and the mid step telescope to a window's end samples: one count error moves K̂ by 16 %.
+     - medium
+     - A window whose end samples fail the select's agreement test is taken again (at most three
+       times).
+     - logic bench case ``kdco_count_error`` (a count error at one window's end, a 4-cycle slip at
+       another's): K̂_DCO +0.08 %, mid step −1.5 % (−16.2 % and +12.1 % before); met in the CI run of cd5a2dd
+   * - R37
+     - The fallback case never switches path in lock; loss-of-lock restarts never reach FAIL.
+     - medium
+     - Losses counted: the fourth before lock has held 4,096 cycles ends in FAIL.
+     - logic bench cases ``fallback_f`` (lock on F, then FORCE_R: lock held, no search) and
+       ``out_of_range`` (cal_fail after 7,233 cycles); met in the CI run of cd5a2dd
+   * - R38
+     - DCO stress at AMP 3 and at the high-current crossing never simulated.
+     - medium
+     - Open: stress at every AMP code a register can select, and at the crossings.
+     - Open (``dco_amp_table`` on ``signoff/pending``).
+   * - R39
+     - The model's TDC has no DNL; its apertures come from an ideal CK4 edge.
+     - medium
+     - Open: the line's stage-by-stage step and apertures on the divider's CK4 in the model bench.
+     - Open (later work).
+   * - R40
+     - The drawn core's 405 µm trunks carry about 0.25 nH and 110–220 fF.
+     - medium-high
+     - Open: a compact floor plan, trunks of about 150 µm, their inductance in the coil's model.
+     - Open (``dco_core_layout`` on ``signoff/pending``).
+   * - R41
+     - Records named a lead's folders; two files had no generator; the dither test compared a stored
+       file; the logic fault aimed at a failing row; README counts and times not the bench's;
+       ``.ci/run`` took a fixed interpreter path.
+     - low
+     - No such folder named; ``tests/cases/il_dither_q10.py`` writes the dither test's values and
+       the test regenerates them; ``benches/plot_dco.py`` (``make dco-plot``) writes
+       ``doc/dco_tuning.png``; every bench prints its own ``cpu_minutes`` and ``wall_minutes``, from
+       which the README's bench times come; ``.ci/run`` uses the python3 that PATH gives and installs
+       Debian's python3-venv where it has no venv module.
+     - ``tests/test_model.py`` (the dither values regenerated); the CI run of cd5a2dd (empty HOME). The logic fault still aims at
+       the row ``logic``, which fails one check until R28 is mended (open, on ``signoff/pending``).
+   * - R42
+     - The spacing rule held at the corners only; one mismatch seed and the slow top code leave
+       4–5 ps.
+     - high
+     - Open: the rule on the mismatch seeds and at the shortest period the search visits.
+     - Open (with R28).
+   * - R43
+     - A step-response figure cannot fail one more cycle of latency and passes a gain of ÷1.5.
+     - high
+     - Open: latency and gain checked apart in the loop bench.
+     - Open (later work).
+   * - R44
+     - The 85-minute target assumed 9 ms a device-ns and perfect packing; the same tree took 139
+       minutes on another machine of the same kind.
+     - high
+     - Every line priced at 11.3 ms and 7 cores; faults aimed at benches of at most 5 minutes alone;
+       a third kept in hand below CI's 120 minutes.
+     - ``.ci/run`` on a clean clone of cd5a2dd: 64.0 minutes, 464 core-minutes, 7.25 cores on
+       average; 21–26 minutes left against 85 and 90 (README, "Bench times").
+   * - R45
+     - Even 150 µm trunks put f_high at slow at 4.02–4.07 GHz.
+     - medium-high
+     - Open: the coil drawn for 1.0 nH less the trunks' estimate; the bands re-centred on the
+       extracted core.
+     - Open (``dco_core_layout`` on ``signoff/pending``).
+   * - R46
+     - Regeneration in every TDC bit costs about 990 devices against 720.
+     - medium
+     - Open: regenerating samplers within the limit, or the decode shown both ways.
+     - Open (with R32).
+   * - R47
+     - DCO stress at ff, 1.26 V, 125 °C with low-value passives: 1.625 V.
+     - high
+     - Open: a swing control that does not follow the bias resistor's spread.
+     - Open (``dco_amp_table``; the crossings are not run yet).
+   * - R48
+     - State-sampler skew 16.0 ps at fs and 29.7 ps at ff, 1.26 V, 125 °C.
+     - medium
+     - Open: sb's input stack balanced; the skew held at the skewed corners.
+     - Open (the crossings are not run yet).
+   * - R49
+     - A ½ UI FREF phase hit in lock loses lock and restarts the band search.
+     - medium
+     - Loss window of 16 cycles (the latency is 5.2); a loss with the integrator within ±48 fine
+       LSB re-locks from ALIGN on the same codes; no re-centring while the magnitude of φ_E exceeds ½.
+     - logic bench case ``phase_hit``: ½ UI, no loss, back in 0.32 µs (6.42 µs and a band search
+       before); 1.5 UI, one loss, relock from ALIGN in 0.75 µs on the same codes; met in the CI run of cd5a2dd
+   * - R50
+     - The logic's own normalised figure reaches 2.14 LSB where the first transition changes
+       polarity.
+     - low
+     - Open: the logic learns its rise/fall offset in the deck, and the rows hold its figure (R33).
+     - Open (with R33).

@@ -119,6 +119,30 @@ are tracked in `doc/design_review.rst`. This page is what the files agree on.
 - While designing: `signoff sim signoff/ilitrace.toml BENCH --corner typ --out build/sim-BENCH`
   (each worker its own `--out`).
 
+## Simulation budget
+
+A deck costs its transistors times its simulated nanoseconds: 7.4 ms of one core a transistor-ns
+in the retimer chunks of the CI run of cd5a2dd, 6.8 ms on an idle core, up to 11.3 ms when every
+job runs at one priority. signoff starts the jobs in the order of the locked rows, eight at once;
+the retimer bench runs its four chunks at nice 10, so that they fill the cores the other jobs leave.
+The CI run of cd5a2dd (clean clone, empty HOME, 8 cores):
+
+| bench | transistor-ns a corner (about) | core-minutes typ / slow / fast | wall, a corner |
+|---|---|---|---|
+| dco | 72 k | 4.4 / 4.3 / 4.3 | 4.4 min |
+| tdc, and six mismatch seeds | 46 k a run | 4.8 / 4.3 / 4.6, seeds 4.2–4.7 each | 4.3–5.7 min |
+| retimer | 745 k | 92.2 / 85.1 / 95.0 | 51–54 min |
+| model | 45 k | 4.6 / 5.0 / 5.4 | 5.4–6.8 min |
+| settle | 40 k and 23 µs behavioural | 6.6 / 6.3 / 6.7 | 4 min |
+| loop | 280 k | 31.3 / 27.4 / 37.4 | 24–34 min |
+| logic, and its fault | – | 3.6 and 4.7, once | 4 min each |
+| all | | 464 | 64.0 min (spec check 58.5) |
+
+The plan allows 85 minutes, and 90 with the drawn core, the flow and four faults: 21–26 minutes,
+about 150–190 core-minutes at the run's 7.25 cores, are left for them and the supply rails. A fault
+reruns its row at every corner after the spec check, one after another, so each is aimed at a bench
+of at most 5 minutes alone (logic 3.9, model 5.0, tdc 4.7).
+
 ## Logic: signals the benches observe
 
 `rtl/ilitrace_logic.sv`, module `ilitrace_logic` (one module a file in `rtl/`; compile `rtl/*.sv`

@@ -950,3 +950,15 @@ extraction pass; its two rows have no bench yet, see signoff/pending, dco_core_l
   start transient of +1.4-1.8 MHz decaying in about 25 ns (the old runs drifted 1.6 MHz down over
   their first 57 ns alike) keeps the first 50 ns outside one fine step, and at fast a 0.5 MHz offset
   that the check does not see; the trap offset is gone.
+
+## CI: the loop decks slowed by the retimer's chunks
+- Failed: in the CI run of 513132a (another machine of this kind) the whole run took 139 minutes;
+  the last loop deck started 62 minutes in and ran 70, beside the three retimer benches' twelve
+  chunks at a load of 15–17 on 8 cores.
+- Cause: signoff runs eight jobs at once in the order of the locked rows and counts the retimer
+  bench as one job, while it runs four chunks at once; every process had the same priority, so the
+  serial loop decks, which start late in that order, ran at about half speed for most of the run.
+- Fix: the chunks run at nice 10 (benches/retimer.py), so they take the cores that the other jobs
+  leave. With the benches' own costs cut as well, the CI run of cd5a2dd took 64.0 minutes (spec
+  check 3,509 s); its loop decks ran at full speed from about 18 minutes in and the retimer
+  benches, each 51–54 minutes, ended last. No figure depends on it: the runs are deterministic.
