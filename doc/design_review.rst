@@ -283,7 +283,7 @@ the item on ``signoff/pending`` that holds it.
      - Open: a compact floor plan, trunks of about 150 µm, their inductance in the coil's model.
      - Open (``dco_core_layout`` on ``signoff/pending``).
    * - R41
-     - Records named a lead's folders; two files had no generator; the dither test compared a stored
+     - Records named hand-run folders that were not kept; two files had no generator; the dither test compared a stored
        file; the logic fault aimed at a failing row; README counts and times not the bench's;
        ``.ci/run`` took a fixed interpreter path.
      - low
