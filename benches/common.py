@@ -95,6 +95,33 @@ def ngspice(name, body, workdir, header=True, netlist=True, minutes=30, extra_in
     return text
 
 
+def bisection(param, lo, hi, halvings, tran, probe, early, label):
+    """ngspice control lines that bisect the deck's parameter `param` over [lo, hi] (numbers as the
+    deck is to read them) `halvings` times: each run is `tran`, then the last value of `probe` is rv,
+    and where the condition `early` on rv holds the flip lies above the middle. The bracket's final
+    middle is echoed as "label <value>"."""
+    return f"""let lo = {lo}
+let hi = {hi}
+let it = 0
+while it < {halvings}
+  let mid = (lo + hi) / 2
+  alterparam {param} = $&mid
+  reset
+  {tran}
+  let rr = {probe}
+  let rv = rr[length(rr) - 1]
+  if {early}
+    let lo = mid
+  else
+    let hi = mid
+  end
+  let it = it + 1
+end
+let fl = (lo + hi) / 2
+echo "{label} $&fl"
+"""
+
+
 def measures(text, names):
     """Values of `name = number` lines in an ngspice log; a missing or failed one is an error."""
     found = {}

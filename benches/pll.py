@@ -697,26 +697,8 @@ def aperture_search(e, workdir, name, tc, node):
     log = ngspice_run(name, aperture_circuit(fref) + f"""
 .control
 set num_threads=1
-let lo = {AP_LO}
-let hi = {AP_HI}
-let it = 0
-while it < {AP_ITER}
-  let mid = (lo + hi) / 2
-  alterparam dly = $&mid
-  reset
-  tran 2p {tc + AP_READ:.5e} 0 5p
-  let rr = v({node})
-  let rv = rr[length(rr) - 1]
-  if rv > {e['vdd'] / 2:g}
-    let lo = mid
-  else
-    let hi = mid
-  end
-  let it = it + 1
-end
-let fl = (lo + hi) / 2
-echo "aperture $&fl"
-quit
+{common.bisection("dly", AP_LO, AP_HI, AP_ITER, f"tran 2p {tc + AP_READ:.5e} 0 5p", f"v({node})",
+                  f"rv > {e['vdd'] / 2:g}", "aperture")}quit
 .endc
 """, workdir)
     m = re.search(r"(?m)^aperture\s+([-+0-9.eE]+)\s*$", log)

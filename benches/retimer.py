@@ -107,7 +107,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from common import ROOT, BenchError, main, ngspice, report  # noqa: E402
+from common import ROOT, BenchError, bisection, main, ngspice, report  # noqa: E402
 from cosim import compile_cosim  # noqa: E402
 
 T_CKV = 250e-12              # ideal CKV: 4.0 GHz
@@ -187,26 +187,8 @@ def aperture_deck(tc, lo, hi, vdd):
     return aperture_circuit(fref) + f"""
 .control
 set num_threads=1
-let lo = {lo:.5e}
-let hi = {hi:.5e}
-let it = 0
-while it < {AP_ITER}
-  let mid = (lo + hi) / 2
-  alterparam dly = $&mid
-  reset
-  tran 2p {tc + 0.5e-9:.5e} 0 5p
-  let rr = v(xret.r1)
-  let rv = rr[length(rr) - 1]
-  if rv > {vdd / 2:g}
-    let lo = mid
-  else
-    let hi = mid
-  end
-  let it = it + 1
-end
-let fl = (lo + hi) / 2
-echo "r_aperture $&fl"
-quit
+{bisection("dly", f"{lo:.5e}", f"{hi:.5e}", AP_ITER, f"tran 2p {tc + 0.5e-9:.5e} 0 5p", "v(xret.r1)",
+           f"rv > {vdd / 2:g}", "r_aperture")}quit
 .endc
 """
 

@@ -32,6 +32,7 @@ from pathlib import Path
 
 import numpy as np
 
+import common
 from common import ROOT, BenchError, ngspice
 
 N = 46                  # stages
@@ -200,30 +201,13 @@ def bracketed(run, known, limits, what, where=""):
 def bisection(param, out, early_v, vdd, lo, hi, halvings, tag, wave_nodes):
     """The control lines of one search: bisect param over [lo, hi]; the bit out reads early_v (within
     vdd/2) where the edge comes before the sampler decides; then the waveforms at the flip."""
+    search = common.bisection(param, f"{lo:.6e}", f"{hi:.6e}", halvings, "tran 1p 0.8n 0 2p", f"v({out})",
+                       f"abs(rv - {early_v}) < {vdd / 2}", "flip")
     return f""".control
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
-let lo = {lo:.6e}
-let hi = {hi:.6e}
-let it = 0
-while it < {halvings}
-  let mid = (lo + hi) / 2
-  alterparam {param} = $&mid
-  reset
-  tran 1p 0.8n 0 2p
-  let qq = v({out})
-  let qv = qq[length(qq) - 1]
-  if abs(qv - {early_v}) < {vdd / 2}
-    let lo = mid
-  else
-    let hi = mid
-  end
-  let it = it + 1
-end
-let fl = (lo + hi) / 2
-echo "flip $&fl"
-alterparam {param} = $&fl
+{search}alterparam {param} = $&fl
 reset
 tran 1p 0.8n 0 2p
 wrdata ap_{tag}.dat {' '.join(wave_nodes)}
