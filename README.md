@@ -122,7 +122,9 @@ within one fine step (R21, R31 open).
 Each bench run alone gives the CI run's figures: the settle and loop benches at typ, run alone by
 `signoff sim` on commit 2e7d7d1 (the same code as cd5a2dd), gave locked 1, 18.0606 µs and 0 decode
 errors, and count 0, sign 0, 14.2701 mW, step_error_pct 8.88452 and f_start_mhz +0.629, each the
-same as in the CI run.
+same as in the CI run; the tdc bench at typ, run alone on commit 7afa64f (its aperture searches' loop
+moved into one function shared with the other searches), gave every figure of the CI run's to the
+printed digit.
 
 Other figures of the CI run: DCO core power 3.29 / 3.50 / 3.45 mW and differential swing 0.367 V at
 typ; the largest voltage between any two terminals of a core device, bulk included, 1.413 / 1.342 /
