@@ -146,9 +146,9 @@ Needs: the IHP SG13G2 kit under `PDK_ROOT`, ngspice 45 (with XSPICE d_cosim and 
 from signoff is signed off; `SIGNOFF OPEN` means that everything that failed is on
 `signoff/pending`, the list of what is not met yet.
 
-Run the loop at the typical corner (behavioural settle from reset to lock, then the whole
-transistor deck started in lock with a ¼-UI phase step) and write its lock-transient plot
-`doc/lock_transient.png`:
+Run the loop at the typical corner (the settle bench, behavioural from reset to lock, and the
+loop bench, the whole transistor deck started in lock from its own short runs with a ¼-UI phase
+step) and write its lock-transient plot `doc/lock_transient.png` (not committed yet):
 
     make loop                 # CORNER=slow or CORNER=fast for the other corners
 
@@ -156,6 +156,10 @@ Run the model at the typical corner (its parameters from its own short runs of t
 write the phase-noise plot by source `doc/phase_noise.png`:
 
     make model-plot           # CORNER=slow or CORNER=fast for the other corners
+
+Run the dco bench at the three corners and write the tuning bands' plot `doc/dco_tuning.png`:
+
+    make dco-plot
 
 Draw the DCO core (Magic, into `build/layout/`) and check it (DRC, LVS, C-only extraction; its
 own rows have no bench yet):
