@@ -201,10 +201,11 @@ ran a load of 15–17 for an hour, and its last loop deck started 62 minutes in 
 | loop | its own start runs (clock path and samplers, TDC fit, DCO fit and fine check at 5 ps), then the transistor deck of 1,404 transistors and 168 ns | 280 k (deck 236 k) | 26.6 / 28.7 / 34.8 | 31.3 / 27.4 / 37.4 (decks 24.5 / 20.8 / 30.4) | 24–34 min |
 | logic | the logic bench's 20 cases in Icarus, once | – | 3.9 | 3.6, and 4.7 for its fault | 3.9 min |
 
-"Alone" is `signoff sim` of that bench with the machine shared with other work (a load of 2–10),
-on the code of this commit or, for dco, tdc, model and retimer, on the commit of the change that
-set their cost (their failure notes name it); the loop at slow and fast comes from runs on the
-loop bench's own branch before the logic's last change. Each cut was measured against the setting
+"Alone" is `signoff sim` of that bench at one corner with the machine shared with other work (a
+load of 2–10), each on its commits in this repository's history: dco on c2e9d63–7bd8e60, tdc on 3f74437–a2b498e,
+retimer on 27be23f (typ) and c5faeef (slow), model on 757d6e7, settle and loop at typ on 2e7d7d1,
+the loop at slow and fast on 649eab5 (before the logic's last change), logic on a4813e6; the runs'
+folders were not kept. Each cut was measured against the setting
 it replaced (doc/failures.md): the dco bench's shorter windows (−46 % at typ, every figure within
 1.1 MHz), the TDC's bracketed aperture searches on small decks (−12 to −22 %), the retimer's
 narrower R-sampler search (8 runs in place of 10), the loop's fine check at the deck's own step
