@@ -78,9 +78,10 @@ def ngspice(name, body, workdir, header=True, netlist=True, minutes=30, extra_in
         (workdir / ".spiceinit").write_text("set num_threads=1\n" + "".join(f"osdi {p}\n" for p in osdi))
         run_env["SPICE_USERINIT_DIR"] = str(workdir)
     try:
-        done = subprocess.run(["ngspice", "-b", deck.name], cwd=workdir, capture_output=True, text=True,
-                              timeout=minutes * 60, env=run_env,
-                              preexec_fn=(lambda: os.nice(nice)) if nice else None)
+        # nice(1) in the command, not a preexec_fn: the benches start runs from threads
+        argv = (["nice", "-n", str(nice)] if nice else []) + ["ngspice", "-b", deck.name]
+        done = subprocess.run(argv, cwd=workdir, capture_output=True, text=True,
+                              timeout=minutes * 60, env=run_env)
     except subprocess.TimeoutExpired:
         raise BenchError(f"ngspice ran over {minutes} minutes on {deck}; see {log}") from None
     text = done.stdout + done.stderr
