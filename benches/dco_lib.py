@@ -9,6 +9,7 @@ Used by benches/dco.py and, later, by the settle/loop scripts that fit the Veril
     c = dco_lib.tank_c(f)                       # differential tank C (F) that each frequency means
     pk = dco_lib.peaks(e, e["dir"] / "dco", (0, 0, 0, 2))  # {"peak_v": V, "device": name, ...}
     a = dco_lib.amplitude_changes(e["dir"] / "dco", "dco_freq", 2)   # each run's envelope over its window
+    v = dco_lib.swings(e["dir"] / "dco", "dco_freq", 2)   # each run's differential swing (V, peak) at its end
 
 A code is (co, mi, fi, amp): co 0..15 and mi 0..63 are the binary bank codes, fi 0..128 is the fine
 count (thermometer: fi_0 ... fi_(fi-1) are 1), amp 0..3 the tail trim (2 is nominal, 2.5 mA).
@@ -201,6 +202,32 @@ def amplitude_changes(workdir, name, count):
             raise BenchError(f"run {k} left no data; see {dat}")
         d = np.loadtxt(dat, skiprows=1)
         out.append(amplitude_change(d[:, 0], d[:, 1]))
+    return out
+
+
+def swings(workdir, name, count, last=1e-9):
+    """The tank's differential swing of each run of the last frequencies() call of that name in
+    workdir: the mean of the cycles' half peak-to-peak of VP - VN over the window's last `last`
+    seconds (V, peak). The clock path's fits drive the buffer with it (R30), so it must come from a
+    run at the corner on the real buffer (load="buffer")."""
+    out = []
+    for k in range(count):
+        dat = Path(workdir) / f"{name}_{k}.dat"
+        if not dat.exists():
+            raise BenchError(f"run {k} left no data; see {dat}")
+        d = np.loadtxt(dat, skiprows=1)
+        t, v = d[:, 0], d[:, 1]
+        tc = crossings(t, v)
+        tc = tc[tc >= t[-1] - last]
+        if len(tc) < 2:
+            raise BenchError(f"run {k}: fewer than two rising crossings in the last {last * 1e9:g} ns; see {dat}")
+        amp = []
+        for a, b in zip(tc[:-1], tc[1:]):
+            sel = (t >= a) & (t < b)
+            if np.count_nonzero(sel) < 4:
+                raise BenchError(f"run {k}: fewer than four points in a cycle; see {dat}")
+            amp.append((np.max(v[sel]) - np.min(v[sel])) / 2)
+        out.append(float(np.mean(amp)))
     return out
 
 
