@@ -2,7 +2,7 @@
 *
 * bias_cgm -> dco (dco_core + coil) -> VP/VN -> clkpath (cml2cmos, the Johnson divide-by-4
 * tspc_div4, tspc_cnt3) -> CKV_T and the divider state g_1 g_0 into the TDC, CK4 and c into the
-* retimer; FREF into the TDC and the retimer.
+* retimer; FREF (the pad) -> fref_buf -> FREF_I into the TDC and the retimer.
 * The logic (rtl/, ilitrace_logic) is no part of this level: it reads q sa sb cr cf PATH CKR
 * CKR_CAP CK4 and drives the codes, sel_fall and force_r.
 *
@@ -11,7 +11,8 @@
 * pushing), and a deck can solve the oscillator's operating point with the digital blocks unpowered
 * and bring them up after it (the operating point of all the latches at once does not converge).
 *
-* Ports: VDD VSS VDDD, EN (bias enable), FREF; the codes in (co_3..0, mi_5..0, fi_127..0, amp_1..0,
+* Ports: VDD VSS VDDD, EN (bias enable), FREF (the pad side of fref_buf: a deck drives it through
+* the source's 50 ohm); the codes in (co_3..0, mi_5..0, fi_127..0, amp_1..0,
 * sel_fall, force_r); out CKV_P CKV_N (to the serializer), CK4, CKR, CKR_CAP, q_45..0, sa_1..0,
 * sb_1..0, cr_2..0, cf_2..0, PATH.
 *
@@ -19,7 +20,7 @@
 *   in spice/clkpath.spice already: 50 fF serializer input + 30 fF wire on CKV_P and CKV_N, 15 fF on
 *     CKV_D, 40 fF on CKV_T, 10 fF on each divider output (g_1, g_0, CK4). Not repeated here.
 *   in spice/tdc.spice and the cells: none (the cells hold their own devices only).
-*   here: 20 fF on VP and VN (tank to the buffer); 30 fF on FREF (to the TDC and the retimer);
+*   here: 20 fF on VP and VN (tank to the buffer); 30 fF on FREF_I (fref_buf to the TDC and the retimer);
 *     5 fF on each logic line: the count c_2..0 (clock path to retimer), every output to the
 *     logic (q, sa, sb, cr, cf, PATH, CKR, CKR_CAP) and every code line from it (co, mi, fi, amp,
 *     sel_fall, force_r).
@@ -54,18 +55,20 @@ xdco VDD VSS VP VN IDCO co_3 co_2 co_1 co_0 mi_5 mi_4 mi_3 mi_2 mi_1 mi_0 fi_127
 + amp_0 dco
 * clock path: buffer, dividers, state register, counter (its own wire loads inside)
 xclk VDDD VSS VP VN ICML CKV_P CKV_N CKV_D CKV_T g_1 g_0 CK4 c_2 c_1 c_0 clkpath
+* FREF receiver on the digital rail
+xfref VDDD VSS FREF FREF_I fref_buf
 * vernier TDC, 46 stages
-xtdc VDDD VSS FREF CKV_T g_1 g_0 q_45 q_44 q_43 q_42 q_41 q_40 q_39 q_38 q_37 q_36 q_35 q_34 q_33
+xtdc VDDD VSS FREF_I CKV_T g_1 g_0 q_45 q_44 q_43 q_42 q_41 q_40 q_39 q_38 q_37 q_36 q_35 q_34 q_33
 + q_32 q_31 q_30 q_29 q_28 q_27 q_26 q_25 q_24 q_23 q_22 q_21 q_20 q_19 q_18 q_17 q_16 q_15 q_14
 + q_13 q_12 q_11 q_10 q_9 q_8 q_7 q_6 q_5 q_4 q_3 q_2 q_1 q_0 sa_1 sa_0 sb_1 sb_0 tdc
 * reference retimer
-xret VDDD VSS FREF CK4 c_2 c_1 c_0 sel_fall force_r CKR CKR_CAP cr_2 cr_1 cr_0 cf_2 cf_1 cf_0 PATH
+xret VDDD VSS FREF_I CK4 c_2 c_1 c_0 sel_fall force_r CKR CKR_CAP cr_2 cr_1 cr_0 cf_2 cf_1 cf_0 PATH
 + retimer
 * wire: tank to the buffer, 20 fF a side
 cw_vp VP VSS 20f
 cw_vn VN VSS 20f
-* wire: FREF to the TDC and the retimer
-cw_fref FREF VSS 30f
+* wire: FREF_I, fref_buf to the TDC and the retimer
+cw_fref FREF_I VSS 30f
 * wire: logic lines, 5 fF each
 cw_c_2 c_2 VSS 5f
 cw_c_1 c_1 VSS 5f
