@@ -1,4 +1,5 @@
-"""DCO bench: core + coil + bias_cgm on transistors at the corner (signoff sim ... dco --corner C).
+"""DCO bench: core + coil + bias_cgm on transistors at the corner (signoff sim ... dco --corner C),
+loaded by the real cml2cmos with its own loads, as in the loop (dco_lib.circuit), in every run below.
 
 Runs (all in $SIGNOFF_DIR/dco, each code one transient, tank started by a current kick):
 0. bias_cgm alone: its operating point, and IDCO after a 1 ns and a 20 us supply ramp and after EN
@@ -21,8 +22,13 @@ Runs (all in $SIGNOFF_DIR/dco, each code one transient, tank started by a curren
    the two; the plan's stress limit, R13), printed with the transistor and its terminal pair; the
    largest voltage between any two terminals of any device, bulk included, is peak_any_v
    (reported: the pair's drains sit above a grounded bulk by design); the differential
-   swing and the power (supply current of core, coil and bias) are those at the loop's band. A third
-   run at the top with AMP 1 shows what the trim down leaves (a # line, not a figure).
+   swing and the power (supply current of core, coil and bias; the buffer's own supply apart) are
+   those at the loop's band. A third run at the top with AMP 1 shows what the trim down leaves (a #
+   line, not a figure). The band's run goes on 2 ns past the others' window for the buffer's clock
+   into the serializer (CKV_P and CKV_N, 80 fF each): over its window, 5 to 8.5 ns after the kick (the
+   buffer's AC coupling settles the duty within about 3 ns), the duty at VDD/2 of the output farther
+   from 50 % (ckv_duty_pct) and the slowest 20-80 % edge of either (ckv_edge_ps); a duty that still
+   drifts by more than DUTY_DRIFT points between the two halves of the window fails the bench.
 
 Every code's frequency and the fall of its amplitude over its window (%/ns, negative where it
 grows) go to dco/dco_codes.csv in the run folder (benches/plot_dco.py draws the bands from it). A
@@ -32,7 +38,8 @@ small kick tells them apart (R11, later work).
 
 Prints (signoff names them dco.NAME): f_low_ghz, f_high_ghz, coarse_overlap_pct, mid_overlap_pct,
 peak_v, peak_any_v, fine_step_khz, mid_step_mhz, coarse_step_mhz, vdiff_v, power_mw, amp_fall_pct_ns
-(the fastest fall of any code's amplitude); lines starting with # are the per-code detail.
+(the fastest fall of any code's amplitude), ckv_duty_pct, ckv_edge_ps, buffer_power_mw; lines
+starting with # are the per-code detail.
 """
 
 import sys
@@ -54,6 +61,10 @@ COARSE_RUN = dict(settle=1e-9, window=2e-9, step=4e-12, min_cycles=6)
 BAND_RUN = dict(settle=2e-9, window=2e-9, step=4e-12, min_cycles=6)
 # the peak runs: 4 ps reads the fast corner's peak_v 0.6 mV higher than 2 ps (1.4560 against 1.4554 V)
 PEAK_RUN = dict(settle=5e-9, step=4e-12)
+# the band's, also the buffer's clock (14 cycles): at 4 ps the edges read 0.3 ps slower and the duty
+# 0.01 points lower than at 1 ps (typ, a hand run of this circuit at coarse 7, mid 32, fine 64)
+BAND_PEAK_RUN = dict(settle=5e-9, window=3.5e-9, step=4e-12)
+DUTY_DRIFT = 0.2             # points, between the window's halves
 
 
 def write_codes(path, corner, sessions):
@@ -81,7 +92,7 @@ def run(env):
     # 1. coarse sweep, both ends of every band
     tops = [(co, 0, 0, AMP) for co in range(16)]
     bots = [(co, 63, 128, AMP) for co in range(16)]
-    f = dco_lib.frequencies(env, work, tops + bots, name="coarse", **COARSE_RUN)
+    f = dco_lib.frequencies(env, work, tops + bots, name="coarse", load="buffer", **COARSE_RUN)
     fall = -100 * np.array(dco_lib.amplitude_changes(work, "coarse", 32)) / (COARSE_RUN["window"] * 1e9)
     hi, lo = np.array(f[:16]), np.array(f[16:])
     for co in range(16):
@@ -103,7 +114,7 @@ def run(env):
     # every figure of the band from this one session (same settling and window: no mixing of runs)
     mids = [(cs, m, 0, AMP) for m in MID_CODES]
     fines = [(cs, 0, 128, AMP), (cs, 63, 128, AMP)] + [(cs, 32, k, AMP) for k in FINE_CODES if k != 0]
-    g = dco_lib.frequencies(env, work, mids + fines, name="band", **BAND_RUN)
+    g = dco_lib.frequencies(env, work, mids + fines, name="band", load="buffer", **BAND_RUN)
     fall_band = -100 * np.array(dco_lib.amplitude_changes(work, "band", len(g))) / (BAND_RUN["window"] * 1e9)
     write_codes(work / "dco_codes.csv", env["corner"],
                 [("coarse", tops + bots, f, fall), ("band", mids + fines, g, fall_band)])
@@ -140,11 +151,23 @@ def run(env):
 
     # 4. device peaks and swing
     top = dco_lib.peaks(env, work, (0, 0, 0, AMP), name="peak_top", **PEAK_RUN)
-    band = dco_lib.peaks(env, work, (cs, 32, 64, AMP), name="peak_band", **PEAK_RUN)
+    band = dco_lib.peaks(env, work, (cs, 32, 64, AMP), name="peak_band", **BAND_PEAK_RUN)
     trim = dco_lib.peaks(env, work, (0, 0, 0, AMP - 1), name="peak_top_amp1", **PEAK_RUN)
     for nm, r in (("top", top), ("band", band), ("top with AMP 1 (2.3 mA)", trim)):
         print(f"# peak at the {nm}: {r['peak_v']:.3f} V ({r['device']}); any two terminals {r['peak_any_v']:.3f} V "
               f"({r['device_any']}); swing {r['vdiff_v']:.3f} V; {r['f_hz'] / 1e9:.4f} GHz; {r['power_mw']:.3f} mW")
+
+    # 5. the buffer's clock into the serializer at the loop's band
+    for net in ("ckv_p", "ckv_n"):
+        c = band[net]
+        print(f"# {net.upper()} at the loop's band: duty {c['duty_pct']:.3f} % over {c['cycles']} cycles "
+              f"(drift {c['drift_pct']:+.3f} points), rise {c['rise_ps']:.1f} ps, fall {c['fall_ps']:.1f} ps "
+              f"(20-80 %, slowest); the buffer's supply {band['buffer_power_mw']:.3f} mW")
+        if abs(c["drift_pct"]) > DUTY_DRIFT:
+            raise BenchError(f"{net.upper()}'s duty drifts by {c['drift_pct']:+.3f} points over the band's "
+                             f"window (at most {DUTY_DRIFT}): not settled; see {work}")
+    duty = max((band[n]["duty_pct"] for n in ("ckv_p", "ckv_n")), key=lambda d: abs(d - 50.0))
+    edge = max(band[n][k] for n in ("ckv_p", "ckv_n") for k in ("rise_ps", "fall_ps"))
 
     report({
         "f_low_ghz": float(np.min(lo)) / 1e9,
@@ -159,6 +182,9 @@ def run(env):
         "vdiff_v": band["vdiff_v"],
         "amp_fall_pct_ns": float(max(np.max(fall), np.max(fall_band))),
         "power_mw": band["power_mw"],
+        "ckv_duty_pct": float(duty),
+        "ckv_edge_ps": float(edge),
+        "buffer_power_mw": band["buffer_power_mw"],
     })
 
 

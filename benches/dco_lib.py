@@ -15,9 +15,9 @@ A code is (co, mi, fi, amp): co 0..15 and mi 0..63 are the binary bank codes, fi
 count (thermometer: fi_0 ... fi_(fi-1) are 1), amp 0..3 the tail trim (2 is nominal, 2.5 mA).
 
 Every call runs ngspice on the corner's header and netlist (signoff's SIGNOFF_HEADER and
-SIGNOFF_NETLIST, which hold dco_core and bias_cgm) with spice/coil.spice and spice/dco.spice: the core
-and coil, fed by bias_cgm from the corner's supply, with the buffer's load on the tank (20 fF of wire
-plus the 40 fF budget of cml2cmos, each side). All codes of one call run in one ngspice session, one
+SIGNOFF_NETLIST, which hold dco_core, bias_cgm and cml2cmos) with spice/coil.spice and spice/dco.spice:
+the core and coil, fed by bias_cgm from the corner's supply, loaded by the real cml2cmos (on bias_cgm's
+ICML, 20 fF of wire a side) with its own loads on its outputs. All codes of one call run in one ngspice session, one
 transient each: the tank starts from a 0.55 pC current kick on its true operating point, runs
 `settle` seconds, and the frequency is the slope of a straight-line fit of the next `window` seconds
 of rising zero crossings of VP - VN, each crossing interpolated linearly between time points (the
@@ -42,8 +42,8 @@ from common import BenchError, ngspice
 ROOT = Path(__file__).resolve().parent.parent
 INCLUDES = (ROOT / "spice/coil.spice", ROOT / "spice/dco.spice")
 L_DIFF = 1.0e-9          # the coil's differential inductance (spice/coil.spice)
-C_LOAD = 60e-15          # each side: 20 fF wire to the buffer + the 40 fF budget of cml2cmos
-C_WIRE = 20e-15          # each side: wire to the buffer, with the real cml2cmos as the load
+C_WIRE = 20e-15          # each side: wire from the tank to cml2cmos
+C_SER = 80e-15           # CKV_P and CKV_N each: the serializer's 50 fF input and 30 fF of wire
 
 BITS = [f"co_{i}" for i in range(3, -1, -1)] + [f"mi_{i}" for i in range(5, -1, -1)] \
     + [f"fi_{i}" for i in range(127, -1, -1)] + ["amp_1", "amp_0"]
@@ -66,10 +66,9 @@ def levels(code):
     return out
 
 
-def circuit(code, load="budget"):
-    """The bench circuit (no analysis): supply, bias, DCO with coil, tank load, code sources. The load
-    is the buffer's budget (`budget`: C_LOAD a side, ICML into a stand-in of the CML stage's diode) or
-    the real cml2cmos on ICML with its own loads and the wire (`buffer`), as in the loop."""
+def circuit(code, load="buffer"):
+    """The bench circuit (no analysis): supply, bias, DCO with coil, the real cml2cmos on ICML with its
+    own loads and the wire to it (as in the loop), code sources. `load` is "buffer", the only one."""
     lv = levels(code)
     lines = [
         "* the corner's supply; bias_cgm enabled",
@@ -78,19 +77,16 @@ def circuit(code, load="budget"):
         "xbias vdd 0 en idco icml bias_cgm",
         "xdut vdd 0 vp vn idco " + " ".join(BITS) + " dco",
     ]
-    if load == "budget":
-        lines += ["* the buffer's budget: ICML into a stand-in of the CML stage's diode, C_LOAD a side",
-                  "xcmld icml icml 0 0 sg13_lv_nmos w=2u l=0.5u ng=1 m=1",
-                  f"cldp vp 0 {C_LOAD}",
-                  f"cldn vn 0 {C_LOAD}"]
-    elif load == "buffer":
+    if load == "buffer":
         lines += ["* the real buffer on ICML and the wire to it; the buffer's own loads: serializer and wire",
                   "* on CKV_P/N, the divider's clock and wire on CKV_D, wire and the TDC's divider on CKV_T",
-                  "xbuf vdd 0 vp vn icml ckv_p ckv_n ckv_d ckv_t cml2cmos",
+                  "* on its own supply (VDDO, R15): vsup's current stays the DCO's and the bias's",
+                  "vsupo vddo 0 {vdd}",
+                  "xbuf vddo 0 vp vn icml ckv_p ckv_n ckv_d ckv_t cml2cmos",
                   f"cwp vp 0 {C_WIRE}",
                   f"cwn vn 0 {C_WIRE}",
-                  "cser_p ckv_p 0 80f",
-                  "cser_n ckv_n 0 80f",
+                  f"cser_p ckv_p 0 {C_SER}",
+                  f"cser_n ckv_n 0 {C_SER}",
                   "cdiv ckv_d 0 30f",
                   "cw_t ckv_t 0 40f",
                   "* at dc the buffer's third-stage latch is metastable: start it at one side",
@@ -157,7 +153,7 @@ def fit_frequency(t, v, min_cycles=10, *, max_decay=None):
 
 
 def frequencies(env, workdir, codes, settle=3e-9, window=8e-9, step=2e-12, name="dco_freq", minutes=30,
-                load="budget", *, min_cycles=10, max_decay=None):
+                load="buffer", *, min_cycles=10, max_decay=None):
     """Frequency in Hz of each (co, mi, fi, amp) code, on transistors at the corner (one session),
     with the tank loaded as circuit() says; min_cycles and max_decay go to fit_frequency."""
     workdir = Path(workdir)
@@ -243,6 +239,60 @@ def freq_of_c(c):
     return 1.0 / (2 * np.pi * np.sqrt(L_DIFF * np.asarray(c, dtype=float)))
 
 
+# ---- the buffer's clock into the serializer (R30) --------------------------------------------------
+
+def level_crossings(t, v, level, rising=True):
+    """Times at which v crosses `level` upwards (or downwards), interpolated linearly between points."""
+    if rising:
+        i = np.nonzero((v[:-1] < level) & (v[1:] >= level))[0]
+    else:
+        i = np.nonzero((v[:-1] >= level) & (v[1:] < level))[0]
+    return t[i] + (level - v[i]) * (t[i + 1] - t[i]) / (v[i + 1] - v[i])
+
+
+def clock_edges(t, v, vdd, min_cycles=4):
+    """Duty cycle at vdd/2 and 20-80 % edges of a rail-to-rail clock over the whole cycles of a record.
+    Returns {"duty_pct": mean high time over period, "drift_pct": the mean duty of the record's later
+    half less its earlier half's, "rise_ps", "fall_ps": the slowest edge of each kind, "cycles"}.
+    A cycle more than 10 % off the median period or with other than one falling crossing fails."""
+    t, v = np.asarray(t, dtype=float), np.asarray(v, dtype=float)
+    lo, mid, hi = 0.2 * vdd, 0.5 * vdd, 0.8 * vdd
+    r, f = level_crossings(t, v, mid, True), level_crossings(t, v, mid, False)
+    if len(r) < min_cycles + 1:
+        raise BenchError(f"only {len(r)} rising crossings of VDD/2: the clock does not run ({min_cycles} cycles wanted)")
+    periods = np.diff(r)
+    odd = np.abs(periods - np.median(periods)) > 0.1 * np.median(periods)
+    if np.any(odd):
+        k = int(np.argmax(odd))
+        raise BenchError(f"a cycle of {periods[k] * 1e12:.1f} ps at {r[k] * 1e9:.3f} ns against "
+                         f"{np.median(periods) * 1e12:.1f} ps: a glitch")
+    duty = []
+    for a, b in zip(r[:-1], r[1:]):
+        fall = f[(f > a) & (f < b)]
+        if len(fall) != 1:
+            raise BenchError(f"{len(fall)} falling crossings of VDD/2 in the cycle at {a * 1e9:.3f} ns: a glitch")
+        duty.append(100.0 * (fall[0] - a) / (b - a))
+    duty = np.array(duty)
+    half = len(duty) // 2
+
+    def slowest(start, end, mids):
+        # each edge: the last crossing of the start level before its VDD/2 crossing, the first of the
+        # end level after it; edges cut by the record's ends are left out
+        out = []
+        for m in mids:
+            s, e = start[start <= m], end[end >= m]
+            if len(s) and len(e):
+                out.append(e[0] - s[-1])
+        if not out:
+            raise BenchError("no whole edge in the record")
+        return 1e12 * max(out)
+
+    rise = slowest(level_crossings(t, v, lo, True), level_crossings(t, v, hi, True), r)
+    fall_ps = slowest(level_crossings(t, v, hi, False), level_crossings(t, v, lo, False), f)
+    return {"duty_pct": float(np.mean(duty)), "drift_pct": float(np.mean(duty[half:]) - np.mean(duty[:half])),
+            "rise_ps": float(rise), "fall_ps": float(fall_ps), "cycles": len(duty)}
+
+
 # ---- device peaks (R8) -------------------------------------------------------------------------------
 
 MODELS = ("sg13_lv_nmos", "sg13_lv_pmos", "cap_cmim", "rppd")
@@ -301,9 +351,11 @@ def peaks(env, workdir, code, settle=3e-9, window=1.5e-9, step=2e-12, name="dco_
     """The largest gate-source, gate-drain or drain-source voltage of any transistor of the core over
     a cycle, after start-up, at one code (peak_v, device: the transistor and terminal pair), and the
     largest between any two terminals of any device, bulk included (peak_any_v, device_any); returns
-    {"peak_v", "device", "peak_any_v", "device_any", "vdiff_v", "power_mw", "f_hz"}.
-    vdiff_v is the peak differential swing |VP - VN|; power_mw is VDD times the supply's current
-    (core, coil's centre tap and bias_cgm) averaged over the window."""
+    {"peak_v", "device", "peak_any_v", "device_any", "vdiff_v", "power_mw", "buffer_power_mw", "f_hz",
+    "ckv_p", "ckv_n"}. vdiff_v is the peak differential swing |VP - VN|; power_mw is VDD times the
+    supply's current (core, coil's centre tap and bias_cgm) averaged over the window, buffer_power_mw
+    the same of cml2cmos's own supply; ckv_p and ckv_n are clock_edges of the buffer's serializer
+    outputs over the window."""
     workdir = Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
     ctl = [".control", "set filetype=binary", f"tran {step} {settle + window} {settle} {step}",
@@ -351,11 +403,24 @@ def peaks(env, workdir, code, settle=3e-9, window=1.5e-9, step=2e-12, name="dco_
         raise BenchError(f"fewer than three cycles in the peak run; see {raw}")
     sel = (t >= tc[0]) & (t <= tc[-1])
     power = -float(np.trapezoid(isup[sel], t[sel]) / (t[sel][-1] - t[sel][0])) * vdd
+    isupo = vec.get("i(vsupo)")
+    if isupo is None:
+        raise BenchError(f"the buffer's supply current is not in {raw}")
+    power_buf = -float(np.trapezoid(isupo[sel], t[sel]) / (t[sel][-1] - t[sel][0])) * vdd
     if not where:
         raise BenchError(f"no transistor of dco_core found in {env['netlist']}")
+    clocks = {}
+    for net in ("ckv_p", "ckv_n"):
+        if net not in vec:
+            raise BenchError(f"the buffer's output {net} is not in {raw}")
+        try:
+            clocks[net] = clock_edges(t, vec[net], vdd)
+        except BenchError as error:
+            raise BenchError(f"{net.upper()}: {error}; see {raw}") from None
     return {"peak_v": best, "device": where, "peak_any_v": any_best, "device_any": any_where,
             "vdiff_v": float(np.max(np.abs(vd))),
-            "power_mw": power * 1e3, "f_hz": float(fit_frequency(t, vd, min_cycles=3))}
+            "power_mw": power * 1e3, "buffer_power_mw": power_buf * 1e3,
+            "f_hz": float(fit_frequency(t, vd, min_cycles=3)), **clocks}
 
 
 # ---- bias start-up -------------------------------------------------------------------------------------

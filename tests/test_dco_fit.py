@@ -1,4 +1,5 @@
-"""dco_lib's frequency fit on known waveforms: a steady tone, a dying tank, too few cycles."""
+"""dco_lib's frequency fit on known waveforms (a steady tone, a dying tank, too few cycles), the
+buffer's duty and edge reader on known clocks, and the bench circuit's load."""
 
 import sys
 from pathlib import Path
@@ -103,3 +104,62 @@ def test_a_chirp_fails_the_crossings_check():
     v = np.sin(2 * np.pi * (F0 * t + 0.5 * 0.3 * F0 / 3e-9 * (t - 2e-9) ** 2))
     with pytest.raises(BenchError, match="line"):
         dco_lib.fit_frequency(t, v)
+
+
+VDD = 1.2
+
+
+def clock(duty, edge, period=250e-12, cycles=14, start=5e-9, step=STEP, drift=0.0):
+    """A trapezoid clock between 0 and VDD: `edge` from 0 to VDD (so 20-80 % takes 0.6 edge), high for
+    duty (at VDD/2) of each period; `drift` moves the duty linearly over the record (share of a period)."""
+    t = np.arange(start, start + cycles * period + step / 2, step)
+    x = (t - start) / period
+    e = edge / period
+    ph = x + e / 2 - np.floor(x + e / 2)                  # 0 where a rising edge starts
+    d = duty + drift * (x / cycles - 0.5)
+    up = np.clip(ph / e, 0, 1)                            # crosses VDD/2 at x = 0, 1, ...
+    down = np.clip((d + e - ph) / e, 0, 1)                # crosses VDD/2 at x = d, 1 + d, ...
+    return t, VDD * np.minimum(up, down)
+
+
+@pytest.mark.parametrize("duty,edge", [(0.5, 30e-12), (0.48, 50e-12), (0.53, 20e-12)])
+def test_clock_edges_read_a_known_clock(duty, edge):
+    t, v = clock(duty, edge, step=0.5e-12)
+    c = dco_lib.clock_edges(t, v, VDD)
+    assert c["duty_pct"] == pytest.approx(100 * duty, abs=0.01)
+    assert c["rise_ps"] == pytest.approx(0.6 * edge * 1e12, abs=0.05)
+    assert c["fall_ps"] == pytest.approx(0.6 * edge * 1e12, abs=0.05)
+    assert abs(c["drift_pct"]) < 0.01 and c["cycles"] >= 12
+
+
+def test_clock_edges_at_the_bench_step_read_slow():
+    # 4 ps points on a 25 ps edge: linear interpolation holds the figures near, never much faster
+    t, v = clock(0.5, 40e-12)
+    c = dco_lib.clock_edges(t, v, VDD)
+    assert c["duty_pct"] == pytest.approx(50, abs=0.1)
+    assert 24 - 0.5 < c["rise_ps"] < 24 + 2
+
+
+def test_clock_edges_see_a_drifting_duty():
+    t, v = clock(0.5, 30e-12, step=1e-12, drift=0.01)
+    assert dco_lib.clock_edges(t, v, VDD)["drift_pct"] == pytest.approx(0.5, abs=0.1)
+
+
+def test_clock_edges_fail_a_glitch_and_a_stopped_clock():
+    t, v = clock(0.5, 30e-12, step=1e-12)
+    g = v.copy()
+    g[(t > 5.81e-9) & (t < 5.82e-9)] = 0.0               # a dip through VDD/2 in a high phase
+    with pytest.raises(BenchError, match="glitch"):
+        dco_lib.clock_edges(t, g, VDD)
+    with pytest.raises(BenchError, match="does not run"):
+        dco_lib.clock_edges(t, np.full_like(t, 0.6 * VDD), VDD)
+    with pytest.raises(BenchError, match="does not run"):
+        dco_lib.clock_edges(*clock(0.5, 30e-12, cycles=3), VDD)
+
+
+def test_the_circuit_is_the_real_buffer():
+    text = dco_lib.circuit((7, 32, 64, 2))
+    assert "cml2cmos" in text and text == dco_lib.circuit((7, 32, 64, 2), "buffer")
+    assert "cser_p ckv_p 0 8e-14" in text and "cser_n ckv_n 0 8e-14" in text
+    with pytest.raises(ValueError):
+        dco_lib.circuit((7, 32, 64, 2), "budget")
