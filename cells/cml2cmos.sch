@@ -172,13 +172,13 @@ C {lab_pin.sym} 1940 610 0 1 {name=l103 lab=a3}
 C {lab_pin.sym} 1900 640 0 0 {name=l104 lab=a3b}
 C {lab_pin.sym} 1940 670 0 1 {name=l105 lab=VSS}
 C {lab_pin.sym} 1940 640 0 1 {name=l106 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2160 640 0 0 {name=MP2p l=0.13u w=5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2160 640 0 0 {name=MP2p l=0.13u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2180 610 0 1 {name=l107 lab=VDD}
 C {lab_pin.sym} 2140 640 0 0 {name=l108 lab=a3b}
 C {lab_pin.sym} 2180 670 0 1 {name=l109 lab=p2}
 C {lab_pin.sym} 2180 640 0 1 {name=l110 lab=VDD}
-T {CKV_P first stage} 2140 690 0 0 0.1 0.1 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2400 640 0 0 {name=MP2n l=0.13u w=2.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {CKV_P first stage, fanout 1.5: at 5u/2.5u (fanout 2.3) its slow rise at slow took 1.8 points off the duty} 2140 690 0 0 0.1 0.1 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2400 640 0 0 {name=MP2n l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2420 610 0 1 {name=l111 lab=p2}
 C {lab_pin.sym} 2380 640 0 0 {name=l112 lab=a3b}
 C {lab_pin.sym} 2420 670 0 1 {name=l113 lab=VSS}
@@ -205,13 +205,13 @@ C {lab_pin.sym} 500 930 0 1 {name=l127 lab=CKV_P}
 C {lab_pin.sym} 460 960 0 0 {name=l128 lab=p3}
 C {lab_pin.sym} 500 990 0 1 {name=l129 lab=VSS}
 C {lab_pin.sym} 500 960 0 1 {name=l130 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 720 960 0 0 {name=MN2p l=0.13u w=5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 720 960 0 0 {name=MN2p l=0.13u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 740 930 0 1 {name=l131 lab=VDD}
 C {lab_pin.sym} 700 960 0 0 {name=l132 lab=a3}
 C {lab_pin.sym} 740 990 0 1 {name=l133 lab=n2}
 C {lab_pin.sym} 740 960 0 1 {name=l134 lab=VDD}
-T {CKV_N first stage} 700 1010 0 0 0.1 0.1 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 960 960 0 0 {name=MN2n l=0.13u w=2.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {CKV_N first stage, as CKV_P's} 700 1010 0 0 0.1 0.1 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 960 960 0 0 {name=MN2n l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 980 930 0 1 {name=l135 lab=n2}
 C {lab_pin.sym} 940 960 0 0 {name=l136 lab=a3}
 C {lab_pin.sym} 980 990 0 1 {name=l137 lab=VSS}
