@@ -962,3 +962,30 @@ extraction pass; its two rows have no bench yet, see signoff/pending, dco_core_l
   leave. With the benches' own costs cut as well, the CI run of cd5a2dd took 64.0 minutes (spec
   check 3,509 s); its loop decks ran at full speed from about 18 minutes in and the retimer
   benches, each 51–54 minutes, ended last. No figure depends on it: the runs are deterministic.
+
+## DCO bench: the rows measured on a 60 fF stand-in (R16, R30)
+- Failed: the dco bench took every row on the tank loaded by 60 fF a side and a diode on ICML,
+  where the loop, the model and the settle fits run the real cml2cmos. On the real buffer
+  (signoff sim dco on 0e38f1e; the stand-in's on f6a9644) the range reads 3.6147-4.4763 / 3.4562-4.2977 / 3.7973-4.6732 GHz (typ /
+  slow / fast) against 3.6054-4.4592 / 3.4479-4.2819 / 3.7863-4.6534: 8-20 MHz higher, 80-190 fine
+  steps; fine step 99.96 / 93.84 / 103.97 kHz against 98.42 / 95.98 / 102.47; the overlaps move by
+  at most 0.26 points, peak_v by at most 6 mV.
+- Cause: the stand-in loads the tank more than the buffer does (20 fF of wire and the AC coupling in
+  series with the pair's gates).
+- Fix: dco_lib.circuit holds only the real buffer (on its own supply, VDDO) with its own loads, and
+  every run of the bench uses it; every dco row is still met. The bench costs 4.1-4.7 core-minutes a
+  corner against 3.4-3.8 on the stand-in (+21-23 %, the two benches run side by side at each corner).
+
+## cml2cmos: duty 47.7 % into the serializer at slow (R30)
+- Failed: the new row buffer_duty (48-52 %) read 47.67 % (CKV_P; CKV_N 48.21) at slow on 2ff29d0;
+  typ 50.62, fast 50.30. A 20 ns run at slow settles CKV_P at 47.40.
+- Cause: at slow (125 °C) the stages with slow input edges rise slower than they fall. Each node's
+  duty at VDD/2 (a 20 ns hand run at slow, coarse 4, mid 32, fine 64): the second stage (a1 swings
+  only 0.26-0.86 V) takes 2.2 points and the CKV_P/N first stages (5u/2.5u, fanout 2.3) 1.8 points
+  off the duty; at typ each takes less than 0.2.
+- Fix: the CKV_P and CKV_N first stages 8u/4u (fanout 1.5). Hand runs at slow before the fix: the
+  CML pair 20u wide 48.60 %, the self-biased inverters 1.5x 47.39 %, the coupling caps 5u x 5u
+  broke CKV_P (33.5 %), the fix with the second stage 12u/6u overshoots (53.27 %). After (signoff sim
+  dco on 0e38f1e): 49.25 / 50.91 / 50.41 % (slow / typ / fast), edges 32.4 / 23.3 / 17.2 ps, the
+  buffer's supply 6.21 / 7.72 / 8.98 mW (+0.13-0.17). CKV_D and CKV_T come about 3.5-3.9 ps later
+  (a3's larger load), CKV_P/N 3-11 ps earlier.
