@@ -24,11 +24,12 @@ Runs (all in $SIGNOFF_DIR/dco, each code one transient, tank started by a curren
    (reported: the pair's drains sit above a grounded bulk by design); the differential
    swing and the power (supply current of core, coil and bias; the buffer's own supply apart) are
    those at the loop's band. A third run at the top with AMP 1 shows what the trim down leaves (a #
-   line, not a figure). The band's run goes on 2 ns past the others' window for the buffer's clock
-   into the serializer (CKV_P and CKV_N, 80 fF each): over its window, 5 to 8.5 ns after the kick (the
-   buffer's AC coupling settles the duty within about 3 ns), the duty at VDD/2 of the output farther
-   from 50 % (ckv_duty_pct) and the slowest 20-80 % edge of either (ckv_edge_ps); a duty that still
-   drifts by more than DUTY_DRIFT points between the two halves of the window fails the bench.
+   line, not a figure). The band's run is longer, for the buffer's clock into the serializer (CKV_P
+   and CKV_N, 80 fF each): over its window, 10 to 13.5 ns after the kick, the duty at VDD/2 of the
+   output farther from 50 % (ckv_duty_pct) and the slowest 20-80 % edge of either (ckv_edge_ps). At
+   slow the duty's last 0.3 points settle with a time constant of about 6 ns (the buffer's AC
+   coupling and bias): a duty that still moves by more than DUTY_DRIFT points between the two halves
+   of the window (at most 0.2 points from its end value) fails the bench.
 
 Every code's frequency and the fall of its amplitude over its window (%/ns, negative where it
 grows) go to dco/dco_codes.csv in the run folder (benches/plot_dco.py draws the bands from it). A
@@ -61,10 +62,11 @@ COARSE_RUN = dict(settle=1e-9, window=2e-9, step=4e-12, min_cycles=6)
 BAND_RUN = dict(settle=2e-9, window=2e-9, step=4e-12, min_cycles=6)
 # the peak runs: 4 ps reads the fast corner's peak_v 0.6 mV higher than 2 ps (1.4560 against 1.4554 V)
 PEAK_RUN = dict(settle=5e-9, step=4e-12)
-# the band's, also the buffer's clock (14 cycles): at 4 ps the edges read 0.3 ps slower and the duty
-# 0.01 points lower than at 1 ps (typ, a hand run of this circuit at coarse 7, mid 32, fine 64)
-BAND_PEAK_RUN = dict(settle=5e-9, window=3.5e-9, step=4e-12)
-DUTY_DRIFT = 0.2             # points, between the window's halves
+# the band's, also the buffer's clock (13-14 cycles): at 4 ps the edges read 0.3 ps slower and the
+# duty 0.01 points lower than at 1 ps (typ, a hand run of this circuit at coarse 7, mid 32, fine 64);
+# at slow the window reads the duty 0.04 points above its value at 25-28.5 ns (a 30 ns hand run)
+BAND_PEAK_RUN = dict(settle=10e-9, window=3.5e-9, step=4e-12)
+DUTY_DRIFT = 0.05            # points, between the window's halves
 
 
 def write_codes(path, corner, sessions):

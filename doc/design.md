@@ -495,11 +495,12 @@ Every run of the dco bench (benches/dco.py, benches/dco_lib.py `circuit`) has th
 the tank: 20 fF of wire a side, ICML from bias_cgm, the buffer on its own supply source (VDDO, so
 that `power_mw` stays the core's, coil's and bias's and `buffer_power_mw` is the buffer's), CKV_P and
 CKV_N into 80 fF each (the serializer's 50 fF and 30 fF of wire), CKV_D 30 fF, CKV_T 40 fF. The
-band's peak run (coarse nearest 4.0 GHz, mid 32, fine 64) runs 5 to 8.5 ns after the kick, and its
-13-14 whole cycles give the rows `buffer_duty` (dco.ckv_duty_pct: the duty at VDD/2 of CKV_P or
+band's peak run (coarse nearest 4.0 GHz, mid 32, fine 64) runs 10 to 13.5 ns after the kick (at
+slow the duty's last 0.3 points settle with a time constant of about 6 ns), and its 13-14 whole
+cycles give the rows `buffer_duty` (dco.ckv_duty_pct: the duty at VDD/2 of CKV_P or
 CKV_N, whichever lies farther from 50 %; 48-52 %) and `buffer_edge` (dco.ckv_edge_ps: the slowest
 20-80 % edge of either; at most 40 ps), both from the architecture's cml2cmos row. A duty that moves
-by more than 0.2 points between the window's halves fails the bench (not settled).
+by more than 0.05 points between the window's halves fails the bench (not settled).
 
 signoff sim dco on 0e38f1e, typ / slow / fast: duty 50.91 / 49.25 / 50.41 %, edge 23.3 / 32.4 /
 17.2 ps, the buffer's supply 7.72 / 6.21 / 8.98 mW; 4.1 / 4.1 / 4.7 core-minutes with other jobs
