@@ -64,7 +64,7 @@ BAND_RUN = dict(settle=2e-9, window=2e-9, step=4e-12, min_cycles=6)
 PEAK_RUN = dict(settle=5e-9, step=4e-12)
 # the band's, also the buffer's clock (13-14 cycles): at 4 ps the edges read 0.3 ps slower and the
 # duty 0.01 points lower than at 1 ps (typ, a hand run of this circuit at coarse 7, mid 32, fine 64);
-# at slow the window reads the duty 0.04 points above its value at 25-28.5 ns (a 30 ns hand run)
+# at slow the window reads the duty 0.05 points above its value at 25-28.5 ns (a 30 ns hand run)
 BAND_PEAK_RUN = dict(settle=10e-9, window=3.5e-9, step=4e-12)
 DUTY_DRIFT = 0.05            # points, between the window's halves
 

@@ -502,6 +502,6 @@ CKV_N, whichever lies farther from 50 %; 48-52 %) and `buffer_edge` (dco.ckv_edg
 20-80 % edge of either; at most 40 ps), both from the architecture's cml2cmos row. A duty that moves
 by more than 0.05 points between the window's halves fails the bench (not settled).
 
-signoff sim dco on 0e38f1e, typ / slow / fast: duty 50.91 / 49.25 / 50.41 %, edge 23.3 / 32.4 /
-17.2 ps, the buffer's supply 7.72 / 6.21 / 8.98 mW; 4.1 / 4.1 / 4.7 core-minutes with other jobs
-on the cores.
+signoff sim dco on 21ce098, typ / slow / fast: duty 50.91 / 49.16 / 50.41 %, edge 23.3 / 32.4 /
+17.2 ps, the buffer's supply 7.72 / 6.21 / 8.98 mW; 4.4 / 4.4 / 4.5 core-minutes with other jobs
+on the cores. The DCO's own figures there are those of doc/failures.md's note on the stand-in.

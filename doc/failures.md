@@ -966,7 +966,7 @@ extraction pass; its two rows have no bench yet, see signoff/pending, dco_core_l
 ## DCO bench: the rows measured on a 60 fF stand-in (R16, R30)
 - Failed: the dco bench took every row on the tank loaded by 60 fF a side and a diode on ICML,
   where the loop, the model and the settle fits run the real cml2cmos. On the real buffer
-  (signoff sim dco on 0e38f1e; the stand-in's on f6a9644) the range reads 3.6147-4.4763 / 3.4562-4.2977 / 3.7973-4.6732 GHz (typ /
+  (signoff sim dco on 0e38f1e and 21ce098, the same figures; the stand-in's on f6a9644) the range reads 3.6147-4.4763 / 3.4562-4.2977 / 3.7973-4.6732 GHz (typ /
   slow / fast) against 3.6054-4.4592 / 3.4479-4.2819 / 3.7863-4.6534: 8-20 MHz higher, 80-190 fine
   steps; fine step 99.96 / 93.84 / 103.97 kHz against 98.42 / 95.98 / 102.47; the overlaps move by
   at most 0.26 points, peak_v by at most 6 mV.
@@ -988,4 +988,7 @@ extraction pass; its two rows have no bench yet, see signoff/pending, dco_core_l
   broke CKV_P (33.5 %), the fix with the second stage 12u/6u overshoots (53.27 %). After (signoff sim
   dco on 0e38f1e): 49.25 / 50.91 / 50.41 % (slow / typ / fast), edges 32.4 / 23.3 / 17.2 ps, the
   buffer's supply 6.21 / 7.72 / 8.98 mW (+0.13-0.17). CKV_D and CKV_T come about 3.5-3.9 ps later
-  (a3's larger load), CKV_P/N 3-11 ps earlier.
+  (a3's larger load), CKV_P/N 3-11 ps earlier (hand runs at slow and typ).
+- Also: that run read the duty 5-8.5 ns after the kick, 0.14 points above its value at 25 ns at
+  slow (a 30 ns hand run). The bench reads it 10-13.5 ns after the kick, 0.05 points off, and fails
+  a drift over 0.05 points: 49.16 % at slow on 21ce098.
