@@ -235,6 +235,80 @@ def run_case(run, case):
         raise BenchError(f"case {case}: {error}; see {log}") from None
 
 
+# ---- the logic's own learning at given loop values (the model bench's) ---------------------------
+
+LEARN_FIGURES = ("lock_time_us", "co", "mi", "fi", "khat", "scale_q12", "p_q8", "g_q16", "rf_q10",
+                 "mstep_q8", "gpi_trk_q12", "loop_fine_hz", "loop_f_hz", "loop_mid_hz", "loop_period_steps",
+                 "latency_cycles", "latency", "step_jump_lsb", "step_want_lsb")
+
+
+def learn_svh(values):
+    """The task load_values() of benches/logic/tb_learn.sv: one table of model.toml's keys, every key
+    present and finite, no other."""
+    need = set(TARGETS) | set(ARRAYS)
+    if set(values) != need:
+        raise BenchError(f"the learning run's values lack {sorted(need - set(values))} and have "
+                         f"unknown {sorted(set(values) - need)}")
+    lines = ["task automatic load_values();"]
+    for key, target in TARGETS.items():
+        lines.append(f"  {target} = {number(values[key], 'learn', key)};")
+    for key, size in ARRAYS.items():
+        vals = values[key]
+        if not isinstance(vals, (list, tuple)) or len(vals) != size:
+            raise BenchError(f"the learning run's {key} must be a list of {size}")
+        for i, v in enumerate(vals):
+            lines.append(f"  u_loop.{key}[{i}] = {number(v, 'learn', key)};")
+    return "\n".join(lines + ["endtask", ""])
+
+
+def learn(values, out, rtl_dir=ROOT / "rtl", minutes=CASE_MINUTES):
+    """ilitrace_logic's own learning from RST_N to lock around the behavioural loop with `values`
+    (model.toml's keys), in Icarus (benches/logic/tb_learn.sv), in the folder out. Returns the
+    figures of its log (LEARN_FIGURES: the learned registers khat, scale_q12, p_q8, g_q16, rf_q10,
+    mstep_q8 as the logic holds them, the found codes, the loop's own fine step and period at them,
+    and the fine code's answer to a quarter-UI step: latency_cycles, the CKR edges from the FREF
+    edge to the fine code's move, and latency, the same in reference periods to that CKR edge).
+    A failed check, a missing figure or anything the bench does not understand is a BenchError."""
+    run = Path(out).resolve()
+    run.mkdir(parents=True, exist_ok=True)
+    rtl = sorted(Path(rtl_dir).glob("*.sv"))
+    if not rtl:
+        raise BenchError(f"no {rtl_dir}/*.sv")
+    flags = defines(logic_ports(rtl))
+    if "-DLB_SPI" not in flags or "-DLB_CAL_FAIL" not in flags:
+        raise BenchError("the learning run needs ilitrace_logic's SPI and cal_fail ports")
+    (run / "lb_learn.svh").write_text(learn_svh(values))
+    log = run / "learn.log"
+    cmd = ["iverilog", "-g2012", "-Wall", "-Wno-timescale", "-o", str(run / "tb_learn.vvp"), "-I", str(run),
+           "-s", "tb_learn", str(BENCH / "lb_loop.sv"), str(BENCH / "lb_retimer.sv"), str(BENCH / "tb_learn.sv"),
+           *map(str, rtl)]
+    try:
+        done = subprocess.run(cmd, capture_output=True, text=True, timeout=600)
+    except FileNotFoundError:
+        raise BenchError("iverilog is not installed") from None
+    (run / "compile.log").write_text(" ".join(cmd) + "\n" + done.stdout + done.stderr)
+    if done.returncode != 0:
+        raise BenchError(f"iverilog failed; see {run / 'compile.log'}")
+    try:
+        done = subprocess.run(["vvp", "-n", str(run / "tb_learn.vvp")], cwd=run, capture_output=True,
+                              text=True, timeout=minutes * 60)
+    except subprocess.TimeoutExpired:
+        raise BenchError(f"the learning run went past {minutes} minutes; see {run}") from None
+    log.write_text(done.stdout + ("\n--- stderr\n" + done.stderr if done.stderr else ""))
+    if done.returncode != 0 or done.stderr.strip():
+        raise BenchError(f"vvp failed in the learning run (exit {done.returncode}); see {log}")
+    try:
+        checks, failures, figures, failed = parse("learn", done.stdout)
+    except BenchError as error:
+        raise BenchError(f"the learning run: {error}; see {log}") from None
+    if failures:
+        raise BenchError(f"the learning run failed {failures} of {checks} checks ({'; '.join(failed)}); see {log}")
+    missing = [k for k in LEARN_FIGURES if k not in figures]
+    if missing:
+        raise BenchError(f"the learning run printed no {', '.join(missing)}; see {log}")
+    return figures
+
+
 def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__.split("\n\n")[0])
     ap.add_argument("--model", default=str(BENCH / "model.toml"))

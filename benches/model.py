@@ -17,21 +17,33 @@ The runs, each on the corner's header and netlist, in $SIGNOFF_DIR:
   + 2 mean(s sqrt(S_flicker))^2 / (2 (2 pi f)^2): each side's flicker is one source that the cycle
   modulates, the two independent (a tail current's noise, which reaches both sides together, is
   taken as two halves).
-- TDC: one conversion of the tdc bench's line deck, stopped at 7.2 ns once FREF has passed stage
-  44: the FREF line's delay over 44 stages less the CKV/2 line's. The samplers' own decision offsets, which the tdc bench measures, are left out, and
-  so is the DNL: the model's quantiser has a uniform step.
-- Retimer: the retimer cell on a CK4 with the divider's slow edges (about 170 ps, 10-90 %) from
-  500 ohm, FREF from 50 ohm with 100 ps edges. For the R and the F sampler the
-  FREF delay after the CK4 edge is bisected (7 runs) until the sampler flips (its aperture), and the
-  sampler's delay with FREF 1 and 10 ps before the flip gives its regeneration time constant; the
-  window that resolves either way is where that delay would reach the next CK4 edge. The crossings
-  that place the flip against the CK4 edge come from the run 1 ps before it (9 runs a sampler).
-The model (model/ilitrace_model.py) then gives the figures, with the logic's learned values (TDC
-gain, K_DCO, the samplers' instants) taken as the measured ones, and the logic's TDC quantisation of
-theta left as the misalignment that remains. The reference is the logic's: R_R loaded from R_V in
-ALIGN (the centre of the TDC bin read then), and phi_E carries il_dither's reset offset and dither. Not modelled: the FREF receiver (not built), supply
-ripple (no bench gives its edge delay yet), the fine bank's DNL, the TDC samplers that do not
-regenerate.
+- TDC: one conversion of the tdc bench's line deck, FREF from its pad through 50 ohm and fref_buf,
+  stopped at 7.2 ns once FREF has passed stage 44: each stage's sample instant (FREF's delay from
+  stage 0 less the CKV/2 edge's), so the model's quantiser has the line's own stage-by-stage step
+  (its DNL) and the vernier step is the mean over 44 stages. The samplers' own decision offsets,
+  which the tdc bench measures, are left out.
+- Retimer: the retimer cell on the CK4 of tspc_div4 and tspc_cnt3, clocked by an ideal CKV_D with
+  the buffer's own 10-90 % edges (measured on CKV_D in the kick run), with the plan's wire loads;
+  FREF from its pad (100 ps edges) through 50 ohm and fref_buf with 30 fF of wire. A first run times
+  the divider's second CK4 rise and the fall after it; then, in the same runs for both, FREF's delay
+  after the R sampler's rise and after the F sampler's fall is bisected (7 runs) until each sampler
+  flips (its aperture), and the samplers' delays with FREF 1 and 10 ps before their flips give their
+  regeneration time constants; the window that resolves either way is where that delay would reach
+  the next CK4 edge.
+- FREF receiver: fref_buf's own jitter at a rising edge, stage by stage (receiver_noise): .noise of
+  each stage's output current with the node held at its bias and the input at the chain's
+  threshold, the node's capacitance and its slew in a transient from the pad.
+- The logic's own learning: ilitrace_logic in Icarus around the behavioural loop built from the runs
+  above (benches/logic.py learn), from RST_N to lock; its learned K_DCO, TDC period and mid step, and
+  the fine code's answer to a quarter-UI step (the pipeline's latency).
+The model (model/ilitrace_model.py) then gives the figures, with the logic's learned K_DCO and TDC
+gain against the corner's transistor fine step and TDC step (the loop gain, R35), its measured
+latency, its gains as rtl/ holds them (model.read_rtl), the samplers' instants taken as learned, and
+the logic's TDC quantisation of theta left as the misalignment that remains. The reference is the
+logic's: R_R loaded from R_V in ALIGN (the centre of the TDC bin read then), and phi_E carries
+il_dither's offset and dither; the receiver's jitter is added to the reference's, white. Not
+modelled: supply ripple (no bench gives its edge delay yet), the fine bank's DNL, the TDC samplers
+that do not regenerate.
 """
 
 import dataclasses
@@ -69,8 +81,6 @@ KICK_STEP = 4e-12             # largest time step: 62 points a cycle (the phase 
 V_NOMINAL = 0.37              # the tank's differential peak that sizes the kicks (measured after)
 BIAS_POINTS = 30
 F_FLICKER = 1e6
-LOGIC_TDC_GAIN = 47 / 1024    # ilitrace_logic's reset values of the TDC gain and K_fine (typical)
-LOGIC_K_FINE = 87.5e3
 BOLTZMANN = 1.380649e-23
 
 
@@ -96,8 +106,11 @@ def dco_gains(e, work):
     if not 0 < k_fine < 1e6 or abs(f64 - F_LOCK) > 64 * k_fine:
         raise BenchError(f"band ({co}, {mi}) gives {g[0] / 1e9:.4f}-{g[1] / 1e9:.4f} GHz: 4.0 GHz is not within "
                          f"the tracking range; see {work}")
+    c_fine = (dco_lib.tank_c(g[1]) - dco_lib.tank_c(g[0])) / 64
     return {"co": co, "mi": mi, "k_fine": k_fine, "offset": f64 - F_LOCK, "f64": f64,
-            "coarse_step": f[1] - f[0], "mid_step": f[2] - f[0]}
+            "coarse_step": f[1] - f[0], "mid_step": f[2] - f[0],
+            "c_co": float(c_co), "c_mi": float(c_mi), "c_fine": float(c_fine), "c_reset": float(c[0]),
+            "c_lock": float((dco_lib.tank_c(g[0]) + dco_lib.tank_c(g[1])) / 2)}
 
 
 # ---- DCO phase noise ---------------------------------------------------------------------------
@@ -120,8 +133,8 @@ def kick_deck(code, f0, c_tank, v_peak):
     body = dco_lib.circuit(code, "buffer") + "\n" + \
         f"* the kicks: 2 % of the tank's charge, VN to VP, of alternate signs\nikicks vn vp pwl({' '.join(pts)})\n" + \
         "\n".join([".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=12",
-                   "save vp vn", f"tran {KICK_STEP:.1e} {stop:.4e} {KICK_START - 4e-9:.4e} {KICK_STEP:.1e}",
-                   "wrdata kicks.dat v(vp) v(vn)", "echo kicks = done", ".endc"])
+                   "save vp vn ckv_d", f"tran {KICK_STEP:.1e} {stop:.4e} {KICK_START - 4e-9:.4e} {KICK_STEP:.1e}",
+                   "wrdata kicks.dat v(vp) v(vn) v(ckv_d)", "echo kicks = done", ".endc"])
     return body, times, dq * np.array(signs)
 
 
@@ -137,6 +150,7 @@ def isf(e, work, code, f0, c_tank):
         raise BenchError(f"the kick run left no data; see {work}")
     d = np.loadtxt(dat, skiprows=1)
     t, vp, vn = d[:, 0], d[:, 1], d[:, 2]
+    edges = ckv_edges(t, d[:, 3], times[0], dat, e["vdd"])
     z = dco_lib.crossings(t, vp - vn)
     before = z[z < times[0] - 0.1e-9]
     if len(before) < 8:
@@ -154,7 +168,36 @@ def isf(e, work, code, f0, c_tank):
     order = np.argsort(x)
     t0 = before[-1]
     tb = t0 + np.arange(BIAS_POINTS) / BIAS_POINTS * T
-    return x[order], s[order], {"t": tb, "vp": np.interp(tb, t, vp), "vn": np.interp(tb, t, vn)}, T, v_peak
+    return x[order], s[order], {"t": tb, "vp": np.interp(tb, t, vp), "vn": np.interp(tb, t, vn)}, T, v_peak, edges
+
+
+def ckv_edges(t, v, before, where, vdd):
+    """CKV_D's mean 10-90 % rise and fall (s) over the 2 ns before the first kick: the edges that the
+    buffer gives the divider (its load there is the divider's clock and wire, 30 fF)."""
+    sel = (t > before - 2.1e-9) & (t < before - 0.1e-9)
+    tt, vv = t[sel], v[sel]
+    lo, hi = np.min(vv), np.max(vv)
+    if hi - lo < 0.8 * vdd:
+        raise BenchError(f"CKV_D swings {hi - lo:.2f} V before the kicks, not rail to rail; see {where}")
+    out = {}
+    for name, rising in (("rise", True), ("fall", False)):
+        a = crossings(tt, vv, lo + 0.1 * (hi - lo), rising)
+        b = crossings(tt, vv, lo + 0.9 * (hi - lo), rising)
+        if rising:
+            pairs = [(x, b[b > x][0]) for x in a if len(b[b > x])]
+        else:
+            pairs = [(y, a[a > y][0]) for y in b if len(a[a > y])]
+        dt = [q - p for p, q in pairs if q - p < 0.2e-9]
+        if len(dt) < 4:
+            raise BenchError(f"fewer than four CKV_D {name} edges before the kicks; see {where}")
+        out[name] = float(np.mean(dt))
+    return out
+
+
+def crossings(t, v, level, rising):
+    i = np.nonzero((v[:-1] < level) & (v[1:] >= level))[0] if rising else \
+        np.nonzero((v[:-1] >= level) & (v[1:] < level))[0]
+    return t[i] + (level - v[i]) * (t[i + 1] - t[i]) / (v[i + 1] - v[i])
 
 
 def fit_kicks(z, times, before, where):
@@ -232,7 +275,7 @@ def phase_noise(e, work, dco):
     code = (dco["co"], dco["mi"], 64, AMP)
     f0 = dco["f64"]
     c_tank = dco_lib.tank_c(f0)
-    x, s, bias, T, pk = isf(e, work, code, f0, c_tank)
+    x, s, bias, T, pk, edges = isf(e, work, code, f0, c_tank)
     sw, sf = bias_noise(e, work, code, 1 / T, bias)
     xb = 2 * np.pi * np.arange(BIAS_POINTS) / BIAS_POINTS
     sb = np.interp(xb, x, s, period=2 * np.pi)
@@ -248,15 +291,19 @@ def phase_noise(e, work, dco):
     q_max = c_tank * pk
     return {"white": white, "flicker": flick, "gamma_rms": float(np.sqrt(np.mean((sb * q_max) ** 2))),
             "gamma_dc": float(np.mean(sb * q_max)), "v_peak": pk, "period": T,
-            "s_white_rms": float(np.sqrt(np.mean(s_white)))}
+            "s_white_rms": float(np.sqrt(np.mean(s_white))), "ckv_rise": edges["rise"], "ckv_fall": edges["fall"]}
 
 
 # ---- TDC ---------------------------------------------------------------------------------------
 
-def vernier_step(w, vdd, where, last=44):
-    """The FREF line's delay from stage 0 to `last` less the CKV/2 line's (each CKV/2 edge near FREF
-    at stage `last` traced back, stage by stage, to stage 0), over `last` stages. w: the line deck's
-    waveforms (time, fref, f_i, c_i, with or without the xtdc. prefix)."""
+def line_instants(w, vdd, where, last=44):
+    """The line's sample instants of stages 0 ... `last`, from stage 0's, in the CKV/2 edge's time
+    (s): stage i reads CKV/2 as after an edge when that edge entered stage 0 less than s_i before
+    FREF did, s_i = (FREF's delay from stage 0 to i) - (the edge's delay from stage 0 to i), for
+    each CKV/2 edge near FREF at stage `last`, traced back stage by stage to stage 0, averaged over
+    those edges (both directions). The step is s_last / last; s_i - i step is the line's DNL. The
+    samplers' own decision offsets (the tdc bench's) are not in it. w: the line deck's waveforms
+    (time, fref, f_i, c_i, with or without the xtdc. prefix)."""
     import tdc_lib
     t, half = w["time"], vdd / 2
 
@@ -269,37 +316,59 @@ def vernier_step(w, vdd, where, last=44):
     fref = tdc_lib.crossings(t, v("fref"), half, True, tdc_lib.T0 - 0.2e-9)
     if len(fref) != 1:
         raise BenchError(f"{len(fref)} FREF edges in the TDC run; see {where}")
-    tf = [tdc_lib.first(t, v(f"f_{i}"), half, i % 2 == 0, fref[0] - 50e-12, f"FREF at stage {i}")
-          for i in (0, last)]
-    if t[-1] < tf[1] + 0.5e-9:
-        raise BenchError(f"the TDC run ends {(t[-1] - tf[1]) * 1e12:.0f} ps after FREF reached stage {last}, "
+    tf = np.array([tdc_lib.first(t, v(f"f_{i}"), half, i % 2 == 0, fref[0] - 50e-12, f"FREF at stage {i}")
+                   for i in range(last + 1)])
+    if t[-1] < tf[-1] + 0.5e-9:
+        raise BenchError(f"the TDC run ends {(t[-1] - tf[-1]) * 1e12:.0f} ps after FREF reached stage {last}, "
                          f"inside the 0.5 ns the CKV/2 edges are taken from (TDC_STOP); see {where}")
     edges = {i: tdc_lib.crossings(t, v(f"c_{i}"), half) for i in range(last + 1)}
-    near = edges[last][np.abs(edges[last] - tf[1]) < 0.5e-9]
+    near = edges[last][np.abs(edges[last] - tf[-1]) < 0.5e-9]
     if not len(near):
         raise BenchError(f"no CKV/2 edge at stage {last} near FREF; see {where}")
-    delays = []
+    traces = []
     for edge in near:
-        at = edge
+        at = [edge]
         for k in range(last - 1, -1, -1):
-            before = edges[k][edges[k] < at]
+            before = edges[k][edges[k] < at[-1]]
             if not len(before):
                 raise BenchError(f"a CKV/2 edge at stage {k + 1} has none before it at stage {k}; see {where}")
-            at = before[-1]
-        delays.append(edge - at)
-    step = ((tf[1] - tf[0]) - float(np.mean(delays))) / last
+            at.append(before[-1])
+        traces.append(at[::-1])
+    ckv = np.mean(np.array(traces), axis=0)
+    inst = (tf - tf[0]) - (ckv - ckv[0])
+    step = inst[-1] / last
     if not 3e-12 < step < 40e-12:
         raise BenchError(f"a vernier step of {step * 1e12:.1f} ps; see {where}")
-    return step
+    if np.any(np.diff(inst) <= 0):
+        raise BenchError(f"the line's sample instants do not rise stage by stage; see {where}")
+    return inst
+
+
+def vernier_step(w, vdd, where, last=44):
+    """The FREF line's delay from stage 0 to `last` less the CKV/2 line's (each CKV/2 edge near FREF
+    at stage `last` traced back, stage by stage, to stage 0), over `last` stages."""
+    return line_instants(w, vdd, where, last)[-1] / last
+
+
+def with_receiver(deck):
+    """tdc_lib's line deck with FREF from its pad source through 50 ohm into fref_buf, whose output
+    (with the wire) is the TDC's FREF; a deck that already has fref_buf is left as it is."""
+    if re.search(r"(?mi)^x\S*\s.*\bfref_buf\s*$", deck):
+        return deck
+    deck, n = re.subn(r"(?m)^(rfref\s+frs\s+)fref(\s)", r"\1fref_pad\2", deck)
+    if n != 1:
+        raise BenchError("tdc_lib.line_deck has no one 'rfref frs fref' line to put fref_buf behind")
+    return deck + "\n* the FREF receiver between the 50 ohm source and the line (on the TDC's rail)\n" \
+        "xfrefbuf VDD 0 fref_pad fref fref_buf\n"
 
 
 def tdc(e, work):
-    """The vernier step from one conversion of the 46-stage line in the tdc bench's deck: the FREF
-    line's delay from stage 0 to 44 less the CKV/2 line's, over 44 stages. Even stage to even stage,
-    so the two sampler types' decision offsets (which the tdc bench measures) drop out."""
+    """The line's sample instants (line_instants) from one conversion of the 46-stage line in the tdc
+    bench's deck, FREF through fref_buf: the vernier step over stages 0 to 44 and each stage's own
+    instant (the DNL), which the model's quantiser takes."""
     import tdc_lib
     text = Path(e["netlist"]).read_text().lower()
-    missing = [c for c in tdc_lib.CELLS if f".subckt {c} " not in text]
+    missing = [c for c in tdc_lib.CELLS + ("fref_buf",) if f".subckt {c} " not in text]
     if missing:
         raise BenchError(f"the netlist lacks {', '.join(missing)}: list them in the model bench's cells")
     work.mkdir(parents=True, exist_ok=True)
@@ -310,9 +379,13 @@ def tdc(e, work):
     deck, n_meas = re.subn(r"(?m)^meas tran iavg .*\n", "", deck)
     if n_tran != 1 or n_meas != 1:
         raise BenchError("tdc_lib.line_deck's control lines are not the ones the model bench shortens")
-    ngspice("tdc_line", deck, work, extra_includes=[ROOT / "spice/tdc.spice"], minutes=20)
-    step = vernier_step(tdc_lib.load(work / "tdc.dat"), e["vdd"], work)
-    return {"step": step, "edges": []}
+    ngspice("tdc_line", with_receiver(deck), work, extra_includes=[ROOT / "spice/tdc.spice"], minutes=20)
+    inst = line_instants(tdc_lib.load(work / "tdc.dat"), e["vdd"], work)
+    step = inst[-1] / (len(inst) - 1)
+    n = int(math.ceil(1 / F_LOCK / step)) + 1          # the stages one CKV period reaches
+    dnl = (np.diff(inst[:n + 1]) - step) / step
+    return {"step": step, "edges": [float(x) for x in inst], "dnl_max": float(np.max(np.abs(dnl))),
+            "inl_max": float(np.max(np.abs(inst[:n + 1] - step * np.arange(n + 1))) / step)}
 
 
 TDC_STOP = 7.2e-9             # the line run's end: FREF reaches stage 44 by 6.5 ns at slow (CI run of
@@ -322,74 +395,123 @@ TDC_STOP = 7.2e-9             # the line run's end: FREF reaches stage 44 by 6.5
 
 # ---- retimer samplers ----------------------------------------------------------------------------
 
-T4 = 1e-9
-CK_EDGE = 210e-12                        # 0-100 %: about 170 ps 10-90 % at CK4, as the divider drives it
-EDGE_F, EDGE_R = 0.7e-9, 1.2e-9          # the CK4 fall and rise under test (CK4 first rises at 0.2 ns)
-READ_F, READ_R = 1.1e-9, 1.6e-9
-AP_LO, AP_HI, AP_ITER = -60e-12, 160e-12, 7
+# CK4 from the divider and the counter on an ideal CKV_D with the buffer's own edges (measured in the
+# kick run), FREF from its pad through 50 ohm and fref_buf; both samplers are searched in the same
+# runs: FREF's first rise is the R sampler's (at the CK4 rise TR), its second the F sampler's (at the
+# fall half a CK4 period later). The first pulse falls 100 ps after TR: the R sampler has decided by
+# then and the second rise (from TR + 200 ps at the earliest) finds FREF low.
+CK_START = 1.5e-9                         # the first CK4 rise after this is the R sampler's edge: the
+                                          # second one, so that both samplers have taken FREF low once
+                                          # (they power up in either state)
+CK_STOP = 3.2e-9                          # the timing run
+READ_AFTER = 0.4e-9                       # both samplers read this long after the F edge
+AP_R = (-240e-12, 0.0)                    # FREF's pad delay after each edge searched: R, F
+AP_F = (-250e-12, 10e-12)
+AP_ITER = 7
 TAU_POINTS = (-10e-12, -1e-12)            # FREF this much before the flip: the sampler's delay
+PULSE_FALL = 100e-12                      # the first FREF pulse falls this long after TR (pad)
+EDGE_PAD = 100e-12                        # the pad's edges, 0-100 %
 
 
-def retimer_deck(vdd):
+def retimer_deck(vdd, ckv, period):
+    """The top's CK4 and FREF around the retimer. ckv: CKV_D's 10-90 % rise and fall (s); period: the
+    DCO's at the lock code."""
+    tr, tf = ckv["rise"] / 0.8, ckv["fall"] / 0.8
     return f"""
-* KLU: 5 % less CPU on this deck than the default solver, the same flips and delays
+* KLU: 5 % less CPU on the first samplers' deck than the default solver, the same flips and delays
 .options klu
-.param dly=0 tedge={EDGE_R}
-vdd vdd 0 {vdd}
-vz zero 0 0
-* CK4 as the divider's output inverter drives the counter, the retimer and the wire: 210 ps ramps
-* through 500 ohm into 10 fF; it rises at 0.2 ns, falls at {EDGE_F * 1e9:g} ns and rises again at
-* {EDGE_R * 1e9:g} ns
-vck cks 0 pulse(0 {vdd} {0.2e-9 - CK_EDGE / 2:.4e} {CK_EDGE:.4e} {CK_EDGE:.4e} {T4 / 2 - CK_EDGE:.4e} {T4:.4e})
-rck cks ck4 500
-cck ck4 0 10f
-* FREF from 50 ohm with 100 ps edges, 30 fF of wire, dly after the edge under test
-vf frs 0 pwl(0 0 {{tedge + dly - 50p}} 0 {{tedge + dly + 50p}} {vdd})
-rf frs fref 50
-cf fref 0 30f
-xret vdd 0 fref ck4 zero zero zero zero zero ckr ckr_cap cr_2 cr_1 cr_0 cf_2 cf_1 cf_0 path retimer
+.param dr=0 df=0 tr4=1n tf4=1.5n
+vdd vdd 0 pwl(0 0 0.5n {vdd})
+* CKV_D with the buffer's edges (10-90 % {ckv['rise'] * 1e12:.1f} / {ckv['fall'] * 1e12:.1f} ps, as 0-100 % ramps)
+vckd ckv_d 0 pulse(0 {vdd} 0.1n {tr:.4e} {tf:.4e} {period / 2 - (tr + tf) / 2:.4e} {period:.4e})
+xdiv vdd 0 ckv_d g_1 g_0 ck4 tspc_div4
+xcnt vdd 0 ck4 c_2 c_1 c_0 tspc_cnt3
+xret vdd 0 fref ck4 c_2 c_1 c_0 0 0 ckr ckr_cap cr_2 cr_1 cr_0 cf_2 cf_1 cf_0 path retimer
+* FREF: the pad's source, 50 ohm, fref_buf, 30 fF of wire; its rises dr after TR and df after TF
+vpad pad 0 pwl(0 0 {{tr4 + dr - {EDGE_PAD / 2:g}}} 0 {{tr4 + dr + {EDGE_PAD / 2:g}}} {vdd}
++ {{tr4 + {PULSE_FALL:g}}} {vdd} {{tr4 + {PULSE_FALL + EDGE_PAD:g}}} 0
++ {{tf4 + df - {EDGE_PAD / 2:g}}} 0 {{tf4 + df + {EDGE_PAD / 2:g}}} {vdd})
+rpad pad fref_a 50
+xfrefbuf vdd 0 fref_a fref fref_buf
+* the plan's wire loads
+cw_d ckv_d 0 15f
+cw_g1 g_1 0 10f
+cw_g0 g_0 0 10f
+cw_ck4 ck4 0 10f
+cw_fref fref 0 30f
+cw_c2 c_2 0 5f
+cw_c1 c_1 0 5f
+cw_c0 c_0 0 5f
 cl_ckr ckr 0 20f
 cl_cap ckr_cap 0 20f
 """
 
 
-def retimer_control(which, edge, read):
-    node = "xret.r1" if which == "R" else "xret.f1"
-    lines = [f"alterparam tedge = {edge:.4e}",
-             f"let lo = {AP_LO}", f"let hi = {AP_HI}", "let it = 0",
-             f"while it < {AP_ITER}", "  let mid = (lo + hi) / 2", "  alterparam dly = $&mid", "  reset",
-             f"  tran 2p {read:.4e} 0 2p", f"  let qq = v({node})", "  let qv = qq[length(qq) - 1]",
-             "  if qv > vdd / 2", "    let lo = mid", "  else", "    let hi = mid", "  end",
-             "  let it = it + 1", "end", "let fl = (lo + hi) / 2", f'echo "flip {which} $&fl"']
-    for k, d in enumerate(TAU_POINTS):
-        lines += [f"let dd = fl + ({d})", "alterparam dly = $&dd", "reset", f"tran 2p {read:.4e} 0 2p",
-                  f"meas tran tq{k} when v({node}) = {{vdd / 2}} rise=1 from={edge - 0.1e-9:.4e}",
-                  f"meas tran tc{k} when v(ck4) = {{vdd / 2}} {'rise' if which == 'R' else 'fall'}=1 from={edge - 0.2e-9:.4e}",
-                  f'echo "tau {which} {k} $&tq{k} $&tc{k}"']
-        if k == len(TAU_POINTS) - 1:
-            # the crossings at the aperture, from this run: FREF's source is the flip's ramp moved
-            # by d, and the line before the sampler is the same, so its crossing moves by d too
-            lines += ["meas tran af when v(fref) = {vdd / 2} rise=1", f"let af = af - ({d})",
-                      f'echo "cross {which} $&tc{k} $&af"']
-    return lines
-
-
-def retimer(e, work):
+def ck4_edges(e, work, ckv, period):
+    """The R sampler's CK4 rise (the first after CK_START) and the fall after it, from one run."""
     vdd = e["vdd"]
-    ctl = [".control", "let lo = 0", "let hi = 0", "let mid = 0", "let it = 0", "let fl = 0", "let dd = 0",
-           f"let vdd = {vdd}"]
-    ctl += retimer_control("F", EDGE_F, READ_F) + retimer_control("R", EDGE_R, READ_R) + [".endc"]
-    body = retimer_deck(vdd) + "\n".join(ctl).replace("{vdd / 2}", f"{vdd / 2:g}")
-    text = ngspice("retimer_samplers", body, work, minutes=20)
-    res = (AP_HI - AP_LO) / 2 ** AP_ITER
+    body = retimer_deck(vdd, ckv, period) + f"""
+.control
+tran 2p {CK_STOP:.4e} 0 5p
+meas tran tr4 when v(ck4) = {vdd / 2:g} rise=1 from={CK_START:.4e}
+meas tran tf4 when v(ck4) = {vdd / 2:g} fall=1 from=tr4
+echo "ck4 $&tr4 $&tf4"
+.endc
+"""
+    text = ngspice("ck4_edges", body, work, minutes=10)
+    m = re.search(r"(?m)^ck4 (\S+) (\S+)", text)
+    if not m:
+        raise BenchError(f"the CK4 run printed no edges; see {work}")
+    tr4, tf4 = float(m.group(1)), float(m.group(2))
+    if not 0 < tf4 - tr4 < 0.75 * 4 * period or tf4 + READ_AFTER > CK_STOP:
+        raise BenchError(f"CK4 rises at {tr4 * 1e9:.3f} ns and falls at {tf4 * 1e9:.3f} ns; see {work}")
+    return tr4, tf4
+
+
+def retimer(e, work, ckv, period):
+    """Both samplers' apertures on the divider's CK4 (FREF's crossing at the retimer less CK4's, at
+    the flip), their regeneration time constants from the delays 1 and 10 ps before the flip, and
+    the window that resolves either way (where that delay would reach the next CK4 edge)."""
+    vdd = e["vdd"]
+    tr4, tf4 = ck4_edges(e, work, ckv, period)
+    read = tf4 + READ_AFTER
+    res = {"R": (AP_R[1] - AP_R[0]) / 2 ** AP_ITER, "F": (AP_F[1] - AP_F[0]) / 2 ** AP_ITER}
+    ctl = [".control", f"alterparam tr4 = {tr4:.6e}", f"alterparam tf4 = {tf4:.6e}",
+           f"let lor = {AP_R[0]}", f"let hir = {AP_R[1]}", f"let lof = {AP_F[0]}", f"let hif = {AP_F[1]}",
+           "let it = 0", f"while it < {AP_ITER}", "  let mr = (lor + hir) / 2", "  let mf = (lof + hif) / 2",
+           "  alterparam dr = $&mr", "  alterparam df = $&mf", "  reset", f"  tran 2p {read:.5e} 0 5p",
+           "  let qr = v(xret.r1)", "  let qf = v(xret.f1)",
+           f"  if qr[length(qr) - 1] > {vdd / 2:g}", "    let lor = mr", "  else", "    let hir = mr", "  end",
+           f"  if qf[length(qf) - 1] > {vdd / 2:g}", "    let lof = mf", "  else", "    let hif = mf", "  end",
+           "  let it = it + 1", "end", "let flr = (lor + hir) / 2", "let flf = (lof + hif) / 2",
+           'echo "flip R $&flr"', 'echo "flip F $&flf"']
+    # the runs' delays as shell variables: a vector lives in its plot, and each tran makes a new one
+    for k, d in enumerate(TAU_POINTS):
+        ctl += [f"let ddr{k} = flr + ({d})", f"let ddf{k} = flf + ({d})", f'set sdr{k} = "$&ddr{k}"',
+                f'set sdf{k} = "$&ddf{k}"']
+    for k, d in enumerate(TAU_POINTS):
+        ctl += [f"alterparam dr = $sdr{k}", f"alterparam df = $sdf{k}", "reset", f"tran 2p {read:.5e} 0 5p",
+                f"meas tran qr{k} when v(xret.r1) = {vdd / 2:g} rise=1 from={tr4 - 0.1e-9:.5e}",
+                f"meas tran cr{k} when v(ck4) = {vdd / 2:g} rise=1 from={tr4 - 0.2e-9:.5e}",
+                f"meas tran qf{k} when v(xret.f1) = {vdd / 2:g} rise=1 from={tf4 - 0.1e-9:.5e}",
+                f"meas tran cf{k} when v(ck4) = {vdd / 2:g} fall=1 from={tf4 - 0.2e-9:.5e}",
+                f'echo "tau R {k} $&qr{k} $&cr{k}"', f'echo "tau F {k} $&qf{k} $&cf{k}"']
+        if k == len(TAU_POINTS) - 1:
+            # the crossings at the flip, from this run: FREF at the retimer moves with the pad's delay
+            ctl += [f"meas tran ar when v(fref) = {vdd / 2:g} rise=1 from={tr4 - 0.4e-9:.5e}",
+                    f"meas tran af when v(fref) = {vdd / 2:g} rise=1 from={tr4 + PULSE_FALL + EDGE_PAD:.5e}",
+                    f"let ar = ar - ({d})", f"let af = af - ({d})",
+                    'echo "cross R $&cr1 $&ar"', 'echo "cross F $&cf1 $&af"']
+    ctl.append(".endc")
+    text = ngspice("retimer_samplers", retimer_deck(vdd, ckv, period) + "\n".join(ctl), work, minutes=20)
     out = {}
-    for which in ("R", "F"):
+    for which, (lo, hi) in (("R", AP_R), ("F", AP_F)):
         m = re.search(rf"(?m)^flip {which} (\S+)", text)
         c = re.search(rf"(?m)^cross {which} (\S+) (\S+)", text)
         if not m or not c:
             raise BenchError(f"the {which} sampler's search printed no result; see {work}")
         fl = float(m.group(1))
-        if not AP_LO + 2 * res < fl < AP_HI - 2 * res:
+        if not lo + 2 * res[which] < fl < hi - 2 * res[which]:
             raise BenchError(f"the {which} sampler's flip lies outside the search; see {work}")
         aperture = float(c.group(2)) - float(c.group(1))
         delays = []
@@ -398,12 +520,182 @@ def retimer(e, work):
             if not t:
                 raise BenchError(f"the {which} sampler's delay at {d * 1e12:+.0f} ps was not measured; see {work}")
             delays.append((abs(d), float(t.group(1)) - float(t.group(2))))
-        # the regeneration time constant from the delays 1 and 10 ps before the flip
         (d1, t1), (d2, t2) = sorted(delays)
         tau = (t1 - t2) / math.log(d2 / d1)
-        window = 2 * d1 * math.exp(-(T4 - t1) / tau) if tau > 0 else 0.0
-        out[which] = {"aperture": aperture, "tau": tau, "window": max(window, 0.0), "resolution": res}
+        window = 2 * d1 * math.exp(-(4 * period - t1) / tau) if tau > 0 else 0.0
+        out[which] = {"aperture": aperture, "tau": tau, "window": max(window, 0.0), "resolution": res[which]}
+    out["ck4"] = (tr4, tf4)
     return out
+
+
+# ---- the FREF receiver's own noise ---------------------------------------------------------------
+
+NOISE_F_WHITE = 1e9             # the stages' current noise is taken as white from here
+NOISE_BAND = (1e4, 1e8)         # its low-frequency part, which moves each stage's delay
+
+
+def receiver_stages(netlist):
+    """fref_buf's subcircuit as the netlist holds it: (its lines, its stage outputs in order from A,
+    ending at Y). Each stage output is the drain node of the devices whose gates take the node
+    before; anything but a chain of inverters fails (the estimate is made stage by stage)."""
+    text = re.sub(r"\n\+", " ", Path(netlist).read_text())
+    m = re.search(r"(?ims)^\.subckt\s+fref_buf\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s*\n(.*?)^\.ends", text)
+    if not m:
+        raise BenchError(f"the netlist {netlist} has no subcircuit fref_buf VDD VSS A Y")
+    vdd, vss, a, y = (n.lower() for n in m.group(1, 2, 3, 4))
+    body = [ln for ln in m.group(5).splitlines() if ln.strip() and not ln.lstrip().startswith("*")]
+    devs = []
+    for ln in body:
+        tok = ln.split()
+        if tok[0][0].lower() not in "xm" or len(tok) < 6:
+            raise BenchError(f"fref_buf holds a line that is not a transistor: {ln!r}")
+        devs.append([n.lower() for n in tok[1:5]])
+    order, node, seen = [], a, {a}
+    while node != y:
+        out = {d[0] for d in devs if d[1] == node}
+        if len(out) != 1 or out & seen:
+            raise BenchError(f"fref_buf is not a chain of inverters from {a} to {y} (node {node} drives {sorted(out)})")
+        node = out.pop()
+        order.append(node)
+        seen.add(node)
+    if {d[0] for d in devs} - set(order) or len(order) > 6:
+        raise BenchError("fref_buf has drains that are not its chain's nodes")
+    ports = {vdd: "VDD", vss: "VSS", a: "A", y: "Y"}
+    inner = [n for n in order if n != y]
+    probe = [f".subckt fref_buf_probe VDD VSS A Y {' '.join('P_' + n for n in inner)}"]
+    for ln in body:
+        tok = ln.split()
+        nodes = [ports.get(n.lower(), "P_" + n.lower() if n.lower() in inner else n) for n in tok[1:5]]
+        probe.append(" ".join([tok[0]] + nodes + tok[5:]))
+    probe.append(".ends fref_buf_probe")
+    return "\n".join(probe), [f"p{i}" for i in range(len(inner))] + ["fref"]
+
+
+def receiver_load(vdd):
+    return f"""vdd vdd 0 {vdd}
+xret vdd 0 fref 0 0 0 0 0 0 ckr ckr_cap cr_2 cr_1 cr_0 cf_2 cf_1 cf_0 path retimer
+cw_fref fref 0 30f
+"""
+
+
+def receiver_noise(e, work):
+    """The receiver's own jitter at a rising FREF edge, stage by stage (s rms). Each stage's output
+    node k is charged by its devices' current, whose noise S_k the run reads in a source that holds
+    the node at its bias with the input at the chain's threshold (where the node crosses mid-rail),
+    so that no stage's gain at threshold multiplies the noise of the one before. From its start to
+    the crossing the node charges for t_c = (VDD/2) / slew_k; white noise integrates on C_k to
+    sigma_v^2 = S_k(white) t_c / (2 C_k^2), a time error sigma_v / slew_k; the low-frequency part
+    (10 kHz to 100 MHz) moves the stage's delay t_c by its share of the charging current C_k slew_k.
+    slew_k from a transient from the pad's 100 ps edge through 50 ohm; C_k from the holding source's
+    admittance at 1 GHz. Load: the retimer and 30 fF of wire (the TDC's input is left out)."""
+    vdd = e["vdd"]
+    probe, nodes = receiver_stages(e["netlist"])
+    work.mkdir(parents=True, exist_ok=True)
+    ports = " ".join(nodes[:-1])
+    free = probe + "\n" + receiver_load(vdd) + f"""
+vpad pad p2 dc 0
+vpul p2 0 pulse(0 {vdd} 1n {EDGE_PAD:g} {EDGE_PAD:g} 1.9n 4n)
+rpad pad fref_a 50
+xfb vdd 0 fref_a fref {ports} fref_buf_probe
+.control
+dc vpad 0 {vdd} 1m
+meas dc vth when v(fref) = {vdd / 2:g} cross=1
+let vt = vth
+echo "vth $&vt"
+alter vpad dc = $&vt
+op
+""" + "".join(f'let o{k} = v({n})\necho "op {k} $&o{k}"\n' for k, n in enumerate(nodes)) + f"""alter vpad dc = 0
+tran 1p 2.6n 0 2p
+""" + "".join(f"meas tran t{k} when v({n}) = {vdd / 2:g} cross=1 from=1n\nlet d{k} = deriv(v({n}))\n"
+              f"meas tran s{k} find d{k} at=t{k}\n" f'echo "slew {k} $&s{k}"\n' for k, n in enumerate(nodes)) + \
+        "* stop here: batch mode would take the control lines once more\nquit\n.endc\n"
+    text = ngspice("receiver_op", free, work, minutes=10)
+
+    def grab(tag):
+        vals = {int(i): float(v) for i, v in re.findall(rf"(?m)^{tag} (\d+) (\S+)", text)}
+        if sorted(vals) != list(range(len(nodes))):
+            raise BenchError(f"the receiver's run printed {len(vals)} of {len(nodes)} '{tag}' values; see {work}")
+        return [vals[i] for i in range(len(nodes))]
+
+    vth = re.search(r"(?m)^vth (\S+)", text)
+    if not vth:
+        raise BenchError(f"the receiver's threshold was not found; see {work}")
+    bias, slew = grab("op"), [abs(x) for x in grab("slew")]
+    held = probe + "\n" + receiver_load(vdd) + f"""
+vpad pad 0 dc {float(vth.group(1)):.6f} ac 1
+rpad pad fref_a 50
+xfb vdd 0 fref_a fref {ports} fref_buf_probe
+* each stage's output held at its bias, its current read as a voltage (1 V per A)
+""" + "".join(f"vh{k} {n} hn{k} dc 0\nvb{k} hn{k} 0 dc {b:.6f}\nhx{k} o{k} 0 vh{k} 1\n"
+              for k, (n, b) in enumerate(zip(nodes, bias)))
+    ctl = [".control"]
+    for k in range(len(nodes)):
+        # onoise_total is the rms over the sweep (V, here A): the white density from a 20 % band
+        ctl += [f"noise v(o{k}) vpad dec 10 {NOISE_BAND[0]:g} {NOISE_BAND[1]:g}",
+                f"let lf{k} = onoise_total * onoise_total", f'echo "lf {k} $&lf{k}"', "destroy all",
+                f"noise v(o{k}) vpad lin 3 {0.9 * NOISE_F_WHITE:g} {1.1 * NOISE_F_WHITE:g}",
+                f"let sw{k} = onoise_total * onoise_total / {0.2 * NOISE_F_WHITE:g}", f'echo "sw {k} $&sw{k}"',
+                "destroy all"]
+    ctl += ["alter vpad acmag = 0"]
+    for k in range(len(nodes)):
+        ctl += [f"alter vb{k} acmag = 1", f"ac lin 1 {NOISE_F_WHITE:g} {NOISE_F_WHITE:g}",
+                f"let cc{k} = abs(imag(i(vb{k}))) / (2 * pi * {NOISE_F_WHITE:g})", f'echo "cap {k} $&cc{k}"',
+                f"alter vb{k} acmag = 0", "destroy all"]
+    ctl += ["quit", ".endc"]
+    text = ngspice("receiver_noise", held + "\n".join(ctl), work, minutes=10)
+    lf, sw, cap = grab("lf"), grab("sw"), grab("cap")
+    parts = []
+    for k in range(len(nodes)):
+        if not (sw[k] > 0 and cap[k] > 0 and slew[k] > 0 and lf[k] >= 0):
+            raise BenchError(f"the receiver's stage {k} gave S {sw[k]}, C {cap[k]}, slew {slew[k]}; see {work}")
+        t_c = vdd / 2 / slew[k]
+        white = sw[k] * t_c / (2 * cap[k] ** 2) / slew[k] ** 2
+        low = t_c ** 2 * lf[k] / (cap[k] * slew[k]) ** 2
+        parts.append({"node": nodes[k], "white_s": math.sqrt(white), "low_s": math.sqrt(low),
+                      "cap_f": cap[k], "slew": slew[k], "s_white": sw[k]})
+    total = math.sqrt(sum(q["white_s"] ** 2 + q["low_s"] ** 2 for q in parts))
+    return {"jitter": total, "stages": parts}
+
+
+# ---- the logic's own learning -------------------------------------------------------------------
+
+def learning(e, work, dco, td, rt):
+    """ilitrace_logic's learning from RST_N to lock in Icarus (benches/logic.py learn) around the
+    behavioural loop built from this bench's runs at the corner: the tank (the coil's 1 nH, each
+    bank's capacitance from the coarse and mid LSB runs as binary weights, the fine unit from the
+    lock band's two runs, C0 such that the lock code (FI 64) has the measured frequency), the TDC's
+    step (the line run), the retimer samplers' instant and window (their runs). The clock path's
+    delays, the state's window and the TDC front's offsets are benches/logic/model.toml's at the
+    corner (the plan's figures from the settle and tdc benches): the logic learns them itself and
+    they move neither its TDC period (the mean over both transitions' polarities) nor K_DCO (counted
+    in whole CKV edges), only whether its decode counts right, which the run checks."""
+    import tomllib
+    import dco_lib
+    import logic
+    try:
+        plan = tomllib.loads((ROOT / "benches/logic/model.toml").read_text())[e["corner"]]
+    except (OSError, KeyError, tomllib.TOMLDecodeError) as error:
+        raise BenchError(f"benches/logic/model.toml has no [{e['corner']}] table: {error}") from None
+    co, mi = dco["co"], dco["mi"]
+    cco = [dco["c_co"] * 2 ** i for i in range(4)]
+    cmi = [dco["c_mi"] * 2 ** i for i in range(6)]
+    c0 = dco["c_lock"] - sum(cco[i] for i in range(4) if co >> i & 1) - \
+        sum(cmi[i] for i in range(6) if mi >> i & 1) - 64 * dco["c_fine"]
+    v = dict(plan)
+    v.update({"fref_ps": 1e12 / model.F_REF, "l_coil_h": dco_lib.L_DIFF, "c0_f": c0, "cco_f": cco, "cmi_f": cmi,
+              "cfi_f": dco["c_fine"], "tdc_step_ps": td["step"] * 1e12,
+              "ret_aperture_ps": rt["R"]["aperture"] * 1e12,
+              "ret_window_ps": max(rt["R"]["window"], rt["F"]["window"]) * 1e12})
+    f = logic.learn(v, work)
+    f["reset_error_hz"] = dco_lib.freq_of_c(c0 + sum(cco[i] for i in range(4) if RESET[0] >> i & 1) +
+                                            sum(cmi[i] for i in range(6) if RESET[1] >> i & 1) +
+                                            64 * dco["c_fine"]) - dco_lib.freq_of_c(dco["c_reset"])
+    return f
+
+
+def loop_figures(p, rtl=model.RTL):
+    """Bandwidth (Hz) and peaking (dB) of the tracking gear with the logic's gains as rtl holds them."""
+    return model.bandwidth_peaking(p, model.read_rtl(rtl)["gears"]["tracking"])
 
 
 # ---- the bench ---------------------------------------------------------------------------------
@@ -421,17 +713,27 @@ def run(e):
     td = tdc(e, work / "tdc")
     clock["tdc_s"] = time.time() - t
     t = time.time()
-    rt = retimer(e, work / "retimer")
+    rt = retimer(e, work / "retimer", {"rise": pn["ckv_rise"], "fall": pn["ckv_fall"]}, 1 / dco["f64"])
     clock["retimer_s"] = time.time() - t
+    t = time.time()
+    rx = receiver_noise(e, work / "receiver")
+    clock["receiver_s"] = time.time() - t
+    t = time.time()
+    lg = learning(e, work / "learn", dco, td, rt)
+    clock["learn_s"] = time.time() - t
 
+    # the logic's learned K_DCO (as its gains take it: f_ref / scale_q12) and TDC gain, and its
+    # latency, against the corner's transistor gains (R35)
     p = model.Params(k_fine_hz=dco["k_fine"], tdc_step_s=td["step"], dco_white_1mhz=pn["white"],
                      dco_flicker_1mhz=pn["flicker"], offset_hz=dco["offset"], tdc_edges_s=td["edges"],
+                     k_fine_logic_hz=4096 * model.F_REF / lg["scale_q12"], tdc_gain_logic=lg["g_q16"] / 65536,
+                     latency=lg["latency"], fref_jitter_s=rx["jitter"],
                      aperture_r_s=rt["R"]["aperture"], aperture_f_s=rt["F"]["aperture"],
                      aperture_logic_r_s=rt["R"]["aperture"], aperture_logic_f_s=rt["F"]["aperture"],
                      meta_window_s=max(rt["R"]["window"], rt["F"]["window"])).checked()
     (work / "model_params.json").write_text(json.dumps(p.__dict__, indent=1))
     t = time.time()
-    bw, pk = model.bandwidth_peaking(p)
+    bw, pk = loop_figures(p)
     by_source = model.jitter_by_source(p)
     runs, spread = {}, {}
     for mode in ("dual", "fallback"):
@@ -451,12 +753,19 @@ def run(e):
         "dco_pn_1mhz_dbc": 10 * math.log10(pn["white"] + pn["flicker"]),
     }
     # the loop with the logic's reset values in place of its learned TDC gain and K_DCO (R18)
-    fixed = dataclasses.replace(p, tdc_gain_logic=LOGIC_TDC_GAIN, k_fine_logic_hz=LOGIC_K_FINE)
+    fixed = dataclasses.replace(p, tdc_gain_logic=model.LOGIC["tdc_gain_reset"],
+                                k_fine_logic_hz=model.LOGIC["k_fine_reset_hz"])
     try:
         bw_fixed, pk_fixed = model.bandwidth_peaking(fixed)
         figures["bandwidth_fixed_mhz"], figures["peaking_fixed_db"] = bw_fixed / 1e6, pk_fixed
     except model.ParameterError as error:
         print(f"# with the logic's fixed constants: {error}")
+    # the same loop on a line of uniform steps: what the line's own DNL does (R39)
+    uni = dataclasses.replace(p, tdc_edges_s=[])
+    th_u, _ = model.worst_phase(uni, "dual")
+    ru = model.simulate(uni, "dual", th_u, n=1 << 17, seed=1)
+    figures["jitter_uniform_tdc_ps"], figures["spur_uniform_tdc_dbc"] = \
+        model.run_jitter_ps(uni, ru), model.spur_dbc(uni, ru)[0]
     for name, v in by_source.items():
         figures[f"jitter_{name}_ps"] = v
     figures.update(spread)
@@ -482,12 +791,28 @@ def run(e):
         "retimer_aperture_r_ps": rt["R"]["aperture"] * 1e12, "retimer_aperture_f_ps": rt["F"]["aperture"] * 1e12,
         "retimer_tau_r_ps": rt["R"]["tau"] * 1e12, "retimer_tau_f_ps": rt["F"]["tau"] * 1e12,
         "loop_gain": p.loop_gain(),
+        "loop_gain_kdco": p.k_fine_hz / p.k_logic(), "loop_gain_tdc": p.tdc_gain() / (p.tdc_step_s / p.t_v),
+        "learned_kdco_khz": p.k_logic() / 1e3, "learned_khat_khz": lg["khat"] * model.F_REF / 2 ** 24 / 1e3,
+        "learned_tdc_period_steps": lg["p_q8"] / 256, "tdc_period_steps": p.t_v / p.tdc_step_s,
+        "learned_rf_q10": lg["rf_q10"],
+        "learned_mid_step_lsb": lg["mstep_q8"] / 256, "mid_step_lsb": dco["mid_step"] / dco["k_fine"],
+        "learned_coarse": lg["co"], "learned_mid": lg["mi"], "learned_fine": lg["fi"],
+        "learn_lock_time_us": lg["lock_time_us"], "learn_loop_fine_khz": lg["loop_fine_hz"] / 1e3,
+        "learn_reset_error_mhz": lg["reset_error_hz"] / 1e6,
+        "latency": p.latency, "latency_cycles": lg["latency_cycles"],
+        "tdc_dnl_max_lsb": td["dnl_max"], "tdc_inl_max_lsb": td["inl_max"],
+        "fref_jitter_ps": rx["jitter"] * 1e12,
+        "ckv_d_rise_ps": pn["ckv_rise"] * 1e12, "ckv_d_fall_ps": pn["ckv_fall"] * 1e12,
+        "ck4_rise_ns": rt["ck4"][0] * 1e9,
         "dither_offset_lsb": model.DITHER.offset, "dither_width_lsb": model.DITHER.white,
     })
     clock["total_s"] = time.time() - start
     for k, v in clock.items():
         print(f"# time {k} {v:.0f}")
-    print("# not modelled: the FREF receiver (not built), supply ripple, the fine bank's DNL")
+    for q in rx["stages"]:
+        print(f"# receiver node {q['node']}: white {q['white_s'] * 1e15:.1f} fs, low-frequency {q['low_s'] * 1e15:.1f} fs "
+              f"(C {q['cap_f'] * 1e15:.1f} fF, slew {q['slew'] / 1e9:.1f} V/ns, S {q['s_white']:.3e} A^2/Hz)")
+    print("# not modelled: supply ripple, the fine bank's DNL, the TDC samplers' own offsets in its DNL")
     common.report(figures)
     plot = os.environ.get("ILITRACE_PLOT")
     if plot:

@@ -7,21 +7,20 @@ seconds, PSDs one-sided. The DCO's excess phase x is sampled at the FREF edges.
 """
 
 from dataclasses import dataclass, field, fields
+from pathlib import Path
 import math
 import json
+import re
 
 import numpy as np
 import control
 
 F_REF = 125e6
-FCW = 32
-LATENCY = 5.2                 # FREF edge k -> fine code at CKR edge k + 5, CKR 0.2 T behind FREF
-FI_CENTRE, FI_MAX = 64, 128
+RTL = Path(__file__).resolve().parent.parent / "rtl"
 INTEG_LIMIT = 64.0            # fine LSB
 PHI_LIMIT = 2.0               # UI, the filter's input
 GLITCH_UI = 0.5
 BAND = (10e3, 100e6)
-GEARS = {"tracking": (147 / 2 ** 12, 157 / 2 ** 20), "wide": (164 / 2 ** 11, 183 / 2 ** 18)}
 SELECT_IN, SELECT_OUT = 1 / 4 - 1 / 32, 1 / 4 + 1 / 32   # sel_fall hysteresis, CK4 periods
 REF_FLOOR_DBC = -150.0        # reference clock's phase-noise floor at 125 MHz, dBc/Hz (assumed)
 DITHER_SEED = 0x2A5A5A5A      # il_dither's LFSR after reset (31 bits, not zero)
@@ -30,6 +29,76 @@ DITHER_STEPS = 8              # LFSR shifts a CKR edge: 8 fresh bits a sample
 
 class ParameterError(ValueError):
     """A parameter set that the model cannot use."""
+
+
+# ---- the logic's constants, read from its sources ------------------------------------------------
+
+def _one(pattern, text, what, where):
+    found = re.findall(pattern, text)
+    if len(found) != 1:
+        raise ParameterError(f"{where}: {len(found)} matches for {what}, not one")
+    return found[0]
+
+
+def read_rtl(rtl=RTL):
+    """The logic's constants that the model takes, from its sources (never typed here):
+    - gears: alpha and rho = m 2^-s of each gear, the reset values of gain_m and gain_s in
+      il_spi.sv (ALPHA_TRK, RHO_TRK, ALPHA_WID, RHO_WID). The filter takes them from that bank
+      whenever no SPI frame is in progress; ilitrace_logic.sv holds a second reset copy (gain_m_k,
+      gain_s_k) for the first CKR edges, which must agree.
+    - dither: il_dither's offset and width (1/8 LSB) as ilitrace_logic wires them.
+    - tdc_gain_reset, k_fine_reset_hz: the TDC gain and K_fine the logic starts from
+      (TDC_GAIN_Q10 / 1024, KFINE_HZ), which stay in use if it never learns.
+    - fcw, fi_centre: its localparams.
+    The latency is the pipeline's, seen in a run of the logic (benches/logic.py learn)."""
+    rtl = Path(rtl)
+    try:
+        spi = (rtl / "il_spi.sv").read_text()
+        top = (rtl / "ilitrace_logic.sv").read_text()
+    except OSError as error:
+        raise ParameterError(f"the logic's sources cannot be read: {error}") from None
+    spi = re.sub(r"//[^\n]*", "", spi)
+    top = re.sub(r"//[^\n]*", "", top)
+    bank = {}
+    for kind in ("m", "s"):
+        hits = re.findall(rf"gain_{kind}\[(\d)\]\s*<=\s*\d+'d(\d+)\s*;", spi)
+        idx = sorted(int(i) for i, _ in hits)
+        if idx != [0, 1, 2, 3]:
+            raise ParameterError(f"{rtl / 'il_spi.sv'}: the reset values of gain_{kind}[0..3] are not each "
+                                 f"given once (found indices {idx})")
+        bank[kind] = [int(v) for _, v in sorted(hits)]
+    copy = {}
+    for kind in ("m", "s"):
+        fields_ = _one(rf"gain_{kind}_k\s*<=\s*\{{([^}}]*)\}}", top, f"gain_{kind}_k's reset value",
+                       rtl / "ilitrace_logic.sv")
+        vals = [int(v) for v in re.findall(r"\d+'d(\d+)", fields_)]
+        if len(vals) != 4:
+            raise ParameterError(f"{rtl / 'ilitrace_logic.sv'}: gain_{kind}_k's reset value has {len(vals)} fields")
+        copy[kind] = vals[::-1]                   # {[3], [2], [1], [0]}
+    if copy != bank:
+        raise ParameterError(f"the gains' two reset copies differ: il_spi.sv m {bank['m']} s {bank['s']}, "
+                             f"ilitrace_logic.sv m {copy['m']} s {copy['s']}")
+    g = [bank["m"][i] / 2 ** bank["s"][i] for i in range(4)]
+
+    def param(name):
+        return int(_one(rf"parameter\s+int\s+{name}\s*=\s*([\d_]+)", top, name, rtl / "ilitrace_logic.sv")
+                   .replace("_", ""))
+
+    def local(name):
+        return int(_one(rf"localparam\s+int\s+{name}\s*=\s*(\d+)", top, name, rtl / "ilitrace_logic.sv"))
+
+    off = int(_one(r"\.off_q3\(\s*\d+'d(\d+)\s*\)", top, "il_dither's off_q3", rtl / "ilitrace_logic.sv"))
+    wid = int(_one(r"\.wid_q3\(\s*\d+'d(\d+)\s*\)", top, "il_dither's wid_q3", rtl / "ilitrace_logic.sv"))
+    return {"gears": {"tracking": (g[0], g[1]), "wide": (g[2], g[3])},
+            "gain_m": bank["m"], "gain_s": bank["s"], "dither": (off / 8, wid / 8),
+            "tdc_gain_reset": param("TDC_GAIN_Q10") / 1024, "k_fine_reset_hz": float(param("KFINE_HZ")),
+            "fcw": local("FCW"), "fi_centre": local("FI_CENTRE")}
+
+
+LOGIC = read_rtl()
+GEARS = LOGIC["gears"]
+FCW = LOGIC["fcw"]
+FI_CENTRE, FI_MAX = LOGIC["fi_centre"], 2 * LOGIC["fi_centre"]
 
 
 @dataclass
@@ -42,10 +111,12 @@ class Params:
     k_fine_logic_hz: float = 0.0       # K_fine the logic scales by (0: the measured one, trimmed)
     tdc_gain_logic: float = 0.0        # eps per TDC LSB in the logic (0: learned, to 2^-16)
     offset_hz: float = 0.0             # DCO at FI 64 less FCW f_ref
-    latency: float = LATENCY
+    latency: float = None              # FREF edge k to the fine code's arrival, reference cycles
+                                       # (the logic's pipeline, seen in its own run): always given
     f_ref: float = F_REF
     fcw: int = FCW
     ref_floor_dbc: float = REF_FLOOR_DBC
+    fref_jitter_s: float = 0.0         # the FREF receiver's own rms jitter at each edge (white)
     tdc_edges_s: list = field(default_factory=list)   # stage sample instants from stage 0 (DNL)
     aperture_r_s: float = 39e-12       # R sampler's decision after the CK4 rise
     aperture_f_s: float = 39e-12       # F sampler's decision after the CK4 fall
@@ -199,7 +270,7 @@ def source_psds(p, f, gear="tracking"):
     f2 = np.where(inside, np.abs(response(F, f, p.f_ref)) ** 2, 0.0)
     lsb = p.tdc_step_s / p.t_v
     white = 2 / p.f_ref                                  # a unit-variance sample stream, per Hz
-    ref_ui2 = 10 ** (p.ref_floor_dbc / 10) * p.f_ref * (p.fcw / (2 * np.pi)) ** 2   # variance, UI^2
+    ref_ui2 = ref_variance_ui2(p)
     return {
         "tdc": h2 * lsb ** 2 / 12 * white,
         "reference": h2 * ref_ui2 * white,
@@ -208,6 +279,12 @@ def source_psds(p, f, gear="tracking"):
         "fine_step": f2 * (p.k_fine_hz / p.f_ref) ** 2 / 12 * white,
         "dither": h2 * (DITHER.white * lsb) ** 2 / 12 * white,     # il_dither's white part, as the TDC's
     }
+
+
+def ref_variance_ui2(p):
+    """The reference's phase variance at each FREF edge (UI^2): the clock's floor over the Nyquist
+    band and the receiver's own jitter, both white."""
+    return 10 ** (p.ref_floor_dbc / 10) * p.f_ref * (p.fcw / (2 * np.pi)) ** 2 + (p.fref_jitter_s / p.t_v) ** 2
 
 
 def integrate_ps(f, psd, t_v, band=BAND):
@@ -310,11 +387,11 @@ class Dither:
 
 
 DITHER_OFF = Dither()
-# The reset setting, from the model sweep (build/work-model/notes.md): ALIGN leaves the reference at
+# the logic's setting (its il_dither instance, read by read_rtl): ALIGN leaves the reference at
 # the centre of a TDC bin, a dead zone one step wide in which the loop cycles; half a step moves it
 # to the bin's edge, and a white half step keeps the two bins' readings from falling into a pattern
 # when the edge is a few tenths of a step away (DNL, a drifting step).
-DITHER = Dither(offset=0.5, white=0.5)
+DITHER = Dither(*LOGIC["dither"])
 
 
 def dither_ui(p, d, n, seed=DITHER_SEED):
@@ -389,7 +466,7 @@ def simulate(p, mode="dual", theta0=0.0, n=1 << 16, seed=1, settle=4096, gear="t
     if noise:
         step = shaped_noise(lambda f: np.abs(2 * np.sin(np.pi * f / p.f_ref)) ** 2 * dco_free_psd(p, f),
                             total, p.f_ref, rng)
-        ref_sigma = math.sqrt(10 ** (p.ref_floor_dbc / 10) * p.f_ref) * p.fcw / (2 * np.pi)
+        ref_sigma = math.sqrt(ref_variance_ui2(p))
         ref = rng.standard_normal(total) * ref_sigma
     else:
         step, ref = np.zeros(total), np.zeros(total)
@@ -514,7 +591,7 @@ def worst_phase(p, mode, seed=1, n=4096, phases=40, dither=None, align=True):
 
 # ---- the phase step (loop bench) ---------------------------------------------------------------------
 
-def step_response(k_fine_hz, k_fine_logic_hz, tdc_gain_ratio=1.0, latency=LATENCY, cycles=18,
+def step_response(k_fine_hz, k_fine_logic_hz, tdc_gain_ratio=1.0, latency=None, cycles=18,
                   step_ui=0.25, gear="wide", phi0_ui=0.0, offset_hz=0.0, f_ref=F_REF, quantise=True):
     """The loop's answer to a FREF phase step of step_ui (FREF earlier: phi_E up) at FREF edge 0,
     over `cycles` reference cycles, started in lock with phi_E = phi0_ui.
@@ -525,7 +602,9 @@ def step_response(k_fine_hz, k_fine_logic_hz, tdc_gain_ratio=1.0, latency=LATENC
     start that the integrator does not yet hold (0: in lock); quantise, the fine code rounded as the
     logic does. Returns per FREF edge k = 0 ... cycles-1: phi_e (UI, as the logic's phe_q10 / 1024,
     before the glitch filter), dfi (fine code less its value before the step) and x (the DCO's phase
-    less its locked value, UI)."""
+    less its locked value, UI). latency has no default: it is the pipeline's, measured."""
+    if latency is None or not latency > 0:
+        raise ParameterError(f"step_response needs the loop's latency (reference cycles), not {latency!r}")
     alpha, rho = gains(gear)
     gp, gi = alpha * f_ref / k_fine_logic_hz, rho * f_ref / k_fine_logic_hz
     kv = k_fine_hz / f_ref

@@ -16,7 +16,7 @@ CASES = Path(__file__).resolve().parent / "cases"
 
 def params(**kw):
     base = dict(k_fine_hz=87.5e3, tdc_step_s=11.47e-12, dco_white_1mhz=1e-12, dco_flicker_1mhz=0.0,
-                tdc_gain_logic=11.47 / 250)
+                tdc_gain_logic=11.47 / 250, latency=5.2)
     base.update(kw)
     return m.Params(**base).checked()
 
@@ -53,7 +53,9 @@ def test_wide_gear():
 def test_step_response_matches_the_transfer_function():
     # the time-domain arithmetic against H's own step response: sign and latency agree
     p = params(k_fine_hz=95e3, k_fine_logic_hz=87.5e3)
-    r = m.step_response(95e3, 87.5e3, cycles=40, quantise=False)
+    r = m.step_response(95e3, 87.5e3, cycles=40, quantise=False, latency=5.2)
+    with pytest.raises(m.ParameterError):
+        m.step_response(95e3, 87.5e3, cycles=40)          # no latency: it is measured, never assumed
     H, _, _ = m.closed_loop(p, "wide")
     _, y = control.step_response(H, T=np.arange(40) / p.f_ref)
     assert np.allclose(r["x"], 0.25 * np.ravel(y), atol=1e-9)
@@ -244,3 +246,125 @@ def test_align_leaves_a_dead_zone_that_half_a_step_removes():
         half = m.simulate(p, "dual", th, n=4096, settle=1024, noise=False, dither=m.Dither(offset=0.5))
         assert np.std(off.x) * p.t_v * 1e12 > 2.5
         assert np.std(half.x) * p.t_v * 1e12 < 1.0
+
+
+# ---- the logic's constants from its sources, and its own learning --------------------------------
+
+RTL = Path(__file__).resolve().parent.parent / "rtl"
+
+
+def rtl_copy(tmp_path, edits):
+    """rtl/ in a temporary folder, each (file, old, new) edit made once."""
+    import shutil
+    dst = tmp_path / "rtl"
+    shutil.copytree(RTL, dst)
+    for name, old, new in edits:
+        text = (dst / name).read_text()
+        assert text.count(old) == 1, (name, old)
+        (dst / name).write_text(text.replace(old, new))
+    return dst
+
+
+def test_gears_come_from_the_rtl(tmp_path):
+    got = m.read_rtl(RTL)
+    assert got["gears"] == m.GEARS
+    assert got["gears"]["tracking"] == (got["gain_m"][0] / 2 ** got["gain_s"][0], got["gain_m"][1] / 2 ** got["gain_s"][1])
+    assert m.DITHER == m.Dither(*got["dither"])
+    # ALPHA_TRK's mantissa lowered in both reset copies: the tracking bandwidth follows it
+    m0 = got["gain_m"][0]
+    low = round(m0 * 0.8)
+    edits = [("il_spi.sv", f"gain_m[0] <= 8'd{m0};", f"gain_m[0] <= 8'd{low};"),
+             ("ilitrace_logic.sv", f"8'd{m0}}};", f"8'd{low}}};")]
+    changed = rtl_copy(tmp_path, edits)
+    p = params()
+    bw, _ = bench.loop_figures(p, RTL)
+    bw_low, _ = bench.loop_figures(p, changed)
+    assert m.read_rtl(changed)["gears"]["tracking"][0] == low / 2 ** got["gain_s"][0]
+    assert bw_low == pytest.approx(bw * low / m0, rel=0.05) and bw_low < 0.9 * bw
+
+
+def test_the_gains_two_copies_must_agree(tmp_path):
+    m0 = m.read_rtl(RTL)["gain_m"][0]
+    one = rtl_copy(tmp_path, [("il_spi.sv", f"gain_m[0] <= 8'd{m0};", f"gain_m[0] <= 8'd{m0 + 1};")])
+    with pytest.raises(m.ParameterError, match="differ"):
+        m.read_rtl(one)
+
+
+def test_the_logic_learns_the_loop_it_runs_in():
+    # the typical behavioural loop (benches/logic/model.toml): the learned K_DCO and TDC period
+    # against the loop's own, and the fine code's answer five CKR edges after a FREF step
+    import tomllib
+    import logic
+    values = tomllib.loads((Path(__file__).resolve().parent.parent / "benches/logic/model.toml").read_text())["typ"]
+    import tempfile
+    with tempfile.TemporaryDirectory() as out:
+        f = logic.learn(values, out)
+    assert f["latency_cycles"] == 5 and 5.0 < f["latency"] < 5.5
+    assert f["khat"] * 125e6 / 2 ** 24 == pytest.approx(f["loop_fine_hz"], rel=0.02)
+    assert f["p_q8"] / 256 == pytest.approx(f["loop_period_steps"], rel=0.02)
+    assert f["step_jump_lsb"] == pytest.approx(f["step_want_lsb"], rel=0.25)
+
+
+def test_learned_gains_set_the_loop_gain():
+    # K_DCO learned 10 % low and the TDC's period 5 % long: loop gain 1.1 / 1.05... as the product
+    p = params(k_fine_logic_hz=87.5e3 / 1.10, tdc_gain_logic=11.47 / 250 / 1.05)
+    assert p.loop_gain() == pytest.approx(1.10 / 1.05, rel=1e-6)
+    assert m.bandwidth_peaking(p)[0] > m.bandwidth_peaking(params())[0]
+
+
+# ---- the TDC's stage-by-stage step and the receiver ------------------------------------------------
+
+def test_line_instants_recover_the_dnl():
+    # slow line: even stages 47 ps, odd 43 ps (a rise/fall pair), fast line 33 ps: steps 14 and 10
+    import tdc_lib
+    vdd = 1.2
+    t = np.arange(0, tdc_lib.T0 + 3e-9, 0.5e-12)
+    ramp = lambda t0, up: np.clip((t - t0) / 20e-12 + 0.5, 0, 1) * vdd if up else \
+        (1 - np.clip((t - t0) / 20e-12 + 0.5, 0, 1)) * vdd
+    t_f = tdc_lib.T0 + 0.1e-9
+    w = {"time": t, "v(fref)": ramp(t_f, True)}
+    at = t_f + 30e-12
+    for i in range(46):
+        w[f"v(xtdc.f_{i})"] = ramp(at, i % 2 == 0)
+        at += 47e-12 if i % 2 == 0 else 43e-12
+        phase = (t - 0.123e-9 - i * 33e-12) % 500e-12
+        w[f"v(xtdc.c_{i})"] = np.where(phase < 250e-12, vdd, 0.0)
+    inst = bench.line_instants(w, vdd, "a test")
+    assert np.allclose(np.diff(inst)[:10], [14e-12, 10e-12] * 5, atol=0.6e-12)     # the square wave's 0.5 ps grid
+    assert bench.vernier_step(w, vdd, "a test") == pytest.approx(12e-12, abs=0.05e-12)
+
+
+def test_the_quantiser_takes_the_line_instants():
+    # one wide bin at the lock phase: the loop's phase wanders across it, unlike a uniform line
+    p = params()
+    uniform = np.arange(40) * p.tdc_step_s
+    wide = uniform.copy()
+    wide[4:] += 0.8 * p.tdc_step_s                   # bin 4, where eps stands (50 ps), 1.8 steps wide
+    a = m.simulate(params(tdc_edges_s=list(uniform)), "dual", 0.2, n=4096, settle=1024, noise=False)
+    b = m.simulate(params(tdc_edges_s=list(wide)), "dual", 0.2, n=4096, settle=1024, noise=False)
+    assert not np.allclose(a.x, b.x)
+
+
+def test_receiver_noise_adds_to_the_reference():
+    base, rx = params(), params(fref_jitter_s=0.3e-12)
+    assert m.ref_variance_ui2(rx) - m.ref_variance_ui2(base) == pytest.approx((0.3e-12 / base.t_v) ** 2)
+    assert m.jitter_by_source(rx)["reference"] > m.jitter_by_source(base)["reference"]
+
+
+def test_receiver_chain_parse(tmp_path):
+    net = tmp_path / "cells.spice"
+    net.write_text("""* cells
+.subckt fref_buf VDD VSS A Y
+XMP1 m A VDD VDD sg13_lv_pmos w=1.2u l=0.13u ng=1 m=1
+XMN1 m A VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 m=1
+XMP2 Y m VDD VDD sg13_lv_pmos w=4.8u
++ l=0.13u ng=4 m=1
+XMN2 Y m VSS VSS sg13_lv_nmos w=2.4u l=0.13u ng=2 m=1
+.ends
+""")
+    probe, nodes = bench.receiver_stages(net)
+    assert nodes == ["p0", "fref"]
+    assert ".subckt fref_buf_probe VDD VSS A Y P_m" in probe and "XMP2 Y P_m VDD VDD" in probe
+    net.write_text(net.read_text().replace("XMN2 Y m VSS", "XMN2 Y A VSS"))
+    with pytest.raises(bench.BenchError, match="chain"):
+        bench.receiver_stages(net)
