@@ -795,7 +795,7 @@ def run(e):
         "learned_kdco_khz": p.k_logic() / 1e3, "learned_khat_khz": lg["khat"] * model.F_REF / 2 ** 24 / 1e3,
         "learned_tdc_period_steps": lg["p_q8"] / 256, "tdc_period_steps": p.t_v / p.tdc_step_s,
         "learned_rf_q10": lg["rf_q10"],
-        "learned_mid_step_lsb": lg["mstep_q8"] / 256, "mid_step_lsb": dco["mid_step"] / dco["k_fine"],
+        "learned_mid_step_lsb": lg["mstep_q8"] / 256, "learn_loop_mid_step_lsb": lg["loop_mid_hz"] / lg["loop_fine_hz"],
         "learned_coarse": lg["co"], "learned_mid": lg["mi"], "learned_fine": lg["fi"],
         "learn_lock_time_us": lg["lock_time_us"], "learn_loop_fine_khz": lg["loop_fine_hz"] / 1e3,
         "learn_reset_error_mhz": lg["reset_error_hz"] / 1e6,
