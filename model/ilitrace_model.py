@@ -475,7 +475,7 @@ def simulate(p, mode="dual", theta0=0.0, n=1 << 16, seed=1, settle=4096, gear="t
     ref_off = 0.0
     if align:
         eps0 = (1.0 - 4 * theta0) % 1.0
-        ref_off = eps0 - decode_eps(int(np.searchsorted(edges, eps0 * t_v, side="right")), gain)
+        ref_off = wrap(eps0 - decode_eps(int(np.searchsorted(edges, eps0 * t_v, side="right")), gain))
 
     integ = -p.offset_hz / p.k_fine_hz
     if abs(integ) > INTEG_LIMIT:
@@ -492,8 +492,11 @@ def simulate(p, mode="dual", theta0=0.0, n=1 << 16, seed=1, settle=4096, gear="t
         theta = theta0 + xt / 4
         eps = (1.0 - 4 * theta) % 1.0                    # FREF to the next CKV edge, CKV periods
         code = int(np.searchsorted(edges, eps * t_v, side="right"))   # bin k: [edge k-1, edge k)
-        e_meas = decode_eps(code, gain)
-        qerr = (eps - e_meas) / 4
+        # the decode's error, mod 1: the logic counts the CKV edge before FREF by its eps (il_pd_decode
+        # takes sa or sb, and whether the state has switched, from 1 - eps), so an eps read a whole
+        # period off (a bin that the INL puts across the period, wrapped) moves its count by one too
+        qe = wrap(eps - decode_eps(code, gain))
+        qerr = qe / 4
         theta_logic = theta - p.aperture_logic_r_s / t4 + qerr
         if mode == "dual":
             d = abs(wrap(theta_logic_prev))
@@ -506,7 +509,7 @@ def simulate(p, mode="dual", theta0=0.0, n=1 << 16, seed=1, settle=4096, gear="t
         err = retimer_error(theta, qerr, path, p, rng) if retimer else 0.0
         errors += err != 0
         theta_logic_prev = theta_logic
-        phi_raw = wrap((-(xt + eps - e_meas) - err + ref_off) / 32) * 32
+        phi_raw = wrap((-(xt + qe) - err + ref_off) / 32) * 32
         if not held and abs(phi_raw - phi_used) > GLITCH_UI:
             held = True
             glitches += 1

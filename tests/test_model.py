@@ -368,3 +368,16 @@ XMN2 Y m VSS VSS sg13_lv_nmos w=2.4u l=0.13u ng=2 m=1
     net.write_text(net.read_text().replace("XMN2 Y m VSS", "XMN2 Y A VSS"))
     with pytest.raises(bench.BenchError, match="chain"):
         bench.receiver_stages(net)
+
+
+def test_a_bin_across_the_period_costs_its_inl_not_a_period():
+    # the first stages faster than the mean: stage 22 reaches 250 ps while the logic's 21.06 steps
+    # put the period at stage 21: the bin across the period is decoded past it and wrapped, and
+    # the logic's count (taken by the same eps) moves with it, so phi_E errs by the INL alone
+    steps = [10.6e-12] * 16 + [12.8e-12] * 30
+    edges = list(np.concatenate([[0.0], np.cumsum(steps)]))
+    p = params(tdc_step_s=float(np.mean(steps)), tdc_edges_s=edges, tdc_gain_logic=1 / 21.06)
+    k = int(np.searchsorted(edges, 0.999 * p.t_v, side="right"))
+    assert (k - 1) / 21.06 > 1 > edges[k - 1] / p.t_v         # wholly past the period to the logic
+    r = m.simulate(p, "dual", 0.0, n=2048, settle=512, noise=False)
+    assert r.glitches == 0 and np.max(np.abs(np.diff(r.phi))) < 0.1

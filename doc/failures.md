@@ -962,3 +962,52 @@ extraction pass; its two rows have no bench yet, see signoff/pending, dco_core_l
   leave. With the benches' own costs cut as well, the CI run of cd5a2dd took 64.0 minutes (spec
   check 3,509 s); its loop decks ran at full speed from about 18 minutes in and the retimer
   benches, each 51–54 minutes, ended last. No figure depends on it: the runs are deterministic.
+
+## Model: the bin that straddles one CKV period (R39)
+- Failed: with the line's own sample instants in the quantiser (signoff sim model on 07d4da2), the
+  jitter read 11.36 / 16.43 / 18.05 ps (typ / slow / fast, limit 1.5) and the spur -22.4 / -20.6 /
+  -18.9 dBc (limit -40) at the worst lock phase, eps near 1 (FREF just after a CKV edge); on a
+  uniform line the same runs read 0.72 / 1.02 / 0.54 ps.
+- Cause: two. The line's INL over one period (1.34 / 0.83 / 1.59 LSB: its first stages are faster
+  than the mean) puts the stage a period in below T_CKV (slow: stage 16 at 245.7 ps) while the
+  logic's decode, with its learned step (16 g = 1.036), takes that stage's bin as wholly past the
+  period and wraps it: eps reads 0.068 for a true 0.983 to 1. The model then took that as a 1 UI
+  error, but the logic counts the CKV edge before FREF by the same eps (il_pd_decode: sa or sb,
+  and whether the state has switched, from 1 - eps), so its count moves by one with it and phi_E
+  errs by the INL alone (0.07 UI): a model fault (the decode's error is now taken mod 1,
+  tests/test_model.py, test_a_bin_across_the_period_costs_its_inl_not_a_period). What is left is
+  real: at the wrap the decoded eps jumps by the INL (about 1.6 LSB at typ), and a lock phase
+  there cycles across it.
+- Fix: open (rtl/il_tdc_decode.sv, not in this work's files): the decode would need the line's
+  reach of one period (the INL there) rather than P uniform steps, for example learned as the mean
+  first-transition index at which eps wraps. A plain clamp below 1 would break the decode's own
+  case of a falling edge not seen before its samplers start, whose rising successor lies past one
+  period and is rightly wrapped. The instants come from one conversion, whose samplers meet both
+  edges near its own transition: the size of the jump is an estimate; the base tree's line run,
+  without fref_buf, shows the same INL (stage 22 at 246.4 ps against 22 mean steps of 11.94 ps).
+
+## Model: fref_buf's noise read at the threshold's gain
+- Failed: the first estimate of the FREF receiver's jitter (.noise at its output with the input at
+  the chain's threshold, 10 kHz to 1 THz, over the output's slew) read about 11 ps rms at typ.
+- Cause: at that operating point the two inverters' small-signal gain (202 at typ) multiplies the
+  first stage's noise and the retimer input's at a high-impedance output; no transient holds the
+  chain there, it crosses in about 35 ps a stage.
+- Fix: stage by stage (benches/model.py receiver_noise): each stage's output current noise with the
+  node held at its bias, integrated on the node's capacitance over the time it takes to reach
+  mid-rail, over its own slew; 0.055 ps at typ, 0.094 at slow.
+
+## Model: ngspice vectors live in their plot
+- Failed: the samplers' second delay run (FREF 1 ps before the flip) ran at the first one's
+  delay; the receiver deck's threshold echoed empty after its operating point.
+- Cause: `let` puts a vector in the current plot, and every `tran` or `op` makes a new one, so a
+  vector computed before is not found after (ngspice prints the error to stderr, at the log's end).
+- Fix: values carried across runs as shell variables (`set sdr0 = "$&ddr0"`), and echoed before
+  the next analysis.
+
+## Model: the retimer's samplers power up in either state
+- Failed: on the divider's CK4 the F sampler's delay was not found at its first CK4 fall.
+- Cause: the divider's CK4 starts low and first rises at 1.1 ns; until a sampler has taken FREF
+  once, its output holds its power-up state, which was high.
+- Fix: the R and F tests are on the second CK4 rise and the fall after it (about 2.1 and 2.6 ns),
+  after both samplers have taken FREF low once. Searched in the same runs, both flips equal those of
+  separate runs (typ, R -77.8 ps and F -129.1 ps of pad delay; the F aperture 0.4 ps apart).
