@@ -110,6 +110,44 @@ are tracked in `doc/design_review.rst`. This page is what the files agree on.
   parameters of `ilitrace_logic` with the typical benches' values (TDC gain 47/1024, offset
   398/1024, K_fine 87.5 kHz, d −105, w 457, θ_ck4 534) are only their reset values.
 
+## Model: what it takes from the logic and the runs (R35, R39)
+
+- Gains: model/ilitrace_model.py reads the PI gears (α, ρ = m·2^−s) from the reset values of
+  `gain_m`/`gain_s` in rtl/il_spi.sv, which the filter takes whenever no SPI frame is in progress;
+  rtl/ilitrace_logic.sv holds a second reset copy (`gain_m_k`/`gain_s_k`, for the first CKR edges)
+  and the reader fails where the two differ. il_dither's offset and width, the reset TDC gain and
+  K_fine, FCW and FI_CENTRE are read alike (`read_rtl`). Nothing of them is typed in the model.
+- Loop gain and latency: the model bench runs the logic's own learning in Icarus
+  (benches/logic/tb_learn.sv through `benches/logic.py learn`) on the behavioural loop built from its
+  own runs at the corner (the tank from the coarse, mid and fine runs on the real buffer, the TDC
+  step from its line run, the samplers' instant and window from their runs; the clock path's
+  delays and the TDC front's offsets are benches/logic/model.toml's, which the logic learns itself
+  and which move neither its TDC period nor K_DCO). The loop gain is (transistor K_fine / learned
+  K_DCO, as f_ref / scale_q12) × (learned g / transistor step / T_CKV); the latency is the fine
+  code's answer to a quarter-UI FREF step in that run (CKR edges and time from the FREF edge).
+- The quantiser takes the line's own sample instants (stage by stage, from the bench's line run);
+  the retimer's samplers are measured on the divider's CK4 (tspc_div4 and tspc_cnt3 on an ideal
+  CKV_D with the buffer's measured edges); FREF reaches the TDC and the samplers through fref_buf,
+  whose own jitter (estimated stage by stage from `.noise`) adds to the reference's.
+
+signoff sim model on 24c0911, each corner alone (the machine shared by other runs):
+
+| | typ | slow | fast |
+|---|---|---|---|
+| loop gain (K part × TDC part) | 1.0049 (1.0011 × 1.0038) | 1.0114 (1.0115 × 0.9999) | 0.9971 (0.9967 × 1.0004) |
+| bandwidth, peaking | 1.033 MHz, 0.75 dB | 1.042 MHz, 0.75 dB | 1.024 MHz, 0.76 dB |
+| the same with the logic's reset K_fine and TDC gain | 1.006 MHz, 0.77 dB | 0.684 MHz, 0.99 dB | 1.531 MHz, 0.60 dB |
+| latency (CKR edges) | 5.200 (5) | 5.220 (5) | 5.216 (5) |
+| TDC INL over a period, largest DNL | 1.34, 0.29 LSB | 0.83, 0.25 LSB | 1.59, 0.32 LSB |
+| jitter, spur (the line's instants) | 2.83 ps, −32.7 dBc | 1.137 ps, −51.7 dBc | 0.547 ps, −58.6 dBc |
+| jitter, spur (a uniform line) | 0.717 ps, −53.8 dBc | 1.023 ps, −49.7 dBc | 0.539 ps, −59.1 dBc |
+| samplers' apertures R, F (the divider's CK4) | 35.9, −15.8 ps | 46.8, −25.6 ps | 26.9, −9.0 ps |
+| fref_buf's own jitter | 0.055 ps | 0.094 ps | 0.037 ps |
+| CPU minutes | 4.34 | 4.17 | 4.38 |
+
+At typ the jitter and spur rows fail on the line's own instants: doc/failures.md, "Model: the bin
+that straddles one CKV period".
+
 ## Simulation conventions
 
 - ngspice, one thread (`set num_threads=1`), trap integration, fixed seeds.
