@@ -977,7 +977,9 @@ extraction pass; its two rows have no bench yet, see signoff/pending, dco_core_l
   errs by the INL alone (0.07 UI): a model fault (the decode's error is now taken mod 1,
   tests/test_model.py, test_a_bin_across_the_period_costs_its_inl_not_a_period). What is left is
   real: at the wrap the decoded eps jumps by the INL (about 1.6 LSB at typ), and a lock phase
-  there cycles across it.
+  there cycles across it. signoff sim model on 24c0911: 2.83 / 1.137 / 0.547 ps and -32.7 / -51.7 /
+  -58.6 dBc, so typ still fails (its median lock phase 0.70 ps; 4 of 65 candidate phases over
+  1.5 ps, all at the wrap); the base tree's line run's instants give 2.09 ps and -36.5 dBc there.
 - Fix: open (rtl/il_tdc_decode.sv, not in this work's files): the decode would need the line's
   reach of one period (the INL there) rather than P uniform steps, for example learned as the mean
   first-transition index at which eps wraps. A plain clamp below 1 would break the decode's own
