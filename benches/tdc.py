@@ -22,6 +22,9 @@ and, reported:
   the sampler's late direction) are not judged:
   undecided_bits   those still between the rails when read (metastable; the logic's register resolves them)
   edge_settle_ns   the latest time after FREF at which one of them reached its rail
+  fref_edge_ps     fref_buf's output (the TDC's FREF) into its load, 20-80 %, the slower direction
+  fref_delay_ps    fref_buf's delay, input A to Y at vdd/2 (mean of both directions)
+FREF is fref_buf's output Y throughout (the pad's source drives its input through 50 ohm).
 """
 
 import sys
@@ -64,6 +67,8 @@ def run(env):
         "sab_errors": m["sab_errors"],
         "undecided_bits": m["undecided"],
         "edge_settle_ns": m["settle_at_edge"] * 1e9,
+        "fref_edge_ps": m["fref_edge"] * 1e12,
+        "fref_delay_ps": m["fref_delay"] * 1e12,
     })
     (work / "steps.csv").write_text("stage,sample_ps,step_ps\n" + "".join(
         f"{i},{(m['s'][:, i] - m['s'][:, 0]).mean() * 1e12:.3f},"

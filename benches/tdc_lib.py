@@ -8,17 +8,25 @@ ngspice runs at the corner that signoff names (all in measure()):
    edge's delay after FREF's is bisected until the bit flips: a = t(data at vdd/2) - t(FREF line at
    vdd/2), both at the stage's inputs, is where that sampler decides. The same for the state samplers
    sa and sb, on the front behind five quiet stages, for a rising and a falling g_1 step at the TDC's
-   port, against FREF's at the port: their skew is the difference between the two directions'
-   instants (sampler_skew). Each bisection starts from a 16 ps bracket around the corner's known flip
+   port, against FREF's at the port (fref_buf's Y): their skew is the difference between the two
+   directions' instants (sampler_skew). Each bisection starts from a 16 ps bracket around the corner's known flip
    and widens only where a bracket end does not hold (bracketed()). Under mismatch a deck draws its
    devices in the order of its lines: every deck holds its sampler in the place it had in the single
    aperture deck before, so a mismatch seed gives each sampler the same draw as there.
 2. line_deck: spice/tdc.spice in the plan's bench. CKV_T from cml2cmos's TDC branch, fed by a
-   tank-like sine; FREF from 50 ohm with 100 ps edges, ten conversions at a 5 ns period (the
+   tank-like sine; FREF from the pad (50 ohm, 100 ps edges) through fref_buf, ten conversions at a
+   5 ns period (the
    phase against CKV slides 0.3 CKV periods a conversion). At each conversion and stage, the ckv/2
    edge of each direction nearest the sampler's decision is traced back, stage by stage, to the
    CKV_T rising edge that made it: the stage samples, in CKV_T's time, at
    s_i = t(FREF at stage i) + a - (that edge's delay from CKV_T to stage i).
+
+FREF in these decks is what the TDC takes: fref_buf's output Y (FREF_I in spice/top.spice), from the
+pad source through 50 ohm into its input, with 30 fF of wire and the retimer's samplers on Y. Every
+time "from FREF" (offsets, sa's instant, the state samplers' instants) is from Y's crossing; the
+aperture and state searches' delays (AP_KNOWN, G_SWITCH) are from the pad source's edge. The stage
+searches drive the line at f_0 from ideal edges through line inverters, as the front does: no FREF
+pin is in those decks, and their apertures are read between the stage's own inputs.
 
 Conventions (doc/design.md): q_i is ckv/2's level at FREF + offset + i x step. A transition is
 "rising" where q goes 0 -> 1 with i (ckv/2 rises in time). Times are taken at vdd/2 at the TDC's
@@ -43,8 +51,12 @@ V_DIFF = 0.37           # tank swing, peak differential, around VDD
 I_CML = 50e-6           # bias_cgm's ICML
 T0 = 3.5e-9             # the first FREF edge: at slow the buffer starts CKV_T near 1.8 ns and ckv/2
                         # reaches stage 45 near 4.6 ns, before FREF does
-FREF_EDGE = 100e-12     # 0-100 %
-R_SOURCE = 50.0
+FREF_EDGE = 100e-12     # the pad's edges, 0-100 %
+R_SOURCE = 50.0         # the pad's source
+C_FREF_WIRE = 30e-15    # FREF's wire, fref_buf to the TDC and the retimer (the plan's 30 fF)
+C_FREF_RET = 2.5e-15    # the retimer's two FREF samplers (ret_dff inputs): by hand at slow, fref_buf's
+                        # delay and edge into the TDC, the wire and one retimer's r1, f1 match the TDC,
+                        # the wire and 2.5 fF (107.4 against 107.2 ps, 37.4 against 37.1 ps)
 READ = 4.9e-9           # q, sa, sb are read this long after each FREF edge (just before the next)
 FIT_CONVERSIONS = 4     # the settle, loop and retimer benches' fit of the behavioural TDC (step()):
                         # each code holds about four transitions, so four conversions give the step
@@ -62,14 +74,27 @@ LINE_MAX_STEP = 5e-12
 
 
 def t_stop(conversions):
-    return T0 + (conversions - 1) * T_FREF + READ + 150e-12
+    return T0 + (conversions - 1) * T_FREF + READ + 250e-12   # READ counts from Y, up to 111 ps late
 GRAY = [(0, 0), (0, 1), (1, 1), (1, 0)]
-# the state steps (one Gray bit) this long after each FREF source edge, between sa's and sb's
-# instants; the bench fails if it falls within SAB_GUARD of either
-G_SWITCH = {"typ": 100e-12, "slow": 120e-12, "fast": 88e-12}
+# the state steps (one Gray bit) this long after each FREF source edge (the pad), between sa's and
+# sb's instants; the bench fails if it falls within SAB_GUARD of either
+# (with FREF through fref_buf: the values before, 100 / 120 / 88 ps, moved as sa's and sb's flips did)
+G_SWITCH = {"typ": 175e-12, "slow": 227e-12, "fast": 145e-12}
 SAB_GUARD = 20e-12
 GUARD_LSB = 2           # candidates for not judging: edges within this x 20 ps of the decision
-CELLS = ("tdc_front", "tdc_stage_even", "tdc_stage_odd", "cml2cmos")
+CELLS = ("tdc_front", "tdc_stage_even", "tdc_stage_odd", "cml2cmos", "fref_buf")
+
+
+def fref_source(vdd, src):
+    """FREF as the part takes it: the pad source `src` (node frs) through 50 ohm into fref_buf's A
+    (node fref_a), on its own rail VDDF so that the TDC's supply stays its own; Y is fref, with the
+    wire and the retimer's samplers on it."""
+    return f"""vddf VDDF 0 {vdd}
+{src}
+rfref frs fref_a {R_SOURCE}
+xfref VDDF 0 fref_a fref fref_buf
+cw_f fref 0 {C_FREF_WIRE * 1e15:g}f
+cret fref 0 {C_FREF_RET * 1e15:g}f"""
 
 
 def crossings(t, v, level, rising=None, after=-np.inf, before=np.inf):
@@ -143,6 +168,10 @@ def count_devices(netlist, top="tdc"):
 # it is run again on a wider bracket on that side, up to the case's limits (AP_LIMIT), and fails there.
 AP_CASES = [(2, 1), (2, 0), (3, 1), (3, 0)]   # (stage, data rising at its input: 1, falling: 0)
 EDGE = 30e-12
+AP_STOP = 0.8e-9        # each search run's end, where its bit is read
+AP_STATE_LATE = 0.4e-9  # the state samplers' runs end this much later: sb does not regenerate, and
+                        # read at 0.8 ns (190 ps after its clock at slow, FREF through fref_buf) its
+                        # falling flip sat 23 ps early; 1.0 and 1.2 ns moved it by 2.5 ps more
 AP_RES = 0.5e-12        # every search's final bracket, at most: the skew and offsets are read to it
 AP_HALF = 8e-12         # the first bracket: the known flip +- this (mismatch seeds 1-2 at slow move the
                         # stages' flips by up to 7 ps, sb's by 18 ps: one widening)
@@ -152,16 +181,18 @@ STATE_SAMPLERS = (("sa", "sa_1", "cks"), ("sb", "sb_1", "ckb"))
 # (sb decides D, 96-150 ps, after sa)
 AP_LIMIT = {2: (-100e-12, 200e-12), 3: (-100e-12, 200e-12),
             "sa": (-100e-12, 300e-12), "sb": (0.0, 450e-12)}
-# where each sampler flips (seconds of edge delay after FREF's source edge), by corner: the
-# full-range bisections (0.6-0.9 ps) of the aperture deck before it was split, signoff sim on 513132a.
-# a stale entry (the cells changed) costs a wider search, never a wrong flip
+# where each sampler flips (seconds of edge delay after FREF's source edge, the pad's for sa and sb), by
+# corner. the stages: the full-range bisections (0.6-0.9 ps) of the aperture deck before it was split,
+# signoff sim on 513132a. sa and sb, FREF through fref_buf: search() by hand at each corner; 73-109 ps
+# later than from 50 ohm straight onto the front (fref_buf's delay, less the front's gain on the
+# sharper edge). a stale entry (the cells changed) costs a wider search, never a wrong flip
 AP_KNOWN = {
     "typ": {(2, 1): 70.21e-12, (2, 0): -29.98e-12, (3, 1): -17.09e-12, (3, 0): 81.93e-12,
-            ("sa", 1): 30.08e-12, ("sa", 0): 30.08e-12, ("sb", 1): 146.34e-12, ("sb", 0): 148.98e-12},
+            ("sa", 1): 104.33e-12, ("sa", 0): 103.83e-12, ("sb", 1): 224.09e-12, ("sb", 0): 225.23e-12},
     "slow": {(2, 1): 97.75e-12, (2, 0): -47.56e-12, (3, 1): -31.74e-12, (3, 0): 115.92e-12,
-             ("sa", 1): 24.61e-12, ("sa", 0): 26.17e-12, ("sb", 1): 167.43e-12, ("sb", 0): 162.16e-12},
+             ("sa", 1): 128.86e-12, ("sa", 0): 130.92e-12, ("sb", 1): 274.68e-12, ("sb", 0): 273.91e-12},
     "fast": {(2, 1): 52.05e-12, (2, 0): -19.43e-12, (3, 1): -10.06e-12, (3, 0): 59.08e-12,
-             ("sa", 1): 34.77e-12, ("sa", 0): 35.55e-12, ("sb", 1): 127.88e-12, ("sb", 0): 127.88e-12},
+             ("sa", 1): 89.52e-12, ("sa", 0): 89.30e-12, ("sb", 1): 187.63e-12, ("sb", 0): 186.13e-12},
 }
 
 
@@ -198,10 +229,10 @@ def bracketed(run, known, limits, what, where=""):
         came = side
 
 
-def bisection(param, out, early_v, vdd, lo, hi, halvings, tag, wave_nodes):
+def bisection(param, out, early_v, vdd, lo, hi, halvings, tag, wave_nodes, stop=AP_STOP):
     """The control lines of one search: bisect param over [lo, hi]; the bit out reads early_v (within
     vdd/2) where the edge comes before the sampler decides; then the waveforms at the flip."""
-    search = common.bisection(param, f"{lo:.6e}", f"{hi:.6e}", halvings, "tran 1p 0.8n 0 2p", f"v({out})",
+    search = common.bisection(param, f"{lo:.6e}", f"{hi:.6e}", halvings, f"tran 1p {stop:.4e} 0 2p", f"v({out})",
                        f"abs(rv - {early_v}) < {vdd / 2}", "flip")
     return f""".control
 set wr_singlescale
@@ -209,7 +240,7 @@ set wr_vecnames
 option numdgt=7
 {search}alterparam {param} = $&fl
 reset
-tran 1p 0.8n 0 2p
+tran 1p {stop:.4e} 0 2p
 wrdata ap_{tag}.dat {' '.join(wave_nodes)}
 .endc
 """
@@ -238,7 +269,8 @@ xic1 c_0 ca VDD VDD sg13_lv_pmos w=2.4u l=0.13u
 def aperture_deck(vdd, case, lo, hi, halvings):
     """One search's deck. A stage (2 or 3): line_start() to stage st + 1 (the next one loads st's
     outputs), the data edge rising (1) or falling (0) at stage st's input. sa or sb: the front, g_1
-    stepping (1: 0 -> 1) gdly after FREF's source edge, behind line_start() of five stages held still:
+    stepping (1: 0 -> 1) gdly after FREF's pad edge (through fref_source()), behind line_start() of
+    five stages held still:
     under mismatch a deck draws its devices in the order of its lines, and these give the front the
     draw that it had behind them in the single aperture deck before (a mismatch seed keeps its front)."""
     who, rise = case
@@ -246,20 +278,22 @@ def aperture_deck(vdd, case, lo, hi, halvings):
         out = dict((n, o) for n, o, _ in STATE_SAMPLERS)[who]
         # sa_1 (sb_1) reads the new value if g_1 steps early
         control = bisection("gdly", out, rise * vdd, vdd, lo, hi, halvings, f"{who}_{rise}",
-                            ["v(g_1)", "v(fref)", "v(xfront.cks)", "v(xfront.ckb)", f"v({out})"])
+                            ["v(g_1)", "v(fref)", "v(xfront.cks)", "v(xfront.ckb)", f"v({out})"],
+                            stop=AP_STOP + AP_STATE_LATE)
+        fref = fref_source(vdd, f"vfr frs 0 pwl(0 0 0.2n 0 {0.2e-9 + FREF_EDGE:.4e} {vdd})")
         return f"""
 .param gdly=0 gpol={rise}
 vdd VDD 0 {vdd}
 * the mismatch draws ahead of the front's (quiet)
 {line_start(vdd, 5, held=True)}
-* FREF from an ideal edge through 50 ohm, g_1 steps gdly after it
-vfr frs 0 pwl(0 0 0.2n 0 {0.2e-9 + FREF_EDGE:.4e} {vdd})
-rfr frs fref {R_SOURCE}
+* g_1 steps gdly after FREF's pad edge
 vg1 g1s 0 pwl(0 {{(1 - gpol) * {vdd}}} {{0.2n + gdly}} {{(1 - gpol) * {vdd}}} {{0.2n + {EDGE:.4e} + gdly}} {{gpol * {vdd}}})
 rg1 g1s g_1 1k
 cg1 g_1 0 10f
 vck ckv_t 0 0
 xfront VDD 0 fref ckv_t g_1 0 ff cf sa_1 sa_0 sb_1 sb_0 tdc_front
+* FREF: the pad's edge through 50 ohm and fref_buf (after the front: the front keeps its draw)
+{fref}
 * the logic's register and wire on each state sampler's output, as in the line deck: a sampler
 * does not regenerate, and near its flip its output drifts by the charge it drives
 csa sa_1 0 5f
@@ -365,7 +399,7 @@ def gray_pwl(vdd, bit, corner, conversions=CONVERSIONS):
 
 
 def line_nodes():
-    nodes = ["v(fref)", "v(ckv_t)", "v(g_1)", "v(g_0)", "v(xtdc.xfront.dq)", "v(xtdc.xfront.te)",
+    nodes = ["v(fref)", "v(fref_a)", "v(ckv_t)", "v(g_1)", "v(g_0)", "v(xtdc.xfront.dq)", "v(xtdc.xfront.te)",
              "v(xtdc.xfront.cks)", "v(xtdc.xfront.ckb)", "v(sa_1)", "v(sa_0)", "v(sb_1)", "v(sb_0)"]
     nodes += [f"v(xtdc.f_{i})" for i in range(N)]
     nodes += [f"v(xtdc.c_{i})" for i in range(N)]
@@ -375,7 +409,8 @@ def line_nodes():
 
 def line_deck(vdd, corner, conversions=CONVERSIONS):
     qs = " ".join(f"q_{i}" for i in range(N - 1, -1, -1))
-    per = 1 / F_CKV
+    fref = fref_source(vdd, f"vfref frs 0 pulse(0 {vdd} {T0:.4e} {FREF_EDGE:.4e} {FREF_EDGE:.4e} "
+                            f"{T_FREF / 2 - FREF_EDGE:.4e} {T_FREF:.4e})")
     return f"""
 * supplies: the tdc alone on vdd (its power), the buffer on its own rail (vddo in the part)
 vdd VDD 0 {vdd}
@@ -394,10 +429,6 @@ cdiv ckv_d 0 30f
 cw_t ckv_t 0 40f
 * at dc the buffer's third-stage latch is metastable: start it at one side
 .nodeset v(xbuf.a3)=0 v(xbuf.a3b)={vdd}
-* FREF: 50 ohm, 100 ps edges, a {T_FREF * 1e9:g} ns period; 30 fF of wire
-vfref frs 0 pulse(0 {vdd} {T0:.4e} {FREF_EDGE:.4e} {FREF_EDGE:.4e} {T_FREF / 2 - FREF_EDGE:.4e} {T_FREF:.4e})
-rfref frs fref {R_SOURCE}
-cw_f fref 0 30f
 * the divider's state through its output inverters (about 1 kohm) and 10 fF of wire, one Gray step
 * a conversion between sa's and sb's instants
 vg1 g1s 0 {gray_pwl(vdd, 0, corner, conversions)}
@@ -407,6 +438,9 @@ rg0 g0s g_0 1k
 cg1 g_1 0 10f
 cg0 g_0 0 10f
 xtdc VDD 0 fref ckv_t g_1 g_0 {qs} sa_1 sa_0 sb_1 sb_0 tdc
+* FREF: the pad (50 ohm, 100 ps edges, a {T_FREF * 1e9:g} ns period) through fref_buf, after the tdc
+* (the tdc keeps its mismatch draw)
+{fref}
 * the logic's registers and wire on every output
 """ + "".join(f"cq{i} q_{i} 0 5f\n" for i in range(N)) + \
         "".join(f"cs{n} {n} 0 5f\n" for n in ("sa_1", "sa_0", "sb_1", "sb_0")) + f"""
@@ -457,8 +491,37 @@ def measure(env, workdir, conversions=CONVERSIONS):
     iavg = measures(log, ["iavg"])["iavg"]
     devices = count_devices(text + "\n" + (ROOT / "spice/tdc.spice").read_text())
     w = load(workdir / "tdc.dat")
-    return analyse(w, vdd, a, a_sa, workdir, conversions) | {"power": -iavg * vdd, "devices": devices, "a": a, "a_sa": a_sa,
-                                                                 "state_instants": inst, "sampler_skew": sampler_skew(inst)}
+    return analyse(w, vdd, a, a_sa, workdir, conversions) | fref_figures(w, vdd, conversions, workdir) | {
+        "power": -iavg * vdd, "devices": devices, "a": a, "a_sa": a_sa,
+        "state_instants": inst, "sampler_skew": sampler_skew(inst)}
+
+
+def fref_figures(w, vdd, conversions=CONVERSIONS, where="the run"):
+    """fref_buf's own figures in the line run: fref_delay, its input A (fref_a) at vdd/2 to its output
+    Y (fref, the TDC's FREF) at vdd/2, the mean of every rising and falling edge; fref_edge, Y's 20-80 %
+    time into its load, the slower of the mean rising and the mean falling edge (seconds)."""
+    for col in ("v(fref)", "v(fref_a)"):
+        if col not in w:
+            raise BenchError(f"the waveforms of {where} lack {col}")
+    t, a, y = w["time"], w["v(fref_a)"], w["v(fref)"]
+    after = T0 - 0.2e-9
+    delays, edges = [], {}
+    for rising in (True, False):
+        ta = crossings(t, a, vdd / 2, rising, after)
+        ty = crossings(t, y, vdd / 2, rising, after)
+        lo = crossings(t, y, 0.2 * vdd, rising, after)
+        hi = crossings(t, y, 0.8 * vdd, rising, after)
+        if not (len(ta) == len(ty) == len(lo) == len(hi) == conversions):
+            raise BenchError(f"fref_buf's {'rising' if rising else 'falling'} edges in {where}: {len(ta)} at A, "
+                             f"{len(ty)} at Y ({len(lo)}, {len(hi)} at 20 and 80 %), against {conversions}")
+        d = ty - ta
+        if np.any(d <= 0) or np.any(d > T_FREF / 4):
+            raise BenchError(f"fref_buf's delay in {where} is not one edge's ({d.min() * 1e12:.0f} to {d.max() * 1e12:.0f} ps)")
+        delays += list(d)
+        edges[rising] = float(np.mean(hi - lo if rising else lo - hi))
+    if min(edges.values()) <= 0:
+        raise BenchError(f"fref_buf's 20-80 % edges in {where} do not follow its 50 % crossings")
+    return {"fref_delay": float(np.mean(delays)), "fref_edge": max(edges.values())}
 
 
 def analyse(w, vdd, a, a_sa, where="the run", conversions=CONVERSIONS):

@@ -126,10 +126,28 @@ def test_search_reads_each_deck(monkeypatch, tmp_path, capsys):
 def test_instances_in_the_single_decks_order():
     """Under mismatch a deck draws its devices in the order of its lines: every deck's instances are
     the first ones of the single aperture deck before (line inverters, stages 0-4, the front), in that
-    order, so that each sampler keeps its draw."""
+    order, so that each sampler keeps its draw. The state decks' FREF receiver (xfref) comes after
+    the front."""
     single = ["xif0", "xif1", "xic0", "xic1"] + [f"x{i}" for i in range(5)] + ["xfront"]
     for case in tdc_lib.ap_cases():
         deck = tdc_lib.aperture_deck(1.2, case, 100e-12, 116e-12, 5)
         names = [line.split()[0] for line in deck.splitlines() if line[:1] == "x"]
+        if case[0] in ("sa", "sb"):
+            assert names[-1] == "xfref"
+            names = names[:-1]
         assert names == single[:len(names)]
         assert names[-1] == ("xfront" if case[0] in ("sa", "sb") else f"x{case[0] + 1}")
+
+
+def test_fref_through_the_receiver():
+    """The line deck and the state decks take FREF from the pad through 50 ohm into fref_buf, whose
+    Y (node fref) is what the TDC's port gets, with the wire on it; the stage decks have no FREF pin."""
+    decks = [tdc_lib.line_deck(1.2, "typ")] + [tdc_lib.aperture_deck(1.2, (n, 1), 100e-12, 116e-12, 5)
+                                               for n in ("sa", "sb")]
+    for deck in decks:
+        assert "rfref frs fref_a 50" in deck and "xfref VDDF 0 fref_a fref fref_buf" in deck
+        assert "cw_f fref 0 30f" in deck and deck.count(" frs ") == 2
+        assert not any(w.startswith("r") and " fref " in w + " " for w in deck.splitlines())
+        assert "xtdc VDD 0 fref " in deck or "xfront VDD 0 fref " in deck
+    for st in (2, 3):
+        assert "fref_buf" not in tdc_lib.aperture_deck(1.2, (st, 1), 0.0, 16e-12, 5)

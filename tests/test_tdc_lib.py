@@ -58,3 +58,19 @@ def test_wrong_bit_counted():
 def test_garbled_file_fails():
     with pytest.raises(BenchError):
         tdc_lib.load(ROOT / "tests" / "cases" / "tdc_garbled.dat")
+
+
+def test_fref_buf_figures():
+    """fref_buf's delay and edge from its input and output waveforms: linear 20 ps ramps, Y 50 ps
+    after A, so 50 ps and 12 ps (20-80 % of a 20 ps ramp); a missing column or edge fails."""
+    t = np.arange(0.0, tdc_lib.t_stop(tdc_lib.CONVERSIONS), 1e-12)
+    tF = tdc_lib.T0 + np.arange(tdc_lib.CONVERSIONS) * tdc_lib.T_FREF + 50e-12
+    edges = np.sort(np.concatenate([tF, tF + tdc_lib.T_FREF / 2]))
+    w = {"time": t, "v(fref_a)": tdc_waves._wave(t, edges, 0), "v(fref)": tdc_waves._wave(t, edges + 50e-12, 0)}
+    f = tdc_lib.fref_figures(w, tdc_waves.VDD)
+    assert f["fref_delay"] == pytest.approx(50e-12, abs=0.1e-12)
+    assert f["fref_edge"] == pytest.approx(12e-12, abs=0.1e-12)
+    with pytest.raises(BenchError, match="edges"):
+        tdc_lib.fref_figures(w, tdc_waves.VDD, conversions=tdc_lib.CONVERSIONS + 1)
+    with pytest.raises(BenchError, match="lack v\\(fref_a\\)"):
+        tdc_lib.fref_figures({"time": t, "v(fref)": w["v(fref)"]}, tdc_waves.VDD)
