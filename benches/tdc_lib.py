@@ -74,7 +74,7 @@ LINE_MAX_STEP = 5e-12
 
 
 def t_stop(conversions):
-    return T0 + (conversions - 1) * T_FREF + READ + 250e-12   # READ counts from Y, up to 111 ps late
+    return T0 + (conversions - 1) * T_FREF + READ + 250e-12   # READ counts from Y: up to 160 ps after the pad's start
 GRAY = [(0, 0), (0, 1), (1, 1), (1, 0)]
 # the state steps (one Gray bit) this long after each FREF source edge (the pad), between sa's and
 # sb's instants; the bench fails if it falls within SAB_GUARD of either
@@ -504,13 +504,13 @@ def fref_figures(w, vdd, conversions=CONVERSIONS, where="the run"):
         if col not in w:
             raise BenchError(f"the waveforms of {where} lack {col}")
     t, a, y = w["time"], w["v(fref_a)"], w["v(fref)"]
-    after = T0 - 0.2e-9
+    after, before = T0 - 0.2e-9, T0 + conversions * T_FREF
     delays, edges = [], {}
     for rising in (True, False):
-        ta = crossings(t, a, vdd / 2, rising, after)
-        ty = crossings(t, y, vdd / 2, rising, after)
-        lo = crossings(t, y, 0.2 * vdd, rising, after)
-        hi = crossings(t, y, 0.8 * vdd, rising, after)
+        ta = crossings(t, a, vdd / 2, rising, after, before)
+        ty = crossings(t, y, vdd / 2, rising, after, before)
+        lo = crossings(t, y, 0.2 * vdd, rising, after, before)
+        hi = crossings(t, y, 0.8 * vdd, rising, after, before)
         if not (len(ta) == len(ty) == len(lo) == len(hi) == conversions):
             raise BenchError(f"fref_buf's {'rising' if rising else 'falling'} edges in {where}: {len(ta)} at A, "
                              f"{len(ty)} at Y ({len(lo)}, {len(hi)} at 20 and 80 %), against {conversions}")
@@ -542,7 +542,9 @@ def analyse(w, vdd, a, a_sa, where="the run", conversions=CONVERSIONS):
         edges[n] = crossings(t, V(n), half)
     rising_at = {n: crossings(t, V(n), half, True) for n in [f"c_{i}" for i in range(N)]}
 
-    t_fref = crossings(t, V("fref"), half, True, T0 - 0.2e-9)
+    # the conversions' own edges: the run ends after the last one's read, when the next pad edge may
+    # already have reached Y
+    t_fref = crossings(t, V("fref"), half, True, T0 - 0.2e-9, T0 + (conversions - 0.5) * T_FREF)
     if len(t_fref) != conversions:
         raise BenchError(f"{len(t_fref)} FREF rising edges in {where}, against {conversions}")
 
