@@ -46,6 +46,34 @@ are tracked in `doc/design_review.rst`. This page is what the files agree on.
 | `tdc_front` | cells | `VDD VSS FREF CKV_T g_1 g_0 FO CO sa_1 sa_0 sb_1 sb_0`: the ÷2 of CKV_T, both lines' starts, the divider state sampled at FREF (sa) and FREF + D (sb) |
 | `tdc` | spice/tdc.spice | `VDD VSS FREF CKV_T g_1 g_0 q_45..q_0 sa_1 sa_0 sb_1 sb_0` |
 | `clkpath` | spice/clkpath.spice | `VDD VSS VP VN ICML CKV_P CKV_N CKV_D CKV_T g_1 g_0 CK4 c_2 c_1 c_0` |
+| `fref_buf` | cells | `VDD VSS A Y`: the FREF receiver, Y = A (two inverters); A from the pad through 50 Ω, Y is the FREF of the TDC and the retimer (`FREF_I` in spice/top.spice) |
+
+## FREF receiver (fref_buf)
+
+Two inverters, 4/2 µm then 12/6 µm (P/N, minimum length), on VDDD. The pad drives A through 50 Ω
+with 100 ps edges; Y carries FREF's 30 fF of wire, the TDC front's two FREF inverters and the
+retimer's two samplers (about 45 fF). The input stage's 6 µm of gate is 0.4 ps of RC on the pad's
+50 Ω; the output stage, three times the input, gives Y 37–39 ps edges (20–80 %) at slow. The first
+cut (1.8 then 7.2 µm) gave 76 ps edges and 0.28 ps of noise at slow. By hand (transient decks at each
+corner into that load, on the netlist of c4746f5), pad to Y at vdd/2: 107–111 / 84–87 / 69 ps at
+slow / typ / fast, edges 37–39 / 27–28 / 20–21 ps. The tdc bench prints both on its own line run
+(`tdc.fref_delay_ps` from A, `tdc.fref_edge_ps` the slower direction): 85.4 / 108.8 / 68.5 ps and
+27.6 / 38.8 / 20.9 ps at typ / slow / fast (signoff sim on 4ecc35a at typ, 95d3eba at slow and fast,
+a comment apart). `tdc.devices` counts the `tdc` subcircuit alone, 711: fref_buf is a block of its
+own outside it (4 devices, its own row on the plan), shared with the retimer.
+
+Its own noise, estimated by hand with `.noise` stage by stage: the input held at the dc level where
+that stage's output sits at vdd/2, the output noise integrated from 10 kHz (the jitter band's lower
+end) to 100 GHz, divided by that node's slew at vdd/2 in the transient from the pad's edges into the
+same load; the output stage alone (its devices copied, driven from a noiseless source) for its own
+part, the pad's 50 Ω noiseless (it is the source's). The stages add in power, since a stage's
+crossing-time error passes to the next stage's crossing one for one. At slow: input stage 1.61 mV
+(1.38 of it below 100 MHz: flicker) over 17.9 mV/ps, 0.090 ps; output stage 1.37 mV over 18.8 mV/ps,
+0.073 ps; 0.116 ps rms in all (typ 0.074, fast 0.057), against 0.3 ps; the pad's 50 Ω would add
+0.010 ps. The whole buffer linearised at its threshold (the noise at Y over Y's slew) reads 1.21 /
+0.79 / 0.52 ps: at that operating point the output stage multiplies the input stage's noise by its
+full dc gain, which an edge passing through in a few picoseconds never sees, so that figure is an
+upper bound and not the estimate.
 
 ## The phase detector's contract (from the architecture, restated as the files use it)
 
@@ -67,7 +95,7 @@ are tracked in `doc/design_review.rst`. This page is what the files agree on.
   fast line, so each CKV/2 edge, rising or falling, marks one CKV rising edge. q_i is the level of
   CKV/2 at FREF + offset + i·Δ in CKV_T's time (Δ the vernier step; offset the rising transitions'
   and offset_fall the falling ones', both measured by the tdc bench; they are negative: the line's
-  instants come before FREF). The first transition of q, of either polarity, at index k gives
+  instants come before FREF; FREF is fref_buf's output, the TDC's and the retimer's FREF_I). The first transition of q, of either polarity, at index k gives
   ε·T = (k − ½)·Δ, plus offset_fall − offset for a falling one (ε ∈ [0,1): the time from
   FREF + offset to the next CKV_T rising edge, in CKV periods). The code is valid by FREF + 3.8 ns at
   slow and holds to the next FREF (no reset). The lines run all the time; CKR_CAP is not a TDC

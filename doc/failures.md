@@ -962,3 +962,40 @@ extraction pass; its two rows have no bench yet, see signoff/pending, dco_core_l
   leave. With the benches' own costs cut as well, the CI run of cd5a2dd took 64.0 minutes (spec
   check 3,509 s); its loop decks ran at full speed from about 18 minutes in and the retimer
   benches, each 51–54 minutes, ended last. No figure depends on it: the runs are deterministic.
+
+## fref_buf: the first cut's edges and noise at slow
+- Failed: the first cut (1.2/0.6 then 4.8/2.4 µm) drove FREF with 76 ps edges (20–80 %) at slow
+  into the TDC front, the 30 fF of wire and one retimer, slower than the 60 ps that the TDC's port
+  had from 50 Ω straight before, and its `.noise` estimate was 0.281 ps at slow against 0.3 (hand
+  decks on the netlist of f6a9644).
+- Cause: its input stage's own edge (58 ps) limited the output stage, and the input stage's flicker
+  (1.8 µm of gate) set the noise.
+- Fix: 4/2 then 12/6 µm: 37–39 ps edges and 0.116 ps at slow (doc/design.md, "FREF receiver").
+
+## TDC state searches: sb read too soon after its clock
+- Failed: with FREF through fref_buf, the state search of sb at slow found its falling-g flip
+  22.7 ps before its rising one: sampler_skew 22.7 ps against 15 (typ 3.3, fast 0.7; tdc_lib.search
+  by hand on the tree of c4746f5 before this fix).
+- Cause: sb does not regenerate. Each search run read the bit at its end, 0.8 ns, which came 190 ps
+  after sb's clock once FREF reached the front 107 ps later; the output was still drifting there, the
+  falling direction more.
+- Fix: the state searches' runs end 0.4 ns later (AP_STATE_LATE). At slow the flips moved to 274.68
+  and 273.91 ps, 0.8 ps apart (1.8 ps at an end of 1.0 ns). The stage searches are unchanged.
+
+## TDC aperture brackets with the receiver in place
+- Failed: sa's and sb's known flips (AP_KNOWN, ±8 ps brackets) no longer held: every state search
+  widened its bracket twice (hand searches on the tree of c4746f5).
+- Cause: their delays count from the pad's edge, and fref_buf adds its delay less what the front
+  gains on a sharper edge: sa moved +74 / +104 / +54 ps, sb +77 / +110 / +59 ps at typ / slow / fast
+  (sb with the later read above).
+- Fix: sa and sb re-centred on those searches; G_SWITCH, the Gray step's place between them, moved
+  by the mean of their moves (175 / 227 / 145 ps). The stage searches drive f_0 from ideal edges
+  through line inverters (no FREF pin) and kept their brackets. No search widened in the tdc runs
+  at typ (signoff sim on 4ecc35a), slow and fast (95d3eba).
+
+## TDC line run: the next FREF edge inside the run
+- Failed: the first tdc run at typ with the receiver stopped on "11 FREF rising edges, against 10".
+- Cause: the run ends a little after the last conversion's read, which now counts from fref_buf's
+  output; the eleventh pad edge reached Y (85 ps later) before the run's end.
+- Fix: the analysis takes the conversions' own edges (before T0 + (n − 0.5) periods), fref_buf's
+  figures those before T0 + n periods.
