@@ -981,6 +981,9 @@ extraction pass; its two rows have no bench yet, see signoff/pending, dco_core_l
   falling direction more.
 - Fix: the state searches' runs end 0.4 ns later (AP_STATE_LATE). At slow the flips moved to 274.68
   and 273.91 ps, 0.8 ps apart (1.8 ps at an end of 1.0 ns). The stage searches are unchanged.
+  Open: with mismatch, sb's two directions still differ by 19.6 ps at slow seed 2 (3.6 and 10.9 at
+  seeds 1 and 3; fast 3.3, 10.8, 3.2; signoff sim tdc at slow and fast on 0145780), against 21.1
+  before; the row holds the corners only.
 
 ## TDC aperture brackets with the receiver in place
 - Failed: sa's and sb's known flips (AP_KNOWN, ±8 ps brackets) no longer held: every state search
