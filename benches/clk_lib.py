@@ -1,8 +1,13 @@
 """The clock path on transistors at one corner: the delays that the behavioural blocks and the logic need.
 
-delays(env, workdir) runs spice/clkpath.spice (cml2cmos, the synchronous Johnson divide-by-4 tspc_div4 and the 3-bit
-counter tspc_cnt3, with the plan's wire loads) from an ideal 4 GHz differential tank signal around VDD and an ideal
-50 uA into ICML (bias_cgm's output), and returns:
+delays(env, workdir, v_diff) runs spice/clkpath.spice (cml2cmos, the synchronous Johnson divide-by-4 tspc_div4 and the
+3-bit counter tspc_cnt3, with the plan's wire loads) from the tank at 4 GHz and an ideal 50 uA into ICML (bias_cgm's
+output), and returns the figures below. The tank: a sine of v_diff (V, peak, differential) around VDD, the swing that
+the caller's own DCO run at the corner gives on the real buffer (dco_lib.swings; a required argument, since the swing
+moves with the corner: about 0.36 V at slow), behind each side's share of the coil's parallel loss at the corner's Q,
+R_p / 2 = Q w L / 2 (126, 138, 151 ohm at Q 10, 11, 12): the tank's impedance at resonance, seen from the buffer.
+The plan's 20 fF of wire sits on VP and VN, the buffer's side of that impedance; every delay is taken from VP - VN
+there, and in_swing_v is the swing that reaches it:
 
     in_to_ckvd_ps      VP-VN rising zero crossing -> CKV_D rising (50 %), through the buffer's stages
     in_to_ckvt_ps      the same to CKV_T rising
@@ -20,6 +25,7 @@ counter tspc_cnt3, with the plan's wire loads) from an ideal 4 GHz differential 
     duty_{p,n,d,t}_pct duty of CKV_P, CKV_N, CKV_D, CKV_T at VDD/2
     edge_pn_ps         the slowest 20-80 % edge of CKV_P and CKV_N (80 fF each)
     power_mw           the whole path from VDD, ICML included
+    in_swing_v         VP - VN at the buffer's input (V, peak: half its peak-to-peak over the measured cycles)
     count_errors       CKV_D edges after which the state (g_1 g_0), read just after the window closes (2 % of a
                        period after the latest 90 % point), is not gray2bin one up on the state read after the edge
                        before: the ideal count is one a CKV_D edge
@@ -39,8 +45,9 @@ import numpy as np
 
 from common import ROOT, BenchError, ngspice
 
-F_CKV = 4.0e9          # the ideal tank frequency
-V_DIFF = 0.44          # differential amplitude (peak) of the tank: (2/pi) I Q w L at 2.5 mA, Q 11
+F_CKV = 4.0e9          # the tank frequency
+L_TANK = 1.0e-9        # the coil's differential inductance (spice/coil.spice)
+C_WIRE = 20e-15        # each side: the plan's wire from the tank to the buffer
 I_CML = 50e-6          # bias_cgm's ICML
 T_STOP = 14e-9         # 56 CKV cycles, 14 CK4 cycles
 T_SETTLE = 4e-9        # bias and divider start-up left out of every figure
@@ -53,15 +60,25 @@ BUF_D = [("xclk.xbuf.a1", True), ("xclk.xbuf.a2", False), ("xclk.xbuf.a3", True)
 BUF_T = BUF_D[:3] + [("xclk.xbuf.t3", False), ("ckv_t", True)]
 
 
-def _deck(vdd):
+def source_ohm(q):
+    """Each side's share of the tank's parallel loss at resonance: R_p / 2 = Q w L / 2."""
+    return q * 2 * np.pi * F_CKV * L_TANK / 2
+
+
+def _deck(vdd, v_diff, r_side):
     T = 1 / F_CKV
-    return f"""* clock path from an ideal tank signal
+    return f"""* clock path from the tank at the corner's swing
 * at DC the buffer's self-biased stages sit mid-rail and its third-stage latch is metastable, which leaves every
 * TSPC clock mid-rail and the operating point unsolvable: start the latch at one side
 .nodeset v(xclk.xbuf.a3)=0 v(xclk.xbuf.a3b)={{vdd}}
 VDD vdd 0 {{vdd}}
-VP vp 0 sin({{vdd}} {V_DIFF / 2} {F_CKV:g} 0 0 0)
-VN vn 0 sin({{vdd}} {-V_DIFF / 2} {F_CKV:g} 0 0 0)
+* the tank: v_diff / 2 a side around VDD (its centre tap), behind R_p / 2 a side
+VTP tkp vdd sin(0 {v_diff / 2:.6g} {F_CKV:g} 0 0 0)
+VTN tkn vdd sin(0 {-v_diff / 2:.6g} {F_CKV:g} 0 0 0)
+RTP tkp vp {r_side:.6g}
+RTN tkn vn {r_side:.6g}
+CWP vp 0 {C_WIRE:g}
+CWN vn 0 {C_WIRE:g}
 IICML vdd icml {I_CML:g}
 xclk vdd 0 vp vn icml ckv_p ckv_n ckv_d ckv_t g_1 g_0 ck4 c_2 c_1 c_0 clkpath
 .tran 1p {T_STOP:g} 0 1p
@@ -96,9 +113,12 @@ def _level(t, v, times, vdd):
     return (np.interp(times, t, v) > vdd / 2).astype(int)
 
 
-def delays(env, workdir):
-    """Run the clock path at env's corner in workdir and return its delays (ps), the state's window (ps and
-    CKV periods x 1024), duty (%), power (mW) and count errors."""
+def delays(env, workdir, v_diff):
+    """Run the clock path at env's corner in workdir, driven by the tank's differential swing v_diff (V, peak) from
+    the caller's own DCO run at that corner, and return its delays (ps), the state's window (ps and CKV periods x
+    1024), duty (%), power (mW), the swing at the buffer's input (V) and count errors."""
+    if not 0.05 <= float(v_diff) <= 1.5:
+        raise BenchError(f"a tank swing of {v_diff} V (peak, differential) is no DCO's: pass dco_lib.swings' figure")
     text = Path(env["netlist"]).read_text().lower()
     missing = [c for c in CELLS if f".subckt {c} " not in text]
     if missing:
@@ -106,7 +126,8 @@ def delays(env, workdir):
                          "list them in the bench's cell entry of signoff/ilitrace.toml")
     workdir = Path(workdir)
     vdd = env["vdd"]
-    log = ngspice("clkpath", _deck(vdd), workdir, extra_includes=[ROOT / "spice" / "clkpath.spice"])
+    log = ngspice("clkpath", _deck(vdd, float(v_diff), source_ohm(env["coil_q"])), workdir,
+                  extra_includes=[ROOT / "spice" / "clkpath.spice"])
     data = workdir / "clkpath.txt"
     if not data.exists():
         raise BenchError(f"ngspice wrote no waveforms for the clock path; see {workdir / 'clkpath.log'}")
@@ -125,12 +146,16 @@ def delays(env, workdir):
     diff = w["vp"] - w["vn"]
     z_rise = _cross(t, diff, 0.0, True)
     z_rise = z_rise[z_rise > T_SETTLE - 2 * T]
+    cyc = [(a, b) for a, b in zip(z_rise[:-1], z_rise[1:]) if a > T_SETTLE]
     d_rise = edges("ckv_d", True)
     ck4_rise = edges("ck4", True)
     if len(d_rise) < 30 or len(ck4_rise) < 6 or len(both("g_1")) < 10 or len(both("g_0")) < 10:
         raise BenchError(f"the clock path does not run: {len(d_rise)} CKV_D, {len(ck4_rise)} CK4, "
                          f"{len(both('g_1'))} g_1 and {len(both('g_0'))} g_0 edges; see {workdir / 'clkpath.log'}")
     f = {}
+    if len(cyc) < 20:
+        raise BenchError(f"VP - VN makes {len(cyc)} cycles after the settling time; see {workdir / 'clkpath.log'}")
+    f["in_swing_v"] = float(np.mean([np.ptp(diff[(t >= a) & (t < b)]) / 2 for a, b in cyc]))
 
     def through(stages):
         """VP - VN rising zero crossing to the last stage's edge, summed stage by stage (each under T), so the
