@@ -99,6 +99,7 @@ one core a device-ns); slow on c5faeef (load falling from 8 to 1) 23 minutes and
 
 import json
 import re
+import subprocess
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
@@ -112,7 +113,8 @@ from cosim import compile_cosim  # noqa: E402
 
 T_CKV = 250e-12              # ideal CKV: 4.0 GHz
 T4 = 4 * T_CKV               # CK4
-EDGE = 42e-12                # CKV and FREF source edges, 0-100 % (25 ps 20-80 %)
+F_CKV = 1 / T_CKV
+PAD_EDGE = 100e-12           # FREF's pad edges, 0-100 %
 SLIDE = 16e-12               # FREF later against CKV by this each reference cycle
 T_REF = 8e-9 + SLIDE         # so FREF's period is 8 ns + 16 ps
 N_STEPS = 64                 # judged steps: 64 x 16 ps = 1.024 ns, one CK4 period and one step
@@ -147,7 +149,7 @@ def chunk_times(c):
     """Chunk c's FREF source times (s): the warm-up edge, the judged edges' 50 % crossings, the stop
     time and the drain."""
     t0 = T_FREF0 + c * PER_CHUNK * SLIDE
-    judged = [t0 + (j + 1) * T_REF + EDGE / 2 for j in range(PER_CHUNK + 1)]
+    judged = [t0 + (j + 1) * T_REF + PAD_EDGE / 2 for j in range(PER_CHUNK + 1)]
     last = t0 + (PER_CHUNK + 1) * T_REF
     return {"tfref0": t0, "judged": judged, "tstop": last + T_TAIL, "drain": last + T_DRAIN,
             "meas": (t0 + T_REF, last), "set": t0 - T_SET}
@@ -158,33 +160,73 @@ AP_WINDOW = (2.3e-9, 3.3e-9)     # the CK4 rising edge taken: the one in this wi
 AP_RATIO = 0.449                 # the R sampler's decision / its own clock's delay after CK4 (typ)
 AP_SPAN, AP_ITER = 87.5e-12, 8   # the search around that guess: 0.34 ps at the end
 AP_TRIES = 3                     # a search that ends at a side moves one span that way, this often
+T_PAD_PROBE = 3.5e-9             # the receiver's delay is timed on a pad edge here, after the window
+DCO_RESET = (8, 32, 64, 2)       # the logic's reset codes (co, mi, fi, amp)
+DCO_NEAR = 55e6                  # a coarse step: the reset band is kept within this of 4 GHz
+DCO_RUN = {"settle": 3e-9, "window": 5e-9, "step": 2e-12, "min_cycles": 10, "max_decay": 0.05}
 
 
-def aperture_circuit(fref):
-    """The deck's CK4 as the chunks make it (ideal CKV_D, the divider, the counter, both retimers on
-    CK4 and c, the same wire loads), FREF given."""
+def tank(e, workdir):
+    """The tank's differential swing (V, peak) at the corner, from this bench's own DCO run on the
+    real buffer (dco_lib, load="buffer") at the code nearest 4.0 GHz that two runs find: the reset
+    codes, and where they lie more than a coarse step from 4 GHz, the coarse code that the first
+    run's offset points to (the coarse bank lowers the frequency as its code rises, about 55 MHz a
+    code). Returns the swing, the code and its frequency."""
+    import dco_lib
+    code = DCO_RESET
+    f = dco_lib.frequencies(e, workdir, [code], name="tank", load="buffer", **DCO_RUN)[0]
+    if abs(f - F_CKV) > DCO_NEAR:
+        co = min(15, max(0, code[0] + round((f - F_CKV) / DCO_NEAR)))
+        if co != code[0]:
+            code = (co,) + code[1:]
+            f = dco_lib.frequencies(e, workdir, [code], name="tank", load="buffer", **DCO_RUN)[0]
+    v = dco_lib.swings(workdir, "tank", 1)[0]
+    return v, code, f
+
+
+def aperture_circuit(pad, v_diff, r_side):
+    """The deck's CK4 and FREF as the chunks make them: the tank (v_diff behind r_side a side) into
+    the buffer with its loads, the divider, the counter, both retimers on CK4 and c, the TDC's front
+    on FREF and CKV_T, the pad (the source given) through 50 ohm into the receiver, the same wire
+    loads."""
     return f"""
 vdd VDD 0 pwl(0 0 0.5n {{vdd}})
-vckd ckv_d 0 pulse(0 {{vdd}} 0.8n {EDGE:g} {EDGE:g} {T_CKV / 2 - EDGE:g} {T_CKV:g})
-{fref}
+vtk tk 0 pwl(0 0 0.5n {{vdd}})
+vtp tkp tk sin(0 {v_diff / 2:.6g} {F_CKV:g} 0 0 0)
+vtn tkn tk sin(0 {-v_diff / 2:.6g} {F_CKV:g} 0 0 0)
+rtp tkp vp {r_side:.6g}
+rtn tkn vn {r_side:.6g}
+iicml VDD icml pwl(0 0 0.5n 50u)
+xbuf VDD 0 vp vn icml ckv_p ckv_n ckv_d ckv_t cml2cmos
+{pad}
+rpad pad fref_a 50
+xfref VDD 0 fref_a fref fref_buf
 xdiv VDD 0 ckv_d g_1 g_0 ck4 tspc_div4
 xcnt VDD 0 ck4 c_2 c_1 c_0 tspc_cnt3
+xfront VDD 0 fref ckv_t g_1 g_0 f_0 c_0 sa_1 sa_0 sb_1 sb_0 tdc_front
 xret VDD 0 fref ck4 c_2 c_1 c_0 0 VDD ckr ckr_cap cr_2 cr_1 cr_0 cf_2 cf_1 cf_0 path retimer
 xret2 VDD 0 fref ck4 c_2 c_1 c_0 0 VDD ckr2 ckr_cap2 cr2_2 cr2_1 cr2_0 cf2_2 cf2_1 cf2_0 path2 retimer
+cw_vp vp 0 20f
+cw_vn vn 0 20f
+cw_p ckv_p 0 80f
+cw_n ckv_n 0 80f
 cw_ckd ckv_d 0 15f
+cw_ckt ckv_t 0 40f
 cw_g1 g_1 0 10f
 cw_g0 g_0 0 10f
 cw_ck4 ck4 0 10f
 cw_fref fref 0 30f
+cw_f0 f_0 0 1.5f
+cw_c0 c_0 0 1.5f
 """
 
 
-def aperture_deck(tc, lo, hi, vdd):
-    """Bisect FREF's delay dly after CK4's rising crossing at tc, over lo .. hi, until the R
-    sampler's first stage (r1) stops catching it at that edge; FREF has the chunks' 42 ps edges."""
-    fref = (f".param dly=0\nvfref fref 0 pwl(0 0 {{{tc - EDGE / 2:.5e} + dly}} 0 "
-            f"{{{tc + EDGE / 2:.5e} + dly}} {{vdd}})")
-    return aperture_circuit(fref) + f"""
+def aperture_deck(tc, lo, hi, vdd, v_diff, r_side):
+    """Bisect the pad's edge dly after CK4's rising crossing at tc (its 100 ps ramp centred there),
+    over lo .. hi, until the R sampler's first stage (r1) stops catching it at that edge."""
+    pad = (f".param dly=0\nvpad pad 0 pwl(0 0 {{{tc - PAD_EDGE / 2:.5e} + dly}} 0 "
+           f"{{{tc + PAD_EDGE / 2:.5e} + dly}} {{vdd}})")
+    return aperture_circuit(pad, v_diff, r_side) + f"""
 .control
 set num_threads=1
 {bisection("dly", f"{lo:.5e}", f"{hi:.5e}", AP_ITER, f"tran 2p {tc + 0.5e-9:.5e} 0 5p", "v(xret.r1)",
@@ -193,19 +235,25 @@ set num_threads=1
 """
 
 
-def r_aperture(e, workdir):
-    """The R sampler's decision after CK4's rising crossing at its port (s). One run of the deck's
-    clock path times one CK4 rising edge and the retimer's own ck after it (its two clock
-    inverters); the bisection of FREF against that edge searches AP_SPAN around AP_RATIO times
-    ck's delay, and moves one span to the side where a search ends at a side."""
+def r_aperture(e, workdir, v_diff):
+    """The R sampler's decision after CK4's rising crossing at its port, and the receiver's delay from
+    the pad's mid-ramp to FREF's rising crossing (s). One run of the deck's clock path times one CK4
+    rising edge, the retimer's own ck after it (its two clock inverters), and then one pad edge
+    through the receiver; the bisection of the pad against that CK4 edge searches AP_SPAN around
+    AP_RATIO times ck's delay (less the receiver's delay), and moves one span to the side where a
+    search ends at a side. The decision is FREF's crossing at the port: the pad's less the
+    receiver's delay."""
+    import clk_lib
     workdir = Path(workdir)
     vdd = e["vdd"]
-    find = aperture_circuit("vfref fref 0 0") + f"""
+    r_side = clk_lib.source_ohm(e["coil_q"])
+    pad = f"vpad pad 0 pwl(0 0 {T_PAD_PROBE - PAD_EDGE / 2:.5e} 0 {T_PAD_PROBE + PAD_EDGE / 2:.5e} {{vdd}})"
+    find = aperture_circuit(pad, v_diff, r_side) + f"""
 .control
 set num_threads=1
-tran 2p {AP_WINDOW[1] + 0.1e-9:.5e} 0 5p
+tran 2p {T_PAD_PROBE + 0.4e-9:.5e} 0 5p
 set wr_singlescale
-wrdata ck4.dat v(ck4) v(xret.ck)
+wrdata ck4.dat v(ck4) v(xret.ck) v(fref)
 quit
 .endc
 """
@@ -214,8 +262,8 @@ quit
         w = np.loadtxt(workdir / "ck4.dat")
     except (OSError, ValueError):
         raise BenchError(f"no CK4 waveform in {workdir}") from None
-    if w.ndim != 2 or w.shape[1] != 3:
-        raise BenchError(f"{workdir / 'ck4.dat'} holds no CK4 and ck waveforms")
+    if w.ndim != 2 or w.shape[1] != 4:
+        raise BenchError(f"{workdir / 'ck4.dat'} holds no CK4, ck and FREF waveforms")
     t = w[:, 0]
     up = crossings(t, w[:, 1], vdd / 2, True)
     up = up[(up > AP_WINDOW[0]) & (up < AP_WINDOW[1])]
@@ -226,11 +274,17 @@ quit
     ck = ck[(ck > tc) & (ck < tc + T4 / 4)]
     if len(ck) != 1:
         raise BenchError(f"the retimer's ck does not rise once within {T4 / 4 * 1e12:.0f} ps of CK4; see {workdir}")
-    lo = AP_RATIO * (float(ck[0]) - tc) - AP_SPAN / 2
+    fr = crossings(t, w[:, 3], vdd / 2, True)
+    fr = fr[fr > T_PAD_PROBE - PAD_EDGE / 2]
+    if len(fr) != 1 or not 0 < fr[0] - T_PAD_PROBE < 200e-12:
+        raise BenchError(f"FREF does not rise once within 200 ps of the pad's edge at {T_PAD_PROBE * 1e9:g} ns; "
+                         f"see {workdir}")
+    d_rx = float(fr[0]) - T_PAD_PROBE
+    lo = AP_RATIO * (float(ck[0]) - tc) - d_rx - AP_SPAN / 2
     res = AP_SPAN / 2 ** AP_ITER
     for n in range(AP_TRIES):
         hi = lo + AP_SPAN
-        log = ngspice(f"r_aperture{n or ''}", aperture_deck(tc, lo, hi, vdd), workdir, minutes=15)
+        log = ngspice(f"r_aperture{n or ''}", aperture_deck(tc, lo, hi, vdd, v_diff, r_side), workdir, minutes=15)
         m = re.search(r"(?m)^r_aperture\s+([-+0-9.eE]+)\s*$", log)
         if not m:
             raise BenchError(f"the aperture search printed no result; see {workdir}")
@@ -240,7 +294,7 @@ quit
         elif ap > hi - 2 * res:
             lo += AP_SPAN - 4 * res
         else:
-            return ap
+            return ap + d_rx, d_rx
     raise BenchError(f"the aperture search did not bracket the R sampler's decision in {AP_TRIES} spans; see {workdir}")
 
 
@@ -248,14 +302,14 @@ def logic_start(clk, tdc, ap_ps):
     """The logic's learned registers' start values (its parameters) from the short runs (ps)."""
     per = T_CKV * 1e12
     skew = clk["in_to_ckvd_ps"] - clk["in_to_ckvt_ps"]      # the buffer's CKV_D after its CKV_T
-    switch = clk["state_d_ps"] - skew                        # after CKV_D: this deck's CKV_T is CKV_D
+    switch = clk["state_d_ps"]                               # after CKV_T (clk_lib refers it there)
     w_ps = tdc["sb_delay_ps"]
     p = {
         "TDC_GAIN_Q10": round(tdc["step_ps"] / per * 1024),
         "TDC_RF_Q10": round((tdc["offset_fall_ps"] - tdc["offset_ps"]) / per * 1024),
         "STATE_D_Q10": round((switch + tdc["offset_ps"] - tdc["sa_offset_ps"]) / per * 1024),
         "STATE_W_Q10": round(w_ps / per * 1024),
-        "THETA_CK4_Q12": round((clk["ckvd_to_ck4_ps"] + ap_ps + tdc["offset_ps"]) / (T4 * 1e12) * 4096),
+        "THETA_CK4_Q12": round((skew + clk["ckvd_to_ck4_ps"] + ap_ps + tdc["offset_ps"]) / (T4 * 1e12) * 4096),
     }
     d, w = p["STATE_D_Q10"], p["STATE_W_Q10"]
     if not (0 < w < 1024 and w / 2 - 1024 < d < 2048 - w / 2) or not 0 < p["TDC_GAIN_Q10"] < 200 \
@@ -265,32 +319,45 @@ def logic_start(clk, tdc, ap_ps):
 
 
 def fits(e, workdir):
-    """The short runs, three at once, each in its own folder under workdir (this bench's own: no
-    result is taken from another bench's run); the logic's start values and what they came from."""
+    """The short runs, each in its own folder under workdir (this bench's own: no result is taken
+    from another bench's run): the TDC fit beside the DCO run for the tank's swing, then the clock
+    path and the aperture search on that swing (three at once at most). Returns the chunks' start:
+    the logic's start values (p), the R sampler's aperture (ap, s), the receiver's delay (d_rx, s),
+    the tank's swing (vtank, V) and source (rtank, ohm)."""
     import clk_lib
     import tdc_lib
     workdir = Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
-    with ThreadPoolExecutor(max_workers=3) as pool:
-        jc = pool.submit(clk_lib.delays, e, workdir / "clk")
+
+    def clock_side():
+        v, code, f = tank(e, workdir / "dco")
+        with ThreadPoolExecutor(max_workers=2) as inner:
+            jc = inner.submit(clk_lib.delays, e, workdir / "clk", v)
+            ja = inner.submit(r_aperture, e, workdir / "aperture", v)
+            return v, code, f, jc.result(), ja.result()
+
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        jk = pool.submit(clock_side)
         jt = pool.submit(tdc_lib.step, e, workdir / "tdc")
-        ja = pool.submit(r_aperture, e, workdir / "aperture")
-        clk, tdc, ap = jc.result(), jt.result(), ja.result()
+        (v, code, f, clk, (ap, d_rx)), tdc = jk.result(), jt.result()
     miscount = {k: clk[k] for k in ("count_errors", "c_errors", "r1_errors") if clk.get(k)}
     if miscount:
         print(f"note: the transistor clock path miscounts at {e['corner']}: {miscount}; see {workdir / 'clk'}",
               file=sys.stderr)
     p = logic_start(clk, tdc, ap * 1e12)
-    info = {"logic": p, "r_aperture_ps": ap * 1e12,
+    start = {"p": p, "ap": ap, "d_rx": d_rx, "vtank": v, "rtank": clk_lib.source_ohm(e["coil_q"])}
+    info = {"logic": p, "r_aperture_ps": ap * 1e12, "fref_buf_delay_ps": d_rx * 1e12,
+            "tank": {"swing_v": v, "code": list(code), "f_ghz": f / 1e9, "rtank_ohm": start["rtank"]},
             "clk": {k: v for k, v in clk.items() if isinstance(v, (int, float))},
             "tdc": {k: v for k, v in tdc.items() if isinstance(v, (int, float))}}
     (workdir / "logic_start.json").write_text(json.dumps(info, indent=1) + "\n")
-    return p, ap
+    return start
 
 
 # --- one chunk --------------------------------------------------------------------------------------
-def deck_text(e, c, logic_cir):
-    """benches/retimer.sp with this corner's header and netlist and chunk c's parameters."""
+def deck_text(e, c, logic_cir, start):
+    """benches/retimer.sp with this corner's header and netlist, chunk c's parameters and the
+    corner's tank (start: fits')."""
     t = chunk_times(c)
     src = (ROOT / "benches/retimer.sp").read_text()
     inc = {"header.spice": e["header"], "cells.spice": e["netlist"],
@@ -307,7 +374,8 @@ def deck_text(e, c, logic_cir):
         elif low.startswith(".param tfref0"):
             seen.add("param")
             line = (f".param tfref0={t['tfref0']:.6e} tstop={t['tstop']:.6e} tmeas0={t['meas'][0]:.6e} "
-                    f"tmeas1={t['meas'][1]:.6e} tmax={T_MAX:g} tref={T_REF:.6e} tedge={EDGE:g}")
+                    f"tmeas1={t['meas'][1]:.6e} tmax={T_MAX:g} tref={T_REF:.6e} tpad={PAD_EDGE:g} "
+                    f"vtank={start['vtank']:.6g} rtank={start['rtank']:.6g}")
         elif low == ".end":
             continue
         out.append(line)
@@ -316,15 +384,16 @@ def deck_text(e, c, logic_cir):
     return "\n".join(out)
 
 
-def run_chunk(e, c, p, ap, minutes):
+def run_chunk(e, c, start, minutes):
     """Compile the logic for chunk c in its folder and run its deck there; return the folder."""
     from pll import extra_ports, logic_sources
     work = Path(e["dir"]) / f"chunk{c}"
     work.mkdir(parents=True, exist_ok=True)
     t = chunk_times(c)
     rtl = logic_sources()
-    params = dict(p, T_F0=f"{t['judged'][0] * 1e12:.1f}", T_SET=f"{t['set'] * 1e12:.1f}",
-                  AP=f"{ap * 1e12:.2f}", T4=f"{T4 * 1e12:.1f}", DVP_Q10=DVP_Q10,
+    # T_F0: the first judged edge's crossing at the receiver's output, which the retimers see
+    params = dict(start["p"], T_F0=f"{(t['judged'][0] + start['d_rx']) * 1e12:.1f}",
+                  T_SET=f"{t['set'] * 1e12:.1f}", AP=f"{start['ap'] * 1e12:.2f}", T4=f"{T4 * 1e12:.1f}", DVP_Q10=DVP_Q10,
                   T_DRAIN=f"{t['drain'] * 1e12:.1f}")
     top = compile_cosim(work, "retimer_top", rtl + [ROOT / "benches/cosim/retimer_top.v"],
                         inputs=COSIM_IN, outputs=COSIM_OUT, name="lg", parameters=params,
@@ -334,7 +403,7 @@ def run_chunk(e, c, p, ap, minutes):
     cir.write_text(top.spice(vdd=e["vdd"], delay=T_MAX) + "\n")
     # signoff counts the bench as one job while its four chunks run at once: at nice 10 they take the
     # cores that the other jobs leave and never slow a serial bench beside them
-    ngspice("retimer", deck_text(e, c, cir), work, header=False, netlist=False, minutes=minutes, nice=CHUNK_NICE)
+    ngspice("retimer", deck_text(e, c, cir, start), work, header=False, netlist=False, minutes=minutes, nice=CHUNK_NICE)
     return work
 
 
@@ -400,7 +469,7 @@ def chunk_samples(rows, drain, c, where):
                 raise BenchError(f"{where}: the CKR line of judged edge {k} at {r['t'] * 1e9:.3f} ns is not "
                                  f"0.2-3.5 ns after FREF edge {k + 2} ({t_edge * 1e9:.3f} ns): a CKR was lost or added")
         out.append({"t": t["judged"][k], "n": r["n"], "eps": r["eps"], "q": r["q"], "pd_path": r["pd_path"],
-                    "rv": r2["rv"]})
+                    "rv": r2["rv"], "sa": r["sa"], "sb": r["sb"], "cr": r["cr"], "cf": r["cf"], "path": r["path"]})
     return out
 
 
@@ -480,12 +549,252 @@ def sweep(chunks, gain_q10, where="the sweep"):
             "logic_err": float(np.max(logic_err)), "f_steps": f_steps, "table": table, "wraps": wraps}
 
 
-def write_steps(path, table):
+# --- the logic's own figure: the captures replayed through the RTL -----------------------------------
+# The rows hold the phase-error code that the loop filter sees (design review R33, R50): each mode's
+# captures, as its logic's capture registers took them at every CKR_CAP in the chunks, go through
+# ilitrace_logic itself in Icarus. From reset the logic learns its TDC period and rise/fall offset
+# from them (the sweep's captures in sweep order, again and again until its learning of g and rf has
+# ended: that learning takes 2^P_LOG period samples of each polarity and a histogram full in every
+# eighth of the period); then each chunk's judged captures go through it once, and its own phi_E
+# (phe_q10, D2) is the code judged. Its other learned registers (d, w, theta_ck4) keep the start
+# values that the chunks' logic had; the replay fails if any of them, or g and rf, moves while the
+# judged captures pass.
+REPLAY_MAX_PASSES = 12
+REPLAY_DRAIN = 4
+REPLAY_TB = r"""// retimer_replay: the retimer sweep's captures through ilitrace_logic (generated by benches/retimer.py)
+`timescale 1ps/1fs
+module retimer_replay;
+  reg ckr = 1'b0, ckr_cap = 1'b0, ck4 = 1'b0, rst_n = 1'b1;
+  reg [45:0] q = 46'd0;
+  reg [1:0]  sa = 2'd0, sb = 2'd0;
+  reg [2:0]  cr = 3'd0, cf = 3'd0;
+  reg        path = 1'b0;
+  wire [3:0] co; wire [5:0] mi; wire [127:0] fi; wire [1:0] amp; wire sel_fall, force_r, lock;
+  ilitrace_logic #(@PARAMS@) u (
+    .ckr(ckr), .ckr_cap(ckr_cap), .ck4(ck4), .rst_n(rst_n), .q(q), .sa(sa), .sb(sb), .cr(cr), .cf(cf),
+    .path(path), `LOGIC_EXTRA_PORTS
+    .co(co), .mi(mi), .fi(fi), .amp(amp), .sel_fall(sel_fall), .force_r(force_r), .lock(lock));
+
+  // CK4 runs as in the chip (the watchdog sees CKR every 8 of its periods)
+  always #500 ck4 = !ck4;
+
+  // the index of each capture, through the same stages as the logic's S1 (CKR_CAP), S2 and D1 (CKR)
+  integer tag = -1, tag_c = -1, tag_1 = -1, tag_2 = -1;
+  always @(posedge ckr_cap) tag_c <= tag;
+  always @(posedge ckr) begin tag_1 <= tag_c; tag_2 <= tag_1; end
+
+  reg [45:0] lq [0:1023]; reg [1:0] lsa [0:1023], lsb [0:1023]; reg [2:0] lcr [0:1023], lcf [0:1023];
+  reg lp [0:1023];
+  reg [45:0] jq [0:1023]; reg [1:0] jsa [0:1023], jsb [0:1023]; reg [2:0] jcr [0:1023], jcf [0:1023];
+  reg jp [0:1023];
+  integer fo, nl, nj, k, cyc, rc, fd;
+  reg judged;
+
+  task load(input [8*64-1:0] name, output integer n, input integer which);
+    reg [45:0] a; integer b, c, d, e, f;
+    begin
+      n = 0;
+      fd = $fopen(name, "r");
+      if (fd == 0) begin $fdisplay(fo, "# error: no %0s", name); $finish; end
+      while (!$feof(fd)) begin
+        rc = $fscanf(fd, "%h %d %d %d %d %d\n", a, b, c, d, e, f);
+        if (rc == 6) begin
+          if (which == 0) begin lq[n] = a; lsa[n] = b; lsb[n] = c; lcr[n] = d; lcf[n] = e; lp[n] = f; end
+          else            begin jq[n] = a; jsa[n] = b; jsb[n] = c; jcr[n] = d; jcf[n] = e; jp[n] = f; end
+          n = n + 1;
+        end else if (rc != -1) begin $fdisplay(fo, "# error: a bad line in %0s", name); $finish; end
+      end
+      $fclose(fd);
+    end
+  endtask
+
+  // one reference cycle: CKR rises (the logic's stages move; the line is logged), the capture's
+  // inputs settle, CKR_CAP rises 4 ns after CKR, as the retimer makes it
+  task cycle(input [45:0] q_i, input [1:0] sa_i, input [1:0] sb_i, input [2:0] cr_i, input [2:0] cf_i,
+             input p_i, input integer tag_i);
+    begin
+      ckr = 1'b1;
+      #1 $fdisplay(fo, "%0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d",
+                   cyc, judged, tag_2, u.n_fref, u.eps_q10, u.tdc_hit, u.rv_q10, $signed(u.phe_q10),
+                   u.seq_state, u.cstep, u.g_q16, u.rf_q10, u.p_q8, $signed(u.d_r_pos), $signed(u.d_f_pos),
+                   $signed(u.e2_r_pos), $signed(u.e2_f_pos), $signed(u.thr_pos), $signed(u.thf_pos),
+                   u.pd_path);
+      #1999 ckr = 1'b0;
+      #1000 q = q_i; sa = sa_i; sb = sb_i; cr = cr_i; cf = cf_i; path = p_i; tag = tag_i;
+      #1000 ckr_cap = 1'b1;
+      #2000 ckr_cap = 1'b0;
+      #2000 cyc = cyc + 1;
+    end
+  endtask
+
+  initial begin
+    fo = $fopen("replay.log", "w");
+    $fdisplay(fo, "# cyc judged tag n_fref eps_q10 tdc_hit rv_q10 phe_q10 seq_state cstep g_q16 rf_q10 p_q8 d_r d_f e2_r e2_f th_r th_f pd_path");
+    load("learn.txt", nl, 0);
+    load("judged.txt", nj, 1);
+    if (nl == 0 || nj == 0) begin $fdisplay(fo, "# error: no captures to replay"); $finish; end
+    cyc = 0; judged = 1'b0;
+    #100 rst_n = 1'b0;
+    #1000 rst_n = 1'b1;
+    #1000;
+    // learning: the sweep's captures again and again until g and rf are learned (C_D follows C_PDIV)
+    k = 0;
+    while (!(u.seq_state == 3'd6 && u.cstep == 4'd2) && cyc < @MAXCYC@) begin
+      cycle(lq[k % nl], lsa[k % nl], lsb[k % nl], lcr[k % nl], lcf[k % nl], lp[k % nl], -2);
+      k = k + 1;
+      if (u.seq_state == 3'd7) begin $fdisplay(fo, "# error: the logic failed its calibration (S_FAIL)"); $finish; end
+    end
+    if (!(u.seq_state == 3'd6 && u.cstep == 4'd2)) begin
+      $fdisplay(fo, "# error: g and rf not learned after %0d cycles (seq_state %0d, cstep %0d)", cyc, u.seq_state, u.cstep);
+      $finish;
+    end
+    $fdisplay(fo, "# learned after %0d captures", k);
+    judged = 1'b1;
+    for (k = 0; k < nj; k = k + 1) cycle(jq[k], jsa[k], jsb[k], jcr[k], jcf[k], jp[k], k);
+    for (k = 0; k < @DRAIN@; k = k + 1) cycle(jq[nj - 1], jsa[nj - 1], jsb[nj - 1], jcr[nj - 1], jcf[nj - 1], jp[nj - 1], -1);
+    $fdisplay(fo, "# end");
+    $fclose(fo);
+    $finish;
+  end
+endmodule
+"""
+REPLAY_FIELDS = ["cyc", "judged", "tag", "n", "eps", "hit", "rv", "phe", "seq", "cstep", "g_q16", "rf_q10", "p_q8",
+                 "d_r", "d_f", "e2_r", "e2_f", "th_r", "th_f", "pd_path"]
+HELD = ("g_q16", "rf_q10", "p_q8", "d_r", "d_f", "e2_r", "e2_f", "th_r", "th_f")
+
+
+def capture_line(s):
+    q = sum(b << i for i, b in enumerate(s["q"]))
+    return f"{q:012x} {s['sa']} {s['sb']} {s['cr']} {s['cf']} {s['path']}\n"
+
+
+def replay_run(work, chunks, params, minutes=10):
+    """Compile and run the replay of one mode's judged captures in work; return replay.log's text."""
+    from pll import extra_ports, logic_sources
+    work = Path(work)
+    work.mkdir(parents=True, exist_ok=True)
+    order = [s for c, samples in enumerate(chunks) for i, s in enumerate(samples) if not (c and not i)]
+    (work / "learn.txt").write_text("".join(capture_line(s) for s in order))
+    (work / "judged.txt").write_text("".join(capture_line(s) for samples in chunks for s in samples))
+    rtl = logic_sources()
+    tb = (REPLAY_TB.replace("@PARAMS@", ", ".join(f".{k}({v})" for k, v in params.items()))
+          .replace("@MAXCYC@", str(REPLAY_MAX_PASSES * len(order))).replace("@DRAIN@", str(REPLAY_DRAIN)))
+    (work / "retimer_replay.sv").write_text(tb)
+    (work / "replay.log").unlink(missing_ok=True)
+    cmd = ["iverilog", "-g2012", "-o", str(work / "replay.vvp"), "-s", "retimer_replay",
+           f"-DLOGIC_EXTRA_PORTS={extra_ports(rtl)}", *map(str, rtl), str(work / "retimer_replay.sv")]
+    try:
+        done = subprocess.run(cmd, cwd=work, capture_output=True, text=True, timeout=600)
+    except FileNotFoundError:
+        raise BenchError("iverilog is not installed") from None
+    (work / "compile.log").write_text(" ".join(cmd) + "\n" + done.stdout + done.stderr)
+    if done.returncode != 0:
+        raise BenchError(f"iverilog failed on the replay; see {work / 'compile.log'}")
+    try:
+        done = subprocess.run(["vvp", "-n", "replay.vvp"], cwd=work, capture_output=True, text=True,
+                              timeout=minutes * 60)
+    except subprocess.TimeoutExpired:
+        raise BenchError(f"the replay ran past {minutes} minutes; see {work}") from None
+    (work / "vvp.log").write_text(done.stdout + done.stderr)
+    if done.returncode != 0:
+        raise BenchError(f"vvp exited {done.returncode} on the replay; see {work / 'vvp.log'}")
+    log = work / "replay.log"
+    if not log.is_file():
+        raise BenchError(f"the replay wrote no log in {work}")
+    return log.read_text()
+
+
+def replay_samples(text, n_judged, where):
+    """Per judged capture (in judged.txt's order) its D1 row and the D2 row after it, and the learned
+    registers, from replay.log's text. An error line, a line that does not parse, no end marker, a
+    capture missing, or a learned register that moves while the judged captures pass is an error."""
+    rows, learned, end = [], None, False
+    for line in text.splitlines():
+        if not line.strip():
+            continue
+        if line.startswith("#"):
+            if line.startswith("# error"):
+                raise BenchError(f"{where}: {line[2:]}")
+            m = re.match(r"# learned after (\d+) captures", line)
+            if m:
+                learned = int(m.group(1))
+            end = end or line.strip() == "# end"
+            continue
+        f = line.split()
+        if len(f) != len(REPLAY_FIELDS):
+            raise BenchError(f"{where}: a bad line {line!r}")
+        try:
+            rows.append(dict(zip(REPLAY_FIELDS, map(int, f))))
+        except ValueError:
+            raise BenchError(f"{where}: a bad line {line!r}") from None
+    if learned is None or not end:
+        raise BenchError(f"{where}: the replay log has no {'learning' if learned is None else 'end'} marker")
+    judged = [r for r in rows if r["judged"]]
+    at = {r["tag"]: i for i, r in enumerate(judged) if r["tag"] >= 0}
+    if sorted(at) != list(range(n_judged)) or any(at[k] + 1 >= len(judged) for k in at):
+        raise BenchError(f"{where}: the replay's D1 rows hold captures {sorted(at)}, not 0 .. {n_judged - 1}")
+    first = judged[0]
+    moved = [k for k in HELD if any(r[k] != first[k] for r in judged)]
+    if moved:
+        raise BenchError(f"{where}: the logic's learned {', '.join(moved)} moved while the judged captures passed")
+    out = []
+    for k in range(n_judged):
+        r, r2 = judged[at[k]], judged[at[k] + 1]
+        if not r["hit"]:
+            raise BenchError(f"{where}: the logic found no TDC transition in judged capture {k}")
+        out.append({"n": r["n"], "eps": r["eps"], "pd_path": r["pd_path"], "rv": r2["rv"], "phe": r2["phe"]})
+    regs = {k: first[k] for k in HELD}
+    regs["learn_captures"] = learned
+    return out, regs
+
+
+def logic_sweep(chunks, regs, where):
+    """The judged steps of one mode on the logic's own phi_E (phe_q10): per step the code's change,
+    wrapped to [-16, 16) UI, against the slide's, in the logic's own LSB (its learned g)."""
+    g = regs["g_q16"] / 65536
+    if not 0 < g < 0.5:
+        raise BenchError(f"{where}: the logic learned a TDC step of {regs['g_q16']} / 65536 CKV periods")
+    applied = -SLIDE / T_CKV
+    err, back, table = [], 0, []
+    for c, samples in enumerate(chunks):
+        phe = np.array([s["phe"] for s in samples], float) / 1024
+        step = (np.diff(phe) + 16) % 32 - 16
+        e = np.abs(step - applied) / g
+        err += list(e)
+        back += int(np.sum(step * np.sign(applied) < 0))
+        table.append((phe, step, e))
+    return {"err_lsb": np.array(err), "err": float(np.max(err)), "backward": back, "table": table, "g": g}
+
+
+def replay(works, mode, chunks, params):
+    """One mode's logic figure: its captures through the RTL in the folder replay_<mode> beside the
+    chunks'."""
+    work = Path(works[0]).parent / f"replay_{mode}"
+    n = sum(len(s) for s in chunks)
+    out, regs = replay_samples(replay_run(work, chunks, params), n, f"{work / 'replay.log'}")
+    it = iter(out)
+    per_chunk = [[next(it) for _ in samples] for samples in chunks]
+    res = logic_sweep(per_chunk, regs, mode)
+    res["regs"] = regs
+    return res
+
+
+def write_steps(path, table, logic_table):
+    """steps.csv: per judged edge the bench's fit (k, code, step, error) and the logic's own (its phi_E,
+    step and error in its LSB, from the replay)."""
+    rows = []
+    for c, (phe, step, err) in enumerate(logic_table):
+        for i in range(len(phe)):
+            if c and not i:
+                continue
+            rows.append((phe[i], step[i - 1] if i else 0.0, err[i - 1] if i else 0.0))
+    if len(rows) != len(table):
+        raise BenchError(f"{len(table)} fitted edges against {len(rows)} replayed ones")
     path.parent.mkdir(parents=True, exist_ok=True)
     with open(path, "w") as fh:
-        fh.write("t_ns,path,n,k,code_ui,step_ui,error_lsb,chunk,slide_ps\n")
-        for t, p, n, k, code, step, e, c, sl in table:
-            fh.write(f"{t:.4f},{p},{n},{k:.2f},{code:.5f},{step:.5f},{e:.3f},{c},{sl:.0f}\n")
+        fh.write("t_ns,path,n,k,code_ui,step_ui,error_lsb,chunk,slide_ps,logic_phe_ui,logic_step_ui,logic_error_lsb\n")
+        for (t, p, n, k, code, step, e, c, sl), (lp, ls, le) in zip(table, rows):
+            fh.write(f"{t:.4f},{p},{n},{k:.2f},{code:.5f},{step:.5f},{e:.3f},{c},{sl:.0f},{lp:.5f},{ls:.5f},{le:.3f}\n")
 
 
 def waves_of(work):
@@ -574,32 +883,44 @@ def aperture(ws, vdd, col=W_CKR_F):
     return ap, float(np.median(d))
 
 
-def analyse(works, vdd, gain_q10, png=None):
-    """Every figure from the chunks' folders (logic logs, waveforms, ngspice logs)."""
-    res = {}
+def analyse(works, vdd, params, png=None):
+    """Every figure from the chunks' folders (logic logs, waveforms, ngspice logs) and the replay of
+    their captures through the logic (params: the chunks' logic parameters, its start values)."""
+    res, logic = {}, {}
     for mode in MODES:
         chunks = []
         for c, work in enumerate(works):
             rows, drain = read_log(Path(work) / f"retimer_{mode}.log")
             chunks.append(chunk_samples(rows, drain, c, Path(work) / f"retimer_{mode}.log"))
-        res[mode] = sweep(chunks, gain_q10, mode)
-        write_steps(Path(works[0]).parent / mode / "steps.csv", res[mode]["table"])
+        res[mode] = sweep(chunks, params["TDC_GAIN_Q10"], mode)
+        logic[mode] = replay(works, mode, chunks, params)
+        write_steps(Path(works[0]).parent / mode / "steps.csv", res[mode]["table"], logic[mode]["table"])
     ws = [waves_of(w) for w in works]
     hl = [pulses(w, chunk_times(c)["tfref0"]) for c, w in enumerate(ws)]
     ap, d_ckr = aperture(ws, vdd)
     p_mw = -np.mean([power_of(w) for w in works]) * vdd * 1e3
     if png:
-        plot(res["dual"], res["fallback"], png)
-    dual, fb = res["dual"], res["fallback"]
+        plot(logic["dual"], logic["fallback"], png)
+    dual, fb, ld, lf = res["dual"], res["fallback"], logic["dual"], logic["fallback"]
     return {
-        "backward_steps": dual["backward"],
-        "step_error_lsb": dual["err"],
-        "fallback_backward_steps": fb["backward"],
-        "fallback_step_error_lsb": fb["err"],
-        "lsb_ps": T_CKV / dual["P"] * 1e12,
-        "steps": len(dual["err_lsb"]),
+        "backward_steps": ld["backward"],
+        "step_error_lsb": ld["err"],
+        "fallback_backward_steps": lf["backward"],
+        "fallback_step_error_lsb": lf["err"],
+        "fit_backward_steps": dual["backward"],
+        "fit_step_error_lsb": dual["err"],
+        "fit_fallback_backward_steps": fb["backward"],
+        "fit_fallback_step_error_lsb": fb["err"],
+        "lsb_ps": T_CKV * ld["g"] * 1e12,
+        "fit_lsb_ps": T_CKV / dual["P"] * 1e12,
+        "logic_period_steps": ld["regs"]["p_q8"] / 256,
+        "fit_period_steps": dual["P"],
+        "logic_rf_q10": ld["regs"]["rf_q10"],
+        "fit_rf_q10": dual["rf"] / dual["P"] * 1024,
+        "logic_learn_captures": ld["regs"]["learn_captures"],
+        "start_step_error_lsb": dual["logic_err"],
+        "steps": len(ld["err_lsb"]),
         "f_steps": dual["f_steps"],
-        "logic_step_error_lsb": dual["logic_err"],
         "ckr_min_high_ns": min(h for h, _ in hl) * 1e9,
         "ckr_min_low_ns": min(lo for _, lo in hl) * 1e9,
         "power_mw": p_mw,
@@ -635,13 +956,16 @@ def plot(dual, fb, path):
 
 def bench(e):
     t0 = time.time()
-    p, ap = fits(e, Path(e["dir"]) / "fits")
+    start = fits(e, Path(e["dir"]) / "fits")
+    p, ap = start["p"], start["ap"]
     t_fit = time.time() - t0
     with ThreadPoolExecutor(max_workers=CHUNKS) as pool:
-        jobs = [pool.submit(run_chunk, e, c, p, ap, CHUNK_MINUTES) for c in range(CHUNKS)]
+        jobs = [pool.submit(run_chunk, e, c, start, CHUNK_MINUTES) for c in range(CHUNKS)]
         works = [j.result() for j in jobs]
     t_run = time.time() - t0 - t_fit
-    figures = analyse(works, e["vdd"], p["TDC_GAIN_Q10"], Path(e["dir"]) / "retimer_sweep.png")
+    figures = analyse(works, e["vdd"], p, Path(e["dir"]) / "retimer_sweep.png")
+    figures["tank_swing_v"] = start["vtank"]
+    figures["fref_buf_delay_ps"] = start["d_rx"] * 1e12
     print(f"retimer at {e['corner']}: short runs {t_fit / 60:.1f} min, chunks {t_run / 60:.1f} min (four at once); "
           f"logic start {p}, R aperture {ap * 1e12:.1f} ps", file=sys.stderr)
     report(figures)

@@ -1,24 +1,36 @@
-* ilitrace retimer sweep, one chunk: dual-edge and fallback retimers on one divider, counter and TDC
+* ilitrace retimer sweep, one chunk: dual-edge and fallback retimers on one divider, counter and TDC,
+* clocked from the buffer on the tank and fed FREF through its receiver
 *
 * benches/retimer.py runs four of these side by side, each in its own folder with its own FREF phase
 * (tfref0) and stop time, and judges them; it rewrites the .include lines below to signoff's header
-* and netlist and the project's spice/tdc.spice, and the .param line to the chunk's values. By hand, run
-* it in a folder that holds header.spice (the kit's corner: models, .temp, .param vdd; signoff sim
-* writes one), cells.spice (the netlisted cells: make netlists), tdc.spice (a copy of spice/tdc.spice)
-* and the logic's d_cosim lines in retimer_logic.cir with its compiled lg.vvp (benches/retimer.py
-* writes both in each chunk's folder).
+* and netlist and the project's spice/tdc.spice, and the .param line to the chunk's values and the
+* corner's tank (vtank, rtank). By hand, run it in a folder that holds header.spice (the kit's corner:
+* models, .temp, .param vdd; signoff sim writes one), cells.spice (the netlisted cells: make
+* netlists), tdc.spice (a copy of spice/tdc.spice) and the logic's d_cosim lines in
+* retimer_logic.cir with its compiled lg.vvp (benches/retimer.py writes both in each chunk's folder).
 *
-* FREF slides 16 ps later against the ideal 4 GHz CKV every reference cycle (8 ns + 16 ps a period).
+* What drives each clock:
+*   CKV_D, CKV_T  cml2cmos's divider and TDC branches, the buffer driven by the tank at exactly
+*                 4 GHz: a sine of vtank (V peak, differential; the swing of the bench's own DCO run
+*                 at the corner on the real buffer) around the tank's centre tap, behind rtank a side
+*                 (R_p / 2 = Q w L / 2 at the corner's coil Q), 20 fF of wire on VP/VN; its serializer
+*                 branch carries the serializer's 50 fF and 30 fF of wire a side
+*   FREF          the pad: 125 MHz less 16 ps a period, 100 ps edges, through 50 ohm into fref_buf,
+*                 whose Y is the FREF that the TDC and both retimers share (30 fF of wire)
+*   CK4, c        the divider and the counter on CKV_D
+*   CKR, CKR_CAP  each retimer's own; the logic (d_cosim) runs on them
+* FREF slides 16 ps later against the 4 GHz CKV every reference cycle (8 ns + 16 ps a period).
 * A chunk is 18 FREF edges from tfref0: one of warm-up, then the 17 judged ones (16 steps); the run
 * stops 7.5 ns after the last, once its capture is made.
-* Devices: TDC 711, two retimers 400, counter 73, divider 36: 1,220 PSP transistors.
+* Devices: TDC 711, two retimers 400, counter 73, buffer 56, divider 36, receiver 4: 1,280 PSP
+* transistors.
 
 .include header.spice
 .include cells.spice
 .include tdc.spice
 .include retimer_logic.cir
 
-.param tfref0=3n tstop=146.8n tmeas0=11.016n tmeas1=139.27n tmax=5p tref=8.016n tedge=42p
+.param tfref0=3n tstop=146.8n tmeas0=11.016n tmeas1=139.27n tmax=5p tref=8.016n tpad=100p vtank=0.44 rtank=138.2
 
 * supplies, ramped from 0 in 0.5 ns (the operating point of the whole deck with every latch undecided
 * does not converge at full supply); each retimer on its own source, for its power
@@ -26,13 +38,23 @@ vdd VDD 0 pwl(0 0 0.5n {vdd})
 vddrd VDDRD 0 pwl(0 0 0.5n {vdd})
 vddrf VDDRF 0 pwl(0 0 0.5n {vdd})
 
-* ideal 4 GHz CKV into the divider (CKV_D) and the TDC (CKV_T): 42 ps 0-100 % edges, i.e. 25 ps
-* 20-80 %, as the CML-to-CMOS buffer gives
-vckd ckv_d 0 pulse(0 {vdd} 0.8n {tedge} {tedge} {125p - tedge} 250p)
-vckt ckv_t 0 pulse(0 {vdd} 0.8n {tedge} {tedge} {125p - tedge} 250p)
+* the tank at 4.000 GHz around its centre tap, behind R_p / 2 a side (a source impedance, not an
+* ideal edge), into the buffer on its own supply; ICML an ideal 50 uA (bias_cgm's output), ramped
+* with the supply
+vtk tk 0 pwl(0 0 0.5n {vdd})
+vtp tkp tk sin(0 {vtank / 2} 4g 0 0 0)
+vtn tkn tk sin(0 {-vtank / 2} 4g 0 0 0)
+rtp tkp vp {rtank}
+rtn tkn vn {rtank}
+vddo VDDO 0 pwl(0 0 0.5n {vdd})
+iicml VDDO icml pwl(0 0 0.5n 50u)
+xbuf VDDO 0 vp vn icml ckv_p ckv_n ckv_d ckv_t cml2cmos
 
-* FREF: 125 MHz less 16 ps a period, from this chunk's phase
-vfref fref 0 pulse(0 {vdd} {tfref0} {tedge} {tedge} {tref / 2 - tedge} {tref})
+* FREF: the pad, 125 MHz less 16 ps a period from this chunk's phase, 100 ps edges, 50 ohm into the
+* receiver
+vpad pad 0 pulse(0 {vdd} {tfref0} {tpad} {tpad} {tref / 2 - tpad} {tref})
+rpad pad fref_a 50
+xfref VDD 0 fref_a fref fref_buf
 
 * rst_n: up with the supply, down at 0.7 ns (the logic resets on this falling edge), up at 1.2 ns
 vrst rst_n 0 pwl(0 0 0.5n {vdd} 0.7n {vdd} 0.75n 0 1.2n 0 1.25n {vdd})
@@ -54,9 +76,16 @@ xretd VDDRD 0 fref ck4 c_2 c_1 c_0 sel_fall_d force_r_d ckr_d ckr_cap_d cr_d_2 c
 xretf VDDRF 0 fref ck4 c_2 c_1 c_0 sel_fall_f VDD ckr_f ckr_cap_f cr_f_2 cr_f_1 cr_f_0
 + cf_f_2 cf_f_1 cf_f_0 path_f retimer
 
-* wire loads of the plan: 15 fF on CKV_D, 40 fF on CKV_T, 10 fF on the divider's outputs, 30 fF on
-* FREF, 5 fF on each logic line (the two retimers share FREF, CK4 and c: each sees the other's inputs
-* as well, about 7 fF more on CK4 than the part has)
+* wire loads of the plan: 20 fF on VP/VN, the serializer's 50 fF and 30 fF of wire on CKV_P/N,
+* 15 fF on CKV_D, 40 fF on CKV_T, 10 fF on the divider's outputs, 30 fF on FREF, 5 fF on each logic
+* line (the two retimers share FREF, CK4 and c: each sees the other's inputs as well, about 7 fF
+* more on CK4 than the part has)
+cw_vp vp 0 20f
+cw_vn vn 0 20f
+cser_p ckv_p 0 50f
+cser_n ckv_n 0 50f
+cw_p ckv_p 0 30f
+cw_n ckv_n 0 30f
 cw_ckd ckv_d 0 15f
 cw_ckt ckv_t 0 40f
 cw_g1 g_1 0 10f
