@@ -1,18 +1,25 @@
-"""The retimer sweep: both retimers, the Johnson divider, the counter and the 46-stage TDC on
-transistors, the real logic through d_cosim, FREF sliding across one CK4 period and a step, in four
-chunks that run side by side.
+"""The retimer sweep: both retimers, the Johnson divider, the counter, the 46-stage TDC, the CML-to-CMOS
+buffer and the FREF receiver on transistors, the real logic through d_cosim, FREF sliding across one
+CK4 period and a step, in four chunks that run side by side.
 
 The deck (benches/retimer.sp, one chunk) holds two retimers on one FREF, CK4, counter and TDC:
   dual      FORCE_R and SEL_FALL from its logic (force_r is 0 from reset): dual-edge;
   fallback  FORCE_R tied to VDD: the rising-edge sampler only.
-An ideal 4 GHz CKV (CKV_D and CKV_T, 42 ps 0-100 % edges, i.e. 25 ps 20-80 %, as the CML-to-CMOS
-buffer gives) clocks the divider (tspc_div4), whose CK4 clocks the counter (tspc_cnt3); the TDC
-(spice/tdc.spice) samples the divider's state g_1 g_0 as sa and sb; the plan's wire loads. 1,220
-PSP transistors: TDC 711, retimers 2 x 200, counter 73, divider 36. FREF's period is 8 ns + 16 ps,
-so it slides 16 ps later against CKV every reference cycle. The logic (rtl/, ilitrace_logic) runs
-in Icarus inside ngspice (benches/cosim.py): benches/cosim/retimer_top.v holds two instances, one
-on each retimer's CKR, CKR_CAP, captures and PATH, both reading the shared TDC code and state
-samples, and logs each at every CKR (retimer_dual.log, retimer_fallback.log).
+Each block is driven by its neighbour (design review R16, R30): CKV_D and CKV_T are cml2cmos's
+divider and TDC branches, the buffer driven by the tank at exactly 4 GHz (so the 16 ps slide stays
+exact): a sine of the tank's differential swing at the corner (from this bench's own DCO run on the
+real buffer, below) around the tank's centre tap, behind R_p / 2 = Q w L / 2 a side (the coil's
+parallel loss at the corner's Q: the tank's impedance at resonance), 20 fF of wire on VP/VN, its
+serializer branch loaded by the serializer's 50 fF and 30 fF of wire a side; ICML an ideal 50 uA.
+FREF comes from the pad (100 ps edges) through 50 ohm into fref_buf, whose Y is the FREF that the
+TDC and both retimers share (30 fF of wire). CKV_D clocks the divider (tspc_div4), whose CK4
+clocks the counter (tspc_cnt3); the TDC (spice/tdc.spice) samples the divider's state g_1 g_0 as sa
+and sb; the plan's wire loads. 1,280 PSP transistors: TDC 711, retimers 2 x 200, counter 73, buffer
+56, divider 36, receiver 4. FREF's period is 8 ns + 16 ps, so it slides 16 ps later against CKV
+every reference cycle. The logic (rtl/, ilitrace_logic) runs in Icarus inside ngspice
+(benches/cosim.py): benches/cosim/retimer_top.v holds two instances, one on each retimer's CKR,
+CKR_CAP, captures and PATH, both reading the shared TDC code and state samples, and logs each at
+every CKR (retimer_dual.log, retimer_fallback.log) with the captures it took.
 
 The chunks. The sweep's 64 steps of 16 ps (1.024 ns: one CK4 period and a step) are four chunks of
 16 steps, each its own ngspice run in its own folder (chunk0 .. chunk3), the four at once. Chunk c's
@@ -27,74 +34,86 @@ through the logic's pipeline to the log (S2, D1 with n_fref and eps, D2 with rv)
 costs no transistor time (an edge of CKR still high there, or a capture after it, fails the run).
 About 147 ns a chunk.
 
-The logic's start state at each chunk, set, not learned (learning them is the logic bench's and the
-loop's to show):
-- its learned registers' start values, as the parameters of ilitrace_logic, from this bench's own
-  short runs at the corner (run folder fits/): the clock path (benches/clk_lib.py `delays`), the TDC
-  (benches/tdc_lib.py `step`, its short fit) and the R sampler's aperture (`r_aperture`: the
-  deck's own CK4, from the divider with the counter and both retimers on it, one of its rising
-  edges timed, then FREF bisected against it in 8 runs over 87.5 ps around 0.449 of the retimer's
-  own clock delay after that edge, the ratio at typ), each taken as the logic's design notes take
-  the typical constants (rtl/ilitrace_logic.sv):
+The short runs at the corner, each the bench's own (run folder fits/): the DCO on the real buffer
+(benches/dco_lib.py, load="buffer") at the reset codes (8, 32, 64, AMP 2), and at the coarse code
+nearest 4 GHz where those lie more than a coarse step away, for the tank's swing (dco_lib.swings);
+beside it the TDC fit (benches/tdc_lib.py `step`); after it, on that swing, the clock path
+(benches/clk_lib.py `delays`) and the R sampler's aperture (`r_aperture`: the deck's own CK4 and
+FREF, from the buffer, the divider with the counter, both retimers and the TDC's front, one CK4
+rising edge timed and the receiver's delay from the pad, then the pad bisected against that edge in
+8 runs over 87.5 ps around 0.449 of the retimer's own clock delay after it, the ratio at typ).
+
+The logic's start state at each chunk, set, not learned (learning d, w and theta_ck4 is the logic
+bench's and the loop's to show; the TDC period and offset that the rows use are learned, below):
+- its learned registers' start values, as the parameters of ilitrace_logic, from the short runs,
+  each taken as the logic's design notes take the typical constants (rtl/ilitrace_logic.sv):
     TDC_GAIN_Q10   the TDC step / 250 ps x 1024
     TDC_RF_Q10     (falling transitions' offset - rising ones') / 250 ps x 1024
-    STATE_D_Q10    the state's switch after CKV (the clock path's window centre, referred to
-                   CKV_D: this deck's CKV_T is CKV_D) + the TDC's rising offset - sa's instant
+    STATE_D_Q10    the state's switch after CKV_T (the clock path's window centre) + the TDC's
+                   rising offset - sa's instant
     STATE_W_Q10    D, from sa's instant to sb's (the TDC fit's sb_delay_ps): the logic starts sb's
                    switch of each kind of edge at STATE_D - D (the logic's tracked edges of both
                    kinds start alike; their rising/falling skew is the samplers', sampler_skew)
-    THETA_CK4_Q12  CK4 after CKV_D + the R sampler's aperture + the TDC's rising offset (ps of a
-                   1 ns CK4 period x 4.096)
-  They are written to fits/logic_start.json.
+    THETA_CK4_Q12  CKV_D after CKV_T + CK4 after CKV_D + the R sampler's aperture + the TDC's
+                   rising offset (ps of a 1 ns CK4 period x 4.096)
+  They are written to fits/logic_start.json, with the tank's swing, code and frequency.
 - its R/F select and the frequency error that carries theta forward, set by the wrapper before
   the warm-up edge: sel_fall as a sweep arriving at the first judged edge's phase would hold it
-  (theta from FREF's phase after the last CK4 crossing less the R sampler's aperture, the logic's
-  hysteresis met from below), dvp the slide (66 / 1024 CKV periods). The logic's own select takes
-  over from the first valid sample that has passed its pipeline (the warm-up edge's: it serves the
-  fifth judged edge on).
+  (theta from FREF's phase at the receiver's output after the last CK4 crossing less the R
+  sampler's aperture, the logic's hysteresis met from below), dvp the slide (66 / 1024 CKV
+  periods). The logic's own select takes over from the first valid sample that has passed its
+  pipeline (the warm-up edge's: it serves the fifth judged edge on).
 
-The normalised phase-error code. For FREF edge k the logic gives n_fref (the CKV edge count mod 32
-from the counter capture, the path, and the state samples sa/sb) and the TDC code q (logged with it).
-The code is normalised to the CKV period as the architecture's TDC normalisation does it: the line
-carries CKV/2, so every transition marks a CKV edge, and neighbouring transitions are one CKV
-period apart: in the judged codes of the four chunks, rise -> fall takes P - rf steps and fall ->
-rise P + rf, so P, the CKV period in TDC steps, is the mean of the two means and rf, the line's
-offset of falling against rising transitions, half their difference; and
+The rows: the phase-error code that the loop filter sees (R33, R50). Each mode's captures (q, sa,
+sb, cr, cf, path as its logic's capture registers took them at every CKR_CAP) go through
+ilitrace_logic itself in Icarus (`replay`, folder replay_<mode>): from reset it learns its TDC
+period and rise/fall offset from them (the sweep's 65 captures in sweep order, again and again,
+until its learning of g and rf ends: 2^P_LOG period samples of each polarity and its histogram full
+in every eighth of the period), then each chunk's 17 judged captures pass through it once, and its
+own phi_E (phe_q10, stage D2) is the code. Its d, w and theta_ck4 stay at the chunks' start values;
+the replay fails if any of them, or g and rf, moves while the judged captures pass. R_R steps by
+32 = 0 mod 32, so the code's step from one reference cycle to the next is wrap32(phi_E[k] -
+phi_E[k-1]); the 16 ps slide moves it by -16 ps / T_CKV (T_CKV = 250 ps) each cycle. One LSB is the
+logic's own TDC step, g (its learned g_q16 / 2^16) of a CKV period.
+    backward_steps   steps whose sign is opposite to the slide's (the code goes backward);
+    step_error_lsb   worst |code step - applied slide| / g.
+Beside them, the bench's own fit of the same codes (fit_*): the line carries CKV/2, so every
+transition marks a CKV edge, and neighbouring transitions are one CKV period apart: in the judged
+codes of the four chunks, rise -> fall takes P - rf steps and fall -> rise P + rf, so P, the CKV
+period in TDC steps, is the mean of the two means and rf, the line's offset of falling against
+rising transitions, half their difference; and
     eps = (k + rf [falling] - 1/2) / P     (k: index of the first transition, as rtl/il_tdc_decode.sv),
           taken in the period of the logic's own eps_q10 (less one where the logic took the
           transition less one CKV period, eps mod 1: a falling edge before its samplers' start is
           read as the next edge), since n_fref counts in the logic's frame
-    R_V = n_fref + 1 - eps, phi_E = wrap32(R_R - R_V), R_R += 32 = 0 mod 32,
-so the code's step from one reference cycle to the next is -wrap32(R_V[k] - R_V[k-1]). The 16 ps
-slide moves it by -16 ps / T_CKV (T_CKV = 250 ps) each cycle.
-One TDC LSB is one TDC step, normalised: 1/P of a CKV period (T_CKV/P in ps).
-    backward_steps   steps whose sign is opposite to the slide's (the code goes backward);
-    step_error_lsb   worst |code step - applied slide| in LSB, i.e. P * |step - 16 ps/T_CKV| in UI.
-The logic's own normalisation (its TDC_GAIN_Q10 as set above) is reported beside it as
-logic_step_error_lsb, from its rv_q10.
+    R_V = n_fref + 1 - eps, and the step -wrap32(R_V[k] - R_V[k-1]), its error in 1/P of a period.
+start_step_error_lsb is the chunks' own logic's figure, on its start values (the TDC fit's gain
+and offset), from its rv_q10.
 
 Printed (name = number; signoff adds `retimer.`): backward_steps, step_error_lsb (dual-edge),
-fallback_backward_steps, fallback_step_error_lsb, and reported: lsb_ps, steps, f_steps (steps made
-by F in dual-edge), logic_step_error_lsb, ckr_min_high_ns, ckr_min_low_ns (no runt: CKR's shortest
-high and low times, dual-edge), power_mw (the dual-edge retimer cell alone, over the judged edges),
-r_aperture_ps (where the R sampler decides, after CK4's rising crossing, from the fallback's CKR in
-the chunks: the part of theta_ck4 that is the retimer's) and ckr_delay_ps (CKR after the CK4 edge
-that makes it). Files: dual/steps.csv and fallback/steps.csv (per judged edge: time in its chunk's
-run, path, n, k, code and its step and error, the chunk, FREF's slide from the sweep's first edge)
-for the model's code-error map, and retimer_sweep.png (each step's error, both modes).
-A failed or empty simulation, a log line that does not parse, a missing log or an error line of
-the wrapper, or a chunk that gives fewer judged edges than it must, exits non-zero with the path.
+fallback_backward_steps, fallback_step_error_lsb (the logic's), fit_backward_steps,
+fit_step_error_lsb, fit_fallback_backward_steps, fit_fallback_step_error_lsb (the bench's fit), and
+reported: lsb_ps and fit_lsb_ps, logic_period_steps and fit_period_steps, logic_rf_q10 and fit_rf_q10
+(the rise/fall offset, 2^-10 CKV periods), logic_learn_captures (captures the logic took to learn),
+start_step_error_lsb, steps, f_steps (steps made by F in dual-edge), ckr_min_high_ns, ckr_min_low_ns
+(no runt: CKR's shortest high and low times, dual-edge), power_mw (the dual-edge retimer cell alone,
+over the judged edges), r_aperture_ps (where the R sampler decides, after CK4's rising crossing, from
+the fallback's CKR in the chunks: the part of theta_ck4 that is the retimer's), ckr_delay_ps (CKR
+after the CK4 edge that makes it), tank_swing_v (the swing that drives the buffer) and
+fref_buf_delay_ps (the pad's mid-ramp to FREF's rising crossing). Files: dual/steps.csv and
+fallback/steps.csv (per judged edge: time in its chunk's run, path, n, k, the fit's code, step and
+error, the chunk, FREF's slide from the sweep's first edge, and the logic's phi_E, step and error)
+for the model's code-error map, and retimer_sweep.png (each step's error on the logic's code, both
+modes). A failed or empty simulation, a log line that does not parse, a missing log or an error
+line of the wrapper or the replay, or a chunk that gives fewer judged edges than it must, exits
+non-zero with the path.
 
-Cost: 1,220 transistors x about 147 ns a chunk, at steps of at most 5 ps (2.5 ps gives the same
-codes at every judged edge of chunk 0 at typ; 7.5 and 10 ps, 19 % and 26 % cheaper, move a stage
-of the code at 2 and 3 of its 17 edges; doc/failures.md). signoff sim at typ on commit 27be23f, the
-8 cores shared with other work (load 8-10): 27 minutes of wall time and 92 core-minutes, the sum of
-every ngspice run's CPU time: the short runs 5.4 (3.4 minutes, three at once: the TDC fit 3.4, the
-clock path 0.7, the aperture search 1.3), the four chunks 86 (23.6 minutes at once, about 7 ms of
-one core a device-ns); slow on c5faeef (load falling from 8 to 1) 23 minutes and 83 core-minutes
-(short runs 5.0, chunks 78). The R sampler's aperture is taken on the deck's own CK4, whose edge is about
-170 ps 10-90 % (two retimers, the counter and its wire on the divider's output inverter): an ideal
-42 ps edge put it 53 ps early at typ, and the same CK4 replayed as an ideal source 0.5 ps late.
+Cost: 1,280 transistors x about 147 ns a chunk, at steps of at most 5 ps (2.5 ps gave the same codes
+at every judged edge of chunk 0 at typ on the deck of ideal clocks; 7.5 and 10 ps, 19 % and 26 %
+cheaper, moved a stage of the code at 2 and 3 of its 17 edges; doc/failures.md). @COST@
+The R sampler's aperture is taken on the deck's own CK4, whose edge is about 170 ps 10-90 % (two
+retimers, the counter and its wire on the divider's output inverter): an ideal 42 ps edge put it
+53 ps early at typ, and the same CK4 replayed as an ideal source 0.5 ps late.
 """
 
 import json
@@ -671,7 +690,7 @@ def capture_line(s):
 def replay_run(work, chunks, params, minutes=10):
     """Compile and run the replay of one mode's judged captures in work; return replay.log's text."""
     from pll import extra_ports, logic_sources
-    work = Path(work)
+    work = Path(work).resolve()
     work.mkdir(parents=True, exist_ok=True)
     order = [s for c, samples in enumerate(chunks) for i, s in enumerate(samples) if not (c and not i)]
     (work / "learn.txt").write_text("".join(capture_line(s) for s in order))
