@@ -205,18 +205,20 @@ def tank(e, workdir):
 
 def aperture_circuit(pad, v_diff, r_side):
     """The deck's CK4 and FREF as the chunks make them: the tank (v_diff behind r_side a side) into
-    the buffer with its loads, the divider, the counter, both retimers on CK4 and c, the TDC's front
+    the buffer with its loads (both at full supply from the operating point, as in the deck), the divider, the counter, both retimers on CK4 and c, the TDC's front
     on FREF and CKV_T, the pad (the source given) through 50 ohm into the receiver, the same wire
     loads."""
     return f"""
 vdd VDD 0 pwl(0 0 0.5n {{vdd}})
-vtk tk 0 pwl(0 0 0.5n {{vdd}})
+.nodeset v(xbuf.a3)=0 v(xbuf.a3b)={{vdd}}
+vtk tk 0 {{vdd}}
 vtp tkp tk sin(0 {v_diff / 2:.6g} {F_CKV:g} 0 0 0)
 vtn tkn tk sin(0 {-v_diff / 2:.6g} {F_CKV:g} 0 0 0)
 rtp tkp vp {r_side:.6g}
 rtn tkn vn {r_side:.6g}
-iicml VDD icml pwl(0 0 0.5n 50u)
-xbuf VDD 0 vp vn icml ckv_p ckv_n ckv_d ckv_t cml2cmos
+vddo VDDO 0 {{vdd}}
+iicml VDDO icml 50u
+xbuf VDDO 0 vp vn icml ckv_p ckv_n ckv_d ckv_t cml2cmos
 {pad}
 rpad pad fref_a 50
 xfref VDD 0 fref_a fref fref_buf
@@ -464,6 +466,20 @@ def read_log(path):
     if drain is None:
         raise BenchError(f"{path} has no drain marker: the run ended before its last capture went through")
     return rows, drain
+
+
+def start_edge(path, c):
+    """The wrapper's start line in the dual-edge logic's log: the select is set from the last CK4
+    rise before T_SET, which must be one of the running divider's (within a CK4 period of T_SET),
+    not a start-up edge; returns its time (s)."""
+    m = re.search(r"(?m)^# start: theta (\S+) .*CK4 rise at ([-+0-9.eE]+) ps", Path(path).read_text())
+    if not m:
+        raise BenchError(f"{path} has no start line: the wrapper did not set the select")
+    t_ck4, t_set = float(m.group(2)) * 1e-12, chunk_times(c)["set"]
+    if not t_set - T4 - 1e-12 < t_ck4 <= t_set:
+        raise BenchError(f"{path}: the select was set from a CK4 rise at {t_ck4 * 1e9:.3f} ns, not within a CK4 "
+                         f"period before {t_set * 1e9:.3f} ns: the divider was not running yet")
+    return t_ck4
 
 
 def chunk_samples(rows, drain, c, where):
@@ -911,6 +927,8 @@ def analyse(works, vdd, params, png=None):
         for c, work in enumerate(works):
             rows, drain = read_log(Path(work) / f"retimer_{mode}.log")
             chunks.append(chunk_samples(rows, drain, c, Path(work) / f"retimer_{mode}.log"))
+            if mode == "dual":
+                start_edge(Path(work) / "retimer_dual.log", c)
         res[mode] = sweep(chunks, params["TDC_GAIN_Q10"], mode)
         logic[mode] = replay(works, mode, chunks, params)
         write_steps(Path(works[0]).parent / mode / "steps.csv", res[mode]["table"], logic[mode]["table"])

@@ -32,22 +32,26 @@
 
 .param tfref0=3n tstop=146.8n tmeas0=11.016n tmeas1=139.27n tmax=5p tref=8.016n tpad=100p vtank=0.44 rtank=138.2
 
-* supplies, ramped from 0 in 0.5 ns (the operating point of the whole deck with every latch undecided
-* does not converge at full supply); each retimer on its own source, for its power
+* supplies of the divider, counter, receiver, TDC and retimers, ramped from 0 in 0.5 ns (the
+* operating point of the whole deck with every latch undecided does not converge at full supply);
+* each retimer on its own source, for its power
 vdd VDD 0 pwl(0 0 0.5n {vdd})
 vddrd VDDRD 0 pwl(0 0 0.5n {vdd})
 vddrf VDDRF 0 pwl(0 0 0.5n {vdd})
 
 * the tank at 4.000 GHz around its centre tap, behind R_p / 2 a side (a source impedance, not an
-* ideal edge), into the buffer on its own supply; ICML an ideal 50 uA (bias_cgm's output), ramped
-* with the supply
-vtk tk 0 pwl(0 0 0.5n {vdd})
+* ideal edge), into the buffer on its own supply; ICML an ideal 50 uA (bias_cgm's output). The
+* tank and the buffer run at full supply from the operating point: on a ramped supply the buffer's
+* AC coupling and self-biased stages took until 3.2 ns to clock the divider. At DC the buffer's
+* third-stage latch is metastable: start it at one side
+.nodeset v(xbuf.a3)=0 v(xbuf.a3b)={vdd}
+vtk tk 0 {vdd}
 vtp tkp tk sin(0 {vtank / 2} 4g 0 0 0)
 vtn tkn tk sin(0 {-vtank / 2} 4g 0 0 0)
 rtp tkp vp {rtank}
 rtn tkn vn {rtank}
-vddo VDDO 0 pwl(0 0 0.5n {vdd})
-iicml VDDO icml pwl(0 0 0.5n 50u)
+vddo VDDO 0 {vdd}
+iicml VDDO icml 50u
 xbuf VDDO 0 vp vn icml ckv_p ckv_n ckv_d ckv_t cml2cmos
 
 * FREF: the pad, 125 MHz less 16 ps a period from this chunk's phase, 100 ps edges, 50 ohm into the

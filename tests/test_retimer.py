@@ -143,6 +143,21 @@ def test_garbled_or_missing_logs_fail(tmp_path):
         samples(works)
 
 
+def test_select_from_a_start_up_edge_fails(tmp_path):
+    """The wrapper sets the select from the last CK4 rise before T_SET: a rise a CK4 period or more
+    before it is a start-up edge (the divider not yet running), and the chunk fails."""
+    works = write(tmp_path)
+    t_set = retimer.chunk_times(0)["set"]
+    assert retimer.start_edge(works[0] / "retimer_dual.log", 0) == pytest.approx(t_set - 0.2e-9)
+    works = write(tmp_path / "late", {0: {"ck4_start": 0.7015e-9}})
+    with pytest.raises(BenchError, match="not running"):
+        retimer.start_edge(works[0] / "retimer_dual.log", 0)
+    log = works[0] / "retimer_dual.log"
+    log.write_text("\n".join(x for x in log.read_text().splitlines() if not x.startswith("# start")))
+    with pytest.raises(BenchError, match="no start line"):
+        retimer.start_edge(log, 0)
+
+
 def test_lost_ckr_fails(tmp_path):
     """A CKR edge missing in the middle of a chunk moves every line before it by one edge."""
     works = write(tmp_path, {3: {"drop": 9}})

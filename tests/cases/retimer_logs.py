@@ -82,15 +82,18 @@ def fields(j, rv_j, bump_n=0, bump_k=0, path=0, bump_c=0):
     return [n, eps, rv, 0, 0, path, 1, 1, 0, 0, path, cr, cr, sa, sb, f"{q:012x}"]
 
 
-def chunk_log(retimer, c, bumps=None, drop=None, extra=None):
+def chunk_log(retimer, c, bumps=None, drop=None, extra=None, ck4_start=None):
     """The text of chunk c's log. bumps: {edge i: (dn, dk[, dc])} adds dn to n, moves the code by dk
-    stages and the counter capture by dc counts at judged edge i of this chunk; drop: a CKR edge index (-1 .. 16) left out; extra: a
+    stages and the counter capture by dc counts at judged edge i of this chunk; ck4_start: the CK4
+    rise (s) in the start line (by default 0.2 ns before the select is set); drop: a CKR edge index (-1 .. 16) left out; extra: a
     line appended as it is."""
     bumps = bumps or {}
     t = retimer.chunk_times(c)
     f0 = t["judged"][0]
     lines = ["# t_ps n_fref eps_q10 rv_q10 phr_q10 phe_q10 pd_path tdc_hit sel_fall force_r seq_state "
-             "path cr cf sa sb q_hex", "# start: theta 0.1 of the first judged edge; sel_fall 1, dvp 66"]
+             "path cr cf sa sb q_hex",
+             f"# start: theta 0.1000 of the first judged edge (CK4 rise at "
+             f"{((t['set'] - 0.2e-9) if ck4_start is None else ck4_start) * 1e12:.1f} ps); sel_fall 1, dvp 66"]
 
     def row(m, when):
         i = m - 2                   # the D1 edge of CKR edge m, in this chunk
