@@ -32,7 +32,8 @@ steps. The run stops 7.5 ns after the last FREF edge, once its capture is made: 
 wrapper gives both logics three CKR edges of its own, which only move the captures already made
 through the logic's pipeline to the log (S2, D1 with n_fref and eps, D2 with rv), so the pipeline
 costs no transistor time (an edge of CKR still high there, or a capture after it, fails the run).
-About 147 ns a chunk.
+About 149 ns a chunk: its first FREF edge comes at 5 ns, once the buffer has biased (on the
+supply ramp its AC coupling and self-biased stages clock the divider from 3.2 ns).
 
 The short runs at the corner, each the bench's own (run folder fits/): the DCO on the real buffer
 (benches/dco_lib.py, load="buffer") at the reset codes (8, 32, 64, AMP 2), and at the coarse code
@@ -105,10 +106,11 @@ fallback/steps.csv (per judged edge: time in its chunk's run, path, n, k, the fi
 error, the chunk, FREF's slide from the sweep's first edge, and the logic's phi_E, step and error)
 for the model's code-error map, and retimer_sweep.png (each step's error on the logic's code, both
 modes). A failed or empty simulation, a log line that does not parse, a missing log or an error
-line of the wrapper or the replay, or a chunk that gives fewer judged edges than it must, exits
-non-zero with the path.
+line of the wrapper or the replay, a chunk that gives fewer judged edges than it must, or one whose
+select was set from a CK4 rise more than a CK4 period before T_SET (a start-up edge), exits non-zero
+with the path.
 
-Cost: 1,280 transistors x about 147 ns a chunk, at steps of at most 5 ps (2.5 ps gave the same codes
+Cost: 1,280 transistors x about 149 ns a chunk, at steps of at most 5 ps (2.5 ps gave the same codes
 at every judged edge of chunk 0 at typ on the deck of ideal clocks; 7.5 and 10 ps, 19 % and 26 %
 cheaper, moved a stage of the code at 2 and 3 of its 17 edges; doc/failures.md). @COST@
 The R sampler's aperture is taken on the deck's own CK4, whose edge is about 170 ps 10-90 % (two
@@ -141,7 +143,7 @@ CHUNKS = 4
 CHUNK_NICE = 10             # the chunks' scheduling priority (see run_chunk)
 CHUNK_MINUTES = 110         # a chunk's time-out: a hung simulator, never a figure
 PER_CHUNK = N_STEPS // CHUNKS          # steps a chunk; it judges PER_CHUNK + 1 FREF edges
-T_FREF0 = 3e-9               # chunk 0's warm-up FREF edge: the divider, counter and TDC line run by then
+T_FREF0 = 5e-9               # chunk 0's warm-up FREF edge: the buffer clocks the divider from 3.2 ns
 T_DRAIN = 7.2e-9             # after the last FREF edge: its capture is made (<= 6.6 ns), CKR is low
 T_TAIL = 7.5e-9              # the run's end after the last FREF edge
 T_SET = 0.3e-9               # the select is set this long before the warm-up edge
@@ -175,11 +177,11 @@ def chunk_times(c):
 
 
 # --- the short runs: the logic's start values ---------------------------------------------------------
-AP_WINDOW = (2.3e-9, 3.3e-9)     # the CK4 rising edge taken: the one in this window
+AP_WINDOW = (4.3e-9, 5.3e-9)     # the CK4 rising edge taken: the one in this window (CK4 runs from 3.2 ns)
 AP_RATIO = 0.449                 # the R sampler's decision / its own clock's delay after CK4 (typ)
 AP_SPAN, AP_ITER = 87.5e-12, 8   # the search around that guess: 0.34 ps at the end
 AP_TRIES = 3                     # a search that ends at a side moves one span that way, this often
-T_PAD_PROBE = 3.5e-9             # the receiver's delay is timed on a pad edge here, after the window
+T_PAD_PROBE = 5.5e-9             # the receiver's delay is timed on a pad edge here, after the window
 DCO_RESET = (8, 32, 64, 2)       # the logic's reset codes (co, mi, fi, amp)
 DCO_NEAR = 55e6                  # a coarse step: the reset band is kept within this of 4 GHz
 DCO_RUN = {"settle": 3e-9, "window": 5e-9, "step": 2e-12, "min_cycles": 10, "max_decay": 0.05}
@@ -205,19 +207,18 @@ def tank(e, workdir):
 
 def aperture_circuit(pad, v_diff, r_side):
     """The deck's CK4 and FREF as the chunks make them: the tank (v_diff behind r_side a side) into
-    the buffer with its loads (both at full supply from the operating point, as in the deck), the divider, the counter, both retimers on CK4 and c, the TDC's front
+    the buffer with its loads (on the deck's supply ramp), the divider, the counter, both retimers on CK4 and c, the TDC's front
     on FREF and CKV_T, the pad (the source given) through 50 ohm into the receiver, the same wire
     loads."""
     return f"""
 vdd VDD 0 pwl(0 0 0.5n {{vdd}})
-.nodeset v(xbuf.a3)=0 v(xbuf.a3b)={{vdd}}
-vtk tk 0 {{vdd}}
+vtk tk 0 pwl(0 0 0.5n {{vdd}})
 vtp tkp tk sin(0 {v_diff / 2:.6g} {F_CKV:g} 0 0 0)
 vtn tkn tk sin(0 {-v_diff / 2:.6g} {F_CKV:g} 0 0 0)
 rtp tkp vp {r_side:.6g}
 rtn tkn vn {r_side:.6g}
-vddo VDDO 0 {{vdd}}
-iicml VDDO icml 50u
+vddo VDDO 0 pwl(0 0 0.5n {{vdd}})
+iicml VDDO icml pwl(0 0 0.5n 50u)
 xbuf VDDO 0 vp vn icml ckv_p ckv_n ckv_d ckv_t cml2cmos
 {pad}
 rpad pad fref_a 50

@@ -30,28 +30,26 @@
 .include tdc.spice
 .include retimer_logic.cir
 
-.param tfref0=3n tstop=146.8n tmeas0=11.016n tmeas1=139.27n tmax=5p tref=8.016n tpad=100p vtank=0.44 rtank=138.2
+.param tfref0=5n tstop=148.8n tmeas0=13.016n tmeas1=141.27n tmax=5p tref=8.016n tpad=100p vtank=0.44 rtank=138.2
 
-* supplies of the divider, counter, receiver, TDC and retimers, ramped from 0 in 0.5 ns (the
-* operating point of the whole deck with every latch undecided does not converge at full supply);
-* each retimer on its own source, for its power
+* supplies, ramped from 0 in 0.5 ns (the operating point of the whole deck with every latch
+* undecided does not converge at full supply); each retimer on its own source, for its power
 vdd VDD 0 pwl(0 0 0.5n {vdd})
 vddrd VDDRD 0 pwl(0 0 0.5n {vdd})
 vddrf VDDRF 0 pwl(0 0 0.5n {vdd})
 
 * the tank at 4.000 GHz around its centre tap, behind R_p / 2 a side (a source impedance, not an
-* ideal edge), into the buffer on its own supply; ICML an ideal 50 uA (bias_cgm's output). The
-* tank and the buffer run at full supply from the operating point: on a ramped supply the buffer's
-* AC coupling and self-biased stages took until 3.2 ns to clock the divider. At DC the buffer's
-* third-stage latch is metastable: start it at one side
-.nodeset v(xbuf.a3)=0 v(xbuf.a3b)={vdd}
-vtk tk 0 {vdd}
+* ideal edge), into the buffer on its own supply, both ramped with the others; ICML an ideal 50 uA
+* (bias_cgm's output). The buffer's AC coupling and self-biased stages take about 2.5 ns to bias
+* (CK4 runs from 3.2 ns), so a chunk's first FREF edge comes at 5 ns or later. (Started at full
+* supply, the operating point leaves the buffer's latch mid-rail and needs source stepping.)
+vtk tk 0 pwl(0 0 0.5n {vdd})
 vtp tkp tk sin(0 {vtank / 2} 4g 0 0 0)
 vtn tkn tk sin(0 {-vtank / 2} 4g 0 0 0)
 rtp tkp vp {rtank}
 rtn tkn vn {rtank}
-vddo VDDO 0 {vdd}
-iicml VDDO icml 50u
+vddo VDDO 0 pwl(0 0 0.5n {vdd})
+iicml VDDO icml pwl(0 0 0.5n 50u)
 xbuf VDDO 0 vp vn icml ckv_p ckv_n ckv_d ckv_t cml2cmos
 
 * FREF: the pad, 125 MHz less 16 ps a period from this chunk's phase, 100 ps edges, 50 ohm into the
