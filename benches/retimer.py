@@ -112,7 +112,14 @@ with the path.
 
 Cost: 1,280 transistors x about 149 ns a chunk, at steps of at most 5 ps (2.5 ps gave the same codes
 at every judged edge of chunk 0 at typ on the deck of ideal clocks; 7.5 and 10 ps, 19 % and 26 %
-cheaper, moved a stage of the code at 2 and 3 of its 17 edges; doc/failures.md). @COST@
+cheaper, moved a stage of the code at 2 and 3 of its 17 edges; doc/failures.md). Chunk 0 at typ run by
+hand from one set of start values, side by side with a third run (CPU of each ngspice run): this
+deck 13.8 CPU-minutes (30,237 time points), the deck of ideal CKV and FREF pulses before it (1,220
+transistors x 147 ns, f6a9644) 16.1 (40,281): 14 % less, since the sine has no breakpoints where
+the pulses' corners (four a CKV period a source) cut the step. signoff sim at typ on cf3ce6c (the
+deck started at 3 ns), the cores shared: 18.9 minutes of wall time and 62.6 CPU-minutes, the short
+runs about 5 of them (the DCO run 0.8, the TDC fit 3.4, the clock path 0.6 and the aperture search
+beside), against 27 minutes and 92 core-minutes on 27be23f.
 The R sampler's aperture is taken on the deck's own CK4, whose edge is about 170 ps 10-90 % (two
 retimers, the counter and its wire on the divider's output inverter): an ideal 42 ps edge put it
 53 ps early at typ, and the same CK4 replayed as an ideal source 0.5 ps late.

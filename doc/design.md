@@ -119,6 +119,20 @@ are tracked in `doc/design_review.rst`. This page is what the files agree on.
 - While designing: `signoff sim signoff/ilitrace.toml BENCH --corner typ --out build/sim-BENCH`
   (each worker its own `--out`).
 
+## Retimer sweep: its neighbours and the code its rows hold
+
+- Drives (design review R16, R30): CKV_D and CKV_T are cml2cmos's divider and TDC branches, the
+  buffer driven by the tank at exactly 4 GHz: a sine of the tank's differential swing at the
+  corner, from the bench's own DCO run on the real buffer at the reset codes (0.351 V peak at typ,
+  3.957 GHz), behind R_p / 2 = Q w L / 2 a side (138 ohm at Q 11), 20 fF of wire on VP/VN, the
+  serializer's 50 fF and 30 fF of wire on CKV_P/N. FREF comes from the pad (100 ps edges) through
+  50 ohm into fref_buf (122 ps from the pad's mid-ramp to FREF's crossing at typ), whose Y feeds the
+  TDC and both retimers. The clock-path fit (benches/clk_lib.py) takes the same swing and source.
+- Rows (R33, R50): the code that the loop filter sees. The chunks' captures go through
+  ilitrace_logic in Icarus, which learns its TDC period and rise/fall offset from them and then
+  decodes each judged capture; its phi_E, in its own LSB, is judged. The bench's own fit of the
+  codes is printed beside it (fit_*).
+
 ## Simulation budget
 
 A deck costs its transistors times its simulated nanoseconds: 7.4 ms of one core a transistor-ns

@@ -962,3 +962,32 @@ extraction pass; its two rows have no bench yet, see signoff/pending, dco_core_l
   leave. With the benches' own costs cut as well, the CI run of cd5a2dd took 64.0 minutes (spec
   check 3,509 s); its loop decks ran at full speed from about 18 minutes in and the retimer
   benches, each 51–54 minutes, ended last. No figure depends on it: the runs are deterministic.
+
+## Retimer deck: the select set from a start-up edge of the buffer's clock
+- Failed: the first sweep with CKV from cml2cmos on the tank's swing and FREF through fref_buf
+  (signoff sim at typ on cf3ce6c) read backward_steps 1 and step_error_lsb 87.6 in dual-edge mode
+  (the fit 87.7): a count of 4 UI at chunk 0's edge 3 (slide 48 ps), on the R path.
+- Cause: on the deck's 0.5 ns supply ramp the buffer's AC coupling and self-biased stages took until
+  3.2 ns to clock the divider. The wrapper set sel_fall at 2.7 ns from the last CK4 rise it had
+  seen, a start-up pulse at 0.70 ns: theta 0.45 where FREF lay at -0.05 of the R sampler, so R
+  served the four edges before the logic's own select takes over.
+- Fix: a chunk's first FREF edge at 5 ns (chunk 0's select set from the CK4 rise at 4.2 ns), the
+  aperture search's CK4 edge taken at 4.3-5.3 ns, and a chunk whose select was set from a CK4 rise
+  more than a CK4 period before it fails. Starting the tank and the buffer at full supply instead
+  (the latch nodeset of clk_lib; signoff sim at typ on ac0084a) gave dual-edge 0 backward steps and
+  1.40 LSB, but its operating point left the latch mid-rail and took source stepping, whose
+  warnings the bench rejects.
+
+## Retimer rows: judged on the bench's own normalisation (R33, R50)
+- Failed: the rows held a period and rise/fall offset fitted by the bench from the sweep's codes;
+  the logic's own figure was printed and held by nothing, and came from start values of the TDC
+  fit (rf 398 in Q10, where the deck's codes give 348-351).
+- Cause: a chunk is 18 FREF edges; the logic needs 16 period samples of each polarity and a full
+  histogram before it takes g and rf (172 captures at typ), ten chunks' worth of transistor time.
+- Fix: each mode's captures (q, sa, sb, cr, cf, path as taken at CKR_CAP) replayed through
+  ilitrace_logic in Icarus: it learns g and rf from them, then decodes each chunk's judged
+  captures, and its own phi_E is the rows' code, in its own LSB; the fit is printed beside it. On
+  ac0084a at typ (signoff sim; the bench stopped on the operating point's warnings once its chunks
+  had run, and its analysis was run by hand on their folders): the logic learned P 21.875 steps and rf 348 (the fit 21.78, 350.5); dual-edge 0
+  backward steps, 1.40 LSB (the fit 1.39; 1.86 on the start values); the fallback 2 backward steps,
+  87.4 LSB (the fit 1, 87.0), its misalignment glitch near the R sampler.
