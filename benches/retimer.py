@@ -112,7 +112,8 @@ with the path.
 
 Cost: 1,280 transistors x about 149 ns a chunk, at steps of at most 5 ps (2.5 ps gave the same codes
 at every judged edge of chunk 0 at typ on the deck of ideal clocks; 7.5 and 10 ps, 19 % and 26 %
-cheaper, moved a stage of the code at 2 and 3 of its 17 edges; doc/failures.md). Chunk 0 at typ run by
+cheaper, moved a stage of the code at 2 and 3 of its 17 edges; on this deck a 2.5 ps run started the
+divider one CKV period apart, so its codes were not compared edge by edge; doc/failures.md). Chunk 0 at typ run by
 hand from one set of start values, side by side with a third run (CPU of each ngspice run): this
 deck 13.8 CPU-minutes (30,237 time points), the deck of ideal CKV and FREF pulses before it (1,220
 transistors x 147 ns, f6a9644) 16.1 (40,281): 14 % less, since the sine has no breakpoints where

@@ -991,3 +991,16 @@ extraction pass; its two rows have no bench yet, see signoff/pending, dco_core_l
   had run, and its analysis was run by hand on their folders): the logic learned P 21.875 steps and rf 348 (the fit 21.78, 350.5); dual-edge 0
   backward steps, 1.40 LSB (the fit 1.39; 1.86 on the start values); the fallback 2 backward steps,
   87.4 LSB (the fit 1, 87.0), its misalignment glitch near the R sampler.
+
+## Retimer deck: the divider's start-up moves with the time step (open)
+- Failed: chunk 0 at typ on 49d332f run by hand at 5 and 2.5 ps from one set of start values could
+  not be compared code by code, as the deck of ideal clocks was: CK4 ran 250.4 ps (one CKV period)
+  apart in the two runs while FREF agreed within 0.5 ps, so n, sa and the codes' phase differ at
+  every edge. Each alone: 5 ps 1.00 LSB, 2.5 ps 1.39 LSB in dual-edge mode (the fit on chunk 0's
+  codes), no backward step; the fallback 88.1 (its glitch at the R sampler) and 1.39.
+- Cause: the buffer starts clocking CKV_D while it biases up on the supply ramp, and whether the
+  Johnson divider takes its first short pulses depends on the step (inferred: the start-up
+  waveforms were not saved).
+- Fix: none yet. The four chunks share one start, so one run's sweep still covers one CK4 period and
+  a step without a gap; what is not shown on this deck is that 5 ps gives the 2.5 ps codes edge by
+  edge. Starting the divider's supply once CKV_D runs clean would make the two comparable.
