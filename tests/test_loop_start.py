@@ -94,3 +94,60 @@ def test_state_switch_in_the_logic_s_frame(d_r, e2_r, frame):
     assert pll.logic_frame(d_r, e2_r) == frame
     mid = d_r + frame - (d_r - e2_r) / 2
     assert 0 <= mid < 1024
+
+
+class FakeDCO:
+    """dco_lib.frequencies on a tank of fine step K Hz a code, 4.0 GHz at fine count `centre` in the
+    short runs; over the deck's start window (a run that starts later) `drift` Hz higher, as a tank
+    whose bias settles after its start. Writes each short run's waveform for the amplitude."""
+
+    def __init__(self, centre, k=98e3, drift=0.0):
+        self.centre, self.k, self.drift, self.calls = centre, k, drift, []
+
+    def __call__(self, e, workdir, codes, name="dco_freq", settle=3e-9, **kw):
+        self.calls.append((name, [c[2] for c in codes], settle))
+        t = np.arange(0, 2e-9, 5e-12)
+        for i in range(len(codes)):
+            np.savetxt(Path(workdir) / f"{name}_{i}.dat", np.c_[t, 0.36 * np.sin(2 * np.pi * 4e9 * t)],
+                       header="time v")
+        long = settle > 5e-9
+        return [4.0e9 + self.k * (self.centre - c[2]) + (self.drift if long else 0.0) for c in codes]
+
+
+def run_lock_state(tmp_path, monkeypatch, fake, fc=60):
+    import loop_lib
+    monkeypatch.setattr(loop_lib.dco_lib, "frequencies", fake)
+    return loop_lib.lock_state({"corner": "typ", "vdd": 1.2}, {"co": 7, "mi": 31, "fi_count": fc}, tmp_path)
+
+
+def test_fine_check_stops_at_the_nearest_code(tmp_path, monkeypatch):
+    fake = FakeDCO(centre=71.3)
+    ls = run_lock_state(tmp_path, monkeypatch, fake)
+    assert ls["fi_cnt"] == 71 and len(ls["check_runs"]) == 1
+    assert abs(ls["check_offset_steps"]) <= 0.5
+    assert round(64 - ls["integ"] / 2 ** 22) == ls["fi_cnt"]      # FI = 64 - round(I) is the code
+
+
+def test_fine_check_moves_the_code_by_the_window_s_offset(tmp_path, monkeypatch):
+    # the tank runs 0.63 MHz high over the deck's start window: the check moves FI by 6.4 codes
+    fake = FakeDCO(centre=71.3, drift=0.63e6)
+    ls = run_lock_state(tmp_path, monkeypatch, fake)
+    assert [r["fi"] for r in ls["check_runs"]] == [71, 78]         # 4.0 GHz at 71.3 + 6.43
+    assert ls["fi_cnt"] == 78 and abs(ls["check_offset_steps"]) <= 0.5
+    long = [c for c in fake.calls if c[0].startswith("loop_start")]
+    import loop_lib
+    assert all(c[2] == pytest.approx(loop_lib.start_window()[0]) for c in long)
+
+
+def test_fine_check_reports_what_it_could_not_reach(tmp_path, monkeypatch):
+    # a tank that reads another frequency at every run: the check stops after CHECK_RUNS and says so
+    import loop_lib
+
+    class Jumpy(FakeDCO):
+        def __call__(self, e, workdir, codes, name="dco_freq", settle=3e-9, **kw):
+            f = super().__call__(e, workdir, codes, name=name, settle=settle, **kw)
+            return [x + (1 - 2 * (len(self.calls) % 2)) * 3 * self.k if settle > 5e-9 else x for x in f]
+
+    ls = run_lock_state(tmp_path, monkeypatch, Jumpy(centre=71.3))
+    assert len(ls["check_runs"]) == loop_lib.CHECK_RUNS
+    assert abs(ls["check_offset_steps"]) > 1

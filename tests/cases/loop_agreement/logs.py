@@ -9,8 +9,10 @@ edge k is -((G_P + G_I) phi_k + I_(k-1)), I_k = I_(k-1) + G_I phi_k, unrounded; 
 code answering edge k from LATENCY reference periods after it. The CKR line of edge j comes LAG after
 FREF edge j's mid-swing crossing, so the latency is 5 + LAG / T_REF less the step's 62.5 ps where
 edge k + 5 is stepped and edge k is not, averaged over the edges the bench averages. The loop closes
-at CKR edge 7 (seq_state 4, gear wide): the filter's first edge is 4. The tank's crossings follow
-the run's x, or a tank at 4.0 GHz + F_OFF throughout."""
+at CKR edge 7 (seq_state 4, gear wide): the filter's first edge is 4. The log's fine code is the
+lock state's FI0 plus the run's code change, rounded, F2 lines after the edge it answers (as the
+logic's pipeline puts it). The tank's crossings follow the run's x, or a tank at 4.0 GHz + F_OFF
+throughout."""
 
 import json
 import math
@@ -28,7 +30,8 @@ LAG = 2.05e-9                # CKR behind FREF (the CI run at typ: 1.6-2.1 ns)
 F_OFF = -4.3e6               # the tank's start frequency less 4.0 GHz (the CI run at typ: -4.31 MHz)
 PHI_C = 0.0918               # phi_E at the closing edge (94 / 1024, the CI run at typ)
 K_C = 4                      # the first edge the filter takes: seq_state 4 from CKR edge 7
-CLOSE_LINE = K_C + 3
+CLOSE_LINE = K_C + loop_lib.D2
+FI0 = 71                     # the lock state's fine code
 COLUMNS = ("t_ps co mi fi_cnt n_fref eps_q10 rv_q10 phr_q10 phe_q10 rr_q10 tdc_hit pd_path sel_fall "
            "seq_state gear lock glitch_cnt integ")
 
@@ -44,19 +47,22 @@ def edges():
 
 def latency():
     e = edges()
-    return float(np.mean([(e[k + 5] + LAG - e[k]) / loop_lib.T_REF
-                          for k in range(K_C, loop_lib.LAST_EDGE - 4)]))
+    f2 = loop_lib.F2
+    return float(np.mean([(e[k + f2] + LAG - e[k]) / loop_lib.T_REF
+                          for k in range(K_C, loop_lib.LAST_EDGE - f2 + 1)]))
 
 
 def run(inp, step_ui=loop_lib.STEP_UI, step_edge=loop_lib.STEP_EDGE, phi_c=PHI_C, f_off=F_OFF,
-        loop=True):
+        loop=True, gain=1.0, extra_latency=0, dfi_out=None):
     """phi_E (UI) by FREF edge K_C ... STEP_LAST, and the DCO's phase x (UI, against 4.0 GHz, 0 at
     K_C) by FREF edge 0 ... STEP_LAST + 1, of the loop run from its equations (loop False: the fine
-    code never moves, the DCO runs free)."""
+    code never moves, the DCO runs free; gain: the DCO's answer to the fine code that many times the
+    model's; extra_latency: that many more reference cycles before a code reaches the DCO). dfi_out,
+    a dict, receives the fine code's change answering each edge (unrounded)."""
     f_ref = 1 / loop_lib.T_REF
-    kv = inp["k_fine_hz"] / f_ref if loop else 0.0
+    kv = gain * inp["k_fine_hz"] / f_ref if loop else 0.0
     gp, gi, ratio = inp["g_p"], inp["g_i"], inp["tdc_ratio"]
-    lat = latency()
+    lat = latency() + extra_latency
     n = math.floor(lat)
     fr = lat - n
     xs = {k: f_off / f_ref * (k - K_C) for k in range(K_C + 1)}
@@ -68,6 +74,8 @@ def run(inp, step_ui=loop_lib.STEP_UI, step_edge=loop_lib.STEP_EDGE, phi_c=PHI_C
         integ += gi * p
         x += f_off / f_ref - kv * ((1 - fr) * dfi.get(k - n, 0.0) + fr * dfi.get(k - n - 1, 0.0))
         xs[k + 1] = x
+    if dfi_out is not None:
+        dfi_out.update(dfi)
     return phi, xs
 
 
@@ -76,19 +84,26 @@ def respond(inp, **kw):
     return run(inp, **kw)[0]
 
 
-def log_text(phi, last_line=None, seq_state=4, gear=1, bad_line=None):
+def log_text(phi, last_line=None, seq_state=4, gear=1, bad_line=None, dfi=None, fi_lag=loop_lib.F2,
+             fi0=FI0, fi_at=None):
     """The log of a run whose phi_E (UI) by FREF edge is phi: phe_q10 = round(1024 phi) on the CKR
-    line of edge k + 3, the loop closed (seq_state, gear) from CLOSE_LINE on; bad_line: that line's
-    phe_q10 written as x (the logic's unknown)."""
+    line of edge k + D2, the loop closed (seq_state, gear) from CLOSE_LINE on; the fine code fi0 +
+    round(dfi_k) on the line of edge k + fi_lag (fi0 where dfi is not given or has no entry);
+    bad_line: that line's phe_q10 written as x (the logic's unknown); fi_at: {line: fine code}
+    written in place of the run's."""
     e = edges()
     last = loop_lib.LAST_EDGE if last_line is None else last_line
     out = ["# " + COLUMNS]
     for j in range(last + 1):
-        phe = str(int(round(1024 * phi[j - 3]))) if (j - 3) in phi else "0"
+        d2 = j - loop_lib.D2
+        phe = str(int(round(1024 * phi[d2]))) if d2 in phi else "0"
         if j == bad_line:
             phe = "x"
         state = seq_state if j >= CLOSE_LINE else 3
-        out.append(f"{(e[j] + LAG) * 1e12:.1f} 7 33 64 30 400 31000 {phe} {phe} 31000 1 0 0 "
+        fi = fi0 + int(round(dfi[j - fi_lag])) if dfi and (j - fi_lag) in dfi else fi0
+        if fi_at and j in fi_at:
+            fi = fi_at[j]
+        out.append(f"{(e[j] + LAG) * 1e12:.1f} 7 33 {fi} 30 400 31000 {phe} {phe} 31000 1 0 0 "
                    f"{state} {gear} 0 0 0")
     return "\n".join(out) + "\n"
 
