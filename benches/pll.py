@@ -12,8 +12,9 @@ reads them under the bench's name (settle.locked, settle.lock_time_us):
     phase_rms_ui, phase_peak_ui   the phase error phi_E (phe_q10) over the N_AFTER cycles of held
                     lock, rms and largest magnitude, in CKV cycles (reported; printed only when locked)
 
-The fits, three at once in the run's own folder (fits/clk, fits/tdc, fits/dco), each simulated at
-the corner and each only what the behavioural blocks take; no other bench's result is read:
+The fits, in the run's own folder (fits/dco and fits/tdc at once, then fits/clk on the DCO fit's
+swing), each simulated at the corner and each only what the behavioural blocks take; no other
+bench's result is read:
 - the DCO (benches/dco_lib.py `frequencies`, one session of six 7 ns runs): the tank model of
   behav/dco.va, f = 1 / (2 pi sqrt(L C)), C = c0 + coarse bits + mid bits + fine count x unit, with
   L = 1 nH. Six code points: the reset codes; each bank's MSB switched out (coarse, mid: its own
@@ -22,7 +23,8 @@ the corner and each only what the behavioural blocks take; no other bench's resu
   exactly (the residual printed is only a check of the arithmetic): the binary split of the lower
   bits is the one assumption, from the banks' construction (doc/failures.md, "DCO: mid bank not
   binary");
-- the clock path (benches/clk_lib.py `delays`, one run): the buffer's CKV_D and CKV_T, the Johnson
+- the clock path (benches/clk_lib.py `delays`, one run, driven by the tank's swing at the end of the
+  DCO fit's run nearest 4.0 GHz, dco_lib.swings on the real buffer: tank_swing): the buffer's CKV_D and CKV_T, the Johnson
   divider's g0, g1 and CK4 after CKV_D, and the counter after CK4; a path that miscounts on
   transistors fails the bench (the behavioural blocks would be fitted to a broken divider);
 - the TDC (benches/tdc_lib.py `step`: its samplers' aperture and the line, four conversions where
@@ -45,14 +47,18 @@ or the stop time, whichever is first. Outputs in the run folder ($SIGNOFF_DIR/se
 
 loop: the whole transistor deck (benches/loop_lib.py, which says how each figure is taken), started
 in lock from a state that this bench finds itself at the corner, with no settle run, in
-$SIGNOFF_DIR/loop/start. Three short runs at once (the third and first with a second run after them):
-- the clock path (clk_lib.delays, as the settle bench's), then the retimer's samplers on the top's
-  CK4 (retimer_samplers: an ideal CKV_D into the divider, the counter and the retimer with the top's
-  wire loads; one run times a CK4 rising edge, its fall and the CKV_D edge into state 0, then FREF is
-  bisected against each for the R and F samplers' first stages);
-- the TDC fit (tdc_lib.step, as the settle bench's);
+$SIGNOFF_DIR/loop/start. Short runs, at most three at once:
 - the DCO fit (fit_dco, the settle bench's six points) at the deck's largest step, 5 ps, and trap
-  (the header's), so that the codes are the deck's tank's; then the fine check (loop_lib.lock_state).
+  (the header's), so that the codes are the deck's tank's; then the fine check (loop_lib.lock_state,
+  which moves the fine code until the tank is within half a fine step of 4.0 GHz over the deck's
+  start window);
+- beside the DCO fit, the TDC fit (tdc_lib.step, as the settle bench's);
+- after the DCO fit, beside the fine check: the clock path (clk_lib.delays on the swing of the DCO
+  fit's run nearest 4.0 GHz, as the settle bench's), then the retimer's samplers on the top's CK4
+  (retimer_samplers: an ideal CKV_D into the divider, the counter and the retimer with the top's
+  wire loads, FREF from a pad source with 100 ps edges through 50 ohm and fref_buf; one run times a
+  CK4 rising edge, its fall, the CKV_D edge into state 0 and fref_buf's delay, then FREF at
+  fref_buf's output is bisected against each for the R and F samplers' first stages).
 From them, each of the logic's registers that loop_top.v preloads is computed as the logic learns it:
   co, mi         band_search: the logic's binary search (fine count 64) with its neighbour check, on
                  the fitted tank; fi_cnt and integ from the fine check, around the fit's count for
@@ -344,21 +350,46 @@ def read_log(path):
     return rows, events
 
 
-def fits(e, workdir):
-    """The three short transistor runs at this corner, at once, each in its own folder under
-    workdir: the clock path (clk/), the TDC's fit (tdc/) and the DCO's codes (dco/)."""
+def tank_swing(dco_dir, points):
+    """The tank's differential swing (V, peak) at the end of the DCO fit's run nearest 4.0 GHz (the
+    lock band), on the real buffer at this corner (dco_lib.swings), and that run's code: the clock
+    path's fits are driven by it (R30)."""
+    import dco_lib
+    sw = dco_lib.swings(dco_dir, "dco_freq", len(DCO_POINTS))
+    k = min(range(len(DCO_POINTS)), key=lambda i: abs(points[DCO_POINTS[i]] - FCW * 1e12 / T_REF))
+    if not 0.05 < sw[k] < 2.0:
+        raise BenchError(f"the DCO fit's run at {DCO_POINTS[k]} ends with a swing of {sw[k]:.3f} V; see {dco_dir}")
+    return sw[k], DCO_POINTS[k]
+
+
+def clock_path(e, workdir, v_diff):
+    """clk_lib.delays driven by the tank's own swing v_diff (V, peak) at this corner."""
     import clk_lib
+    import inspect
+    if "v_diff" not in inspect.signature(clk_lib.delays).parameters:
+        # temporary: until clk_lib.delays takes the swing, the older clk_lib reads it from V_DIFF
+        clk_lib.V_DIFF = v_diff
+        return clk_lib.delays(e, workdir)
+    return clk_lib.delays(e, workdir, v_diff)
+
+
+def fits(e, workdir):
+    """The three short transistor runs at this corner, each in its own folder under workdir: the
+    DCO's codes (dco/) and the TDC's fit (tdc/) at once, then the clock path (clk/) on the swing
+    of the DCO fit's run nearest 4.0 GHz."""
     import tdc_lib
     workdir = Path(workdir)
     t0 = time.time()
-    with ThreadPoolExecutor(max_workers=3) as pool:
-        jc = pool.submit(clk_lib.delays, e, workdir / "clk")
+    with ThreadPoolExecutor(max_workers=2) as pool:
         jt = pool.submit(tdc_lib.step, e, workdir / "tdc")
         jd = pool.submit(fit_dco, e, workdir / "dco")
+        p, points, residual = jd.result()
+        v_diff, v_at = tank_swing(workdir / "dco", points)
+        jc = pool.submit(clock_path, e, workdir / "clk", v_diff)
         d, t = jc.result(), jt.result()
         t_clk_tdc = time.time() - t0
-        p, points, residual = jd.result()
     ps, info = fit_delays(e, d, workdir / "clk", t)
+    info["v_diff"], info["v_diff_code"] = v_diff, list(v_at)
     return ps, info, p, points, residual, t_clk_tdc
 
 
@@ -500,7 +531,10 @@ KHAT_MIN, KHAT_MAX = 4096, 40000
 M_MIN_Q8, M_MAX_Q8 = 2 * 256, 100 * 256
 # the retimer's samplers: FREF's mid-swing crossing after CK4's, bisected (0.34 ps), on the top's CK4
 AP_LO, AP_HI, AP_ITER = -100e-12, 250e-12, 10
-AP_EDGE = 42e-12                  # CKV_D and FREF edges, 0-100 %
+AP_EDGE = 42e-12                  # CKV_D's edges, 0-100 %
+AP_PAD_EDGE = 100e-12             # FREF's pad source: 100 ps edges through 50 ohm into fref_buf
+AP_PAD_R = 50.0
+AP_FREF0 = 1.2e-9                 # the pad edge at which the samplers run times fref_buf's delay
 AP_CKVD0 = 0.8e-9
 AP_WINDOW = (2.3e-9, 3.3e-9)      # the CK4 rising edge taken
 AP_READ = 0.4e-9                  # the sampler's output read this long after the CK4 edge
@@ -667,14 +701,17 @@ def logic_frame(d_r, e2_r):
     return -1024 * math.floor((d_r - (d_r - e2_r) / 2) / 1024)
 
 
-def aperture_circuit(fref):
+def aperture_circuit(pad):
     """The top's CK4: an ideal CKV_D into the divider and the counter with the clock path's wire
     loads (spice/clkpath.spice), the retimer on CK4 and c with FREF's and c's wires
-    (spice/top.spice); the TDC's state samplers on g are left out."""
+    (spice/top.spice), FREF from the pad source `pad` (node fref_pad) through 50 ohm and fref_buf,
+    as in the top; the TDC's state samplers on g are left out."""
     return f"""
 vdd VDD 0 pwl(0 0 0.5n {{vdd}})
 vckd ckv_d 0 pulse(0 {{vdd}} {AP_CKVD0:g} {AP_EDGE:g} {AP_EDGE:g} {T_CKV_PS * 1e-12 / 2 - AP_EDGE:g} {T_CKV_PS * 1e-12:g})
-{fref}
+{pad}
+rfref fref_pad fref_a {AP_PAD_R:g}
+xfref VDD 0 fref_a fref fref_buf
 xdiv VDD 0 ckv_d g_1 g_0 ck4 tspc_div4
 xcnt VDD 0 ck4 c_2 c_1 c_0 tspc_cnt3
 xret VDD 0 fref ck4 c_2 c_1 c_0 0 0 ckr ckr_cap cr_2 cr_1 cr_0 cf_2 cf_1 cf_0 path retimer
@@ -689,12 +726,14 @@ cw_c0 c_0 0 5f
 """
 
 
-def aperture_search(e, workdir, name, tc, node):
-    """FREF's mid-swing crossing after CK4's at tc (s) at which the sampler whose first stage is
-    `node` stops catching FREF at that edge, bisected."""
-    fref = (f".param dly=0\nvfref fref 0 pwl(0 0 {{{tc - AP_EDGE / 2:.5e} + dly}} 0 "
-            f"{{{tc + AP_EDGE / 2:.5e} + dly}} {{vdd}})")
-    log = ngspice_run(name, aperture_circuit(fref) + f"""
+def aperture_search(e, workdir, name, tc, node, buf):
+    """fref_buf's output crossing (FREF as the retimer sees it) after CK4's at tc (s) at which the
+    sampler whose first stage is `node` stops catching FREF at that edge, bisected; the pad source's
+    mid-swing is put `buf` (fref_buf's delay, s) before it."""
+    t0 = tc - buf - AP_PAD_EDGE / 2
+    pad = (f".param dly=0\nvfref fref_pad 0 pwl(0 0 {{{t0:.5e} + dly}} 0 "
+           f"{{{t0 + AP_PAD_EDGE:.5e} + dly}} {{vdd}})")
+    log = ngspice_run(name, aperture_circuit(pad) + f"""
 .control
 set num_threads=1
 {common.bisection("dly", AP_LO, AP_HI, AP_ITER, f"tran 2p {tc + AP_READ:.5e} 0 5p", f"v({node})",
@@ -716,26 +755,35 @@ def ngspice_run(name, body, workdir):
 
 
 def retimer_samplers(e, workdir):
-    """The R and F samplers' instants after the CKV_D edge into state 0 (ps), on the top's CK4: one
-    run times a CK4 rising edge, the falling one after it and the CKV_D edge that made them (the
-    last CKV_D rise before g_1's fall); then FREF is bisected against each (R: xret.r1 on CK4's rise,
-    F: xret.f1 on its fall)."""
+    """The R and F samplers' instants after the CKV_D edge into state 0 (ps), FREF taken at
+    fref_buf's output, on the top's CK4: one run times a CK4 rising edge, the falling one after it
+    and the CKV_D edge that made them (the last CKV_D rise before g_1's fall), and fref_buf's delay
+    from the pad source's mid-swing to its output's on one pad edge (AP_FREF0); then FREF is
+    bisected against each (R: xret.r1 on CK4's rise, F: xret.f1 on its fall)."""
     workdir = Path(workdir)
-    ngspice_run("ck4_edges", aperture_circuit("vfref fref 0 0") + f"""
+    pad = (f"vfref fref_pad 0 pwl(0 0 {AP_FREF0:.4e} 0 {AP_FREF0 + AP_PAD_EDGE:.4e} {{vdd}} "
+           f"{AP_FREF0 + 0.4e-9:.4e} {{vdd}} {AP_FREF0 + 0.4e-9 + AP_PAD_EDGE:.4e} 0)")
+    ngspice_run("ck4_edges", aperture_circuit(pad) + f"""
 .control
 set num_threads=1
 tran 2p {AP_WINDOW[1] + 0.6e-9:.5e} 0 5p
 set wr_singlescale
-wrdata ck4.dat v(ckv_d) v(g_1) v(ck4)
+wrdata ck4.dat v(ckv_d) v(g_1) v(ck4) v(fref)
 quit
 .endc
 """, workdir)
     try:
         w = np.loadtxt(workdir / "ck4.dat")
-        t, ckd, g1, ck4 = w[:, 0], w[:, 1], w[:, 2], w[:, 3]
+        t, ckd, g1, ck4, fref = w[:, 0], w[:, 1], w[:, 2], w[:, 3], w[:, 4]
     except (OSError, ValueError, IndexError):
         raise BenchError(f"no CK4 waveform in {workdir}") from None
     half = e["vdd"] / 2
+    fr = crossings(t, fref, half, True)
+    fr = fr[(fr > AP_FREF0) & (fr < AP_FREF0 + 0.4e-9)]
+    if len(fr) != 1:
+        raise BenchError(f"{len(fr)} rising edges of fref_buf's output after the pad's at {AP_FREF0 * 1e9:g} ns, "
+                         f"not one; see {workdir}")
+    buf = float(fr[0]) - (AP_FREF0 + AP_PAD_EDGE / 2)
     up = crossings(t, ck4, half, True)
     up = up[(up > AP_WINDOW[0]) & (up < AP_WINDOW[1])]
     if len(up) != 1:
@@ -751,10 +799,10 @@ quit
                          f"before it; see {workdir}")
     tc_f = float(down[0])
     t0 = float(ckd_up[ckd_up < g1_fall[0]].max())
-    ap_r = aperture_search(e, workdir, "aperture_r", tc_r, "xret.r1")
-    ap_f = aperture_search(e, workdir, "aperture_f", tc_f, "xret.f1")
+    ap_r = aperture_search(e, workdir, "aperture_r", tc_r, "xret.r1", buf)
+    ap_f = aperture_search(e, workdir, "aperture_f", tc_f, "xret.f1", buf)
     return {"ck4_rise_ps": (tc_r - t0) * 1e12, "ck4_fall_ps": (tc_f - t0) * 1e12,
-            "ap_r_ps": ap_r * 1e12, "ap_f_ps": ap_f * 1e12}
+            "ap_r_ps": ap_r * 1e12, "ap_f_ps": ap_f * 1e12, "fref_buf_ps": buf * 1e12}
 
 
 def wrap12(x):
@@ -783,11 +831,11 @@ def cpu_s():
 
 
 def loop_start(e, workdir):
-    """The loop's start state at e's corner from this bench's own short runs, three at once in
-    workdir: the clock path (clk/) then the retimer's samplers on the top's CK4 (samplers/); the TDC
-    fit (tdc/); the DCO fit at the deck's largest step (dco/), the band search on it and the fine
-    check (check/, loop_lib.lock_state). Returns the state loop_lib.run takes and the lock state."""
-    import clk_lib
+    """The loop's start state at e's corner from this bench's own short runs in workdir: the DCO fit
+    at the deck's largest step (dco/) beside the TDC fit (tdc/); then, on the swing of the DCO fit's
+    run nearest 4.0 GHz, the clock path (clk/) and the retimer's samplers on the top's CK4
+    (samplers/), beside the band search on the fit and the fine check (check/,
+    loop_lib.lock_state). Returns the state loop_lib.run takes and the lock state."""
     import loop_lib
     import tdc_lib
     workdir = Path(workdir)
@@ -796,26 +844,30 @@ def loop_start(e, workdir):
     workdir.mkdir(parents=True)
     t0, c0 = time.time(), cpu_s()
 
-    def clock_and_samplers():
-        d = clk_lib.delays(e, workdir / "clk")
+    def clock_and_samplers(v_diff):
+        d = clock_path(e, workdir / "clk", v_diff)
         return d, retimer_samplers(e, workdir / "samplers")
 
-    def dco_and_check():
-        p, points, residual = fit_dco(e, workdir / "dco", step=loop_lib.T_MAX)
+    def check(p):
         co, mi = band_search(p)
         fc = fine_count(p, co, mi)
         if not 0 <= fc <= 128:
             raise BenchError(f"the DCO fit at {e['corner']} holds 4.0 GHz at co {co}, mi {mi} only at fine count "
                              f"{fc:.1f}, off the bank; see {workdir / 'dco'}")
         codes = {"co": co, "mi": mi, "fi_count": round(fc), "fi_fit": fc}
-        return p, points, residual, codes, loop_lib.lock_state(e, codes, workdir / "check")
+        return codes, loop_lib.lock_state(e, codes, workdir / "check")
 
+    # the DCO fit first (the clock path is driven by its swing), with the TDC fit beside it; then the
+    # clock path and the samplers beside the fine check
     with ThreadPoolExecutor(max_workers=3) as pool:
-        jc = pool.submit(clock_and_samplers)
         jt = pool.submit(tdc_lib.step, e, workdir / "tdc")
-        jd = pool.submit(dco_and_check)
+        jf = pool.submit(fit_dco, e, workdir / "dco", step=loop_lib.T_MAX)
+        p, points, residual = jf.result()
+        v_diff, v_at = tank_swing(workdir / "dco", points)
+        jc = pool.submit(clock_and_samplers, v_diff)
+        jd = pool.submit(check, p)
         (d, smp), t = jc.result(), jt.result()
-        p, points, residual, codes, ls = jd.result()
+        codes, ls = jd.result()
     ps, info = fit_delays(e, d, workdir / "clk", t)        # the same range checks as the settle bench's
     learned = {**tdc_registers(t)}
     states, state_info, frame = state_registers(e, d, workdir / "clk", t, workdir / "tdc")
@@ -828,7 +880,7 @@ def loop_start(e, workdir):
     state = {"corner": e["corner"], "codes": codes, "learned": learned,
              "dco": {"fit": p, "fit_points_hz": {str(k): v for k, v in points.items()}, "fit_residual": residual,
                      "fit_step_s": loop_lib.T_MAX},
-             "delays_ps": ps, "clock_path": info,
+             "delays_ps": ps, "clock_path": {**info, "v_diff": v_diff, "v_diff_code": list(v_at)},
              "samplers": {"state": state_info, "retimer": smp, "frame_q10": frame},
              "run": {"wall_s": round(time.time() - t0, 1), "cpu_s": round(cpu_s() - c0, 1)}}
     (workdir / "start_state.json").write_text(json.dumps(state, indent=1) + "\n")
@@ -843,8 +895,10 @@ def start_block(state, ls):
     rows = [
         ("co", c["co"], "band search (S_COARSE) on the DCO fit at the deck's step, fi 64"),
         ("mi", c["mi"], "band search (S_MID) on the DCO fit at the deck's step, fi 64"),
-        ("fi_cnt", ls["fi_cnt"], f"fine check on the transistor DCO: fi* {ls['fi_star']:.2f} "
-                                 f"(DCO fit {c['fi_fit']:.2f})"),
+        ("fi_cnt", ls["fi_cnt"], f"fine check on the transistor DCO: fi* {ls['fi_star']:.2f} (DCO fit "
+                                 f"{c['fi_fit']:.2f}); over the deck's start window "
+                                 + ", ".join(f"fi {r['fi']} {r['offset_steps']:+.2f}" for r in ls["check_runs"])
+                                 + " fine steps"),
         ("integ", ls["integ"], "(64 - fi*) x 2^22"),
         ("g_q16", g["g_q16"], f"TDC fit: step {state['delays_ps']['step']:.3f} ps, P_q8 {g['p_q8']}"),
         ("rf_q10", g["rf_q10"], f"TDC fit: falling offset {state['delays_ps']['off_fall']:.2f} ps - rising "
@@ -859,7 +913,9 @@ def start_block(state, ls):
     rows[-4] = (rows[-4][0], rows[-4][1], rows[-4][2] + f"; {s['frame_q10']:+d} (the logic's frame)")
     rows += [
         ("th_r_q12", g["th_r_q12"], f"samplers run: CK4 rise {ret['ck4_rise_ps']:.1f} ps after CKV_D, R aperture "
-                                    f"{ret['ap_r_ps']:.1f} ps; clock path's CKV_D-CKV_T; TDC offset; frame"),
+                                    f"{ret['ap_r_ps']:.1f} ps (FREF at fref_buf's output, {ret['fref_buf_ps']:.1f} ps "
+                                    f"after the pad); clock path's CKV_D-CKV_T on the tank's "
+                                    f"{state['clock_path']['v_diff']:.3f} V; TDC offset; frame"),
         ("thf_abs_q12", g["thf_abs_q12"], f"samplers run: CK4 fall {ret['ck4_fall_ps']:.1f} ps, F aperture "
                                           f"{ret['ap_f_ps']:.1f} ps; the same"),
         ("khat", g["khat"], "DCO fit: 2 (A - B), windows at fi 0 and 128 on the found band"),
