@@ -107,6 +107,8 @@ them):
   reported also:     loop.max_count_error_ui, loop.first_dfi_lsb (the change above), loop.step_phe_ui
                      (phi_E's jump seen by the filter, s + D2 against s + D2 - 1), loop.fi_shift,
                      loop.check_offset_steps, loop.check_runs (the fine check, above),
+                     loop.check_fine_step_khz (the fine step between the check's two short runs, at
+                     the lock band) beside loop.fit_fine_step_khz (the DCO fit's, the model's K_fine),
                      loop.f_start_mhz (the transistor DCO's frequency in the deck before the loop
                      closes, FREF edges 0 to 4, minus 4000 MHz), loop.fref_delay_ps, loop.amp_v,
                      loop.sim_minutes and loop.sim_cpu_minutes (the deck's transient, wall and CPU),
@@ -793,6 +795,8 @@ def run(e, state, workdir, ls):
         "fi_shift": ls["fi_star"] - ls["fi_fit"],
         "check_offset_steps": ls["check_offset_steps"],
         "check_runs": len(ls["check_runs"]),
+        "check_fine_step_khz": ls["k_check_hz"] / 1e3,
+        "fit_fine_step_khz": k_fine / 1e3,
         "f_start_mhz": a["f_start"] / 1e6 - F_TARGET / 1e6,
         "fref_delay_ps": float(np.mean(delay)) * 1e12,
         "amp_v": ls["amp_v"],
