@@ -115,6 +115,22 @@ def test_loop_gain_off_by_a_tenth_passes(tmp_path, inp, gain):
     assert 100 * abs(s["gain_ratio"] - 1) < 20
 
 
+@pytest.mark.parametrize("gain, latency, fails", [(1.0, 0, ""), (1.5, 0, "gain"), (1 / 1.5, 0, "gain"),
+                                                   (1.0, 1, "latency")])
+def test_the_model_s_own_responses(tmp_path, inp, gain, latency, fails):
+    # the log and tank of model/ilitrace_model.py step_response itself, with its DCO gain or latency off
+    dfi = {}
+    phi, xs = logs.model_run(inp, gain=gain, extra_latency=latency, dfi_out=dfi)
+    s = agree(tmp_path, inp, logs.log_text(phi, dfi=dfi, fi_lag=loop_lib.F2 + latency), z=logs.tank_crossings(xs))
+    gain_fails = 100 * abs(s["gain_ratio"] - 1) > 20
+    latency_fails = s["latency_edges"] != loop_lib.F2
+    assert latency_fails == (fails == "latency")
+    assert gain_fails == (fails != "")          # a late answer reads as a low gain too (0.78)
+    if not fails:
+        assert s["gain_ratio"] == pytest.approx(1.0, abs=0.01)
+        assert s["tank_error_pct"] < 0.1
+
+
 def test_one_more_cycle_of_latency_fails_the_latency(tmp_path, inp):
     s = loop_run(tmp_path, inp, extra_latency=1, fi_lag=loop_lib.F2 + 1)
     assert s["latency_edges"] == loop_lib.F2 + 1         # the row latency_error (max 0) fails

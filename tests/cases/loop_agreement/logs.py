@@ -119,3 +119,28 @@ def tank_crossings(xs=None, f_off=F_OFF):
     grid = loop_lib.T_FREF0 + loop_lib.EDGE / 2 + np.array(ks) * loop_lib.T_REF
     ph = 0.3 + 32 * np.array(ks) + np.array([xs[k] for k in ks])
     return np.interp(np.arange(math.ceil(ph[0]), math.floor(ph[-1]) + 1), ph, grid)
+
+
+def model_run(inp, gain=1.0, extra_latency=0, dfi_out=None):
+    """As run, from model/ilitrace_model.py step_response itself (unrounded): its answer from the
+    loop's closing (phi_c, f_off) and its answer to the step from STEP_EDGE, added (linear), with
+    the DCO's gain `gain` times the model's and `extra_latency` more reference cycles."""
+    sys.path.insert(0, str(ROOT / "model"))
+    import ilitrace_model
+    kw = dict(k_fine_hz=gain * inp["k_fine_hz"], k_fine_logic_hz=inp["k_logic_hz"],
+              tdc_gain_ratio=inp["tdc_ratio"], latency=latency() + extra_latency,
+              gear=(inp["alpha"], inp["rho"]), f_ref=1 / loop_lib.T_REF, quantise=False)
+    s, last = loop_lib.STEP_EDGE, loop_lib.STEP_LAST
+    a = ilitrace_model.step_response(cycles=last + 2 - K_C, step_ui=0.0, phi0_ui=PHI_C / inp["tdc_ratio"],
+                                     offset_hz=F_OFF, **kw)
+    b = ilitrace_model.step_response(cycles=last + 2 - s, step_ui=loop_lib.STEP_UI, **kw)
+    out = {}
+    for name in ("phi_e", "dfi", "x"):
+        v = np.array(a[name], dtype=float)
+        v[s - K_C:] += b[name]
+        out[name] = {K_C + i: float(x) for i, x in enumerate(v)}
+    xs = {k: F_OFF * loop_lib.T_REF * (k - K_C) for k in range(K_C)}
+    xs.update(out["x"])
+    if dfi_out is not None:
+        dfi_out.update({k: v for k, v in out["dfi"].items() if k <= last})
+    return {k: v for k, v in out["phi_e"].items() if k <= last}, xs
