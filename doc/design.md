@@ -488,3 +488,34 @@ Read-only registers:
 seq_state: 0 ALIVE, 1 COARSE, 2 MID, 3 ALIGN, 4 WIDE, 5 TRACK, 6 CAL (learning and measuring),
 7 FAIL (calibration could not succeed; `cal_fail` is 1, the loop is open on the codes it had, and
 only RESTART, `rst_n` or a firing of the CK4 watchdog leaves it).
+
+## Loop deck: FREF, start, latency and gain
+
+The loop bench's deck (benches/loop_lib.py) and its start runs (benches/pll.py `loop_start`):
+
+- FREF: a pad source at 125 MHz with 100 ps edges (0–100 %) through 50 Ω into the top's FREF, the
+  input of `fref_buf`; its output FREF_I (`xtop.fref_i`, 30 fF of wire) feeds the TDC and the
+  retimer. The ¼-UI step moves the pad's edges. "FREF edge k" is the rising mid-swing crossing of
+  FREF_I after the pad's edge k, measured on each edge of the run. The retimer's sampler instants
+  (`retimer_samplers`) are bisected on FREF_I too, from the same pad source through 50 Ω and
+  `fref_buf`, with the buffer's delay timed on one pad edge of the same deck.
+- Clock path: the start runs and the settle bench's fits drive `clk_lib.delays` with the tank's
+  own swing (`dco_lib.swings`) at the end of the DCO fit's run nearest 4.0 GHz, on the real buffer
+  at the corner; the DCO fit runs first.
+- Start in lock: the codes (co, mi, fi, amp) are held at the lock state's levels through the
+  operating point (d_cosim's outputs are 0 there) until the logic drives the same levels. The fine
+  check (`lock_state`) reads the tank on the DCO alone over the deck's own start window, 19–75 ns
+  after t = 0 (first counted FREF edge to the loop's first answer), and moves the fine code until
+  it is the nearest to 4.0 GHz there (at most three runs). Row `loop_start`: the deck's tank over
+  that window within ±1 fine step of 4.0 GHz.
+- Pipeline: the bench reads the stages D1, D2, F2 of the table "Pipeline" above (`pipeline()`),
+  not a copy of them. Row `latency_error`: the CKR edge at which the fine code first moves by half
+  the filter's answer to the step is STEP_EDGE + F2.
+- Loop gain: the run's φ_E codes from the loop's closing on are replayed through the model's filter
+  and fine step (`replay`: step_response's equations, the gains as the model takes them from the
+  RTL and the learned scale) against the tank's phase at the FREF edges, the step and the start
+  ramp (the tank's frequency before the first answer) taken out; row `loop_gain`: 100 × |ratio − 1|
+  ≤ 20 (a gain ×1.5 reads 50, ÷1.5 33).
+- Comparison with the model (row model_agreement) over the FREF edges from the loop's first answer
+  (closing edge + F2 + 1) to the last logged one: eight edges; the edges before it agree by
+  construction. Row `fi_clamped`: no fine code at 0 or 128 in the record.
