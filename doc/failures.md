@@ -962,3 +962,41 @@ extraction pass; its two rows have no bench yet, see signoff/pending, dco_core_l
   leave. With the benches' own costs cut as well, the CI run of cd5a2dd took 64.0 minutes (spec
   check 3,509 s); its loop decks ran at full speed from about 18 minutes in and the retimer
   benches, each 51–54 minutes, ended last. No figure depends on it: the runs are deterministic.
+
+## Loop deck: the tank's start transient came from the codes' operating point (R21, R31)
+- Failed: in the loop deck the tank read +1.69 MHz at 1–5 ns, +0.58 at 17–21 ns and +0.10 at
+  53–57 ns from 4.0 GHz, though the fine check (3–11 ns of the DCO alone) had put its code at
+  4.0 GHz (signoff sim loop at typ on 2e7d7d1: +1.81 fine steps over FREF edges 2–9, the counted
+  start; f_start_mhz +0.63 / +0.46 / +1.20 in the CI run of cd5a2dd).
+- Cause: d_cosim's outputs are 0 in the operating point, so the deck solved the tank's operating
+  point with every bank and the tail trim off and switched them to the lock codes at t = 0; the
+  bias and the bank plates then settle for tens of ns, the swing falling from 0.385 to 0.361 V.
+  The check's circuit alone (DCO, bias, buffer; co 7, mi 31, fi 71; 48 ns at 5 ps; run by hand at
+  typ beside each other on the tree of e27070b): with the code sources at 0 through the operating
+  point it read +0.81 MHz at 5–9 ns and +0.08 at 41–45 ns, swing 0.385 → 0.366 V, as the deck did;
+  with them at their levels, −0.17 to +0.03 MHz from 1 ns, swing 0.364 V; VDDD's ramp alone
+  settles within 10 ns. The check's 3–11 ns window also misses the drift that follows any start
+  (about −85 kHz over 19–75 ns).
+- Fix: the deck holds the codes at the lock state's levels through the operating point until
+  50 ps (the logic drives the same levels by 17 ps); the fine check reads the DCO over the deck's
+  own start window (19–75 ns from t = 0) and moves the code until it is the nearest to 4.0 GHz
+  there. signoff sim loop at typ on 8c50696: check fi 71 −1.33, fi 70 −0.35 fine steps; the deck's
+  start offset +0.71 fine steps (row loop_start, within ±1), f_start_mhz +0.19.
+- Open: over that window the deck reads the tank a constant +95 kHz (about one fine step) above
+  the check (8 ns windows, typ, same run): the logic's and FREF's events cut the deck's time steps
+  (rms 4.935 ps against the check's 5.000) and trap's low reading falls with h², about 0.13 MHz for
+  that difference at 4 GHz. It leaves 0.3 fine steps of margin at typ.
+
+## Loop deck: a count error with FREF through fref_buf and the samplers timed without it
+- Failed: signoff sim loop at typ on f6a9644 (the top's FREF through fref_buf, driven by the ideal
+  42 ps source with no resistance): count_errors 1, FREF edge 11 read 3.996 UI (one CK4 period)
+  off; rows count_typ and count missed.
+- Cause: the start runs timed the retimer's samplers (θ_ck4) with that ideal edge straight into the
+  retimer, while the deck's retimer takes fref_buf's output: from a 50 Ω pad with 100 ps edges
+  through fref_buf the R and F apertures move from 51.9 and −2.4 ps to 37.9 and −16.8 ps (θ_r 1629
+  → 1571, θ_f −627 → −686 in 2^−12 CK4 periods), enough to choose the wrong CK4 edge near the
+  select's boundary. Not isolated by a run of its own: the fix changed the deck's FREF as well.
+- Fix: the samplers take FREF from the same pad source through 50 Ω and fref_buf and are timed at
+  fref_buf's output, with its delay (113.7 ps after the pad's mid-swing at typ) measured on one pad
+  edge of the same deck; the deck's FREF edges are fref_buf's output crossings (120.2 ps after the
+  pad's mid-swing, mean). signoff sim loop at typ on 8c50696: count_errors 0.
