@@ -236,18 +236,11 @@ def start_window():
     return float(e[COUNT_EDGE]), float(e[K_CLOSE + F2])
 
 
-def lock_state(e, codes, workdir):
-    """The lock state at this corner: codes, fine count and integrator for 4.0 GHz on the transistor
-    DCO at the deck's largest step and method, and the tank's amplitude and C there. codes: co, mi and
-    fi_count, the DCO fit's fine count for 4.0 GHz (rounded).
-
-    Two short runs at the fit's count -16 and +16 give fi* (the tank C linear in the count) and the
-    fine step there; then the check runs at round(fi*) over the deck's start window (start_window:
-    from t = 0, as the deck starts, the tank's mean frequency from FREF edge COUNT_EDGE to the first
-    answer), and while the code is not the nearest to 4.0 GHz (offset over half a fine step) one
-    more such run at the code moved by offset / K_fine, at most CHECK_RUNS in all. The last run's
-    code and fi* (its offset read as fine steps) are the lock state; check_offset_steps is that
-    run's offset in fine steps."""
+def fine_runs(e, codes, workdir):
+    """The fine check's two short runs at the DCO fit's count -16 and +16 (co, mi, fi_count of
+    codes): fi* for 4.0 GHz (the tank C linear in the count), the fine step there, the tank's
+    amplitude (peak of VP - VN) and its swing at the runs' end (dco_lib.swings, the mean of the two:
+    the lock band's, which the clock path's fits take)."""
     try:
         co = int(codes["co"])
         mi = int(codes["mi"])
@@ -272,6 +265,27 @@ def lock_state(e, codes, workdir):
     for k in range(2):
         d = np.loadtxt(workdir / f"loop_dco_{k}.dat", skiprows=1)
         amps.append(float(np.max(np.abs(d[:, 1]))))
+    return {"co": co, "mi": mi, "fi_fit": fc, "fi_star": fi_star, "k_check_hz": float(k_check),
+            "f_check_hz": [float(x) for x in f], "amp_v": float(np.mean(amps)), "c_tank": c_t,
+            "swing_v": float(np.mean(dco_lib.swings(workdir, "loop_dco", 2)))}
+
+
+def lock_state(e, codes, workdir, fine=None):
+    """The lock state at this corner: codes, fine count and integrator for 4.0 GHz on the transistor
+    DCO at the deck's largest step and method, and the tank's amplitude and C there. codes: co, mi and
+    fi_count, the DCO fit's fine count for 4.0 GHz (rounded); fine: fine_runs' result for them
+    (run here if not given).
+
+    fine_runs gives fi* and the fine step; then the check runs at round(fi*) over the deck's start
+    window (start_window: from t = 0, as the deck starts, the tank's mean frequency from FREF edge
+    COUNT_EDGE to the first answer), and while the code is not the nearest to 4.0 GHz (offset over
+    half a fine step) one more such run at the code moved by offset / K_fine, at most CHECK_RUNS in
+    all. The last run's code and fi* (its offset read as fine steps) are the lock state;
+    check_offset_steps is that run's offset in fine steps."""
+    workdir = Path(workdir)
+    if fine is None:
+        fine = fine_runs(e, codes, workdir)
+    co, mi, fc, fi_star, k_check = fine["co"], fine["mi"], fine["fi_fit"], fine["fi_star"], fine["k_check_hz"]
     t0, t1 = start_window()
     runs, est = [], fi_star
     for i in range(CHECK_RUNS):
@@ -287,11 +301,8 @@ def lock_state(e, codes, workdir):
     last = runs[-1]
     fi_cnt = last["fi"]
     fi_star = min(max(est, fi_cnt - 0.49), fi_cnt + 0.49)   # the integrator rounds to the code measured
-    return {"co": co, "mi": mi, "fi_cnt": fi_cnt, "fi_star": fi_star, "fi_fit": fc,
-            "integ": int(round((FI_CENTRE - fi_star) * Q22)), "amp_v": float(np.mean(amps)),
-            "c_tank": c_t, "f_check_hz": [float(x) for x in f], "k_check_hz": float(k_check),
-            "check_runs": runs, "check_offset_steps": last["offset_steps"],
-            "check_window_s": [t0, t1]}
+    return {**fine, "fi_short": fine["fi_star"], "fi_cnt": fi_cnt, "fi_star": fi_star, "integ": int(round((FI_CENTRE - fi_star) * Q22)),
+            "check_runs": runs, "check_offset_steps": last["offset_steps"], "check_window_s": [t0, t1]}
 
 
 def params_vh(path, ls):

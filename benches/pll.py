@@ -350,16 +350,30 @@ def read_log(path):
     return rows, events
 
 
-def tank_swing(dco_dir, points):
-    """The tank's differential swing (V, peak) at the end of the DCO fit's run nearest 4.0 GHz (the
-    lock band), on the real buffer at this corner (dco_lib.swings), and that run's code: the clock
-    path's fits are driven by it (R30)."""
+def lock_codes(e, p, where):
+    """The codes the logic's band search finds on the fitted tank, and the fit's fine count for
+    4.0 GHz there (unrounded)."""
+    co, mi = band_search(p)
+    fc = fine_count(p, co, mi)
+    if not 0 <= fc <= 128:
+        raise BenchError(f"the DCO fit at {e['corner']} holds 4.0 GHz at co {co}, mi {mi} only at fine count "
+                         f"{fc:.1f}, off the bank; see {where}")
+    return {"co": co, "mi": mi, "fi_count": round(fc), "fi_fit": fc}
+
+
+def tank_swing(e, dco_dir, p):
+    """The tank's differential swing (V, peak) in the lock band, on the real buffer at this corner:
+    one run of the transistor DCO at the codes the band search finds on the fit (lock_codes), its
+    swing at the run's end (dco_lib.swings). The clock path's fits are driven by it (R30)."""
     import dco_lib
-    sw = dco_lib.swings(dco_dir, "dco_freq", len(DCO_POINTS))
-    k = min(range(len(DCO_POINTS)), key=lambda i: abs(points[DCO_POINTS[i]] - FCW * 1e12 / T_REF))
-    if not 0.05 < sw[k] < 2.0:
-        raise BenchError(f"the DCO fit's run at {DCO_POINTS[k]} ends with a swing of {sw[k]:.3f} V; see {dco_dir}")
-    return sw[k], DCO_POINTS[k]
+    c = lock_codes(e, p, dco_dir)
+    code = (c["co"], c["mi"], c["fi_count"], AMP)
+    dco_lib.frequencies(e, dco_dir, [code], name="lock_band", settle=DCO_SETTLE, window=DCO_WINDOW,
+                        load="buffer")
+    v = dco_lib.swings(dco_dir, "lock_band", 1)[0]
+    if not 0.05 < v < 2.0:
+        raise BenchError(f"the DCO's run at {code} ends with a swing of {v:.3f} V; see {dco_dir}")
+    return v, code
 
 
 def clock_path(e, workdir, v_diff):
@@ -374,9 +388,9 @@ def clock_path(e, workdir, v_diff):
 
 
 def fits(e, workdir):
-    """The three short transistor runs at this corner, each in its own folder under workdir: the
-    DCO's codes (dco/) and the TDC's fit (tdc/) at once, then the clock path (clk/) on the swing
-    of the DCO fit's run nearest 4.0 GHz."""
+    """The short transistor runs at this corner, each in its own folder under workdir: the DCO's
+    codes (dco/) and the TDC's fit (tdc/) at once, then the DCO at the codes the band search finds
+    on the fit (dco/lock_band) and the clock path (clk/) on its swing."""
     import tdc_lib
     workdir = Path(workdir)
     t0 = time.time()
@@ -384,7 +398,7 @@ def fits(e, workdir):
         jt = pool.submit(tdc_lib.step, e, workdir / "tdc")
         jd = pool.submit(fit_dco, e, workdir / "dco")
         p, points, residual = jd.result()
-        v_diff, v_at = tank_swing(workdir / "dco", points)
+        v_diff, v_at = tank_swing(e, workdir / "dco", p)
         jc = pool.submit(clock_path, e, workdir / "clk", v_diff)
         d, t = jc.result(), jt.result()
         t_clk_tdc = time.time() - t0
@@ -832,10 +846,10 @@ def cpu_s():
 
 def loop_start(e, workdir):
     """The loop's start state at e's corner from this bench's own short runs in workdir: the DCO fit
-    at the deck's largest step (dco/) beside the TDC fit (tdc/); then, on the swing of the DCO fit's
-    run nearest 4.0 GHz, the clock path (clk/) and the retimer's samplers on the top's CK4
-    (samplers/), beside the band search on the fit and the fine check (check/,
-    loop_lib.lock_state). Returns the state loop_lib.run takes and the lock state."""
+    at the deck's largest step (dco/) beside the TDC fit (tdc/); the band search on the fit and the
+    fine check's short runs there (check/, loop_lib.fine_runs); then, on their swing, the clock path
+    (clk/) and the retimer's samplers on the top's CK4 (samplers/) beside the rest of the fine check
+    (loop_lib.lock_state). Returns the state loop_lib.run takes and the lock state."""
     import loop_lib
     import tdc_lib
     workdir = Path(workdir)
@@ -848,26 +862,20 @@ def loop_start(e, workdir):
         d = clock_path(e, workdir / "clk", v_diff)
         return d, retimer_samplers(e, workdir / "samplers")
 
-    def check(p):
-        co, mi = band_search(p)
-        fc = fine_count(p, co, mi)
-        if not 0 <= fc <= 128:
-            raise BenchError(f"the DCO fit at {e['corner']} holds 4.0 GHz at co {co}, mi {mi} only at fine count "
-                             f"{fc:.1f}, off the bank; see {workdir / 'dco'}")
-        codes = {"co": co, "mi": mi, "fi_count": round(fc), "fi_fit": fc}
-        return codes, loop_lib.lock_state(e, codes, workdir / "check")
-
-    # the DCO fit first (the clock path is driven by its swing), with the TDC fit beside it; then the
-    # clock path and the samplers beside the fine check
+    # the DCO fit first, with the TDC fit beside it; then the fine check's short runs at the codes the
+    # band search finds (their swing drives the clock path); then the clock path and the samplers
+    # beside the rest of the fine check
     with ThreadPoolExecutor(max_workers=3) as pool:
         jt = pool.submit(tdc_lib.step, e, workdir / "tdc")
         jf = pool.submit(fit_dco, e, workdir / "dco", step=loop_lib.T_MAX)
         p, points, residual = jf.result()
-        v_diff, v_at = tank_swing(workdir / "dco", points)
+        codes = lock_codes(e, p, workdir / "dco")
+        fine = loop_lib.fine_runs(e, codes, workdir / "check")
+        v_diff, v_at = fine["swing_v"], (codes["co"], codes["mi"], codes["fi_count"], AMP)
         jc = pool.submit(clock_and_samplers, v_diff)
-        jd = pool.submit(check, p)
+        jd = pool.submit(loop_lib.lock_state, e, codes, workdir / "check", fine)
         (d, smp), t = jc.result(), jt.result()
-        codes, ls = jd.result()
+        ls = jd.result()
     ps, info = fit_delays(e, d, workdir / "clk", t)        # the same range checks as the settle bench's
     learned = {**tdc_registers(t)}
     states, state_info, frame = state_registers(e, d, workdir / "clk", t, workdir / "tdc")

@@ -500,8 +500,10 @@ The loop bench's deck (benches/loop_lib.py) and its start runs (benches/pll.py `
   (`retimer_samplers`) are bisected on FREF_I too, from the same pad source through 50 Ω and
   `fref_buf`, with the buffer's delay timed on one pad edge of the same deck.
 - Clock path: the start runs and the settle bench's fits drive `clk_lib.delays` with the tank's
-  own swing (`dco_lib.swings`) at the end of the DCO fit's run nearest 4.0 GHz, on the real buffer
-  at the corner; the DCO fit runs first.
+  own swing (`dco_lib.swings`, on the real buffer at the corner) in the lock band: the fine check's
+  two short runs at the codes that the band search finds on the DCO fit (loop), or one run there
+  (settle). The DCO fit's own points are no stand-in: at slow they end at 0.11–0.42 V and the one
+  nearest 4.0 GHz (3.86 GHz) at 0.278 V, against 0.345 V in the lock band.
 - Start in lock: the codes (co, mi, fi, amp) are held at the lock state's levels through the
   operating point (d_cosim's outputs are 0 there) until the logic drives the same levels. The fine
   check (`lock_state`) reads the tank on the DCO alone over the deck's own start window, 19–75 ns
