@@ -984,8 +984,11 @@ extraction pass; its two rows have no bench yet, see signoff/pending, dco_core_l
   start offset +0.71 fine steps (row loop_start, within ±1), f_start_mhz +0.19.
 - Open: over that window the deck reads the tank a constant +95 kHz (about one fine step) above
   the check (8 ns windows, typ, same run): the logic's and FREF's events cut the deck's time steps
-  (rms 4.935 ps against the check's 5.000) and trap's low reading falls with h², about 0.13 MHz for
-  that difference at 4 GHz. It leaves 0.3 fine steps of margin at typ.
+  (rms 4.935 ps against the check's 5.000; time-weighted mean h² 24.55 against 25.00 ps²) and
+  trap's low reading falls with h²: 5.26 MHz × (1 − 24.55/25.00) = 95 kHz. At slow (signoff sim
+  loop on d4f724d) the deck's mean h² is 24.91 ps² and the gap +12 to +24 kHz; fast edges cut more
+  steps, so fast is the corner to watch (not run here). A check that cuts its steps alike would need
+  the switching clock path and TDC beside the tank.
 
 ## Loop deck: a count error with FREF through fref_buf and the samplers timed without it
 - Failed: signoff sim loop at typ on f6a9644 (the top's FREF through fref_buf, driven by the ideal
