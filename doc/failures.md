@@ -980,7 +980,7 @@ extraction pass; its two rows have no bench yet, see signoff/pending, dco_core_l
 - Fix: the deck holds the codes at the lock state's levels through the operating point until
   50 ps (the logic drives the same levels by 17 ps); the fine check reads the DCO over the deck's
   own start window (19–75 ns from t = 0) and moves the code until it is the nearest to 4.0 GHz
-  there. signoff sim loop at typ on 28e85de: check fi 71 −1.33, fi 70 −0.35 fine steps; the deck's
+  there. signoff sim loop at typ on d4f724d (and 28e85de, the same figures): check fi 71 −1.33, fi 70 −0.35 fine steps; the deck's
   start offset +0.71 fine steps (row loop_start, within ±1), f_start_mhz +0.19.
 - Open: over that window the deck reads the tank a constant +95 kHz (about one fine step) above
   the check (8 ns windows, typ, same run): the logic's and FREF's events cut the deck's time steps
@@ -1002,4 +1002,4 @@ extraction pass; its two rows have no bench yet, see signoff/pending, dco_core_l
 - Fix: the samplers take FREF from the same pad source through 50 Ω and fref_buf and are timed at
   fref_buf's output, with its delay (113.7 ps after the pad's mid-swing at typ) measured on one pad
   edge of the same deck; the deck's FREF edges are fref_buf's output crossings (120.2 ps after the
-  pad's mid-swing, mean). signoff sim loop at typ on 28e85de: count_errors 0.
+  pad's mid-swing, mean). signoff sim loop at typ on d4f724d: count_errors 0; at slow also 0.
