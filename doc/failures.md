@@ -980,8 +980,9 @@ extraction pass; its two rows have no bench yet, see signoff/pending, dco_core_l
 - Fix: the deck holds the codes at the lock state's levels through the operating point until
   50 ps (the logic drives the same levels by 17 ps); the fine check reads the DCO over the deck's
   own start window (19–75 ns from t = 0) and moves the code until it is the nearest to 4.0 GHz
-  there. signoff sim loop at typ on d4f724d (and 28e85de, the same figures): check fi 71 −1.33, fi 70 −0.35 fine steps; the deck's
-  start offset +0.71 fine steps (row loop_start, within ±1), f_start_mhz +0.19.
+  there. signoff sim loop at typ on d4f724d (and 28e85de, the same figures): check fi 71 −1.33,
+  fi 70 −0.35 fine steps; the deck's start offset +0.71 fine steps (row loop_start, within ±1),
+  f_start_mhz +0.19. At slow (d4f724d): check fi 59 −1.69, fi 57 +0.34; the deck +0.47.
 - Open: over that window the deck reads the tank a constant +95 kHz (about one fine step) above
   the check (8 ns windows, typ, same run): the logic's and FREF's events cut the deck's time steps
   (rms 4.935 ps against the check's 5.000; time-weighted mean h² 24.55 against 25.00 ps²) and
