@@ -155,6 +155,7 @@ T_FREF0 = 5e-9               # chunk 0's warm-up FREF edge: the buffer clocks th
 T_DRAIN = 7.2e-9             # after the last FREF edge: its capture is made (<= 6.6 ns), CKR is low
 T_TAIL = 7.5e-9              # the run's end after the last FREF edge
 T_SET = 0.3e-9               # the select is set this long before the warm-up edge
+START_LAG = 20e-12           # the bridge's lag on CK4 that the start check allows (four 5 ps steps)
 T_MAX = 5e-12                # largest time step: 2.5 ps gives the same codes, 7.5 and 10 ps do not
 NQ = 46
 DVP_Q10 = round(SLIDE / T_CKV * 1024)   # the slide in the logic's dv units
@@ -485,7 +486,10 @@ def start_edge(path, c):
     if not m:
         raise BenchError(f"{path} has no start line: the wrapper did not set the select")
     t_ck4, t_set = float(m.group(2)) * 1e-12, chunk_times(c)["set"]
-    if not t_set - T4 - 1e-12 < t_ck4 <= t_set:
+    # the adc bridge passes CK4's rise a time step or two after its crossing: a rise just before
+    # T_SET may not be seen yet, and the wrapper then takes the one a period earlier, which gives
+    # the same theta (taken mod one CK4 period); START_LAG allows for it
+    if not t_set - T4 - START_LAG < t_ck4 <= t_set:
         raise BenchError(f"{path}: the select was set from a CK4 rise at {t_ck4 * 1e9:.3f} ns, not within a CK4 "
                          f"period before {t_set * 1e9:.3f} ns: the divider was not running yet")
     return t_ck4

@@ -149,6 +149,10 @@ def test_select_from_a_start_up_edge_fails(tmp_path):
     works = write(tmp_path)
     t_set = retimer.chunk_times(0)["set"]
     assert retimer.start_edge(works[0] / "retimer_dual.log", 0) == pytest.approx(t_set - 0.2e-9)
+    # the rise a period and 2 ps before T_SET: the bridge had not passed the next one yet (typ, chunk 2)
+    lag = t_set - retimer.T4 - 2e-12
+    works = write(tmp_path / "lag", {0: {"ck4_start": lag}})
+    assert retimer.start_edge(works[0] / "retimer_dual.log", 0) == pytest.approx(lag)
     works = write(tmp_path / "late", {0: {"ck4_start": 0.7015e-9}})
     with pytest.raises(BenchError, match="not running"):
         retimer.start_edge(works[0] / "retimer_dual.log", 0)

@@ -1167,3 +1167,16 @@ extraction pass; its two rows have no bench yet, see signoff/pending, dco_core_l
   fref_buf's output, with its delay (113.7 ps after the pad's mid-swing at typ) measured on one pad
   edge of the same deck; the deck's FREF edges are fref_buf's output crossings (120.2 ps after the
   pad's mid-swing, mean). signoff sim loop at typ on d4f724d: count_errors 0; at slow also 0.
+
+## Retimer bench: the chunk start check one bridge step too strict
+
+- Failed: signoff sim retimer at typ on 2f8a963 stopped after the four chunks: chunk 2's select was
+  set from the CK4 rise at 4.210 ns, 1.002 ns before T_SET (5.212 ns), and the start check took it
+  for a start-up edge.
+- Cause: the adc bridge passes CK4's rise a step or two after its crossing, so the rise at about
+  5.21 ns had not reached the wrapper at T_SET; it took the rise a period earlier, which gives the
+  same theta (the wrapper takes theta mod one CK4 period). The check allowed 1 ps.
+- Fix: the check allows START_LAG = 20 ps (four 5 ps steps) past one CK4 period; a test holds a rise
+  a period and 2 ps before T_SET. The same run's chunks analysed again with the fix: 0 backward
+  steps, 1.392 LSB on the logic's own phi_E (the bench's fit 1.396 LSB), learned period 21.75
+  steps and rf 358 in Q10 (fit 21.81 steps, 354).
