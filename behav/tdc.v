@@ -2,8 +2,9 @@
 // is the level of CKV/2 at stage i, i = 0 .. N-1, and every transition of q marks one CKV_T rising
 // edge. A CKV_T rising edge at te whose CKV/2 transition rises is seen by stage i when
 // FREF + t_off + i * step is past te; one whose transition falls, with t_off_fall in place of t_off.
-// The front samples the divider's state (g1 g0) twice: sa t_sa after FREF and sb D = t_d later. The
-// code appears t_valid after FREF and holds until the next one (no reset); sa and sb hold likewise.
+// The front samples the divider's state (g1 g0) twice: sa t_sa after FREF and sb D = t_d later (both
+// set once sb's instant has passed). The code appears t_valid after FREF and holds until the next
+// one (no reset); sa and sb hold likewise.
 // step, t_off, t_off_fall, t_sa and t_d are fitted at the corner. CKV_T's rising edges are kept with
 // their times, so the levels are read exactly at the stage times, not on a simulator's grid.
 `timescale 1ps/1fs
@@ -34,8 +35,35 @@ module bh_tdc #(
     half = !half;
     te[wp] = $realtime; lv[wp] = half; wp = (wp + 1) % NE;
   end
-  always @(posedge fref) begin #(t_sa) sa = g; end
-  always @(posedge fref) begin #(t_sa + t_d) sb = g; end
+  // the state samples: g's changes are kept with their times, and sa and sb read g as it was at
+  // FREF + t_sa and FREF + t_sa + t_d, once the later of the two has passed (t_sa may be negative:
+  // measured at fref_buf's output, sa decides a few ps before its mid-swing crossing)
+  localparam integer NG = 8;             // changes of g kept: > (t_sa + t_d) / (CKV period / 2)
+  real    tg [0:NG-1];
+  reg [1:0] vg [0:NG-1];
+  integer gp, kg;
+  real    ts;
+  initial begin
+    gp = 0;
+    for (kg = 0; kg < NG; kg = kg + 1) begin tg[kg] = -1.0e18; vg[kg] = 2'd0; end
+  end
+  always @(g) begin tg[gp] = $realtime; vg[gp] = g; gp = (gp + 1) % NG; end
+  function [1:0] g_at(input real t);
+    integer m, n;
+    begin
+      g_at = vg[(gp - 1 + NG) % NG];
+      for (m = 1; m <= NG; m = m + 1) begin
+        n = (gp - m + NG) % NG;
+        if (tg[n] <= t) begin g_at = vg[n]; m = NG + 1; end
+      end
+    end
+  endfunction
+  always @(posedge fref) begin
+    ts = $realtime;
+    #((t_sa + t_d > 0.0) ? t_sa + t_d : 0.0);
+    sa = g_at(ts + t_sa);
+    sb = g_at(ts + t_sa + t_d);
+  end
   always @(posedge fref) begin
     tf = $realtime;
     #(t_valid);

@@ -120,6 +120,7 @@ AMP = 2                 # the DCO's tail trim: the logic's reset value, nominal 
 # retimer's flip-flop clock-to-Q and its select multiplexer; and when the TDC's code is complete
 # after FREF (the line spans < 0.6 ns; the logic takes it at CKR_CAP, >= FREF + 4.7 ns).
 T_RT_PS, T_SEL_PS, T_VALID_PS = 60.0, 30.0, 3000.0
+SA_LEAD_PS = 50.0       # sa's instant may lead FREF's crossing by up to this (a sharper FREF would fail)
 
 # The DCO's fit points (co, mi, fi), each a transistor run of 7 ns: the reset codes (each bank's MSB
 # in, the rest out, fine half full); each MSB out alone (its own weight: a binary bank's largest
@@ -202,8 +203,11 @@ def fit_delays(e, d, clk_dir, t):
     ps["off_fall"] = float(t["offset_fall_ps"])
     ps["sa"] = float(t["sa_offset_ps"])
     ps["d"] = float(t["sb_delay_ps"])
-    # the TDC's offsets are times in CKV_T's frame and may fall before FREF; every other is a delay
-    bad = [k for k, v in ps.items() if not (abs(v) < 1000) or not (v > 0 or k in ("off", "off_fall"))]
+    # the TDC's offsets are times in CKV_T's frame and may fall before FREF, and sa's instant, taken
+    # from fref_buf's output, may come a few ps before its mid-swing crossing (behav/tdc.v reads g
+    # as it was then); every other is a delay
+    bad = [k for k, v in ps.items() if not (abs(v) < 1000)
+           or not (v > 0 or k in ("off", "off_fall") or (k == "sa" and v > -SA_LEAD_PS))]
     if bad:
         raise BenchError(f"delays out of range (ps): {', '.join(f'{k}={ps[k]:.4g}' for k in bad)}")
     # What the clock path and the TDC put in the logic's units (for the state decode's d and w): the

@@ -193,7 +193,9 @@ AP_TRIES = 3                     # a search that ends at a side moves one span t
 T_PAD_PROBE = 5.5e-9             # the receiver's delay is timed on a pad edge here, after the window
 DCO_RESET = (8, 32, 64, 2)       # the logic's reset codes (co, mi, fi, amp)
 DCO_NEAR = 55e6                  # a coarse step: the reset band is kept within this of 4 GHz
-DCO_RUN = {"settle": 3e-9, "window": 5e-9, "step": 2e-12, "min_cycles": 10, "max_decay": 0.05}
+# the kick leaves the tank above its amplitude, which at slow still falls 6.5 % over 3-8 ns (signoff's
+# run at slow on 7ee8fcb): the window starts once it has settled
+DCO_RUN = {"settle": 8e-9, "window": 4e-9, "step": 2e-12, "min_cycles": 10, "max_decay": 0.05}
 
 
 def tank(e, workdir):
