@@ -540,12 +540,11 @@ KHAT_MIN, KHAT_MAX = 4096, 40000
 M_MIN_Q8, M_MAX_Q8 = 2 * 256, 100 * 256
 # the retimer's samplers: FREF's mid-swing crossing after CK4's, bisected (0.34 ps), on the top's CK4
 AP_LO, AP_HI, AP_ITER = -100e-12, 250e-12, 10
-AP_EDGE = 42e-12                  # CKV_D's edges, 0-100 %
 AP_PAD_EDGE = 100e-12             # FREF's pad source: 100 ps edges through 50 ohm into fref_buf
 AP_PAD_R = 50.0
 AP_FREF0 = 1.2e-9                 # the pad edge at which the samplers run times fref_buf's delay
-AP_CKVD0 = 0.8e-9
-AP_WINDOW = (2.3e-9, 3.3e-9)      # the CK4 rising edge taken
+AP_WINDOW = (4.3e-9, 5.3e-9)      # the CK4 rising edge taken: the buffer and the divider start on the
+                                  # supply ramp, and CK4 first rises at about 3.2 ns (the retimer bench's deck)
 AP_READ = 0.4e-9                  # the sampler's output read this long after the CK4 edge
 
 
@@ -710,14 +709,28 @@ def logic_frame(d_r, e2_r):
     return -1024 * math.floor((d_r - (d_r - e2_r) / 2) / 1024)
 
 
-def aperture_circuit(pad):
-    """The top's CK4: an ideal CKV_D into the divider and the counter with the clock path's wire
-    loads (spice/clkpath.spice), the retimer on CK4 and c with FREF's and c's wires
-    (spice/top.spice), FREF from the pad source `pad` (node fref_pad) through 50 ohm and fref_buf,
-    as in the top; the TDC's state samplers on g are left out."""
+def aperture_circuit(pad, v_diff, r_side):
+    """The top's CK4: the tank (a sine of the corner's swing v_diff, V peak, behind r_side ohm a side,
+    as clk_lib drives the clock path) into cml2cmos with its loads, its CKV_D branch into the divider
+    and the counter with the clock path's wire loads (spice/clkpath.spice), the retimer on CK4 and c
+    with FREF's and c's wires (spice/top.spice), FREF from the pad source `pad` (node fref_pad)
+    through 50 ohm and fref_buf, as in the top; the TDC's state samplers on g are left out."""
     return f"""
+* at dc the buffer's third-stage latch is metastable: start it at one side
+.nodeset v(xbuf.a3)=0 v(xbuf.a3b)={{vdd}}
 vdd VDD 0 pwl(0 0 0.5n {{vdd}})
-vckd ckv_d 0 pulse(0 {{vdd}} {AP_CKVD0:g} {AP_EDGE:g} {AP_EDGE:g} {T_CKV_PS * 1e-12 / 2 - AP_EDGE:g} {T_CKV_PS * 1e-12:g})
+vtk tk 0 pwl(0 0 0.5n {{vdd}})
+vtp tkp tk sin(0 {v_diff / 2:.6g} {1e12 / T_CKV_PS:g} 0 0 0)
+vtn tkn tk sin(0 {-v_diff / 2:.6g} {1e12 / T_CKV_PS:g} 0 0 0)
+rtp tkp vp {r_side:.6g}
+rtn tkn vn {r_side:.6g}
+cw_vp vp 0 20f
+cw_vn vn 0 20f
+iicml VDD icml pwl(0 0 0.5n 50u)
+xbuf VDD 0 vp vn icml ckv_p ckv_n ckv_d ckv_t cml2cmos
+cw_p ckv_p 0 80f
+cw_n ckv_n 0 80f
+cw_t ckv_t 0 40f
 {pad}
 rfref fref_pad fref_a {AP_PAD_R:g}
 xfref VDD 0 fref_a fref fref_buf
@@ -735,14 +748,14 @@ cw_c0 c_0 0 5f
 """
 
 
-def aperture_search(e, workdir, name, tc, node, buf):
+def aperture_search(e, workdir, name, tc, node, buf, clock):
     """fref_buf's output crossing (FREF as the retimer sees it) after CK4's at tc (s) at which the
     sampler whose first stage is `node` stops catching FREF at that edge, bisected; the pad source's
     mid-swing is put `buf` (fref_buf's delay, s) before it."""
     t0 = tc - buf - AP_PAD_EDGE / 2
     pad = (f".param dly=0\nvfref fref_pad 0 pwl(0 0 {{{t0:.5e} + dly}} 0 "
            f"{{{t0 + AP_PAD_EDGE:.5e} + dly}} {{vdd}})")
-    log = ngspice_run(name, aperture_circuit(pad) + f"""
+    log = ngspice_run(name, aperture_circuit(pad, *clock) + f"""
 .control
 set num_threads=1
 {common.bisection("dly", AP_LO, AP_HI, AP_ITER, f"tran 2p {tc + AP_READ:.5e} 0 5p", f"v({node})",
@@ -763,16 +776,18 @@ def ngspice_run(name, body, workdir):
     return common.ngspice(name, body, workdir, minutes=20)
 
 
-def retimer_samplers(e, workdir):
+def retimer_samplers(e, workdir, v_diff):
     """The R and F samplers' instants after the CKV_D edge into state 0 (ps), FREF taken at
     fref_buf's output, on the top's CK4: one run times a CK4 rising edge, the falling one after it
     and the CKV_D edge that made them (the last CKV_D rise before g_1's fall), and fref_buf's delay
     from the pad source's mid-swing to its output's on one pad edge (AP_FREF0); then FREF is
     bisected against each (R: xret.r1 on CK4's rise, F: xret.f1 on its fall)."""
+    import clk_lib
     workdir = Path(workdir)
+    clock = (v_diff, clk_lib.source_ohm(e["coil_q"]))
     pad = (f"vfref fref_pad 0 pwl(0 0 {AP_FREF0:.4e} 0 {AP_FREF0 + AP_PAD_EDGE:.4e} {{vdd}} "
            f"{AP_FREF0 + 0.4e-9:.4e} {{vdd}} {AP_FREF0 + 0.4e-9 + AP_PAD_EDGE:.4e} 0)")
-    ngspice_run("ck4_edges", aperture_circuit(pad) + f"""
+    ngspice_run("ck4_edges", aperture_circuit(pad, *clock) + f"""
 .control
 set num_threads=1
 tran 2p {AP_WINDOW[1] + 0.6e-9:.5e} 0 5p
@@ -808,8 +823,8 @@ quit
                          f"before it; see {workdir}")
     tc_f = float(down[0])
     t0 = float(ckd_up[ckd_up < g1_fall[0]].max())
-    ap_r = aperture_search(e, workdir, "aperture_r", tc_r, "xret.r1", buf)
-    ap_f = aperture_search(e, workdir, "aperture_f", tc_f, "xret.f1", buf)
+    ap_r = aperture_search(e, workdir, "aperture_r", tc_r, "xret.r1", buf, clock)
+    ap_f = aperture_search(e, workdir, "aperture_f", tc_f, "xret.f1", buf, clock)
     return {"ck4_rise_ps": (tc_r - t0) * 1e12, "ck4_fall_ps": (tc_f - t0) * 1e12,
             "ap_r_ps": ap_r * 1e12, "ap_f_ps": ap_f * 1e12, "fref_buf_ps": buf * 1e12}
 
@@ -855,7 +870,7 @@ def loop_start(e, workdir):
 
     def clock_and_samplers(v_diff):
         d = clock_path(e, workdir / "clk", v_diff)
-        return d, retimer_samplers(e, workdir / "samplers")
+        return d, retimer_samplers(e, workdir / "samplers", v_diff)
 
     # the DCO fit first, with the TDC fit beside it; then the fine check's short runs at the codes the
     # band search finds (their swing drives the clock path); then the clock path and the samplers
