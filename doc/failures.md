@@ -1180,3 +1180,36 @@ extraction pass; its two rows have no bench yet, see signoff/pending, dco_core_l
   a period and 2 ps before T_SET. The same run's chunks analysed again with the fix: 0 backward
   steps, 1.392 LSB on the logic's own phi_E (the bench's fit 1.396 LSB), learned period 21.75
   steps and rf 358 in Q10 (fit 21.81 steps, 354).
+
+## Settle and loop: sa's instant before FREF's crossing once FREF is fref_buf's output
+
+- Failed: in `.ci/run` on a clone of 7ee8fcb (stopped by hand after 40 minutes) the settle and loop
+  benches stopped at every corner on the fit's range check: "delays out of range (ps): sa=-3.697"
+  (typ; -1.269 slow, -3.209 fast).
+- Cause: the TDC bench now times the state samplers from fref_buf's output, whose edge is sharp
+  (21-39 ps); sa's clock inverter switches before that edge's mid-swing, so its instant leads the
+  crossing by a few ps. The check took every time but the TDC's offsets for a positive delay, and
+  behav/tdc.v sampled g with `#(t_sa)`, which cannot be negative.
+- Fix: behav/tdc.v keeps g's changes with their times and reads g as it was at FREF + t_sa and
+  FREF + t_sa + t_d; the check allows sa to lead by up to 50 ps (SA_LEAD_PS). signoff sim settle
+  at typ on 7578d2c: locked, 0 decode errors, lock in 18.91 µs.
+
+## Retimer bench: the tank's swing read while the kick still settles, at slow
+
+- Failed: the same run's retimer bench stopped at slow in its swing run: the reset code's amplitude
+  fell 6.5 % over 3-8 ns after the kick (at most 5 %).
+- Cause: the kick leaves the tank above its amplitude, and at slow it settles with a time
+  constant of a few ns (the dco bench's duty settles over about 6 ns there); the tank was not dying.
+- Fix: the swing run reads 8-12 ns after the kick. By hand on 7578d2c with the same headers:
+  0.333 V at coarse 4 (3.976 GHz) at slow, 0.351 V at coarse 8 at typ, 0.412 V at coarse 11 at fast.
+
+## Loop start: the retimer's samplers on an ideal CKV_D
+
+- Failed: the loop bench's sampler runs (pll.py `retimer_samplers`) drove the divider from an ideal
+  42 ps CKV_D pulse with no source impedance (R30).
+- Cause: written before the buffer was in the benches' short decks.
+- Fix: the tank (a sine of the swing that the fine check measures, behind R_p/2 a side, as
+  clk_lib drives the clock path) into cml2cmos with its loads, and its CKV_D branch into the
+  divider; the CK4 edge taken at 4.3-5.3 ns, once the buffer and divider have started. By hand at
+  typ with 0.364 V on the retimer bench's typ netlists: R sampler 46.1 ps after CK4's crossing
+  against 48.2 ps on the ideal pulse (7ee8fcb), the aperture searches 2 ns longer each.
