@@ -547,8 +547,8 @@ AP_LO, AP_HI, AP_ITER = -100e-12, 250e-12, 10
 AP_PAD_EDGE = 100e-12             # FREF's pad source: 100 ps edges through 50 ohm into fref_buf
 AP_PAD_R = 50.0
 AP_FREF0 = 1.2e-9                 # the pad edge at which the samplers run times fref_buf's delay
-AP_WINDOW = (4.3e-9, 5.3e-9)      # the CK4 rising edge taken: the buffer and the divider start on the
-                                  # supply ramp, and CK4 first rises at about 3.2 ns (the retimer bench's deck)
+AP_WINDOW = (5.3e-9, 6.3e-9)      # the CK4 rising edge taken: the buffer runs at full supply from the
+                                  # operating point, and CK4 runs regularly from 4.6 ns at slow
 AP_READ = 0.4e-9                  # the sampler's output read this long after the CK4 edge
 
 
@@ -720,18 +720,21 @@ def aperture_circuit(pad, v_diff, r_side):
     with FREF's and c's wires (spice/top.spice), FREF from the pad source `pad` (node fref_pad)
     through 50 ohm and fref_buf, as in the top; the TDC's state samplers on g are left out."""
     return f"""
-* at dc the buffer's third-stage latch is metastable: start it at one side
+* the tank and the buffer at full supply from the operating point (on a ramp the buffer clocks the
+* divider only from 7.7 ns at slow); at dc the buffer's third-stage latch is metastable: start it at
+* one side. The divider, counter, receiver and retimer ramp from 0 in 0.5 ns
 .nodeset v(xbuf.a3)=0 v(xbuf.a3b)={{vdd}}
 vdd VDD 0 pwl(0 0 0.5n {{vdd}})
-vtk tk 0 pwl(0 0 0.5n {{vdd}})
+vdd_o VDDO 0 {{vdd}}
+vtk tk 0 {{vdd}}
 vtp tkp tk sin(0 {v_diff / 2:.6g} {1e12 / T_CKV_PS:g} 0 0 0)
 vtn tkn tk sin(0 {-v_diff / 2:.6g} {1e12 / T_CKV_PS:g} 0 0 0)
 rtp tkp vp {r_side:.6g}
 rtn tkn vn {r_side:.6g}
 cw_vp vp 0 20f
 cw_vn vn 0 20f
-iicml VDD icml pwl(0 0 0.5n 50u)
-xbuf VDD 0 vp vn icml ckv_p ckv_n ckv_d ckv_t cml2cmos
+iicml VDDO icml 50u
+xbuf VDDO 0 vp vn icml ckv_p ckv_n ckv_d ckv_t cml2cmos
 cw_p ckv_p 0 80f
 cw_n ckv_n 0 80f
 cw_t ckv_t 0 40f

@@ -151,7 +151,9 @@ CHUNKS = 4
 CHUNK_NICE = 10             # the chunks' scheduling priority (see run_chunk)
 CHUNK_MINUTES = 110         # a chunk's time-out: a hung simulator, never a figure
 PER_CHUNK = N_STEPS // CHUNKS          # steps a chunk; it judges PER_CHUNK + 1 FREF edges
-T_FREF0 = 5e-9               # chunk 0's warm-up FREF edge: the buffer clocks the divider from 3.2 ns
+T_FREF0 = 16e-9              # chunk 0's warm-up FREF edge: on the deck's ramped supply the buffer's AC
+                             # coupling and self-biased stages clock the divider from 3.2 ns at typ but
+                             # 7.7 ns at slow, where CK4 runs regularly from 12.4 ns (doc/failures.md)
 T_DRAIN = 7.2e-9             # after the last FREF edge: its capture is made (<= 6.6 ns), CKR is low
 T_TAIL = 7.5e-9              # the run's end after the last FREF edge
 T_SET = 0.3e-9               # the select is set this long before the warm-up edge
@@ -186,11 +188,12 @@ def chunk_times(c):
 
 
 # --- the short runs: the logic's start values ---------------------------------------------------------
-AP_WINDOW = (4.3e-9, 5.3e-9)     # the CK4 rising edge taken: the one in this window (CK4 runs from 3.2 ns)
+AP_WINDOW = (5.3e-9, 6.3e-9)     # the CK4 rising edge taken: the one in this window (the buffer at full
+                                 # supply from the operating point: CK4 runs regularly from 4.6 ns at slow)
 AP_RATIO = 0.449                 # the R sampler's decision / its own clock's delay after CK4 (typ)
 AP_SPAN, AP_ITER = 87.5e-12, 8   # the search around that guess: 0.34 ps at the end
 AP_TRIES = 3                     # a search that ends at a side moves one span that way, this often
-T_PAD_PROBE = 5.5e-9             # the receiver's delay is timed on a pad edge here, after the window
+T_PAD_PROBE = 6.5e-9             # the receiver's delay is timed on a pad edge here, after the window
 DCO_RESET = (8, 32, 64, 2)       # the logic's reset codes (co, mi, fi, amp)
 DCO_NEAR = 55e6                  # a coarse step: the reset band is kept within this of 4 GHz
 # the kick leaves the tank above its amplitude, which at slow still falls 6.5 % over 3-8 ns (signoff's
@@ -218,18 +221,22 @@ def tank(e, workdir):
 
 def aperture_circuit(pad, v_diff, r_side):
     """The deck's CK4 and FREF as the chunks make them: the tank (v_diff behind r_side a side) into
-    the buffer with its loads (on the deck's supply ramp), the divider, the counter, both retimers on CK4 and c, the TDC's front
+    the buffer with its loads (at full supply from the operating point), the divider, the counter, both retimers on CK4 and c, the TDC's front
     on FREF and CKV_T, the pad (the source given) through 50 ohm into the receiver, the same wire
     loads."""
     return f"""
+* the tank and the buffer at full supply from the operating point (on the ramp the buffer clocks the
+* divider only from 7.7 ns at slow); at dc the buffer's third-stage latch is metastable: start it at
+* one side. The rest ramps from 0 in 0.5 ns, as in the chunks
+.nodeset v(xbuf.a3)=0 v(xbuf.a3b)={{vdd}}
 vdd VDD 0 pwl(0 0 0.5n {{vdd}})
-vtk tk 0 pwl(0 0 0.5n {{vdd}})
+vtk tk 0 {{vdd}}
 vtp tkp tk sin(0 {v_diff / 2:.6g} {F_CKV:g} 0 0 0)
 vtn tkn tk sin(0 {-v_diff / 2:.6g} {F_CKV:g} 0 0 0)
 rtp tkp vp {r_side:.6g}
 rtn tkn vn {r_side:.6g}
-vddo VDDO 0 pwl(0 0 0.5n {{vdd}})
-iicml VDDO icml pwl(0 0 0.5n 50u)
+vddo VDDO 0 {{vdd}}
+iicml VDDO icml 50u
 xbuf VDDO 0 vp vn icml ckv_p ckv_n ckv_d ckv_t cml2cmos
 {pad}
 rpad pad fref_a 50

@@ -30,7 +30,7 @@
 .include tdc.spice
 .include retimer_logic.cir
 
-.param tfref0=5n tstop=148.8n tmeas0=13.016n tmeas1=141.27n tmax=5p tref=8.016n tpad=100p vtank=0.44 rtank=138.2
+.param tfref0=16n tstop=159.8n tmeas0=24.016n tmeas1=152.27n tmax=5p tref=8.016n tpad=100p vtank=0.44 rtank=138.2
 
 * supplies, ramped from 0 in 0.5 ns (the operating point of the whole deck with every latch
 * undecided does not converge at full supply); each retimer on its own source, for its power
@@ -40,9 +40,10 @@ vddrf VDDRF 0 pwl(0 0 0.5n {vdd})
 
 * the tank at 4.000 GHz around its centre tap, behind R_p / 2 a side (a source impedance, not an
 * ideal edge), into the buffer on its own supply, both ramped with the others; ICML an ideal 50 uA
-* (bias_cgm's output). The buffer's AC coupling and self-biased stages take about 2.5 ns to bias
-* (CK4 runs from 3.2 ns), so a chunk's first FREF edge comes at 5 ns or later. (Started at full
-* supply, the operating point leaves the buffer's latch mid-rail and needs source stepping.)
+* (bias_cgm's output). The buffer's AC coupling and self-biased stages take time to bias: CK4 runs
+* from 3.2 ns at typ, but CKV_D starts only at 7.7 ns at slow and CK4 runs regularly from 12.4 ns
+* there, so a chunk's first FREF edge comes at 16 ns or later. (Started at full supply, the
+* operating point of this deck needs source stepping at typ.)
 vtk tk 0 pwl(0 0 0.5n {vdd})
 vtp tkp tk sin(0 {vtank / 2} 4g 0 0 0)
 vtn tkn tk sin(0 {-vtank / 2} 4g 0 0 0)

@@ -256,7 +256,7 @@ def test_aperture_search_moves_to_the_flip(tmp_path, monkeypatch):
     """The search starts around AP_RATIO times the retimer's ck delay, less the receiver's delay (the
     pad is what it moves); one that ends at a side moves a span that way and searches again; one
     that never brackets the flip fails. The aperture is at FREF's port: the pad's plus that delay."""
-    tc, ck_delay, d_rx = 4.56e-9, 128e-12, 122e-12
+    tc, ck_delay, d_rx = 5.56e-9, 128e-12, 122e-12
     t = np.arange(0, retimer.T_PAD_PROBE + 0.4e-9, 2e-12)
     ramp = lambda t0: np.clip((t - t0) / 170e-12 + 0.5, 0, 1) * 1.2   # noqa: E731
     w = np.column_stack([t, ramp(tc), ramp(tc + ck_delay), ramp(retimer.T_PAD_PROBE + d_rx)])

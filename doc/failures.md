@@ -1213,3 +1213,18 @@ extraction pass; its two rows have no bench yet, see signoff/pending, dco_core_l
   divider; the CK4 edge taken at 4.3-5.3 ns, once the buffer and divider have started. By hand at
   typ with 0.364 V on the retimer bench's typ netlists: R sampler 46.1 ps after CK4's crossing
   against 48.2 ps on the ideal pulse (7ee8fcb), the aperture searches 2 ns longer each.
+
+## Retimer and loop benches: the buffer starts late on a ramped supply at slow
+
+- Failed: in `.ci/run` on a clone of 3982b5b (stopped by hand after 25 minutes) the retimer bench
+  stopped at slow in its aperture run: "0 CK4 rising edges in (4.3e-09, 5.3e-09) s". The loop
+  bench's sampler runs, on the same circuit and window, would have stopped alike.
+- Cause: on the deck's supply ramp (0 to VDD in 0.5 ns) the buffer's AC coupling and self-biased
+  stages take time to bias: at slow CKV_D first toggles at 7.7 ns and CK4 runs regularly only from
+  12.4 ns (a hand run of the same deck to 14 ns), where the runs at typ had it from 3.2 ns.
+- Fix: the aperture runs (retimer.py, pll.py) hold the tank and the buffer at full supply from the
+  operating point, with the buffer's latch started at one side (as clk_lib does): CK4 runs regularly
+  from 4.6 ns at slow, 2.2 ns at typ and 1.3 ns at fast in hand runs, with no operating-point
+  warning; the CK4 edge is taken in 5.3-6.3 ns. The chunk decks keep the ramp (at full supply their
+  operating point needs source stepping at typ) and start FREF at 16 ns in place of 5 ns (+11 ns a
+  chunk, about +7 %).
