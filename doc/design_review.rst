@@ -125,9 +125,11 @@ the item on ``signoff/pending`` that holds it.
    * - R16
      - Benches drive blocks from ideal pulses; FREF has no receiver.
      - medium
-     - The tdc bench drives CKV_T from the buffer's TDC branch and FREF through 50 Ω. Open:
-       ``fref_buf`` and the other benches.
-     - tdc bench deck. Open (later work).
+     - ``fref_buf`` (``cells/fref_buf.sch``, 4/2 then 12/6 µm) between the pad and the TDC and
+       retimer in the top and in every deck that takes FREF, from a pad source with 100 ps edges
+       through 50 Ω; CKV from ``cml2cmos`` on the tank's swing in the retimer deck, the clock-path
+       fit and the loop's sampler runs; the DCO's rows on the real buffer.
+     - tdc, retimer, settle, loop and model benches at every corner in the CI run of 4c35453 (R30).
    * - R17
      - The TDC's 4 GHz CKV pulse dies at stage 46 at slow.
      - high
@@ -157,11 +159,11 @@ the item on ``signoff/pending`` that holds it.
      - high
      - Start codes corrected on the transistor DCO alone (``benches/loop_lib.py``). Open: rails
        through package models over 20 ns.
-     - loop bench prints ``fi_shift`` and ``f_start_mhz``: with the fine check at the deck's own 5 ps
-       step the start is +0.63 / +0.46 / +1.20 MHz (typ / slow / fast, the CI run of cd5a2dd), where
-       the check at 2 ps left it 3.2–4.0 MHz low (trap's (ωh)²/12); the remaining offset decays in
-       about 25 ns and is not yet within one fine step, open (doc/failures.md); the step's response
-       agrees with the model to 8.9 / 1.4 / 1.0 % (``model_agreement``).
+     - loop bench row ``loop_start``: the codes held at the lock state through the operating point
+       (the logic's outputs are 0 there) and the fine check over the deck's own start window put the
+       tank 0.66 / 0.49 fine steps from 4.0 GHz at typ / slow in the CI run of 4c35453, but 7.98 at
+       fast (open: ``ilitrace:spec:loop_start``); the rails through package models are still open
+       (``supplies`` on ``signoff/pending``).
    * - R22
      - One fixed tail cannot hold both the slow bottom code's start-up and the fast top code's
        peak.
@@ -223,15 +225,27 @@ the item on ``signoff/pending`` that holds it.
      - Ideal clocks into the retimer deck, an ideal FREF, the clock-path fit on an ideal sine, the
        DCO's rows on a stand-in load.
      - medium-high
-     - Open: ``fref_buf`` in every deck, CKV from the buffer's branches, the DCO's rows on the real
-       buffer, a duty row.
-     - Open (``fref_buf`` on ``signoff/pending``).
+     - ``fref_buf`` in every deck that takes FREF; the retimer deck's CKV_D and CKV_T from
+       ``cml2cmos``'s branches on a 4 GHz sine of the tank's swing at the corner (the bench's own DCO
+       run) behind R_p/2 a side; the clock-path fit and the loop's sampler runs driven the same way;
+       the DCO's rows on the real buffer (the stand-in load is gone); rows ``buffer_duty`` (48–52 %)
+       and ``buffer_edge`` (≤ 40 ps) into the serializer's 80 fF at every corner. Not yet: the model
+       bench's sampler deck takes CKV_D from a source with the buffer's measured edges but no output
+       impedance (the buffer there would take it past its 5-minute budget).
+     - dco bench rows ``buffer_duty``, ``buffer_edge``; retimer bench (``tank_swing_v``); the CI run
+       of 4c35453 at every corner.
    * - R31
      - The loop deck starts 35–40 fine steps off lock; the agreement figure passes a gain of ×1.5.
      - medium-high
-     - Open: a start within one fine step; the comparison from the loop's first answer on the tank's
-       phase and on φ_E.
-     - Open (later work); the start frequency is printed as ``loop.f_start_mhz``.
+     - The codes held at the lock state through the operating point; the fine check over the deck's
+       own start window at its own step, moving FI until the tank is the nearest to 4.0 GHz (at most
+       three runs); the comparison from the loop's first answer (closing edge + F2 + 1), on the
+       tank's phase (``step_error_pct``) and on φ_E (``step_error_phie_pct``); a fine code at a
+       bank end fails row ``fi_clamped``.
+     - loop bench rows ``loop_start`` (±1 fine step: met at typ and slow, 7.98 at fast, open) and
+       ``fi_clamped`` (0 at every corner) in the CI run of 4c35453; ``model_agreement`` 2.0 / 1.4 /
+       0.9 % and ``step_error_phie_pct`` 12.2 / 9.2 / 8.5 % from the loop's first answer;
+       ``tests/test_loop_agreement.py``.
    * - R32
      - 4–9 of 460 TDC bits are mid-rail when the code is read.
      - medium
@@ -240,8 +254,12 @@ the item on ``signoff/pending`` that holds it.
    * - R33
      - The retimer rows are judged on the bench's own normalisation.
      - medium
-     - Open: the rows on the logic's normalised phase error, the bench's fit beside it.
-     - The bench prints ``logic_step_error_lsb`` beside the rows; open (later work).
+     - The rows hold the logic's own φ_E: each mode's captures, as its capture registers held them,
+       replayed through ``ilitrace_logic`` in Icarus, which learns its TDC period and rise/fall
+       offset from the sweep's codes and then decodes the judged edges; the bench's fit is printed
+       beside them (``fit_step_error_lsb``).
+     - retimer bench at every corner in the CI run of 4c35453; ``tests/test_retimer.py`` (replay
+       learning, a known and a garbled replay log).
    * - R34
      - HOLD in lock drops lock and returns the codes to their reset values.
      - high
@@ -252,8 +270,13 @@ the item on ``signoff/pending`` that holds it.
    * - R35
      - The bandwidth and peaking rows take the loop gain as 1.
      - medium-high
-     - Open: the model takes the loop gain from the logic's own learning, and the gains from the RTL.
-     - Open (later work).
+     - The model bench runs the logic's own learning (``benches/logic/tb_learn.sv``: reset to lock
+       on a behavioural loop from its own runs at the corner) and sets the loop gain from the learned
+       K̂_DCO and TDC period against the corner's transistor gains; the PI gains, dither and latency
+       are read from ``rtl/`` (``read_rtl``), which fails if its two copies of the gain registers'
+       reset values differ.
+     - model bench at every corner in the CI run of 4c35453; ``tests/test_model.py`` (a gain changed
+       in a copy of ``rtl/`` moves the bandwidth in proportion).
    * - R36
      - K̂_DCO and the mid step telescope to a window's end samples: one count error moves K̂ by 16 %.
      - medium
@@ -275,8 +298,10 @@ the item on ``signoff/pending`` that holds it.
    * - R39
      - The model's TDC has no DNL; its apertures come from an ideal CK4 edge.
      - medium
-     - Open: the line's stage-by-stage step and apertures on the divider's CK4 in the model bench.
-     - Open (later work).
+     - The model's quantiser takes each stage's instant from the bench's own line run (its INL over
+       one period is 0.8–1.6 LSB); the samplers' apertures on the CK4 of ``tspc_div4`` and
+       ``tspc_cnt3`` (CKV_D from a source with the buffer's measured edges).
+     - model bench at every corner in the CI run of 4c35453.
    * - R40
      - The drawn core's 405 µm trunks carry about 0.25 nH and 110–220 fF.
      - medium-high
@@ -303,8 +328,13 @@ the item on ``signoff/pending`` that holds it.
    * - R43
      - A step-response figure cannot fail one more cycle of latency and passes a gain of ÷1.5.
      - high
-     - Open: latency and gain checked apart in the loop bench.
-     - Open (later work).
+     - The first CKR edge at which the fine code moves after the step equals the step's edge plus the
+       pipeline's F2, read from the design's pipeline table (row ``latency_error``); the run's own φ_E
+       replayed through the model's filter and fine step against the tank's phase, the step and the
+       start ramp removed, gives the loop gain seen (row ``loop_gain``, within 20 %).
+     - loop bench at every corner in the CI run of 4c35453: ``latency_error`` 0, loop gain 0.941 /
+       0.958 / 0.952; ``tests/test_loop_agreement.py`` (gain ×1.5 reads 50 %, ÷1.5 33 %, one more
+       cycle of latency 6 edges).
    * - R44
      - The 85-minute target assumed 9 ms a device-ns and perfect packing; the same tree took 139
        minutes on another machine of the same kind.
@@ -345,5 +375,7 @@ the item on ``signoff/pending`` that holds it.
      - The logic's own normalised figure reaches 2.14 LSB where the first transition changes
        polarity.
      - low
-     - Open: the logic learns its rise/fall offset in the deck, and the rows hold its figure (R33).
-     - Open (with R33).
+     - The logic learns its period and offset from the sweep's own codes (R33's replay): 358 in Q10
+       against the fit's 354 at typ (signoff sim on 2f8a963, analysed again with the start check of
+       d2ad980), where the TDC fit had put 398.
+     - retimer bench at every corner in the CI run of 4c35453.

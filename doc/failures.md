@@ -1228,3 +1228,29 @@ extraction pass; its two rows have no bench yet, see signoff/pending, dco_core_l
   warning; the CK4 edge is taken in 5.3-6.3 ns. The chunk decks keep the ramp (at full supply their
   operating point needs source stepping at typ) and start FREF at 16 ns in place of 5 ns (+11 ns a
   chunk, about +7 %).
+
+## Loop deck: a 4 UI slip at slow and fast
+
+- Failed: the CI run of 4c35453: loop.count_errors 0 / 10 / 1 (typ / slow / fast). At fast one
+  counted edge (FREF edge 11) reads +3.98 UI, the other nine within 0.04 UI; at slow the first
+  counted edge, K0, against which the check measures the others, reads 4 UI high, so all ten read
+  -4.00 UI. The step response still agrees with the model (2.0 / 1.4 / 0.9 %) and the latency and
+  gain rows are met.
+- Cause: not yet found. Both slips are one CK4 period of R_V and come in the first edges, where the
+  logic's log shows the retimer's path changing (pd_path, sel_fall). This is the first run with the
+  start state's sampler instants timed on the buffer's CK4 (the tank's swing into cml2cmos) and
+  the TDC fitted at fref_buf's output; the runs on the ideal CKV_D and without the receiver in the
+  TDC's decks gave 0 at typ and slow (fast not run). Suspects: the R and F samplers' instants (th_r,
+  thf_abs) against the deck's own CK4, and the check's choice of K0 as the reference of all ten.
+- Fix: open (`ilitrace:spec:count` on signoff/pending).
+
+## Loop deck: the start offset at fast
+
+- Failed: the CI run of 4c35453: loop.start_offset_steps 0.66 / 0.49 / 7.98 (typ / slow / fast;
+  row loop_start at most 1).
+- Cause: the fine check runs the DCO alone over the deck's start window (fi 66 read -0.13 steps
+  there at fast), but the whole deck reads the same tank higher: its switching clock path and TDC
+  cut the time steps, and trap's error at a 4 GHz tank falls with the step ((ωh)²/12). At typ the
+  gap was about one step (+95 kHz); at fast, with the sharpest edges, it is about eight.
+- Fix: open (`ilitrace:spec:loop_start`): a fine check whose deck holds the switching blocks, or a
+  correction of the check by the deck's own mean step.
