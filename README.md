@@ -178,8 +178,8 @@ check of `signoff run signoff/ilitrace.toml` at every corner, then the pending l
 ## Bench times
 
 Every bench prints its own cost: `cpu_minutes` (its own and its simulators' CPU time) and
-`wall_minutes`. The CI run of 4c35453 (`.ci/run` on a clean clone with an empty HOME, 8 cores): the
-spec check took 3,598 s, then the logic fault; about 450 core-minutes in all. The benches' new
+`wall_minutes`. The CI run of 4c35453 (`.ci/run` on a clean clone with an empty HOME, 8 cores) took
+65.6 minutes: the spec check 3,598 s, then the logic fault 273 s; about 450 core-minutes in all. The benches' new
 neighbours (the buffer in the dco bench and the retimer deck, the receiver in every FREF deck, the
 loop's longer fine check and sampler runs) are paid for by the retimer deck, which on a sine runs
 14 % cheaper than on ideal pulses (no breakpoints cut its steps). Against the plan's 85 minutes (90
