@@ -11,7 +11,9 @@ window. Synthesisable SystemVerilog on the retimed reference searches
 the bands, detects the phase error and filters it (type-II PI, 1 MHz).
 
 Status: first cut, unfinished. Every analog block is first-cut transistors; the DCO core has a
-first layout (DRC and LVS clean by hand, not yet in the loop's decks or CI). The loop locks from
+first layout (DRC and LVS clean by hand, not yet in the loop's decks or CI); extracted, that
+core fails range_high at slow, where its top code stays below 4.0 GHz, so the loop cannot lock at
+slow on it. The loop locks from
 reset at every corner on behavioural blocks fitted to the transistor benches (settle bench), and
 the whole transistor loop deck runs in CI at every corner with a ¼-UI phase step compared with the
 model, started in lock (within one fine step of 4.0 GHz) from a state that the loop bench finds from
@@ -66,7 +68,7 @@ SIGNOFF FAIL: the rows count (slow, fast) and loop_start (fast) failed there and
 | row | figure | typ | slow | fast | limit | status |
 |---|---|---|---|---|---|---|
 | range_low | dco.f_low_ghz | 3.615 | 3.456 | 3.797 | ≤ 3.90 GHz | met (slow: read from a decaying tank, see below) |
-| range_high | dco.f_high_ghz | 4.476 | 4.298 | 4.673 | ≥ 4.10 GHz | met |
+| range_high | dco.f_high_ghz | 4.476 | 4.298 | 4.673 | ≥ 4.10 GHz | met on the schematic; fails at slow on the drawn core |
 | coarse_overlap | dco.coarse_overlap_pct | 71.2 | 71.5 | 70.8 | ≥ 20 % | met |
 | mid_overlap | dco.mid_overlap_pct | 77.4 | 73.5 | 80.8 | ≥ 20 % | met |
 | dco_stress (plan, R13) | dco.peak_v | 1.370 | 1.308 | 1.450 | ≤ 1.5 V | met (gate–source, gate–drain, drain–source) |

@@ -753,8 +753,13 @@ extraction pass; its two rows have no bench yet, see signoff/pending, dco_core_l
 - Open (not a DRC or LVS fault): the drawn wiring adds 110–219 fF to the core's differential
   capacitance (AC at 4 GHz, typ, schematic against extracted, build/work-layout/ac: top code 1.216
   against 1.435 pF, bottom 1.878 against 1.988 pF); the banks' span falls from 662 to 553 fF and,
-  were the core the whole tank, the top frequency would fall by 7.9 %: range_high (4.10 GHz) is at
-  risk until the dco bench runs on the extracted core. The plate straps are the cause (3.7 fF of
+  were the core the whole tank, the top frequency would fall by 7.9 %. On the extracted core
+  (capacitance only, as signoff/dco_core.toml sets it, with the coil's pi model, bias_cgm and
+  cml2cmos as the analog top places them) range_high fails at slow (ss, 1.14 V, 125 C, wcs, Q 10):
+  the top code (coarse 0, mid 0, fine 0) stays below 4.0 GHz in transient and in small signal
+  alike, so no band there holds 4.0 GHz and the loop cannot lock at slow on the drawn core; the
+  schematic at the same corner gives 4.298 GHz, so the loss is the drawn wiring's capacitance. The
+  plate straps are the cause (3.7 fF of
   wiring a mid unit against its 4.6 fF cap); each unit with its own plate nodes in the schematic,
   a smaller CFIX and a shorter trunk are the next cut.
 
