@@ -31,6 +31,13 @@ Runs (all in $SIGNOFF_DIR/dco, each code one transient, tank started by a curren
    coupling and bias): a duty that still moves by more than DUTY_DRIFT points between the two halves
    of the window (at most 0.2 points from its end value) fails the bench.
 
+6. At slow only, the crossing the slow corner does not reach (R11, R22): the same corner's slow
+   transistors, low supply, wcs passives and Q 10 at -40 C, where bias_cgm's current is lowest
+   (1.64 mA of core and bias against 3.02 mA at 125 C, issue 25). One run at the reset code
+   (coarse 8, mid 32, fine 64, AMP 2): the tank from its operating point, kicked by 2 fC (about
+   1 mV), and the growth of its swing 2 to 10 ns after the kick (cold_start_growth_pct_ns, %/ns;
+   negative where it dies). About 0.6 CPU-minutes.
+
 Every code's frequency and the fall of its amplitude over its window (%/ns, negative where it
 grows) go to dco/dco_codes.csv in the run folder (benches/plot_dco.py draws the bands from it). A
 falling amplitude is reported, not failed: 2 ns after a full-amplitude kick a dying code (the slow
@@ -39,7 +46,8 @@ small kick tells them apart (R11, later work).
 
 Prints (signoff names them dco.NAME): f_low_ghz, f_high_ghz, coarse_overlap_pct, mid_overlap_pct,
 peak_v, peak_any_v, fine_step_khz, mid_step_mhz, coarse_step_mhz, vdiff_v, power_mw, amp_fall_pct_ns
-(the fastest fall of any code's amplitude), ckv_duty_pct, ckv_edge_ps, buffer_power_mw; lines
+(the fastest fall of any code's amplitude), ckv_duty_pct, ckv_edge_ps, buffer_power_mw, and at
+slow cold_start_growth_pct_ns; lines
 starting with # are the per-code detail.
 """
 
@@ -67,6 +75,8 @@ PEAK_RUN = dict(settle=5e-9, step=4e-12)
 # at slow the window reads the duty 0.05 points above its value at 25-28.5 ns (a 30 ns hand run)
 BAND_PEAK_RUN = dict(settle=10e-9, window=3.5e-9, step=4e-12)
 DUTY_DRIFT = 0.05            # points, between the window's halves
+RESET = (8, 32, 64, 2)       # the sequencer's codes at reset
+COLD = -40.0                 # deg C: the cold end of the range, run at slow (6.)
 
 
 def write_codes(path, corner, sessions):
@@ -171,6 +181,15 @@ def run(env):
     duty = max((band[n]["duty_pct"] for n in ("ckv_p", "ckv_n")), key=lambda d: abs(d - 50.0))
     edge = max(band[n][k] for n in ("ckv_p", "ckv_n") for k in ("rise_ps", "fall_ps"))
 
+    # 6. at slow: start-up at the reset code from a 1 mV kick at the cold end
+    cold = {}
+    if env["corner"] == "slow":
+        st = dco_lib.start_growth(env, work, RESET, temp=COLD, name="cold_start")
+        print(f"# start-up at {COLD:g} C, reset code {RESET}: swing {st['amp_start_v'] * 1e3:.3f} mV -> "
+              f"{st['amp_end_v'] * 1e3:.3f} mV over 2-10 ns, {st['f_hz'] / 1e9:.4f} GHz; core, coil and bias "
+              f"{st['isup_ma']:.3f} mA at the operating point")
+        cold = {"cold_start_growth_pct_ns": st["growth_pct_ns"]}
+
     report({
         "f_low_ghz": float(np.min(lo)) / 1e9,
         "f_high_ghz": float(np.max(hi)) / 1e9,
@@ -187,6 +206,7 @@ def run(env):
         "ckv_duty_pct": float(duty),
         "ckv_edge_ps": float(edge),
         "buffer_power_mw": band["buffer_power_mw"],
+        **cold,
     })
 
 

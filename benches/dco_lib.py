@@ -27,6 +27,8 @@ or missing run raises BenchError (from common.py) with the log's path; no figure
 The fit needs min_cycles crossings on a line; with max_decay it also fails an amplitude that falls
 by more than that share over the window (a dying tank's crossings lie on a line too).
 
+    g = dco_lib.start_growth(e, e["dir"] / "dco", (8, 32, 64, 2), temp=-40)   # swing's growth (%/ns)
+                                                    # from a 1 mV kick, at -40 C on the corner's rest
     b = dco_lib.bias_startup(e, e["dir"] / "dco")   # bias_cgm alone: IDCO at its operating point,
                                                     # after a 1 ns and a 20 us supply ramp, EN off/on
     f2 = dco_lib.freq_of_c(c)                       # the inverse of tank_c: a C per code model
@@ -66,9 +68,10 @@ def levels(code):
     return out
 
 
-def circuit(code, load="buffer"):
+def circuit(code, load="buffer", kick=None):
     """The bench circuit (no analysis): supply, bias, DCO with coil, the real cml2cmos on ICML with its
-    own loads and the wire to it (as in the loop), code sources. `load` is "buffer", the only one."""
+    own loads and the wire to it (as in the loop), code sources. `load` is "buffer", the only one.
+    `kick` (amperes, seconds) is the start-up kick's current and width in place of the full one."""
     lv = levels(code)
     lines = [
         "* the corner's supply; bias_cgm enabled",
@@ -97,7 +100,10 @@ def circuit(code, load="buffer"):
     # start-up kick: 0.55 pC pushed from VN to VP in 60 ps, about 0.35 V across the tank. A kick, not
     # an .ic: the operating point stays the true one, so the bank plates and the divider nodes (time
     # constants near 10 ns) start at their DC values and the frequency does not drift in the window.
-    lines.append("ikick vn vp pulse(0 9m 0 5p 5p 60p 1)")
+    if kick is None:
+        lines.append("ikick vn vp pulse(0 9m 0 5p 5p 60p 1)")
+    else:
+        lines.append(f"ikick vn vp pulse(0 {kick[0]:g} 0 5p 5p {kick[1]:g} 1)")
     return "\n".join(lines)
 
 
@@ -187,6 +193,48 @@ def frequencies(env, workdir, codes, settle=3e-9, window=8e-9, step=2e-12, name=
         except BenchError as error:
             raise BenchError(f"code {code}: {error}; see {dat}") from None
     return out
+
+
+def start_growth(env, workdir, code, temp=None, kick=(20e-6, 100e-12), settle=2e-9, window=8e-9, step=4e-12,
+                 name="start"):
+    """Start-up from a small kick at one code: the tank from its true operating point, kicked by
+    `kick` (20 uA for 100 ps, 2 fC: about 1 mV across the tank), at the corner or at `temp` (deg C,
+    the corner's header otherwise). The growth of the swing over `window` seconds after `settle`
+    (a line fitted to the log of each cycle's amplitude) in %/ns, negative where the swing decays,
+    and the supply current of core, coil's centre tap and bias at the operating point:
+    {"growth_pct_ns", "f_hz", "amp_start_v", "amp_end_v", "isup_ma"}."""
+    workdir = Path(workdir)
+    workdir.mkdir(parents=True, exist_ok=True)
+    stop = settle + window
+    ctl = ([f".temp {temp:g}"] if temp is not None else []) + [
+        ".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=12", "save vp vn vsup#branch",
+        "op", "let isup = -i(vsup)", "echo start_isup = $&isup", "destroy all",
+        f"tran {step} {stop} {settle} {step}", f"wrdata {name}.dat v(vp)-v(vn)", "echo start_run = done",
+        ".endc"]
+    body = circuit(code, kick=kick) + "\n" + "\n".join(ctl)
+    (workdir / f"{name}.dat").unlink(missing_ok=True)
+    text = ngspice(name, body, workdir, extra_includes=INCLUDES)
+    dat = workdir / f"{name}.dat"
+    m = re.search(r"(?m)^start_isup = ([-+0-9.eE]+)", text)
+    if not re.search(r"(?m)^start_run = done", text) or not dat.exists() or not m:
+        raise BenchError(f"the start-up run (code {code}) left no data; see {workdir / (name + '.log')}")
+    d = np.loadtxt(dat, skiprows=1)
+    t, v = d[:, 0], d[:, 1]
+    tc = crossings(t, v)
+    if len(tc) < 10:
+        raise BenchError(f"only {len(tc)} rising crossings in the start-up run: no ringing to read; see {dat}")
+    mid, amp = [], []
+    for a, b in zip(tc[:-1], tc[1:]):
+        sel = (t >= a) & (t < b)
+        if np.count_nonzero(sel) < 4:
+            raise BenchError(f"fewer than four points in a cycle; see {dat}")
+        mid.append((a + b) / 2)
+        amp.append((np.max(v[sel]) - np.min(v[sel])) / 2)
+    if min(amp) <= 0:
+        raise BenchError(f"a cycle without swing in the start-up run; see {dat}")
+    rate = np.polyfit(mid, np.log(amp), 1)[0]
+    return {"growth_pct_ns": float(100 * np.expm1(rate * 1e-9)), "f_hz": float(1 / np.mean(np.diff(tc))),
+            "amp_start_v": float(amp[0]), "amp_end_v": float(amp[-1]), "isup_ma": float(m.group(1)) * 1e3}
 
 
 def amplitude_changes(workdir, name, count):
