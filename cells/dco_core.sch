@@ -15,13 +15,13 @@ C {ipin.sym} -400 -460 0 0 {name=p8 lab=FI[127:0]}
 C {ipin.sym} -400 -440 0 0 {name=p9 lab=AMP[1:0]}
 T {dco_core: NMOS cross-coupled LC core (coil outside, centre tap at VDD). Tail 2.5 mA = 50 x IDCO (50 uA) at AMP = 2 (nominal); AMP 0/1/2/3 = 2.1/2.3/2.5/2.7 mA. Range 3.60-4.46 GHz at typ.} -400 -800 0 0 0.2 0.2 {}
 T {Banks: bit = 1 switches a capacitor in and lowers f. Coarse 4-bit and mid 6-bit binary cap_cmim pairs across VP/VN with NMOS switches; fine: 128 MOS capacitors a side behind a series cap_cmim divider.} -400 -770 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=M1 l=0.13u w=64u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=M1 l=0.13u w=192u ng=48 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=VP}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=VN}
 C {lab_pin.sym} 20 30 0 1 {name=l3 lab=TAIL}
 C {lab_pin.sym} 20 0 0 1 {name=l4 lab=VSS}
-T {pair: 64/0.13 in 16 fingers, moderate inversion: gm 12.8 mS at 1.27 mA a side (typ), so gm Rp = 3.5 with Rp 276 ohm; 24 um gave 8.9 mS and a core that barely started} 50 -40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 0 0 0 {name=M2 l=0.13u w=64u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {pair: 192/0.13 in 48 fingers, near weak inversion, so that its gm holds where bias_cgm's current falls: gm 18.0 mS at 1.29 mA a side (typ), 14.3 mS at 0.79 mA at ss, 1.14 V, -40 C, wcs (gm - gds 13.5 mS against the 10 mS that the Q 10 tank takes)} 50 -40 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 0 0 0 {name=M2 l=0.13u w=192u ng=48 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 -30 0 1 {name=l5 lab=VN}
 C {lab_pin.sym} 280 0 0 0 {name=l6 lab=VP}
 C {lab_pin.sym} 320 30 0 1 {name=l7 lab=TAIL}
@@ -69,10 +69,10 @@ T {RF-CF: 20 kohm, 0.6 pF, 13 MHz pole on the tail gate: bias noise kept off the
 C {sg13g2_pr/cap_cmim.sym} 1200 500 0 0 {name=CF model=cap_cmim w=20u l=20u m=1 spiceprefix=X}
 C {lab_pin.sym} 1200 470 0 0 {name=l35 lab=NG}
 C {lab_pin.sym} 1200 530 0 0 {name=l36 lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 1500 0 0 0 {name=CFIX model=cap_cmim w=23.95u l=23.95u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1500 0 0 0 {name=CFIX model=cap_cmim w=22u l=22u m=1 spiceprefix=X}
 C {lab_pin.sym} 1500 -30 0 0 {name=l37 lab=VP}
 C {lab_pin.sym} 1500 30 0 0 {name=l38 lab=VN}
-T {fixed tank capacitance: sets the top of the range (4.45 GHz at typ)} 1550 -40 0 0 0.2 0.2 {}
+T {fixed tank capacitance: sets the top of the range (4.48 GHz at typ) with the pair's own} 1550 -40 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 0 800 0 0 {name=CCOP0 model=cap_cmim w=7.5u l=7.5u m=1 spiceprefix=X}
 C {lab_pin.sym} 0 770 0 0 {name=l39 lab=VP}
 C {lab_pin.sym} 0 830 0 0 {name=l40 lab=COA0}

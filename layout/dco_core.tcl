@@ -3,7 +3,7 @@
 # Writes dco_core.gds in the working folder (build/, never committed).
 #
 # Floor plan, bottom to top, mirrored about x = 0 (VP to the left, VN to the right):
-#   tail and mirror rows, the cross-coupled pair, CFIX, the coarse bank (15 unit slices), the mid
+#   tail and mirror rows, the cross-coupled pair (three rows), CFIX, the coarse bank (15 unit slices), the mid
 #   bank (63 units in 3 single and 30 double slices), the fine divider (CS a side under the trunks)
 #   and the 128 fine unit pairs with CX and RX beside them.
 #   A bank unit is a slice: its VP cap under the VP trunk, its VN cap under the VN trunk, the
@@ -21,10 +21,10 @@ set TOP dco_core
 # each side as up to 1.35 mA; AC: the tank's circulating current, V_diff / (w L) = 0.45 V / 25 ohm,
 # about 18 mA peak, runs in the trunks between the pair and the caps.  Current density taken as
 # <= 1 mA/um for Metal1-Metal5 at 125 C (a design value, not a kit figure); TopMetal1 is 2 um thick.
-# - VP and VN trunks: TopMetal1, 9 um wide (TW), 405 um long in this floor plan:
-#   0.018 x 405 / 9 = 0.81 ohm a side end to end (each run prints TRUNK with the figure it drew);
+# - VP and VN trunks: TopMetal1, 9 um wide (TW), 436.5 um long in this floor plan:
+#   0.018 x 436.5 / 9 = 0.87 ohm a side end to end (each run prints TRUNK with the figure it drew);
 #   the caps hang along it, so the mean series resistance to a cap is about half that.
-# - Pair drain and gate tracks: Metal3, 1.4 um wide, 31 um from the farthest finger to the trunk
+# - Pair drain and gate tracks, in each of its three rows: Metal3, 1.4 um wide, 31 um from the farthest finger to the trunk
 #   stack: 0.088 x 31 / 1.4 = 2.0 ohm end to end, about 1 ohm to the average finger; each joins its
 #   trunk through 9 Via3, 9 Via4 and 4 TopVia1 cuts (1 ohm, 1 ohm and 0.55 ohm).
 # - TAIL: Metal3 1.4 um along the pair, an M4 strap 3 um wide down to the tail rows (2.7 mA).
@@ -108,7 +108,7 @@ mkdev pu    sg13_lv_pmos w 0.15 l 1 nf 1 {*}$MOS    ;# plate pull-up
 mkdev fine  sg13_lv_nmos w 0.31 l 0.3 nf 1 {*}$MOS  ;# fine MOS capacitor
 mkdev cc    cap_cmim w 7.5 l 7.5                    ;# coarse unit cap
 mkdev cm    cap_cmim w 1.75 l 1.75                  ;# mid unit cap
-mkdev cfix  cap_cmim w 23.95 l 23.95
+mkdev cfix  cap_cmim w 22 l 22
 mkdev cs    cap_cmim w 16.2 l 16.2
 mkdev cx    cap_cmim w 19 l 19
 mkdev cf    cap_cmim w 20 l 20
@@ -369,30 +369,13 @@ foreach t $TRK(VSS) {
     if {abs($yt - $yf) < 9.0 && $b >= 29.9} { stack 3 5 29.0 $yt 0.6 0 }
 }
 
-# --- the cross-coupled pair: 16 units of 2 x 4/0.13 as ABBA ABBA ABBA ABBA (A = M1, B = M2),
-# a dummy unit at each end with drain, gate and source on VSS.
-set ypair [expr {$ytail_top + 9.5}]
-set up 2.2
-set items {}
-set pat {A B B A A B B A A B B A A B B A}
-for {set i 0} {$i < 16} {incr i} {
-    set x [expr {($i - 7.5) * $up}]
-    if {[lindex $pat $i] eq "A"} {
-        lappend items [list pairu $x 0 {D0 VP S1 TAIL D2 VP G VN}]
-    } else {
-        lappend items [list pairu $x 0 {D0 VN S1 TAIL D2 VN G VP}]
-    }
-}
-foreach x [list [expr {-8.5 * $up}] [expr {8.5 * $up}]] { lappend items [list pairu $x 0 {D0 VSS S1 VSS D2 VSS G VSS}] }
-# Tank wires of the pair: the drain tracks (down) and gate tracks (up) of VP and VN are M3 1.4 um
-# wide (1.35 mA DC a side; <= 1 mA/um taken for M1-M5 at 125 C), 31 um from the far finger to the
-# trunk stack: 0.088 x 31 / 1.4 = 2.0 ohm end to end, about 1 ohm seen by the average finger; TAIL
-# 1.4 um (2.7 mA at AMP = 3, split both ways from the strap on the axis).  The drain tracks lie
-# TAIL, VN, VP from the fingers down: VN couples 4 fF more to TAIL than VP does (28 and 24 fF).
-set e [row $ypair $items [list [list p -20.0 20.0 [expr {$ypair - 2.95}] VSS]] [list VP {-14.0 0} VN {0 14.0} TAIL {-1.6 1.6} VSS {-6.9 6.9}] {VP 1.4 VN 1.4 TAIL 1.4}]
-lappend ROWS [list pair $ypair $e]
-# Pair tracks up to the trunks: M3 -> M4 -> M5 -> TopMetal1 through via arrays (9 Via3, 9 Via4 and
-# 4 TopVia1 cuts a track), all under the trunk.
+# --- the cross-coupled pair: 48 units of 2 x 4/0.13 in three identical rows of 16, each ABBA ABBA
+# ABBA ABBA (A = M1, B = M2) with a dummy unit at each end (drain, gate and source on VSS).
+# Tank wires of the pair: each row's drain tracks (down) and gate tracks (up) of VP and VN are M3
+# 1.4 um wide (at most 1.35 mA DC a side over three rows; <= 1 mA/um taken for M1-M5 at 125 C),
+# 31 um from the far finger to the trunk stack: 0.088 x 31 / 1.4 = 2.0 ohm end to end, about 1 ohm
+# seen by the average finger; TAIL 1.4 um, the rows joined by the TAIL strap on the axis.  The drain
+# tracks lie TAIL, VN, VP from the fingers down.
 proc bigstack {x yt tw d} {
     set h [expr {$tw / 2.0}]
     R metal4 [expr {$x - $d*0.1}] [expr {$yt-$h}] [expr {$x + $d*2.6}] [expr {$yt+$h}]
@@ -401,16 +384,39 @@ proc bigstack {x yt tw d} {
     R via4 [expr {$x + $d*1.4}] [expr {$yt-$h+0.08}] [expr {$x + $d*2.5}] [expr {$yt+$h-0.08}]
     R via5 [expr {$x + $d*2.7}] [expr {$yt-0.75}] [expr {$x + $d*4.4}] [expr {$yt+0.75}]
 }
-foreach t $TRK(VP) { lassign $t yt a b tw; if {$yt > $ypair - 8} { bigstack -9.0 $yt $tw -1 } }
-foreach t $TRK(VN) { lassign $t yt a b tw; if {$yt > $ypair - 8} { bigstack 9.0 $yt $tw 1 } }
-set ytrunk0 [expr {[lindex $e 0] - 1.0}]
+set up 2.2
+set pat {A B B A A B B A A B B A A B B A}
+set ypair [expr {$ytail_top + 9.5}]
+set ypair0 $ypair
+for {set r 0} {$r < 3} {incr r} {
+    set items {}
+    for {set i 0} {$i < 16} {incr i} {
+        set x [expr {($i - 7.5) * $up}]
+        if {[lindex $pat $i] eq "A"} {
+            lappend items [list pairu $x 0 {D0 VP S1 TAIL D2 VP G VN}]
+        } else {
+            lappend items [list pairu $x 0 {D0 VN S1 TAIL D2 VN G VP}]
+        }
+    }
+    foreach x [list [expr {-8.5 * $up}] [expr {8.5 * $up}]] { lappend items [list pairu $x 0 {D0 VSS S1 VSS D2 VSS G VSS}] }
+    set e [row $ypair $items [list [list p -20.0 20.0 [expr {$ypair - 2.95}] VSS]] [list VP {-14.0 0} VN {0 14.0} TAIL {-1.6 1.6} VSS {-6.9 6.9}] {VP 1.4 VN 1.4 TAIL 1.4}]
+    lappend ROWS [list pair$r $ypair $e]
+    if {$r == 0} { set epair0 $e }
+    # each row's tracks up to the trunks: M3 -> M4 -> M5 -> TopMetal1 through via arrays (9 Via3,
+    # 9 Via4 and 4 TopVia1 cuts a track), all under the trunk
+    foreach t $TRK(VP) { lassign $t yt a b tw; if {$yt > [lindex $e 0] - 0.1 && $yt < [lindex $e 1] + 0.1} { bigstack -9.0 $yt $tw -1 } }
+    foreach t $TRK(VN) { lassign $t yt a b tw; if {$yt > [lindex $e 0] - 0.1 && $yt < [lindex $e 1] + 0.1} { bigstack 9.0 $yt $tw 1 } }
+    set ypair_last $ypair
+    set ypair [expr {round(([lindex $e 1] + ($ypair - [lindex $e 0]) + 1.5) * 100.0) / 100.0}]   ;# on the 10 nm grid
+}
+set ytrunk0 [expr {[lindex $epair0 0] - 1.0}]
 
-# --- CFIX (23.95 um square, VP to VN): under the VP trunk; its bottom plate runs right to the VN trunk.
-set ycfix [expr {[lindex $e 1] + 14.0}]
+# --- CFIX (22 um square, VP to VN): under the VP trunk; its bottom plate runs right to the VN trunk.
+set ycfix [expr {round(([lindex $e 1] + 13.0) * 100.0) / 100.0}]   ;# on the 10 nm grid, as every row above
 place cfix -12.5 $ycfix
-R metal5 -0.5 [expr {$ycfix-1.0}] [expr {$XT + $TW/2 + 0.6}] [expr {$ycfix+1.0}]
+R metal5 -2.5 [expr {$ycfix-1.0}] [expr {$XT + $TW/2 + 0.6}] [expr {$ycfix+1.0}]
 via 5 [expr {$XT + $TW/2}] $ycfix
-set ybank [expr {$ycfix + 12.575 + 1.0}]
+set ybank [expr {$ycfix + 11.6 + 1.0}]
 
 # --- bank slices.  A slice: the switch on the axis, pull-down (nearer) and pull-up of each plate,
 # mirrored; a p-tap under each pull-down, an n-well tap under each pull-up; the plate caps under
@@ -574,7 +580,7 @@ set yb0 -30.0
 set yb1 [expr {$ytop + 5.0}]
 foreach x [list [expr {-$XS}] $XS] { strap VSS $x $yb0 $yb1 0.5 }
 foreach x [list [expr {-$XD}] $XD] { strap VDD $x $yb0 $yb1 0.5 }
-strap TAIL 0.0 $yb0 [expr {$ypair + 6.0}] 3.0
+strap TAIL 0.0 $yb0 [expr {$ypair_last + 6.0}] 3.0
 strap T1 -22.2 $yb0 $yb1
 strap T2 22.2 $yb0 $yb1
 strap NG -23.2 $yb0 $yb1
