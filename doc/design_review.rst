@@ -3,7 +3,7 @@ Design review table
 
 Each finding of the design reviews of the plan (R1–R10 on the first plan, R11–R19 on the first
 transistor loop, R20–R24 on the revised plan, R25–R41 on the first design at every corner, R42–R46
-on the plan's revision for them, R47–R50 from runs outside the corners), the fix that the design carries, and the test or run
+on the plan's revision for them, R47–R50 from runs outside the corners; I25 from issue 25), the fix that the design carries, and the test or run
 that covers it. "Covered" names a run that was made; "open" names what is still to be built, and
 the item on ``signoff/pending`` that holds it.
 
@@ -379,3 +379,8 @@ the item on ``signoff/pending`` that holds it.
        against the fit's 354 at typ (signoff sim on 2f8a963, analysed again with the start check of
        d2ad980), where the TDC fit had put 398.
      - retimer bench at every corner in the CI run of 4c35453.
+   * - I25
+     - No start at the reset codes at ss, 1.14 V, −40 °C, wcs, Q 10.
+     - high
+     - Pair 192/0.13 µm: gm − gds 13.5 mS there, same bias.
+     - dco bench row ``dco_cold_start`` at slow: +58.3 %/ns.

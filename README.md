@@ -65,14 +65,15 @@ SIGNOFF FAIL: the rows count (slow, fast) and loop_start (fast) failed there and
 
 | row | figure | typ | slow | fast | limit | status |
 |---|---|---|---|---|---|---|
-| range_low | dco.f_low_ghz | 3.615 | 3.456 | 3.797 | ≤ 3.90 GHz | met (slow: read from a decaying tank, see below) |
-| range_high | dco.f_high_ghz | 4.476 | 4.298 | 4.673 | ≥ 4.10 GHz | met |
-| coarse_overlap | dco.coarse_overlap_pct | 71.2 | 71.5 | 70.8 | ≥ 20 % | met |
-| mid_overlap | dco.mid_overlap_pct | 77.4 | 73.5 | 80.8 | ≥ 20 % | met |
-| dco_stress (plan, R13) | dco.peak_v | 1.370 | 1.308 | 1.450 | ≤ 1.5 V | met (gate–source, gate–drain, drain–source) |
-| fine_step (plan) | dco.fine_step_khz | 100.0 | 93.8 | 104.0 | ≤ 150 kHz | met |
-| buffer_duty (plan) | dco.ckv_duty_pct | 50.91 | 49.16 | 50.41 | 48–52 % | met (CKV_P/N into the serializer's 80 fF) |
-| buffer_edge (plan) | dco.ckv_edge_ps | 23.3 | 32.4 | 17.2 | ≤ 40 ps | met |
+| range_low | dco.f_low_ghz | 3.611 | 3.464 | 3.775 | ≤ 3.90 GHz | met (signoff sim on 9815063, see below) |
+| range_high | dco.f_high_ghz | 4.473 | 4.324 | 4.626 | ≥ 4.10 GHz | met (signoff sim on 9815063) |
+| coarse_overlap | dco.coarse_overlap_pct | 70.5 | 70.8 | 70.2 | ≥ 20 % | met (signoff sim on 9815063) |
+| mid_overlap | dco.mid_overlap_pct | 78.5 | 74.8 | 81.4 | ≥ 20 % | met (signoff sim on 9815063) |
+| dco_stress (plan, R13) | dco.peak_v | 1.382 | 1.320 | 1.464 | ≤ 1.5 V | met (gate–source, gate–drain, drain–source; signoff sim on 9815063) |
+| dco_cold_start (plan, R11) | dco.cold_start_growth_pct_ns | – | 58.3 | – | ≥ 20 %/ns | met (the slow run's start-up at −40 °C; signoff sim on 9815063) |
+| fine_step (plan) | dco.fine_step_khz | 98.3 | 93.7 | 100.6 | ≤ 150 kHz | met (signoff sim on 9815063) |
+| buffer_duty (plan) | dco.ckv_duty_pct | 50.96 | 50.67 | 50.40 | 48–52 % | met (CKV_P/N into the serializer's 80 fF; signoff sim on 9815063) |
+| buffer_edge (plan) | dco.ckv_edge_ps | 23.3 | 31.8 | 17.2 | ≤ 40 ps | met (signoff sim on 9815063) |
 | tdc_step | tdc.step_ps | 11.46 | 15.97 | 8.29 | ≤ 18 ps at slow | met |
 | tdc_range | tdc.range_ps | 516 | 719 | 373 | ≥ 300 ps | met |
 | tdc_step_mismatch | tdc.step_ps, seeds 1–3 | – | 15.91, 15.72, 15.72 | – | ≤ 18 ps | met |
@@ -113,9 +114,17 @@ pad's mid-ramp, 28 / 39 / 21 ps edges). The retimer sweep's CKV_D and CKV_T come
 4 GHz sine of the tank's own swing at the corner (0.351 / 0.333 / 0.412 V, the bench's own DCO run)
 behind R_p/2 a side; its rows hold the logic's own φ_E: the captures replayed through the RTL, which
 learns its TDC period and rise/fall offset from the sweep's codes (358 / 524 in Q10 at typ / slow,
-against the bench's fit 354 / 523). At slow the dco bench's bottom code decays in its read window
-(its amplitude falls 14.4 %/ns, dco.amp_fall_pct_ns), so f_low there is read from a decaying tank:
-the AMP table and the start-up row that end this are not built (`signoff/pending`, dco_amp_table).
+against the bench's fit 354 / 523).
+
+The DCO rows come from `signoff sim signoff/ilitrace.toml dco --corner C --samples 0` on 9815063,
+one corner at a time, on the 192 µm pair that starts the tank at the cold end (doc/failures.md,
+"DCO: no start at its reset codes at ss, 1.14 V, -40 °C"); the other figures above are the CI
+run's, on the earlier 64 µm pair. No code's amplitude falls in the dco bench's read windows
+(dco.amp_fall_pct_ns −0.68 / −0.70 / −1.04 %/ns). The bench's slow run also starts the tank from a
+1 mV kick at the reset codes at ss, 1.14 V, −40 °C, wcs, Q 10 (row dco_cold_start); the other codes
+of the band search and the other crossings of supply, temperature and passives were run by hand
+(the lowest growth +20.7 %/ns), and the AMP table by coarse code is not built (`signoff/pending`,
+dco_amp_table).
 
 The model's loop gain is the learned K̂_DCO and TDC period of the logic's own run at the corner
 (benches/logic/tb_learn.sv) against the corner's transistor gains, and its PI gains, dither and
@@ -139,7 +148,7 @@ the latency (the CKR edge at which the fine code first moves) and the loop gain 
 Tuning bands (the dco bench at each corner): `doc/dco_tuning.png`, written by
 `benches/plot_dco.py` from the dco bench's code tables (`make dco-plot`; the plot names its run).
 The DCO core's first layout: `doc/dco_core_layout.png` (drawn by layout/plot_layout.py from `make
-layout`'s GDS), 92.9 × 599.6 µm, 55,702 µm²; DRC, LVS and a C-only extraction pass in `signoff run
+layout`'s GDS on 9815063), 92.9 × 631.4 µm, 58,654 µm²; DRC, LVS and a C-only extraction pass in `signoff run
 signoff/dco_core.toml` run by hand, not in CI, and the extracted core is not yet in the decks.
 
 ## Commands
@@ -195,7 +204,7 @@ other jobs leave; the loop decks run at full speed beside them and the retimer b
 
 | bench | runs a corner | transistor-ns a corner (about) | core-min alone (`signoff sim`) typ / slow / fast | core-min in the CI run typ / slow / fast | wall in the CI run |
 |---|---|---|---|---|---|
-| dco | 53 of the core with its buffer and bias (about 440 transistors), 3–13.5 ns each, and two of the bias alone | 90 k | 4.4 / 4.4 / 4.5 (21ce098) | 5.6 / 5.6 / 5.9 | 5.8–6.4 min |
+| dco | 53 of the core with its buffer and bias (about 440 transistors), 3–13.5 ns each (and at slow the 10 ns start-up at −40 °C), and two of the bias alone | 90 k | 4.6 / 4.3 / 4.4 (9815063) | 5.6 / 5.6 / 5.9 | 5.8–6.4 min |
 | tdc | the samplers' apertures (8 small decks) and the line with its buffer and the receiver, 10 conversions | 46 k | 4.0 / 3.7 / 3.8 (4ecc35a, 95d3eba) | 5.1 / 4.6 / 5.0 | 4.8–5.2 min |
 | tdc, mismatch seeds | as tdc, three at slow and three at fast | 46 k each | – | 4.7, 4.5, 4.8 / 4.7, 4.6, 4.2 (order of the logs) | 4–6 min |
 | retimer | short runs (DCO swing, clock path, TDC fit, R aperture), then four chunks of 1,280 transistors and 159 ns | 820 k | 62.6 at typ (cf3ce6c) | 78.9 / 70.0 / 100.4 | 47–54 min |

@@ -68,6 +68,29 @@ Each failure met while designing: what failed, its cause, its fix. Newest last.
 - Cause: signoff adds the bench's name itself.
 - Fix: the bench prints `f_low_ghz` and the other names without the prefix.
 
+## DCO: no start at its reset codes at ss, 1.14 V, -40 °C (issue 25)
+- Failed: at ss, 1.14 V, −40 °C, wcs passives, Q 10 the swing from a 1 mV kick decayed by 8.2 %/ns
+  at the reset codes and by 23.6 %/ns at coarse 15, mid 63, fine 64 (the dco bench's
+  `cold_start_growth_pct_ns` at slow on 8aee274; hand runs of the bench's circuit).
+- Cause: bias_cgm's β-multiplier current goes as 1/(μR²): at that crossing its branch carries
+  16.1 µA against 25.5 µA at typ, so the tail is 1.54 mA. The tail mirror still gives 95 % of
+  50 × IDCO with 0.47 V across it, so headroom is not the cause. The 64 µm pair at 0.77 mA a side,
+  in moderate inversion, gives gm − gds 9.5 mS against the 10 mS that the tank, its switches and
+  the buffer take. The current cannot rise there alone: the fast corner is also cold, with bcs
+  rppd (1.49 × the current), and its stress row stood at 1.450 of 1.5 V.
+- Fix: a pair of 192/0.13 µm in 48 fingers, near weak inversion, with the same bias: gm − gds
+  13.5 mS at the crossing (gm 18.0 mS at typ). CFIX goes from 23.95 to 22 µm square for the
+  pair's added capacitance. Drawn as three pair rows. Growth at the crossing: +58.3 %/ns at the
+  reset codes (dco bench at slow on 9815063), +21.7 %/ns at coarse 15, mid 63 (hand run).
+  Hand runs on 9815063 (the bench's circuit, growth over 2-8 ns): at coarse 15, mid 63, fine 64,
+  the band search's lowest code, over the 54 crossings of ss, tt and ff, wcs, typ and bcs
+  passives, −40, 27 and 125 °C, 1.14 and 1.26 V at Q 10, the lowest is +20.7 %/ns (tt, wcs,
+  1.14 V, −40 °C); at ss, wcs, 1.14 V, −40 °C coarse 0 mid 0, coarse 0 mid 63 and coarse 15 mid 0
+  give +115, +112 and +27 %/ns. On the extracted core (signoff run signoff/dco_core.toml) at ss,
+  1.14 V, −40 °C, wcs, Q 10: +31.3 %/ns at the reset codes, +6.7 %/ns at coarse 15, mid 63.
+  The stress row reads 1.464 V at fast (1.450 before); at ff, 1.26 V, 125 °C, bcs, Q 12 the top
+  code's stress went from 1.650 to 1.666 V by hand (R47, still open).
+
 ## TDC: two inverters a stage too slow
 - Failed: 76 ps a stage at typ and 106 at slow: 5.5 ns through the line at slow, against the code's
   valid-by limit of 3.8 ns.
