@@ -25,8 +25,19 @@ and, reported:
   fref_edge_ps     fref_buf's output (the TDC's FREF) into its load, 20-80 %, the slower direction
   fref_delay_ps    fref_buf's delay, input A to Y at vdd/2 (mean of both directions)
 FREF is fref_buf's output Y throughout (the pad's source drives its input through 50 ohm).
+At fast, and not under mismatch, the slide scan after it (tdc_lib.scan: FREF slid 4 ps a conversion,
+40 conversions from where the first transition turns falling), in the line run's step:
+  code_hold_lsb    the longest slide that leaves the code unmoved, successive conversions with one
+                   code x 4 ps (the row tdc_code_hold); code_hold_fall_lsb over falling first
+                   transitions alone
+  slide_error_lsb  the largest |code change - 16 ps / step| over the scan's 16 ps windows whose two
+                   first transitions have the same sign (the retimer row's test on the scan);
+                   slide_error_fall_lsb over falling ones; slide_windows, slide_windows_fall their count
+  scan_undecided_bits  bits read within 10 % of vdd of vdd/2; scan_cpu_minutes the scan's own CPU
 """
 
+import os
+import resource
 import sys
 from pathlib import Path
 
@@ -70,6 +81,15 @@ def run(env):
         "fref_edge_ps": m["fref_edge"] * 1e12,
         "fref_delay_ps": m["fref_delay"] * 1e12,
     })
+    if env["corner"] == tdc_lib.SCAN_CORNER and not os.environ.get("SIGNOFF_SEED"):
+        cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
+        f = tdc_lib.scan(env, env["dir"] / "scan", m["step"])
+        done = resource.getrusage(resource.RUSAGE_CHILDREN)
+        report({"code_hold_lsb": f["hold"], "code_hold_fall_lsb": f["hold_fall"],
+                "slide_error_lsb": f["error"], "slide_error_fall_lsb": f["error_fall"],
+                "slide_windows": f["windows"], "slide_windows_fall": f["windows_fall"],
+                "scan_undecided_bits": f["scan_undecided"],
+                "scan_cpu_minutes": (done.ru_utime + done.ru_stime - cpu.ru_utime - cpu.ru_stime) / 60})
     (work / "steps.csv").write_text("stage,sample_ps,step_ps\n" + "".join(
         f"{i},{(m['s'][:, i] - m['s'][:, 0]).mean() * 1e12:.3f},"
         f"{steps[i] * 1e12 if i < len(steps) else float('nan'):.3f}\n" for i in range(tdc_lib.N)))

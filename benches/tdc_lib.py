@@ -674,3 +674,141 @@ def step(env, workdir, conversions=FIT_CONVERSIONS):
             "offset_fall_ps": m["offset_fall"] * 1e12,
             "sa_offset_ps": m["sa_offset"] * 1e12, "sb_delay_ps": m["sb_delay"] * 1e12,
             "steps_ps": (m["steps"] * 1e12).tolist()}
+
+
+# --- 3. the slide scan (fast corner) --------------------------------------------------------------
+# FREF slid against CKV/2 by SCAN_SLIDE a conversion, four times finer than the retimer sweep's
+# 16 ps a reference cycle. A code held over a slide of more than 2 LSB lets a slide of that length
+# read an error of more than 2 LSB (the retimer row's limit) at some start phase, whatever the
+# sweep's grid: the row's figure is the longest hold, the most successive conversions with one code
+# times SCAN_SLIDE (each conversion stands for the slide around it), in the line run's step. Beside
+# it, the sweep's own test on the scan: the largest |code change - 16 ps / step| over every 16 ps
+# window whose two first transitions have the same sign. Each q_i is read SCAN_READ before the next
+# FREF edge reaches stage i, so a conversion needs only FREF's period, not the line's delay and the
+# settling after it.
+SCAN_CORNER = "fast"
+SCAN_SLIDE = 4e-12
+SCAN_WINDOW = 16e-12                    # the retimer sweep's slide a reference cycle
+SCAN_PERIOD = 6 / F_CKV + SCAN_SLIDE    # three CKV/2 periods and the slide
+SCAN_CONVERSIONS = 40                   # 156 ps of slide, 36 windows
+SCAN_START = T0 + 96e-12                # the first FREF source edge: the scan starts where the first
+                                        # transition turns falling, at stage 22 (a scan from T0 by hand
+                                        # at fast on 8d51657 found the turn 100 ps in)
+SCAN_READ = 60e-12
+SCAN_MIN_FALL = 12                      # windows of falling first transitions that the scan must hold
+
+
+def scan_deck(vdd, conversions=SCAN_CONVERSIONS):
+    """The line deck's circuit, FREF every SCAN_PERIOD from SCAN_START, g_1 g_0 held low."""
+    qs = " ".join(f"q_{i}" for i in range(N - 1, -1, -1))
+    fref = fref_source(vdd, f"vfref frs 0 pulse(0 {vdd} {SCAN_START:.4e} {FREF_EDGE:.4e} {FREF_EDGE:.4e} "
+                            f"{SCAN_PERIOD / 2 - FREF_EDGE:.5e} {SCAN_PERIOD:.5e})")
+    stop = SCAN_START + conversions * SCAN_PERIOD + 1.7e-9    # the last read: FREF's delay to stage 45 at fast
+    nodes = ["v(fref)"] + [f"v(xtdc.f_{i})" for i in range(N)] + [f"v(q_{i})" for i in range(N)]
+    return f"""
+vdd VDD 0 {vdd}
+vddo VDDO 0 {vdd}
+vp vp 0 sin({vdd} {V_DIFF / 2} {F_CKV:g} 0 0 0)
+vn vn 0 sin({vdd} {-V_DIFF / 2} {F_CKV:g} 0 0 0)
+iicml VDDO icml {I_CML:g}
+xbuf VDDO 0 vp vn icml ckv_p ckv_n ckv_d ckv_t cml2cmos
+cser_p ckv_p 0 80f
+cser_n ckv_n 0 80f
+cdiv ckv_d 0 30f
+cw_t ckv_t 0 40f
+.nodeset v(xbuf.a3)=0 v(xbuf.a3b)={vdd}
+vg1 g_1 0 0
+vg0 g_0 0 0
+xtdc VDD 0 fref ckv_t g_1 g_0 {qs} sa_1 sa_0 sb_1 sb_0 tdc
+* FREF: the pad (50 ohm, 100 ps edges) through fref_buf, a period of three CKV/2 periods and {SCAN_SLIDE * 1e12:g} ps
+{fref}
+""" + "".join(f"cq{i} q_{i} 0 5f\n" for i in range(N)) + \
+        "".join(f"cs{n} {n} 0 5f\n" for n in ("sa_1", "sa_0", "sb_1", "sb_0")) + f"""
+.control
+set wr_singlescale
+set wr_vecnames
+option numdgt=7
+tran 1p {stop:.4e} 0 {LINE_MAX_STEP:.0e}
+wrdata scan.dat {' '.join(nodes)}
+.endc
+"""
+
+
+def scan_codes(w, vdd, conversions=SCAN_CONVERSIONS, where="the scan"):
+    """Each conversion's code: the index k of q's first transition and its sign (1: q rises with i,
+    0: falls), q_i read SCAN_READ before the next FREF edge reaches stage i; and the bits read
+    within 10 % of vdd of vdd/2."""
+    half = vdd / 2
+    t = w["time"]
+
+    def V(n):
+        for k in (f"v(xtdc.{n})", f"v({n})"):
+            if k in w:
+                return w[k]
+        raise BenchError(f"the waveforms of {where} lack {n}")
+    t_fref = crossings(t, V("fref"), half, True, SCAN_START - 0.2e-9,
+                       SCAN_START + (conversions - 0.5) * SCAN_PERIOD)
+    if len(t_fref) != conversions:
+        raise BenchError(f"{len(t_fref)} FREF rising edges in {where}, against {conversions}")
+    # FREF's edges at each stage, in order: the line holds two at once (its delay at fast is longer
+    # than the period), so the k-th edge at a stage is conversion k's
+    TF = np.zeros((conversions, N))
+    for i in range(N):
+        e = crossings(t, V(f"f_{i}"), half, i % 2 == 0, SCAN_START - 0.1e-9)
+        if len(e) < conversions or np.any(np.abs(np.diff(e[:conversions]) - SCAN_PERIOD) > 0.2 * SCAN_PERIOD):
+            raise BenchError(f"FREF's edges at stage {i} of {where} are not one a period")
+        TF[:, i] = e[:conversions]
+    if np.any(np.diff(TF, axis=1) <= 0) or np.any(TF[:, 0] < t_fref - 50e-12):
+        raise BenchError(f"FREF's edges in {where} do not run down the line in order")
+    codes, undecided = [], 0
+    for k in range(conversions):
+        bits = []
+        for i in range(N):
+            tr = TF[k, i] + SCAN_PERIOD - SCAN_READ
+            if tr > t[-1]:
+                raise BenchError(f"{where} ends before stage {i} of conversion {k} is read")
+            v = float(np.interp(tr, t, V(f"q_{i}")))
+            undecided += int(abs(v - half) < 0.1 * vdd)
+            bits.append(int(v > half))
+        edges = [i for i in range(1, N) if bits[i] != bits[i - 1]]
+        if not edges:
+            raise BenchError(f"conversion {k} of {where} has no transition in q")
+        codes.append((edges[0], bits[edges[0]]))
+    return codes, undecided
+
+
+def slide_figures(codes, step):
+    """The scan's figures in steps: hold, the longest run of successive conversions with one code
+    (index and sign) times SCAN_SLIDE, and that over falling first transitions alone; error, the
+    largest |code change - SCAN_WINDOW / step| over the windows (conversions SCAN_WINDOW / SCAN_SLIDE
+    apart) whose two first transitions have the same sign (a later FREF moves the code down: the
+    change is k before less k after), and that over falling ones alone."""
+    lag = int(round(SCAN_WINDOW / SCAN_SLIDE))
+    err = {0: [], 1: []}
+    for (k0, s0), (k1, s1) in zip(codes, codes[lag:]):
+        if s0 == s1:
+            err[s0].append(abs((k0 - k1) - SCAN_WINDOW / step))
+    if len(err[0]) < SCAN_MIN_FALL:
+        raise BenchError(f"the scan holds {len(err[0])} windows of falling first transitions, against "
+                         f"{SCAN_MIN_FALL}: move SCAN_START")
+    runs, n = {0: [], 1: []}, 1
+    for c0, c1 in zip(codes, codes[1:] + [None]):
+        if c1 == c0:
+            n += 1
+        else:
+            runs[c0[1]].append(n)
+            n = 1
+    hold = {s: max(r, default=0) * SCAN_SLIDE / step for s, r in runs.items()}
+    return {"hold": max(hold.values()), "hold_fall": hold[0],
+            "error": max(err[0] + err[1]), "error_fall": max(err[0]),
+            "windows": len(err[0]) + len(err[1]), "windows_fall": len(err[0])}
+
+
+def scan(env, workdir, step_s):
+    """The slide scan at env's corner; its figures, step_s the line run's step (seconds)."""
+    workdir = Path(workdir)
+    ngspice("tdc_scan", scan_deck(env["vdd"]), workdir, extra_includes=[ROOT / "spice/tdc.spice"], minutes=30)
+    codes, undecided = scan_codes(load(workdir / "scan.dat"), env["vdd"])
+    (workdir / "scan_codes.csv").write_text("conversion,slide_ps,stage,sign\n" + "".join(
+        f"{k},{k * SCAN_SLIDE * 1e12:g},{c},{'rise' if s else 'fall'}\n" for k, (c, s) in enumerate(codes)))
+    return slide_figures(codes, step_s) | {"scan_undecided": undecided}

@@ -74,3 +74,38 @@ def test_fref_buf_figures():
         tdc_lib.fref_figures(w, tdc_waves.VDD, conversions=tdc_lib.CONVERSIONS + 1)
     with pytest.raises(BenchError, match="lack v\\(fref_a\\)"):
         tdc_lib.fref_figures({"time": t, "v(fref)": w["v(fref)"]}, tdc_waves.VDD)
+
+
+def _scan_codes(steps, start, n=tdc_lib.SCAN_CONVERSIONS):
+    """The first falling transition's stage for FREF slid SCAN_SLIDE a conversion, on a line whose
+    stage i samples at s_i (the cumulative sum of steps): the code is the first stage that samples
+    after the CKV/2 edge, and a later FREF moves it down."""
+    s = np.concatenate([[0.0], np.cumsum(steps)])
+    return [(int(np.searchsorted(s, start - k * tdc_lib.SCAN_SLIDE, side="right")), 0) for k in range(n)]
+
+
+def test_slide_scan_even_bins():
+    """A line of even 8.3 ps steps holds a code over at most 3 conversions (12 ps, 1.45 LSB) and
+    moves 1 or 2 stages in 16 ps, wherever the scan starts."""
+    step = 8.3e-12
+    for start in np.arange(170e-12, 190e-12, 1e-12):
+        f = tdc_lib.slide_figures(_scan_codes([step] * 45, start), step)
+        assert f["hold"] <= 3 * tdc_lib.SCAN_SLIDE / step + 1e-9 and f["hold"] == f["hold_fall"]
+        assert f["error"] < 1.0 and f["windows_fall"] == f["windows"] == tdc_lib.SCAN_CONVERSIONS - 4
+
+
+def test_slide_scan_double_bins():
+    """Falling transitions resolved at even stages only (steps of 0.5 and 16.5 ps: 2 LSB a pair)
+    hold a code over 4 or 5 conversions (16 or 20 ps) as the scan's start moves: 1.9 to 2.4 LSB,
+    the grid's 4 ps either side of the bin's 2 LSB."""
+    steps = [0.5e-12, 16.5e-12] * 22 + [0.5e-12]
+    step = float(np.mean(steps))
+    holds = [tdc_lib.slide_figures(_scan_codes(steps, start), step)["hold"]
+             for start in np.arange(170e-12, 190e-12, 1e-12)]
+    assert min(holds) > 1.9 and max(holds) > 2.35
+
+
+def test_slide_scan_needs_falling_windows():
+    codes = [(10, 1)] * tdc_lib.SCAN_CONVERSIONS
+    with pytest.raises(BenchError, match="SCAN_START"):
+        tdc_lib.slide_figures(codes, 8.3e-12)
