@@ -72,7 +72,7 @@ C {lab_pin.sym} 380 400 0 0 {name=l38 lab=FI}
 C {lab_pin.sym} 420 430 0 1 {name=l39 lab=n2}
 C {lab_pin.sym} 420 400 0 1 {name=l40 lab=VDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} 800 400 0 0 {name=M11 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {output 0.6 vs 0.5 pmos stack: late aperture as the even sampler's} 840 340 0 0 0.15 0.15 {}
+T {output 0.6 against the p stack M12/M13 (0.5/0.8): see M13} 840 340 0 0 0.15 0.15 {}
 C {lab_pin.sym} 820 370 0 1 {name=l41 lab=qn}
 C {lab_pin.sym} 780 400 0 0 {name=l42 lab=x}
 C {lab_pin.sym} 820 430 0 1 {name=l43 lab=VSS}
@@ -83,8 +83,8 @@ C {lab_pin.sym} 1220 370 0 1 {name=l45 lab=n3}
 C {lab_pin.sym} 1180 400 0 0 {name=l46 lab=FI}
 C {lab_pin.sym} 1220 430 0 1 {name=l47 lab=qn}
 C {lab_pin.sym} 1220 400 0 1 {name=l48 lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 600 0 0 {name=M13 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {output pull-up} 40 540 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 600 0 0 {name=M13 l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {output pull-up, 0.8 against M11's 0.6 (M12, a load on FREF's line, 0.5): a falling CI after the clock leaves x part-charged, and qn settles over the next ns as the even sampler's Q does, so odd and even stages read late data alike (within 4 ps at the corners, in the line)} 40 540 0 0 0.15 0.15 {}
 C {lab_pin.sym} 20 570 0 1 {name=l49 lab=VDD}
 C {lab_pin.sym} -20 600 0 0 {name=l50 lab=x}
 C {lab_pin.sym} 20 630 0 1 {name=l51 lab=n3}
