@@ -183,15 +183,16 @@ AP_LIMIT = {2: (-100e-12, 200e-12), 3: (-100e-12, 200e-12),
             "sa": (-100e-12, 300e-12), "sb": (0.0, 450e-12)}
 # where each sampler flips (seconds of edge delay after FREF's source edge, the pad's for sa and sb), by
 # corner. the stages: the full-range bisections (0.6-0.9 ps) of the aperture deck before it was split,
-# signoff sim on 513132a. sa and sb, FREF through fref_buf: search() by hand at each corner; 73-109 ps
-# later than from 50 ohm straight onto the front (fref_buf's delay, less the front's gain on the
-# sharper edge). a stale entry (the cells changed) costs a wider search, never a wrong flip
+# signoff sim on 513132a; (3, 0), the odd stage's falling data, the searches of signoff sim on
+# 0c158d6. sa and sb, FREF through fref_buf: search() by hand at each corner; 73-109 ps later than
+# from 50 ohm straight onto the front (fref_buf's delay, less the front's gain on the sharper edge).
+# a stale entry (the cells changed) costs a wider search, never a wrong flip
 AP_KNOWN = {
-    "typ": {(2, 1): 70.21e-12, (2, 0): -29.98e-12, (3, 1): -17.09e-12, (3, 0): 81.93e-12,
+    "typ": {(2, 1): 70.21e-12, (2, 0): -29.98e-12, (3, 1): -17.09e-12, (3, 0): 91.68e-12,
             ("sa", 1): 104.33e-12, ("sa", 0): 103.83e-12, ("sb", 1): 224.09e-12, ("sb", 0): 225.23e-12},
-    "slow": {(2, 1): 97.75e-12, (2, 0): -47.56e-12, (3, 1): -31.74e-12, (3, 0): 115.92e-12,
+    "slow": {(2, 1): 97.75e-12, (2, 0): -47.56e-12, (3, 1): -31.74e-12, (3, 0): 128.67e-12,
              ("sa", 1): 128.86e-12, ("sa", 0): 130.92e-12, ("sb", 1): 274.68e-12, ("sb", 0): 273.91e-12},
-    "fast": {(2, 1): 52.05e-12, (2, 0): -19.43e-12, (3, 1): -10.06e-12, (3, 0): 59.08e-12,
+    "fast": {(2, 1): 52.05e-12, (2, 0): -19.43e-12, (3, 1): -10.06e-12, (3, 0): 65.83e-12,
              ("sa", 1): 89.52e-12, ("sa", 0): 89.30e-12, ("sb", 1): 187.63e-12, ("sb", 0): 186.13e-12},
 }
 

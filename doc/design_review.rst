@@ -3,7 +3,7 @@ Design review table
 
 Each finding of the design reviews of the plan (R1–R10 on the first plan, R11–R19 on the first
 transistor loop, R20–R24 on the revised plan, R25–R41 on the first design at every corner, R42–R46
-on the plan's revision for them, R47–R50 from runs outside the corners), the fix that the design carries, and the test or run
+on the plan's revision for them, R47–R50 from runs outside the corners, I26 from issue 26), the fix that the design carries, and the test or run
 that covers it. "Covered" names a run that was made; "open" names what is still to be built, and
 the item on ``signoff/pending`` that holds it.
 
@@ -379,3 +379,8 @@ the item on ``signoff/pending`` that holds it.
        against the fit's 354 at typ (signoff sim on 2f8a963, analysed again with the start check of
        d2ad980), where the TDC fit had put 398.
      - retimer bench at every corner in the CI run of 4c35453.
+   * - I26
+     - Retimer sweep at fast: a 16 ps step read 2.08 LSB; falling transitions only at even stages.
+     - low
+     - Odd stage's M13 0.8: late decisions settle as the even stage's.
+     - tdc_code_hold at fast 2.41 to 1.43 LSB; retimer at fast 1.34 (signoff sim, 0c158d6).

@@ -73,17 +73,19 @@ SIGNOFF FAIL: the rows count (slow, fast) and loop_start (fast) failed there and
 | fine_step (plan) | dco.fine_step_khz | 100.0 | 93.8 | 104.0 | ≤ 150 kHz | met |
 | buffer_duty (plan) | dco.ckv_duty_pct | 50.91 | 49.16 | 50.41 | 48–52 % | met (CKV_P/N into the serializer's 80 fF) |
 | buffer_edge (plan) | dco.ckv_edge_ps | 23.3 | 32.4 | 17.2 | ≤ 40 ps | met |
-| tdc_step | tdc.step_ps | 11.46 | 15.97 | 8.29 | ≤ 18 ps at slow | met |
-| tdc_range | tdc.range_ps | 516 | 719 | 373 | ≥ 300 ps | met |
-| tdc_step_mismatch | tdc.step_ps, seeds 1–3 | – | 15.91, 15.72, 15.72 | – | ≤ 18 ps | met |
+| tdc_step | tdc.step_ps | 11.59 | 16.14 | 8.39 | ≤ 18 ps at slow | met (signoff sim on 0c158d6) |
+| tdc_range | tdc.range_ps | 522 | 726 | 378 | ≥ 300 ps | met (signoff sim on 0c158d6) |
+| tdc_step_mismatch | tdc.step_ps, seeds 1–3 | – | 16.08, 15.86, 15.88 | – | ≤ 18 ps | met (signoff sim on 0c158d6) |
 | tdc_range_mismatch | tdc.range_ps, seeds 1–3 | – | – | 364.5, 370.9, 365.3 | ≥ 300 ps | met |
 | tdc_devices (plan) | tdc.devices | 711 | 711 | 711 | ≤ 720 | met (fref_buf's 4 are its own block) |
-| sampler_skew (plan, R14) | tdc.sampler_skew_ps | 1.32 | 1.72 | 1.82 | ≤ 15 ps | met at the corners |
+| tdc_code_hold (issue 26) | tdc.code_hold_lsb | – | – | 1.43 | ≤ 2 LSB at fast | met (signoff sim on 0c158d6; 2.41 on cb5a9cc) |
+| (reported) | tdc.slide_error_lsb | – | – | 1.09 | – | the retimer row's test on the scan's 16 ps windows |
+| sampler_skew (plan, R14) | tdc.sampler_skew_ps | 1.32 | 1.72 | 1.82 | ≤ 15 ps | met at the corners (the same in signoff sim on 0c158d6) |
 | fref_noise (plan) | model.fref_jitter_ps | 0.026 | 0.043 | 0.023 | ≤ 0.3 ps rms | met |
-| retimer_monotonic | retimer.backward_steps | 0 | 0 | 0 | 0 steps | met (the logic's own φ_E) |
-| retimer_step | retimer.step_error_lsb | 1.39 | 1.01 | 1.94 | ≤ 2 LSB | met (the logic's own φ_E) |
-| (reported) | retimer.fit_step_error_lsb | 1.40 | 1.01 | 1.93 | – | the bench's own fit |
-| (reported) | retimer.fallback_step_error_lsb | 1.39 | 62.5 | 1.94 | – | – |
+| retimer_monotonic | retimer.backward_steps | 0 | 0 | 0 | 0 steps | met (the logic's own φ_E; fast: signoff sim on 0c158d6, typ and slow not re-run since) |
+| retimer_step | retimer.step_error_lsb | 1.39 | 1.01 | 1.34 | ≤ 2 LSB | met (the logic's own φ_E; fast: signoff sim on 0c158d6, typ and slow not re-run since) |
+| (reported) | retimer.fit_step_error_lsb | 1.40 | 1.01 | 1.07 | – | the bench's own fit |
+| (reported) | retimer.fallback_step_error_lsb | 1.39 | 62.5 | 1.34 | – | – |
 | lock_typ | settle.locked | 1 | – | – | 1 | met |
 | lock | settle.locked | 1 | 1 | 1 | 1 | met |
 | (reported) | settle.lock_time_us | 18.91 | 18.02 | 17.84 | – | – |
@@ -196,7 +198,7 @@ other jobs leave; the loop decks run at full speed beside them and the retimer b
 | bench | runs a corner | transistor-ns a corner (about) | core-min alone (`signoff sim`) typ / slow / fast | core-min in the CI run typ / slow / fast | wall in the CI run |
 |---|---|---|---|---|---|
 | dco | 53 of the core with its buffer and bias (about 440 transistors), 3–13.5 ns each, and two of the bias alone | 90 k | 4.4 / 4.4 / 4.5 (21ce098) | 5.6 / 5.6 / 5.9 | 5.8–6.4 min |
-| tdc | the samplers' apertures (8 small decks) and the line with its buffer and the receiver, 10 conversions | 46 k | 4.0 / 3.7 / 3.8 (4ecc35a, 95d3eba) | 5.1 / 4.6 / 5.0 | 4.8–5.2 min |
+| tdc | the samplers' apertures (8 small decks) and the line with its buffer and the receiver, 10 conversions; at fast (not the seeds) the slide scan, 40 conversions of 1.48 ns | 46 k, and 50 k at fast for the scan | 4.5 / 3.9 / 7.9, 3.9 of it the scan (0c158d6) | 5.1 / 4.6 / 5.0 (before the scan) | 4.8–5.2 min (before the scan) |
 | tdc, mismatch seeds | as tdc, three at slow and three at fast | 46 k each | – | 4.7, 4.5, 4.8 / 4.7, 4.6, 4.2 (order of the logs) | 4–6 min |
 | retimer | short runs (DCO swing, clock path, TDC fit, R aperture), then four chunks of 1,280 transistors and 159 ns | 820 k | 62.6 at typ (cf3ce6c) | 78.9 / 70.0 / 100.4 | 47–54 min |
 | model | DCO codes, 30 charge kicks, `.noise`, one TDC line run, the samplers on the divider's CK4, the receiver's noise, the logic's learning in Icarus | 45 k | 4.3 / 4.2 / 4.4 (24c0911) | 4.8 / 4.9 / 5.2 | 5.4–6.0 min |

@@ -99,7 +99,12 @@ upper bound and not the estimate.
   ε·T = (k − ½)·Δ, plus offset_fall − offset for a falling one (ε ∈ [0,1): the time from
   FREF + offset to the next CKV_T rising edge, in CKV periods). The code is valid by FREF + 3.8 ns at
   slow and holds to the next FREF (no reset). The lines run all the time; CKR_CAP is not a TDC
-  port.
+  port. A stage's sampler reads data that comes after its clock (rising at the even stages,
+  falling at the odd ones) by how far its x node has moved when the data cuts it off, and its
+  output stage settles that over the next nanoseconds; the odd stage's pull-up (M13 0.8 against
+  M11's 0.6) makes both kinds settle alike, so the falling transitions, like the rising ones, take
+  every stage. The tdc bench's slide scan at fast (FREF 4 ps a conversion) holds the longest slide
+  that leaves the code unmoved to 2 LSB (row tdc_code_hold).
 - Retimer: FREF sampled on CK4 rise (R) and fall (F), two stages each. cr = c captured at the first
   CK4 rising edge that sees FREF high (so cr = c during the CK4 period in which FREF rose); cf = c
   captured at the first CK4 falling edge that sees FREF high. CKR = the selected path's second stage,

@@ -1254,3 +1254,30 @@ extraction pass; its two rows have no bench yet, see signoff/pending, dco_core_l
   gap was about one step (+95 kHz); at fast, with the sharpest edges, it is about eight.
 - Fix: open (`ilitrace:spec:loop_start`): a fine check whose deck holds the switching blocks, or a
   correction of the check by the deck's own mean step.
+
+## TDC: falling first transitions on even stages only (issue 26)
+
+- Failed: the retimer sweep at fast: one 16 ps slide of FREF read 2.08 LSB (limit 2); its first
+  transition, falling, moved from stage 22 to 18. The tdc bench's slide scan at fast (row
+  tdc_code_hold, signoff sim on cb5a9cc): every falling first transition but two on an even stage,
+  each code held over 16-20 ps, 2.41 LSB. The retimer sweeps at typ and slow read 16 ps / step
+  (1.39, 1.01 LSB): a 16 ps slide that stays on one code.
+- Cause: a sampler that sees its data edge after its clock (the late direction: rising data at the
+  even stages, falling at the odd ones) leaves x part-charged, and its output stage settles over the
+  next nanoseconds. The odd stage's qn (pull-down M11 0.6 n against M12/M13 0.5/0.5 p) settled to
+  the old bit, the even stage's Q to the new one, so in the line the odd stages read late falling
+  data as old 9 / 13 / about 9 ps earlier (fast / typ / slow) than the even stages read late rising
+  data as old: the falling transitions' steps were about 0 and 17 ps at fast. The bench's aperture
+  decks read each bit 0.6 ns after the clock, before that settling, and put the two within 4 ps.
+- Attempts left out: odd M11 0.6 -> 1.0 (the aperture decks' late apertures within 0.8 ps at fast;
+  the scan's codes unchanged); odd M10 1.0 -> 0.5 (the scan's codes even at fast, but the aperture
+  decks' late flip moved 17-20 ps from the line's, so the bench judged wrong bits: range 17.8 ps at
+  typ, 297 ps at slow); odd M12, M13 0.5 -> 1.0 (even at fast, the odd stages 8-10 ps late at typ
+  and slow, and M12's load on FREF's line put the step at slow at 17.96 ps); odd M13 1.5 (fast: odd
+  codes only).
+- Fix: the odd stage's M13 0.5 -> 0.8 (M12, on FREF's line, unchanged): the late thresholds of the
+  two stages within about 0, 4 and 2 ps at fast, typ and slow in the line runs, the scan's codes
+  take every stage (code_hold_lsb 1.43) and the retimer sweep at fast reads 1.34 LSB (signoff sim
+  on 0c158d6). The aperture decks still read the late flip 0.6 ns after the clock: they put the odd
+  stage's 10-26 ps and the even stage's 7-13 ps later than the line does (fast to slow; open: read
+  them where the line is read).
