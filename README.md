@@ -76,7 +76,7 @@ SIGNOFF FAIL: the rows count (slow, fast) and loop_start (fast) failed there and
 | tdc_step | tdc.step_ps | 11.59 | 16.14 | 8.39 | ≤ 18 ps at slow | met (signoff sim on 0c158d6) |
 | tdc_range | tdc.range_ps | 522 | 726 | 378 | ≥ 300 ps | met (signoff sim on 0c158d6) |
 | tdc_step_mismatch | tdc.step_ps, seeds 1–3 | – | 16.08, 15.86, 15.88 | – | ≤ 18 ps | met (signoff sim on 0c158d6) |
-| tdc_range_mismatch | tdc.range_ps, seeds 1–3 | – | – | 364.5, 370.9, 365.3 | ≥ 300 ps | met |
+| tdc_range_mismatch | tdc.range_ps, seeds 1–3 | – | – | 369.0, 375.2, 369.6 | ≥ 300 ps | met (signoff sim on 0c158d6) |
 | tdc_devices (plan) | tdc.devices | 711 | 711 | 711 | ≤ 720 | met (fref_buf's 4 are its own block) |
 | tdc_code_hold (issue 26) | tdc.code_hold_lsb | – | – | 1.43 | ≤ 2 LSB at fast | met (signoff sim on 0c158d6; 2.41 on cb5a9cc) |
 | (reported) | tdc.slide_error_lsb | – | – | 1.09 | – | the retimer row's test on the scan's 16 ps windows |
