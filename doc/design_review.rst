@@ -3,7 +3,7 @@ Design review table
 
 Each finding of the design reviews of the plan (R1–R10 on the first plan, R11–R19 on the first
 transistor loop, R20–R24 on the revised plan, R25–R41 on the first design at every corner, R42–R46
-on the plan's revision for them, R47–R50 from runs outside the corners; I25 from issue 25), the fix that the design carries, and the test or run
+on the plan's revision for them, R47–R50 from runs outside the corners, I25 and I26 from issues 25 and 26), the fix that the design carries, and the test or run
 that covers it. "Covered" names a run that was made; "open" names what is still to be built, and
 the item on ``signoff/pending`` that holds it.
 
@@ -384,3 +384,8 @@ the item on ``signoff/pending`` that holds it.
      - high
      - Pair 192/0.13 µm: gm − gds 13.5 mS there, same bias.
      - dco bench row ``dco_cold_start`` at slow: +58.3 %/ns.
+   * - I26
+     - Retimer sweep at fast: a 16 ps step read 2.08 LSB; falling transitions only at even stages.
+     - low
+     - Odd stage's M13 0.8: late decisions settle as the even stage's.
+     - tdc_code_hold at fast 2.41 to 1.43 LSB; retimer at fast 1.34 (signoff sim, 0c158d6).
