@@ -54,81 +54,80 @@ output FREF_I is the FREF of the TDC and the retimer above.
 ## Results
 
 Every figure below comes from one run of `.ci/run` (`signoff run signoff/ilitrace.toml`) in a
-clean clone of commit 4c35453 with an empty HOME on 2026-12-21, 8 cores ("the CI run"), unless its
+clean clone of commit e1fb7ca with an empty HOME on 2026-12-23, 8 cores ("the CI run"), unless its
 line names another run. Every transistor figure is from the schematic (xschem cells with the plan's
 wire loads; the DCO core's first layout is not yet in the decks); the settle bench's come from
 behavioural blocks fitted on the schematic at that corner; the model's from the model
 (model/ilitrace_model.py) with its parameters from its own short runs of the schematic at that
 corner and its loop gain from the logic's own learning there; the logic bench's from the logic in
 Icarus around a behavioural loop. Limits are the specification's, or the plan's where the row says
-"plan"; "pending" means the row is on `signoff/pending` with its reason. The CI run ended in
-SIGNOFF FAIL: the rows count (slow, fast) and loop_start (fast) failed there and were not yet on
-`signoff/pending`; they are now, with their causes as far as known (doc/failures.md).
+"plan"; "pending" means the row is on `signoff/pending` with its reason. The CI run exited 0 with
+SIGNOFF OPEN in 62.3 minutes: every row that failed there is on `signoff/pending`.
 
 | row | figure | typ | slow | fast | limit | status |
 |---|---|---|---|---|---|---|
-| range_low | dco.f_low_ghz | 3.611 | 3.464 | 3.775 | ≤ 3.90 GHz | met (signoff sim on 9815063, see below) |
-| range_high | dco.f_high_ghz | 4.473 | 4.324 | 4.626 | ≥ 4.10 GHz | met on the schematic (signoff sim on 9815063); fails at slow on the drawn core |
-| coarse_overlap | dco.coarse_overlap_pct | 70.5 | 70.8 | 70.2 | ≥ 20 % | met (signoff sim on 9815063) |
-| mid_overlap | dco.mid_overlap_pct | 78.5 | 74.8 | 81.4 | ≥ 20 % | met (signoff sim on 9815063) |
-| dco_stress (plan, R13) | dco.peak_v | 1.382 | 1.320 | 1.464 | ≤ 1.5 V | met (gate–source, gate–drain, drain–source; signoff sim on 9815063) |
-| dco_cold_start (plan, R11) | dco.cold_start_growth_pct_ns | – | 58.3 | – | ≥ 20 %/ns | met (the slow run's start-up at −40 °C; signoff sim on 9815063) |
-| fine_step (plan) | dco.fine_step_khz | 98.3 | 93.7 | 100.6 | ≤ 150 kHz | met (signoff sim on 9815063) |
-| buffer_duty (plan) | dco.ckv_duty_pct | 50.96 | 50.67 | 50.40 | 48–52 % | met (CKV_P/N into the serializer's 80 fF; signoff sim on 9815063) |
-| buffer_edge (plan) | dco.ckv_edge_ps | 23.3 | 31.8 | 17.2 | ≤ 40 ps | met (signoff sim on 9815063) |
-| tdc_step | tdc.step_ps | 11.59 | 16.14 | 8.39 | ≤ 18 ps at slow | met (signoff sim on 0c158d6) |
-| tdc_range | tdc.range_ps | 522 | 726 | 378 | ≥ 300 ps | met (signoff sim on 0c158d6) |
-| tdc_step_mismatch | tdc.step_ps, seeds 1–3 | – | 16.08, 15.86, 15.88 | – | ≤ 18 ps | met (signoff sim on 0c158d6) |
-| tdc_range_mismatch | tdc.range_ps, seeds 1–3 | – | – | 369.0, 375.2, 369.6 | ≥ 300 ps | met (signoff sim on 0c158d6) |
+| range_low | dco.f_low_ghz | 3.611 | 3.464 | 3.775 | ≤ 3.90 GHz | met |
+| range_high | dco.f_high_ghz | 4.473 | 4.324 | 4.626 | ≥ 4.10 GHz | met on the schematic; fails at slow on the drawn core |
+| coarse_overlap | dco.coarse_overlap_pct | 70.5 | 70.8 | 70.2 | ≥ 20 % | met |
+| mid_overlap | dco.mid_overlap_pct | 78.5 | 74.8 | 81.4 | ≥ 20 % | met |
+| dco_stress (plan, R13) | dco.peak_v | 1.381 | 1.320 | 1.464 | ≤ 1.5 V | met (gate–source, gate–drain, drain–source) |
+| dco_cold_start (plan, R11) | dco.cold_start_growth_pct_ns | – | 58.3 | – | ≥ 20 %/ns | met (the slow run's start-up at ss, 1.14 V, −40 °C) |
+| fine_step (plan) | dco.fine_step_khz | 98.3 | 93.7 | 100.6 | ≤ 150 kHz | met |
+| buffer_duty (plan) | dco.ckv_duty_pct | 50.96 | 50.67 | 50.40 | 48–52 % | met (CKV_P/N into the serializer's 80 fF) |
+| buffer_edge (plan) | dco.ckv_edge_ps | 23.3 | 31.8 | 17.2 | ≤ 40 ps | met |
+| tdc_step | tdc.step_ps | 11.59 | 16.14 | 8.39 | ≤ 18 ps at slow | met |
+| tdc_range | tdc.range_ps | 522 | 726 | 378 | ≥ 300 ps | met |
+| tdc_step_mismatch | tdc.step_ps, seeds 1–3 | – | 16.08, 15.86, 15.88 | – | ≤ 18 ps | met |
+| tdc_range_mismatch | tdc.range_ps, seeds 1–3 | – | – | 369.0, 375.2, 369.6 | ≥ 300 ps | met |
 | tdc_devices (plan) | tdc.devices | 711 | 711 | 711 | ≤ 720 | met (fref_buf's 4 are its own block) |
-| tdc_code_hold (issue 26) | tdc.code_hold_lsb | – | – | 1.43 | ≤ 2 LSB at fast | met (signoff sim on 0c158d6; 2.41 on cb5a9cc) |
+| tdc_code_hold (issue 26) | tdc.code_hold_lsb | – | – | 1.43 | ≤ 2 LSB at fast | met (2.41 before the odd stage's mend, signoff sim on cb5a9cc) |
 | (reported) | tdc.slide_error_lsb | – | – | 1.09 | – | the retimer row's test on the scan's 16 ps windows |
-| sampler_skew (plan, R14) | tdc.sampler_skew_ps | 1.32 | 1.72 | 1.82 | ≤ 15 ps | met at the corners (the same in signoff sim on 0c158d6) |
+| sampler_skew (plan, R14) | tdc.sampler_skew_ps | 1.32 | 1.72 | 1.82 | ≤ 15 ps | met at the corners |
 | fref_noise (plan) | model.fref_jitter_ps | 0.026 | 0.043 | 0.023 | ≤ 0.3 ps rms | met |
-| retimer_monotonic | retimer.backward_steps | 0 | 0 | 0 | 0 steps | met (the logic's own φ_E; fast: signoff sim on 0c158d6, typ and slow not re-run since) |
-| retimer_step | retimer.step_error_lsb | 1.39 | 1.01 | 1.34 | ≤ 2 LSB | met (the logic's own φ_E; fast: signoff sim on 0c158d6, typ and slow not re-run since) |
-| (reported) | retimer.fit_step_error_lsb | 1.40 | 1.01 | 1.07 | – | the bench's own fit |
-| (reported) | retimer.fallback_step_error_lsb | 1.39 | 62.5 | 1.34 | – | – |
+| retimer_monotonic | retimer.backward_steps | 0 | 0 | 0 | 0 steps | met (the logic's own φ_E) |
+| retimer_step | retimer.step_error_lsb | 0.71 | 1.02 | 1.29 | ≤ 2 LSB | met (the logic's own φ_E) |
+| (reported) | retimer.fit_step_error_lsb | 0.71 | 1.01 | 1.06 | – | the bench's own fit |
+| (reported) | retimer.fallback_step_error_lsb | 0.71 | 61.9 | 1.29 | – | – |
 | lock_typ | settle.locked | 1 | – | – | 1 | met |
 | lock | settle.locked | 1 | 1 | 1 | 1 | met |
-| (reported) | settle.lock_time_us | 18.91 | 18.02 | 17.84 | – | – |
+| (reported) | settle.lock_time_us | 25.23 | 16.88 | 17.25 | – | – |
 | settle_decode (plan) | settle.decode_errors | 0 | 0 | 0 | 0 | met |
 | count_typ | loop.count_errors | 0 | – | – | 0 | met |
-| count | loop.count_errors | 0 | 10 | 1 | 0 | pending: a one-CK4 (4 UI) slip at slow and fast |
+| count | loop.count_errors | 0 | 0 | 1 | 0 | pending: a one-CK4 (4 UI) slip at fast |
 | sign_typ, sign | loop.sign_errors | 0 | 0 | 0 | 0 | met |
-| power | loop.power_mw | 14.40 | 12.68 | 16.27 | ≤ 90 mW at typ | met |
-| model_agreement | loop.step_error_pct | 2.04 | 1.36 | 0.91 | ≤ 20 % | met (from the loop's first answer) |
-| (reported) | loop.step_error_phie_pct | 12.2 | 9.2 | 8.5 | – | – |
-| loop_start (plan) | loop.start_offset_steps | 0.66 | 0.49 | 7.98 | ±1 fine step | pending at fast |
+| power | loop.power_mw | 14.50 | 12.88 | 16.35 | ≤ 90 mW at typ | met |
+| model_agreement | loop.step_error_pct | 1.11 | 4.28 | 3.56 | ≤ 20 % | met (from the loop's first answer) |
+| (reported) | loop.step_error_phie_pct | 22.5 | 8.2 | 15.0 | – | – |
+| loop_start (plan) | loop.start_offset_steps | 0.78 | 0.25 | 8.29 | ±1 fine step | pending at fast |
 | latency_error (plan) | loop.latency_error | 0 | 0 | 0 | 0 | met |
-| loop_gain (plan) | loop.gain_error_pct | 5.9 | 4.2 | 4.8 | ≤ 20 % | met (gain seen 0.941 / 0.958 / 0.952) |
+| loop_gain (plan) | loop.gain_error_pct | 12.4 | 12.1 | 7.0 | ≤ 20 % | met (gain seen 0.876 / 0.879 / 0.930) |
 | fi_clamped (plan) | loop.fi_clamped | 0 | 0 | 0 | 0 | met |
-| bandwidth | model.bandwidth_mhz | 1.021 | 1.041 | 1.040 | 0.7–1.3 MHz | met (loop gain from the logic's learning) |
-| peaking | model.peaking_db | 0.76 | 0.75 | 0.75 | ≤ 1.5 dB | met |
-| jitter | model.jitter_ps | 0.85 | 1.04 | 0.61 | ≤ 1.5 ps rms (stretch 1.2) | met, and the stretch |
-| spur | model.spur_dbc | −52.0 | −49.6 | −58.0 | ≤ −40 dBc (stretch −45) | met, and the stretch |
-| (reported) | model.jitter_fallback_ps, spur_fallback_dbc | 17.4, −23.3 | 12.5, −23.0 | 19.6, −16.7 | – | – |
-| (reported) | model.dco_pn_1mhz_dbc | −105.9 | −108.3 | −106.4 | – | – |
-| logic | the logic bench's 20 cases in Icarus, once | – | 3.9 | 3.4, and the fault after the spec check | 4.1 min |
+| bandwidth | model.bandwidth_mhz | 1.032 | 1.016 | 1.031 | 0.7–1.3 MHz | met (loop gain from the logic's learning) |
+| peaking | model.peaking_db | 0.76 | 0.76 | 0.76 | ≤ 1.5 dB | met |
+| jitter | model.jitter_ps | 0.74 | 1.01 | 0.59 | ≤ 1.5 ps rms (stretch 1.2) | met, and the stretch |
+| spur | model.spur_dbc | −53.7 | −49.2 | −59.0 | ≤ −40 dBc (stretch −45) | met, and the stretch |
+| (reported) | model.jitter_fallback_ps, spur_fallback_dbc | 17.4, −24.7 | 22.8, −14.9 | 23.0, −16.3 | – | – |
+| (reported) | model.dco_pn_1mhz_dbc | −105.4 | −105.2 | −105.6 | – | – |
+| logic | logic.failures | 1 | – | – | 0 | pending: corner_slow's FREF sweep, 58 of 2,000 samples a count off (R28) |
 | logic_checks | logic.checks | 235 | – | – | ≥ 100 | met |
 | setup, hold, drc, lvs, antenna | flow.* | not built | | | | pending |
 
 FREF reaches the TDC and the retimer through `fref_buf` in every deck (85 / 109 / 69 ps from the
 pad's mid-ramp, 28 / 39 / 21 ps edges). The retimer sweep's CKV_D and CKV_T come from `cml2cmos` on a
-4 GHz sine of the tank's own swing at the corner (0.351 / 0.333 / 0.412 V, the bench's own DCO run)
+4 GHz sine of the tank's own swing at the corner (0.405 / 0.419 / 0.465 V, the bench's own DCO run)
 behind R_p/2 a side; its rows hold the logic's own φ_E: the captures replayed through the RTL, which
-learns its TDC period and rise/fall offset from the sweep's codes (358 / 524 in Q10 at typ / slow,
-against the bench's fit 354 / 523).
+learns its TDC period and rise/fall offset from the sweep's codes (a period of 21.78 / 15.47 / 30.28
+steps, against the bench's fit 21.72 / 15.43 / 30.34).
 
-The DCO rows come from `signoff sim signoff/ilitrace.toml dco --corner C --samples 0` on 9815063,
-one corner at a time, on the 192 µm pair that starts the tank at the cold end (doc/failures.md,
-"DCO: no start at its reset codes at ss, 1.14 V, -40 °C"); the other figures above are the CI
-run's, on the earlier 64 µm pair. No code's amplitude falls in the dco bench's read windows
-(dco.amp_fall_pct_ns −0.68 / −0.70 / −1.04 %/ns). The bench's slow run also starts the tank from a
-1 mV kick at the reset codes at ss, 1.14 V, −40 °C, wcs, Q 10 (row dco_cold_start); the other codes
-of the band search and the other crossings of supply, temperature and passives were run by hand
-(the lowest growth +20.7 %/ns), and the AMP table by coarse code is not built (`signoff/pending`,
-dco_amp_table).
+The DCO core's pair is 192/0.13 µm, so that the tank starts at the cold end (doc/failures.md, "DCO:
+no start at its reset codes at ss, 1.14 V, -40 °C"). No code's amplitude falls in the dco bench's
+read windows (dco.amp_fall_pct_ns −0.68 / −0.70 / −1.04 %/ns). The bench's slow run also starts the
+tank from a 1 mV kick at the reset codes at ss, 1.14 V, −40 °C, wcs, Q 10 (row dco_cold_start); the
+other codes of the band search and the other crossings of supply, temperature and passives were run
+by hand on 9815063 (the lowest growth +20.7 %/ns), and the AMP table by coarse code is not built
+(`signoff/pending`, dco_amp_table). The TDC's odd stage has a wider output pull-up (M13 0.8 µm), so
+that its late decisions settle as the even stage's (doc/failures.md, issue 26); the tdc bench's
+slide scan at fast (row tdc_code_hold) holds it.
 
 The model's loop gain is the learned K̂_DCO and TDC period of the logic's own run at the corner
 (benches/logic/tb_learn.sv) against the corner's transistor gains, and its PI gains, dither and
@@ -191,8 +190,8 @@ check of `signoff run signoff/ilitrace.toml` at every corner, then the pending l
 ## Bench times
 
 Every bench prints its own cost: `cpu_minutes` (its own and its simulators' CPU time) and
-`wall_minutes`. The CI run of 4c35453 (`.ci/run` on a clean clone with an empty HOME, 8 cores) took
-65.6 minutes: the spec check 3,598 s, then the logic fault 273 s; about 450 core-minutes in all. The benches' new
+`wall_minutes`. The CI run of e1fb7ca (`.ci/run` on a clean clone with an empty HOME, 8 cores) took
+62.3 minutes: the spec check 3,413 s, then the logic fault 274 s; about 445 core-minutes in all. The benches' new
 neighbours (the buffer in the dco bench and the retimer deck, the receiver in every FREF deck, the
 loop's longer fine check and sampler runs) are paid for by the retimer deck, which on a sine runs
 14 % cheaper than on ideal pulses (no breakpoints cut its steps). Against the plan's 85 minutes (90
@@ -208,14 +207,14 @@ other jobs leave; the loop decks run at full speed beside them and the retimer b
 
 | bench | runs a corner | transistor-ns a corner (about) | core-min alone (`signoff sim`) typ / slow / fast | core-min in the CI run typ / slow / fast | wall in the CI run |
 |---|---|---|---|---|---|
-| dco | 53 of the core with its buffer and bias (about 440 transistors), 3–13.5 ns each (and at slow the 10 ns start-up at −40 °C), and two of the bias alone | 90 k | 4.6 / 4.3 / 4.4 (9815063) | 5.6 / 5.6 / 5.9 | 5.8–6.4 min |
-| tdc | the samplers' apertures (8 small decks) and the line with its buffer and the receiver, 10 conversions; at fast (not the seeds) the slide scan, 40 conversions of 1.48 ns | 46 k, and 50 k at fast for the scan | 4.5 / 3.9 / 7.9, 3.9 of it the scan (0c158d6) | 5.1 / 4.6 / 5.0 (before the scan) | 4.8–5.2 min (before the scan) |
-| tdc, mismatch seeds | as tdc, three at slow and three at fast | 46 k each | – | 4.7, 4.5, 4.8 / 4.7, 4.6, 4.2 (order of the logs) | 4–6 min |
-| retimer | short runs (DCO swing, clock path, TDC fit, R aperture), then four chunks of 1,280 transistors and 159 ns | 820 k | 62.6 at typ (cf3ce6c) | 78.9 / 70.0 / 100.4 | 47–54 min |
-| model | DCO codes, 30 charge kicks, `.noise`, one TDC line run, the samplers on the divider's CK4, the receiver's noise, the logic's learning in Icarus | 45 k | 4.3 / 4.2 / 4.4 (24c0911) | 4.8 / 4.9 / 5.2 | 5.4–6.0 min |
-| settle | its own TDC fit, DCO fit and lock-band run, clock path, then 23 µs of behavioural loop | 45 k | 5.0 / 4.9 / – (d4f724d) | 6.4 / 6.2 / 6.0 | 4.1–4.4 min |
-| loop | its own start runs (TDC fit, DCO fit, fine check over the deck's start window, clock path and samplers on the buffer's CK4), then the transistor deck of 1,408 transistors and 168 ns | 290 k | 23.8 / 22.9 / – (d4f724d) | 32.1 / 28.9 / 38.6 | 25–34 min |
-| logic | the logic bench's 20 cases in Icarus, once | – | 3.9 | 3.4, and the fault after the spec check | 4.1 min |
+| dco | 53 of the core with its buffer and bias (about 440 transistors), 3–13.5 ns each (and at slow the 10 ns start-up at −40 °C), and two of the bias alone | 90 k | 4.6 / 4.3 / 4.4 (9815063) | 4.6 / 4.9 / 4.8 | 4.6–4.9 min |
+| tdc | the samplers' apertures (8 small decks) and the line with its buffer and the receiver, 10 conversions; at fast (not the seeds) the slide scan, 40 conversions of 1.48 ns | 46 k, and 50 k at fast for the scan | 4.5 / 3.9 / 7.9, 3.9 of it the scan (0c158d6) | 4.1 / 3.5 / 8.5, the scan's included | 3.5–9.6 min |
+| tdc, mismatch seeds | as tdc, three at slow and three at fast | 46 k each | – | 3.4, 3.7, 4.3 / 4.8, 4.7, 4.7 (seeds 1–3) | 3.4–6.0 min |
+| retimer | short runs (DCO swing, clock path, TDC fit, R aperture), then four chunks of 1,280 transistors and 159 ns | 820 k | 62.6 at typ (cf3ce6c) | 78.6 / 69.1 / 98.5 | 45–52 min |
+| model | DCO codes, 30 charge kicks, `.noise`, one TDC line run, the samplers on the divider's CK4, the receiver's noise, the logic's learning in Icarus | 45 k | 4.3 / 4.2 / 4.4 (24c0911) | 4.4 / 4.2 / 4.8 | 4.4–5.0 min |
+| settle | its own TDC fit, DCO fit and lock-band run, clock path, then 23 µs of behavioural loop | 45 k | 5.0 / 4.9 / – (d4f724d) | 6.4 / 5.9 / 5.9 | 3.9–4.8 min |
+| loop | its own start runs (TDC fit, DCO fit, fine check over the deck's start window, clock path and samplers on the buffer's CK4), then the transistor deck of 1,408 transistors and 168 ns | 290 k | 23.8 / 22.9 / – (d4f724d) | 30.5 / 27.1 / 36.5 | 23–32 min |
+| logic | the logic bench's 20 cases in Icarus, once | – | 3.9 | 2.9, and the fault after the spec check | 4.0 min |
 
 "Alone" is `signoff sim` of that bench at one corner with the machine shared with other work, on
 the commit named in the cell; the runs' folders were not kept.
