@@ -13,7 +13,7 @@ C {ipin.sym} -400 -500 0 0 {name=p6 lab=CO[3:0]}
 C {ipin.sym} -400 -480 0 0 {name=p7 lab=MI[5:0]}
 C {ipin.sym} -400 -460 0 0 {name=p8 lab=FI[127:0]}
 C {ipin.sym} -400 -440 0 0 {name=p9 lab=AMP[1:0]}
-T {dco_core: NMOS cross-coupled LC core (coil outside, centre tap at VDD). Tail 2.5 mA = 50 x IDCO (50 uA) at AMP = 2 (nominal); AMP 0/1/2/3 = 2.1/2.3/2.5/2.7 mA. Range 3.60-4.46 GHz at typ.} -400 -800 0 0 0.2 0.2 {}
+T {dco_core: NMOS cross-coupled LC core (coil outside, centre tap at VDD). Tail 2.5 mA = 50 x IDCO (50 uA) at AMP = 2 (nominal); AMP 0/1/2/3 = 2.1/2.3/2.5/2.7 mA. Range 3.61-4.47 GHz at typ (the CI run of e1fb7ca).} -400 -800 0 0 0.2 0.2 {}
 T {Banks: bit = 1 switches a capacitor in and lowers f. Coarse 4-bit and mid 6-bit binary cap_cmim pairs across VP/VN with NMOS switches; fine: 128 MOS capacitors a side behind a series cap_cmim divider.} -400 -770 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=M1 l=0.13u w=192u ng=48 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=VP}
