@@ -408,10 +408,8 @@ def line_nodes():
     return nodes
 
 
-def line_deck(vdd, corner, conversions=CONVERSIONS):
-    qs = " ".join(f"q_{i}" for i in range(N - 1, -1, -1))
-    fref = fref_source(vdd, f"vfref frs 0 pulse(0 {vdd} {T0:.4e} {FREF_EDGE:.4e} {FREF_EDGE:.4e} "
-                            f"{T_FREF / 2 - FREF_EDGE:.4e} {T_FREF:.4e})")
+def clock_path(vdd):
+    """The line's CKV_T: the buffer on a sine tank with its loads (the line deck's and the scan's)."""
     return f"""
 * supplies: the tdc alone on vdd (its power), the buffer on its own rail (vddo in the part)
 vdd VDD 0 {vdd}
@@ -430,7 +428,14 @@ cdiv ckv_d 0 30f
 cw_t ckv_t 0 40f
 * at dc the buffer's third-stage latch is metastable: start it at one side
 .nodeset v(xbuf.a3)=0 v(xbuf.a3b)={vdd}
-* the divider's state through its output inverters (about 1 kohm) and 10 fF of wire, one Gray step
+"""
+
+
+def line_deck(vdd, corner, conversions=CONVERSIONS):
+    qs = " ".join(f"q_{i}" for i in range(N - 1, -1, -1))
+    fref = fref_source(vdd, f"vfref frs 0 pulse(0 {vdd} {T0:.4e} {FREF_EDGE:.4e} {FREF_EDGE:.4e} "
+                            f"{T_FREF / 2 - FREF_EDGE:.4e} {T_FREF:.4e})")
+    return clock_path(vdd) + f"""* the divider's state through its output inverters (about 1 kohm) and 10 fF of wire, one Gray step
 * a conversion between sa's and sb's instants
 vg1 g1s 0 {gray_pwl(vdd, 0, corner, conversions)}
 vg0 g0s 0 {gray_pwl(vdd, 1, corner, conversions)}
@@ -706,19 +711,7 @@ def scan_deck(vdd, conversions=SCAN_CONVERSIONS):
                             f"{SCAN_PERIOD / 2 - FREF_EDGE:.5e} {SCAN_PERIOD:.5e})")
     stop = SCAN_START + conversions * SCAN_PERIOD + 1.7e-9    # the last read: FREF's delay to stage 45 at fast
     nodes = ["v(fref)"] + [f"v(xtdc.f_{i})" for i in range(N)] + [f"v(q_{i})" for i in range(N)]
-    return f"""
-vdd VDD 0 {vdd}
-vddo VDDO 0 {vdd}
-vp vp 0 sin({vdd} {V_DIFF / 2} {F_CKV:g} 0 0 0)
-vn vn 0 sin({vdd} {-V_DIFF / 2} {F_CKV:g} 0 0 0)
-iicml VDDO icml {I_CML:g}
-xbuf VDDO 0 vp vn icml ckv_p ckv_n ckv_d ckv_t cml2cmos
-cser_p ckv_p 0 80f
-cser_n ckv_n 0 80f
-cdiv ckv_d 0 30f
-cw_t ckv_t 0 40f
-.nodeset v(xbuf.a3)=0 v(xbuf.a3b)={vdd}
-vg1 g_1 0 0
+    return clock_path(vdd) + f"""vg1 g_1 0 0
 vg0 g_0 0 0
 xtdc VDD 0 fref ckv_t g_1 g_0 {qs} sa_1 sa_0 sb_1 sb_0 tdc
 * FREF: the pad (50 ohm, 100 ps edges) through fref_buf, a period of three CKV/2 periods and {SCAN_SLIDE * 1e12:g} ps
