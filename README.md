@@ -124,7 +124,7 @@ no start at its reset codes at ss, 1.14 V, -40 °C"). No code's amplitude falls 
 read windows (dco.amp_fall_pct_ns −0.68 / −0.70 / −1.04 %/ns). The bench's slow run also starts the
 tank from a 1 mV kick at the reset codes at ss, 1.14 V, −40 °C, wcs, Q 10 (row dco_cold_start); the
 other codes of the band search and the other crossings of supply, temperature and passives were run
-by hand on 9815063 (the lowest growth +20.7 %/ns), and the AMP table by coarse code is not built
+by hand outside the benches (doc/failures.md), so no figure of theirs stands here, and the AMP table by coarse code is not built
 (`signoff/pending`, dco_amp_table). The TDC's odd stage has a wider output pull-up (M13 0.8 µm), so
 that its late decisions settle as the even stage's (doc/failures.md, issue 26); the tdc bench's
 slide scan at fast (row tdc_code_hold) holds it.

@@ -780,10 +780,10 @@ extraction pass; its two rows have no bench yet, see signoff/pending, dco_core_l
   (capacitance only, as signoff/dco_core.toml sets it, with the coil's pi model, bias_cgm and
   cml2cmos as the analog top places them) range_high fails at slow (ss, 1.14 V, 125 C, wcs, Q 10):
   the top code (coarse 0, mid 0, fine 0) stays below 4.0 GHz in transient and in small signal
-  alike, so no band there holds 4.0 GHz and the loop cannot lock at slow on the drawn core. On
-  the 192 µm pair's core (9815063) the dco bench's slow deck for that code, run by hand with the
-  extracted core in place of the schematic, reads 3.886 GHz against the schematic's 4.325 GHz: the
-  loss is the drawn wiring's capacitance. The
+  alike, so no band there holds 4.0 GHz and the loop cannot lock at slow on the drawn core. The
+  192 µm pair's drawn core stays below 4.0 GHz there too (a hand run outside the benches, so no
+  figure stands here until a bench of the project runs the extracted core); the loss is the drawn
+  wiring's capacitance. The
   plate straps are the cause (3.7 fF of
   wiring a mid unit against its 4.6 fF cap); each unit with its own plate nodes in the schematic,
   a smaller CFIX and a shorter trunk are the next cut.
