@@ -72,7 +72,7 @@ C {lab_pin.sym} 1200 530 0 0 {name=l36 lab=VSS}
 C {sg13g2_pr/cap_cmim.sym} 1500 0 0 0 {name=CFIX model=cap_cmim w=22u l=22u m=1 spiceprefix=X}
 C {lab_pin.sym} 1500 -30 0 0 {name=l37 lab=VP}
 C {lab_pin.sym} 1500 30 0 0 {name=l38 lab=VN}
-T {fixed tank capacitance: sets the top of the range (4.48 GHz at typ) with the pair's own} 1550 -40 0 0 0.2 0.2 {}
+T {fixed tank capacitance: sets the top of the range with the pair's own capacitance (4.47 GHz at typ, the CI run of e1fb7ca)} 1550 -40 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 0 800 0 0 {name=CCOP0 model=cap_cmim w=7.5u l=7.5u m=1 spiceprefix=X}
 C {lab_pin.sym} 0 770 0 0 {name=l39 lab=VP}
 C {lab_pin.sym} 0 830 0 0 {name=l40 lab=COA0}
