@@ -42,10 +42,13 @@ build/logic:
 tests:
 	$(PYTHON) -m pytest -q tests
 
-# The test command: the tests, every check of the sign-off, then the list of what is not met yet.
-check: tests netlists logic
+# The test command: the tests, every check of the sign-off (the drawn DCO core's first, then the
+# whole part's), then the list of what is not met yet. Either run's failure fails the check.
+check: tests netlists logic layout
+	signoff run signoff/dco_core.toml; core=$$?; \
 	signoff run signoff/ilitrace.toml; status=$$?; \
-	echo "== signoff/pending =="; cat signoff/pending; exit $$status
+	echo "== signoff/pending =="; cat signoff/pending; \
+	if [ $$core -ne 0 ]; then exit $$core; fi; exit $$status
 
 # The loop at one corner (CORNER=typ by default): the settle bench from reset and the transistor
 # deck started in lock, each on its own runs, and the lock-transient plot of both.

@@ -159,9 +159,9 @@ def fit_frequency(t, v, min_cycles=10, *, max_decay=None):
 
 
 def frequencies(env, workdir, codes, settle=3e-9, window=8e-9, step=2e-12, name="dco_freq", minutes=30,
-                load="buffer", *, min_cycles=10, max_decay=None):
+                load="buffer", *, min_cycles=10, max_decay=None, kick=None):
     """Frequency in Hz of each (co, mi, fi, amp) code, on transistors at the corner (one session),
-    with the tank loaded as circuit() says; min_cycles and max_decay go to fit_frequency."""
+    with the tank loaded and kicked as circuit() says; min_cycles and max_decay go to fit_frequency."""
     workdir = Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
     codes = list(codes)
@@ -176,7 +176,7 @@ def frequencies(env, workdir, codes, settle=3e-9, window=8e-9, step=2e-12, name=
         ctl.append(f"echo run_{k} = done")
         ctl.append("destroy all")
     ctl += [".endc"]
-    body = circuit(codes[0], load) + "\n" + "\n".join(ctl)
+    body = circuit(codes[0], load, kick) + "\n" + "\n".join(ctl)
     for k in range(len(codes)):
         (workdir / f"{name}_{k}.dat").unlink(missing_ok=True)
     text = ngspice(name, body, workdir, extra_includes=INCLUDES, minutes=minutes)
