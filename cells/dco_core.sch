@@ -13,7 +13,7 @@ C {ipin.sym} -400 -500 0 0 {name=p6 lab=CO[3:0]}
 C {ipin.sym} -400 -480 0 0 {name=p7 lab=MI[5:0]}
 C {ipin.sym} -400 -460 0 0 {name=p8 lab=FI[127:0]}
 C {ipin.sym} -400 -440 0 0 {name=p9 lab=AMP[1:0]}
-T {dco_core: NMOS cross-coupled LC core (coil outside, centre tap at VDD). Tail 2.5 mA = 50 x IDCO (50 uA) at AMP = 2 (nominal); AMP 0/1/2/3 = 2.1/2.3/2.5/2.7 mA. The range is sized on the drawn core (signoff/dco_core.toml); its figures are in the README.} -400 -800 0 0 0.2 0.2 {}
+T {dco_core: NMOS cross-coupled LC core (coil outside, centre tap at VDD). Tail 2.5 mA = 50 x IDCO (50 uA) at AMP = 2 (nominal); AMP 0/1/2/3 = 2.1/2.3/2.5/2.7 mA. Range 3.61-4.47 GHz at typ (the CI run of e1fb7ca).} -400 -800 0 0 0.2 0.2 {}
 T {Banks: bit = 1 switches a capacitor in and lowers f. Coarse 4-bit and mid 6-bit binary cap_cmim pairs across VP/VN with NMOS switches; fine: 128 MOS capacitors a side behind a series cap_cmim divider.} -400 -770 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=M1 l=0.13u w=192u ng=48 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=VP}
@@ -69,10 +69,10 @@ T {RF-CF: 20 kohm, 0.6 pF, 13 MHz pole on the tail gate: bias noise kept off the
 C {sg13g2_pr/cap_cmim.sym} 1200 500 0 0 {name=CF model=cap_cmim w=20u l=20u m=1 spiceprefix=X}
 C {lab_pin.sym} 1200 470 0 0 {name=l35 lab=NG}
 C {lab_pin.sym} 1200 530 0 0 {name=l36 lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 1500 0 0 0 {name=CFIX model=cap_cmim w=20.5u l=20.5u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1500 0 0 0 {name=CFIX model=cap_cmim w=22u l=22u m=1 spiceprefix=X}
 C {lab_pin.sym} 1500 -30 0 0 {name=l37 lab=VP}
 C {lab_pin.sym} 1500 30 0 0 {name=l38 lab=VN}
-T {fixed tank capacitance, 20.5 um square: sized on the extracted core (the core bench of signoff/dco_core.toml), whose wiring the schematic lacks, so that the drawn top code clears 4.10 GHz at typ and fast; smaller would take the schematic top code's off coarse switches past the 1.5 V stress limit at fast} 1550 -40 0 0 0.2 0.2 {}
+T {fixed tank capacitance: sets the top of the range with the pair's own capacitance (4.47 GHz at typ, the CI run of e1fb7ca)} 1550 -40 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 0 800 0 0 {name=CCOP0 model=cap_cmim w=7.5u l=7.5u m=1 spiceprefix=X}
 C {lab_pin.sym} 0 770 0 0 {name=l39 lab=VP}
 C {lab_pin.sym} 0 830 0 0 {name=l40 lab=COA0}

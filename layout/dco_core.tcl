@@ -108,8 +108,7 @@ mkdev pu    sg13_lv_pmos w 0.15 l 1 nf 1 {*}$MOS    ;# plate pull-up
 mkdev fine  sg13_lv_nmos w 0.31 l 0.3 nf 1 {*}$MOS  ;# fine MOS capacitor
 mkdev cc    cap_cmim w 7.5 l 7.5                    ;# coarse unit cap
 mkdev cm    cap_cmim w 1.75 l 1.75                  ;# mid unit cap
-set CFIXW 20.5                                      ;# CFIX side, um (cells/dco_core.sch)
-mkdev cfix  cap_cmim w $CFIXW l $CFIXW
+mkdev cfix  cap_cmim w 22 l 22
 mkdev cs    cap_cmim w 16.2 l 16.2
 mkdev cx    cap_cmim w 19 l 19
 mkdev cf    cap_cmim w 20 l 20
@@ -412,12 +411,12 @@ for {set r 0} {$r < 3} {incr r} {
 }
 set ytrunk0 [expr {[lindex $epair0 0] - 1.0}]
 
-# --- CFIX (VP to VN): under the VP trunk; its bottom plate runs right to the VN trunk.
-set ycfix [expr {round(([lindex $e 1] + $CFIXW / 2.0 + 2.0) * 100.0) / 100.0}]   ;# on the 10 nm grid, as every row above
+# --- CFIX (22 um square, VP to VN): under the VP trunk; its bottom plate runs right to the VN trunk.
+set ycfix [expr {round(([lindex $e 1] + 13.0) * 100.0) / 100.0}]   ;# on the 10 nm grid, as every row above
 place cfix -12.5 $ycfix
 R metal5 -2.5 [expr {$ycfix-1.0}] [expr {$XT + $TW/2 + 0.6}] [expr {$ycfix+1.0}]
 via 5 [expr {$XT + $TW/2}] $ycfix
-set ybank [expr {$ycfix + $CFIXW / 2.0 + 0.6 + 1.0}]   ;# 0.6: the bottom plate beyond the MIM
+set ybank [expr {$ycfix + 11.6 + 1.0}]
 
 # --- bank slices.  A slice: the switch on the axis, pull-down (nearer) and pull-up of each plate,
 # mirrored; a p-tap under each pull-down, an n-well tap under each pull-up; the plate caps under
