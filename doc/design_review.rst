@@ -3,7 +3,7 @@ Design review table
 
 Each finding of the design reviews of the plan (R1–R10 on the first plan, R11–R19 on the first
 transistor loop, R20–R24 on the revised plan, R25–R41 on the first design at every corner, R42–R46
-on the plan's revision for them, R47–R50 from runs outside the corners, I25 and I26 from issues 25 and 26), the fix that the design carries, and the test or run
+on the plan's revision for them, R47–R50 from runs outside the corners, I25, I26 and I30 from issues 25, 26 and 30), the fix that the design carries, and the test or run
 that covers it. "Covered" names a run that was made; "open" names what is still to be built, and
 the item on ``signoff/pending`` that holds it.
 
@@ -389,3 +389,8 @@ the item on ``signoff/pending`` that holds it.
      - low
      - Odd stage's M13 0.8: late decisions settle as the even stage's.
      - tdc_code_hold at fast 2.41 to 1.43 LSB; retimer at fast 1.34 (signoff sim, 0c158d6).
+   * - I30
+     - The drawn core's top code below 4.10 GHz at typ (4.014 GHz).
+     - medium
+     - Open: CFIX 20.5 µm met it but broke the model's jitter at typ; left out.
+     - core bench of ``signoff/dco_core.toml`` in CI; pending ``dco_core:spec:range_high``.

@@ -11,9 +11,10 @@ window. Synthesisable SystemVerilog on the retimed reference searches
 the bands, detects the phase error and filters it (type-II PI, 1 MHz).
 
 Status: first cut, unfinished. Every analog block is first-cut transistors; the DCO core has a
-first layout (DRC and LVS clean by hand, not yet in the loop's decks or CI); extracted, that
-core fails range_high at slow, where its top code stays below 4.0 GHz, so the loop cannot lock at
-slow on it. The loop locks from
+first layout, checked in CI (`signoff run signoff/dco_core.toml`: DRC, LVS, a C-only extraction and
+the core bench on the extracted core) but not yet in the loop's decks; extracted, that core fails
+range_high at typ as well as at slow (its top code 4.014 GHz at typ, 3.889 at slow, against
+4.10), so at slow the loop cannot lock on it. The loop locks from
 reset at every corner on behavioural blocks fitted to the transistor benches (settle bench), and
 the whole transistor loop deck runs in CI at every corner with a ¼-UI phase step compared with the
 model, started in lock (within one fine step of 4.0 GHz) from a state that the loop bench finds from
@@ -56,7 +57,8 @@ output FREF_I is the FREF of the TDC and the retimer above.
 Every figure below comes from one run of `.ci/run` (`signoff run signoff/ilitrace.toml`) in a
 clean clone of commit e1fb7ca with an empty HOME on 2026-12-23, 8 cores ("the CI run"), unless its
 line names another run. Every transistor figure is from the schematic (xschem cells with the plan's
-wire loads; the DCO core's first layout is not yet in the decks); the settle bench's come from
+wire loads; the DCO core's first layout is not yet in the decks), except the two "drawn" rows,
+which are the extracted core's; the settle bench's come from
 behavioural blocks fitted on the schematic at that corner; the model's from the model
 (model/ilitrace_model.py) with its parameters from its own short runs of the schematic at that
 corner and its loop gain from the logic's own learning there; the logic bench's from the logic in
@@ -67,7 +69,9 @@ SIGNOFF OPEN in 62.3 minutes: every row that failed there is on `signoff/pending
 | row | figure | typ | slow | fast | limit | status |
 |---|---|---|---|---|---|---|
 | range_low | dco.f_low_ghz | 3.611 | 3.464 | 3.775 | ≤ 3.90 GHz | met |
-| range_high | dco.f_high_ghz | 4.473 | 4.324 | 4.626 | ≥ 4.10 GHz | met on the schematic; fails at slow on the drawn core |
+| range_high | dco.f_high_ghz | 4.473 | 4.324 | 4.626 | ≥ 4.10 GHz | met on the schematic; fails at typ and slow on the drawn core (next two rows) |
+| range_low (drawn) | core.f_low_ghz | 3.430 | 3.292 | 3.579 | ≤ 3.90 GHz | met (`signoff run signoff/dco_core.toml` on 6ceb1ea) |
+| range_high (drawn) | core.f_high_ghz | 4.014 | 3.889 | 4.144 | ≥ 4.10 GHz | pending at typ and slow (same run; issue 30) |
 | coarse_overlap | dco.coarse_overlap_pct | 70.5 | 70.8 | 70.2 | ≥ 20 % | met |
 | mid_overlap | dco.mid_overlap_pct | 78.5 | 74.8 | 81.4 | ≥ 20 % | met |
 | dco_stress (plan, R13) | dco.peak_v | 1.381 | 1.320 | 1.464 | ≤ 1.5 V | met (gate–source, gate–drain, drain–source) |
@@ -152,7 +156,9 @@ Tuning bands (the dco bench at each corner): `doc/dco_tuning.png`, written by
 `benches/plot_dco.py` from the dco bench's code tables (`make dco-plot`; the plot names its run).
 The DCO core's first layout: `doc/dco_core_layout.png` (drawn by layout/plot_layout.py from `make
 layout`'s GDS on 9815063), 92.9 × 631.4 µm, 58,654 µm²; DRC, LVS and a C-only extraction pass in `signoff run
-signoff/dco_core.toml` run by hand, not in CI, and the extracted core is not yet in the decks.
+signoff/dco_core.toml` (run by hand on 6ceb1ea, and in CI since that commit), whose core bench runs
+the extracted core in the dco bench's circuit (the drawn rows above); the extracted core is not yet
+in the loop's decks.
 
 ## Commands
 
@@ -177,13 +183,14 @@ Run the dco bench at the three corners and write the tuning bands' plot `doc/dco
 
     make dco-plot
 
-Draw the DCO core (Magic, into `build/layout/`) and check it (DRC, LVS, C-only extraction; its
-own rows have no bench yet):
+Draw the DCO core (Magic, into `build/layout/`) and check it (DRC, LVS, C-only extraction, and
+the core bench's range on the extracted core):
 
     make layout && signoff run signoff/dco_core.toml
 
-Pass the tests (the command that CI runs, through `.ci/run`): the measurement code's tests, every
-check of `signoff run signoff/ilitrace.toml` at every corner, then the pending list:
+Pass the tests (the command that CI runs, through `.ci/run`): the measurement code's tests, the
+drawn core's `signoff run signoff/dco_core.toml`, every check of `signoff run
+signoff/ilitrace.toml` at every corner, then the pending list:
 
     make check
 
@@ -199,6 +206,12 @@ with the drawn core, the flow and four faults) about 20 minutes are left for the
 decks, the flow, the three faults still to come and the supply rails; the same tree ran a third
 slower on another machine of this kind before. The specification's aim of 30 minutes is out of
 reach with three-corner transistor sweeps on 8 cores.
+
+Since 6ceb1ea `make check` also runs `signoff run signoff/dco_core.toml` first: 372 s in a
+`.ci/run` of c1f5eb0 (a clean clone, empty HOME, 8 cores, nothing else running), whose whole run took
+6,775 s (113 minutes): on that day the same benches took about twice their CPU time of the CI run of
+e1fb7ca (the dco bench 10.2–11.2 core-minutes a corner against 4.6–4.9), so the whole figure is
+this machine's that day, not the tree's; the stop's own CI of the tree before read 3,231 s.
 
 signoff starts the jobs in the order of the locked rows (dco, tdc and its six mismatch seeds,
 retimer, model, settle, loop, logic), eight at once, and counts the retimer bench as one job

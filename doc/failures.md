@@ -757,7 +757,7 @@ Each failure met while designing: what failed, its cause, its fix. Newest last.
 ## DCO core layout, first cut (layout/dco_core.tcl)
 Faults met while drawing the core, each with its fix; the runs are `make layout` then `signoff run
 signoff/dco_core.toml` by hand (build/layout, build/signoff/dco_core: DRC, LVS and the C-only
-extraction pass; its two rows have no bench yet, see signoff/pending, dco_core_layout).
+extraction pass).
 - Small generated devices broke metal and via spacing (M1.b, M2.b, V1.b on 0.15/0.13 and
   0.31/0.3 devices): the kit's generators put Via1 and a Metal2 stub on every terminal. Fix: every
   MOS generated with Metal1 terminals and one gate contact; the script places its own vias.
@@ -773,20 +773,8 @@ extraction pass; its two rows have no bench yet, see signoff/pending, dco_core_l
   extents each run prints.
 - XP and XN not symmetric (204 against 155 fF): both fine tracks ran to the axis and the packer put
   them on different levels. Fix: tracks extend outward only; 201.3 fF each.
-- Open (not a DRC or LVS fault): the drawn wiring adds 110–219 fF to the core's differential
-  capacitance (AC at 4 GHz, typ, schematic against extracted, build/work-layout/ac: top code 1.216
-  against 1.435 pF, bottom 1.878 against 1.988 pF); the banks' span falls from 662 to 553 fF and,
-  were the core the whole tank, the top frequency would fall by 7.9 %. On the extracted core
-  (capacitance only, as signoff/dco_core.toml sets it, with the coil's pi model, bias_cgm and
-  cml2cmos as the analog top places them) range_high fails at slow (ss, 1.14 V, 125 C, wcs, Q 10):
-  the top code (coarse 0, mid 0, fine 0) stays below 4.0 GHz in transient and in small signal
-  alike, so no band there holds 4.0 GHz and the loop cannot lock at slow on the drawn core. The
-  192 µm pair's drawn core stays below 4.0 GHz there too (a hand run outside the benches, so no
-  figure stands here until a bench of the project runs the extracted core); the loss is the drawn
-  wiring's capacitance. The
-  plate straps are the cause (3.7 fF of
-  wiring a mid unit against its 4.6 fF cap); each unit with its own plate nodes in the schematic,
-  a smaller CFIX and a shorter trunk are the next cut.
+- The drawn wiring's capacitance, and the tank sized on it: "DCO: the drawn core's top below
+  4.10 GHz at typ (issue 30)".
 
 ## Retimer bench: too few pairs at fast
 - Failed: in the CI run of 7035b87 the retimer bench at fast ran its four chunks to the end and then
@@ -1311,3 +1299,30 @@ extraction pass; its two rows have no bench yet, see signoff/pending, dco_core_l
   on 0c158d6). The aperture decks still read the late flip 0.6 ns after the clock: they put the odd
   stage's 10-26 ps and the even stage's 7-13 ps later than the line does (fast to slow; open: read
   them where the line is read).
+
+## DCO: the drawn core's top below 4.10 GHz at typ (issue 30)
+- Failed: with the 192 µm pair (issue 25) the drawn core's top code (coarse 0, mid 0, fine 0,
+  AMP 2) read 4.014 GHz at typ, 3.889 at slow and 4.144 at fast against range_high's 4.10 GHz
+  (`signoff run signoff/dco_core.toml` on 6ceb1ea, the core bench's first run). No bench had run
+  the extracted core: the dco bench runs the schematic, and the core bench was not built.
+- Cause: CFIX (22 µm) was sized on the schematic. At the top code the drawn core's tank holds
+  1,571.8 fF differential against the schematic's 1,263.8 fF (the core bench's tank_c_top_ff at
+  typ, that run and `signoff sim signoff/dco_core.toml core --corner typ --schematic` on
+  ebdc9d9). Hand runs of the same deck with parts of the extracted netlist taken out put most of
+  the difference in the wiring, the tank nodes' own (the pair's drain tracks beside its TAIL
+  track, the trunks) and the banks' plate wiring in about equal parts, and a sixth in the drawn
+  devices' diffusions.
+- Attempt 1, left out (c1f5eb0, reverted in 76accd0): CFIX 20.5 µm square, sized on the
+  extracted core. In the CI run of c1f5eb0 the drawn core's top code read 4.147 / 4.024 /
+  4.271 GHz at typ / slow / fast, and every dco bench row held (at fast the schematic's top code
+  at 4.806 GHz put the off coarse switches' drain-gate at 1.491 V of 1.5, range_low at 3.873 GHz
+  of 3.90: the schematic bounds how far CFIX can go). The loop deck's listed misses at fast did not
+  grow by a tenth (loop_start 8.61 fine steps against 8.29, one count error; `signoff sim loop
+  --corner fast` on a tree with c1f5eb0's netlists). But the model bench's jitter and spur rows
+  failed at typ: 2.37 ps rms and −35.2 dBc, against 0.74 ps and −53.7 dBc in the CI run of
+  e1fb7ca (slow and fast held: 1.05 and 0.59 ps). Reruns of the model's time-domain part on that
+  run's typ parameters (model_params.json) at DCO offsets of 500, 540, 700, 740, 782 and 820 kHz
+  all give 2.28–2.42 ps and −34.9 to −35.7 dBc, so the offset is not the cause; the same run on a
+  line of uniform steps reads 0.75 ps (jitter_uniform_tdc_ps), so the line's stage instants at
+  typ, which the model bench takes from its own line run on the buffer at the tank's swing, are
+  part of it. Not yet found; until it is, the mend is left out and the row stays listed.
