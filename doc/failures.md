@@ -1322,7 +1322,13 @@ extraction pass).
   failed at typ: 2.37 ps rms and −35.2 dBc, against 0.74 ps and −53.7 dBc in the CI run of
   e1fb7ca (slow and fast held: 1.05 and 0.59 ps). Reruns of the model's time-domain part on that
   run's typ parameters (model_params.json) at DCO offsets of 500, 540, 700, 740, 782 and 820 kHz
-  all give 2.28–2.42 ps and −34.9 to −35.7 dBc, so the offset is not the cause; the same run on a
-  line of uniform steps reads 0.75 ps (jitter_uniform_tdc_ps), so the line's stage instants at
-  typ, which the model bench takes from its own line run on the buffer at the tank's swing, are
-  part of it. Not yet found; until it is, the mend is left out and the row stays listed.
+  all give 2.28–2.42 ps and −34.9 to −35.7 dBc, so the offset is not the cause. A model bench
+  run at typ on 091c140 (CFIX 22 µm again, `signoff sim model --corner typ`) reads 0.738 ps and
+  −53.7 dBc; taking that run's parameters one group at a time into c1f5eb0's typ parameters, only
+  the logic's learned TDC gain mends it: tdc_gain_logic 0.047607 (Q16 3120) in place of 0.047394
+  (3106) gives 0.747 ps and −54.2 dBc, while its stage instants, apertures, K_fine, K_fine as the
+  logic scales it and latency each leave 2.35–2.37 ps. With 3106 the logic's gain times the line's
+  own period (21.06 steps) is 0.9982 of a CKV period, with 3120 above 1: the phase detector's
+  wrap then leaves a gap, and the loop hunts across it. The cause is in the logic's TDC
+  normalisation (the learned period's resolution and the gain's rounding), not in the DCO; until
+  the logic holds for either sign of that error, the mend is left out and the row stays listed.
