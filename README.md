@@ -210,8 +210,8 @@ reach with three-corner transistor sweeps on 8 cores.
 Since 6ceb1ea `make check` also runs `signoff run signoff/dco_core.toml` first: 372 s in a
 `.ci/run` of c1f5eb0 (a clean clone, empty HOME, 8 cores, nothing else running), whose whole run took
 6,775 s (113 minutes): on that day the same benches took about twice their CPU time of the CI run of
-e1fb7ca (the dco bench 10.2–11.2 core-minutes a corner against 4.6–4.9), so the whole figure is
-this machine's that day, not the tree's; the stop's own CI of the tree before read 3,231 s.
+e1fb7ca (the dco bench, whose decks differ only in CFIX, 10.2–11.2 core-minutes a corner against
+4.6–4.9), so most of the rise is that day's machine; the landing CI of f474cdc read 3,231 s.
 
 signoff starts the jobs in the order of the locked rows (dco, tdc and its six mismatch seeds,
 retimer, model, settle, loop, logic), eight at once, and counts the retimer bench as one job
