@@ -54,13 +54,13 @@ def run(e):
     os.environ["SIGNOFF_NETLIST"] = str(cells(e))
     codes = [TOP, BOTTOM]
     f = dco_lib.frequencies(env(), work, codes, name="core_freq", kick=KICK, **RUN)
-    swing = dco_lib.swings(work, "core_freq", 1)[0]
-    for code, fk, dv in zip(codes, f, dco_lib.swings(work, "core_freq", 2)):
+    swing = dco_lib.swings(work, "core_freq", len(codes))
+    for code, fk, dv in zip(codes, f, swing):
         print(f"# code {code}: {fk / 1e9:.4f} GHz, swing {dv:.3f} V peak")
     report({
         "f_high_ghz": f[0] / 1e9,
         "f_low_ghz": f[1] / 1e9,
-        "swing_top_v": swing,
+        "swing_top_v": swing[0],
         "tank_c_top_ff": float(dco_lib.tank_c([f[0]])[0]) * 1e15,
     })
 
