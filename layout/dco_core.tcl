@@ -21,14 +21,15 @@ set TOP dco_core
 # each side as up to 1.35 mA; AC: the tank's circulating current, V_diff / (w L) = 0.45 V / 25 ohm,
 # about 18 mA peak, runs in the trunks between the pair and the caps.  Current density taken as
 # <= 1 mA/um for Metal1-Metal5 at 125 C (a design value, not a kit figure); TopMetal1 is 2 um thick.
-# - VP and VN trunks: TopMetal1, 9 um wide (TW), 436.5 um long in this floor plan:
-#   0.018 x 436.5 / 9 = 0.87 ohm a side end to end (each run prints TRUNK with the figure it drew);
+# - VP and VN trunks: TopMetal1, 9 um wide (TW), 443 um long in this floor plan:
+#   0.018 x 443 / 9 = 0.89 ohm a side end to end (each run prints TRUNK with the figure it drew);
 #   the caps hang along it, so the mean series resistance to a cap is about half that.
 # - Pair drain and gate tracks, in each of its three rows: Metal3, 1.4 um wide, 31 um from the farthest finger to the trunk
 #   stack: 0.088 x 31 / 1.4 = 2.0 ohm end to end, about 1 ohm to the average finger; each joins its
 #   trunk through 9 Via3, 9 Via4 and 4 TopVia1 cuts (1 ohm, 1 ohm and 0.55 ohm).
-# - TAIL: Metal3 1.4 um along the pair, an M4 strap 3 um wide down to the tail rows (2.7 mA).
-set TW 9.0          ;# trunk width, um
+# - TAIL: Metal3 0.8 um along the pair (0.9 mA a row, 0.45 mA each way from the axis), an M4 strap
+#   3 um wide down to the tail rows (2.7 mA).
+set TW 9.0          ;# trunk width, um: 6.7 um would take only about 3 fF off the tank for 0.3 ohm more
 set XT 8.0          ;# inner edge of each trunk, um from the axis
 set XC 12.5         ;# axis of the cap columns under the trunks
 
@@ -87,6 +88,7 @@ proc mkdev {key model args} {
     global DEV TOP
     set c [magic::gencell_makecell sg13g2::$model {*}$args]
     set DEV($key) $c
+    set DEV($key,w) [dict get [dict merge {w 0} $args] w]
     load $c
     foreach lab {D S G D0 S1 G0 G1 C1 C2 R1 R2} {
         box 9999um 9999um 9999um 9999um
@@ -108,7 +110,8 @@ mkdev pu    sg13_lv_pmos w 0.15 l 1 nf 1 {*}$MOS    ;# plate pull-up
 mkdev fine  sg13_lv_nmos w 0.31 l 0.3 nf 1 {*}$MOS  ;# fine MOS capacitor
 mkdev cc    cap_cmim w 7.5 l 7.5                    ;# coarse unit cap
 mkdev cm    cap_cmim w 1.75 l 1.75                  ;# mid unit cap
-mkdev cfix  cap_cmim w 22 l 22
+set CFIXW 22.0                                      ;# CFIX side, um (cells/dco_core.sch)
+mkdev cfix  cap_cmim w $CFIXW l $CFIXW
 mkdev cs    cap_cmim w 16.2 l 16.2
 mkdev cx    cap_cmim w 19 l 19
 mkdev cf    cap_cmim w 20 l 20
@@ -147,9 +150,14 @@ proc strips {key} {
     for {set k 0} {$k <= $nf} {incr k} { lappend out [expr {$x0 + $k * $p}] }
     return [list $out $y0 $p $nf]
 }
-proc row {y items taps ext {wide {}} {order {}}} {
-    # items: {key x flip {lab net ...}}; taps: {kind x1 x2 yt net}; ext: {net {xa xb} ...}
-    global DEV TRK
+# FOOT: devices whose strips take their via at the strip's foot (or on the track where a track lies
+# over the strip), so that the M2 risers of neighbouring strips, on different nets, run side by side
+# as short a way as they can (pair: drain beside TAIL; coarse switch: plate beside plate).
+set FOOT {pairu swc}
+proc row {y items taps ext {wide {}} {order {}} {gap 0.34}} {
+    # items: {key x flip {lab net ...}}; taps: {kind x1 x2 yt net}, kind p, n, or pu (a p-tap above
+    # the row, on a track above it); ext: {net {xa xb} ...}; gap: space between track levels
+    global DEV TRK FOOT
     set down {}; set up {}
     foreach it $items {
         lassign $it key x flip conns
@@ -162,7 +170,9 @@ proc row {y items taps ext {wide {}} {order {}}} {
                     set sgn [expr {$flip ? -1 : 1}]
                     set gxa [expr {$x + $sgn * $gx}]
                     set gxb [expr {$x + $sgn * ($gx + ($nf - 1) * $p)}]
-                    R metal1 [expr {min($gxa,$gxb)-0.13}] [expr {$y+$gy-0.08}] [expr {max($gxa,$gxb)+0.13}] [expr {$y+$gy+0.08}]
+                    # the bar's bottom on the 5 nm grid and its top 0.16 um above it (two rounded edges may make it 0.155)
+                    set gyb [sn [expr {$y+$gy-0.08}]]
+                    R metal1 [expr {min($gxa,$gxb)-0.13}] $gyb [expr {max($gxa,$gxb)+0.13}] [expr {$gyb+0.16}]
                     set tx [expr {($gxa + $gxb) / 2.0}]; set ty [expr {$y + $gy}]
                 } else {
                     lassign [tpos $key G $x $y $flip] tx ty
@@ -179,13 +189,16 @@ proc row {y items taps ext {wide {}} {order {}}} {
                     lassign [tpos $key $lab $x $y $flip] tx ty
                 }
                 R metal1 [expr {$tx-0.13}] [expr {$ty-0.5}] [expr {$tx+0.13}] [expr {$ty+0.05}]
-                lappend down [list $net $tx [expr {$ty - 0.3}]]
+                # the strip's foot: its M1 is w - 0.14 tall about the label
+                set yb {}
+                if {$key in $FOOT} { set yb [expr {$ty - ($DEV($key,w) - 0.14) / 2.0}] }
+                lappend down [list $net $tx [expr {$ty - 0.3}] $yb]
             }
         }
     }
     foreach t $taps {
         lassign $t kind x1 x2 yt net
-        if {$kind eq "p"} {
+        if {$kind in {p pu}} {
             R psubdiff $x1 [expr {$yt-0.18}] $x2 [expr {$yt+0.18}]
             R psubdiffcont [expr {$x1+0.07}] [expr {$yt-0.08}] [expr {$x2-0.07}] [expr {$yt+0.08}]
         } else {
@@ -193,10 +206,14 @@ proc row {y items taps ext {wide {}} {order {}}} {
             R nsubdiffcont [expr {$x1+0.07}] [expr {$yt-0.08}] [expr {$x2-0.07}] [expr {$yt+0.08}]
         }
         R metal1 [expr {$x1+0.02}] [expr {$yt-0.13}] [expr {$x2-0.02}] [expr {$yt+0.13}]
-        lappend down [list $net [expr {($x1+$x2)/2.0}] $yt]
+        if {$kind eq "pu"} { lappend up [list $net [expr {($x1+$x2)/2.0}] $yt] } else { lappend down [list $net [expr {($x1+$x2)/2.0}] $yt] }
     }
-    # Track levels: below the lowest drain/source via, above the highest gate via.
+    # Track levels: below the lowest drain/source via, above the highest gate via.  Where no tap lies
+    # below the row and the strips take their vias at their feet, the tracks start under the feet.
     set lo 1e9; foreach d $down { set lo [expr {min($lo, [lindex $d 2])}] }
+    if {[lsearch -index 0 $taps p] < 0 && [llength $down] && [lindex $down 0 3] ne ""} {
+        set lo 1e9; foreach d $down { set yb [lindex $d 3]; set lo [expr {min($lo, $yb ne "" ? $yb + 0.2 : [lindex $d 2])}] }
+    }
     set hi -1e9; foreach u $up { set hi [expr {max($hi, [lindex $u 2])}] }
     set ys {}
     foreach {terms dir base} [list $down -1 $lo $up 1 $hi] {
@@ -237,7 +254,7 @@ proc row {y items taps ext {wide {}} {order {}}} {
             lset levels $L [concat [lindex $levels $L] [list [list $a $b]]]
             set lev($net) $L
         }
-        # each level as wide as its widest net (0.36 um unless the row says), 0.34 um apart
+        # each level as wide as its widest net (0.36 um unless the row says), gap apart (0.34 um unless the row says)
         set lw {}
         for {set L 0} {$L < [llength $levels]} {incr L} { lappend lw 0.36 }
         foreach net [array names lev] {
@@ -245,7 +262,7 @@ proc row {y items taps ext {wide {}} {order {}}} {
         }
         set off 0.32
         set centre {}
-        foreach w $lw { lappend centre [expr {$off + $w / 2.0}]; set off [expr {$off + $w + 0.34}] }
+        foreach w $lw { lappend centre [expr {$off + $w / 2.0}]; set off [expr {$off + $w + $gap}] }
         foreach net [lsort [array names lev]] {
             lassign $span($net) a b
             set w [lindex $lw $lev($net)]
@@ -256,8 +273,14 @@ proc row {y items taps ext {wide {}} {order {}}} {
             lappend ys [expr {$yt - $w/2}] [expr {$yt + $w/2}]
         }
         foreach t $terms {
-            lassign $t net tx ty
+            lassign $t net tx ty yb
             set yt $tracky($net)
+            if {$yb ne ""} {
+                # via at the strip's foot, or on the track where the track lies over the strip
+                set ty [expr {max($yt, $yb + 0.2)}]
+                # via1 on via2: the M2 between them 0.58 um tall for the M2 area rule (0.144 um2)
+                if {abs($ty - $yt) < 0.3} { R metal2 [expr {$tx-0.13}] [expr {min($ty,$yt)-0.29}] [expr {$tx+0.13}] [expr {max($ty,$yt)+0.29}] }
+            }
             via 1 $tx $ty
             R metal2 [expr {$tx-0.13}] [expr {min($ty,$yt)-0.16}] [expr {$tx+0.13}] [expr {max($ty,$yt)+0.16}]
             via 2 $tx $yt
@@ -374,8 +397,11 @@ foreach t $TRK(VSS) {
 # Tank wires of the pair: each row's drain tracks (down) and gate tracks (up) of VP and VN are M3
 # 1.4 um wide (at most 1.35 mA DC a side over three rows; <= 1 mA/um taken for M1-M5 at 125 C),
 # 31 um from the far finger to the trunk stack: 0.088 x 31 / 1.4 = 2.0 ohm end to end, about 1 ohm
-# seen by the average finger; TAIL 1.4 um, the rows joined by the TAIL strap on the axis.  The drain
-# tracks lie TAIL, VN, VP from the fingers down.
+# seen by the average finger; TAIL 0.8 um, the rows joined by the TAIL strap on the axis.  The drain
+# tracks lie TAIL, VN, VSS, VP from the fingers down, the gate tracks VN, VSS, VP up, 1.0 um apart (at
+# 0.34 um their M3 sidewalls alone gave 22 fF VP-VN and 30 fF VP-VSS): VP meets VN only across a VSS
+# track.  The p-tap lies above the row, so that the drain tracks start under the strips' feet and the
+# risers beside TAIL stay short.
 proc bigstack {x yt tw d} {
     set h [expr {$tw / 2.0}]
     R metal4 [expr {$x - $d*0.1}] [expr {$yt-$h}] [expr {$x + $d*2.6}] [expr {$yt+$h}]
@@ -386,7 +412,8 @@ proc bigstack {x yt tw d} {
 }
 set up 2.2
 set pat {A B B A A B B A A B B A A B B A}
-set ypair [expr {$ytail_top + 9.5}]
+set PGAP 1.0   ;# pair track levels 1.0 um apart
+set ypair [expr {$ytail_top + 9.5 + 1.98}]   ;# 3 x 0.66 um more for the wider drain-track gaps
 set ypair0 $ypair
 for {set r 0} {$r < 3} {incr r} {
     set items {}
@@ -399,7 +426,8 @@ for {set r 0} {$r < 3} {incr r} {
         }
     }
     foreach x [list [expr {-8.5 * $up}] [expr {8.5 * $up}]] { lappend items [list pairu $x 0 {D0 VSS S1 VSS D2 VSS G VSS}] }
-    set e [row $ypair $items [list [list p -20.0 20.0 [expr {$ypair - 2.95}] VSS]] [list VP {-14.0 0} VN {0 14.0} TAIL {-1.6 1.6} VSS {-6.9 6.9}] {VP 1.4 VN 1.4 TAIL 1.4}]
+    set e [row $ypair $items [list [list pu -20.0 20.0 [expr {$ypair + 2.95}] VSS]] [list VP {-14.0 0} VN {0 14.0} TAIL {-1.6 1.6} VSS {-6.9 6.9}] \
+        {VP 1.4 VN 1.4 TAIL 0.8} {TAIL VN VSS VP} $PGAP]
     lappend ROWS [list pair$r $ypair $e]
     if {$r == 0} { set epair0 $e }
     # each row's tracks up to the trunks: M3 -> M4 -> M5 -> TopMetal1 through via arrays (9 Via3,
@@ -411,12 +439,12 @@ for {set r 0} {$r < 3} {incr r} {
 }
 set ytrunk0 [expr {[lindex $epair0 0] - 1.0}]
 
-# --- CFIX (22 um square, VP to VN): under the VP trunk; its bottom plate runs right to the VN trunk.
-set ycfix [expr {round(([lindex $e 1] + 13.0) * 100.0) / 100.0}]   ;# on the 10 nm grid, as every row above
+# --- CFIX (VP to VN): under the VP trunk; its bottom plate runs right to the VN trunk.
+set ycfix [expr {round(([lindex $e 1] + $CFIXW / 2.0 + 2.0) * 100.0) / 100.0}]   ;# on the 10 nm grid, as every row above
 place cfix -12.5 $ycfix
 R metal5 -2.5 [expr {$ycfix-1.0}] [expr {$XT + $TW/2 + 0.6}] [expr {$ycfix+1.0}]
 via 5 [expr {$XT + $TW/2}] $ycfix
-set ybank [expr {$ycfix + 11.6 + 1.0}]
+set ybank [expr {$ycfix + $CFIXW / 2.0 + 0.6 + 1.0}]   ;# 0.6: the bottom plate beyond the MIM
 
 # --- bank slices.  A slice: the switch on the axis, pull-down (nearer) and pull-up of each plate,
 # mirrored; a p-tap under each pull-down, an n-well tap under each pull-up; the plate caps under
@@ -529,7 +557,14 @@ for {set r 0} {$r < 16} {incr r} {
         lappend items [list fine [expr {-$x}] 0 [list D XP S XP G "FI\[$k\]"]]
         lappend items [list fine $x 1 [list D XN S XN G "FI\[$k\]"]]
     }
-    set e [row $y $items [list [list p -12.0 12.0 [expr {$y - 1.1}] VSS]] [list XP [list [expr {-$XO}] [expr {-$XO}]] XN [list $XO $XO] VSS [list [expr {-$XO}] $XO]]]
+    # only the rows that CX (2, 3) and RX (6 on VSS, 8 and 9 on XP) reach run out to +-XO; the others
+    # end at the XP/XN and VSS straps: 40 % less wiring on XP, which CS carries in series to the tank
+    if {$r in {2 3 6 8 9}} {
+        set fext [list XP [list [expr {-$XO}] [expr {-$XO}]] XN [list $XO $XO] VSS [list [expr {-$XO}] $XO]]
+    } else {
+        set fext [list XP [list [expr {-$XK-0.2}] [expr {-$XK-0.2}]] XN [list [expr {$XK+0.2}] [expr {$XK+0.2}]] VSS [list [expr {-$XS-0.2}] [expr {$XS+0.2}]]]
+    }
+    set e [row $y $items [list [list p -12.0 12.0 [expr {$y - 1.1}] VSS]] $fext]
     lappend ROWS [list fine$r $y $e]
 }
 set ytop [lindex $e 1]
