@@ -392,5 +392,5 @@ the item on ``signoff/pending`` that holds it.
    * - I30
      - The drawn core's top code below 4.10 GHz at typ (4.014 GHz).
      - medium
-     - Open: CFIX 20.5 µm met it; left out, as the logic's learned TDC gain there broke the model's jitter at typ.
+     - Open: tank wiring cut in the layout (4.084 GHz). A smaller CFIX meets it but waits for the TDC decode on the line's reach (``tdc_reach``).
      - core bench of ``signoff/dco_core.toml`` in CI; pending ``dco_core:spec:range_high``.

@@ -13,8 +13,9 @@ the bands, detects the phase error and filters it (type-II PI, 1 MHz).
 Status: first cut, unfinished. Every analog block is first-cut transistors; the DCO core has a
 first layout, checked in CI (`signoff run signoff/dco_core.toml`: DRC, LVS, a C-only extraction and
 the core bench on the extracted core) but not yet in the loop's decks; extracted, that core fails
-range_high at typ as well as at slow (its top code 4.014 GHz at typ, 3.889 at slow, against
-4.10), so at slow the loop cannot lock on it. The loop locks from
+range_high at typ as well as at slow (its top code 4.084 GHz at typ, 3.954 at slow, against
+4.10), so at slow the loop cannot lock on it. A smaller fixed capacitor would meet it at typ and
+fast, but waits for the logic's TDC decode to be mended (`signoff/pending`, tdc_reach). The loop locks from
 reset at every corner on behavioural blocks fitted to the transistor benches (settle bench), and
 the whole transistor loop deck runs in CI at every corner with a ¼-UI phase step compared with the
 model, started in lock (within one fine step of 4.0 GHz) from a state that the loop bench finds from
@@ -70,8 +71,8 @@ SIGNOFF OPEN in 62.3 minutes: every row that failed there is on `signoff/pending
 |---|---|---|---|---|---|---|
 | range_low | dco.f_low_ghz | 3.611 | 3.464 | 3.775 | ≤ 3.90 GHz | met |
 | range_high | dco.f_high_ghz | 4.473 | 4.324 | 4.626 | ≥ 4.10 GHz | met on the schematic; fails at typ and slow on the drawn core (next two rows) |
-| range_low (drawn) | core.f_low_ghz | 3.430 | 3.292 | 3.579 | ≤ 3.90 GHz | met (`signoff run signoff/dco_core.toml` on 6ceb1ea) |
-| range_high (drawn) | core.f_high_ghz | 4.014 | 3.889 | 4.144 | ≥ 4.10 GHz | pending at typ and slow (same run; issue 30) |
+| range_low (drawn) | core.f_low_ghz | 3.465 | 3.325 | 3.618 | ≤ 3.90 GHz | met (`signoff run signoff/dco_core.toml` on 0543c7b) |
+| range_high (drawn) | core.f_high_ghz | 4.084 | 3.954 | 4.219 | ≥ 4.10 GHz | pending at typ and slow (same run) |
 | coarse_overlap | dco.coarse_overlap_pct | 70.5 | 70.8 | 70.2 | ≥ 20 % | met |
 | mid_overlap | dco.mid_overlap_pct | 78.5 | 74.8 | 81.4 | ≥ 20 % | met |
 | dco_stress (plan, R13) | dco.peak_v | 1.381 | 1.320 | 1.464 | ≤ 1.5 V | met (gate–source, gate–drain, drain–source) |
@@ -155,8 +156,8 @@ the latency (the CKR edge at which the fine code first moves) and the loop gain 
 Tuning bands (the dco bench at each corner): `doc/dco_tuning.png`, written by
 `benches/plot_dco.py` from the dco bench's code tables (`make dco-plot`; the plot names its run).
 The DCO core's first layout: `doc/dco_core_layout.png` (drawn by layout/plot_layout.py from `make
-layout`'s GDS on 9815063), 92.9 × 631.4 µm, 58,654 µm²; DRC, LVS and a C-only extraction pass in `signoff run
-signoff/dco_core.toml` (run by hand on 6ceb1ea, and in CI since that commit), whose core bench runs
+layout`'s GDS on 0543c7b), 92.9 × 639.5 µm, 59,414 µm²; DRC, LVS and a C-only extraction pass in `signoff run
+signoff/dco_core.toml` (run by hand on 0543c7b, and in CI since 6ceb1ea), whose core bench runs
 the extracted core in the dco bench's circuit (the drawn rows above); the extracted core is not yet
 in the loop's decks.
 

@@ -1327,8 +1327,46 @@ extraction pass).
   −53.7 dBc; taking that run's parameters one group at a time into c1f5eb0's typ parameters, only
   the logic's learned TDC gain mends it: tdc_gain_logic 0.047607 (Q16 3120) in place of 0.047394
   (3106) gives 0.747 ps and −54.2 dBc, while its stage instants, apertures, K_fine, K_fine as the
-  logic scales it and latency each leave 2.35–2.37 ps. With 3106 the logic's gain times the line's
-  own period (21.06 steps) is 0.9982 of a CKV period, with 3120 above 1: the phase detector's
-  wrap then leaves a gap, and the loop hunts across it. The cause is in the logic's TDC
-  normalisation (the learned period's resolution and the gain's rounding), not in the DCO; until
-  the logic holds for either sign of that error, the mend is left out and the row stays listed.
+  logic scales it and latency each leave 2.35–2.37 ps. The cause is in the logic's TDC decode,
+  not in the DCO: see "Logic: the TDC decode wraps at the mean period, not at the line's reach".
+  Any change to the schematic's tank moves the band at which the logic learns its period, so the
+  mend is left out until the decode holds at every learned period.
+- Attempt 2, its layout part kept (0543c7b): the tank's wiring cut in the layout alone (the pair
+  rows' tank tracks 1.0 µm apart with VSS between VP and VN, the tap above the pair rows and the
+  vias at the strips' feet, TAIL 0.8 µm, the coarse switches' vias at their feet, shorter fine-row
+  tracks), about 53 fF off the top code's tank. `signoff run signoff/dco_core.toml` on it: DRC,
+  LVS, PEX pass, range_high 4.084 / 3.954 / 4.219 GHz at typ / slow / fast, range_low 3.465 /
+  3.325 / 3.618. With CFIX 21.5 µm on that layout (schematic and layout, a work tree not
+  committed) the drawn core read 4.130 / 4.001 / 4.264 GHz (range_low 3.493 / 3.353 / 3.647), and
+  the dco bench held every row on the schematic (`signoff sim dco` at each corner: range_low
+  3.644 / 3.495 / 3.807 GHz, overlaps 70.3–70.8 % and 74.5–81.4 %, stress 1.391 / 1.330 / 1.473
+  V, cold start 62.4 %/ns at slow), but the model bench at typ read 2.55 ps and −34.2 dBc (slow
+  0.98 ps, −50.3 dBc; fast 0.54 ps, −58.9 dBc): the logic learned a period of 21.066 steps (Q16
+  3111), inside the band of the decode entry below. CFIX 21.5 µm is left out; no other CFIX was
+  tried, since which side of that band the learned period falls is not a design choice.
+
+## Logic: the TDC decode wraps at the mean period, not at the line's reach (open)
+- Failed: the model bench at typ reads 2.37 ps and −35.2 dBc with CFIX 20.5 µm (the CI run of
+  c1f5eb0; `signoff sim model --corner typ` on a tree with c1f5eb0's dco_core.sch gives the same),
+  0.74 ps and −53.7 dBc with CFIX 22 µm. The two runs differ in the logic's learned period, 21.09
+  against 21.00 steps, the line's mean being 21.06.
+- Cause: the line's first stages are faster than its mean (the model bench's stage instants at
+  typ: stage 22 at 243.8 ps, stage 23 at 258.2 ps), so a CKV period from the line's start spans
+  22.43 steps, while the decode takes one period as P = 21.06 steps, the mean of k2 − k1 over the
+  whole sweep. For P just above 21, the top-bin rule of il_tdc_decode (its lower edge below one
+  period) reads bin 22 as 0.998 and bin 23 as 1.066, above bin 1's 1.024: the phase detector steps
+  back by about one LSB at the wrap, and a lock phase there cycles. At P = 21.00 bin 22 already
+  wraps (1.023, as bin 1) and no step goes back, which is why the CI runs at typ pass.
+- Runs: the model's `worst_phase` and `simulate` on that run's typ parameters (model_params.json,
+  CFIX 22 µm) with tdc_gain_logic set, Q16: 3100, 3106 and 3113 (P 21.14 to 21.05) give 1.22, 2.09
+  and 2.78 ps at the worst lock phase (3106 and 3113: 10 and 14 of the 65 phases over 1.2 ps in
+  their short runs); 3120 and 3127 give 0.74 and 0.73 ps; every P from 21.42 to 22.83 steps gives 0.67–0.79 ps with none over 1.2 ps, 1/22.43 (2922)
+  0.69 ps. On the CFIX 20.5 µm parameters the same gains give the same pattern (3100–3113:
+  1.64–2.96 ps; 3120, 3127 and 2922: 0.70–0.74 ps). At slow (learned P 15.13, reach 15.41) one
+  such band shows (P 15.03: 1.20 ps), at fast (28.69, reach 29.95) none from 28.56 to 29.95.
+- Fix: open. The decode needs the line's reach of one period from its start in place of the mean
+  period, for example the mean of k2 − k1 over samples whose first transition lies in the first
+  bins (the model with a gain of one over the reach: 0.69 ps, above). The retimer bench's
+  sweep (64 steps of 16 ps over four CKV periods) would give, by estimate, about six such samples
+  a polarity against the logic's 16, so the bench and the logic's learning change together. Listed
+  as tdc_reach in signoff/pending.
