@@ -213,6 +213,9 @@ Since 6ceb1ea `make check` also runs `signoff run signoff/dco_core.toml` first: 
 6,775 s (113 minutes): on that day the same benches took about twice their CPU time of the CI run of
 e1fb7ca (the dco bench, whose decks differ only in CFIX, 10.2–11.2 core-minutes a corner against
 4.6–4.9), so most of the rise is that day's machine; the landing CI of f474cdc read 3,231 s.
+The `.ci/run` of cdf053d (a clean clone, empty HOME, 8 cores, nothing else running) took 3,846 s
+(64 minutes) and exited 0: SIGNOFF OPEN on both configurations, every failed row on
+`signoff/pending`.
 
 signoff starts the jobs in the order of the locked rows (dco, tdc and its six mismatch seeds,
 retimer, model, settle, loop, logic), eight at once, and counts the retimer bench as one job
