@@ -14,8 +14,9 @@ Status: first cut, unfinished. Every analog block is first-cut transistors; the 
 first layout, checked in CI (`signoff run signoff/dco_core.toml`: DRC, LVS, a C-only extraction and
 the core bench on the extracted core) but not yet in the loop's decks; extracted, that core fails
 range_high at typ as well as at slow (its top code 4.084 GHz at typ, 3.954 at slow, against
-4.10), so at slow the loop cannot lock on it. A smaller fixed capacitor would meet it at typ and
-fast, but waits for the logic's TDC decode to be mended (`signoff/pending`, tdc_reach). The loop locks from
+4.10), so at slow the loop cannot lock on it. A smaller fixed capacitor met it at typ and fast in
+runs outside CI (records in doc/failures.md), but waits for the logic's TDC decode to be mended
+(`signoff/pending`, tdc_reach). The loop locks from
 reset at every corner on behavioural blocks fitted to the transistor benches (settle bench), and
 the whole transistor loop deck runs in CI at every corner with a ¼-UI phase step compared with the
 model, started in lock (within one fine step of 4.0 GHz) from a state that the loop bench finds from
