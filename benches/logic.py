@@ -242,17 +242,27 @@ LEARN_FIGURES = ("lock_time_us", "co", "mi", "fi", "khat", "scale_q12", "p_q8", 
                  "latency_cycles", "latency", "step_jump_lsb", "step_want_lsb")
 
 
+# the learning run's measured line: each of the 46 stages' instant from stage 0 (ps), in place of
+# i x tdc_step_ps (model.toml's cases keep the even line)
+LEARN_ARRAYS = {"tdc_inst_ps": 46}
+
+
 def learn_svh(values):
-    """The task load_values() of benches/logic/tb_learn.sv: one table of model.toml's keys, every key
-    present and finite, no other."""
-    need = set(TARGETS) | set(ARRAYS)
+    """The task load_values() of benches/logic/tb_learn.sv: one table of model.toml's keys and the
+    measured line's instants (tdc_inst_ps), every key present and finite, no other."""
+    need = set(TARGETS) | set(ARRAYS) | set(LEARN_ARRAYS)
     if set(values) != need:
         raise BenchError(f"the learning run's values lack {sorted(need - set(values))} and have "
                          f"unknown {sorted(set(values) - need)}")
     lines = ["task automatic load_values();"]
     for key, target in TARGETS.items():
         lines.append(f"  {target} = {number(values[key], 'learn', key)};")
-    for key, size in ARRAYS.items():
+    inst = values["tdc_inst_ps"]
+    if isinstance(inst, (list, tuple)) and len(inst) == 46 and \
+            not all(b > a for a, b in zip(inst, inst[1:])):
+        raise BenchError("the learning run's tdc_inst_ps must rise stage by stage")
+    lines.append("  u_loop.tdc_inst_set = 1'b1;")
+    for key, size in {**ARRAYS, **LEARN_ARRAYS}.items():
         vals = values[key]
         if not isinstance(vals, (list, tuple)) or len(vals) != size:
             raise BenchError(f"the learning run's {key} must be a list of {size}")

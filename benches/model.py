@@ -34,8 +34,11 @@ The runs, each on the corner's header and netlist, in $SIGNOFF_DIR:
   each stage's output current with the node held at its bias and the input at the chain's
   threshold, the node's capacitance and its slew in a transient from the pad.
 - The logic's own learning: ilitrace_logic in Icarus around the behavioural loop built from the runs
-  above (benches/logic.py learn), from RST_N to lock; its learned K_DCO, TDC period and mid step, and
-  the fine code's answer to a quarter-UI step (the pipeline's latency).
+  above (benches/logic.py learn; its TDC on the line run's own stage instants), from RST_N to lock;
+  its learned K_DCO, TDC period and mid step, and the fine code's answer to a quarter-UI step (the
+  pipeline's latency). Beside them the line's reach, the steps from its start to one CKV period,
+  and tdc_wrap_error_lsb, that reach less the learned period: the decode's error, in its LSB, where
+  it wraps (row tdc_wrap).
 The model (model/ilitrace_model.py) then gives the figures, with the logic's learned K_DCO and TDC
 gain against the corner's transistor fine step and TDC step (the loop gain, R35), its measured
 latency, its gains as rtl/ holds them (model.read_rtl), the samplers' instants taken as learned, and
@@ -659,12 +662,22 @@ xfb vdd 0 fref_a fref {ports} fref_buf_probe
 
 # ---- the logic's own learning -------------------------------------------------------------------
 
+def line_46(edges):
+    """The 46 stages' instants (ps) from the line run's 45 (stages 0 to 44): stage 45 one step of
+    its own kind (stage 43's, the same polarity) past stage 44."""
+    if len(edges) != 45:
+        raise BenchError(f"the line run gave {len(edges)} stage instants, not 45")
+    ps = [x * 1e12 for x in edges]
+    return ps + [ps[44] + ps[43] - ps[42]]
+
+
 def learning(e, work, dco, td, rt):
     """ilitrace_logic's learning from RST_N to lock in Icarus (benches/logic.py learn) around the
     behavioural loop built from this bench's runs at the corner: the tank (the coil's 1 nH, each
     bank's capacitance from the coarse and mid LSB runs as binary weights, the fine unit from the
     lock band's two runs, C0 such that the lock code (FI 64) has the measured frequency), the TDC's
-    step (the line run), the retimer samplers' instant and window (their runs). The clock path's
+    stage instants (the line run, so that the logic learns its period on the line's own steps, not
+    on an even line), the retimer samplers' instant and window (their runs). The clock path's
     delays, the state's window and the TDC front's offsets are benches/logic/model.toml's at the
     corner (the plan's figures from the settle and tdc benches): the logic learns them itself and
     they move neither its TDC period (the mean over both transitions' polarities) nor K_DCO (counted
@@ -683,7 +696,7 @@ def learning(e, work, dco, td, rt):
         sum(cmi[i] for i in range(6) if mi >> i & 1) - 64 * dco["c_fine"]
     v = dict(plan)
     v.update({"fref_ps": 1e12 / model.F_REF, "l_coil_h": dco_lib.L_DIFF, "c0_f": c0, "cco_f": cco, "cmi_f": cmi,
-              "cfi_f": dco["c_fine"], "tdc_step_ps": td["step"] * 1e12,
+              "cfi_f": dco["c_fine"], "tdc_step_ps": td["step"] * 1e12, "tdc_inst_ps": line_46(td["edges"]),
               "ret_aperture_ps": rt["R"]["aperture"] * 1e12,
               "ret_window_ps": max(rt["R"]["window"], rt["F"]["window"]) * 1e12})
     f = logic.learn(v, work)
@@ -743,6 +756,10 @@ def run(e):
         spread[f"phase_rms_min{tag}_ps"] = min(scores) * p.t_v * 1e12
         spread[f"phase_rms_median{tag}_ps"] = float(np.median(scores)) * p.t_v * 1e12
     clock["model_s"] = time.time() - t
+    # the line's reach: the steps from its start to one CKV period (its stage instants, interpolated);
+    # the decode reads a transition that far in at reach / P periods, so reach - P is its error in
+    # LSB where it wraps
+    reach = float(np.interp(p.t_v, td["edges"], np.arange(len(td["edges"]))))
     figures = {
         "jitter_ps": model.run_jitter_ps(p, runs["dual"][1]),
         "spur_dbc": model.spur_dbc(p, runs["dual"][1])[0],
@@ -794,6 +811,7 @@ def run(e):
         "loop_gain_kdco": p.k_fine_hz / p.k_logic(), "loop_gain_tdc": p.tdc_gain() / (p.tdc_step_s / p.t_v),
         "learned_kdco_khz": p.k_logic() / 1e3, "learned_khat_khz": lg["khat"] * model.F_REF / 2 ** 24 / 1e3,
         "learned_tdc_period_steps": lg["p_q8"] / 256, "tdc_period_steps": p.t_v / p.tdc_step_s,
+        "tdc_reach_steps": reach, "tdc_wrap_error_lsb": reach - lg["p_q8"] / 256,
         "learned_rf_q10": lg["rf_q10"],
         "learned_mid_step_lsb": lg["mstep_q8"] / 256, "learn_loop_mid_step_lsb": lg["loop_mid_hz"] / lg["loop_fine_hz"],
         "learned_coarse": lg["co"], "learned_mid": lg["mi"], "learned_fine": lg["fi"],

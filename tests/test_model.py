@@ -296,6 +296,7 @@ def test_the_logic_learns_the_loop_it_runs_in():
     import tomllib
     import logic
     values = tomllib.loads((Path(__file__).resolve().parent.parent / "benches/logic/model.toml").read_text())["typ"]
+    values["tdc_inst_ps"] = [i * values["tdc_step_ps"] for i in range(46)]    # the even line
     import tempfile
     with tempfile.TemporaryDirectory() as out:
         f = logic.learn(values, out)

@@ -29,6 +29,8 @@ module lb_loop (
   // TDC
   real tdc_step_ps, tdc_off_ps, tdc_off_fall_ps, tdc_sa_ps, tdc_d_ps, tdc_aperture_ps, tdc_valid_ps;
   bit  tdc_dead = 1'b0;            // the line carries no CKV/2: q stays 0
+  real tdc_inst_ps [0:45];         // each stage's own instant from stage 0 (a measured line), used
+  bit  tdc_inst_set = 1'b0;        // when set; else stage i is at i tdc_step_ps
   real start_ps = 100.0;           // first DCO edge
 
   integer seed = 1;
@@ -123,9 +125,15 @@ module lb_loop (
     #(tdc_sa_ps + tdc_d_ps) sb = plant_now ? gray_next(state_at($realtime)) : state_at($realtime);
   end
 
-  // q[i]: CKV/2 at FREF + offset + i step, where CKV/2 toggles at every CKV_T rising edge (high
-  // after an odd edge); a rising transition is read at tdc_off_ps, a falling one at tdc_off_fall_ps.
-  // Edge k is seen from stage first[k] on; q[i] is the level after the latest edge seen at stage i.
+  // stage i's instant from stage 0
+  function automatic real inst(input int i);
+    return tdc_inst_set ? tdc_inst_ps[i] : i * tdc_step_ps;
+  endfunction
+
+  // q[i]: CKV/2 at FREF + offset + stage i's instant, where CKV/2 toggles at every CKV_T rising edge
+  // (high after an odd edge); a rising transition is read at tdc_off_ps, a falling one at
+  // tdc_off_fall_ps. Edge k is seen from stage first[k] on (the first stage whose instant is at or
+  // past it); q[i] is the level after the latest edge seen at stage i.
   always @(posedge fref) begin
     real    tf, t0, lo, hi, at [0:15];
     longint k, k0, kt;
@@ -133,14 +141,18 @@ module lb_loop (
     tf = $realtime;
     #(tdc_valid_ps);
     lo = tf + ((tdc_off_ps < tdc_off_fall_ps) ? tdc_off_ps : tdc_off_fall_ps) - tdc_aperture_ps;
-    hi = tf + ((tdc_off_ps > tdc_off_fall_ps) ? tdc_off_ps : tdc_off_fall_ps) + 46 * tdc_step_ps + tdc_aperture_ps;
+    hi = tf + ((tdc_off_ps > tdc_off_fall_ps) ? tdc_off_ps : tdc_off_fall_ps) + inst(45) + tdc_step_ps + tdc_aperture_ps;
     k0 = ne;
     while (k0 > 1 && k0 > ne - NH + 2 && edge_t(k0) > lo) k0 = k0 - 1;
     m = 0;
     for (k = k0; k <= ne && m < 16 && (k == k0 || edge_t(k) <= hi); k = k + 1) begin
       lv[m] = k % 2;
       at[m] = edge_t(k) - tf - ((k % 2) ? tdc_off_ps : tdc_off_fall_ps);   // seen where i step >= at
-      first[m] = (m == 0) ? 0 : $rtoi($ceil(at[m] / tdc_step_ps));
+      first[m] = 0;
+      if (m > 0) begin
+        first[m] = 46;
+        for (int i = 45; i >= 0; i--) if (inst(i) >= at[m]) first[m] = i;
+      end
       m = m + 1;
     end
     for (int i = 0; i < 46; i++) begin
@@ -149,7 +161,7 @@ module lb_loop (
       q[i] = lv[sel];
       // a sampler this close to an edge reads either level
       for (j = 1; j < m; j++)
-        if (at[j] - i * tdc_step_ps < tdc_aperture_ps / 2.0 && i * tdc_step_ps - at[j] < tdc_aperture_ps / 2.0 && coin())
+        if (at[j] - inst(i) < tdc_aperture_ps / 2.0 && inst(i) - at[j] < tdc_aperture_ps / 2.0 && coin())
           q[i] = lv[j - 1] ^ lv[sel] ^ lv[j];
     end
     if (tdc_dead) q = '0;
