@@ -535,7 +535,6 @@ def settle(e):
 
 F_TARGET = FCW * 1e12 / T_REF     # 4.0 GHz
 T_CKV_PS = 1e12 / F_TARGET        # 250 ps
-MODEL_PY = ROOT / "model" / "ilitrace_model.py"
 T_CK4_PS = 4 * T_CKV_PS
 FI_SEARCH = 64                    # the fine count through the band search: the reset code
 MEAS_WIN = 64                     # the logic's K_DCO and mid-step windows, CKR cycles
@@ -609,29 +608,17 @@ def dco_registers(p, co, mi):
 
 def tdc_registers(t):
     """The TDC's gain and falling offset as the logic learns them from its period samples (CAL C_P,
-    C_PDIV): 16 distances of each kind, from codes whose first transition lies in the line's first
-    REACH_BINS bins, sum to P - RF and P + RF steps each, so P_q8 = 256 P and RF_q8 = 256 RF on the
-    logic's grid of 8 (1/32 step); P and RF are the model's period_samples on the TDC fit's line
-    (its stage-by-stage steps, a falling transition read (falling offset - rising offset) earlier);
-    g_q16 = 2^24 // P_q8 (the divider's floor), rf_q10 = RF_q8 x g_q16 >> 14 on 10 bits."""
-    steps = [float(x) for x in t["steps_ps"]]
-    if len(steps) != 45 or min(steps) <= 0:
-        raise BenchError(f"the TDC fit gives {len(steps)} stage steps, not 45 positive ones")
-    if str(MODEL_PY.parent) not in sys.path:
-        sys.path.insert(0, str(MODEL_PY.parent))
-    import ilitrace_model
-    inst = np.concatenate([[0.0], np.cumsum(steps)]) * 1e-12
-    try:
-        p, rf = ilitrace_model.period_samples(inst, (float(t["offset_fall_ps"]) - float(t["offset_ps"])) * 1e-12,
-                                              T_CKV_PS * 1e-12)
-    except ilitrace_model.ParameterError as error:
-        raise BenchError(f"the TDC fit's line gives the logic no period: {error}") from None
-    p_q8 = 8 * round(32 * p)
+    C_PDIV): 16 distances of each kind sum to P - RF and P + RF steps each, so P_q8 = 256 P and
+    RF_q8 = 256 RF on the logic's grid of 8 (1/32 step), P = T_CKV / step and RF = (falling offset -
+    rising offset) / step from the TDC fit; g_q16 = 2^24 // P_q8 (the divider's floor), rf_q10 =
+    RF_q8 x g_q16 >> 14 on 10 bits."""
+    step = float(t["step_ps"])
+    p_q8 = 8 * round(32 * T_CKV_PS / step)
     if not P_MIN_Q8 <= p_q8 <= P_MAX_Q8:
-        raise BenchError(f"the TDC fit's line puts {p_q8 / 256:.2f} steps in a CKV period, outside "
+        raise BenchError(f"the TDC fit's step {step:.3f} ps puts {p_q8 / 256:.2f} steps in a CKV period, outside "
                          f"the logic's {P_MIN_Q8 / 256:g} ... {P_MAX_Q8 / 256:g}")
     g_q16 = (1 << 24) // p_q8
-    rf_q8 = 8 * round(32 * rf)
+    rf_q8 = 8 * round(32 * (float(t["offset_fall_ps"]) - float(t["offset_ps"])) / step)
     return {"g_q16": g_q16, "rf_q10": ((rf_q8 * g_q16) >> 14) % 1024, "p_q8": p_q8}
 
 

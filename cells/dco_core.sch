@@ -69,7 +69,7 @@ T {RF-CF: 20 kohm, 0.6 pF, 13 MHz pole on the tail gate: bias noise kept off the
 C {sg13g2_pr/cap_cmim.sym} 1200 500 0 0 {name=CF model=cap_cmim w=20u l=20u m=1 spiceprefix=X}
 C {lab_pin.sym} 1200 470 0 0 {name=l35 lab=NG}
 C {lab_pin.sym} 1200 530 0 0 {name=l36 lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 1500 0 0 0 {name=CFIX model=cap_cmim w=21.5u l=21.5u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1500 0 0 0 {name=CFIX model=cap_cmim w=22u l=22u m=1 spiceprefix=X}
 C {lab_pin.sym} 1500 -30 0 0 {name=l37 lab=VP}
 C {lab_pin.sym} 1500 30 0 0 {name=l38 lab=VN}
 T {fixed tank capacitance: sets the top of the range with the pair's own capacitance (4.47 GHz at typ, the CI run of e1fb7ca)} 1550 -40 0 0 0.2 0.2 {}

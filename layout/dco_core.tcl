@@ -110,7 +110,7 @@ mkdev pu    sg13_lv_pmos w 0.15 l 1 nf 1 {*}$MOS    ;# plate pull-up
 mkdev fine  sg13_lv_nmos w 0.31 l 0.3 nf 1 {*}$MOS  ;# fine MOS capacitor
 mkdev cc    cap_cmim w 7.5 l 7.5                    ;# coarse unit cap
 mkdev cm    cap_cmim w 1.75 l 1.75                  ;# mid unit cap
-set CFIXW 21.5                                      ;# CFIX side, um (cells/dco_core.sch)
+set CFIXW 22.0                                      ;# CFIX side, um (cells/dco_core.sch)
 mkdev cfix  cap_cmim w $CFIXW l $CFIXW
 mkdev cs    cap_cmim w 16.2 l 16.2
 mkdev cx    cap_cmim w 19 l 19

@@ -49,8 +49,6 @@ def read_rtl(rtl=RTL):
     - dither: il_dither's offset and width (1/8 LSB) as ilitrace_logic wires them.
     - tdc_gain_reset, k_fine_reset_hz: the TDC gain and K_fine the logic starts from
       (TDC_GAIN_Q10 / 1024, KFINE_HZ), which stay in use if it never learns.
-    - reach_bins: the bins in which a code's first transition must lie for a period sample
-      (REACH_BINS).
     - fcw, fi_centre: its localparams.
     The latency is the pipeline's, seen in a run of the logic (benches/logic.py learn)."""
     rtl = Path(rtl)
@@ -94,7 +92,6 @@ def read_rtl(rtl=RTL):
     return {"gears": {"tracking": (g[0], g[1]), "wide": (g[2], g[3])},
             "gain_m": bank["m"], "gain_s": bank["s"], "dither": (off / 8, wid / 8),
             "tdc_gain_reset": param("TDC_GAIN_Q10") / 1024, "k_fine_reset_hz": float(param("KFINE_HZ")),
-            "reach_bins": param("REACH_BINS"),
             "fcw": local("FCW"), "fi_centre": local("FI_CENTRE")}
 
 
@@ -360,33 +357,6 @@ def decode_eps(k, g, rf=0.0, fall=False):
     el = (lo + 1025) >> 1
     e = el if (lo < 1024 and el < ec) else ec
     return (e % 1024) / 1024
-
-
-def period_samples(inst_s, rf_s, t_v, bins=None, n=4096):
-    """The logic's period learning (R18) on a line whose stage i samples at inst_s[i] after stage 0
-    (s), a falling transition read rf_s earlier than a rising one: over a phase that sweeps one
-    CKV/2 period evenly, the codes whose first transition lies in bins 1 .. bins (REACH_BINS) and
-    whose second lies at least 3 past it; the mean distance k2 - k1 after a rising first transition
-    (P - RF) and after a falling one (P + RF). Returns (P, RF) in steps: P is the mean of the spans
-    of 1 - rf and 1 + rf periods from the line's start."""
-    inst = np.asarray(inst_s, dtype=float)
-    bins = LOGIC["reach_bins"] if bins is None else bins
-    spans = ([], [])
-    for tr in np.arange(n) * 2 * t_v / n:          # a rising transition read at tr
-        seen = sorted((a, kind) for m in range(-3, 4)
-                      for a, kind in ((tr + 2 * m * t_v, 0), (tr + (2 * m + 1) * t_v - rf_s, 1))
-                      if 0 < a <= inst[-1])
-        if len(seen) < 2:
-            continue
-        k1 = int(np.searchsorted(inst, seen[0][0]))   # the first stage at or past the transition
-        k2 = int(np.searchsorted(inst, seen[1][0]))
-        if k1 <= bins and k2 - k1 >= 3:
-            spans[seen[0][1]].append(k2 - k1)
-    if not spans[0] or not spans[1]:
-        raise ParameterError(f"no period sample of {'either kind' if not (spans[0] or spans[1]) else 'one kind'} "
-                             f"in the first {bins} bins of this line")
-    rise, fall = float(np.mean(spans[0])), float(np.mean(spans[1]))
-    return (rise + fall) / 2, (fall - rise) / 2
 
 
 def lfsr_bytes(n, seed=DITHER_SEED, steps=DITHER_STEPS):

@@ -35,8 +35,6 @@ module ilitrace_logic #(
   parameter int MID_WIN       = 32,        // mid search window, CKR cycles
   parameter int MEAS_WIN      = 64,        // K_DCO and mid-step windows, CKR cycles (K_DCO's scale assumes 64)
   parameter int P_LOG         = 4,         // 2^P_LOG period samples of each polarity
-  parameter int REACH_BINS    = 2,         // period samples only from codes whose first transition
-                                           // lies in bins 1 .. REACH_BINS (the line's reach, R18)
   parameter int STALL_CYCLES  = 512,       // no new phase group for this long: CO steps by one (R24)
   parameter int P_TIMEOUT     = 1024,      // period samples at the found band: give up after this
   parameter int LOCK_IN       = 64,        // |phi_E| < 1/8 for this many cycles: lock
@@ -268,7 +266,7 @@ module ilitrace_logic #(
       obs_d    <= sa_r != sb_r;
       sb_d     <= sb_r;
       obs_t    <= cr_r != cf_r;
-      per_ok   <= hit2_d1 && (k2_d1 - k_d1 >= 6'd3) && (k_d1 <= 6'(REACH_BINS));
+      per_ok   <= hit2_d1 && (k2_d1 - k_d1 >= 6'd3);
       per_fall <= fall_d1;
       per_dk   <= k2_d1 - k_d1;
     end
@@ -364,11 +362,6 @@ module ilitrace_logic #(
   // TDC period (R18): the distance between the first two transitions of a code is P - RF after a
   // rising first transition and P + RF after a falling one (P, RF in steps); 2^P_LOG of each,
   // taken while the phase sweeps, give P and RF to a fraction of a step. Learning reads D1.
-  // The decode takes one CKV period as P steps from the line's start, and the line's steps are not
-  // all alike (its first stages are faster than its mean at typical), so only codes whose first
-  // transition lies in the first REACH_BINS bins are taken: each measures its span from the line's
-  // start, and P is the line's reach of one period, not its mean over the whole line (doc/failures.md,
-  // "Logic: the TDC decode wraps at the mean period").
   localparam int PN = 1 << P_LOG;
   logic [10:0] sum_r, sum_f;
   logic [P_LOG:0] num_r, num_f;

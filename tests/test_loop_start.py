@@ -66,22 +66,12 @@ def test_dco_registers_outside_the_logic_s_bounds_fail():
 
 
 def test_tdc_registers_are_the_logic_s_divisions():
-    # an even line: the period samples give 250 ps / step and the offsets' difference
-    t = {"step_ps": 11.558, "offset_ps": -134.87, "offset_fall_ps": -37.55, "steps_ps": [11.558] * 45}
+    t = {"step_ps": 11.558, "offset_ps": -134.87, "offset_fall_ps": -37.55}
     r = pll.tdc_registers(t)
     p = 250 / 11.558
-    assert r["p_q8"] % 8 == 0 and abs(r["p_q8"] - 256 * p) <= 12
+    assert r["p_q8"] % 8 == 0 and abs(r["p_q8"] - 256 * p) <= 4
     assert r["g_q16"] == (1 << 24) // r["p_q8"]
-    assert r["rf_q10"] == pytest.approx((-37.55 + 134.87) / 250 * 1024, abs=12)
-
-
-def test_tdc_registers_take_the_line_s_reach_not_its_mean():
-    # a line whose first 20 steps are 10 ps and the rest 14 ps: one period from its start spans
-    # 20 + 50 / 14 = 23.6 steps, its mean step (12.2 ps) puts 20.5 in a period
-    steps = [10.0] * 20 + [14.0] * 25
-    t = {"step_ps": sum(steps) / 45, "offset_ps": -134.87, "offset_fall_ps": -37.55, "steps_ps": steps}
-    p = pll.tdc_registers(t)["p_q8"] / 256
-    assert p > 250 / (sum(steps) / 45) + 1.5 and abs(p - 23.6) < 1.0
+    assert r["rf_q10"] == pytest.approx((-37.55 + 134.87) / 250 * 1024, abs=2)
 
 
 def test_theta_wraps_to_the_signed_register():

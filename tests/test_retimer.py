@@ -300,15 +300,12 @@ def replayed(tmp_path, per_chunk=None):
 def test_replay_learns_the_line_and_judges_its_own_code(tmp_path):
     """The captures of a clean sweep through ilitrace_logic in Icarus: from start values that are off
     (gain 40, rf 300 in Q10), the logic learns the line's period and rise/fall offset itself, and its
-    own phi_E steps by the slide within the code's quantisation, as the bench's fit does. The logic
-    takes period samples only from codes whose first transition lies in the first two bins, of which
-    the sweep holds two or three of each kind, taken again on every pass: the period is learned
-    within half a step (21.50 against 21.80 here), not to the mean of every code."""
+    own phi_E steps by the slide within the code's quantisation, as the bench's fit does."""
     r, fit = replayed(tmp_path)
     regs = r["regs"]
-    assert regs["p_q8"] / 256 == pytest.approx(P_TRUE, abs=0.5)
-    assert regs["rf_q10"] == pytest.approx(retimer_logs.RF / P_TRUE * 1024, abs=24)
-    assert regs["g_q16"] == pytest.approx(65536 / P_TRUE, rel=0.025)
+    assert regs["p_q8"] / 256 == pytest.approx(P_TRUE, abs=0.05)
+    assert regs["rf_q10"] == pytest.approx(retimer_logs.RF / P_TRUE * 1024, abs=2)
+    assert regs["g_q16"] == pytest.approx(65536 / P_TRUE, rel=0.003)
     assert regs["learn_captures"] > retimer.N_STEPS        # the sweep's codes more than once
     assert len(r["err_lsb"]) == retimer.N_STEPS
     assert r["backward"] == 0 and r["err"] < 1.0
@@ -328,9 +325,8 @@ def test_replay_catches_code_and_count_errors(tmp_path):
     assert np.max(np.delete(r["err_lsb"], [j - 1, j])) < 1.0 and r["backward"] == 1
     r, _ = replayed(tmp_path / "c", {1: {"bumps": {5: (0, 0, 1)}}})
     j = retimer.PER_CHUNK + 5
-    lsb_per_ui = r["regs"]["p_q8"] / 256          # the logic's own LSB: its learned period
-    assert r["err_lsb"][j - 1] == pytest.approx(4 * lsb_per_ui, abs=1.0)
-    assert r["err_lsb"][j] == pytest.approx(4 * lsb_per_ui, abs=1.0)
+    assert r["err_lsb"][j - 1] == pytest.approx(4 * P_TRUE, abs=1.0)
+    assert r["err_lsb"][j] == pytest.approx(4 * P_TRUE, abs=1.0)
     assert r["backward"] == 1
 
 

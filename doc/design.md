@@ -384,11 +384,7 @@ TDC period (R18). The line carries CKV/2, so the first two transitions of a code
 CKV edges: k2 − k1 = P − RF after a rising first transition and P + RF after a falling one (P the
 CKV period and RF the falling transitions' offset, in steps). The sums of 16 distances of each kind
 give P_q8 = 8·(S_r + S_f) and RF_q8 = 8·(S_f − S_r); a distance under 3 steps (a sampler left
-between the rails) is not taken, nor a code whose first transition lies past bin REACH_BINS (2): the
-line's first stages are faster than its mean, and the decode takes one period as P steps from the
-line's start, so P is learned from spans that start there (the mean of the spans of 1 − rf and 1 + rf
-periods from the start), not as the line's mean (doc/failures.md, "Logic: the TDC decode wraps at the
-mean period"). Then ε = (k − ½ + RF·[falling])/P: the loop's gain follows the
+between the rails) is not taken. Then ε = (k − ½ + RF·[falling])/P: the loop's gain follows the
 corner's step. In the top bin (its lower edge (k − 1 + RF·[falling])/P below one period, its upper
 edge past it) ε is the smaller of that and ((k − 1 + RF·[falling])/P + 1)/2, the middle of its lower
 edge and one period; a bin wholly past one period (the edge before it fell before its samplers
