@@ -392,5 +392,5 @@ the item on ``signoff/pending`` that holds it.
    * - I30
      - The drawn core's top code below 4.10 GHz at typ (4.014 GHz).
      - medium
-     - Open: tank wiring cut in the layout (4.084 GHz). A smaller CFIX meets it but waits for the TDC decode on the line's reach (``tdc_reach``).
-     - core bench of ``signoff/dco_core.toml`` in CI; pending ``dco_core:spec:range_high``.
+     - Open after three attempts: tank wiring cut in the layout (4.084 GHz). CFIX 21.5 µm met it with the TDC period learned from the line's start, which failed 4 more logic checks: both left out.
+     - core bench of ``signoff/dco_core.toml`` in CI; model row ``tdc_wrap``; pending ``dco_core:spec:range_high``, ``tdc_reach``.

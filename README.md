@@ -15,8 +15,12 @@ first layout, checked in CI (`signoff run signoff/dco_core.toml`: DRC, LVS, a C-
 the core bench on the extracted core) but not yet in the loop's decks; extracted, that core fails
 range_high at typ as well as at slow (its top code 4.084 GHz at typ, 3.954 at slow, against
 4.10), so at slow the loop cannot lock on it. A smaller fixed capacitor met it at typ and fast in
-runs outside CI (records in doc/failures.md), but waits for the logic's TDC decode to be mended
-(`signoff/pending`, tdc_reach). The loop locks from
+runs outside CI, but needs the logic's TDC period learned from the line's start, and that change
+failed checks of the logic bench that now pass, so both are left out after three attempts
+(records in doc/failures.md; `signoff/pending`, tdc_reach). The model bench's row tdc_wrap shows
+that decode's fault: it fails at typ and fast. Those logic checks turned on the lock phase: the
+logic bench's case of a state window that moves in lock passes at the bench's own lock phase, but
+fails at 7 of 11 start phases run by hand (`signoff/pending`, state_track). The loop locks from
 reset at every corner on behavioural blocks fitted to the transistor benches (settle bench), and
 the whole transistor loop deck runs in CI at every corner with a ¼-UI phase step compared with the
 model, started in lock (within one fine step of 4.0 GHz) from a state that the loop bench finds from
@@ -112,6 +116,7 @@ SIGNOFF OPEN in 62.3 minutes: every row that failed there is on `signoff/pending
 | peaking | model.peaking_db | 0.76 | 0.76 | 0.76 | ≤ 1.5 dB | met |
 | jitter | model.jitter_ps | 0.74 | 1.01 | 0.59 | ≤ 1.5 ps rms (stretch 1.2) | met, and the stretch |
 | spur | model.spur_dbc | −53.7 | −49.2 | −59.0 | ≤ −40 dBc (stretch −45) | met, and the stretch |
+| tdc_wrap | model.tdc_wrap_error_lsb | 2.15 | 0.48 | 1.61 | ±1 LSB | pending at typ and fast: the decode wraps at the learned mean period, not at the line's reach (22.43 / 15.41 / 29.95 steps) |
 | (reported) | model.jitter_fallback_ps, spur_fallback_dbc | 17.4, −24.7 | 22.8, −14.9 | 23.0, −16.3 | – | – |
 | (reported) | model.dco_pn_1mhz_dbc | −105.4 | −105.2 | −105.6 | – | – |
 | logic | logic.failures | 1 | – | – | 0 | pending: corner_slow's FREF sweep, 58 of 2,000 samples a count off (R28) |
@@ -136,7 +141,8 @@ that its late decisions settle as the even stage's (doc/failures.md, issue 26); 
 slide scan at fast (row tdc_code_hold) holds it.
 
 The model's loop gain is the learned K̂_DCO and TDC period of the logic's own run at the corner
-(benches/logic/tb_learn.sv) against the corner's transistor gains, and its PI gains, dither and
+(benches/logic/tb_learn.sv, its TDC on the line's own stage instants) against the corner's
+transistor gains, and its PI gains, dither and
 latency are read from `rtl/`; its quantiser takes the TDC line's own stage instants (the line's
 INL over one period is 0.8–1.6 LSB, doc/failures.md, "Model: the bin that straddles one CKV
 period"). The time-domain run at the worst of 65 lock phases gives the jitter and spur rows.

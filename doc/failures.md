@@ -1344,6 +1344,15 @@ extraction pass).
   0.98 ps, −50.3 dBc; fast 0.54 ps, −58.9 dBc): the logic learned a period of 21.066 steps (Q16
   3111), inside the band of the decode entry below. CFIX 21.5 µm is left out; no other CFIX was
   tried, since which side of that band the learned period falls is not a design choice.
+- Attempt 3 (issue 36), left out (b23c77b, reverted in the commit after it): the TDC period
+  learned from the line's start (see "Logic: the TDC decode wraps at the mean period"), then CFIX
+  21.5 µm on 0543c7b's layout, in the schematic and layout/dco_core.tcl. Runs on that tree:
+  `signoff run signoff/dco_core.toml`: DRC, LVS, PEX pass, range_high 4.130 / 4.001 / 4.264 GHz
+  (slow still short), range_low 3.493 / 3.353 / 3.647; `signoff sim dco` at each corner held every
+  row (range_high on the schematic 4.535 / 4.386 / 4.686, range_low 3.644 / 3.495 / 3.807, stress
+  1.391 / 1.329 / 1.473 V, cold start 62.4 %/ns); the model's rows held at every corner. The logic
+  bench failed 5 of 235 checks against 1, so both parts are left out and CFIX stays 22 µm: the
+  drawn core's top code stays 4.084 / 3.954 / 4.219 GHz, its best figure, unmet at typ and slow.
 
 ## Logic: the TDC decode wraps at the mean period, not at the line's reach (open)
 - Failed: the model bench at typ reads 2.37 ps and −35.2 dBc with CFIX 20.5 µm (the CI run of
@@ -1354,9 +1363,11 @@ extraction pass).
   typ: stage 22 at 243.8 ps, stage 23 at 258.2 ps), so a CKV period from the line's start spans
   22.43 steps, while the decode takes one period as P = 21.06 steps, the mean of k2 − k1 over the
   whole sweep. For P just above 21, the top-bin rule of il_tdc_decode (its lower edge below one
-  period) reads bin 22 as 0.998 and bin 23 as 1.066, above bin 1's 1.024: the phase detector steps
-  back by about one LSB at the wrap, and a lock phase there cycles. At P = 21.00 bin 22 already
-  wraps (1.023, as bin 1) and no step goes back, which is why the CI runs at typ pass.
+  period) reads bin 22 as 0.999 and bin 23 as 0.068, above bin 1's 0.023: the phase detector steps
+  back by about one LSB at the wrap, and a lock phase there cycles. At P = 21.00 bin 22 wraps too
+  (0.023, as bin 1) and bin 23 reads as bin 2 (0.071), so the decode steps back there as well, yet
+  the model's runs at that P pass (0.74 ps): which learned periods cycle does not follow from the
+  decode's shape alone.
 - Runs: the model's `worst_phase` and `simulate` on that run's typ parameters (model_params.json,
   CFIX 22 µm) with tdc_gain_logic set, Q16: 3100, 3106 and 3113 (P 21.14 to 21.05) give 1.22, 2.09
   and 2.78 ps at the worst lock phase (3106 and 3113: 10 and 14 of the 65 phases over 1.2 ps in
@@ -1364,9 +1375,49 @@ extraction pass).
   0.69 ps. On the CFIX 20.5 µm parameters the same gains give the same pattern (3100–3113:
   1.64–2.96 ps; 3120, 3127 and 2922: 0.70–0.74 ps). At slow (learned P 15.13, reach 15.41) one
   such band shows (P 15.03: 1.20 ps), at fast (28.69, reach 29.95) none from 28.56 to 29.95.
-- Fix: open. The decode needs the line's reach of one period from its start in place of the mean
-  period, for example the mean of k2 − k1 over samples whose first transition lies in the first
-  bins (the model with a gain of one over the reach: 0.69 ps, above). The retimer bench's
-  sweep (64 steps of 16 ps over four CKV periods) would give, by estimate, about six such samples
-  a polarity against the logic's 16, so the bench and the logic's learning change together. Listed
-  as tdc_reach in signoff/pending.
+- Shown by a row since a98826c: the model bench's learning run had put its TDC on an even line at
+  the mean step, so the logic learned the mean period there whatever its rule, and the model ran
+  at that one learned period. The learning run now takes the line run's own stage instants, and
+  row tdc_wrap reads the decode's error where it wraps (the line's reach less the learned period,
+  within ±1 LSB): 2.15 / 0.48 / 1.61 LSB at typ / slow / fast (`signoff sim model` at each corner
+  on a tree equal to a98826c but for comments; the logic learns 20.28 / 14.94 / 28.34 steps on
+  those lines, the reach is 22.43 / 15.41 / 29.95). It fails at typ and fast; jitter there 0.849 /
+  1.061 / 0.662 ps.
+- Attempt (issue 36; issue 30's attempt 3), left out (b23c77b, reverted in the commit after it):
+  the logic took a period sample only from a code whose first transition lies in bins 1–2
+  (REACH_BINS), so that each span starts at the line's start (P then the mean of the spans of
+  1 − rf and 1 + rf periods from it, 0.1–0.6 steps under the reach, since the line's steps past
+  0.6 periods are longer than its first ones); the loop bench's start state by the same rule on the
+  TDC fit's steps; the retimer replay up to 32 passes; CFIX 21.5 µm. Runs on that tree
+  (`signoff sim model` at each corner): tdc_wrap 0.56 / 0.13 / 0.58 LSB, jitter 0.741 / 1.010 /
+  0.470 ps, spur −53.9 / −49.7 / −60.6 dBc, bandwidth 0.999 / 1.024 / 0.992 MHz. But the logic
+  bench (`signoff sim logic`) failed 5 of 235 checks against 1: window_move (654 of 9,000 samples
+  a count off in lock), corner_slow (STATE_D 26.8 ps off, limit 25; 10 count errors in lock; its
+  FREF sweep 112 of 2,000 against 58) and fallback_f (fine code 0 after the F-to-R switch). The
+  learned registers were as close as before (window_move: P 21.81, rf 401/1024 against the loop's
+  21.79 and 400; the old rule 21.97 and 374), but the longer learning put each case's lock at
+  another phase; window_move fails at most lock phases on the old logic too (see "Logic: the state
+  tracker loses count as the window moves, at most lock phases"). By the issue's rule (a listed
+  miss's figure worse by over a tenth) the attempt is left out. Its other runs on that tree held:
+  `signoff sim retimer` at each corner, 0 backward steps and 1.10 / 1.02 / 1.07 LSB (the logic
+  learned 22.25 / 15.88 / 30.75 steps from the sweep's first-bin codes in 546 / 302 / 560 captures,
+  the fit's mean 21.74 / 15.52 / 30.36); `signoff sim loop --corner fast`, loop_start 8.74 fine
+  steps (8.29 in the CI run), one count error (as before), model agreement 1.90 %, loop gain
+  10.96 %, latency and clamp 0.
+- Fix: open. The reach rule holds the model's rows at every corner; it waits for a logic bench
+  that does not hang on one lock phase. Listed as tdc_reach and ilitrace:spec:tdc_wrap in
+  signoff/pending.
+
+## Logic: the state tracker loses count as the window moves, at most lock phases (open)
+- Failed: the logic bench's window_move case (the divider's outputs 60 ps later, then 60 ps
+  earlier, in lock) on the present logic with the loop's first DCO edge moved from the bench's
+  100 ps to 115 ... 250 ps in 15 ps steps (a copy of benches/logic/tb_logic.sv that takes that one
+  value from the command line, run by hand in Icarus): 7 of the 11 start phases read 77 to 746 of
+  9,000 samples a count off in lock; only 100 (the bench's own), 175, 205 and 220 ps pass. With the
+  reach rule of the attempt above 6 of 11 fail, 100 among them (654 samples).
+- Cause: not yet found. In a failing run (the attempt's logic at 100 ps) the tracked switches
+  barely move while the window moves 60 ps (d_r 964 to 954 of 1024), and once the count errors
+  start the loop's eps drifts with the shift (847 to 659).
+- Fix: open (R14: the decode must be right at every FREF phase, through a window that moves in
+  lock). Listed as state_track in signoff/pending. The bench's own case passes only at its one
+  lock phase; corner_slow and fallback_f were not swept.
