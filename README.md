@@ -61,8 +61,9 @@ output FREF_I is the FREF of the TDC and the retimer above.
 ## Results
 
 Every figure below comes from one run of `.ci/run` (`signoff run signoff/ilitrace.toml`) in a
-clean clone of commit e1fb7ca with an empty HOME on 2026-12-23, 8 cores ("the CI run"), unless its
-line names another run. Every transistor figure is from the schematic (xschem cells with the plan's
+clean clone of commit f771ad0 with an empty HOME on 2026-12-26, 8 cores ("the CI run"), unless its
+line names another run; every figure but the model bench's (whose learning run now takes the TDC
+line's own stage instants) reads as in the CI run of e1fb7ca. Every transistor figure is from the schematic (xschem cells with the plan's
 wire loads; the DCO core's first layout is not yet in the decks), except the two "drawn" rows,
 which are the extracted core's; the settle bench's come from
 behavioural blocks fitted on the schematic at that corner; the model's from the model
@@ -70,7 +71,7 @@ behavioural blocks fitted on the schematic at that corner; the model's from the 
 corner and its loop gain from the logic's own learning there; the logic bench's from the logic in
 Icarus around a behavioural loop. Limits are the specification's, or the plan's where the row says
 "plan"; "pending" means the row is on `signoff/pending` with its reason. The CI run exited 0 with
-SIGNOFF OPEN in 62.3 minutes: every row that failed there is on `signoff/pending`.
+SIGNOFF OPEN in 85.5 minutes: every row that failed there is on `signoff/pending`.
 
 | row | figure | typ | slow | fast | limit | status |
 |---|---|---|---|---|---|---|
@@ -112,12 +113,12 @@ SIGNOFF OPEN in 62.3 minutes: every row that failed there is on `signoff/pending
 | latency_error (plan) | loop.latency_error | 0 | 0 | 0 | 0 | met |
 | loop_gain (plan) | loop.gain_error_pct | 12.4 | 12.1 | 7.0 | ≤ 20 % | met (gain seen 0.876 / 0.879 / 0.930) |
 | fi_clamped (plan) | loop.fi_clamped | 0 | 0 | 0 | 0 | met |
-| bandwidth | model.bandwidth_mhz | 1.032 | 1.016 | 1.031 | 0.7–1.3 MHz | met (loop gain from the logic's learning) |
-| peaking | model.peaking_db | 0.76 | 0.76 | 0.76 | ≤ 1.5 dB | met |
-| jitter | model.jitter_ps | 0.74 | 1.01 | 0.59 | ≤ 1.5 ps rms (stretch 1.2) | met, and the stretch |
-| spur | model.spur_dbc | −53.7 | −49.2 | −59.0 | ≤ −40 dBc (stretch −45) | met, and the stretch |
+| bandwidth | model.bandwidth_mhz | 1.076 | 1.045 | 1.035 | 0.7–1.3 MHz | met (loop gain from the logic's learning) |
+| peaking | model.peaking_db | 0.74 | 0.75 | 0.75 | ≤ 1.5 dB | met |
+| jitter | model.jitter_ps | 0.85 | 1.06 | 0.66 | ≤ 1.5 ps rms (stretch 1.2) | met, and the stretch |
+| spur | model.spur_dbc | −55.0 | −49.2 | −56.5 | ≤ −40 dBc (stretch −45) | met, and the stretch |
 | tdc_wrap | model.tdc_wrap_error_lsb | 2.15 | 0.48 | 1.61 | ±1 LSB | pending at typ and fast: the decode wraps at the learned mean period, not at the line's reach (22.43 / 15.41 / 29.95 steps) |
-| (reported) | model.jitter_fallback_ps, spur_fallback_dbc | 17.4, −24.7 | 22.8, −14.9 | 23.0, −16.3 | – | – |
+| (reported) | model.jitter_fallback_ps, spur_fallback_dbc | 18.8, −24.0 | 22.9, −15.8 | 23.0, −15.6 | – | – |
 | (reported) | model.dco_pn_1mhz_dbc | −105.4 | −105.2 | −105.6 | – | – |
 | logic | logic.failures | 1 | – | – | 0 | pending: corner_slow's FREF sweep, 58 of 2,000 samples a count off (R28) |
 | logic_checks | logic.checks | 235 | – | – | ≥ 100 | met |
@@ -222,14 +223,19 @@ e1fb7ca (the dco bench, whose decks differ only in CFIX, 10.2–11.2 core-minute
 4.6–4.9), so most of the rise is that day's machine; the landing CI of f474cdc read 3,231 s.
 The `.ci/run` of cdf053d (a clean clone, empty HOME, 8 cores, nothing else running) took 3,846 s
 (64 minutes) and exited 0: SIGNOFF OPEN on both configurations, every failed row on
-`signoff/pending`.
+`signoff/pending`. The CI run of f771ad0 (a clean clone, empty HOME, 8 cores, nothing else
+running) took 5,130 s (85.5 minutes) and exited 0, SIGNOFF OPEN on both: the spec check 4,451 s,
+the logic fault 384 s. Its benches are those of cdf053d but for the model's learning on the line's
+stage instants (model 4.8–5.3 core-minutes a corner against 4.2–4.8), and on that day the dco
+bench took 6.1–6.8 core-minutes a corner against 4.6–4.9 and the loop decks 36–50 against
+27–37: most of the rise is that day's machine, and it leaves no room under the plan's 85 minutes.
 
 signoff starts the jobs in the order of the locked rows (dco, tdc and its six mismatch seeds,
 retimer, model, settle, loop, logic), eight at once, and counts the retimer bench as one job
 although it runs four chunks at once. The chunks run at nice 10, so they take the cores that the
 other jobs leave; the loop decks run at full speed beside them and the retimer benches end last.
 
-| bench | runs a corner | transistor-ns a corner (about) | core-min alone (`signoff sim`) typ / slow / fast | core-min in the CI run typ / slow / fast | wall in the CI run |
+| bench | runs a corner | transistor-ns a corner (about) | core-min alone (`signoff sim`) typ / slow / fast | core-min in the CI run of e1fb7ca typ / slow / fast | wall in that run |
 |---|---|---|---|---|---|
 | dco | 53 of the core with its buffer and bias (about 440 transistors), 3–13.5 ns each (and at slow the 10 ns start-up at −40 °C), and two of the bias alone | 90 k | 4.6 / 4.3 / 4.4 (9815063) | 4.6 / 4.9 / 4.8 | 4.6–4.9 min |
 | tdc | the samplers' apertures (8 small decks) and the line with its buffer and the receiver, 10 conversions; at fast (not the seeds) the slide scan, 40 conversions of 1.48 ns | 46 k, and 50 k at fast for the scan | 4.5 / 3.9 / 7.9, 3.9 of it the scan (0c158d6) | 4.1 / 3.5 / 8.5, the scan's included | 3.5–9.6 min |

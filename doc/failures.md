@@ -1379,8 +1379,8 @@ extraction pass).
   the mean step, so the logic learned the mean period there whatever its rule, and the model ran
   at that one learned period. The learning run now takes the line run's own stage instants, and
   row tdc_wrap reads the decode's error where it wraps (the line's reach less the learned period,
-  within ±1 LSB): 2.15 / 0.48 / 1.61 LSB at typ / slow / fast (`signoff sim model` at each corner
-  on a tree equal to a98826c but for comments; the logic learns 20.28 / 14.94 / 28.34 steps on
+  within ±1 LSB): 2.15 / 0.48 / 1.61 LSB at typ / slow / fast (the CI run of f771ad0, and
+  `signoff sim model` by hand at each corner before it; the logic learns 20.28 / 14.94 / 28.34 steps on
   those lines, the reach is 22.43 / 15.41 / 29.95). It fails at typ and fast; jitter there 0.849 /
   1.061 / 0.662 ps.
 - Attempt (issue 36; issue 30's attempt 3), left out (b23c77b, reverted in the commit after it):
