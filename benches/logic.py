@@ -257,15 +257,13 @@ def learn_svh(values):
     lines = ["task automatic load_values();"]
     for key, target in TARGETS.items():
         lines.append(f"  {target} = {number(values[key], 'learn', key)};")
-    inst = values["tdc_inst_ps"]
-    if isinstance(inst, (list, tuple)) and len(inst) == 46 and \
-            not all(b > a for a, b in zip(inst, inst[1:])):
-        raise BenchError("the learning run's tdc_inst_ps must rise stage by stage")
     lines.append("  u_loop.tdc_inst_set = 1'b1;")
     for key, size in {**ARRAYS, **LEARN_ARRAYS}.items():
         vals = values[key]
         if not isinstance(vals, (list, tuple)) or len(vals) != size:
             raise BenchError(f"the learning run's {key} must be a list of {size}")
+        if key in LEARN_ARRAYS and not all(b > a for a, b in zip(vals, vals[1:])):
+            raise BenchError(f"the learning run's {key} must rise stage by stage")
         for i, v in enumerate(vals):
             lines.append(f"  u_loop.{key}[{i}] = {number(v, 'learn', key)};")
     return "\n".join(lines + ["endtask", ""])

@@ -58,8 +58,8 @@ the item on ``signoff/pending`` that holds it.
      - The loop constants give 1.33 MHz at +15 % loop gain.
      - medium
      - Gains re-derived for the 5.2-cycle latency: α 0.0359, ρ 1.50e-4.
-     - model bench at every corner: 1.027 MHz, 0.76 dB with the learned TDC gain; 0.65–1.58 MHz
-       with the reset constants (build/work-model/final2-typ, -slow, -fast).
+     - model bench at every corner in the CI run of f771ad0: 1.035–1.076 MHz, 0.74–0.75 dB with the
+       learned TDC gain; 0.66–1.49 MHz with the reset constants.
    * - R7
      - 48 TDC stages leave too little step and range margin.
      - medium
@@ -140,8 +140,9 @@ the item on ``signoff/pending`` that holds it.
      - A fixed typical TDC gain puts the fast corner's bandwidth over the limit.
      - high
      - The logic learns the TDC period and the rise/fall offset (doc/design.md).
-     - settle bench: the learned step within 0.2 % of each corner's TDC fit; model bench: 1.027 MHz
-       at every corner with it, 1.58 MHz at fast with the typical constant.
+     - settle bench: the learned step within 0.2 % of each corner's TDC fit; model bench in the CI
+       run of f771ad0: 1.035–1.076 MHz at every corner with it, 1.49 MHz at fast with the typical
+       constant.
    * - R19
      - The retimer deck runs 27 s of one core per simulated ns; the loop deck 70–80 min.
      - high

@@ -306,6 +306,26 @@ def test_the_logic_learns_the_loop_it_runs_in():
     assert f["step_jump_lsb"] == pytest.approx(f["step_want_lsb"], rel=0.25)
 
 
+def test_the_learning_run_takes_the_line_s_own_instants():
+    # the model bench's line of 45 instants grows a 46th of stage 43's kind; the learning run sets
+    # every instant and refuses a line that does not rise stage by stage
+    import tomllib
+    import logic
+    edges = [(11.0 * i + (1.5 if i % 2 else 0.0)) * 1e-12 for i in range(45)]
+    line = bench.line_46(edges)
+    assert len(line) == 46 and line[45] - line[44] == pytest.approx(line[43] - line[42])
+    values = tomllib.loads((Path(__file__).resolve().parent.parent / "benches/logic/model.toml").read_text())["typ"]
+    values["tdc_inst_ps"] = line
+    svh = logic.learn_svh(values)
+    assert "u_loop.tdc_inst_set = 1'b1;" in svh
+    assert all(f"u_loop.tdc_inst_ps[{i}] = " in svh for i in range(46))
+    values["tdc_inst_ps"] = line[:20] + [line[19]] + line[21:]
+    with pytest.raises(logic.BenchError, match="rise"):
+        logic.learn_svh(values)
+    with pytest.raises(bench.BenchError, match="45"):
+        bench.line_46(edges[:44])
+
+
 def test_learned_gains_set_the_loop_gain():
     # K_DCO learned 10 % low and the TDC's period 5 % long: loop gain 1.1 / 1.05... as the product
     p = params(k_fine_logic_hz=87.5e3 / 1.10, tdc_gain_logic=11.47 / 250 / 1.05)

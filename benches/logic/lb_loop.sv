@@ -147,7 +147,7 @@ module lb_loop (
     m = 0;
     for (k = k0; k <= ne && m < 16 && (k == k0 || edge_t(k) <= hi); k = k + 1) begin
       lv[m] = k % 2;
-      at[m] = edge_t(k) - tf - ((k % 2) ? tdc_off_ps : tdc_off_fall_ps);   // seen where i step >= at
+      at[m] = edge_t(k) - tf - ((k % 2) ? tdc_off_ps : tdc_off_fall_ps);   // seen where inst(i) >= at
       first[m] = 0;
       if (m > 0) begin
         first[m] = 46;
