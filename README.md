@@ -61,7 +61,7 @@ output FREF_I is the FREF of the TDC and the retimer above.
 ## Results
 
 Every figure below comes from one run of `.ci/run` (`signoff run signoff/ilitrace.toml`) in a
-clean clone of commit f771ad0 with an empty HOME on 2026-12-26, 8 cores ("the CI run"), unless its
+clean clone of commit ead531a with an empty HOME on 2026-12-26, 8 cores ("the CI run"), unless its
 line names another run; every figure but the model bench's (whose learning run now takes the TDC
 line's own stage instants) reads as in the CI run of e1fb7ca. Every transistor figure is from the schematic (xschem cells with the plan's
 wire loads; the DCO core's first layout is not yet in the decks), except the two "drawn" rows,
@@ -71,7 +71,8 @@ behavioural blocks fitted on the schematic at that corner; the model's from the 
 corner and its loop gain from the logic's own learning there; the logic bench's from the logic in
 Icarus around a behavioural loop. Limits are the specification's, or the plan's where the row says
 "plan"; "pending" means the row is on `signoff/pending` with its reason. The CI run exited 0 with
-SIGNOFF OPEN in 85.5 minutes: every row that failed there is on `signoff/pending`.
+SIGNOFF OPEN in 83.7 minutes: every row that failed there is on `signoff/pending`; the CI run of
+f771ad0, whose code differs only in a check's order and a test, read every figure the same.
 
 | row | figure | typ | slow | fast | limit | status |
 |---|---|---|---|---|---|---|
@@ -229,6 +230,8 @@ the logic fault 384 s. Its benches are those of cdf053d but for the model's lear
 stage instants (model 4.8–5.3 core-minutes a corner against 4.2–4.8), and on that day the dco
 bench took 6.1–6.8 core-minutes a corner against 4.6–4.9 and the loop decks 36–50 against
 27–37: most of the rise is that day's machine, and it leaves no room under the plan's 85 minutes.
+The CI run of ead531a (the same, nothing else running) took 5,022 s (83.7 minutes), exit 0,
+SIGNOFF OPEN on both: the spec check 4,386 s, the logic fault 277 s.
 
 signoff starts the jobs in the order of the locked rows (dco, tdc and its six mismatch seeds,
 retimer, model, settle, loop, logic), eight at once, and counts the retimer bench as one job
